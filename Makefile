@@ -1,0 +1,49 @@
+# Fundax build, benches and sign-off
+PYTHON ?= python3
+CORNER ?= tt_0p70v_25c
+WIRES ?= 1x
+export PYTHONPATH := $(CURDIR)/scripts
+
+.PHONY: all setup build loop blocks test pytest signoff signoff-2x lock-transistor tuning clean
+
+all: build
+
+setup:
+	bash scripts/setup.sh
+
+-include rtl/rtl.mk
+
+build: setup $(COSIM_LIBS)
+
+# Main job: the closed loop at one corner
+loop: build
+	$(PYTHON) scripts/fundax/benches.py loop --corner $(CORNER) --wires $(WIRES)
+
+blocks: build
+	$(PYTHON) scripts/fundax/benches.py blocks --corner $(CORNER) --wires $(WIRES)
+
+# Tests: unit tests, then the whole sign-off
+test: build
+	$(PYTHON) -m pytest -q tests
+	signoff run signoff/fundax.toml
+	@echo "Open items (signoff/pending):"; cat signoff/pending
+
+pytest: setup
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	signoff run signoff/fundax.toml
+
+# Every row again with doubled wire loads; results are recorded, failures too
+signoff-2x: build
+	signoff run signoff/fundax.toml -D wires=2x
+
+# Whole loop on transistors from a phase error to lock (long; outside CI)
+lock-transistor: build
+	$(PYTHON) scripts/fundax/lock_transistor.py --corner $(CORNER)
+
+tuning: setup
+	$(PYTHON) -c "import pathlib; from fundax import dco, ngspice; d = ngspice.Design.standalone('$(CORNER)', 'build/tuning/$(CORNER)'); dco.tuning(d, pathlib.Path('build/tuning/$(CORNER)').resolve())"
+
+clean:
+	rm -rf build

@@ -1,0 +1,1 @@
+"""Benches, measurements and the loop model of the Fundax PLL."""

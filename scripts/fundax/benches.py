@@ -1,0 +1,87 @@
+#!/usr/bin/env python3
+"""The blocks and loop benches at one corner, for signoff or by hand."""
+
+import argparse
+import os
+import pathlib
+import sys
+import time
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+
+from fundax import ngspice  # noqa: E402
+
+
+def report(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def timed(label, function, *args):
+    start = time.process_time()
+    children = os.times()
+    result = function(*args)
+    after = os.times()
+    cpu = (time.process_time() - start) + (after.children_user - children.children_user) \
+        + (after.children_system - children.children_system)
+    print(f"# {label}: {cpu:.0f} s CPU", flush=True)
+    return result
+
+
+def blocks(design, workdir):
+    from fundax import chain, dco, divider, tdc
+
+    bands = timed("dco bands", dco.bands, design, workdir / "dco")
+    for name in ("dco_fmin_ghz", "dco_fmax_ghz", "dco_overlap_pct"):
+        report(name, bands[name])
+
+    converter = timed("tdc", tdc.characterise, design, workdir / "tdc")
+    for name in ("lsb_ps", "offset_ps", "range_ps", "monotonic", "dnl_max_lsb"):
+        report(f"tdc_{name}", converter[name])
+
+    counts = timed("divider", divider.counts, design, workdir / "divider")
+    for name, value in counts.items():
+        report(f"div_{name}", value)
+    report("div_retime_margin_ps", timed("retime", divider.retime_margin, design, workdir / "retime"))
+
+    power = timed("chain", chain.power, design, workdir / "chain")
+    for name, value in power.items():
+        report(f"chain_{name}", value)
+
+
+def loop(design, workdir):
+    from fundax import dco, loop as closed
+
+    preset = timed("dco preset", dco.preset, design, workdir / "preset", 4.0e9)
+    settle = timed("settling run", closed.settle, design, workdir / "settle", preset)
+    for name, value in settle.items():
+        report(f"settle_{name}", value)
+    tran = timed("transistor run", closed.transistor, design, workdir / "tran", preset)
+    for name, value in tran.items():
+        report(f"tran_{name}", value)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=["blocks", "loop"])
+    parser.add_argument("--corner", default="tt_0p70v_25c", help="outside signoff only")
+    parser.add_argument("--wires", default="1x", help="outside signoff only")
+    parser.add_argument("--workdir", default=None, help="outside signoff only")
+    args = parser.parse_args()
+
+    design = ngspice.Design.from_signoff()
+    if design is None:
+        workdir = pathlib.Path(args.workdir or f"build/{args.bench}/{args.corner}")
+        design = ngspice.Design.standalone(args.corner, workdir, args.wires)
+    else:
+        workdir = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    workdir = workdir.resolve()
+    print(f"# {args.bench} at {design.corner.name}", flush=True)
+    {"blocks": blocks, "loop": loop}[args.bench](design, workdir)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except ngspice.SimError as error:
+        print(f"# simulation failed: {error}", file=sys.stderr)
+        sys.exit(1)

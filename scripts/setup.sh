@@ -1,0 +1,22 @@
+#!/usr/bin/env bash
+# Installs what the benches and tests use on a fresh machine of this kind.
+set -euo pipefail
+
+# System packages
+if [ "$(id -u)" = 0 ] && command -v apt-get >/dev/null; then
+  missing=""
+  for tool in make g++ rsync; do command -v "$tool" >/dev/null || missing="$missing $tool"; done
+  if [ -n "$missing" ]; then
+    apt-get update -qq
+    apt-get install -y -qq --no-install-recommends make g++ rsync
+  fi
+fi
+
+# Python packages
+python3 -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
+
+# Tools that ship with the machine image and have no package
+for tool in ngspice verilator iverilog yosys signoff; do
+  command -v "$tool" >/dev/null || { echo "setup: $tool is not installed" >&2; exit 1; }
+done
+test -f "${PDK_ROOT:-/opt/pdk}/asap7/models/osdi/bsimcmg.osdi" || { echo "setup: ASAP7 models missing under PDK_ROOT" >&2; exit 1; }

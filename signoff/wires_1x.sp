@@ -1,0 +1,2 @@
+* Wire-load multiplier for the nominal run
+.param wiremult=1

@@ -1,0 +1,2 @@
+* Wire-load multiplier for the doubled-wire run
+.param wiremult=2
