@@ -155,3 +155,51 @@ def run(deck, workdir, design, params=None, expected=(), extra_includes=()):
         return check_log(result.stdout, expected)
     except SimError as error:
         raise SimError(f"{error}; see {log}") from None
+
+
+def _logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split(";")[0].rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            lines.append(line.strip())
+    return lines
+
+
+def device_count(deck_text, library_texts=()):
+    """Transistors (N devices) in a deck once every subcircuit is expanded."""
+    bodies = {}
+    top = []
+    current = None
+    for line in _logical_lines("\n".join(library_texts) + "\n" + deck_text):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            current = words[1].lower()
+            bodies[current] = []
+        elif keyword.startswith(".ends"):
+            current = None
+        elif current is not None:
+            bodies[current].append(words)
+        else:
+            top.append(words)
+
+    def count(lines, depth=0):
+        if depth > 20:
+            raise SimError("subcircuits nest too deep to count")
+        total = 0
+        for words in lines:
+            kind = words[0][0].lower()
+            if kind == "n":
+                total += 1
+            elif kind == "x":
+                names = [word for word in words[1:] if "=" not in word]
+                name = names[-1].lower()
+                if name not in bodies:
+                    raise SimError(f"subcircuit {name} is not defined")
+                total += count(bodies[name], depth + 1)
+        return total
+
+    return count(top)

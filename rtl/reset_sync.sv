@@ -1,0 +1,19 @@
+// Reset asserted at once, released on this domain's own clock
+module reset_sync (
+  input  logic clk,
+  input  logic rst_n,
+  output logic rst_n_out
+);
+
+  logic stage;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      stage <= 1'b0;
+      rst_n_out <= 1'b0;
+    end else begin
+      stage <= 1'b1;
+      rst_n_out <= stage;
+    end
+
+endmodule

@@ -1,0 +1,275 @@
+"""DCO bench runs: one code setting, the band table, presets, the fine fit and the tuning sweep."""
+
+import csv
+import math
+import pathlib
+import resource
+
+from fundax import ngspice
+
+BENCH = "benches/dco.sp"
+FIGURES = ("dco_freq", "dco_power", "outbuf_power", "divbuf_power")
+LEGS = 4
+CAP_MAX = 31
+FINE_MAX = 64
+FINE_MID = 32
+SEEDS = range(1, 11)
+WINDOW_HZ = (3.5e9, 4.5e9)
+CYCLES = 4
+SEED_CYCLES = 3
+
+
+class DcoError(ValueError):
+    """Band figures that cannot be computed from what the benches gave."""
+
+
+def _cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def guess(leg, cap, fine):
+    """Rough frequency of a code setting at tt, only used to size a run."""
+    return 3.0e9 * 1.13 ** leg * (1 + 0.24 * cap / CAP_MAX) * (1 + 0.025 * (fine - FINE_MID) / FINE_MID)
+
+
+def _check_codes(leg, cap, fine):
+    for name, value, top in (("leg", leg, LEGS - 1), ("cap", cap, CAP_MAX), ("fine", fine, FINE_MAX)):
+        if int(value) != value or not 0 <= value <= top:
+            raise ValueError(f"{name} = {value} is not a code from 0 to {top}")
+
+
+def measure(design, workdir, leg, cap, fine, seed=None, fguess=None, cycles=CYCLES, fromrest=False,
+            window=0.9):
+    """Frequency (Hz) and power of each block (W) at one code setting.
+
+    seed None is the nominal netlist; a seed switches on the threshold offsets and fixes
+    their draw. fguess sets the time step and the run length; a run that ends before its
+    last edge is repeated once with more time.
+    """
+    _check_codes(leg, cap, fine)
+    workdir = pathlib.Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / "seed.sp").write_text(f".option seed={1 if seed is None else int(seed)}\n")
+    fguess = fguess or guess(leg, cap, fine)
+    start = _cpu()
+
+    for attempt, span in enumerate((window, window / 1.5)):
+        params = {"leg": leg, "cap": cap, "fine": fine, "mis": 0 if seed is None else 1,
+                  "fguess": f"{fguess:.6g}", "window": f"{span:.4g}", "ncycles": cycles,
+                  "fromrest": int(bool(fromrest))}
+        try:
+            values = ngspice.run(BENCH, workdir, design, params=params, expected=FIGURES)
+            break
+        except ngspice.SimError as error:
+            if attempt or "out of interval" not in str(error):
+                raise
+
+    frequency = values["dco_freq"]
+    if not math.isfinite(frequency) or frequency <= 0:
+        raise DcoError(f"frequency {frequency} at leg {leg}, cap {cap}, fine {fine}")
+    return {"f_hz": frequency, "dco_w": values["dco_power"], "outbuf_w": values["outbuf_power"],
+            "divbuf_w": values["divbuf_power"], "cpu_s": _cpu() - start}
+
+
+def band_overlap_pct(bands, window=WINDOW_HZ):
+    """Least overlap of adjacent bands, in percent of the wider band of each pair.
+
+    bands holds (low, high) in Hz in leg order. A pair counts when both of its bands
+    reach into window; a gap between them gives a negative overlap.
+    """
+    bands = list(bands)
+    if len(bands) < 2:
+        raise DcoError(f"need two bands or more, got {len(bands)}")
+    for number, band in enumerate(bands):
+        if len(band) != 2:
+            raise DcoError(f"band {number} is {band!r}, not a (low, high) pair")
+        low, high = (float(edge) for edge in band)
+        if not (math.isfinite(low) and math.isfinite(high)) or not 0 < low < high:
+            raise DcoError(f"band {number} runs from {low} to {high}")
+
+    overlaps = []
+    for (low1, high1), (low2, high2) in zip(bands, bands[1:]):
+        if all(high >= window[0] and low <= window[1] for low, high in ((low1, high1), (low2, high2))):
+            shared = min(high1, high2) - max(low1, low2)
+            overlaps.append(100 * shared / max(high1 - low1, high2 - low2))
+    if not overlaps:
+        raise DcoError("no pair of adjacent bands reaches into the window")
+    return min(overlaps)
+
+
+def worst_overlap(overlaps):
+    """The least of several overlap figures, with the key that gave it."""
+    overlaps = dict(overlaps)
+    if not overlaps:
+        raise DcoError("no overlap figures")
+    for key, value in overlaps.items():
+        if not math.isfinite(float(value)):
+            raise DcoError(f"overlap for {key} is {value}")
+    key = min(overlaps, key=lambda name: float(overlaps[name]))
+    return key, float(overlaps[key])
+
+
+def _ends(design, workdir, seed=None, cycles=CYCLES, scale=1.0):
+    """(low, high) of every leg's band at mid fine code, and the CPU time."""
+    ends, cpu = [], 0.0
+    for leg in range(LEGS):
+        pair = []
+        for cap in (0, CAP_MAX):
+            result = measure(design, workdir / f"l{leg}c{cap}", leg, cap, FINE_MID, seed=seed,
+                             fguess=scale * guess(leg, cap, FINE_MID), cycles=cycles)
+            pair.append(result["f_hz"])
+            cpu += result["cpu_s"]
+        ends.append(tuple(pair))
+    return ends, cpu
+
+
+def _scale(design, workdir):
+    """Measured over guessed frequency at the slowest setting, from rest, to size later runs.
+
+    Starting from the stopped operating point also shows that the ring starts on en.
+    """
+    slow = measure(design, workdir, 0, 0, 0, fromrest=True, window=0.6)
+    return slow, slow["f_hz"] / guess(0, 0, 0)
+
+
+def bands(design, workdir):
+    """Band table and the range and overlap figures at this corner."""
+    workdir = pathlib.Path(workdir)
+    start = _cpu()
+    slow, scale = _scale(design, workdir / "nominal" / "fmin")
+    ends, _ = _ends(design, workdir / "nominal", scale=scale)
+    fast = measure(design, workdir / "nominal" / "fmax", LEGS - 1, CAP_MAX, FINE_MAX,
+                   fguess=scale * guess(LEGS - 1, CAP_MAX, FINE_MAX))
+
+    widths = [high - low for low, high in ends]
+    widest = widths.index(max(widths))
+    pair_guess = scale * guess(widest, 16, FINE_MID)
+    mid = {}
+    for cap, fine in ((15, FINE_MID), (16, FINE_MID), (15, 0), (15, FINE_MAX)):
+        mid[cap, fine] = measure(design, workdir / "nominal" / f"l{widest}c{cap}f{fine}", widest, cap,
+                                 fine, fguess=pair_guess)["f_hz"]
+    step = widths[widest] / CAP_MAX
+    carry = mid[16, FINE_MID] - mid[15, FINE_MID]
+    fine_span = mid[15, FINE_MAX] - mid[15, 0]
+
+    overlaps = {"nominal": band_overlap_pct(ends)}
+    seed_ends = {}
+    for seed in SEEDS:
+        seed_ends[seed], _ = _ends(design, workdir / f"seed{seed}", seed=seed, cycles=SEED_CYCLES,
+                                   scale=scale)
+        overlaps[f"seed{seed}"] = band_overlap_pct(seed_ends[seed])
+    worst_key, worst = worst_overlap(overlaps)
+
+    lowest = min([slow["f_hz"]] + [low for low, _ in ends])
+    highest = max([fast["f_hz"]] + [high for _, high in ends])
+    return {
+        "dco_fmin_ghz": lowest / 1e9,
+        "dco_fmax_ghz": highest / 1e9,
+        "dco_overlap_pct": worst,
+        "overlap_worst_of": worst_key,
+        "overlap_pct": overlaps,
+        "bands_hz": ends,
+        "seed_bands_hz": seed_ends,
+        "widest_leg": widest,
+        "cap_step_hz": step,
+        "carry_step_hz": carry,
+        "fine_span_hz": fine_span,
+        "fine_span_steps": fine_span / step,
+        "fine_span_carries": fine_span / carry if carry > 0 else math.inf,
+        "carry_monotonic": carry > 0,
+        "cpu_s": _cpu() - start,
+    }
+
+
+def _inverse_position(low, high, f_target):
+    """Cap code where f_target falls in a band, taking the load as linear in the code."""
+    return CAP_MAX * (1 / low - 1 / f_target) / (1 / low - 1 / high)
+
+
+def preset(design, workdir, f_target, table=None):
+    """Codes nearest f_target with fine near mid-code, the local fine gain and cap step.
+
+    table is the bands_hz list from bands(); without it the band ends are measured here.
+    """
+    workdir = pathlib.Path(workdir)
+    start = _cpu()
+    if table is None:
+        _, scale = _scale(design, workdir / "fmin")
+        table, _ = _ends(design, workdir / "ends", scale=scale)
+
+    positions = {leg: _inverse_position(low, high, f_target) for leg, (low, high) in enumerate(table)}
+    inside = {leg: x for leg, x in positions.items() if 0 <= x <= CAP_MAX}
+    if not inside:
+        raise DcoError(f"no band reaches {f_target / 1e9:.4g} GHz")
+    leg = min(inside, key=lambda key: abs(inside[key] - CAP_MAX / 2))
+    cap = int(round(inside[leg]))
+    runs = {}
+
+    def at(cap_code, fine_code):
+        run = workdir / f"l{leg}c{cap_code}f{fine_code}"
+        runs[cap_code, fine_code] = measure(design, run, leg, cap_code, fine_code, fguess=0.97 * f_target)
+        return runs[cap_code, fine_code]["f_hz"]
+
+    mids = {cap: at(cap, FINE_MID)}
+    neighbour = cap + 1 if mids[cap] < f_target else cap - 1
+    if 0 <= neighbour <= CAP_MAX:
+        mids[neighbour] = at(neighbour, FINE_MID)
+        cap = min(mids, key=lambda code: abs(mids[code] - f_target))
+    if len(mids) < 2:
+        other = cap - 1 if cap == CAP_MAX else cap + 1
+        mids[other] = at(other, FINE_MID)
+    cap_step = abs(max(mids.values()) - min(mids.values()))
+
+    low, high = at(cap, 16), at(cap, 48)
+    kfine = (high - low) / 32
+    if kfine <= 0:
+        raise DcoError(f"fine gain {kfine:.4g} Hz per LSB at leg {leg}, cap {cap}")
+    fine = int(round(FINE_MID + (f_target - mids[cap]) / kfine))
+    if not 16 <= fine <= 48:
+        raise DcoError(f"fine code {fine} for {f_target / 1e9:.4g} GHz is outside 16 to 48")
+    frequency = runs[cap, fine]["f_hz"] if (cap, fine) in runs else at(cap, fine)
+    return {"leg": leg, "cap": cap, "fine": fine, "f_hz": frequency, "kfine_hz": kfine,
+            "cap_step_hz": cap_step, "f_target_hz": f_target, "error_hz": frequency - f_target,
+            **{key: runs[cap, fine][key] for key in ("dco_w", "outbuf_w", "divbuf_w")},
+            "cpu_s": _cpu() - start}
+
+
+def fine_quadratic(f0, f32, f64):
+    """Coefficients (a, b, c) of f = a + b F + c F^2 through fine codes 0, 32 and 64."""
+    values = (float(f0), float(f32), float(f64))
+    if not all(math.isfinite(value) and value > 0 for value in values):
+        raise DcoError(f"frequencies {values} are not all positive and finite")
+    c = (values[2] - 2 * values[1] + values[0]) / (2 * FINE_MID ** 2)
+    b = (values[1] - values[0]) / FINE_MID - c * FINE_MID
+    return values[0], b, c
+
+
+def fit(design, workdir, leg, cap):
+    """Frequency at fine 0, 32 and 64 and the quadratic through them, f = a + b F + c F^2."""
+    workdir = pathlib.Path(workdir)
+    fguess = guess(leg, cap, 0)
+    points = {fine: measure(design, workdir / f"f{fine}", leg, cap, fine, fguess=fguess)["f_hz"]
+              for fine in (0, FINE_MID, FINE_MAX)}
+    a, b, c = fine_quadratic(points[0], points[FINE_MID], points[FINE_MAX])
+    return {"leg": leg, "cap": cap, "f_hz": points, "a": a, "b": b, "c": c,
+            "kfine_mid_hz": b + 2 * c * FINE_MID}
+
+
+def tuning(design, workdir, leg_for_fine=2, cap_for_fine=16):
+    """Coarse f(leg, cap) at mid fine and f(fine) in one band, written to tuning.csv."""
+    workdir = pathlib.Path(workdir)
+    caps = list(range(0, CAP_MAX, 4)) + [CAP_MAX]
+    points = [(leg, cap, FINE_MID) for leg in range(LEGS) for cap in caps]
+    points += [(leg_for_fine, cap_for_fine, fine) for fine in range(0, FINE_MAX + 1, 8)]
+    rows = []
+    for leg, cap, fine in points:
+        result = measure(design, workdir / f"l{leg}c{cap}f{fine}", leg, cap, fine)
+        rows.append({"leg": leg, "cap": cap, "fine": fine, **{key: result[key] for key in
+                     ("f_hz", "dco_w", "outbuf_w", "divbuf_w")}})
+    path = workdir / "tuning.csv"
+    with open(path, "w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
+        writer.writeheader()
+        writer.writerows(rows)
+    return path

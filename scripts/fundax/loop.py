@@ -1,0 +1,416 @@
+"""The closed loop at 4.0 GHz: the settling run and the transistor run."""
+
+import math
+import pathlib
+import re
+
+import numpy as np
+
+from . import measure, ngspice
+
+ROOT = ngspice.ROOT
+COSIM = ROOT / "build" / "cosim"
+BEHAV = ROOT / "benches" / "behav"
+LIBRARIES = ("pll_ctrl.so", "divider_behav.so")
+STANDINS = ("tdc", "rtflop", "refbuf")
+
+F_REF = 250e6
+T_REF = 1 / F_REF
+DIVIDE = 16
+KP = 17
+KI = 10
+LOCK_WINDOW = 64
+LOCK_TOLERANCE = 1
+START_ERROR = 30e-12
+STEP_LSB = 5
+SETTLE_CYCLES = 300
+HOLD_CYCLES = 16
+STEP_CYCLES = 32
+
+# Planning numbers, used until the divider and TDC benches hand theirs over. Only the
+# TDC stand-in uses tdc_offset_s, the delay of its first stage.
+PLANNING = {
+    "div_first": 16,
+    "div_delay_s": 30e-12,
+    "tdc_lsb_s": 8e-12,
+    "tdc_offset_s": 10e-12,
+}
+
+# bench timing
+REF_DELAY = 1e-9
+REF_EDGE = 30e-12
+T_RESET = 0.5e-9
+T_ENABLE = 6e-9
+# The TDC stand-in reads DIV and REFB through bridges, which add up to one time step
+# of jitter, so it needs a finer step than the transistor TDC.
+SETTLE_MAX_STEP = 2e-12
+STANDIN_MAX_STEP = 1e-12
+TRAN_MAX_STEP = 4e-12
+CALIBRATION_CYCLES = 16
+CALIBRATION_TRIES = 4
+CALIBRATION_MOVE = 12
+CALIBRATION_TOLERANCE = 2e-12
+
+INCLUDE = re.compile(r'^\s*\.include\s+"?([^"\s]+)"?\s*$', re.IGNORECASE)
+
+
+class LoopError(RuntimeError):
+    """A loop run that could not be set up or read."""
+
+
+class _Waves(dict):
+    """Vectors by name, with the supply and the deck's printed figures beside them."""
+
+    vdd = None
+    figures = None
+
+    def __missing__(self, name):
+        raise LoopError(f"no vector {name!r} in the record")
+
+
+class _Netlist(ngspice.Design):
+    """The design's header and cells, with stand-ins and parents that exist."""
+
+    def __init__(self, design, netlist, parents):
+        super().__init__(design.header, netlist, design.corner)
+        self.parents = parents
+
+    def corner_include(self):
+        lines = [f'.include "{self.header}"', f'.include "{self.netlist}"']
+        lines += [f'.include "{parent}"' for parent in self.parents]
+        return "\n".join(lines) + "\n"
+
+
+def _cells(design, workdir, standins=()):
+    """Copy the design's cell list, with stand-ins for the leaves named and none for missing ones.
+
+    A missing leaf that the deck uses then fails the run as an unknown subcircuit.
+    """
+    used = []
+    missing = []
+    lines = []
+    for line in pathlib.Path(design.netlist).read_text().splitlines():
+        match = INCLUDE.match(line)
+        if match:
+            cell = pathlib.Path(match.group(1)).stem
+            if cell in standins:
+                line = f'.include "{BEHAV / f"{cell}.sp"}"'
+                used.append(cell)
+            elif not pathlib.Path(match.group(1)).exists():
+                missing.append(cell)
+                continue
+        lines.append(line)
+    netlist = pathlib.Path(workdir) / "loop_cells.spice"
+    netlist.write_text("\n".join(lines) + "\n")
+    parents = []
+    for parent in ngspice.PARENTS:
+        path = ROOT / "analog" / f"{parent}.sp"
+        if path.exists():
+            parents.append(path)
+        else:
+            missing.append(parent)
+    return _Netlist(design, netlist, parents), used, missing
+
+
+def _link_libraries(workdir):
+    for name in LIBRARIES:
+        library = COSIM / name
+        if not library.exists():
+            raise LoopError(f"{library} is missing; build it with make cosim")
+        link = pathlib.Path(workdir) / name
+        if link.is_symlink() or link.exists():
+            link.unlink()
+        link.symlink_to(library)
+
+
+def _number(preset, key):
+    if key not in preset:
+        raise LoopError(f"preset has no {key!r} (have {', '.join(sorted(preset))})")
+    value = float(preset[key])
+    if not math.isfinite(value):
+        raise LoopError(f"preset {key} is {value}")
+    return value
+
+
+def response(kp, ki, latency=1, late=0.15, f_ref=F_REF):
+    """Closed-loop -3 dB bandwidth (Hz) and peaking (dB) of the normalised PI loop.
+
+    kp and ki act on the TDC error in units where the loop gain g is 1. The code
+    reaches the DCO latency cycles after its comparison plus a share late of the next
+    cycle, which is the CKR delay after REFB.
+    """
+    frequency = np.logspace(3, math.log10(0.499 * f_ref), 6000)
+    z = np.exp(2j * np.pi * frequency / f_ref)
+    delay = ((1 - late) / z + late / z ** 2) / z ** latency
+    open_loop = (kp + ki / (1 - 1 / z)) * delay / (1 - 1 / z)
+    gain_db = 20 * np.log10(np.abs(open_loop / (1 + open_loop)))
+    below = np.nonzero(gain_db < -3)[0]
+    if not len(below):
+        raise LoopError("closed loop never falls 3 dB below its DC gain")
+    return float(frequency[below[0]]), float(max(gain_db.max(), 0.0))
+
+
+def gain_code(f_hz, kfine_hz, tdc_lsb_s, divide=DIVIDE):
+    """GAIN register value, 1/g in 1/16, where g is TDC LSB per fine LSB per cycle."""
+    g = divide * kfine_hz / f_hz ** 2 / tdc_lsb_s
+    if g <= 0:
+        raise LoopError(f"loop gain g = {g:.3g} is not positive")
+    code = round(16 / g)
+    if not 1 <= code <= 255:
+        raise LoopError(f"1/g = {1 / g:.3g} does not fit the GAIN register")
+    return code
+
+
+def _params(design, preset, numbers):
+    leg, cap, fine = (int(_number(preset, key)) for key in ("leg", "cap", "fine"))
+    if not (0 <= leg <= 3 and 0 <= cap <= 31 and 0 <= fine <= 64):
+        raise LoopError(f"preset codes leg {leg}, cap {cap}, fine {fine} out of range")
+    f_hz = _number(preset, "f_hz")
+    kfine_hz = _number(preset, "kfine_hz")
+    return {
+        "fref": F_REF, "ref_delay": REF_DELAY, "ref_edge": REF_EDGE,
+        "ref_shift": 0, "shift_time": 1, "ref_step": 0, "step_time": 1,
+        "t_reset": T_RESET, "t_enable": T_ENABLE,
+        "preset_band": leg * 32 + cap, "preset_fine": fine, "divide": DIVIDE,
+        "preset_gain": gain_code(f_hz, kfine_hz, numbers["tdc_lsb_s"]), "kp": KP, "ki": KI,
+        "dco_f": f_hz, "dco_kfine": kfine_hz, "dco_fine0": fine,
+        "div_first": int(numbers["div_first"]), "div_delay": numbers["div_delay_s"],
+        "tdc_lsb": numbers["tdc_lsb_s"], "tdc_offset": numbers["tdc_offset_s"],
+    }
+
+
+def _numbers(preset):
+    """Divider and TDC figures from the preset, or the planning ones, named in the log."""
+    numbers = {}
+    for key, value in PLANNING.items():
+        if key in preset:
+            numbers[key] = _number(preset, key)
+        else:
+            numbers[key] = value
+            print(f"# loop: {key} = {value:.6g} is a planning number, not a bench figure", flush=True)
+    return numbers
+
+
+def _read(path):
+    """Waveforms of a wrdata file, keeping the last row of each repeated time point.
+
+    Event-driven steps repeat a time point, which measure.read_wrdata refuses.
+    """
+    path = pathlib.Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise LoopError(f"cannot read {path}: {error}") from error
+    if len(lines) < 3:
+        raise LoopError(f"{path} holds no waveform")
+    kept = [lines[0]]
+    last = None
+    for line in lines[1:]:
+        try:
+            time = float(line.split(maxsplit=1)[0])
+        except (ValueError, IndexError) as error:
+            raise LoopError(f"{path}: unreadable row {line[:40]!r}") from error
+        if last is not None and time <= last:
+            if time < last:
+                raise LoopError(f"{path}: time runs backwards at {time:.6g}")
+            kept[-1] = line
+        else:
+            kept.append(line)
+        last = time
+    clean = path.with_suffix(".clean")
+    clean.write_text("\n".join(kept) + "\n")
+    return _Waves(measure.read_wrdata(clean))
+
+
+def _edges(waves, name, direction=+1):
+    return measure.crossings(waves["time"], waves[name], waves.vdd / 2, direction)
+
+
+def _release(waves):
+    """Time of the ALIGN release: the last fall of sync."""
+    falls = _edges(waves, "v(sync)", -1)
+    if len(falls) < 2:
+        raise LoopError(f"sync fell {len(falls)} time(s); expected START and ALIGN")
+    return falls[-1]
+
+
+def _first_comparison(waves):
+    """Release time, first DIV edge after it and the REFB edge that samples it."""
+    release = _release(waves)
+    div = _edges(waves, "v(div)")
+    refb = _edges(waves, "v(refb)")
+    div = div[div > release]
+    if not len(div):
+        raise LoopError("no DIV edge after the ALIGN release")
+    following = refb[refb > div[0]]
+    if not len(following):
+        raise LoopError("no REFB edge after the first DIV edge")
+    return release, div[0], following[0]
+
+
+def _per_cycle(waves, first_ref):
+    """Error and fine code read just before each REFB edge, for the edges from first_ref on."""
+    refb = _edges(waves, "v(refb)")
+    refb = refb[refb >= first_ref - 1e-12]
+    times = refb[1:] - 1e-12
+    times = times[times < waves["time"][-1]]
+    errors = measure.sample_at(waves["time"], waves["v(phase_error)"], times)
+    codes = measure.sample_at(waves["time"], waves["v(fine_code)"], times)
+    for name, values in (("error", errors), ("fine code", codes)):
+        if np.any(np.abs(values - np.round(values)) > 0.05):
+            raise LoopError(f"{name} read between bridge levels")
+    return refb, np.round(errors), np.round(codes)
+
+
+def _check_band(waves, band, after):
+    held = waves["v(band_code)"][waves["time"] > after]
+    if not len(held) or np.any(np.abs(held - band) > 0.05):
+        raise LoopError(f"band code left its preset {band} after the release")
+
+
+def _start(run, params, lsb, error):
+    """Set ref_shift so that the first TDC comparison after ALIGN is error from the lock point.
+
+    The lock point (the middle of code 8) is found from the TDC's own reading of the
+    first comparison in short runs, to within half an LSB. Returns the lock point as a
+    DIV-to-REFB interval.
+    """
+    params["ref_shift"] = 0.0
+    params["shift_time"] = 1
+    for _ in range(CALIBRATION_TRIES):
+        waves = run(CALIBRATION_CYCLES)
+        release, div_first, ref_first = _first_comparison(waves)
+        first_error = _per_cycle(waves, ref_first)[1][0]
+        interval = ref_first - div_first
+        if abs(first_error) < 8:
+            break
+        params["ref_shift"] -= np.sign(first_error) * CALIBRATION_MOVE * lsb
+    else:
+        raise LoopError(f"first TDC comparison still saturated after {CALIBRATION_TRIES} runs")
+
+    lock_point = interval - first_error * lsb
+    params["ref_shift"] += lock_point + error - interval
+    cycle = round((release - REF_DELAY) / T_REF)
+    params["shift_time"] = REF_DELAY + (cycle + 0.75) * T_REF
+    return lock_point, cycle
+
+
+def _runner(deck, workdir, netlist, params, extras, record):
+    vdd = netlist.corner.vdd
+
+    def run(cycles):
+        params["t_stop"] = cycles * T_REF
+        figures = ngspice.run(deck, workdir, netlist, params, [f"{record}_done"], extras)
+        waves = _read(pathlib.Path(workdir) / f"{record}.dat")
+        waves.vdd = vdd
+        waves.figures = figures
+        return waves
+
+    return run
+
+
+def settle(design, workdir, preset, standins=()):
+    """Settling run from preset codes with a 30 ps reference phase error.
+
+    Returns locked (1 or 0), and when locked the reference cycles from the first TDC
+    comparison to the end of the lock window and the measured starting error in ps.
+    """
+    workdir = pathlib.Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    netlist, used, _ = _cells(design, workdir, standins)
+    if used:
+        print(f"# settle: behavioural stand-ins for {', '.join(used)}", flush=True)
+    _link_libraries(workdir)
+    numbers = _numbers(preset)
+    params = _params(design, preset, numbers)
+    params["t_max"] = STANDIN_MAX_STEP if "tdc" in used else SETTLE_MAX_STEP
+    extras = [BEHAV / "dcodiv_behav.sp", ROOT / "benches" / "cosim" / "pll_logic.sp"]
+    run = _runner("benches/loop_settle.sp", workdir, netlist, params, extras, "settle")
+
+    lock_point, cycle = _start(run, params, numbers["tdc_lsb_s"], START_ERROR)
+    waves = run(cycle + 1 + SETTLE_CYCLES)
+
+    release, div_first, ref_first = _first_comparison(waves)
+    start = ref_first - div_first - lock_point
+    if abs(start - START_ERROR) > CALIBRATION_TOLERANCE:
+        raise LoopError(f"run started {start * 1e12:.1f} ps from the lock point, "
+                        f"not {START_ERROR * 1e12:.0f} ps")
+    _check_band(waves, params["preset_band"], release)
+
+    _, errors, _ = _per_cycle(waves, ref_first)
+    cycles = measure.lock_index(errors, LOCK_WINDOW, LOCK_TOLERANCE)
+    flagged = waves.figures["settle_locked"] > 0.5
+    if flagged != (cycles is not None):
+        raise LoopError(f"lock_detect says {int(flagged)} but the error sequence says "
+                        f"{int(cycles is not None)}")
+    if cycles is None:
+        return {"locked": 0}
+    return {"locked": 1, "cycles": cycles, "start_ps": float(start * 1e12)}
+
+
+def _devices(netlist, deck, extras):
+    texts = []
+    for line in pathlib.Path(netlist.netlist).read_text().splitlines():
+        match = INCLUDE.match(line)
+        if match:
+            texts.append(pathlib.Path(match.group(1)).read_text())
+    texts += [pathlib.Path(path).read_text() for path in list(netlist.parents) + list(extras)]
+    return ngspice.device_count((ROOT / deck).read_text(), texts)
+
+
+def transistor(design, workdir, preset):
+    """Transistor run started in lock, then a 5 LSB reference phase step.
+
+    Returns count_ok, sign_ok, fout_ghz and spur_dbc over the locked cycles, and the
+    step's overshoot and settling from DIV and REFB edge times.
+    """
+    workdir = pathlib.Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    netlist, _, missing = _cells(design, workdir)
+    if missing:
+        raise LoopError(f"no netlist for {', '.join(missing)}")
+    _link_libraries(workdir)
+    numbers = _numbers(preset)
+    lsb = numbers["tdc_lsb_s"]
+    params = _params(design, preset, numbers)
+    params["t_max"] = TRAN_MAX_STEP
+    deck = "benches/loop_tran.sp"
+    extras = [ROOT / "benches" / "cosim" / "pll_logic.sp"]
+    print(f"# tran: {_devices(netlist, deck, extras)} transistors", flush=True)
+    run = _runner(deck, workdir, netlist, params, extras, "tran")
+
+    # start in lock, then step the reference HOLD_CYCLES comparisons later
+    lock_point, cycle = _start(run, params, lsb, 0.0)
+    step_cycle = cycle + 1 + HOLD_CYCLES
+    step = STEP_LSB * lsb
+    params["ref_step"] = step
+    params["step_time"] = REF_DELAY + (step_cycle - 0.25) * T_REF
+    waves = run(step_cycle + STEP_CYCLES + 1)
+
+    release, div_first, ref_first = _first_comparison(waves)
+    start = ref_first - div_first - lock_point
+    if abs(start) > CALIBRATION_TOLERANCE:
+        raise LoopError(f"run started {start * 1e12:.1f} ps from the lock point, not in lock")
+    refb, _, codes = _per_cycle(waves, ref_first)
+    div = _edges(waves, "v(div)")
+    div = div[div > release]
+    count = min(len(div), len(refb))
+    div, refb = div[:count], refb[:count]
+    step_index = int(np.searchsorted(refb, params["step_time"]))
+    if step_index != HOLD_CYCLES or count < step_index + STEP_CYCLES // 2:
+        raise LoopError(f"step at comparison {step_index} of {count}, expected {HOLD_CYCLES}")
+
+    out = _edges(waves, "v(clkout)")
+    count_ok = measure.count_ok(out[(out >= div[0]) & (out <= div[-1])], div, DIVIDE)
+    sign_ok = measure.sign_ok(codes, step_index + 1, -1 if step > 0 else +1)
+
+    # the locked cycles before the step
+    window = (waves["time"] >= refb[0]) & (waves["time"] <= refb[step_index])
+    locked_out = out[(out >= refb[0]) & (out < refb[step_index])]
+    fout = measure.mean_frequency(locked_out)
+    spur = measure.spur_dbc(waves["time"][window], waves["v(clkout)"][window],
+                            DIVIDE * F_REF, F_REF)
+    response = measure.step_response(div, refb, step_index, step * 1e12)
+    return {"count_ok": int(count_ok), "sign_ok": int(sign_ok), "fout_ghz": fout / 1e9,
+            "spur_dbc": float(spur), "overshoot_pct": float(response["overshoot_pct"]),
+            "settle_cycles": float(response["settle_cycles"])}
