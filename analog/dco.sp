@@ -21,16 +21,16 @@ Nmp1 s1 ring vdd vdd pmos_lvt nfin=101 l=42n delvtrand={mis*agauss(0,0.025/sqrt(
 Nmpen s1 en vdd vdd pmos_lvt nfin=2 l=42n delvtrand={mis*agauss(0,0.025/sqrt(2),1)} $ holds the stage high while stopped, off when running
 Nmn1 s1 ring nen vss nmos_lvt nfin=101 l=42n delvtrand={mis*agauss(0,0.025/sqrt(101),1)} $ base drive
 Nmnen nen en vss vss nmos_lvt nfin=101 l=42n delvtrand={mis*agauss(0,0.025/sqrt(101),1)} $ series with the base pull-down
-Nmp1l0 p1l0 ring vdd vdd pmos_lvt nfin=26 l=42n delvtrand={mis*agauss(0,0.025/sqrt(26),1)} $ leg 0 adds about 14 % to the band
+Nmp1l0 p1l0 ring vdd vdd pmos_lvt nfin=26 l=42n delvtrand={mis*agauss(0,0.025/sqrt(26),1)} $ leg 0 raises the band about 16 %
 Nmp1s0 s1 legb0 p1l0 vdd pmos_lvt nfin=26 l=42n delvtrand={mis*agauss(0,0.025/sqrt(26),1)} $ switch at the node, same fins as the leg
 Nmn1s0 s1 legt0 n1l0 vss nmos_lvt nfin=26 l=42n delvtrand={mis*agauss(0,0.025/sqrt(26),1)} $ switch at the node, same fins as the leg
-Nmn1l0 n1l0 ring vss vss nmos_lvt nfin=26 l=42n delvtrand={mis*agauss(0,0.025/sqrt(26),1)} $ leg 0 adds about 14 % to the band
+Nmn1l0 n1l0 ring vss vss nmos_lvt nfin=26 l=42n delvtrand={mis*agauss(0,0.025/sqrt(26),1)} $ leg 0 raises the band about 16 %
 Nmp1l1 p1l1 ring vdd vdd pmos_lvt nfin=54 l=42n delvtrand={mis*agauss(0,0.025/sqrt(54),1)} $ leg 1, twice leg 0
 Nmp1s1 s1 legb1 p1l1 vdd pmos_lvt nfin=54 l=42n delvtrand={mis*agauss(0,0.025/sqrt(54),1)} $ switch at the node, same fins as the leg
 Nmn1s1 s1 legt1 n1l1 vss nmos_lvt nfin=54 l=42n delvtrand={mis*agauss(0,0.025/sqrt(54),1)} $ switch at the node, same fins as the leg
 Nmn1l1 n1l1 ring vss vss nmos_lvt nfin=54 l=42n delvtrand={mis*agauss(0,0.025/sqrt(54),1)} $ leg 1, twice leg 0
-Nmc1n vss s1 vss vss nmos_lvt nfin=158 l=168n delvtrand={mis*agauss(0,0.025/sqrt(158),1)} $ fixed load, bank is a quarter of the node
-Nmc1p vdd s1 vdd vdd pmos_lvt nfin=158 l=168n delvtrand={mis*agauss(0,0.025/sqrt(158),1)} $ fixed load for the low half of the swing
+Nmc1p d1 s1 vdd vdd pmos_lvt nfin=165 l=168n delvtrand={mis*agauss(0,0.025/sqrt(165),1)} $ dummy load, keeps the cap bank near a quarter of the node
+Nmc1n d1 s1 vss vss nmos_lvt nfin=165 l=168n delvtrand={mis*agauss(0,0.025/sqrt(165),1)} $ as above
 Xc1b0 s1 cap0 vdd vss xnorcap nf=5 mis={mis}
 Xc1b1 s1 cap1 vdd vss xnorcap nf=9 mis={mis}
 Xc1b2 s1 cap2 vdd vss xnorcap nf=17 mis={mis}
@@ -53,16 +53,16 @@ Xf60 s1 fine60 vdd vss xnorcap nf=2 mis={mis}
 * stage 2
 Nmp2 s2 s1 vdd vdd pmos_lvt nfin=101 l=42n delvtrand={mis*agauss(0,0.025/sqrt(101),1)} $ base drive, sets the lowest band with the fixed load
 Nmn2 s2 s1 vss vss nmos_lvt nfin=101 l=42n delvtrand={mis*agauss(0,0.025/sqrt(101),1)} $ base drive
-Nmp2l0 p2l0 s1 vdd vdd pmos_lvt nfin=26 l=42n delvtrand={mis*agauss(0,0.025/sqrt(26),1)} $ leg 0 adds about 14 % to the band
+Nmp2l0 p2l0 s1 vdd vdd pmos_lvt nfin=26 l=42n delvtrand={mis*agauss(0,0.025/sqrt(26),1)} $ leg 0 raises the band about 16 %
 Nmp2s0 s2 legb0 p2l0 vdd pmos_lvt nfin=26 l=42n delvtrand={mis*agauss(0,0.025/sqrt(26),1)} $ switch at the node, same fins as the leg
 Nmn2s0 s2 legt0 n2l0 vss nmos_lvt nfin=26 l=42n delvtrand={mis*agauss(0,0.025/sqrt(26),1)} $ switch at the node, same fins as the leg
-Nmn2l0 n2l0 s1 vss vss nmos_lvt nfin=26 l=42n delvtrand={mis*agauss(0,0.025/sqrt(26),1)} $ leg 0 adds about 14 % to the band
+Nmn2l0 n2l0 s1 vss vss nmos_lvt nfin=26 l=42n delvtrand={mis*agauss(0,0.025/sqrt(26),1)} $ leg 0 raises the band about 16 %
 Nmp2l1 p2l1 s1 vdd vdd pmos_lvt nfin=54 l=42n delvtrand={mis*agauss(0,0.025/sqrt(54),1)} $ leg 1, twice leg 0
 Nmp2s1 s2 legb1 p2l1 vdd pmos_lvt nfin=54 l=42n delvtrand={mis*agauss(0,0.025/sqrt(54),1)} $ switch at the node, same fins as the leg
 Nmn2s1 s2 legt1 n2l1 vss nmos_lvt nfin=54 l=42n delvtrand={mis*agauss(0,0.025/sqrt(54),1)} $ switch at the node, same fins as the leg
 Nmn2l1 n2l1 s1 vss vss nmos_lvt nfin=54 l=42n delvtrand={mis*agauss(0,0.025/sqrt(54),1)} $ leg 1, twice leg 0
-Nmc2n vss s2 vss vss nmos_lvt nfin=158 l=168n delvtrand={mis*agauss(0,0.025/sqrt(158),1)} $ fixed load, bank is a quarter of the node
-Nmc2p vdd s2 vdd vdd pmos_lvt nfin=158 l=168n delvtrand={mis*agauss(0,0.025/sqrt(158),1)} $ fixed load for the low half of the swing
+Nmc2p d2 s2 vdd vdd pmos_lvt nfin=165 l=168n delvtrand={mis*agauss(0,0.025/sqrt(165),1)} $ dummy load, keeps the cap bank near a quarter of the node
+Nmc2n d2 s2 vss vss nmos_lvt nfin=165 l=168n delvtrand={mis*agauss(0,0.025/sqrt(165),1)} $ as above
 Xc2b0 s2 cap0 vdd vss xnorcap nf=5 mis={mis}
 Xc2b1 s2 cap1 vdd vss xnorcap nf=9 mis={mis}
 Xc2b2 s2 cap2 vdd vss xnorcap nf=17 mis={mis}
@@ -85,16 +85,16 @@ Xf61 s2 fine61 vdd vss xnorcap nf=2 mis={mis}
 * stage 3
 Nmp3 s3 s2 vdd vdd pmos_lvt nfin=101 l=42n delvtrand={mis*agauss(0,0.025/sqrt(101),1)} $ base drive, sets the lowest band with the fixed load
 Nmn3 s3 s2 vss vss nmos_lvt nfin=101 l=42n delvtrand={mis*agauss(0,0.025/sqrt(101),1)} $ base drive
-Nmp3l0 p3l0 s2 vdd vdd pmos_lvt nfin=26 l=42n delvtrand={mis*agauss(0,0.025/sqrt(26),1)} $ leg 0 adds about 14 % to the band
+Nmp3l0 p3l0 s2 vdd vdd pmos_lvt nfin=26 l=42n delvtrand={mis*agauss(0,0.025/sqrt(26),1)} $ leg 0 raises the band about 16 %
 Nmp3s0 s3 legb0 p3l0 vdd pmos_lvt nfin=26 l=42n delvtrand={mis*agauss(0,0.025/sqrt(26),1)} $ switch at the node, same fins as the leg
 Nmn3s0 s3 legt0 n3l0 vss nmos_lvt nfin=26 l=42n delvtrand={mis*agauss(0,0.025/sqrt(26),1)} $ switch at the node, same fins as the leg
-Nmn3l0 n3l0 s2 vss vss nmos_lvt nfin=26 l=42n delvtrand={mis*agauss(0,0.025/sqrt(26),1)} $ leg 0 adds about 14 % to the band
+Nmn3l0 n3l0 s2 vss vss nmos_lvt nfin=26 l=42n delvtrand={mis*agauss(0,0.025/sqrt(26),1)} $ leg 0 raises the band about 16 %
 Nmp3l1 p3l1 s2 vdd vdd pmos_lvt nfin=54 l=42n delvtrand={mis*agauss(0,0.025/sqrt(54),1)} $ leg 1, twice leg 0
 Nmp3s1 s3 legb1 p3l1 vdd pmos_lvt nfin=54 l=42n delvtrand={mis*agauss(0,0.025/sqrt(54),1)} $ switch at the node, same fins as the leg
 Nmn3s1 s3 legt1 n3l1 vss nmos_lvt nfin=54 l=42n delvtrand={mis*agauss(0,0.025/sqrt(54),1)} $ switch at the node, same fins as the leg
 Nmn3l1 n3l1 s2 vss vss nmos_lvt nfin=54 l=42n delvtrand={mis*agauss(0,0.025/sqrt(54),1)} $ leg 1, twice leg 0
-Nmc3n vss s3 vss vss nmos_lvt nfin=158 l=168n delvtrand={mis*agauss(0,0.025/sqrt(158),1)} $ fixed load, bank is a quarter of the node
-Nmc3p vdd s3 vdd vdd pmos_lvt nfin=158 l=168n delvtrand={mis*agauss(0,0.025/sqrt(158),1)} $ fixed load for the low half of the swing
+Nmc3p d3 s3 vdd vdd pmos_lvt nfin=165 l=168n delvtrand={mis*agauss(0,0.025/sqrt(165),1)} $ dummy load, keeps the cap bank near a quarter of the node
+Nmc3n d3 s3 vss vss nmos_lvt nfin=165 l=168n delvtrand={mis*agauss(0,0.025/sqrt(165),1)} $ as above
 Xc3b0 s3 cap0 vdd vss xnorcap nf=5 mis={mis}
 Xc3b1 s3 cap1 vdd vss xnorcap nf=9 mis={mis}
 Xc3b2 s3 cap2 vdd vss xnorcap nf=17 mis={mis}
@@ -117,16 +117,16 @@ Xf62 s3 fine62 vdd vss xnorcap nf=2 mis={mis}
 * stage 4
 Nmp4 s4 s3 vdd vdd pmos_lvt nfin=101 l=42n delvtrand={mis*agauss(0,0.025/sqrt(101),1)} $ base drive, sets the lowest band with the fixed load
 Nmn4 s4 s3 vss vss nmos_lvt nfin=101 l=42n delvtrand={mis*agauss(0,0.025/sqrt(101),1)} $ base drive
-Nmp4l0 p4l0 s3 vdd vdd pmos_lvt nfin=26 l=42n delvtrand={mis*agauss(0,0.025/sqrt(26),1)} $ leg 0 adds about 14 % to the band
+Nmp4l0 p4l0 s3 vdd vdd pmos_lvt nfin=26 l=42n delvtrand={mis*agauss(0,0.025/sqrt(26),1)} $ leg 0 raises the band about 16 %
 Nmp4s0 s4 legb0 p4l0 vdd pmos_lvt nfin=26 l=42n delvtrand={mis*agauss(0,0.025/sqrt(26),1)} $ switch at the node, same fins as the leg
 Nmn4s0 s4 legt0 n4l0 vss nmos_lvt nfin=26 l=42n delvtrand={mis*agauss(0,0.025/sqrt(26),1)} $ switch at the node, same fins as the leg
-Nmn4l0 n4l0 s3 vss vss nmos_lvt nfin=26 l=42n delvtrand={mis*agauss(0,0.025/sqrt(26),1)} $ leg 0 adds about 14 % to the band
+Nmn4l0 n4l0 s3 vss vss nmos_lvt nfin=26 l=42n delvtrand={mis*agauss(0,0.025/sqrt(26),1)} $ leg 0 raises the band about 16 %
 Nmp4l1 p4l1 s3 vdd vdd pmos_lvt nfin=54 l=42n delvtrand={mis*agauss(0,0.025/sqrt(54),1)} $ leg 1, twice leg 0
 Nmp4s1 s4 legb1 p4l1 vdd pmos_lvt nfin=54 l=42n delvtrand={mis*agauss(0,0.025/sqrt(54),1)} $ switch at the node, same fins as the leg
 Nmn4s1 s4 legt1 n4l1 vss nmos_lvt nfin=54 l=42n delvtrand={mis*agauss(0,0.025/sqrt(54),1)} $ switch at the node, same fins as the leg
 Nmn4l1 n4l1 s3 vss vss nmos_lvt nfin=54 l=42n delvtrand={mis*agauss(0,0.025/sqrt(54),1)} $ leg 1, twice leg 0
-Nmc4n vss s4 vss vss nmos_lvt nfin=158 l=168n delvtrand={mis*agauss(0,0.025/sqrt(158),1)} $ fixed load, bank is a quarter of the node
-Nmc4p vdd s4 vdd vdd pmos_lvt nfin=158 l=168n delvtrand={mis*agauss(0,0.025/sqrt(158),1)} $ fixed load for the low half of the swing
+Nmc4p d4 s4 vdd vdd pmos_lvt nfin=165 l=168n delvtrand={mis*agauss(0,0.025/sqrt(165),1)} $ dummy load, keeps the cap bank near a quarter of the node
+Nmc4n d4 s4 vss vss nmos_lvt nfin=165 l=168n delvtrand={mis*agauss(0,0.025/sqrt(165),1)} $ as above
 Xc4b0 s4 cap0 vdd vss xnorcap nf=5 mis={mis}
 Xc4b1 s4 cap1 vdd vss xnorcap nf=9 mis={mis}
 Xc4b2 s4 cap2 vdd vss xnorcap nf=17 mis={mis}
@@ -149,16 +149,16 @@ Xf63 s4 fine63 vdd vss xnorcap nf=2 mis={mis}
 * stage 5
 Nmp5 ring s4 vdd vdd pmos_lvt nfin=101 l=42n delvtrand={mis*agauss(0,0.025/sqrt(101),1)} $ base drive, sets the lowest band with the fixed load
 Nmn5 ring s4 vss vss nmos_lvt nfin=101 l=42n delvtrand={mis*agauss(0,0.025/sqrt(101),1)} $ base drive
-Nmp5l0 p5l0 s4 vdd vdd pmos_lvt nfin=26 l=42n delvtrand={mis*agauss(0,0.025/sqrt(26),1)} $ leg 0 adds about 14 % to the band
+Nmp5l0 p5l0 s4 vdd vdd pmos_lvt nfin=26 l=42n delvtrand={mis*agauss(0,0.025/sqrt(26),1)} $ leg 0 raises the band about 16 %
 Nmp5s0 ring legb0 p5l0 vdd pmos_lvt nfin=26 l=42n delvtrand={mis*agauss(0,0.025/sqrt(26),1)} $ switch at the node, same fins as the leg
 Nmn5s0 ring legt0 n5l0 vss nmos_lvt nfin=26 l=42n delvtrand={mis*agauss(0,0.025/sqrt(26),1)} $ switch at the node, same fins as the leg
-Nmn5l0 n5l0 s4 vss vss nmos_lvt nfin=26 l=42n delvtrand={mis*agauss(0,0.025/sqrt(26),1)} $ leg 0 adds about 14 % to the band
+Nmn5l0 n5l0 s4 vss vss nmos_lvt nfin=26 l=42n delvtrand={mis*agauss(0,0.025/sqrt(26),1)} $ leg 0 raises the band about 16 %
 Nmp5l1 p5l1 s4 vdd vdd pmos_lvt nfin=54 l=42n delvtrand={mis*agauss(0,0.025/sqrt(54),1)} $ leg 1, twice leg 0
 Nmp5s1 ring legb1 p5l1 vdd pmos_lvt nfin=54 l=42n delvtrand={mis*agauss(0,0.025/sqrt(54),1)} $ switch at the node, same fins as the leg
 Nmn5s1 ring legt1 n5l1 vss nmos_lvt nfin=54 l=42n delvtrand={mis*agauss(0,0.025/sqrt(54),1)} $ switch at the node, same fins as the leg
 Nmn5l1 n5l1 s4 vss vss nmos_lvt nfin=54 l=42n delvtrand={mis*agauss(0,0.025/sqrt(54),1)} $ leg 1, twice leg 0
-Nmc5n vss ring vss vss nmos_lvt nfin=158 l=168n delvtrand={mis*agauss(0,0.025/sqrt(158),1)} $ fixed load, bank is a quarter of the node
-Nmc5p vdd ring vdd vdd pmos_lvt nfin=158 l=168n delvtrand={mis*agauss(0,0.025/sqrt(158),1)} $ fixed load for the low half of the swing
+Nmc5p d5 ring vdd vdd pmos_lvt nfin=165 l=168n delvtrand={mis*agauss(0,0.025/sqrt(165),1)} $ dummy load, keeps the cap bank near a quarter of the node
+Nmc5n d5 ring vss vss nmos_lvt nfin=165 l=168n delvtrand={mis*agauss(0,0.025/sqrt(165),1)} $ as above
 Xc5b0 ring cap0 vdd vss xnorcap nf=5 mis={mis}
 Xc5b1 ring cap1 vdd vss xnorcap nf=9 mis={mis}
 Xc5b2 ring cap2 vdd vss xnorcap nf=17 mis={mis}
@@ -183,6 +183,11 @@ Cws2 s2 vss {wiremult*cwire}
 Cws3 s3 vss {wiremult*cwire}
 Cws4 s4 vss {wiremult*cwire}
 Cwring ring vss {wiremult*cwire}
+Cwd1 d1 vss {wiremult*cwire}
+Cwd2 d2 vss {wiremult*cwire}
+Cwd3 d3 vss {wiremult*cwire}
+Cwd4 d4 vss {wiremult*cwire}
+Cwd5 d5 vss {wiremult*cwire}
 Cwnen nen vss {wiremult*cwire}
 Cwlegb0 legb0 vss {wiremult*cwire}
 Cwlegb1 legb1 vss {wiremult*cwire}

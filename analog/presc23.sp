@@ -33,7 +33,7 @@ Nm6nc b    clk  n6   vss nmos_lvt nfin=1 l=42n delvtrand={mis*agauss(0,0.025/sqr
 Nm6ny n6   y2   vss vss nmos_lvt nfin=1 l=42n delvtrand={mis*agauss(0,0.025/sqrt(1),1)} $ as above
 Nm6s  b    sync vss vss nmos_lvt nfin=1 l=42n delvtrand={mis*agauss(0,0.025/sqrt(1),1)} $ as above for b
 
-* output buffer
+* output buffer, PCLK = a, high for one input period
 Nm7p  ab   a    vdd vdd pmos_lvt nfin=2 l=42n delvtrand={mis*agauss(0,0.025/sqrt(2),1)} $ taper from a into the output stage
 Nm7n  ab   a    vss vss nmos_lvt nfin=2 l=42n delvtrand={mis*agauss(0,0.025/sqrt(2),1)} $ as above
 Nm8p  out  ab   vdd vdd pmos_lvt nfin=6 l=42n delvtrand={mis*agauss(0,0.025/sqrt(6),1)} $ PCLK fans out to every counter flop and rtflop

@@ -7,7 +7,7 @@ Nmp2 n2 n1 vdd vdd pmos_lvt nfin=4 l=21n $ fanout about 2 to sharpen the edge
 Nmn2 n2 n1 vss vss nmos_lvt nfin=4 l=21n $ balanced with the pmos
 Nmp3 n3 n2 vdd vdd pmos_lvt nfin=10 l=21n $ fanout 2.5
 Nmn3 n3 n2 vss vss nmos_lvt nfin=10 l=21n $ balanced with the pmos
-Nmp4 out n3 vdd vdd pmos_lvt nfin=24 l=21n $ drives the 18 sense cores, rtflop and the logic clock with a 10 ps edge
+Nmp4 out n3 vdd vdd pmos_lvt nfin=24 l=21n $ drives the 16 sense cores, rtflop and the logic clock with an edge near 10 ps
 Nmn4 out n3 vss vss nmos_lvt nfin=24 l=21n $ balanced with the pmos
 Cwn1 n1 vss {wiremult*cwire}
 Cwn2 n2 vss {wiremult*cwire}

@@ -1,7 +1,8 @@
 * Retiming flop, REFB sampled on the PCLK falling edge
 .subckt rtflop vdd vss d ck q mis=0
 
-* local clock, inverted so that the flop samples on the PCLK falling edge
+* local clock, inverted so that the flop samples on the PCLK falling edge, one input
+* period after the rising edge on which swallow counts
 Nmcp  ckb  ck   vdd vdd pmos_lvt nfin=1 l=42n delvtrand={mis*agauss(0,0.025/sqrt(1),1)} $ drives four clock gates, minimum
 Nmcn  ckb  ck   vss vss nmos_lvt nfin=1 l=42n delvtrand={mis*agauss(0,0.025/sqrt(1),1)} $ as above
 

@@ -1,6 +1,10 @@
 * Pulse-swallow counter, P = 7 and S = N - 14
 .subckt swallow vdd vss pclk s0 s1 s2 sync mc div cnt0 cnt1 cnt2 cnt3 cnt4 mis=0
 
+* cnt[2:0] counts 0 to 6 in binary on PCLK rising edges. cnt[4:3] steps on the edge that
+* wraps it to 0, which also raises DIV. Sync holds count 6, DIV count 3 and DIV low, so the
+* first PCLK edge after the release gives 0, 0 and DIV high.
+
 * Every flop is a plain TSPC stage whose last node holds the complement of its bit, and a
 * static inverter drives the true bit. The next-state logic stays static in front of the
 * flops because stack nodes inside a merged first stage charge-share into it.

@@ -57,7 +57,7 @@ Cwmid2 mid2 vss {wiremult*cwire}
 * near vdd/2 and all flops see the same input common mode.
 Nmsplitn strue start vdd vss nmos_slvt nfin=5 l=42n $ wide so the true path is as fast as the weak inverter below
 Nmsplitp strue start vss vdd pmos_slvt nfin=5 l=42n $ pmos half of the pass gate
-Nmsplitinvp scomp start vdd vdd pmos_slvt nfin=1 l=42n $ one fin slows the complement path to match the pass gate (taps within 1 ps at tt)
+Nmsplitinvp scomp start vdd vdd pmos_slvt nfin=1 l=42n $ one fin slows the complement path to match the pass gate
 Nmsplitinvn scomp start vss vss nmos_slvt nfin=1 l=42n $ one fin, as the pmos
 Cwstrue strue vss {wiremult*cwire}
 Cwscomp scomp vss {wiremult*cwire}
@@ -79,6 +79,7 @@ Xs12 t11 t12 vdd vss tdc_stage mis={mis}
 Xs13 t12 t13 vdd vss tdc_stage mis={mis}
 Xs14 t13 t14 vdd vss tdc_stage mis={mis}
 Xs15 t14 t15 vdd vss tdc_stage mis={mis}
+* stage 16 only loads tap 15
 Xs16 t15 t16 vdd vss tdc_stage mis={mis}
 
 * complement chain
@@ -98,9 +99,9 @@ Xc12 c11 c12 vdd vss tdc_stage mis={mis}
 Xc13 c12 c13 vdd vss tdc_stage mis={mis}
 Xc14 c13 c14 vdd vss tdc_stage mis={mis}
 Xc15 c14 c15 vdd vss tdc_stage mis={mis}
+* stage 16 only loads tap 15
 Xc16 c15 c16 vdd vss tdc_stage mis={mis}
 
-* Stage 16 of each chain only loads tap 15 like every other tap.
 
 * Each flop compares tap k of both chains. The falling one of the pair goes to the positive
 * input, so odd flops take the pair swapped and give q from the other latch side. Every

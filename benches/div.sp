@@ -8,15 +8,11 @@ Vdiv  vdiv  0 {vdd}
 Vrt   vrt   0 {vdd}
 Vaux  vaux  0 {vdd}
 
-* input clock through a stand-in for divbuf
+* input clock with real edges through divbuf, on its own rail
 Vclk  clksrc 0 pulse(0 {vdd} 0 15p 15p {0.5/fin-15p} {1/fin})
 Rclk  clksrc clkin {rspread*200}
-Nsb1p clkmid clkin vaux vaux pmos_lvt nfin=2 l=42n
-Nsb1n clkmid clkin 0    0    nmos_lvt nfin=2 l=42n
-Nsb2p clk    clkmid vaux vaux pmos_lvt nfin=4 l=42n
-Nsb2n clk    clkmid 0    0    nmos_lvt nfin=4 l=42n
-Cwclkmid clkmid 0 {wiremult*cwire}
-Cwclk    clk    0 {wiremult*cwire}
+Xbuf  vaux 0 clkin clk divbuf
+Cwclk clk 0 {wiremult*cwire}
 
 * division ratio and sync from the logic
 Vs0   s0src 0 {sbit0*vdd}
@@ -63,12 +59,14 @@ Cwcnt3 cnt3 0 {2*wiremult*cwire}
 Cwcnt4 cnt4 0 {2*wiremult*cwire}
 Cwckr  ckr  0 {2*wiremult*cwire}
 
+* No operating point, because the TSPC stack nodes have no DC path and the solver fails
+* at -40 C. Sync is high from time zero and forces the start state before the release.
 .tran {tstep} {tstop} uic
 
 * DIV period, duty and delay from the first two edges after release
-.meas tran div_rise1 when v(div)={vdd/2} rise=1
-.meas tran div_rise2 when v(div)={vdd/2} rise=2
-.meas tran div_fall1 when v(div)={vdd/2} fall=1
+.meas tran div_rise1 when v(div)={vdd/2} rise=1 td={tsync}
+.meas tran div_rise2 when v(div)={vdd/2} rise=2 td={tsync}
+.meas tran div_fall1 when v(div)={vdd/2} fall=1 td={tsync}
 .meas tran div_cycles param='(div_rise2-div_rise1)*fin'
 .meas tran div_duty param='(div_fall1-div_rise1)/(div_rise2-div_rise1)'
 .meas tran clk_rise1 when v(clk)={vdd/2} rise=1 td={tsync}
@@ -85,6 +83,7 @@ set wr_singlescale
 set wr_vecnames
 run
 wrdata div_waves.txt v(clk) v(pclk) v(div) v(sync) v(mc)
+* batch mode would run the analysis again after this block
 quit
 .endc
 .end

@@ -7,12 +7,14 @@ Fundax transistor run: every analog block on transistors, logic in d_cosim
 * supply
 Vdd vdd 0 {vdd}
 
-* Reference with real edges. It switches between copies of one pulse train in
-* their low phase, to move the edges by ref_shift after shift_time and by a
-* further ref_step after step_time.
+* Reference with real edges. It switches in the low phase from the nominal pulse
+* train to a shifted one at shift_time and to a stepped one at step_time. The later
+* trains start at their first edge in use (shift_delay and step_delay), because
+* their breakpoints would otherwise change every time step before the switch and
+* with it the ring's phase at the ALIGN release.
 Vnominal ref_nominal 0 PULSE(0 {vdd} {ref_delay} {ref_edge} {ref_edge} {tref/2-ref_edge} {tref})
-Vshifted ref_shifted 0 PULSE(0 {vdd} {ref_delay+ref_shift} {ref_edge} {ref_edge} {tref/2-ref_edge} {tref})
-Vstepped ref_stepped 0 PULSE(0 {vdd} {ref_delay+ref_shift+ref_step} {ref_edge} {ref_edge} {tref/2-ref_edge} {tref})
+Vshifted ref_shifted 0 PULSE(0 {vdd} {shift_delay} {ref_edge} {ref_edge} {tref/2-ref_edge} {tref})
+Vstepped ref_stepped 0 PULSE(0 {vdd} {step_delay} {ref_edge} {ref_edge} {tref/2-ref_edge} {tref})
 Bsource ref_source 0 V = time < {shift_time} ? v(ref_nominal) : (time < {step_time} ? v(ref_shifted) : v(ref_stepped))
 Rsource ref_source ref_pin {ref_rs}
 Cpin ref_pin 0 {ref_cp}

@@ -6,15 +6,11 @@ Fundax retiming testbench: cnt against CKR over a sweep of REFB phases
 Vdiv  vdiv  0 {vdd}
 Vaux  vaux  0 {vdd}
 
-* input clock through a stand-in for divbuf
+* input clock with real edges through divbuf, on its own rail
 Vclk  clksrc 0 pulse(0 {vdd} 0 15p 15p {0.5/fin-15p} {1/fin})
 Rclk  clksrc clkin {rspread*200}
-Nsb1p clkmid clkin vaux vaux pmos_lvt nfin=2 l=42n
-Nsb1n clkmid clkin 0    0    nmos_lvt nfin=2 l=42n
-Nsb2p clk    clkmid vaux vaux pmos_lvt nfin=4 l=42n
-Nsb2n clk    clkmid 0    0    nmos_lvt nfin=4 l=42n
-Cwclkmid clkmid 0 {wiremult*cwire}
-Cwclk    clk    0 {wiremult*cwire}
+Xbuf  vaux 0 clkin clk divbuf
+Cwclk clk 0 {wiremult*cwire}
 
 * division ratio and sync
 Vs0   s0src 0 {sbit0*vdd}
@@ -70,6 +66,8 @@ Cwckr1 ckr1 0 {2*wiremult*cwire}
 Cwckr2 ckr2 0 {2*wiremult*cwire}
 Cwckr3 ckr3 0 {2*wiremult*cwire}
 
+* No operating point, because the TSPC stack nodes have no DC path and the solver fails
+* at -40 C. Sync is high from time zero and forces the start state before the release.
 .tran {tstep} {tstop} uic
 
 * each rtflop must have made CKR edges to the end of the run
@@ -83,6 +81,7 @@ set wr_singlescale
 set wr_vecnames
 run
 wrdata retime_waves.txt v(pclk) v(cnt0) v(cnt1) v(cnt2) v(cnt3) v(cnt4) v(ckr0) v(ckr1) v(ckr2) v(ckr3)
+* batch mode would run the analysis again after this block
 quit
 .endc
 .end

@@ -26,8 +26,8 @@ def square(t, rises, falls):
     return VDD * v
 
 
-def divided(n, period, delay_pclk, delay_div, release_edge=3, periods=3):
-    """Ideal divide-by-n waveforms: PCLK from alternating /2 and /3 steps, DIV every 7 PCLK."""
+def divided(n, period, delay_pclk, delay_div, release_edge=3, periods=3, glitch=None):
+    """Ideal divide-by-n waveforms, sync falling a quarter period before the release edge."""
     t = np.arange(0, (release_edge + 2 + periods * n) * period, 0.25 * PS)
     clock = np.arange(release_edge + 2 + periods * n) * period
     lengths = [3 if k < n - 14 else 2 for k in range(7)]
@@ -38,10 +38,14 @@ def divided(n, period, delay_pclk, delay_div, release_edge=3, periods=3):
             pclk.append(clock[edge] + delay_pclk)
             edge += length
     div.append(clock[edge] + delay_pclk + delay_div)
+    div_falls = list(np.array(div[:-1]) + period * n / 2)
+    if glitch is not None:
+        div, div_falls = [glitch] + div, [glitch + 10 * PS] + div_falls
     waves = Waveforms(time=t,
                       **{"v(clk)": square(t, clock, clock + period / 2),
                          "v(pclk)": square(t, pclk, np.array(pclk) + period),
-                         "v(div)": square(t, div, np.array(div[:-1]) + period * n / 2)})
+                         "v(div)": square(t, div, div_falls),
+                         "v(sync)": VDD - square(t, [clock[release_edge] - period / 4], [])})
     return waves, clock
 
 
@@ -107,7 +111,7 @@ def test_start_cycles():
 def test_division_known_answer(n):
     period = 1 / 5.7e9
     waves, clock = divided(n, period, 25 * PS, 45 * PS)
-    result = divider.division(waves, n, VDD / 2, clock[2] + period / 4)
+    result = divider.division(waves, n, VDD / 2)
     assert result["cycles"] == [n, n, n]
     assert result["exact"]
     assert result["delay_ps"] == pytest.approx(70, abs=0.1)
@@ -117,16 +121,33 @@ def test_division_known_answer(n):
 def test_division_catches_a_wrong_count():
     period = 1 / 5.7e9
     waves, clock = divided(16, period, 25 * PS, 45 * PS)
-    result = divider.division(waves, 15, VDD / 2, clock[2] + period / 4)
+    result = divider.division(waves, 15, VDD / 2)
     assert result["cycles"] == [16, 16, 16]
     assert not result["exact"]
+
+
+def test_division_drops_edges_before_release():
+    period = 1 / 5.7e9
+    waves, clock = divided(16, period, 25 * PS, 45 * PS, glitch=10 * PS)
+    assert divider.division(waves, 16, VDD / 2)["cycles"] == [16, 16, 16]
+    waves["v(sync)"] = np.full_like(waves["time"], VDD)
+    with pytest.raises(MeasureError):
+        divider.division(waves, 16, VDD / 2)
+
+
+def test_division_counts_start_from_the_sync_pin():
+    period = 1 / 5.7e9
+    waves, clock = divided(16, period, 25 * PS, 45 * PS, release_edge=5)
+    assert divider.division(waves, 16, VDD / 2)["start_cycles"] == 1
+    waves["v(sync)"] = VDD - square(waves["time"], [clock[3] - period / 4], [])
+    assert divider.division(waves, 16, VDD / 2)["start_cycles"] == 3
 
 
 def test_division_needs_two_periods():
     period = 1 / 5.7e9
     waves, clock = divided(16, period, 25 * PS, 45 * PS, periods=1)
     with pytest.raises(MeasureError):
-        divider.division(waves, 16, VDD / 2, clock[2] + period / 4)
+        divider.division(waves, 16, VDD / 2)
 
 
 def test_division_needs_every_vector():
@@ -134,7 +155,7 @@ def test_division_needs_every_vector():
     waves, clock = divided(16, period, 25 * PS, 45 * PS)
     del waves["v(pclk)"]
     with pytest.raises(MeasureError):
-        divider.division(waves, 16, VDD / 2, clock[2] + period / 4)
+        divider.division(waves, 16, VDD / 2)
 
 
 # Setup and hold at the sample edges
@@ -175,8 +196,8 @@ def test_sample_margins_refuse_bad_input():
         divider.sample_margins(np.array([150, 140]) * PS, np.array([100, 200]) * PS)
 
 
-def test_retime_figures_known_answer():
-    # cnt changes 40 ps after each PCLK rise, CKR rises 30 ps after each PCLK fall
+def retimed(glitch=None):
+    """cnt changes 40 ps after each PCLK rise, and CKR rises 30 ps after each PCLK fall."""
     period = 200 * PS
     t = np.arange(0, 4000 * PS, 0.25 * PS)
     rises = np.arange(2, 18) * period
@@ -190,9 +211,29 @@ def test_retime_figures_known_answer():
         waves[f"v(cnt{bit})"] = square(t, rises[start] + 40 * PS, rises[stop] + 40 * PS)
     for k in range(4):
         ckr = falls[k::4] + 30 * PS
+        if glitch is not None and k == 0:
+            ckr = np.concatenate([[glitch], ckr])
         waves[f"v(ckr{k})"] = square(t, ckr, ckr + period)
-    result = divider.retime_figures(waves, VDD / 2)
+    return waves
+
+
+def test_retime_figures_known_answer():
+    result = divider.retime_figures(retimed(), VDD / 2, 0.0)
     assert result["setup_ps"] == pytest.approx(90, abs=0.1)
     assert result["hold_ps"] == pytest.approx(110, abs=0.1)
     assert result["margin_ps"] == pytest.approx(90, abs=0.1)
     assert result["ckr_delay_max_ps"] == pytest.approx(30, abs=0.1)
+
+
+def test_retime_figures_drop_edges_before_release():
+    waves = retimed(glitch=20 * PS)
+    assert divider.retime_figures(waves, VDD / 2, 100 * PS)["margin_ps"] == pytest.approx(90, abs=0.1)
+    with pytest.raises(MeasureError):
+        divider.retime_figures(waves, VDD / 2, 0.0)
+
+
+def test_retime_figures_need_every_flop():
+    waves = retimed()
+    del waves["v(ckr3)"]
+    with pytest.raises(MeasureError):
+        divider.retime_figures(waves, VDD / 2, 0.0)

@@ -121,6 +121,20 @@ def test_first_comparison_pairs_first_div_after_release():
     assert ref_first - div_first == pytest.approx(70e-12, abs=1e-12)
 
 
+def test_first_comparison_skips_a_div_edge_at_the_release():
+    waves, refb = _record([70e-12, 60e-12], [1, 0])
+    t = waves["time"]
+    waves["v(div)"] = np.maximum(waves["v(div)"], _square(t, [10.3e-9], 1.5e-9))
+    _, div_first, ref_first = loop._first_comparison(waves)
+    assert ref_first - div_first == pytest.approx(70e-12, abs=1e-12)
+
+
+def test_pairs_take_the_last_div_edge_before_each_refb_edge():
+    waves, refb = _record([70e-12, 60e-12, 50e-12], [1, 0, -1])
+    ref, div = loop._pairs(waves, refb[3] + 5e-12)
+    assert np.allclose(ref[:3] - div[:3], [70e-12, 60e-12, 50e-12], atol=1e-12)
+
+
 def test_per_cycle_reads_error_before_next_edge():
     waves, refb = _record([70e-12, 60e-12, 50e-12, 40e-12], [2, -3, 1, 0])
     _, errors, codes = loop._per_cycle(waves, refb[3])

@@ -16,7 +16,7 @@ FINE_MID = 32
 SEEDS = range(1, 11)
 WINDOW_HZ = (3.5e9, 4.5e9)
 CYCLES = 4
-SEED_CYCLES = 3
+SEED_CYCLES = 2
 
 
 class DcoError(ValueError):
@@ -29,8 +29,9 @@ def _cpu():
 
 
 def guess(leg, cap, fine):
-    """Rough frequency of a code setting at tt, only used to size a run."""
-    return 3.0e9 * 1.13 ** leg * (1 + 0.24 * cap / CAP_MAX) * (1 + 0.025 * (fine - FINE_MID) / FINE_MID)
+    """Rough frequency of a code setting at tt, used to size runs and to start a preset."""
+    span = 0.29 - 0.016 * leg
+    return 2.97e9 * (1 + 0.159 * leg) * (1 + span * cap / CAP_MAX) * (1 + 0.013 * (fine - FINE_MID) / FINE_MID)
 
 
 def _check_codes(leg, cap, fine):
@@ -111,23 +112,17 @@ def worst_overlap(overlaps):
 
 
 def _ends(design, workdir, seed=None, cycles=CYCLES, scale=1.0):
-    """(low, high) of every leg's band at mid fine code, and the CPU time."""
-    ends, cpu = [], 0.0
-    for leg in range(LEGS):
-        pair = []
-        for cap in (0, CAP_MAX):
-            result = measure(design, workdir / f"l{leg}c{cap}", leg, cap, FINE_MID, seed=seed,
-                             fguess=scale * guess(leg, cap, FINE_MID), cycles=cycles)
-            pair.append(result["f_hz"])
-            cpu += result["cpu_s"]
-        ends.append(tuple(pair))
-    return ends, cpu
+    """(low, high) of every leg's band at mid fine code."""
+    return [tuple(measure(design, workdir / f"l{leg}c{cap}", leg, cap, FINE_MID, seed=seed,
+                          fguess=scale * guess(leg, cap, FINE_MID), cycles=cycles)["f_hz"]
+                  for cap in (0, CAP_MAX))
+            for leg in range(LEGS)]
 
 
 def _scale(design, workdir):
-    """Measured over guessed frequency at the slowest setting, from rest, to size later runs.
+    """Measured over guessed frequency at the slowest setting, to size later runs.
 
-    Starting from the stopped operating point also shows that the ring starts on en.
+    This run starts from a stopped ring, so it also shows that the ring starts on en.
     """
     slow = measure(design, workdir, 0, 0, 0, fromrest=True, window=0.6)
     return slow, slow["f_hz"] / guess(0, 0, 0)
@@ -138,7 +133,7 @@ def bands(design, workdir):
     workdir = pathlib.Path(workdir)
     start = _cpu()
     slow, scale = _scale(design, workdir / "nominal" / "fmin")
-    ends, _ = _ends(design, workdir / "nominal", scale=scale)
+    ends = _ends(design, workdir / "nominal", scale=scale)
     fast = measure(design, workdir / "nominal" / "fmax", LEGS - 1, CAP_MAX, FINE_MAX,
                    fguess=scale * guess(LEGS - 1, CAP_MAX, FINE_MAX))
 
@@ -156,8 +151,8 @@ def bands(design, workdir):
     overlaps = {"nominal": band_overlap_pct(ends)}
     seed_ends = {}
     for seed in SEEDS:
-        seed_ends[seed], _ = _ends(design, workdir / f"seed{seed}", seed=seed, cycles=SEED_CYCLES,
-                                   scale=scale)
+        seed_ends[seed] = _ends(design, workdir / f"seed{seed}", seed=seed, cycles=SEED_CYCLES,
+                                scale=scale)
         overlaps[f"seed{seed}"] = band_overlap_pct(seed_ends[seed])
     worst_key, worst = worst_overlap(overlaps)
 
@@ -187,39 +182,52 @@ def _inverse_position(low, high, f_target):
     return CAP_MAX * (1 / low - 1 / f_target) / (1 / low - 1 / high)
 
 
+def _guessed_band(leg, scale):
+    return scale * guess(leg, 0, FINE_MID), scale * guess(leg, CAP_MAX, FINE_MID)
+
+
 def preset(design, workdir, f_target, table=None):
     """Codes nearest f_target with fine near mid-code, the local fine gain and cap step.
 
-    table is the bands_hz list from bands(); without it the band ends are measured here.
+    The leg is the one that puts f_target nearest the middle of its band, from table
+    (the bands_hz list of bands()) or else from the rough guess scaled to this corner.
+    The cap code is then walked to the nearest one on measured frequencies.
     """
     workdir = pathlib.Path(workdir)
     start = _cpu()
     if table is None:
         _, scale = _scale(design, workdir / "fmin")
-        table, _ = _ends(design, workdir / "ends", scale=scale)
+        table = [_guessed_band(leg, scale) for leg in range(LEGS)]
 
     positions = {leg: _inverse_position(low, high, f_target) for leg, (low, high) in enumerate(table)}
-    inside = {leg: x for leg, x in positions.items() if 0 <= x <= CAP_MAX}
+    inside = {leg: x for leg, x in positions.items() if -1 <= x <= CAP_MAX + 1}
     if not inside:
         raise DcoError(f"no band reaches {f_target / 1e9:.4g} GHz")
     leg = min(inside, key=lambda key: abs(inside[key] - CAP_MAX / 2))
-    cap = int(round(inside[leg]))
     runs = {}
 
     def at(cap_code, fine_code):
-        run = workdir / f"l{leg}c{cap_code}f{fine_code}"
-        runs[cap_code, fine_code] = measure(design, run, leg, cap_code, fine_code, fguess=0.97 * f_target)
+        if (cap_code, fine_code) not in runs:
+            run = workdir / f"l{leg}c{cap_code}f{fine_code}"
+            runs[cap_code, fine_code] = measure(design, run, leg, cap_code, fine_code,
+                                                fguess=0.97 * f_target)
         return runs[cap_code, fine_code]["f_hz"]
 
-    mids = {cap: at(cap, FINE_MID)}
-    neighbour = cap + 1 if mids[cap] < f_target else cap - 1
-    if 0 <= neighbour <= CAP_MAX:
-        mids[neighbour] = at(neighbour, FINE_MID)
-        cap = min(mids, key=lambda code: abs(mids[code] - f_target))
-    if len(mids) < 2:
-        other = cap - 1 if cap == CAP_MAX else cap + 1
-        mids[other] = at(other, FINE_MID)
-    cap_step = abs(max(mids.values()) - min(mids.values()))
+    cap = min(max(int(round(inside[leg])), 0), CAP_MAX)
+    for _ in range(4):
+        here = at(cap, FINE_MID)
+        neighbour = min(max(cap + (1 if here < f_target else -1), 0), CAP_MAX)
+        if neighbour == cap:
+            neighbour = cap - 1 if cap == CAP_MAX else cap + 1
+        step = abs(at(neighbour, FINE_MID) - here)
+        jump = int(round((f_target - here) / step)) if step > 0 else 0
+        if abs(jump) <= 1:
+            break
+        cap = min(max(cap + jump, 0), CAP_MAX)
+    mids = {code: runs[code, FINE_MID]["f_hz"] for code, fine in runs if fine == FINE_MID}
+    cap = min(mids, key=lambda code: abs(mids[code] - f_target))
+    other = min((code for code in mids if code != cap), key=lambda code: abs(code - cap))
+    cap_step = abs(mids[other] - mids[cap]) / abs(other - cap)
 
     low, high = at(cap, 16), at(cap, 48)
     kfine = (high - low) / 32
@@ -228,7 +236,7 @@ def preset(design, workdir, f_target, table=None):
     fine = int(round(FINE_MID + (f_target - mids[cap]) / kfine))
     if not 16 <= fine <= 48:
         raise DcoError(f"fine code {fine} for {f_target / 1e9:.4g} GHz is outside 16 to 48")
-    frequency = runs[cap, fine]["f_hz"] if (cap, fine) in runs else at(cap, fine)
+    frequency = at(cap, fine)
     return {"leg": leg, "cap": cap, "fine": fine, "f_hz": frequency, "kfine_hz": kfine,
             "cap_step_hz": cap_step, "f_target_hz": f_target, "error_hz": frequency - f_target,
             **{key: runs[cap, fine][key] for key in ("dco_w", "outbuf_w", "divbuf_w")},

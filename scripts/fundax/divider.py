@@ -90,11 +90,21 @@ def _edges(waves, name, level, direction=+1):
     return measure.crossings(waves["time"], waves[name], level, direction)
 
 
-def division(waves, n, level, release):
-    """Cycles per DIV period, launch delays and start-up from div_waves.txt."""
+def division(waves, n, level):
+    """Cycles per DIV period, launch delays and start-up from div_waves.txt.
+
+    The release is the last falling edge of sync at the pins. PCLK and DIV edges before it
+    are dropped, because the benches start without an operating point and the outputs can
+    twitch while the supplies settle.
+    """
+    releases = _edges(waves, "v(sync)", level, -1)
+    if len(releases) == 0:
+        raise MeasureError("sync never falls")
+    release = releases[-1]
     clock = _edges(waves, "v(clk)", level)
     pclk = _edges(waves, "v(pclk)", level)
     div = _edges(waves, "v(div)", level)
+    pclk, div = pclk[pclk > release], div[div > release]
     cycles = measure.cycles_per_period(clock, div)
     if len(cycles) < 2:
         raise MeasureError(f"{len(cycles)} DIV period(s) in the record, expected 2")
@@ -120,7 +130,7 @@ def count(design, workdir, n, f_in, release_phase=0.25):
                   **s_bits(n))
     figures = ngspice.run("benches/div.sp", workdir, design, params,
                           expected=["div_cycles", "div_duty", "div_delay", "div_power_uw", "rt_power_uw"])
-    result = division(measure.read_wrdata(workdir / "div_waves.txt"), n, design.corner.vdd / 2, release)
+    result = division(measure.read_wrdata(workdir / "div_waves.txt"), n, design.corner.vdd / 2)
 
     # The deck folds its delay into one input period, so the two agree only below a period.
     delay = result["delay_ps"] * 1e-12
@@ -150,14 +160,15 @@ def counts(design, workdir, f_top=F_TOP):
     }
 
 
-def retime_figures(waves, level, flops=4):
-    """Setup and hold of every cnt bit at the CKR rising edges in retime_waves.txt."""
+def retime_figures(waves, level, release, flops=4):
+    """Setup and hold of every cnt bit at the CKR rising edges after the release (see division)."""
     changes = np.concatenate([_edges(waves, f"v(cnt{bit})", level, direction)
                               for bit in range(5) for direction in (+1, -1)])
     pclk_falls = _edges(waves, "v(pclk)", level, -1)
     setup, hold, samples, ckr_delay = [], [], 0, []
     for k in range(flops):
         ckr = _edges(waves, f"v(ckr{k})", level)
+        ckr = ckr[ckr > release]
         result = sample_margins(ckr, changes)
         setup.append(result["setup"])
         hold.append(result["hold"])
@@ -191,7 +202,7 @@ def retime(design, workdir, n=18, f_in=F_RETIME, periods=12):
                   dref=step / 4, tstop=first + periods * (6 * period + step) + 2 * period, **s_bits(n))
     ngspice.run("benches/retime.sp", workdir, design, params,
                 expected=[f"ckr{k}_last" for k in range(4)])
-    return retime_figures(measure.read_wrdata(workdir / "retime_waves.txt"), design.corner.vdd / 2)
+    return retime_figures(measure.read_wrdata(workdir / "retime_waves.txt"), design.corner.vdd / 2, release)
 
 
 def retime_margin(design, workdir):

@@ -47,7 +47,7 @@ SETTLE_MAX_STEP = 2e-12
 STANDIN_MAX_STEP = 1e-12
 TRAN_MAX_STEP = 4e-12
 CALIBRATION_CYCLES = 16
-CALIBRATION_TRIES = 4
+CALIBRATION_TRIES = 3
 CALIBRATION_MOVE = 12
 CALIBRATION_TOLERANCE = 2e-12
 
@@ -169,7 +169,7 @@ def _params(design, preset, numbers):
     kfine_hz = _number(preset, "kfine_hz")
     return {
         "fref": F_REF, "ref_delay": REF_DELAY, "ref_edge": REF_EDGE,
-        "ref_shift": 0, "shift_time": 1, "ref_step": 0, "step_time": 1,
+        "shift_time": 1, "shift_delay": 1, "step_time": 1, "step_delay": 1,
         "t_reset": T_RESET, "t_enable": T_ENABLE,
         "preset_band": leg * 32 + cap, "preset_fine": fine, "divide": DIVIDE,
         "preset_gain": gain_code(f_hz, kfine_hz, numbers["tdc_lsb_s"]), "kp": KP, "ki": KI,
@@ -235,17 +235,28 @@ def _release(waves):
 
 
 def _first_comparison(waves):
-    """Release time, first DIV edge after it and the REFB edge that samples it."""
+    """Release time, the first REFB edge after it and the last DIV edge before that."""
     release = _release(waves)
-    div = _edges(waves, "v(div)")
     refb = _edges(waves, "v(refb)")
-    div = div[div > release]
-    if not len(div):
-        raise LoopError("no DIV edge after the ALIGN release")
-    following = refb[refb > div[0]]
+    following = refb[refb > release]
     if not len(following):
-        raise LoopError("no REFB edge after the first DIV edge")
-    return release, div[0], following[0]
+        raise LoopError("no REFB edge after the ALIGN release")
+    div = _edges(waves, "v(div)")
+    div = div[(div > release) & (div < following[0])]
+    if not len(div):
+        raise LoopError("no DIV edge between the ALIGN release and the next REFB edge")
+    return release, div[-1], following[0]
+
+
+def _pairs(waves, first_ref):
+    """REFB edges from first_ref on, each with the last DIV edge before it."""
+    refb = _edges(waves, "v(refb)")
+    refb = refb[refb >= first_ref - 1e-12]
+    div = _edges(waves, "v(div)")
+    index = np.searchsorted(div, refb) - 1
+    if np.any(index < 0):
+        raise LoopError("a REFB edge has no DIV edge before it")
+    return refb, div[index]
 
 
 def _per_cycle(waves, first_ref):
@@ -268,31 +279,58 @@ def _check_band(waves, band, after):
         raise LoopError(f"band code left its preset {band} after the release")
 
 
-def _start(run, params, lsb, error):
-    """Set ref_shift so that the first TDC comparison after ALIGN is error from the lock point.
+def _shift(params, cycle, shift):
+    """Move the reference edges from the one after source cycle `cycle` by shift."""
+    params["shift_time"] = REF_DELAY + (cycle + 0.75) * T_REF
+    params["shift_delay"] = REF_DELAY + (cycle + 1) * T_REF + shift
 
-    The lock point (the middle of code 8) is found from the TDC's own reading of the
-    first comparison in short runs, to within half an LSB. Returns the lock point as a
-    DIV-to-REFB interval.
+
+def _step(params, cycle, shift, step):
+    """Move the reference edges from source cycle `cycle` on by a further step."""
+    params["step_time"] = REF_DELAY + (cycle - 0.25) * T_REF
+    params["step_delay"] = REF_DELAY + cycle * T_REF + shift + step
+
+
+def _start(run, params, numbers, error):
+    """Shift the reference so that the first TDC comparison after ALIGN is error from the lock point.
+
+    The shift moves only the reference edges after the ALIGN release, so every run is
+    the same up to the release. The first run finds the DIV edge that REFB should meet,
+    using the planning lock point, and later runs read the TDC's own code there, which
+    fixes the lock point (the middle of code 8) to within half an LSB. Returns the lock
+    point as a DIV-to-REFB interval, the reference cycle of the release and the shift.
     """
-    params["ref_shift"] = 0.0
-    params["shift_time"] = 1
+    lsb = numbers["tdc_lsb_s"]
+    guess = numbers["tdc_offset_s"] + 8.5 * lsb
+    waves = run(CALIBRATION_CYCLES)
+    release = _release(waves)
+    cycle = round((release - REF_DELAY) / T_REF)
+    refb = _edges(waves, "v(refb)")
+    ref_first = refb[refb > release][0]
+    div = _edges(waves, "v(div)")
+    div = div[div > release]
+    if not len(div):
+        raise LoopError("no DIV edge after the ALIGN release")
+    shift = div[np.argmin(np.abs(div + guess - ref_first))] + guess - ref_first
+
     for _ in range(CALIBRATION_TRIES):
+        if abs(shift) > T_REF / 4:
+            raise LoopError(f"the first comparison needs a {shift * 1e12:.0f} ps reference shift")
+        _shift(params, cycle, shift)
         waves = run(CALIBRATION_CYCLES)
-        release, div_first, ref_first = _first_comparison(waves)
+        _, div_first, ref_first = _first_comparison(waves)
         first_error = _per_cycle(waves, ref_first)[1][0]
         interval = ref_first - div_first
         if abs(first_error) < 8:
             break
-        params["ref_shift"] -= np.sign(first_error) * CALIBRATION_MOVE * lsb
+        shift -= np.sign(first_error) * CALIBRATION_MOVE * lsb
     else:
         raise LoopError(f"first TDC comparison still saturated after {CALIBRATION_TRIES} runs")
 
     lock_point = interval - first_error * lsb
-    params["ref_shift"] += lock_point + error - interval
-    cycle = round((release - REF_DELAY) / T_REF)
-    params["shift_time"] = REF_DELAY + (cycle + 0.75) * T_REF
-    return lock_point, cycle
+    shift += lock_point + error - interval
+    _shift(params, cycle, shift)
+    return lock_point, cycle, shift
 
 
 def _runner(deck, workdir, netlist, params, extras, record):
@@ -327,7 +365,7 @@ def settle(design, workdir, preset, standins=()):
     extras = [BEHAV / "dcodiv_behav.sp", ROOT / "benches" / "cosim" / "pll_logic.sp"]
     run = _runner("benches/loop_settle.sp", workdir, netlist, params, extras, "settle")
 
-    lock_point, cycle = _start(run, params, numbers["tdc_lsb_s"], START_ERROR)
+    lock_point, cycle, _ = _start(run, params, numbers, START_ERROR)
     waves = run(cycle + 1 + SETTLE_CYCLES)
 
     release, div_first, ref_first = _first_comparison(waves)
@@ -380,28 +418,28 @@ def transistor(design, workdir, preset):
     run = _runner(deck, workdir, netlist, params, extras, "tran")
 
     # start in lock, then step the reference HOLD_CYCLES comparisons later
-    lock_point, cycle = _start(run, params, lsb, 0.0)
+    lock_point, cycle, shift = _start(run, params, numbers, 0.0)
     step_cycle = cycle + 1 + HOLD_CYCLES
     step = STEP_LSB * lsb
-    params["ref_step"] = step
-    params["step_time"] = REF_DELAY + (step_cycle - 0.25) * T_REF
+    _step(params, step_cycle, shift, step)
     waves = run(step_cycle + STEP_CYCLES + 1)
 
-    release, div_first, ref_first = _first_comparison(waves)
+    _, div_first, ref_first = _first_comparison(waves)
     start = ref_first - div_first - lock_point
     if abs(start) > CALIBRATION_TOLERANCE:
         raise LoopError(f"run started {start * 1e12:.1f} ps from the lock point, not in lock")
-    refb, _, codes = _per_cycle(waves, ref_first)
-    div = _edges(waves, "v(div)")
-    div = div[div > release]
-    count = min(len(div), len(refb))
-    div, refb = div[:count], refb[:count]
+    _, _, codes = _per_cycle(waves, ref_first)
+    refb, div = _pairs(waves, ref_first)
+    count = len(refb)
     step_index = int(np.searchsorted(refb, params["step_time"]))
     if step_index != HOLD_CYCLES or count < step_index + STEP_CYCLES // 2:
         raise LoopError(f"step at comparison {step_index} of {count}, expected {HOLD_CYCLES}")
 
     out = _edges(waves, "v(clkout)")
-    count_ok = measure.count_ok(out[(out >= div[0]) & (out <= div[-1])], div, DIVIDE)
+    every_div = _edges(waves, "v(div)")
+    every_div = every_div[every_div >= div[0]]
+    count_ok = measure.count_ok(out[(out >= every_div[0]) & (out <= every_div[-1])], every_div,
+                                DIVIDE)
     sign_ok = measure.sign_ok(codes, step_index + 1, -1 if step > 0 else +1)
 
     # the locked cycles before the step

@@ -149,7 +149,7 @@ def _child_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
-def characterise(design, workdir, seed=None, first_ps=-20.0, last_ps=140.0, step_ps=None):
+def characterise(design, workdir, seed=None, first_ps=-5.0, last_ps=130.0, step_ps=None):
     """Sweep and power at one corner; with a seed, the sweep alone with mismatch on.
 
     The default window covers tt. Slow corners need last_ps near 180.
