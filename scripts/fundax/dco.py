@@ -45,8 +45,9 @@ def measure(design, workdir, leg, cap, fine, seed=None, fguess=None, cycles=CYCL
     """Frequency (Hz) and power of each block (W) at one code setting.
 
     seed None is the nominal netlist; a seed switches on the threshold offsets and fixes
-    their draw. fguess sets the time step and the run length; a run that ends before its
-    last edge is repeated once with more time.
+    their draw. fguess sets the time step and the run length. A run that ends before its
+    last edge is repeated with more time, and one that aborts on a timestep too small with
+    a finer step, because the internal nodes of the large xnorcaps swing past the rails.
     """
     _check_codes(leg, cap, fine)
     workdir = pathlib.Path(workdir)
@@ -55,7 +56,8 @@ def measure(design, workdir, leg, cap, fine, seed=None, fguess=None, cycles=CYCL
     fguess = fguess or guess(leg, cap, fine)
     start = _cpu()
 
-    for attempt, span in enumerate((window, window / 1.5)):
+    span = window
+    for attempt in range(3):
         params = {"leg": leg, "cap": cap, "fine": fine, "mis": 0 if seed is None else 1,
                   "fguess": f"{fguess:.6g}", "window": f"{span:.4g}", "ncycles": cycles,
                   "fromrest": int(bool(fromrest))}
@@ -63,7 +65,16 @@ def measure(design, workdir, leg, cap, fine, seed=None, fguess=None, cycles=CYCL
             values = ngspice.run(BENCH, workdir, design, params=params, expected=FIGURES)
             break
         except ngspice.SimError as error:
-            if attempt or "out of interval" not in str(error):
+            log = workdir / "run.log"
+            message = (str(error) + (log.read_text() if log.exists() else "")).lower()
+            if attempt == 2:
+                raise
+            if "out of interval" in message:
+                span /= 1.5
+            elif "timestep too small" in message:
+                fguess *= 1.5
+                span /= 1.5
+            else:
                 raise
 
     frequency = values["dco_freq"]
@@ -124,7 +135,7 @@ def _scale(design, workdir):
 
     This run starts from a stopped ring, so it also shows that the ring starts on en.
     """
-    slow = measure(design, workdir, 0, 0, 0, fromrest=True, window=0.6)
+    slow = measure(design, workdir, 0, 0, 0, fguess=1.15 * guess(0, 0, 0), fromrest=True, window=0.5)
     return slow, slow["f_hz"] / guess(0, 0, 0)
 
 

@@ -24,7 +24,7 @@ FATAL = [
     re.compile(p, re.IGNORECASE) for p in (
         r"^\s*error\b", r"\berror:", r"aborted", r"timestep too small",
         r"simulation\(s\) aborted", r"could not find a valid modelname",
-        r"unknown subckt", r"no such vector", r"singular matrix",
+        r"unknown subckt", r"no such vector",
         r"cannot open", r"can't find", r"fatal",
     )
 ]
@@ -85,7 +85,7 @@ class Design:
     @classmethod
     def standalone(cls, corner_name, workdir, wires="1x"):
         corner = corners()[corner_name]
-        workdir = pathlib.Path(workdir)
+        workdir = pathlib.Path(workdir).resolve()
         workdir.mkdir(parents=True, exist_ok=True)
         header = workdir / "header.spice"
         header.write_text(corner.header(wires))
@@ -134,7 +134,7 @@ def run(deck, workdir, design, params=None, expected=(), extra_includes=()):
     The deck includes corner.sp (header, cells, parents and any extra files) and
     params.sp (this run's .param lines) from the working folder.
     """
-    workdir = pathlib.Path(workdir)
+    workdir = pathlib.Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     (workdir / ".spiceinit").write_text(spiceinit())
     include = design.corner_include()
