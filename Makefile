@@ -13,7 +13,7 @@ setup:
 
 -include rtl/rtl.mk
 
-build: setup $(COSIM_LIBS)
+build: setup cosim
 
 # Main job: the closed loop at one corner
 loop: build
@@ -23,7 +23,7 @@ blocks: build
 	$(PYTHON) scripts/fundax/benches.py blocks --corner $(CORNER) --wires $(WIRES)
 
 # Tests: unit tests, then the whole sign-off
-test: build
+test: build rtl-lint
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/fundax.toml
 	@echo "Open items (signoff/pending):"; cat signoff/pending

@@ -33,12 +33,19 @@ def blocks(design, workdir):
     bands = timed("dco bands", dco.bands, design, workdir / "dco")
     for name in ("dco_fmin_ghz", "dco_fmax_ghz", "dco_overlap_pct"):
         report(name, bands[name])
+    report("dco_cap_step_mhz", bands["cap_step_hz"] / 1e6)
+    report("dco_carry_step_mhz", bands["carry_step_hz"] / 1e6)
+    report("dco_fine_span_steps", bands["fine_span_steps"])
 
-    converter = timed("tdc", tdc.characterise, design, workdir / "tdc")
-    for name in ("lsb_ps", "offset_ps", "range_ps", "monotonic", "dnl_max_lsb"):
+    # The slow corners put the last transitions near 180 ps.
+    converter = timed("tdc", tdc.characterise, design, workdir / "tdc", None, -5.0, 185.0, 2.0)
+    for name in ("lsb_ps", "offset_ps", "range_ps", "monotonic", "dnl_max_lsb", "power_mw"):
         report(f"tdc_{name}", converter[name])
+    report("tdc_refbuf_power_mw", converter["refbuf_power_mw"])
 
-    counts = timed("divider", divider.counts, design, workdir / "divider")
+    # The prescaler must toggle at 1.15 times this corner's own highest DCO frequency.
+    f_top = 1.15 * bands["dco_fmax_ghz"] * 1e9
+    counts = timed("divider", divider.counts, design, workdir / "divider", f_top)
     for name, value in counts.items():
         report(f"div_{name}", value)
     report("div_retime_margin_ps", timed("retime", divider.retime_margin, design, workdir / "retime"))

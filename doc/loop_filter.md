@@ -57,6 +57,13 @@ the sum with F is formed in 30 bits before the clamp.
 ## Settling run
 
 The settling run (`benches/loop_settle.sp`) uses the behavioural DCO and divider and
-starts with the reference 30 ps late. With the planning numbers and the behavioural TDC,
-rtflop and refbuf stand-ins, the loop reached ±1 LSB in 7 cycles and closed the 64-cycle
-lock window 70 cycles after the first comparison.
+starts with the reference 30 ps late. At tt, with the planning numbers for the DCO,
+divider and TDC, it gave these results.
+
+| TDC, rtflop and refbuf | first error (LSB) | cycles to ±1 LSB | cycles to lock | CPU (min) |
+|---|---|---|---|---|
+| behavioural stand-ins | +4 | 7 | 70 | 0.5 |
+| schematic | +4 | 7 | 70 | 14 |
+
+The cycles count from the first TDC comparison after ALIGN to the end of the 64-cycle
+lock window. The CPU time covers the calibration runs that place the first comparison.
