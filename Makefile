@@ -4,7 +4,7 @@ CORNER ?= tt_0p70v_25c
 WIRES ?= 1x
 export PYTHONPATH := $(CURDIR)/scripts
 
-.PHONY: all setup build loop blocks test pytest signoff signoff-2x lock-transistor tuning clean
+.PHONY: all setup build loop blocks test pytest signoff signoff-2x lock-transistor tuning tdc-mismatch clean
 
 all: build
 
@@ -44,6 +44,10 @@ lock-transistor: build
 
 tuning: setup
 	$(PYTHON) -c "import pathlib; from fundax import dco, ngspice; d = ngspice.Design.standalone('$(CORNER)', 'build/tuning/$(CORNER)'); dco.tuning(d, pathlib.Path('build/tuning/$(CORNER)').resolve())"
+
+# TDC threshold-offset run, seeds 1 to 10 (long; outside CI)
+tdc-mismatch: setup
+	$(PYTHON) -c "from fundax import ngspice, tdc; w = 'build/tdc-mismatch/$(CORNER)'; d = ngspice.Design.standalone('$(CORNER)', w); n = tdc.characterise(d, w + '/nominal', None, -5.0, 185.0, 2.0); r = tdc.mismatch(d, w, n); print(r)"
 
 clean:
 	rm -rf build
