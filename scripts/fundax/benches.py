@@ -56,9 +56,15 @@ def blocks(design, workdir):
 
 
 def loop(design, workdir):
-    from fundax import dco, loop as closed
+    from fundax import loop as closed
+    from fundax import preset as presets
 
-    preset = timed("dco preset", dco.preset, design, workdir / "preset", 4.0e9)
+    preset = timed("preset and fit", presets.loop_preset, design, workdir / "preset")
+    for name in ("leg", "cap", "fine"):
+        report(f"preset_{name}", preset[name])
+    report("preset_f_ghz", preset["f_hz"] / 1e9)
+    report("preset_kfine_mhz", preset["kfine_hz"] / 1e6)
+
     settle = timed("settling run", closed.settle, design, workdir / "settle", preset)
     for name, value in settle.items():
         report(f"settle_{name}", value)

@@ -1,0 +1,27 @@
+"""Preset codes and fitted block figures for the loop runs at one corner."""
+
+import pathlib
+
+from fundax import dco, divider, tdc
+
+F_LOCK = 4.0e9
+DIVIDE = 16
+
+
+def loop_preset(design, workdir, f_target=F_LOCK):
+    """DCO codes for f_target, with the divider and TDC figures of this corner's benches."""
+    workdir = pathlib.Path(workdir)
+    codes = dco.preset(design, workdir / "dco", f_target)
+    count = divider.count(design, workdir / "divider", DIVIDE, codes["f_hz"])
+    if not count["exact"]:
+        raise dco.DcoError(f"the divider does not divide by {DIVIDE} at {codes['f_hz'] / 1e9:.4g} GHz")
+    converter = tdc.characterise(design, workdir / "tdc", None, -5.0, 185.0, 2.0)
+    lsb = converter["lsb_ps"] * 1e-12
+    codes.update({
+        "div_first": count["start_cycles"],
+        "div_delay_s": count["delay_ps"] * 1e-12,
+        "tdc_lsb_s": lsb,
+        # delay of the first stage, so that offset + 8 LSB is the code 7 to 8 transition
+        "tdc_offset_s": converter["offset_ps"] * 1e-12 - 8 * lsb,
+    })
+    return codes
