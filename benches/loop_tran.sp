@@ -125,9 +125,7 @@ xrefbuf vdd 0 ref_pin refb refbuf
 xtdc vdd 0 div refb q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 tdc
 xrtflop vdd 0 refb pclk ckr rtflop
 
-* Trap with a little damping (xmu 0.4): pure trap stopped with "timestep too small" on
-* REFB edges at a 4 to 5 ps maximum step.
-.options method=trap xmu=0.4
+.options method=trap
 .tran 1p {t_stop} 0 {t_max} uic
 
 .control

@@ -23,12 +23,12 @@ def cpu_seconds():
 
 def run(design, workdir, cycles=CYCLES):
     workdir = pathlib.Path(workdir)
-    workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / "run").mkdir(parents=True, exist_ok=True)
     preset = loop_preset(design, workdir / "preset")
     netlist, _, missing = loop._cells(design, workdir)
     if missing:
         raise loop.LoopError(f"no netlist for {', '.join(missing)}")
-    loop._link_libraries(workdir)
+    loop._link_libraries(workdir / "run")
     numbers = loop._numbers(preset)
     params = loop._params(design, preset, numbers)
     params["t_max"] = loop.TRAN_MAX_STEP

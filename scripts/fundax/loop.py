@@ -42,10 +42,11 @@ REF_EDGE = 30e-12
 T_RESET = 0.5e-9
 T_ENABLE = 6e-9
 # The TDC stand-in reads DIV and REFB through bridges, which add up to one time step
-# of jitter, so it needs a finer step than the transistor TDC.
+# of jitter, so it needs a finer step than the transistor TDC. Runs with the
+# transistor TDC stopped with "timestep too small" on REFB edges at 4 and 5 ps.
 SETTLE_MAX_STEP = 2e-12
 STANDIN_MAX_STEP = 1e-12
-TRAN_MAX_STEP = 4e-12
+TRAN_MAX_STEP = 2e-12
 CALIBRATION_CYCLES = 16
 CALIBRATION_TRIES = 3
 CALIBRATION_MOVE = 12
@@ -86,6 +87,9 @@ def _cells(design, workdir, standins=()):
 
     A missing leaf that the deck uses then fails the run as an unknown subcircuit.
     """
+    unknown = set(standins) - set(STANDINS)
+    if unknown:
+        raise LoopError(f"no stand-in for {', '.join(sorted(unknown))}")
     used = []
     missing = []
     lines = []

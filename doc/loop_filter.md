@@ -60,10 +60,16 @@ The settling run (`benches/loop_settle.sp`) uses the behavioural DCO and divider
 starts with the reference 30 ps late. At tt, with the planning numbers for the DCO,
 divider and TDC, it gave these results.
 
-| TDC, rtflop and refbuf | first error (LSB) | cycles to ±1 LSB | cycles to lock | CPU (min) |
-|---|---|---|---|---|
-| behavioural stand-ins | +4 | 7 | 70 | 0.5 |
-| schematic | +4 | 7 | 70 | 14 |
+| corner | TDC, rtflop and refbuf | first error (LSB) | cycles to ±1 LSB | cycles to lock | CPU (min) |
+|---|---|---|---|---|---|
+| tt_0p70v_25c | behavioural stand-ins | +4 | 7 | 70 | 0.5 |
+| tt_0p70v_25c | schematic | +4 | 7 | 70 | 14 |
+| ss_0p665v_125c | schematic | +3 | 7 | 70 | 16 |
+| ss_0p665v_m40c | schematic | +4 | 7 | 70 | 18 |
+| ff_0p735v_m40c | schematic | +2 | 7 | 70 | 17 |
+| ff_0p735v_125c | schematic | +4 | 7 | 70 | 18 |
 
 The cycles count from the first TDC comparison after ALIGN to the end of the 64-cycle
 lock window. The CPU time covers the calibration runs that place the first comparison.
+The DCO, divider and TDC numbers were the planning ones at every corner, so the corner
+rows exercise only the transistor TDC, rtflop and refbuf.
