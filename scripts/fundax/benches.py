@@ -55,7 +55,7 @@ def blocks(design, workdir):
         report(f"chain_{name}", value)
 
 
-def loop(design, workdir):
+def loop(design, workdir, transistor=False):
     from fundax import loop as closed
     from fundax import preset as presets
 
@@ -68,6 +68,9 @@ def loop(design, workdir):
     settle = timed("settling run", closed.settle, design, workdir / "settle", preset)
     for name, value in settle.items():
         report(f"settle_{name}", value)
+    if not transistor:
+        print("# transistor run not requested (--transistor); its rows stay open", flush=True)
+        return
     tran = timed("transistor run", closed.transistor, design, workdir / "tran", preset)
     for name, value in tran.items():
         report(f"tran_{name}", value)
@@ -79,6 +82,8 @@ def main():
     parser.add_argument("--corner", default="tt_0p70v_25c", help="outside signoff only")
     parser.add_argument("--wires", default="1x", help="outside signoff only")
     parser.add_argument("--workdir", default=None, help="outside signoff only")
+    parser.add_argument("--transistor", action="store_true",
+                        help="loop bench: go on to the transistor run (about an hour of CPU at tt)")
     args = parser.parse_args()
 
     design = ngspice.Design.from_signoff()
@@ -89,7 +94,10 @@ def main():
         workdir = pathlib.Path(os.environ["SIGNOFF_DIR"])
     workdir = workdir.resolve()
     print(f"# {args.bench} at {design.corner.name}", flush=True)
-    {"blocks": blocks, "loop": loop}[args.bench](design, workdir)
+    if args.bench == "loop":
+        loop(design, workdir, args.transistor)
+    else:
+        blocks(design, workdir)
 
 
 if __name__ == "__main__":

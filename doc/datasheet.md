@@ -1,0 +1,100 @@
+# Fundax datasheet
+
+Fundax is an integer-N all-digital PLL that makes 3.5 to 4.5 GHz in 250 MHz steps from a
+250 MHz reference (N = 14 to 18). It runs from one supply of 0.7 V +-5 % on ASAP7, from
+-40 to 125 C. This is a pre-layout datasheet: every figure is marked as coming from the
+schematic (transistors in ngspice) or from the model, and names the run that made it.
+Nothing analog is drawn on ASAP7, so no figure comes from an extracted layout, and no area
+is given yet.
+
+## Operation
+
+The DCO is a five-stage inverter ring. Stage 1 is a NAND with `en`, so the ring stops with
+its nodes parked and starts by itself when `en` rises. Every stage carries switched
+three-transistor XNOR cells ("Ring VCO Design with Variable Capacitance XNOR Delay Cell",
+System Description). A cell whose code bit is low loads the ring node with the full
+channel of its long device, and a high bit removes most of that load, so the frequency
+rises with every code. Two leg bits add tristate inverter legs to every stage for four
+coarse bands, a 5-bit fin-weighted bank steps within a band, and 64 unit cells, spread over
+the stages, take the loop's fine code as a thermometer.
+
+The ring drives the output buffer and, through `divbuf`, a TSPC 2/3 prescaler and a
+pulse-swallow counter (P = 7, S = N - 14). DIV starts the 16-stage TDC, whose flops are
+clocked by the buffered reference REFB. The retiming flop samples REFB on the PCLK edge
+away from the counter's changes and gives CKR, the datapath clock. The logic decodes the
+TDC word, runs the PI filter once a reference cycle and drives every code bit through its
+own `codebuf`.
+
+In preset mode the logic loads the band and fine codes and the gain, enables the ring,
+holds the divider with `sync` and releases it on REFB (ALIGN), then acquires with raised
+gains for 32 cycles and declares lock after 64 cycles within +-1 TDC LSB.
+
+## Conditions
+
+| corner | process | supply | temperature | wire load | R and C spread |
+|---|---|---|---|---|---|
+| tt_0p70v_25c | tt | 0.700 V | 25 C | 0.15 fF | 1.0 |
+| ss_0p665v_125c | ss | 0.665 V | 125 C | 0.18 fF | 1.2 |
+| ss_0p665v_m40c | ss | 0.665 V | -40 C | 0.18 fF | 1.2 |
+| ff_0p735v_m40c | ff | 0.735 V | -40 C | 0.12 fF | 0.8 |
+| ff_0p735v_125c | ff | 0.735 V | 125 C | 0.12 fF | 0.8 |
+
+The reference arrives through 200 ohm and 100 fF, and the output drives 50 fF, both with
+the corner's spread.
+
+## Performance at the typical corner
+
+| figure | value | source and run |
+|---|---|---|
+| lowest DCO frequency, all codes | 2.93 GHz | schematic, blocks bench (DCO) |
+| highest DCO frequency, all codes | 5.52 GHz | schematic, blocks bench (DCO) |
+| least adjacent-band overlap, nominal and seeds 1 to 10 | 39.8 % | schematic, blocks bench (DCO) |
+| cap step, widest band (average / 15 to 16 carry) | 34.2 / 42.6 MHz | schematic, blocks bench (DCO) |
+| fine span in average cap steps | 3.68 | schematic, blocks bench (DCO) |
+| fine LSB at 4.0 / 4.5 GHz | 1.84 / 1.91 MHz | schematic, DCO preset runs |
+| TDC LSB / offset (code 7 to 8) / range | 6.94 / 59.4 / 104 ps | schematic, blocks bench (TDC) |
+| TDC worst DNL, monotonic | 0.16 LSB, yes | schematic, blocks bench (TDC) |
+| divider, N = 14 to 18 at 1.15 times the DCO's top (6.35 GHz) | exact | schematic, blocks bench (divider) |
+| DIV duty over N = 14 to 18 | 43.6 to 53.6 % | schematic, blocks bench (divider) |
+| retiming margin, cnt change to CKR edge | 168.6 ps | schematic, blocks bench (retime) |
+| power of the analog chain at 4.5 GHz | 2.01 mW | schematic, blocks bench (chain) |
+| settling run from a 30 ps phase error | locked in 70 cycles (end of the 64-cycle window) | settling run, behavioural DCO and dividers, transistor TDC, rtflop and refbuf |
+
+The blocks bench figures come from `make blocks` at tt (`scripts/fundax/benches.py
+blocks`), which is the bench that `signoff run` executes at every corner. Figures at all
+corners are tabulated in `doc/figures.md`, generated from the sign-off run.
+
+### Power at 4.5 GHz, tt
+
+| block | power |
+|---|---|
+| DCO with its 71 codebufs | 1.84 mW |
+| output buffer into 50 fF | 0.135 mW |
+| divbuf, prescaler and swallow counter | 0.018 mW |
+| TDC, refbuf and retiming flop | 0.010 mW |
+| total | 2.01 mW |
+
+### DCO bands, tt (fine code 32)
+
+| leg | low | high |
+|---|---|---|
+| 0 | 2.967 GHz | 3.832 GHz |
+| 1 | 3.452 GHz | 4.394 GHz |
+| 2 | 3.949 GHz | 4.961 GHz |
+| 3 | 4.383 GHz | 5.444 GHz |
+
+## Loop
+
+The PI filter's gains come from the z-domain loop with one reference cycle of latency plus
+the CKR delay (`doc/loop_filter.md`). At the planning numbers it gives 7.96 MHz bandwidth
+and 0.88 dB peaking (model, linear z-domain). The bandwidth, peaking, lock-time and jitter
+rows need the edge-by-edge model and gain trim, which are not built yet. Random jitter is
+not given here, because it must be estimated from the impulse sensitivity and .noise and
+that estimate has not been made.
+
+## Not yet characterised
+
+Every row that is open, with its reason, is in `signoff/pending`. The main gaps are the
+transistor run's figures in CI (reference spur, output frequency, divider count and
+correction sign), the ring's top frequency at ss_0p665v_125c (4.31 GHz against 4.5), the
+loop model and everything it carries, the doubled-wire run and area.
