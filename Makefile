@@ -25,8 +25,11 @@ blocks: build
 # Tests: unit tests, then the whole sign-off
 test: build rtl-lint
 	$(PYTHON) -m pytest -q tests
-	signoff run signoff/fundax.toml
-	@echo "Open items (signoff/pending):"; cat signoff/pending
+	signoff run signoff/fundax.toml; status=$$?; \
+	for log in build/signoff/fundax/spec/*/*/command.log; do \
+	  echo "== $$log"; grep '^# ' "$$log"; \
+	done; \
+	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests

@@ -73,9 +73,12 @@ that carries the fix is not built yet, and the case stands in
      - Two runs: a settling run with behavioural DCO and dividers fitted at
        the corner, and a transistor run started in lock. Cap bits are one
        fin-weighted cell per stage.
-     - The loop bench runs both. CI's log shows each bench's CPU time and the
-       transistor deck's device count. The full transistor lock at tt is the
-       ``lock-transistor`` make target, run once and recorded.
+     - The settling run is in the signed-off loop bench at every corner; the
+       transistor run (1,320 transistors) is ``make loop`` and runs outside CI
+       for now, because at the 2 ps step that avoids timestep aborts it takes
+       about an hour of CPU. CI's log shows each bench's CPU time. The full
+       transistor lock at tt is ``make lock-transistor``, run once and
+       recorded in ``doc/results``.
    * - DR8
      - Scaling the gain by N alone after a channel change that crosses a leg
        misses the bandwidth.
@@ -90,7 +93,8 @@ that carries the fix is not built yet, and the case stands in
        REFB edge times.
      - ``step_response`` has a unit test on synthetic responses (12 %
        overshoot with 8-cycle settling, and twice the gain). The transistor
-       run takes the step now; the model comparison is pending.
+       run takes the +5 LSB step and reads it from edge times; the -5 LSB
+       step and the model comparison are pending.
    * - DR10
      - The DCO quantisation line of the jitter budget was 0.3 ps where a
        2 MHz fine LSB gives about 1.1 ps.

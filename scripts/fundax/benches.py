@@ -69,7 +69,8 @@ def loop(design, workdir, transistor=False):
     for name, value in settle.items():
         report(f"settle_{name}", value)
     if not transistor:
-        print("# transistor run not requested (--transistor); its rows stay open", flush=True)
+        print(f"# transistor deck: {closed.device_count(design, workdir / 'count')} transistors, "
+              "not run (--transistor); its rows stay open", flush=True)
         return
     tran = timed("transistor run", closed.transistor, design, workdir / "tran", preset)
     for name, value in tran.items():

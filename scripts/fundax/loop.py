@@ -400,6 +400,15 @@ def _devices(netlist, deck, extras):
     return ngspice.device_count((ROOT / deck).read_text(), texts)
 
 
+def device_count(design, workdir):
+    """Transistors in the transistor run's deck with this design's cells."""
+    pathlib.Path(workdir).mkdir(parents=True, exist_ok=True)
+    netlist, _, missing = _cells(design, workdir)
+    if missing:
+        raise LoopError(f"no netlist for {', '.join(missing)}")
+    return _devices(netlist, "benches/loop_tran.sp", [ROOT / "benches" / "cosim" / "pll_logic.sp"])
+
+
 def transistor(design, workdir, preset):
     """Transistor run started in lock, then a 5 LSB reference phase step.
 
