@@ -64,3 +64,19 @@ def test_device_count_expands_subcircuits():
 def test_device_count_with_an_undefined_subcircuit_raises():
     with pytest.raises(ngspice.SimError, match="nand"):
         ngspice.device_count(DECK + "Xc a b vdd 0 nand\n")
+
+
+NESTED = """.subckt outer a vdd vss
+.subckt inner a vdd vss
+N1 a a vss vss nmos_lvt nfin=1
+.ends inner
+X1 a vdd vss inner
+X2 a vdd vss inner
+N2 a a vdd vdd pmos_lvt nfin=1
+.ends outer
+Xo n vdd 0 outer
+"""
+
+
+def test_device_count_with_a_nested_subcircuit():
+    assert ngspice.device_count(NESTED + "Xp n vdd 0 outer\n") == 6

@@ -172,17 +172,19 @@ def device_count(deck_text, library_texts=()):
     """Transistors (N devices) in a deck once every subcircuit is expanded."""
     bodies = {}
     top = []
-    current = None
+    open_subckts = []
     for line in _logical_lines("\n".join(library_texts) + "\n" + deck_text):
         words = line.split()
         keyword = words[0].lower()
         if keyword == ".subckt":
-            current = words[1].lower()
-            bodies[current] = []
+            open_subckts.append(words[1].lower())
+            bodies[open_subckts[-1]] = []
         elif keyword.startswith(".ends"):
-            current = None
-        elif current is not None:
-            bodies[current].append(words)
+            if not open_subckts:
+                raise SimError(f"{line!r} closes no subcircuit")
+            open_subckts.pop()
+        elif open_subckts:
+            bodies[open_subckts[-1]].append(words)
         else:
             top.append(words)
 
