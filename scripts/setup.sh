@@ -13,7 +13,7 @@ if [ "$(id -u)" = 0 ] && command -v apt-get >/dev/null; then
 fi
 
 # Python packages
-python3 -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
+python3 -m pip install --quiet --no-cache-dir --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 
 # Tools that ship with the machine image and have no package
 for tool in ngspice verilator iverilog yosys signoff; do
