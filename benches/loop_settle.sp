@@ -50,7 +50,7 @@ set wr_singlescale
 set wr_vecnames
 stop when v(locked) > 0.5
 run
-wrdata settle.dat v(refb) v(div) v(ckr) v(sync) v(phase_error) v(fine_code) v(band_code) v(locked)
+wrdata settle.dat v(refb) v(div) v(ckr) v(sync) v(phase_error) v(fine_code) v(band_code) v(locked) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 let settle_locked = vecmax(v(locked)) gt 0.4
 let settle_done = 1
 print settle_locked settle_done

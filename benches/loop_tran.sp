@@ -132,7 +132,7 @@ xrtflop vdd 0 refb pclk ckr rtflop
 set wr_singlescale
 set wr_vecnames
 run
-wrdata tran.dat v(refb) v(div) v(sync) v(clkout) v(phase_error) v(fine_code)
+wrdata tran.dat v(refb) v(div) v(sync) v(clkout) v(phase_error) v(fine_code) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 let tran_done = 1
 print tran_done
 .endc

@@ -6,7 +6,7 @@ import re
 
 import numpy as np
 
-from . import measure, ngspice
+from . import measure, ngspice, tdc
 
 ROOT = ngspice.ROOT
 COSIM = ROOT / "build" / "cosim"
@@ -277,6 +277,26 @@ def _per_cycle(waves, first_ref):
     return refb, np.round(errors), np.round(codes)
 
 
+def _sampled_code(waves, ref_edge):
+    """The TDC's own code for the comparison at ref_edge, read from its held outputs.
+
+    The flops hold their sample for the whole reference cycle, so reading them just
+    before the next REFB edge does not depend on when CKR registered them. CKR can come
+    before the sample has resolved while the DIV phase is far from the lock point, and
+    the logic's error then shows the previous comparison.
+    """
+    refb = _edges(waves, "v(refb)")
+    following = refb[refb > ref_edge + T_REF / 2]
+    if not len(following):
+        raise LoopError("no REFB edge after the first comparison")
+    when = np.array([following[0] - 5e-12])
+    levels = [float(measure.sample_at(waves["time"], waves[f"v(q{k})"], when)[0]) for k in range(16)]
+    try:
+        return tdc.decode(tdc.read_bits(levels, waves.vdd))
+    except ValueError as error:
+        raise LoopError(f"TDC outputs unreadable after the first comparison: {error}") from None
+
+
 def _check_band(waves, band, after):
     held = waves["v(band_code)"][waves["time"] > after]
     if not len(held) or np.any(np.abs(held - band) > 0.05):
@@ -315,15 +335,22 @@ def _start(run, params, numbers, error):
     div = div[div > release]
     if not len(div):
         raise LoopError("no DIV edge after the ALIGN release")
-    shift = div[np.argmin(np.abs(div + guess - ref_first))] + guess - ref_first
+    # The reference switches to the shifted train in its low phase, three quarters into a
+    # period, so it can be delayed by up to three quarters of a period but advanced by at
+    # most a quarter. Exactly one DIV edge can be met inside that window.
+    shifts = div + guess - ref_first
+    shifts = shifts[(shifts > -T_REF / 4) & (shifts <= 3 * T_REF / 4)]
+    if not len(shifts):
+        raise LoopError("no DIV edge within reach of the shifted reference")
+    shift = shifts[0]
 
     for _ in range(CALIBRATION_TRIES):
-        if abs(shift) > T_REF / 4:
+        if not -T_REF / 4 < shift <= 3 * T_REF / 4:
             raise LoopError(f"the first comparison needs a {shift * 1e12:.0f} ps reference shift")
         _shift(params, cycle, shift)
         waves = run(CALIBRATION_CYCLES)
         _, div_first, ref_first = _first_comparison(waves)
-        first_error = _per_cycle(waves, ref_first)[1][0]
+        first_error = _sampled_code(waves, ref_first) - 8
         interval = ref_first - div_first
         if abs(first_error) < 8:
             break
