@@ -58,8 +58,12 @@ is missing first (`scripts/setup.sh`).
 
 | command | what it does |
 |---|---|
-| `make loop` | the main job: builds the logic for ngspice and runs the closed loop at tt (settling run and transistor run), printing its figures |
-| `make test` | the tests: lint of the logic, the unit tests, then `signoff run signoff/fundax.toml` on every corner, and the pending list |
+| `make loop` | the main job: builds the logic for ngspice and runs the closed loop at tt, the settling run and then the transistor run (about an hour of CPU), printing their figures |
+| `make test` | the tests: lint of the logic, the unit tests, then `signoff run signoff/fundax.toml` on every corner, each bench's CPU time and the pending list |
+
+The signed-off loop bench runs the settling run at every corner but not the transistor
+run, which takes about an hour of CPU a corner at the 2 ps step it needs, so the four rows
+that it carries stay in `signoff/pending` until its cost comes down.
 
 Other targets: `make blocks` (the block benches at one corner, `CORNER=...`),
 `make signoff-2x` (every row with doubled wire loads), `make lock-transistor` (the whole
