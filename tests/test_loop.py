@@ -257,3 +257,16 @@ def test_filter_gear_and_clamp(tmp_path):
     levels = [row["level"] / 65536 for row in rows]
     assert levels == pytest.approx(expected[:len(levels)], abs=2 ** -14)
     assert levels[-1] == 64 and rows[-1]["high"] == 1 and rows[-1]["fine"] == 64
+
+
+def test_transistor_deck_count_is_the_same_with_inline_cells(tmp_path):
+    from fundax import ngspice as spice
+
+    standalone = spice.Design.standalone("tt_0p70v_25c", tmp_path / "standalone")
+    inline = tmp_path / "inline.spice"
+    inline.write_text("".join((spice.ROOT / "analog" / f"{leaf}.sp").read_text() + "\n"
+                              for leaf in spice.LEAVES))
+    signoff_like = spice.Design(standalone.header, inline, standalone.corner)
+    count = loop.device_count(standalone, tmp_path / "a")
+    assert count > 1000
+    assert loop.device_count(signoff_like, tmp_path / "b") == count

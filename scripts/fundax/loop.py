@@ -418,8 +418,9 @@ def settle(design, workdir, preset, standins=()):
 
 
 def _devices(netlist, deck, extras):
-    texts = []
-    for line in pathlib.Path(netlist.netlist).read_text().splitlines():
+    # signoff's cell netlist holds the subcircuits themselves; a standalone one includes them
+    texts = [pathlib.Path(netlist.netlist).read_text()]
+    for line in texts[0].splitlines():
         match = INCLUDE.match(line)
         if match:
             texts.append(pathlib.Path(match.group(1)).read_text())
