@@ -50,6 +50,11 @@ def blocks(design, workdir):
         report(f"div_{name}", value)
     report("div_retime_margin_ps", timed("retime", divider.retime_margin, design, workdir / "retime"))
 
+    # The power row is held at tt. Where no band reaches 4.5 GHz the range_high row
+    # already fails, and the chain has nothing to run at.
+    if bands["dco_fmax_ghz"] * 1e9 < chain.F_POWER:
+        print(f"# chain: not run, the DCO tops out at {bands['dco_fmax_ghz']:.4g} GHz", flush=True)
+        return
     power = timed("chain", chain.power, design, workdir / "chain")
     for name, value in power.items():
         report(f"chain_{name}", value)

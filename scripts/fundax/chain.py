@@ -15,9 +15,19 @@ def power(design, workdir, f_target=F_POWER):
     """Every block on transistors at the codes for f_target, divider at N = 18."""
     workdir = pathlib.Path(workdir)
     codes = dco.preset(design, workdir / "preset", f_target)
-    params = {"leg": codes["leg"], "cap": codes["cap"], "fine": codes["fine"],
-              "fguess": f"{codes['f_hz']:.6g}", "ncycles": CYCLES}
-    values = ngspice.run(DECK, workdir / "run", design, params=params, expected=FIGURES)
+    # Runs from uic have aborted on a timestep too small at node en in the first
+    # picoseconds (ff_0p735v_m40c), so a run is repeated twice with finer steps.
+    for refine in (1, 2, 4):
+        params = {"leg": codes["leg"], "cap": codes["cap"], "fine": codes["fine"],
+                  "fguess": f"{refine * codes['f_hz']:.6g}", "ncycles": CYCLES}
+        try:
+            values = ngspice.run(DECK, workdir / f"run{refine}", design, params=params, expected=FIGURES)
+            break
+        except ngspice.SimError:
+            log = workdir / f"run{refine}" / "run.log"
+            aborted = log.exists() and "timestep too small" in log.read_text().lower()
+            if not aborted or refine == 4:
+                raise
     if abs(values["chain_fout_ghz"] * 1e9 - f_target) > 0.01 * f_target:
         raise ngspice.SimError(f"chain ran at {values['chain_fout_ghz']:.4g} GHz, not near {f_target / 1e9:.4g}")
     return {name[len("chain_"):]: values[name] for name in FIGURES}
