@@ -29,9 +29,12 @@ reference cycle.
 ## Results
 
 Every figure below is from the schematic (transistors in ngspice with the ASAP7 BSIM-CMG
-models) at the typical corner `tt_0p70v_25c`, from the bench named beside it. The locked
-limits are the specification's. Rows not yet met, and the parts not built yet, are listed
-in `signoff/pending`, which CI prints.
+models) at the typical corner `tt_0p70v_25c`, from the bench named beside it, except the
+settling run, whose DCO and dividers are behavioural models fitted to this corner's
+benches. The locked limits are the specification's. Rows not yet met, and the parts not
+built yet, are listed in `signoff/pending`, which CI prints. The other corners are
+tabulated in `doc/figures.md`; there the top of the DCO's range at ss_0p665v_125c
+(4.31 GHz) misses range_high.
 
 | row | limit | figure | run |
 |---|---|---|---|
@@ -39,11 +42,11 @@ in `signoff/pending`, which CI prints.
 | range_high | at least 4.5 GHz | 5.52 GHz | blocks, DCO bench |
 | band_overlap | at least 20 % | 39.8 % (worst of nominal and seeds 1 to 10) | blocks, DCO bench |
 | power | at most 30 mW | 2.01 mW at 4.5 GHz | blocks, chain bench |
-| lock_typical | 1 | LOCK_TYPICAL | loop, settling run |
-| transistor_count | 1 | TRAN_COUNT | loop, transistor run |
-| transistor_correction | 1 | TRAN_SIGN | loop, transistor run |
-| lock_frequency | 3.996 to 4.004 GHz | TRAN_FOUT | loop, transistor run |
-| ref_spur | at most -33 dBc | TRAN_SPUR | loop, transistor run |
+| lock_typical | 1 | 1, locked 71 cycles after the first comparison from a 30.0 ps start | loop, settling run |
+| transistor_count | 1 | pending, the transistor run is outside CI | loop, transistor run |
+| transistor_correction | 1 | pending, the transistor run is outside CI | loop, transistor run |
+| lock_frequency | 3.996 to 4.004 GHz | pending, the transistor run is outside CI | loop, transistor run |
+| ref_spur | at most -33 dBc | pending, the transistor run is outside CI | loop, transistor run |
 | bandwidth, peaking, lock and relock time, jitter | | pending | the loop model is not built yet |
 
 The datasheet (`doc/datasheet.md`) carries the block figures and their runs.
