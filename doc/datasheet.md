@@ -58,7 +58,7 @@ the corner's spread.
 | DIV duty over N = 14 to 18 | 43.6 to 53.6 % | schematic, blocks bench (divider) |
 | retiming margin, cnt change to CKR edge | 168.6 ps | schematic, blocks bench (retime) |
 | power of the analog chain at 4.5 GHz | 2.01 mW | schematic, blocks bench (chain) |
-| settling run from a 30 ps phase error | locked in 70 cycles (end of the 64-cycle window) | settling run, behavioural DCO and dividers, transistor TDC, rtflop and refbuf |
+| settling run from a 30 ps phase error | locked, 71 cycles from the first comparison to the end of the 64-cycle window | settling run, behavioural DCO and dividers, transistor TDC, rtflop and refbuf |
 
 The blocks bench figures come from `make blocks` at tt (`scripts/fundax/benches.py
 blocks`), which is the bench that `signoff run` executes at every corner. Figures at all
