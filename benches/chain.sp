@@ -80,7 +80,7 @@ Xlckr ckr vlogic 0 pinload
 * At 50 points a cycle this deck has aborted on a timestep too small at node en, so
 * it takes 100.
 .option method=trap
-.tran {1/(100*fguess)} {tstop} uic
+.tran {1/(100*fguess*refine)} {tstop} uic
 
 * averages over whole reference cycles once the divider runs
 .meas tran idco avg i(vdco) from={tstart} to={tstop}

@@ -19,7 +19,7 @@ def power(design, workdir, f_target=F_POWER):
     # picoseconds (ff_0p735v_m40c), so a run is repeated twice with finer steps.
     for refine in (1, 2, 4):
         params = {"leg": codes["leg"], "cap": codes["cap"], "fine": codes["fine"],
-                  "fguess": f"{refine * codes['f_hz']:.6g}", "ncycles": CYCLES}
+                  "fguess": f"{codes['f_hz']:.6g}", "refine": refine, "ncycles": CYCLES}
         try:
             values = ngspice.run(DECK, workdir / f"run{refine}", design, params=params, expected=FIGURES)
             break
