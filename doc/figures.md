@@ -43,6 +43,6 @@
 | preset_fine | 26 | 35 | 43 | 34 | 37 |
 | preset_f_ghz | 4 | 4 | 4 | 4 | 3.999 |
 | preset_kfine_mhz | 1.841 | 1.098 | 1.401 | 2.459 | 1.968 |
-| settle_locked | 1 | 1 | 1 |  |  |
-| settle_cycles | 71 | 69 | 70 |  |  |
-| settle_start_ps | 30.04 | 30 | 29.93 |  |  |
+| settle_locked | 1 | 1 | 1 | 1 | 1 |
+| settle_cycles | 71 | 69 | 70 | 71 | 69 |
+| settle_start_ps | 30.04 | 30 | 29.93 | 29.9 | 30.06 |
