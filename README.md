@@ -43,10 +43,10 @@ tabulated in `doc/figures.md`; there the top of the DCO's range at ss_0p665v_125
 | band_overlap | at least 20 % | 39.8 % (worst of nominal and seeds 1 to 10) | blocks, DCO bench |
 | power | at most 30 mW | 2.01 mW at 4.5 GHz | blocks, chain bench |
 | lock_typical | 1 | 1, locked 71 cycles after the first comparison from a 30.0 ps start | loop, settling run |
-| transistor_count | 1 | pending, the transistor run is outside CI | loop, transistor run |
-| transistor_correction | 1 | pending, the transistor run is outside CI | loop, transistor run |
-| lock_frequency | 3.996 to 4.004 GHz | pending, the transistor run is outside CI | loop, transistor run |
-| ref_spur | at most -33 dBc | pending, the transistor run is outside CI | loop, transistor run |
+| transistor_count | 1 | pending in CI; 1 in the recorded run (doc/results) | loop, transistor run |
+| transistor_correction | 1 | pending in CI; 1 in the recorded run | loop, transistor run |
+| lock_frequency | 3.996 to 4.004 GHz | pending in CI; 4.0013 GHz in the recorded run, which had not settled to +-1 LSB before the step | loop, transistor run |
+| ref_spur | at most -33 dBc | pending in CI; -68.9 dBc in the recorded run | loop, transistor run |
 | bandwidth, peaking, lock and relock time, jitter | | pending | the loop model is not built yet |
 
 The datasheet (`doc/datasheet.md`) carries the block figures and their runs.
