@@ -76,9 +76,9 @@ that carries the fix is not built yet, and the case stands in
      - The settling run is in the signed-off loop bench at every corner; the
        transistor run (1,320 transistors) is ``make loop`` and runs outside CI
        for now, because at the 2 ps step that avoids timestep aborts it takes
-       about an hour of CPU. CI's log shows each bench's CPU time. The full
-       transistor lock at tt is ``make lock-transistor``, run once and
-       recorded in ``doc/results``.
+       about an hour of CPU. CI's log shows each bench's CPU time and the
+       transistor deck's device count. The full transistor lock at tt is
+       ``make lock-transistor``, which has not been run yet.
    * - DR8
      - Scaling the gain by N alone after a channel change that crosses a leg
        misses the bandwidth.
