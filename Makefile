@@ -50,7 +50,7 @@ tuning: setup
 
 # TDC threshold-offset run, seeds 1 to 10 (long; outside CI)
 tdc-mismatch: setup
-	$(PYTHON) -c "from fundax import ngspice, tdc; w = 'build/tdc-mismatch/$(CORNER)'; d = ngspice.Design.standalone('$(CORNER)', w); n = tdc.characterise(d, w + '/nominal', None, -5.0, 185.0, 2.0); r = tdc.mismatch(d, w, n); print(r)"
+	$(PYTHON) -c "from fundax import ngspice, tdc; w = 'build/tdc-mismatch/$(CORNER)'; d = ngspice.Design.standalone('$(CORNER)', w); n = tdc.characterise(d, w + '/nominal', None, *tdc.CORNER_WINDOW); r = tdc.mismatch(d, w, n); print(r)"
 
 clean:
 	rm -rf build

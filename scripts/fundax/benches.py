@@ -37,8 +37,7 @@ def blocks(design, workdir):
     report("dco_carry_step_mhz", bands["carry_step_hz"] / 1e6)
     report("dco_fine_span_steps", bands["fine_span_steps"])
 
-    # The slow corners put the last transitions near 180 ps.
-    converter = timed("tdc", tdc.characterise, design, workdir / "tdc", None, -5.0, 185.0, 2.0)
+    converter = timed("tdc", tdc.characterise, design, workdir / "tdc", None, *tdc.CORNER_WINDOW)
     for name in ("lsb_ps", "offset_ps", "range_ps", "monotonic", "dnl_max_lsb", "power_mw"):
         report(f"tdc_{name}", converter[name])
     report("tdc_refbuf_power_mw", converter["refbuf_power_mw"])

@@ -149,6 +149,10 @@ def _child_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
+# Delay sweep that reaches the last transitions at every corner (near 180 ps at ss), in ps
+CORNER_WINDOW = (-5.0, 185.0, 2.0)
+
+
 def characterise(design, workdir, seed=None, first_ps=-5.0, last_ps=130.0, step_ps=None):
     """Sweep and power at one corner; with a seed, the sweep alone with mismatch on.
 
