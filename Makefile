@@ -17,7 +17,7 @@ build: setup cosim
 
 # Main job: the closed loop at one corner
 loop: build
-	$(PYTHON) scripts/fundax/benches.py loop --transistor --corner $(CORNER) --wires $(WIRES)
+	$(PYTHON) scripts/fundax/benches.py loop --corner $(CORNER) --wires $(WIRES)
 
 blocks: build
 	$(PYTHON) scripts/fundax/benches.py blocks --corner $(CORNER) --wires $(WIRES)

@@ -22,7 +22,8 @@ module loop_filter
   input  logic signed [ERROR_BITS-1:0] error,
   output logic [CODE_BITS-1:0]         fine_next,
   output logic                         at_low,
-  output logic                         at_high
+  output logic                         at_high,
+  output logic                         geared
 );
 
   // Units: kp in 1/128, ki in 1/4096, gain in 1/16, level in 1/65536 LSB.
@@ -47,12 +48,14 @@ module loop_filter
   logic [LEVEL_BITS-1:0] in_range;
   logic [CODE_BITS-1:0] rounded;
 
+  assign geared = gear_enable && gear_left != 0;
+
   // PI step
   always_comb begin
     error_change = (ERROR_BITS+1)'(error) - (ERROR_BITS+1)'(error_previous);
     proportional = $signed({1'b0, kp}) * error_change;
     integral = $signed({1'b0, ki}) * error;
-    if (gear_enable && gear_left != 0) begin
+    if (geared) begin
       proportional = proportional <<< GEAR_KP_SHIFT;
       integral = integral <<< GEAR_KI_SHIFT;
     end

@@ -14,6 +14,7 @@ module pll_ctrl
   // preset and loop settings
   input  logic                         enable,
   input  logic                         preset,
+  input  logic                         resume,
   input  logic [BAND_BITS-1:0]         preset_band,
   input  logic [CODE_BITS-1:0]         preset_fine,
   input  logic [GAIN_BITS-1:0]         preset_gain,
@@ -34,6 +35,7 @@ module pll_ctrl
   output logic [CODE_BITS-1:0]         fine_code,
   output logic signed [ERROR_BITS-1:0] error,
   output logic                         locked,
+  output logic                         geared,
   output logic                         status_locked,
   output logic                         lol,
   output logic [3:0]                   state
@@ -84,6 +86,7 @@ module pll_ctrl
     .rst_n    (refb_rst_n),
     .enable   (enable),
     .preset   (preset),
+    .resume   (resume),
     .ready    (ready),
     .locked   (status_locked),
     .send     (send),
@@ -142,7 +145,8 @@ module pll_ctrl
     .error      (error),
     .fine_next  (fine_next),
     .at_low     (at_low),
-    .at_high    (at_high)
+    .at_high    (at_high),
+    .geared     (geared)
   );
 
   lock_detect detect (

@@ -3,8 +3,10 @@
 // up, then loads the preset codes into the datapath. ALIGN holds the divider by
 // sync for a few cycles and releases it on a REFB edge, which puts the first DIV
 // edge near the TDC's mid-code, and ACQUIRE runs the filter with its gear until
-// the lock window closes. Every datapath mode goes through the request and
-// acknowledge crossing, and a state waits for delivery before it relies on it.
+// the lock window closes. With resume set (the warm start after a stored
+// calibration) ALIGN goes straight into tracking with the loaded gain and the gear
+// off. Every datapath mode goes through the request and acknowledge crossing, and
+// a state waits for delivery before it relies on it.
 module sequencer
   import pll_pkg::*;
 #(
@@ -14,6 +16,7 @@ module sequencer
   input  logic                 rst_n,
   input  logic                 enable,
   input  logic                 preset,
+  input  logic                 resume,
   input  logic                 ready,
   input  logic                 locked,
   output logic                 send,
@@ -25,9 +28,9 @@ module sequencer
 
   localparam logic [MODE_BITS-1:0] IDLE_MODE = '0;
   localparam logic [MODE_BITS-1:0] LOAD_MODE = MODE_BITS'(1) << MODE_LOAD;
-  localparam logic [MODE_BITS-1:0] ACQUIRE_MODE =
-      (MODE_BITS'(1) << MODE_RUN) | (MODE_BITS'(1) << MODE_GEAR) | (MODE_BITS'(1) << MODE_DETECT);
-  localparam logic [MODE_BITS-1:0] LOCKED_MODE = ACQUIRE_MODE | (MODE_BITS'(1) << MODE_ARM);
+  localparam logic [MODE_BITS-1:0] TRACK_MODE =
+      (MODE_BITS'(1) << MODE_RUN) | (MODE_BITS'(1) << MODE_DETECT);
+  localparam logic [MODE_BITS-1:0] ACQUIRE_MODE = TRACK_MODE | (MODE_BITS'(1) << MODE_GEAR);
 
   state_t state_next;
   logic [MODE_BITS-1:0] mode;
@@ -75,14 +78,14 @@ module sequencer
         ALIGN:
           if (hold_count == ($bits(hold_count))'(ALIGN_HOLD - 1)) begin
             state_next = ACQUIRE;
-            mode_next = ACQUIRE_MODE;
+            mode_next = resume ? TRACK_MODE : ACQUIRE_MODE;
             sync_next = 1'b0;
           end
 
         ACQUIRE:
           if (delivered && locked) begin
             state_next = LOCKED;
-            mode_next = LOCKED_MODE;
+            mode_next = mode | (MODE_BITS'(1) << MODE_ARM);
           end
 
         LOCKED: ;

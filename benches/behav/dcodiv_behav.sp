@@ -3,7 +3,7 @@
 * The DCO is linear in the fine word around the preset band, which is all the
 * settling run visits, so leg and cap only have to hold their preset values.
 * The divider counts the DCO in a d_cosim model and adds the fitted delay.
-.subckt dcodiv_behav vdd vss en leg0 leg1 cap0 cap1 cap2 cap3 cap4
+.subckt oscillator vdd vss en leg0 leg1 cap0 cap1 cap2 cap3 cap4
 + fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11 fine12 fine13 fine14 fine15 fine16 fine17 fine18 fine19 fine20 fine21 fine22 fine23 fine24 fine25 fine26 fine27 fine28 fine29 fine30 fine31 fine32 fine33 fine34 fine35 fine36 fine37 fine38 fine39 fine40 fine41 fine42 fine43 fine44 fine45 fine46 fine47 fine48 fine49 fine50 fine51 fine52 fine53 fine54 fine55 fine56 fine57 fine58 fine59 fine60 fine61 fine62 fine63
 + sync s0 s1 s2 ring pclk div
 
@@ -39,4 +39,4 @@ aout [ring_d pclk_d div_d] [ring pclk div] behav_dac
 .model behav_and d_and rise_delay=1e-12 fall_delay=1e-12
 .model behav_divider d_cosim simulation="./divider_behav.so" delay={div_delay} irreversible=2
 .model behav_dac dac_bridge out_low=0 out_high={vdd} t_rise=10p t_fall=10p
-.ends dcodiv_behav
+.ends oscillator

@@ -59,7 +59,7 @@ def blocks(design, workdir):
         report(f"chain_{name}", value)
 
 
-def loop(design, workdir, transistor=False):
+def loop(design, workdir):
     from fundax import loop as closed
     from fundax import preset as presets
 
@@ -72,10 +72,6 @@ def loop(design, workdir, transistor=False):
     settle = timed("settling run", closed.settle, design, workdir / "settle", preset)
     for name, value in settle.items():
         report(f"settle_{name}", value)
-    if not transistor:
-        print(f"# transistor deck: {closed.device_count(design, workdir / 'count')} transistors, "
-              "not run (--transistor); its rows stay open", flush=True)
-        return
     tran = timed("transistor run", closed.transistor, design, workdir / "tran", preset)
     for name, value in tran.items():
         report(f"tran_{name}", value)
@@ -87,8 +83,6 @@ def main():
     parser.add_argument("--corner", default="tt_0p70v_25c", help="outside signoff only")
     parser.add_argument("--wires", default="1x", help="outside signoff only")
     parser.add_argument("--workdir", default=None, help="outside signoff only")
-    parser.add_argument("--transistor", action="store_true",
-                        help="loop bench: go on to the transistor run (about an hour of CPU at tt)")
     args = parser.parse_args()
 
     design = ngspice.Design.from_signoff()
@@ -100,7 +94,7 @@ def main():
     workdir = workdir.resolve()
     print(f"# {args.bench} at {design.corner.name}", flush=True)
     if args.bench == "loop":
-        loop(design, workdir, args.transistor)
+        loop(design, workdir)
     else:
         blocks(design, workdir)
 

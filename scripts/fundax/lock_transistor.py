@@ -23,22 +23,12 @@ def cpu_seconds():
 
 def run(design, workdir, cycles=CYCLES):
     workdir = pathlib.Path(workdir)
-    (workdir / "run").mkdir(parents=True, exist_ok=True)
     preset = loop_preset(design, workdir / "preset")
-    netlist, _, missing = loop._cells(design, workdir)
-    if missing:
-        raise loop.LoopError(f"no netlist for {', '.join(missing)}")
-    loop._link_libraries(workdir / "run")
     numbers = loop._numbers(preset)
-    params = loop._params(design, preset, numbers)
-    params["t_max"] = loop.TRAN_MAX_STEP
-    deck = "benches/loop_tran.sp"
-    extras = [ngspice.ROOT / "benches" / "cosim" / "pll_logic.sp"]
-    devices = loop._devices(netlist, deck, extras)
-    runner = loop._runner(deck, workdir / "run", netlist, params, extras, "tran")
-
-    lock_point, cycle, _ = loop._start(runner, params, numbers, loop.START_ERROR)
-    waves = runner(cycle + 1 + cycles)
+    devices = loop.device_count(design, workdir / "count")
+    waves, params = loop.record(design, workdir / "run", preset, numbers, "transistor", loop.START_ERROR,
+                                hold=cycles, stop_at_lock=True)
+    lock_point = params["lock_interval"]
     _, div_first, ref_first = loop._first_comparison(waves)
     refb, errors, codes = loop._per_cycle(waves, ref_first)
     index = measure.lock_index(errors, loop.LOCK_WINDOW, loop.LOCK_TOLERANCE)

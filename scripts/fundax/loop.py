@@ -44,13 +44,14 @@ T_ENABLE = 6e-9
 # The TDC stand-in reads DIV and REFB through bridges, which add up to one time step
 # of jitter, so it needs a finer step than the transistor TDC. Runs with the
 # transistor TDC stopped with "timestep too small" on REFB edges at 4 and 5 ps.
-SETTLE_MAX_STEP = 2e-12
+MAX_STEP = 2e-12
 STANDIN_MAX_STEP = 1e-12
-TRAN_MAX_STEP = 2e-12
-CALIBRATION_CYCLES = 16
-CALIBRATION_TRIES = 3
-CALIBRATION_MOVE = 12
-CALIBRATION_TOLERANCE = 2e-12
+# The deck reads the release from the sequencer and must see it by this cycle.
+RELEASE_LIMIT = 20
+
+DECK = "benches/loop.sp"
+LOGIC = ROOT / "benches" / "cosim" / "pll_logic.sp"
+OSCILLATOR = {"transistor": ROOT / "benches" / "loop_osc.sp", "behavioural": BEHAV / "dcodiv_behav.sp"}
 
 INCLUDE = re.compile(r'^\s*\.include\s+"?([^"\s]+)"?\s*$', re.IGNORECASE)
 
@@ -175,7 +176,7 @@ def _params(design, preset, numbers):
         "fref": F_REF, "ref_delay": REF_DELAY, "ref_edge": REF_EDGE,
         "shift_time": 1, "shift_delay": 1, "step_time": 1, "step_delay": 1,
         "t_reset": T_RESET, "t_enable": T_ENABLE,
-        "preset_band": leg * 32 + cap, "preset_fine": fine, "divide": DIVIDE,
+        "preset_band": leg * 32 + cap, "preset_fine": fine, "preset_resume": 0, "divide": DIVIDE,
         "preset_gain": gain_code(f_hz, kfine_hz, numbers["tdc_lsb_s"]), "kp": KP, "ki": KI,
         "dco_f": f_hz, "dco_kfine": kfine_hz, "dco_fine0": fine,
         "div_first": int(numbers["div_first"]), "div_delay": numbers["div_delay_s"],
@@ -303,120 +304,6 @@ def _check_band(waves, band, after):
         raise LoopError(f"band code left its preset {band} after the release")
 
 
-def _shift(params, cycle, shift):
-    """Move the reference edges from the one after source cycle `cycle` by shift."""
-    params["shift_time"] = REF_DELAY + (cycle + 0.75) * T_REF
-    params["shift_delay"] = REF_DELAY + (cycle + 1) * T_REF + shift
-
-
-def _step(params, cycle, shift, step):
-    """Move the reference edges from source cycle `cycle` on by a further step."""
-    params["step_time"] = REF_DELAY + (cycle - 0.25) * T_REF
-    params["step_delay"] = REF_DELAY + cycle * T_REF + shift + step
-
-
-def _start(run, params, numbers, error):
-    """Shift the reference so that the first TDC comparison after ALIGN is error from the lock point.
-
-    The shift moves only the reference edges after the ALIGN release, so every run is
-    the same up to the release. The first run finds the DIV edge that REFB should meet,
-    using the planning lock point, and later runs read the TDC's own code there, which
-    fixes the lock point (the middle of code 8) to within half an LSB. Returns the lock
-    point as a DIV-to-REFB interval, the reference cycle of the release and the shift.
-    """
-    lsb = numbers["tdc_lsb_s"]
-    guess = numbers["tdc_offset_s"] + 8.5 * lsb
-    waves = run(CALIBRATION_CYCLES)
-    release = _release(waves)
-    cycle = round((release - REF_DELAY) / T_REF)
-    refb = _edges(waves, "v(refb)")
-    ref_first = refb[refb > release][0]
-    div = _edges(waves, "v(div)")
-    div = div[div > release]
-    if not len(div):
-        raise LoopError("no DIV edge after the ALIGN release")
-    # The reference switches to the shifted train in its low phase, three quarters into a
-    # period, so it can be delayed by up to three quarters of a period but advanced by at
-    # most a quarter. Exactly one DIV edge can be met inside that window.
-    shifts = div + guess - ref_first
-    shifts = shifts[(shifts > -T_REF / 4) & (shifts <= 3 * T_REF / 4)]
-    if not len(shifts):
-        raise LoopError("no DIV edge within reach of the shifted reference")
-    shift = shifts[0]
-
-    for _ in range(CALIBRATION_TRIES):
-        if not -T_REF / 4 < shift <= 3 * T_REF / 4:
-            raise LoopError(f"the first comparison needs a {shift * 1e12:.0f} ps reference shift")
-        _shift(params, cycle, shift)
-        waves = run(CALIBRATION_CYCLES)
-        _, div_first, ref_first = _first_comparison(waves)
-        first_error = _sampled_code(waves, ref_first) - 8
-        interval = ref_first - div_first
-        if abs(first_error) < 8:
-            break
-        shift -= np.sign(first_error) * CALIBRATION_MOVE * lsb
-    else:
-        raise LoopError(f"first TDC comparison still saturated after {CALIBRATION_TRIES} runs")
-
-    lock_point = interval - first_error * lsb
-    shift += lock_point + error - interval
-    _shift(params, cycle, shift)
-    return lock_point, cycle, shift
-
-
-def _runner(deck, workdir, netlist, params, extras, record):
-    vdd = netlist.corner.vdd
-
-    def run(cycles):
-        params["t_stop"] = cycles * T_REF
-        figures = ngspice.run(deck, workdir, netlist, params, [f"{record}_done"], extras)
-        waves = _read(pathlib.Path(workdir) / f"{record}.dat")
-        waves.vdd = vdd
-        waves.figures = figures
-        return waves
-
-    return run
-
-
-def settle(design, workdir, preset, standins=()):
-    """Settling run from preset codes with a 30 ps reference phase error.
-
-    Returns locked (1 or 0), and when locked the reference cycles from the first TDC
-    comparison to the end of the lock window and the measured starting error in ps.
-    """
-    workdir = pathlib.Path(workdir)
-    workdir.mkdir(parents=True, exist_ok=True)
-    netlist, used, _ = _cells(design, workdir, standins)
-    if used:
-        print(f"# settle: behavioural stand-ins for {', '.join(used)}", flush=True)
-    _link_libraries(workdir)
-    numbers = _numbers(preset)
-    params = _params(design, preset, numbers)
-    params["t_max"] = STANDIN_MAX_STEP if "tdc" in used else SETTLE_MAX_STEP
-    extras = [BEHAV / "dcodiv_behav.sp", ROOT / "benches" / "cosim" / "pll_logic.sp"]
-    run = _runner("benches/loop_settle.sp", workdir, netlist, params, extras, "settle")
-
-    lock_point, cycle, _ = _start(run, params, numbers, START_ERROR)
-    waves = run(cycle + 1 + SETTLE_CYCLES)
-
-    release, div_first, ref_first = _first_comparison(waves)
-    start = ref_first - div_first - lock_point
-    if abs(start - START_ERROR) > CALIBRATION_TOLERANCE:
-        raise LoopError(f"run started {start * 1e12:.1f} ps from the lock point, "
-                        f"not {START_ERROR * 1e12:.0f} ps")
-    _check_band(waves, params["preset_band"], release)
-
-    _, errors, _ = _per_cycle(waves, ref_first)
-    cycles = measure.lock_index(errors, LOCK_WINDOW, LOCK_TOLERANCE)
-    flagged = waves.figures["settle_locked"] > 0.5
-    if flagged != (cycles is not None):
-        raise LoopError(f"lock_detect says {int(flagged)} but the error sequence says "
-                        f"{int(cycles is not None)}")
-    if cycles is None:
-        return {"locked": 0}
-    return {"locked": 1, "cycles": cycles, "start_ps": float(start * 1e12)}
-
-
 def _devices(netlist, deck, extras):
     # signoff's cell netlist holds the subcircuits themselves; a standalone one includes them
     texts = [pathlib.Path(netlist.netlist).read_text()]
@@ -434,47 +321,98 @@ def device_count(design, workdir):
     netlist, _, missing = _cells(design, workdir)
     if missing:
         raise LoopError(f"no netlist for {', '.join(missing)}")
-    return _devices(netlist, "benches/loop_tran.sp", [ROOT / "benches" / "cosim" / "pll_logic.sp"])
+    return _devices(netlist, DECK, [OSCILLATOR["transistor"], LOGIC])
 
 
-def transistor(design, workdir, preset):
-    """Transistor run started in lock, then a 5 LSB reference phase step.
+def lock_interval(numbers):
+    """DIV-to-REFB interval at the middle of TDC code 8, from this corner's TDC bench."""
+    return numbers["tdc_offset_s"] + 8.5 * numbers["tdc_lsb_s"]
 
-    Returns count_ok, sign_ok, fout_ghz and spur_dbc over the locked cycles, and the
-    step's overshoot and settling from DIV and REFB edge times.
+
+def record(design, workdir, preset, numbers, oscillator, start_error, resume=False, hold=0,
+           after=0, step=0.0, stop_at_lock=False, standins=()):
+    """Run the loop deck once and return its record and parameters.
+
+    The deck places the reference itself while it runs (see benches/loop.sp): the first
+    comparison after the ALIGN release lands start_error from the lock point, and after
+    hold comparisons the reference steps by step, for after more cycles.
     """
     workdir = pathlib.Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    netlist, _, missing = _cells(design, workdir)
+    netlist, used, missing = _cells(design, workdir, standins)
     if missing:
         raise LoopError(f"no netlist for {', '.join(missing)}")
+    if used:
+        print(f"# loop: behavioural stand-ins for {', '.join(used)}", flush=True)
     _link_libraries(workdir)
-    numbers = _numbers(preset)
-    lsb = numbers["tdc_lsb_s"]
     params = _params(design, preset, numbers)
-    params["t_max"] = TRAN_MAX_STEP
-    deck = "benches/loop_tran.sp"
-    extras = [ROOT / "benches" / "cosim" / "pll_logic.sp"]
-    print(f"# tran: {_devices(netlist, deck, extras)} transistors", flush=True)
-    run = _runner(deck, workdir, netlist, params, extras, "tran")
+    params.update({"t_max": STANDIN_MAX_STEP if "tdc" in used else MAX_STEP,
+                   "preset_resume": int(resume), "lock_interval": lock_interval(numbers),
+                   "start_error": start_error, "step": step, "hold_cycles": hold,
+                   "step_cycles": after, "stop_at_lock": int(stop_at_lock),
+                   "t_stop": (RELEASE_LIMIT + hold + after) * T_REF})
+    extras = [OSCILLATOR[oscillator], LOGIC]
+    if oscillator == "transistor":
+        print(f"# loop: {_devices(netlist, DECK, extras)} transistors", flush=True)
+    figures = ngspice.run(DECK, workdir, netlist, params, ["loop_done", "loop_shift", "loop_step_time"],
+                          extras)
+    waves = _read(workdir / "loop.dat")
+    waves.vdd = netlist.corner.vdd
+    waves.figures = figures
+    if not -T_REF / 4 < figures["loop_shift"] <= 3 * T_REF / 4:
+        raise LoopError(f"no DIV edge within reach of the shifted reference "
+                        f"(shift {figures['loop_shift'] * 1e12:.0f} ps)")
+    return waves, params
 
-    # start in lock, then step the reference HOLD_CYCLES comparisons later
-    lock_point, cycle, shift = _start(run, params, numbers, 0.0)
-    step_cycle = cycle + 1 + HOLD_CYCLES
-    step = STEP_LSB * lsb
-    _step(params, step_cycle, shift, step)
-    waves = run(step_cycle + STEP_CYCLES + 1)
 
+def settle(design, workdir, preset, standins=()):
+    """Settling run from preset codes with a 30 ps reference phase error.
+
+    Returns locked (1 or 0), the TDC error of the first comparison, and when locked the
+    reference cycles from the first comparison to the end of the lock window.
+    """
+    numbers = _numbers(preset)
+    waves, params = record(design, workdir, preset, numbers, "behavioural", START_ERROR,
+                           hold=SETTLE_CYCLES, stop_at_lock=True, standins=standins)
+    release, div_first, ref_first = _first_comparison(waves)
+    _check_band(waves, params["preset_band"], release)
+
+    _, errors, _ = _per_cycle(waves, ref_first)
+    result = {"first_lsb": _sampled_code(waves, ref_first) - 8,
+              "start_ps": float((ref_first - div_first - params["lock_interval"]) * 1e12)}
+    cycles = measure.lock_index(errors, LOCK_WINDOW, LOCK_TOLERANCE)
+    flagged = waves.figures["loop_locked"] > 0.5
+    if flagged != (cycles is not None):
+        raise LoopError(f"lock_detect says {int(flagged)} but the error sequence says "
+                        f"{int(cycles is not None)}")
+    if cycles is None:
+        return {"locked": 0, **result}
+    return {"locked": 1, "cycles": cycles, **result}
+
+
+def transistor(design, workdir, preset):
+    """Transistor run started in lock through preset resume, then a 5 LSB reference phase step.
+
+    Returns the first comparison's TDC error, count_ok, sign_ok, fout_ghz and spur_dbc
+    over the locked cycles, the gear and lock flags there, and the step's overshoot and
+    settling from DIV and REFB edge times when it settled.
+    """
+    numbers = _numbers(preset)
+    step = STEP_LSB * numbers["tdc_lsb_s"]
+    waves, params = record(design, workdir, preset, numbers, "transistor", 0.0, resume=True,
+                           hold=HOLD_CYCLES, after=STEP_CYCLES, step=step)
+    figures = waves.figures
+
+    # the first comparison must sit at the lock point
     _, div_first, ref_first = _first_comparison(waves)
-    start = ref_first - div_first - lock_point
-    if abs(start) > CALIBRATION_TOLERANCE:
-        raise LoopError(f"run started {start * 1e12:.1f} ps from the lock point, not in lock")
-    _, _, codes = _per_cycle(waves, ref_first)
+    start_lsb = _sampled_code(waves, ref_first) - 8
+    if abs(start_lsb) > LOCK_TOLERANCE:
+        raise LoopError(f"first comparison reads {start_lsb:+d} LSB; the run did not start in lock")
+    refb, errors, codes = _per_cycle(waves, ref_first)
     refb, div = _pairs(waves, ref_first)
-    count = len(refb)
-    step_index = int(np.searchsorted(refb, params["step_time"]))
-    if step_index != HOLD_CYCLES or count < step_index + STEP_CYCLES // 2:
-        raise LoopError(f"step at comparison {step_index} of {count}, expected {HOLD_CYCLES}")
+    step_index = int(np.searchsorted(refb, figures["loop_step_time"]))
+    if step_index != HOLD_CYCLES or len(refb) < step_index + STEP_CYCLES // 2:
+        raise LoopError(f"step at comparison {step_index} of {len(refb)}, expected {HOLD_CYCLES}")
 
     out = _edges(waves, "v(clkout)")
     every_div = _edges(waves, "v(div)")
@@ -486,10 +424,27 @@ def transistor(design, workdir, preset):
     # the locked cycles before the step
     window = (waves["time"] >= refb[0]) & (waves["time"] <= refb[step_index])
     locked_out = out[(out >= refb[0]) & (out < refb[step_index])]
-    fout = measure.mean_frequency(locked_out)
-    spur = measure.spur_dbc(waves["time"][window], waves["v(clkout)"][window],
-                            DIVIDE * F_REF, F_REF)
-    response = measure.step_response(div, refb, step_index, step * 1e12)
-    return {"count_ok": int(count_ok), "sign_ok": int(sign_ok), "fout_ghz": fout / 1e9,
-            "spur_dbc": float(spur), "overshoot_pct": float(response["overshoot_pct"]),
-            "settle_cycles": float(response["settle_cycles"])}
+    held = measure.sample_at(waves["time"], waves["v(gear)"], refb[1:step_index + 1] - 1e-12)
+    flag = measure.sample_at(waves["time"], waves["v(locked)"], refb[step_index:step_index + 1] - 1e-12)
+    result = {
+        "start_lsb": start_lsb,
+        "start_ps": float((ref_first - div_first - params["lock_interval"]) * 1e12),
+        "hold_error_max_lsb": float(np.max(np.abs(errors[:step_index]))),
+        "gear_cycles": int(np.count_nonzero(held > 0.5)),
+        "lock_flag": int(flag[0] > 0.5),
+        "count_ok": int(count_ok),
+        "sign_ok": int(sign_ok),
+        "fout_ghz": measure.mean_frequency(locked_out) / 1e9,
+        "spur_dbc": float(measure.spur_dbc(waves["time"][window], waves["v(clkout)"][window],
+                                           DIVIDE * F_REF, F_REF)),
+    }
+    print("# tran: TDC error by cycle " + " ".join(f"{int(e):+d}" for e in errors), flush=True)
+    print("# tran: fine code by cycle " + " ".join(str(int(c)) for c in codes), flush=True)
+    try:
+        response = measure.step_response(div, refb, step_index, step * 1e12)
+    except measure.MeasureError as error:
+        print(f"# tran: step response not measured: {error}", flush=True)
+    else:
+        result.update(overshoot_pct=float(response["overshoot_pct"]),
+                      settle_cycles=float(response["settle_cycles"]))
+    return result

@@ -145,14 +145,16 @@ def run(deck, workdir, design, params=None, expected=(), extra_includes=()):
     deck = pathlib.Path(deck)
     if not deck.is_absolute():
         deck = ROOT / deck
+    # the log is written as the run goes, so a long run can be watched
     log = workdir / "run.log"
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=workdir, stdin=subprocess.DEVNULL,
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    log.write_text(result.stdout)
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=workdir, stdin=subprocess.DEVNULL,
+                                stdout=handle, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
     if result.returncode != 0:
         raise SimError(f"ngspice exited {result.returncode}; see {log}")
     try:
-        return check_log(result.stdout, expected)
+        return check_log(text, expected)
     except SimError as error:
         raise SimError(f"{error}; see {log}") from None
 

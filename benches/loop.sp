@@ -1,0 +1,118 @@
+Fundax loop at 4.0 GHz: refbuf, TDC, rtflop and logic, with the run's oscillator and divider
+.include "corner.sp"
+.include "params.sp"
+
+.param tref={1/fref}
+
+* supply
+Vdd vdd 0 {vdd}
+
+* Reference with real edges. The deck moves it twice while it runs, each time in the
+* low phase of a cycle: to a shifted train that puts the first comparison after the
+* ALIGN release at the lock point, and later to a stepped train. Until the control
+* section sets them, the later trains and their switches sit beyond the run, so they
+* add no time steps before they are used.
+Vnominal ref_nominal 0 PULSE(0 {vdd} {ref_delay} {ref_edge} {ref_edge} {tref/2-ref_edge} {tref})
+Vshifted ref_shifted 0 PULSE(0 {vdd} {2*t_stop} {ref_edge} {ref_edge} {tref/2-ref_edge} {tref})
+Vstepped ref_stepped 0 PULSE(0 {vdd} {2*t_stop} {ref_edge} {ref_edge} {tref/2-ref_edge} {tref})
+Vshift shift_on 0 PWL(0 0 {2*t_stop} 0 {2*t_stop+1p} 1)
+Vstep step_on 0 PWL(0 0 {2*t_stop} 0 {2*t_stop+1p} 1)
+Bsource ref_source 0 V = v(shift_on) < 0.5 ? v(ref_nominal) : (v(step_on) < 0.5 ? v(ref_shifted) : v(ref_stepped))
+Rsource ref_source ref_pin {ref_rs}
+Cpin ref_pin 0 {ref_cp}
+
+* logic
+xlogic vdd 0 refb ckr q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
++ en sync s0 s1 s2 leg0 leg1 cap0 cap1 cap2 cap3 cap4
++ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11 fine12 fine13
++ fine14 fine15 fine16 fine17 fine18 fine19 fine20 fine21 fine22 fine23 fine24 fine25 fine26
++ fine27 fine28 fine29 fine30 fine31 fine32 fine33 fine34 fine35 fine36 fine37 fine38 fine39
++ fine40 fine41 fine42 fine43 fine44 fine45 fine46 fine47 fine48 fine49 fine50 fine51 fine52
++ fine53 fine54 fine55 fine56 fine57 fine58 fine59 fine60 fine61 fine62 fine63
++ fine_code phase_error locked gear seq_state pll_logic
+
+* oscillator and divider, on transistors or behavioural by the run (corner.sp includes one)
+xosc vdd 0 en leg0 leg1 cap0 cap1 cap2 cap3 cap4
++ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11 fine12 fine13
++ fine14 fine15 fine16 fine17 fine18 fine19 fine20 fine21 fine22 fine23 fine24 fine25 fine26
++ fine27 fine28 fine29 fine30 fine31 fine32 fine33 fine34 fine35 fine36 fine37 fine38 fine39
++ fine40 fine41 fine42 fine43 fine44 fine45 fine46 fine47 fine48 fine49 fine50 fine51 fine52
++ fine53 fine54 fine55 fine56 fine57 fine58 fine59 fine60 fine61 fine62 fine63
++ sync s0 s1 s2 clkout pclk div oscillator
+
+* reference path, TDC and retiming
+xrefbuf vdd 0 ref_pin refb refbuf
+xtdc vdd 0 div refb q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 tdc
+xrtflop vdd 0 refb pclk ckr rtflop
+
+* band code as a number, which must hold its preset
+Bband band_code 0 V = (v(cap0) + 2*v(cap1) + 4*v(cap2) + 8*v(cap3) + 16*v(cap4) + 32*v(leg0) + 64*v(leg1)) / {vdd}
+
+.options method=trap
+.tran 1p {t_stop} 0 {t_max} uic
+
+.csparam vhalf={vdd/2} vsupply={vdd} tref={tref} ref_delay={ref_delay} ref_edge={ref_edge}
+.csparam ref_width={tref/2-ref_edge} divide={divide} lock_interval={lock_interval}
+.csparam start_error={start_error} step_size={step} hold={hold_cycles} after={step_cycles}
+.csparam stop_at_lock={stop_at_lock}
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(refb) v(div) v(ckr) v(sync) v(clkout) v(band_code) v(phase_error) v(fine_code) v(locked) v(gear) v(seq_state) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+
+* up to the ALIGN release, where the sequencer enters ACQUIRE (state 5)
+stop when v(seq_state) > 4.5
+run
+delete all
+meas tran t_release when v(seq_state)=4.5 rise=1
+
+* Read the first DIV edge after the release and the DCO period, well before the
+* switch to the shifted train. The first comparison meets a later DIV edge a whole
+* number of divider periods on, which the prescaler and counter hold exactly.
+let t_read = t_release + 0.6*tref
+stop when time > $&t_read
+resume
+delete all
+meas tran t_refb when v(refb)=$&vhalf rise=last
+meas tran t_div when v(div)=$&vhalf rise=1 from=$&t_release
+meas tran t_out_first when v(clkout)=$&vhalf rise=1 from=$&t_release
+meas tran t_out_last when v(clkout)=$&vhalf rise=8 from=$&t_release
+let t_divide = divide*(t_out_last - t_out_first)/7
+let t_shift = t_div + lock_interval + start_error - (t_refb + tref)
+let tries = 0
+while t_shift <= -tref/4
+  let t_shift = t_shift + t_divide
+  let tries = tries + 1
+  if tries > 3
+    break
+  end
+end
+
+* shifted train from the first comparison, stepped train hold cycles later
+let release_cycle = floor((t_refb - ref_delay)/tref + 0.5)
+let shift_time = ref_delay + (release_cycle + 0.75)*tref
+let shift_delay = ref_delay + (release_cycle + 1)*tref + t_shift
+let step_time = ref_delay + (release_cycle + 1 + hold - 0.25)*tref
+let step_delay = shift_delay + hold*tref + step_size
+let shift_edge = shift_time + 1e-12
+let step_edge = step_time + 1e-12
+let t_end = ref_delay + (release_cycle + 1 + hold + after + 0.6)*tref
+alter @vshifted[pulse] = [ 0 $&vsupply $&shift_delay $&ref_edge $&ref_edge $&ref_width $&tref ]
+alter @vstepped[pulse] = [ 0 $&vsupply $&step_delay $&ref_edge $&ref_edge $&ref_width $&tref ]
+alter @vshift[pwl] = [ 0 0 $&shift_time 0 $&shift_edge 1 ]
+alter @vstep[pwl] = [ 0 0 $&step_time 0 $&step_edge 1 ]
+stop when time > $&t_end
+if stop_at_lock > 0.5
+  stop when v(locked) > 0.5
+end
+resume
+
+wrdata loop.dat v(refb) v(div) v(ckr) v(sync) v(clkout) v(band_code) v(phase_error) v(fine_code) v(locked) v(gear) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+let loop_shift = t_shift
+let loop_step_time = step_time
+let loop_locked = vecmax(v(locked)) gt 0.4
+let loop_done = 1
+print loop_shift loop_step_time loop_locked loop_done
+.endc
+.end
