@@ -41,6 +41,9 @@ def blocks(design, workdir):
     for name in ("lsb_ps", "offset_ps", "range_ps", "monotonic", "dnl_max_lsb", "power_mw"):
         report(f"tdc_{name}", converter[name])
     report("tdc_refbuf_power_mw", converter["refbuf_power_mw"])
+    matching = timed("tdc mismatch", tdc.mismatch, design, workdir / "tdc_mismatch", converter)
+    for name in ("monotonic", "dnl_max_lsb", "lsb_min_ps", "lsb_max_ps", "step_lsb"):
+        report(f"tdc_mis_{name}", matching[name])
 
     # The prescaler must toggle at 1.15 times this corner's own highest DCO frequency.
     f_top = 1.15 * bands["dco_fmax_ghz"] * 1e9
