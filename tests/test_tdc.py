@@ -1,9 +1,12 @@
 import math
+import pathlib
 import re
 
 import pytest
 
 from fundax import ngspice, tdc
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases" / "tdc"
 
 
 def word(code):
@@ -208,6 +211,29 @@ def test_parse_slide_reads_codes_and_delays():
     table, bubbles = tdc.parse_slide(slide_values([0, 5, 16], delays=[-3.0, 40.0, 125.0]), 3, 0.7)
     assert table == [(pytest.approx(-3.0), 0), (pytest.approx(40.0), 5), (pytest.approx(125.0), 16)]
     assert bubbles == 0
+
+
+def test_bench_log_reads_three_codes():
+    # A tt run of benches/tdc_mismatch.sp below, inside and above the converter's range
+    values = ngspice.check_log((CASES / "slide_tt.log").read_text(), ["delay_1", "delay_3", "q15_3"])
+    table, bubbles = tdc.parse_slide(values, 3, 0.7)
+    assert [code for _, code in table] == [0, 8, 16]
+    assert [delay for delay, _ in table] == pytest.approx([4.112, 65.43, 123.684], abs=0.001)
+    assert bubbles == 0
+
+
+def test_truncated_bench_log_fails():
+    values = ngspice.check_log((CASES / "slide_truncated.log").read_text())
+    with pytest.raises(ngspice.SimError):
+        tdc.parse_slide(values, 3, 0.7)
+
+
+def test_garbled_bench_log_fails():
+    text = (CASES / "slide_tt.log").read_text()
+    garbled = re.sub(r"^q3_2 = .*$", "q3_2 = nan", text, flags=re.MULTILINE)
+    assert garbled != text
+    with pytest.raises(ngspice.SimError):
+        tdc.parse_slide(ngspice.check_log(garbled), 3, 0.7)
 
 
 @pytest.mark.parametrize("flop", [0, 1, 8, 15])
