@@ -47,6 +47,8 @@ Cq15 q15 vss {cspread*1f}
 
 .control
 save div refb q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
+* The sense outputs are read by their names inside tdc (Xf0 to Xf15, outp and outn), so a
+* change there stops this bench with a missing vector.
 let k = 0
 while k < 16
   set bit = "$&k"
