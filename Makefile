@@ -48,9 +48,9 @@ lock-transistor: build
 tuning: setup
 	$(PYTHON) -c "import pathlib; from fundax import dco, ngspice; d = ngspice.Design.standalone('$(CORNER)', 'build/tuning/$(CORNER)'); dco.tuning(d, pathlib.Path('build/tuning/$(CORNER)').resolve())"
 
-# TDC threshold-offset run, seeds 1 to 10 (long; outside CI)
+# TDC threshold-offset run, seeds 1 to 10, as the blocks bench runs it at every corner
 tdc-mismatch: setup
-	$(PYTHON) -c "from fundax import ngspice, tdc; w = 'build/tdc-mismatch/$(CORNER)'; d = ngspice.Design.standalone('$(CORNER)', w); n = tdc.characterise(d, w + '/nominal', None, *tdc.CORNER_WINDOW); r = tdc.mismatch(d, w, n); print(r)"
+	$(PYTHON) -c "from fundax import ngspice, tdc; w = 'build/tdc-mismatch/$(CORNER)'; d = ngspice.Design.standalone('$(CORNER)', w); n = tdc.characterise(d, w + '/nominal', None, *tdc.CORNER_WINDOW); r = tdc.mismatch(d, w, n); print({k: v for k, v in r.items() if k != 'runs'})"
 
 clean:
 	rm -rf build
