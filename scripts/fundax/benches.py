@@ -2,6 +2,8 @@
 """The blocks and loop benches at one corner, for signoff or by hand."""
 
 import argparse
+import concurrent.futures
+import multiprocessing
 import os
 import pathlib
 import sys
@@ -72,12 +74,24 @@ def loop(design, workdir):
     report("preset_f_ghz", preset["f_hz"] / 1e9)
     report("preset_kfine_mhz", preset["kfine_hz"] / 1e6)
 
-    settle = timed("settling run", closed.settle, design, workdir / "settle", preset)
-    for name, value in settle.items():
-        report(f"settle_{name}", value)
-    tran = timed("transistor run", closed.transistor, design, workdir / "tran", preset)
-    for name, value in tran.items():
-        report(f"tran_{name}", value)
+    # The two runs share nothing but the preset, so they go side by side, one
+    # single-threaded ngspice each, and the bench takes as long as the longer one.
+    context = multiprocessing.get_context("fork")
+    with concurrent.futures.ProcessPoolExecutor(max_workers=2, mp_context=context) as pool:
+        settle = pool.submit(timed, "settling run", closed.settle, design, workdir / "settle", preset)
+        tran = pool.submit(timed, "transistor run", closed.transistor, design, workdir / "tran", preset)
+        concurrent.futures.wait([settle, tran])
+
+    # a failed run still lets the other one print, then fails the bench
+    failures = []
+    for run, future in (("settle", settle), ("tran", tran)):
+        if future.exception() is not None:
+            failures.append(future.exception())
+            continue
+        for name, value in future.result().items():
+            report(f"{run}_{name}", value)
+    if failures:
+        raise failures[0]
 
 
 def main():
