@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before design started, by reviewers who saw only the
 specification and the plan and worked concrete cases through it. A second
 reading of the plan added R2-1 and R2-2, which were found on paper and have
-not been simulated yet. The table keeps each failing case, how the design
+not been simulated yet. DR13 to DR16 came from reading the first loop's
+netlists, benches and records and from short runs of its transistor deck,
+and DR17 to DR21 from a review of the changed plan. The table keeps each failing case, how the design
 answers it, and the test or run that covers it. "Pending" means the part
 that carries the fix is not built yet, and the case stands in
 ``signoff/pending`` until it is.
@@ -138,3 +140,92 @@ that carries the fix is not built yet, and the case stands in
        BAND, FINE and GAIN in preset mode.
      - Pending (``relock-after-preset`` in ``signoff/pending``): channel
        changes from a preset start in the relock bench.
+   * - DR13
+     - The transistor run never entered CI. With a maximum step above 2 ps
+       the transistor deck stopped with "timestep too small" on REFB edges,
+       and the run simulated the start-up three times (two calibration runs
+       and the run itself), so one corner took about an hour of CPU.
+     - high
+     - The loop deck places the reference while it runs. It stops at the
+       ALIGN release, reads the first DIV edge and the DCO period, and moves
+       the reference so that the first comparison lands at the lock point
+       from this corner's TDC bench, so the start-up is simulated once. The
+       convergence fault is TRAN_FIX.
+     - The loop bench runs the transistor run at every corner and prints its
+       CPU time and the deck's transistor count (``transistor_count``,
+       ``transistor_correction``, ``lock_frequency``, ``ref_spur``).
+   * - DR14
+     - The transistor run started 6 fine codes from lock, because the DCO
+       bench loaded and timed the ring differently from the loop deck, and
+       the error drifted to +5 LSB before the step.
+     - medium
+     - DCO_FIX
+     - The transistor run fails when its first comparison reads more than
+       1 LSB from code 8 (``tran_start_lsb``), and prints the largest error
+       over its 16 locked cycles (``tran_hold_error_max_lsb``).
+   * - DR15
+     - At ss_0p665v_125c the ring topped out at 4.31 GHz, so 4.5 GHz was out
+       of reach; the range was 1.89:1 at tt.
+     - high
+     - RANGE_FIX
+     - ``range_low``, ``range_high`` and ``band_overlap`` at every corner
+       (blocks bench). The crossings are not run yet (``crossings`` in
+       ``signoff/pending``).
+   * - DR16
+     - The TDC's threshold-offset run took 714 s a corner and ran outside CI.
+     - medium
+     - One transient a seed with DIV placed by a planned PWL edge list, at a
+       step of 0.4 LSB, inside the blocks bench at every corner. It checks
+       that every sense core was precharged and decided in every cycle.
+     - ``tdc_mis_monotonic``, ``tdc_mis_dnl_max_lsb`` and the LSB spread over
+       seeds 1 to 10, printed at every corner. At tt seed 7 has a code about
+       1 ps wide (DNL -0.86 from a 0.5 ps sweep), which is listed as
+       ``tdc-matching`` in ``signoff/pending``.
+   * - DR17
+     - LEGSEL counting only two of four legs leaves RELOCK scaling with a
+       design leg ratio that is about 5 % off.
+     - high
+     - LEGSEL counts every leg for 32 cycles; a RELOCK that changes leg
+       counts the predicted code and corrects the prediction.
+     - Pending: LEGSEL, RELOCK and the model's relock cases.
+   * - DR18
+     - After a 10 % supply rise the fine code runs out while locked, and a
+       RELOCK predicted from N times the reference misses by 9 to 12 codes.
+     - high
+     - RELOCK counts the code in use and predicts from that count; LOCKED
+       steps the cap code when the fine code stays near an end.
+     - Pending: RELOCK, the cap carry in LOCKED and their cocotb cases.
+   * - DR19
+     - RELOCK's full-search retry ran under a timeout shorter than the
+       search, and a pinned relock search declared no band reaches N while
+       the next leg reached it.
+     - medium
+     - Separate timeouts (492 and 852 cycles); only the full search may
+       declare no band; a pinned relock search tries the adjacent leg.
+     - Pending: RELOCK and its cocotb cases.
+   * - DR20
+     - Preset entry went through ALIGN and the geared ACQUIRE, so a run of
+       16 + 32 cycles from preset answered the step with raised gains, and
+       ALIGN could erase a phase error applied before it.
+     - high
+     - Preset resume (``resume`` beside ``preset``) goes from ALIGN into
+       tracking with the loaded gain and the gear off. Both loop runs apply
+       their phase error after the ALIGN release, through the deck's own
+       placement.
+     - The loop bench prints the settling run's first TDC error
+       (``settle_first_lsb``) and, over the transistor run's 16 locked
+       cycles, the cycles with the gear on (``tran_gear_cycles``, 0 when
+       right) and the lock flag at the step (``tran_lock_flag``; the lock
+       window is 64 cycles, so 0 is expected).
+   * - DR21
+     - An 8 + 25 cycle transistor run cut off responses that peak 20 to 54
+       cycles after the step, and small overshoots made the 20 % model
+       comparison fragile.
+     - high
+     - The run keeps 16 locked cycles and 32 after the step. KPKI is to be
+       chosen on the z-domain loop for a clear overshoot that peaks within
+       about 28 cycles, and the model starts from the run's own phase,
+       codes and locked frequency.
+     - The transistor run prints the step's overshoot and settling cycles
+       when it settles (``tran_overshoot_pct``, ``tran_settle_cycles``). The
+       KPKI choice and the model comparison are pending with the model.
