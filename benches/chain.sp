@@ -16,7 +16,8 @@ Vlogic vlogic 0 {vdd}
 
 * enable, then sync released after the ring has started
 Ven enx 0 pwl(0 0 {ten} 0 {ten+tedge} {vdd})
-Ren enx en {rsrc}
+Ren enx eni {rsrc}
+Xen vdco 0 eni en codebuf
 Vsync syncsrc 0 pwl(0 {vdd} {tsync} {vdd} {tsync+tedge} 0)
 Rsync syncsrc sync {rsrc}
 

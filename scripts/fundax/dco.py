@@ -6,9 +6,11 @@ import pathlib
 import resource
 
 from fundax import ngspice
+from fundax.loop import TRAN_MAX_STEP
 
 BENCH = "benches/dco.sp"
-FIGURES = ("dco_freq", "dco_power", "outbuf_power", "divbuf_power")
+FIGURES = ("dco_freq", "dco_power", "outbuf_power", "divbuf_power", "stopped_level")
+STOPPED_LEVEL = 0.9
 LEGS = 4
 CAP_MAX = 31
 FINE_MAX = 64
@@ -17,6 +19,9 @@ SEEDS = range(1, 11)
 WINDOW_HZ = (3.5e9, 4.5e9)
 CYCLES = 4
 SEED_CYCLES = 2
+LOOP_CYCLES = 8
+# band ratio at tt, cap 31 over cap 0
+RATIO = 1.26
 
 
 class DcoError(ValueError):
@@ -29,9 +34,13 @@ def _cpu():
 
 
 def guess(leg, cap, fine):
-    """Rough frequency of a code setting at tt, used to size runs and to start a preset."""
-    span = 0.29 - 0.016 * leg
-    return 2.97e9 * (1 + 0.159 * leg) * (1 + span * cap / CAP_MAX) * (1 + 0.013 * (fine - FINE_MID) / FINE_MID)
+    """Rough frequency of a code setting at tt, used to size runs and to start a preset.
+
+    Legs step by about 16 % each, and the cap and fine codes take load off the node, cap
+    15 steps by (RATIO - 1) / 31 and fine 64 codes by about three of those steps.
+    """
+    load = RATIO - (RATIO - 1) * cap / CAP_MAX - 0.027 * (fine - FINE_MID) / FINE_MAX
+    return 2.91e9 * 1.159 ** leg * RATIO / load
 
 
 def _check_codes(leg, cap, fine):
@@ -40,14 +49,16 @@ def _check_codes(leg, cap, fine):
             raise ValueError(f"{name} = {value} is not a code from 0 to {top}")
 
 
-def measure(design, workdir, leg, cap, fine, seed=None, fguess=None, cycles=CYCLES, fromrest=False,
-            window=0.9):
+def measure(design, workdir, leg, cap, fine, seed=None, fguess=None, cycles=CYCLES, window=0.9,
+            max_step=None, divider=False):
     """Frequency (Hz) and power of each block (W) at one code setting.
 
     seed None is the nominal netlist; a seed switches on the threshold offsets and fixes
-    their draw. fguess sets the time step and the run length. A run that ends before its
-    last edge is repeated with more time, and one that aborts on a timestep too small with
-    a finer step, because the internal nodes of the large xnorcaps swing past the rails.
+    their draw. fguess sets the run length and, without max_step, the step (a fiftieth of
+    its period). divider loads divbuf with the running presc23 and swallow instead of the
+    presc23 clock gates. A run that ends before its last edge is repeated with more time,
+    and one that aborts on a timestep too small with a finer step, because the internal
+    nodes of the large xnorcaps swing past the rails.
     """
     _check_codes(leg, cap, fine)
     workdir = pathlib.Path(workdir)
@@ -57,10 +68,11 @@ def measure(design, workdir, leg, cap, fine, seed=None, fguess=None, cycles=CYCL
     start = _cpu()
 
     span = window
+    step = max_step or 1 / (50 * fguess)
     for attempt in range(3):
         params = {"leg": leg, "cap": cap, "fine": fine, "mis": 0 if seed is None else 1,
                   "fguess": f"{fguess:.6g}", "window": f"{span:.4g}", "ncycles": cycles,
-                  "fromrest": int(bool(fromrest))}
+                  "tmax": f"{step:.4g}", "divider": int(bool(divider))}
         try:
             values = ngspice.run(BENCH, workdir, design, params=params, expected=FIGURES)
             break
@@ -69,10 +81,10 @@ def measure(design, workdir, leg, cap, fine, seed=None, fguess=None, cycles=CYCL
             message = (str(error) + (log.read_text() if log.exists() else "")).lower()
             if attempt == 2:
                 raise
-            if "out of interval" in message:
-                span /= 1.5
-            elif "timestep too small" in message:
-                fguess *= 1.5
+            # An aborted run also fails its measures, so the abort is looked for first.
+            if "timestep too small" in message:
+                step /= 1.5
+            elif "out of interval" in message:
                 span /= 1.5
             else:
                 raise
@@ -80,6 +92,8 @@ def measure(design, workdir, leg, cap, fine, seed=None, fguess=None, cycles=CYCL
     frequency = values["dco_freq"]
     if not math.isfinite(frequency) or frequency <= 0:
         raise DcoError(f"frequency {frequency} at leg {leg}, cap {cap}, fine {fine}")
+    if values["stopped_level"] < STOPPED_LEVEL:
+        raise DcoError(f"ring sat at {values['stopped_level']:.2f} of vdd with en low, not high")
     return {"f_hz": frequency, "dco_w": values["dco_power"], "outbuf_w": values["outbuf_power"],
             "divbuf_w": values["divbuf_power"], "cpu_s": _cpu() - start}
 
@@ -131,11 +145,8 @@ def _ends(design, workdir, seed=None, cycles=CYCLES, scale=1.0):
 
 
 def _scale(design, workdir):
-    """Measured over guessed frequency at the slowest setting, to size later runs.
-
-    This run starts from a stopped ring, so it also shows that the ring starts on en.
-    """
-    slow = measure(design, workdir, 0, 0, 0, fguess=1.15 * guess(0, 0, 0), fromrest=True, window=0.5)
+    """Measured over guessed frequency at the slowest setting, to size later runs."""
+    slow = measure(design, workdir, 0, 0, 0, fguess=1.15 * guess(0, 0, 0), window=0.5)
     return slow, slow["f_hz"] / guess(0, 0, 0)
 
 
@@ -197,12 +208,15 @@ def _guessed_band(leg, scale):
     return scale * guess(leg, 0, FINE_MID), scale * guess(leg, CAP_MAX, FINE_MID)
 
 
-def preset(design, workdir, f_target, table=None):
+def preset(design, workdir, f_target, table=None, max_step=TRAN_MAX_STEP):
     """Codes nearest f_target with fine near mid-code, the local fine gain and cap step.
 
     The leg is the one that puts f_target nearest the middle of its band, from table
     (the bands_hz list of bands()) or else from the rough guess scaled to this corner.
-    The cap code is then walked to the nearest one on measured frequencies.
+    The cap code is then walked to the nearest one and the fine gain read, both with the
+    band sweep's runs. With max_step, the fine code and the frequency returned come from
+    runs at that maximum step with divbuf driving the running divider, as in the loop
+    deck, because the step alone moves the frequency by several fine codes.
     """
     workdir = pathlib.Path(workdir)
     start = _cpu()
@@ -216,6 +230,7 @@ def preset(design, workdir, f_target, table=None):
         raise DcoError(f"no band reaches {f_target / 1e9:.4g} GHz")
     leg = min(inside, key=lambda key: abs(inside[key] - CAP_MAX / 2))
     runs = {}
+    loop_runs = {}
 
     def at(cap_code, fine_code):
         if (cap_code, fine_code) not in runs:
@@ -224,6 +239,15 @@ def preset(design, workdir, f_target, table=None):
                                                 fguess=0.97 * f_target)
         return runs[cap_code, fine_code]["f_hz"]
 
+    def in_loop(cap_code, fine_code):
+        if (cap_code, fine_code) not in loop_runs:
+            run = workdir / f"loop_l{leg}c{cap_code}f{fine_code}"
+            loop_runs[cap_code, fine_code] = measure(design, run, leg, cap_code, fine_code,
+                                                     fguess=0.97 * f_target, cycles=LOOP_CYCLES,
+                                                     max_step=max_step, divider=True)
+        return loop_runs[cap_code, fine_code]["f_hz"]
+
+    # cap walk
     cap = min(max(int(round(inside[leg])), 0), CAP_MAX)
     for _ in range(4):
         here = at(cap, FINE_MID)
@@ -244,13 +268,24 @@ def preset(design, workdir, f_target, table=None):
     kfine = (high - low) / 32
     if kfine <= 0:
         raise DcoError(f"fine gain {kfine:.4g} Hz per LSB at leg {leg}, cap {cap}")
-    fine = int(round(FINE_MID + (f_target - mids[cap]) / kfine))
+
+    # fine code
+    measured = in_loop if max_step else at
+    fine = int(round(FINE_MID + (f_target - measured(cap, FINE_MID)) / kfine))
+    for _ in range(2):
+        if not 16 <= fine <= 48:
+            raise DcoError(f"fine code {fine} for {f_target / 1e9:.4g} GHz is outside 16 to 48")
+        move = int(round((f_target - measured(cap, fine)) / kfine))
+        if move == 0:
+            break
+        fine += move
     if not 16 <= fine <= 48:
         raise DcoError(f"fine code {fine} for {f_target / 1e9:.4g} GHz is outside 16 to 48")
-    frequency = at(cap, fine)
+    frequency = measured(cap, fine)
+    final = (loop_runs if max_step else runs)[cap, fine]
     return {"leg": leg, "cap": cap, "fine": fine, "f_hz": frequency, "kfine_hz": kfine,
             "cap_step_hz": cap_step, "f_target_hz": f_target, "error_hz": frequency - f_target,
-            **{key: runs[cap, fine][key] for key in ("dco_w", "outbuf_w", "divbuf_w")},
+            **{key: final[key] for key in ("dco_w", "outbuf_w", "divbuf_w")},
             "cpu_s": _cpu() - start}
 
 
