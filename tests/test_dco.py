@@ -104,3 +104,94 @@ def test_cap_position_mid_band():
 def test_codes_out_of_range_raise_before_a_run(tmp_path, codes):
     with pytest.raises(ValueError):
         dco.measure(None, tmp_path, *codes)
+
+
+# rough tt law
+
+def test_guess_steps_with_each_code():
+    assert dco.guess(0, 0, 32) == pytest.approx(2.91e9, rel=1e-3)
+    assert dco.guess(1, 0, 32) / dco.guess(0, 0, 32) == pytest.approx(1.159, rel=1e-6)
+    assert dco.guess(2, 31, 32) / dco.guess(2, 0, 32) == pytest.approx(dco.RATIO, rel=1e-6)
+    assert dco.guess(0, 15, 64) > dco.guess(0, 15, 0)
+
+
+# one run, with ngspice replaced
+
+GOOD = {"dco_freq": 4.0e9, "dco_power": 2e-3, "outbuf_power": 1e-4, "divbuf_power": 1e-5,
+        "stopped_level": 1.0}
+
+
+def test_measure_refuses_a_ring_that_is_not_stopped_high(tmp_path, monkeypatch):
+    monkeypatch.setattr(dco.ngspice, "run", lambda *args, **kwargs: {**GOOD, "stopped_level": 0.4})
+    with pytest.raises(dco.DcoError):
+        dco.measure(None, tmp_path, 0, 0, 0, fguess=4e9)
+
+
+def test_measure_refines_the_step_after_an_abort(tmp_path, monkeypatch):
+    calls = []
+
+    def run(deck, workdir, design, params, expected):
+        calls.append(dict(params))
+        if len(calls) == 1:
+            (workdir / "run.log").write_text("timestep too small\nmeasure tfirst: out of interval\n")
+            raise dco.ngspice.SimError("measure tfirst failed")
+        return GOOD
+
+    monkeypatch.setattr(dco.ngspice, "run", run)
+    result = dco.measure(None, tmp_path, 1, 2, 3, fguess=4e9, max_step=2e-12, divider=True)
+    assert result["f_hz"] == 4.0e9
+    assert float(calls[1]["tmax"]) == pytest.approx(2e-12 / 1.5, rel=1e-3)
+    assert calls[1]["window"] == calls[0]["window"]
+    assert calls[0]["divider"] == 1
+
+
+def test_measure_gives_a_short_run_more_time(tmp_path, monkeypatch):
+    calls = []
+
+    def run(deck, workdir, design, params, expected):
+        calls.append(dict(params))
+        if len(calls) == 1:
+            (workdir / "run.log").write_text("measure tlast: out of interval\n")
+            raise dco.ngspice.SimError("measure tlast failed")
+        return GOOD
+
+    monkeypatch.setattr(dco.ngspice, "run", run)
+    dco.measure(None, tmp_path, 0, 0, 0, fguess=4e9)
+    assert float(calls[1]["window"]) < float(calls[0]["window"])
+    assert calls[1]["tmax"] == calls[0]["tmax"]
+    assert calls[0]["divider"] == 0
+
+
+# preset against a synthetic ring
+
+KFINE = 1.8e6
+
+
+def synthetic(offset):
+    """A ring whose loop-deck runs are `offset` faster than the band sweep's."""
+    def measure(design, workdir, leg, cap, fine, fguess=None, cycles=dco.CYCLES, max_step=None,
+                divider=False, **kwargs):
+        f = dco.guess(leg, cap, dco.FINE_MID) + KFINE * (fine - dco.FINE_MID)
+        if max_step:
+            assert divider and max_step == 2e-12 and cycles == dco.LOOP_CYCLES
+            f *= 1 + offset
+        return {"f_hz": f, "dco_w": 2e-3, "outbuf_w": 1e-4, "divbuf_w": 1e-5, "cpu_s": 0.0}
+    return measure
+
+
+@pytest.mark.parametrize("offset", [0.002, -0.002])
+def test_preset_sets_fine_at_the_loop_step(tmp_path, monkeypatch, offset):
+    monkeypatch.setattr(dco, "measure", synthetic(offset))
+    table = [(dco.guess(leg, 0, 32), dco.guess(leg, 31, 32)) for leg in range(dco.LEGS)]
+    codes = dco.preset(None, tmp_path, 4.0e9, table=table)
+    assert abs(codes["f_hz"] - 4.0e9) <= KFINE * (1 + abs(offset)) / 2
+    assert codes["kfine_hz"] == pytest.approx(KFINE, rel=1e-9)
+    fast = dco.preset(None, tmp_path, 4.0e9, table=table, max_step=None)
+    assert (codes["fine"] - fast["fine"]) * offset < 0
+    assert abs(codes["fine"] - fast["fine"]) >= 3
+
+
+def test_preset_without_a_band_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(dco, "measure", synthetic(0.0))
+    with pytest.raises(dco.DcoError):
+        dco.preset(None, tmp_path, 9.0e9, table=[(3.0e9, 4.0e9), (3.5e9, 4.5e9)])
