@@ -15,7 +15,9 @@ def loop_preset(design, workdir, f_target=F_LOCK):
     count = divider.count(design, workdir / "divider", DIVIDE, codes["f_hz"])
     if not count["exact"]:
         raise dco.DcoError(f"the divider does not divide by {DIVIDE} at {codes['f_hz'] / 1e9:.4g} GHz")
-    converter = tdc.characterise(design, workdir / "tdc", None, *tdc.CORNER_WINDOW)
+    # the loop needs the TDC's step and offset, not its power run
+    table, _, _, _ = tdc.sweep(design, workdir / "tdc", *tdc.CORNER_WINDOW)
+    converter = tdc.linearity(table)
     lsb = converter["lsb_ps"] * 1e-12
     codes.update({
         "div_first": count["start_cycles"],
