@@ -150,7 +150,9 @@ that carries the fix is not built yet, and the case stands in
        ALIGN release, reads the first DIV edge and the DCO period, and moves
        the reference so that the first comparison lands at the lock point
        from this corner's TDC bench, so the start-up is simulated once. The
-       convergence fault is TRAN_FIX.
+       settling run and the transistor run go side by side after the preset.
+       The convergence fault itself is not mended yet, so both runs keep a
+       2 ps maximum step (``refb-timestep`` in ``signoff/pending``).
      - The loop bench runs the transistor run at every corner and prints its
        CPU time and the deck's transistor count (``transistor_count``,
        ``transistor_correction``, ``lock_frequency``, ``ref_spur``).
@@ -159,7 +161,10 @@ that carries the fix is not built yet, and the case stands in
        bench loaded and timed the ring differently from the loop deck, and
        the error drifted to +5 LSB before the step.
      - medium
-     - DCO_FIX
+     - The maximum step was the cause: trap at the bench's 5 ps step ran the
+       ring about 0.2 % slower than at the loop deck's 2 ps. ``dco.preset``
+       now sets the fine code from runs at the loop deck's maximum step, with
+       en through a codebuf and divbuf driving the running divider.
      - The transistor run fails when its first comparison reads more than
        1 LSB from code 8 (``tran_start_lsb``), and prints the largest error
        over its 16 locked cycles (``tran_hold_error_max_lsb``).
@@ -167,7 +172,11 @@ that carries the fix is not built yet, and the case stands in
      - At ss_0p665v_125c the ring topped out at 4.31 GHz, so 4.5 GHz was out
        of reach; the range was 1.89:1 at tt.
      - high
-     - RANGE_FIX
+     - The leg code is decoded into three thermometer legs with their
+       switches at the rails, the ring uses slvt devices, and the fixed load
+       of each node is an xnorcap held on, so it moves over the corners with
+       the banks. The bands step by about 1.16 and the range is about 2:1 at
+       tt.
      - ``range_low``, ``range_high`` and ``band_overlap`` at every corner
        (blocks bench). The crossings are not run yet (``crossings`` in
        ``signoff/pending``).
