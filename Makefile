@@ -4,7 +4,7 @@ CORNER ?= tt_0p70v_25c
 WIRES ?= 1x
 export PYTHONPATH := $(CURDIR)/scripts
 
-.PHONY: all setup build loop blocks test pytest signoff signoff-2x lock-transistor tuning tdc-mismatch clean
+.PHONY: all setup build loop blocks test pytest signoff signoff-2x lock-transistor crossings tuning tdc-mismatch clean
 
 all: build
 
@@ -44,6 +44,10 @@ signoff-2x: build
 # Whole loop on transistors from a phase error to lock (long; outside CI)
 lock-transistor: build
 	$(PYTHON) scripts/fundax/lock_transistor.py --corner $(CORNER)
+
+# Each block's shortest bench at the crossings of the ranges (long; outside CI)
+crossings: setup
+	$(PYTHON) scripts/fundax/crossings.py
 
 tuning: setup
 	$(PYTHON) -c "import pathlib; from fundax import dco, ngspice; d = ngspice.Design.standalone('$(CORNER)', 'build/tuning/$(CORNER)'); dco.tuning(d, pathlib.Path('build/tuning/$(CORNER)').resolve())"

@@ -150,7 +150,7 @@ def _scale(design, workdir):
     return slow, slow["f_hz"] / guess(0, 0, 0)
 
 
-def bands(design, workdir):
+def bands(design, workdir, seeds=SEEDS):
     """Band table and the range and overlap figures at this corner."""
     workdir = pathlib.Path(workdir)
     start = _cpu()
@@ -172,7 +172,7 @@ def bands(design, workdir):
 
     overlaps = {"nominal": band_overlap_pct(ends)}
     seed_ends = {}
-    for seed in SEEDS:
+    for seed in seeds:
         seed_ends[seed] = _ends(design, workdir / f"seed{seed}", seed=seed, cycles=SEED_CYCLES,
                                 scale=scale)
         overlaps[f"seed{seed}"] = band_overlap_pct(seed_ends[seed])

@@ -84,7 +84,10 @@ class Design:
 
     @classmethod
     def standalone(cls, corner_name, workdir, wires="1x"):
-        corner = corners()[corner_name]
+        return cls.at(corners()[corner_name], workdir, wires)
+
+    @classmethod
+    def at(cls, corner, workdir, wires="1x"):
         workdir = pathlib.Path(workdir).resolve()
         workdir.mkdir(parents=True, exist_ok=True)
         header = workdir / "header.spice"
