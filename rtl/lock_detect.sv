@@ -1,10 +1,11 @@
-// Lock after a window of in_window errors, and loss of lock once armed
+// Lock after a window of in_window errors, settled part way there, and loss of lock once armed
 module lock_detect
   import pll_pkg::*;
 #(
   parameter int WINDOW = 64,
   parameter int TOLERANCE = 1,
-  parameter int LOSS = 16
+  parameter int LOSS = 16,
+  parameter int SETTLED = 8
 ) (
   input  logic                         clk,
   input  logic                         rst_n,
@@ -14,6 +15,7 @@ module lock_detect
   input  logic                         saturated,
   input  logic                         fine_at_end,
   output logic                         locked,
+  output logic                         settled,
   output logic                         lost
 );
 
@@ -24,6 +26,7 @@ module lock_detect
 
   localparam logic signed [ERROR_BITS-1:0] LIMIT = ERROR_BITS'(TOLERANCE);
 
+  assign settled = locked || (good_count >= ($bits(good_count))'(SETTLED));
   assign in_window = !saturated && (error >= -LIMIT) && (error <= LIMIT);
   assign bad = saturated || fine_at_end;
 

@@ -3,6 +3,8 @@
 // so a clamp at either end of the bank is also the integrator's anti-windup,
 // and a gain change (the gear, or a new trim) moves the code without a jump.
 // The step is scaled by GAIN, which is 1/g in TDC LSB per fine LSB per cycle.
+// A move adds a signed number of codes to the level in the same cycle, which is
+// how a cap step in LOCKED hands the carry to the fine code.
 module loop_filter
   import pll_pkg::*;
 #(
@@ -20,13 +22,17 @@ module loop_filter
   input  logic [KP_BITS-1:0]           kp,
   input  logic [KI_BITS-1:0]           ki,
   input  logic signed [ERROR_BITS-1:0] error,
+  input  logic                         move,
+  input  logic signed [CARRY_BITS:0]   move_by,
   output logic [CODE_BITS-1:0]         fine_next,
+  output logic [CODE_BITS+3:0]         level_code,
   output logic                         at_low,
   output logic                         at_high,
   output logic                         geared
 );
 
-  // Units: kp in 1/128, ki in 1/4096, gain in 1/16, level in 1/65536 LSB.
+  // Units: kp in 1/128, ki in 1/4096, gain in 1/16, level in 1/65536 LSB,
+  // move_by and level_code in 1/16 LSB.
   localparam int FRACTION = 16;
   localparam int LEVEL_BITS = CODE_BITS + FRACTION;
   localparam logic [LEVEL_BITS-1:0] LEVEL_MAX = LEVEL_BITS'(FINE_CELLS) << FRACTION;
@@ -68,6 +74,7 @@ module loop_filter
 
   always_comb begin
     unclamped = $signed({{(NEXT_BITS-LEVEL_BITS){1'b0}}, level}) - NEXT_BITS'(step);
+    if (move) unclamped = unclamped + (NEXT_BITS'(move_by) <<< (FRACTION - 4));
     if (!run) level_next = level;
     else if (unclamped < 0) level_next = '0;
     else if (unclamped > $signed({{(NEXT_BITS-LEVEL_BITS){1'b0}}, LEVEL_MAX})) level_next = LEVEL_MAX;
@@ -76,6 +83,7 @@ module loop_filter
 
   assign rounded = CODE_BITS'((level_next + (LEVEL_BITS'(1) << (FRACTION - 1))) >> FRACTION);
   assign fine_next = load ? preset_fine : rounded;
+  assign level_code = level[LEVEL_BITS-1:FRACTION-4];
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin

@@ -1,8 +1,9 @@
 # Logic lint and the d_cosim libraries for the loop benches
 
 RTL_SOURCES := rtl/pll_pkg.sv rtl/bit_sync.sv rtl/reset_sync.sv rtl/control_crossing.sv \
-               rtl/sequencer.sv rtl/tdc_decode.sv rtl/loop_filter.sv rtl/lock_detect.sv \
-               rtl/code_register.sv rtl/pll_ctrl.sv
+               rtl/quotient.sv rtl/regs.sv rtl/watchdog.sv rtl/sequencer.sv rtl/tdc_decode.sv \
+               rtl/loop_filter.sv rtl/lock_detect.sv rtl/band_count.sv rtl/gain_trim.sv \
+               rtl/band_step.sv rtl/code_register.sv rtl/pll_ctrl.sv
 COSIM_DIR := build/cosim
 
 .PHONY: rtl-lint cosim

@@ -14,6 +14,7 @@ module datapath_tb;
   logic signed [4:0] error;
   logic saturated;
   logic [6:0] fine_next;
+  logic [10:0] level_code;
   logic at_low, at_high;
   integer stimulus, count, cycle;
 
@@ -21,7 +22,7 @@ module datapath_tb;
 
   loop_filter filter (
     .clk, .rst_n, .load, .preset_fine, .run, .gear_enable(gear), .gain, .kp, .ki, .error,
-    .fine_next, .at_low, .at_high
+    .move(1'b0), .move_by(10'sd0), .fine_next, .level_code, .at_low, .at_high
   );
 
   always #2 clk = ~clk;
