@@ -46,8 +46,10 @@ T_ENABLE = 6e-9
 # transistor TDC stopped with "timestep too small" on REFB edges at 4 and 5 ps.
 MAX_STEP = 2e-12
 STANDIN_MAX_STEP = 1e-12
-# The deck reads the release from the sequencer and must see it by this cycle.
-RELEASE_LIMIT = 20
+# The deck reads the release from the sequencer and must see it by this cycle. The
+# presets reach the logic over its register bus, which takes about a dozen cycles
+# before the ring is enabled.
+RELEASE_LIMIT = 40
 
 DECK = "benches/loop.sp"
 LOGIC = ROOT / "benches" / "cosim" / "pll_logic.sp"
