@@ -4,7 +4,8 @@
 // acknowledge. A new word is taken only after the acknowledge has come back, so
 // the held word is always stable while the receiver copies it.
 module control_crossing #(
-  parameter int WIDTH = 8
+  parameter int WIDTH = 8,
+  parameter logic [WIDTH-1:0] RESET = '0
 ) (
   // REFB side
   input  logic             send_clk,
@@ -55,7 +56,7 @@ module control_crossing #(
 
   always_ff @(posedge receive_clk or negedge receive_rst_n)
     if (!receive_rst_n) begin
-      receive_data <= '0;
+      receive_data <= RESET;
       acknowledge <= 1'b0;
       update <= 1'b0;
     end else begin

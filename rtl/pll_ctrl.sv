@@ -350,9 +350,12 @@ module pll_ctrl
   assign report_word = {result_toggle, result_tag, result_band, result_count, done_toggle,
                         trim_toggle, trim_rejected, leg, cap, fine_code, gain, carry};
 
+  // Until CKR has run, the report reads as the code register's reset state.
   /* verilator lint_off PINCONNECTEMPTY */
   control_crossing #(
-    .WIDTH(REPORT_BITS)
+    .WIDTH(REPORT_BITS),
+    .RESET({1'b0, 2'd0, 7'd0, 9'd0, 1'b0, 1'b0, 1'b0, PARK_LEG, MID_CAP, CODE_BITS'(32),
+            GAIN_DEFAULT, CARRY_DEFAULT})
   ) report_crossing (
     .send_clk     (ckr),
     .send_rst_n   (ckr_rst_n),
