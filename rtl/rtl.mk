@@ -5,6 +5,10 @@ RTL_SOURCES := rtl/pll_pkg.sv rtl/bit_sync.sv rtl/reset_sync.sv rtl/control_cros
                rtl/loop_filter.sv rtl/lock_detect.sv rtl/band_count.sv rtl/gain_trim.sv \
                rtl/band_step.sv rtl/code_register.sv rtl/pll_ctrl.sv
 COSIM_DIR := build/cosim
+# generic synthesis, which must leave no latch
+SYNTH := hierarchy -check -top pll_ctrl; synth -top pll_ctrl; \
+         select -assert-none t:$$dlatch t:$$adlatch t:$$_DLATCH_* t:$$_SR_*; \
+         tee -q -o build/rtl/synth_stat.txt stat
 
 .PHONY: rtl-lint cosim
 
@@ -12,7 +16,8 @@ rtl-lint:
 	verilator --lint-only -Wall --top-module pll_ctrl $(RTL_SOURCES)
 	mkdir -p build/rtl
 	iverilog -g2012 -s pll_ctrl -o build/rtl/pll_ctrl.vvp $(RTL_SOURCES)
-	yosys -q -p 'read_slang $(RTL_SOURCES) --top pll_ctrl; hierarchy -check -top pll_ctrl'
+	yosys -q -p 'read_slang $(RTL_SOURCES) --top pll_ctrl; $(SYNTH)'
+	grep -m1 ' cells$$' build/rtl/synth_stat.txt
 	verilator --lint-only -Wall --top-module pll_cosim $(RTL_SOURCES) benches/cosim/pll_cosim.sv
 	verilator --lint-only -Wall benches/behav/divider_behav.sv
 

@@ -159,12 +159,12 @@ module sequencer
   logic pinned_slow;
   logic signed [8:0] predicted;
   logic [4:0] predicted_code;
-  logic [7:0] ratio_up;
-  logic [7:0] ratio_down;
+  logic [1:0] scaled_leg;
+  logic [COUNT_BITS-1:0] scale_input;
+  logic [COUNT_BITS-1:0] scaled_up;
+  logic [COUNT_BITS-1:0] scaled_down;
   logic [CODE_BITS-1:0] fine_preset;
   logic [GAIN_BITS-1:0] gain_for_n;
-  logic [COUNT_BITS-1:0] gain_up;
-  logic [GAIN_BITS-1:0] gain_down;
   logic can_move;
   logic [4:0] narrow_base;
   logic timeout;
@@ -349,8 +349,21 @@ module sequencer
   // band and fine predictions
   assign predicted = predict(work_code, work_count, slope);
   assign predicted_code = clamp_code(predicted);
-  assign ratio_up = ratio(work_leg);
-  assign ratio_down = (work_leg == 0) ? 8'd0 : ratio(work_leg - 2'd1);
+  // One pair of leg scalings serves a count moved to the next leg and the gain
+  // stepped leg by leg, as they are used in different steps.
+  always_comb begin
+    if (step == GAIN) begin
+      scale_input = {1'b0, work_gain};
+      scaled_leg = gain_leg;
+    end else begin
+      scale_input = (step == CHOOSE) ? nearest_count : work_count;
+      scaled_leg = work_leg;
+    end
+  end
+
+  assign scaled_up = scale_up(scale_input, ratio(scaled_leg));
+  assign scaled_down = scale_down(scale_input,
+                                  (scaled_leg == 0) ? 8'd0 : ratio(scaled_leg - 2'd1));
   assign narrow_base = (predicted_code < 5'd4) ? 5'd0
                        : (predicted_code > 5'd28) ? 5'd24 : predicted_code - 5'd4;
 
@@ -408,11 +421,6 @@ module sequencer
     .done       (job_done),
     .result     (job_result)
   );
-
-  // gain steps between legs
-  assign gain_up = scale_up({1'b0, work_gain}, ratio(gain_leg));
-  assign gain_down = GAIN_BITS'(scale_down({1'b0, work_gain},
-                                           (gain_leg == 0) ? 8'd0 : ratio(gain_leg - 2'd1)));
 
   // A relock may move two legs at most, so a band that no leg reaches ends in
   // the timeout rather than in a loop between legs.
@@ -721,12 +729,12 @@ module sequencer
               // a prediction outside the bank moves one leg and counts there first
               PREDICT:
                 if (predicted > 9'sd31 && work_leg != 2'd3 && can_move) begin
-                  work_count <= scale_up(work_count, ratio_up);
+                  work_count <= scaled_up;
                   work_leg <= work_leg + 1'b1;
                   moves <= moves + 1'b1;
                   step <= MOVED;
                 end else if (predicted < 0 && work_leg != 2'd0 && can_move) begin
-                  work_count <= scale_down(work_count, ratio_down);
+                  work_count <= scaled_down;
                   work_leg <= work_leg - 1'b1;
                   moves <= moves + 1'b1;
                   step <= MOVED;
@@ -764,13 +772,13 @@ module sequencer
                   if (pinned_slow && work_leg != 2'd3 && can_move) begin
                     moves <= moves + 1'b1;
                     work_code <= nearest_code;
-                    work_count <= scale_up(nearest_count, ratio_up);
+                    work_count <= scaled_up;
                     work_leg <= work_leg + 1'b1;
                     step <= MOVED;
                   end else if (pinned_fast && work_leg != 2'd0 && can_move) begin
                     moves <= moves + 1'b1;
                     work_code <= nearest_code;
-                    work_count <= scale_down(nearest_count, ratio_down);
+                    work_count <= scaled_down;
                     work_leg <= work_leg - 1'b1;
                     step <= MOVED;
                   end else begin
@@ -785,10 +793,10 @@ module sequencer
               // gain times the ratio of N, then one leg ratio a cycle
               GAIN:
                 if (gain_leg < work_leg) begin
-                  work_gain <= gain_up[8] ? 8'd255 : gain_up[7:0];
+                  work_gain <= scaled_up[8] ? 8'd255 : scaled_up[7:0];
                   gain_leg <= gain_leg + 1'b1;
                 end else if (gain_leg > work_leg) begin
-                  work_gain <= gain_down;
+                  work_gain <= scaled_down[7:0];
                   gain_leg <= gain_leg - 1'b1;
                 end else begin
                   issue <= 1'b1;

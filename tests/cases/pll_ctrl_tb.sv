@@ -175,6 +175,9 @@ module pll_ctrl_tb;
     $display(" ndiv %0d", value);
   endtask
 
+  int geared_cycles = 0;
+  always @(posedge ckr) if (geared) geared_cycles++;
+
   // loss of lock may only rise in LOCKED
   logic lol_early = 1'b0;
   always @(posedge refb)
@@ -183,9 +186,17 @@ module pll_ctrl_tb;
   // cycle trace on request
   int trace = 0;
   always @(posedge ckr)
-    if (trace != 0 && en)
+    if (trace > 1 && en)
       $display("trace %0d state %0d error %0d fine %0d band %0d geared %0d locked %0d", cycles,
                state, error, fine_code, {leg, cap}, geared, locked);
+
+  // state changes
+  state_t seen = OFF;
+  always @(posedge refb)
+    if (trace != 0 && state_t'(state) != seen) begin
+      $display("state %0d at %0d", state, cycles);
+      seen = state_t'(state);
+    end
 
   int n_start;
   int n_next;
@@ -224,16 +235,29 @@ module pll_ctrl_tb;
           $display("relock cycles %0d", cycles - begun);
           report("after relock");
         end
-      end else if (name == "preset") begin
+      end else if (name == "preset" || name == "resume") begin
         bus_write(ADDR_NDIV, 8'(n_start));
         bus_write(ADDR_BAND, 8'd86);
         bus_write(ADDR_FINE, 8'd24);
         bus_write(ADDR_GAIN, 8'd77);
+        bus_write(ADDR_SLOPE, 8'd73);
+        bus_write(ADDR_LEGRATIO0, 8'd26);
+        bus_write(ADDR_LEGRATIO1, 8'd25);
+        bus_write(ADDR_LEGRATIO2, 8'd26);
         begun = cycles;
-        bus_write(ADDR_CTRL, 8'b00101);
+        bus_write(ADDR_CTRL, (name == "resume") ? 8'b01101 : 8'b00101);
         wait_state(LOCKED, 1500, taken);
         $display("preset cycles %0d", cycles - begun);
+        $display("geared cycles %0d", geared_cycles);
         report("after preset");
+        if (n_next != n_start) begin
+          begun = cycles;
+          bus_write(ADDR_NDIV, 8'(n_next));
+          while (state_t'(state) == LOCKED) @(posedge refb);
+          wait_state(LOCKED, 1500, taken);
+          $display("relock cycles %0d", cycles - begun);
+          report("after relock");
+        end
       end else if (name == "drift") begin
         // a slow 3 % fall of the DCO while locked, as a supply or temperature drift
         bus_write(ADDR_NDIV, 8'(n_start));

@@ -1,0 +1,207 @@
+# Logic
+
+The logic is `pll_ctrl` and the modules under `rtl/`. It runs in three clock domains. The
+register bus runs on the processor's `pclk`. The sequencer and the watchdog run on REFB, which
+exists whenever the reference does, so the PLL can start, stop and report with the DCO stopped.
+The datapath runs on CKR, REFB retimed by a PCLK edge, so it samples the TDC word and the divider
+count and changes the DCO codes at a fixed DCO phase. Reset is asserted asynchronously and
+released on each domain's own clock by `reset_sync`.
+
+Words cross between the domains by request and acknowledge (`control_crossing`). The bus sends
+its whole register set to REFB after any write, and REFB sends its live values back to the bus
+whenever the crossing is free. The sequencer sends commands to CKR, and CKR sends a report back
+in the same way. The lock, settled and loss-of-lock flags come back through two-flop
+synchronisers, because the sequencer waits on them.
+
+| module | clock | function |
+|---|---|---|
+| regs | pclk, REFB | register bus and its crossings, NDIV check |
+| sequencer | REFB | states, commands to the datapath, band and gain arithmetic, timeouts |
+| watchdog | REFB | no CKR within 8 cycles of en, or none for 8 cycles later |
+| quotient | REFB, CKR | division one bit a cycle, for the leg ratios, the slope and the trim |
+| band_count | CKR | 32-cycle counts from cnt, leg counts and the binary cap search |
+| tdc_decode | CKR | TDC word to a signed error |
+| loop_filter | CKR | PI filter on the fine code, with the gear and a level move for cap steps |
+| gain_trim | CKR | closed-loop measure of 1/g |
+| lock_detect | CKR | lock window, settled flag, loss of lock once armed |
+| band_step | CKR | cap steps in LOCKED and the measured carry |
+| code_register | CKR | leg, cap and the 64-bit fine thermometer |
+
+## Sequence
+
+A start-up begins when CTRL.en and CTRL.cal_start are set. START enables the ring at leg 1,
+cap 16, fine 32 with the divider running, and waits until the datapath has taken that load,
+which also shows that CKR is alive. LEGSEL counts the four legs at cap 16 for one window each.
+We pick the leg whose count is nearest the target and keep the ratios between neighbouring
+legs. SEARCH runs a 5-bit binary search of the cap code in that leg, then takes the nearer of
+the two codes either side of the target. The count's residual presets the fine code through
+the carry and the slope. ALIGN holds presc23 and swallow by sync for two cycles and releases
+them on a REFB edge. ACQUIRE runs the filter with the gear until the error has stayed within
+±1 LSB for 8 cycles. TRIM measures 1/g in closed loop and loads it as the gain. ACQUIRE then
+runs the 64-cycle lock window without the gear, and LOCKED arms loss of lock and the cap steps.
+
+A window counts PCLK periods. Swallow's cnt reads as 7 × cnt[4:3] + cnt[2:0], a count modulo
+28, and `band_count` adds its change from cycle to cycle. A DCO at the target gives 7 a cycle
+and 224 a window, whatever N is, because PCLK already divides by N / 7. One count is 0.45 %.
+A higher cap or fine code takes load off the ring and is faster, so the search keeps a bit
+while the count is still below 224. The search runs on CKR, so its windows follow each other
+without waiting for REFB. When the result is the search's base or its top, one more window
+counts the missing neighbour, so the nearest-of-two compare always has both counts.
+
+The slope comes from the search's first two windows, which are 8 codes apart. Until LOCKED
+measures it, the carry is 18 fine codes a cap step, from the DCO bench's 34 MHz average step
+and 1.9 MHz fine LSB. For example, a residual of 2 counts below the target with a slope of
+0.57 codes a count (SLOPE 73) and a carry of 18 presets the fine code to 32 + 2 × 0.57 × 18,
+which is 53.
+
+The gain trim adds a square wave of ±3 fine codes, 8 cycles each way, to the fine code for 64
+cycles while the loop runs. It correlates the change of the error from cycle to cycle with the
+code that was applied, which includes the loop's own moves, and skips the cycle in which the
+square wave turns, because the CKR delay mixes two codes there. GAIN is twice the applied
+code sum in eighths over the error sum. The trim is rejected when fewer than 40 samples are
+unsaturated, or when either sum is not positive.
+
+In LOCKED, when the fine code stays within 8 codes of an end for 16 cycles, the cap code steps
+by one the same way (up when the fine code is near 64) and the filter's level moves back by the
+carry in the same CKR cycle, so the DCO hardly moves. Thirty-two cycles later, the level's total change since the step is taken as the
+carry of that band when it lies between 4 and 30 codes.
+
+### Preset entries
+
+With CTRL.preset set, START loads BAND, FINE and GAIN, and SLOPE and LEGRATIO as the sequencer's
+calibration, and goes to ALIGN. Preset acquire then runs ACQUIRE with the gear and the lock
+window. Preset resume (CTRL.resume as well) goes from ALIGN into tracking with the loaded gain
+and the gear off, and lock_detect runs its window. Neither preset entry trims.
+
+### Channel change
+
+An accepted NDIV write while running, or a loss of lock in LOCKED with CTRL.auto_relock set,
+enters RELOCK. The new S goes to the divider at once, and the code in use is counted for one
+window with the fine code at 32. The predicted code is the code in use plus the count's
+distance from 224 times the slope. When it lies outside 0 to 31, the count is moved to the
+next leg by that leg pair's ratio, the code is predicted again there and counted once more, and
+the prediction is corrected from that count. A 3-bit search with the same nearest-of-two
+compare then runs from four codes below the prediction. When the result pins at code 0 with
+the DCO still too fast, or at code 31 with it still too slow, the adjacent leg is counted and
+searched. A relock moves two legs at most. The gain is scaled by N_old / N_new, because 1/g
+follows the ring's load, and by each leg ratio crossed, because a faster leg needs more load
+for the same frequency. ALIGN and ACQUIRE with the gear follow, without a trim.
+
+An NDIV write during START, LEGSEL or SEARCH of a start-up restarts the start-up with the new
+N, since the slope and ratios are not known yet.
+
+### Failures
+
+| cause (STATUS.cause) | raised when |
+|---|---|
+| 0, no band reaches N | a start-up's 5-bit search ends at code 0 with the count above 224, or at code 31 with it below |
+| 1, trim rejected | too few unsaturated samples, or a sum that is not positive |
+| 2, no CKR | the watchdog sees no CKR edge for 8 REFB cycles while en is high |
+| 3, lock timeout | a start-up or a relock's retry is not in LOCKED 852 cycles after it began |
+
+A relock that is not in LOCKED 492 cycles after it began retries once with the full start-up
+under its own 852-cycle timeout, and only that retry's search may end in cause 0. CALFAIL loads
+leg 1, cap 16, fine 32 with the loop stopped, keeps en high and keeps STATUS readable. It is
+left only by clearing CTRL.en. STATUS.lol can rise only in LOCKED, because lock_detect counts
+saturated or end-of-bank cycles only once the sequencer has armed it there.
+
+## Time budget
+
+The table compares the budget of each phase with the cycles measured in the logic testbench
+(`tests/cases/pll_ctrl_tb.sv`) at N = 16 and for a relock from 16 to 18, which changes leg, and
+from 16 to 17, which does not. Cycles count from the CTRL or NDIV write on the bus. The
+testbench's plant is a coarse behavioural DCO, divider and TDC written for the logic, so the
+acquisition cycles are its own and not the product's.
+
+| phase | start-up budget | start-up measured | change budget | 16 to 18 | 16 to 17 |
+|---|---|---|---|---|---|
+| bus write, crossing, ring start, CKR present | 16 | 22 | | 7 | 8 |
+| leg select, four windows | 128 | 144 | | | |
+| count of the code in use, and of a new leg | | | 64 | 208 | 162 |
+| cap search and nearest-of-two compare | 192 | 188 | 96 | | |
+| align | 4 | 2 | 4 | 2 | 2 |
+| acquire with the gear | 100 | 26 | 100 | 80 | 76 |
+| gain trim | 64 | 86 | 0 | | |
+| lock window | 64 | 70 | 64 | | |
+| total | 568 | 538 | 328 | 297 | 248 |
+
+The relock's counts and search share one row because they run as one RELOCK state, and so do
+its acquisition and lock window. A window
+takes 33 CKR cycles, since a count change is read one cycle after it happens, and every REFB
+round trip through the crossings costs about six cycles. The trim adds 3 cycles of pipeline and
+9 of division to its 64. In the same testbench every start-up from N = 14 to 18 took 524 to
+560 cycles and the 20 ordered channel changes took 244 to 348 cycles.
+
+## Register map
+
+The bus is a plain synchronous port on `pclk`. A write takes `address` and `write_data` on a
+rising edge of `pclk` with `write` high. `read_data` follows `address` combinationally and
+needs no strobe, and a read has no side effect. Fields not listed read as 0.
+
+| address | name | bits | reset | access |
+|---|---|---|---|---|
+| 0x0 | CTRL | 0 en, 1 cal_start, 2 preset, 3 resume, 4 auto_relock | 0 | read, write |
+| 0x1 | NDIV | 4:0 N | 16 | read, write 14 to 18 |
+| 0x2 | BAND | 6:5 leg, 4:0 cap | 48 | read the code in use, write the preset |
+| 0x3 | FINE | 6:0 fine code, 0 to 64 | 32 | read the code in use, write the preset |
+| 0x4 | GAIN | 7:0 1/g in 1/16 | 64 | read the gain in use, write the preset |
+| 0x5 | SLOPE | 7:0 cap codes a count, in 1/128 | 60 | read the calibration, write the preset |
+| 0x6 | LEGRATIO0 | 7:0 leg 1 over leg 0, less 1, in 1/256 | 48 | as SLOPE |
+| 0x7 | LEGRATIO1 | 7:0 leg 2 over leg 1, as above | 48 | as SLOPE |
+| 0x8 | LEGRATIO2 | 7:0 leg 3 over leg 2, as above | 48 | as SLOPE |
+| 0x9 | KP | 6:0 in 1/128 | 17 | read, write |
+| 0xA | KI | 5:0 in 1/4096 | 10 | read, write |
+| 0xB | STATUS | 0 locked, 1 lol, 2 cal_fail, 4:3 cause, 5 bad_n | 0 | read; a write clears lol and bad_n |
+| 0xC | STATE | 3:0 sequencer state, as in `pll_pkg` | 0 | read |
+
+A write of NDIV outside 14 to 18, or with bits 7:5 set, sets STATUS.bad_n and changes nothing.
+An accepted one clears bad_n. FINE above 64 is held at 64. The sequencer reads cal_start,
+preset and resume only in OFF and auto_relock when lock is lost, and clearing en stops
+everything at once. KP and KI reach the datapath with the next state
+change. The values read back through BAND, FINE, GAIN, SLOPE, LEGRATIO, STATUS and STATE reach
+the bus a few cycles of both clocks late, because they cross twice.
+
+## Ports of pll_ctrl
+
+| port | dir | width | function |
+|---|---|---|---|
+| refb | in | 1 | buffered reference |
+| ckr | in | 1 | REFB retimed by rtflop |
+| rst_n | in | 1 | asynchronous reset, active low |
+| pclk | in | 1 | register bus clock |
+| address | in | 4 | register address |
+| write | in | 1 | write strobe |
+| write_data | in | 8 | write data |
+| read_data | out | 8 | read data |
+| cnt | in | 5 | swallow's count, sampled on CKR |
+| q | in | 16 | TDC word |
+| en | out | 1 | ring enable |
+| sync | out | 1 | divider hold |
+| s | out | 3 | swallow count, N - 14 |
+| leg | out | 2 | leg code |
+| cap | out | 5 | binary cap code |
+| fine | out | 64 | fine thermometer |
+| fine_code | out | 7 | fine code as a number, for observation |
+| error | out | 5 | TDC error in LSB, signed, for observation |
+| locked | out | 1 | lock_detect's flag on CKR, for observation |
+| geared | out | 1 | the filter's gear is on, for observation |
+| state | out | 4 | sequencer state, for observation |
+
+The loop decks run `pll_ctrl` through `benches/cosim/pll_cosim.sv`, whose small writer uses REFB
+as `pclk`, writes BAND, FINE, GAIN, KP, KI and NDIV from the deck's values after reset, then CTRL
+from its enable, preset and resume inputs, and rests the bus on STATUS. cnt is tied to zero
+there, because the preset entries never count.
+
+## Checks
+
+`make rtl-lint` runs Verilator with `-Wall`, builds the design in Icarus and synthesises it with
+Yosys (`synth -top pll_ctrl`), which must leave no latch. The generic netlist has 12,295 cells,
+of which 1,357 are flip-flops, and the sequencer's multipliers are more than half of it.
+`tests/test_logic.py` runs the Icarus testbenches of `band_count`, `regs`, `watchdog` and the
+whole of `pll_ctrl` around the behavioural plant: start-up at N = 14 and 18, three channel
+changes, preset acquire, a DCO that stops short of 4.5 GHz, a dead DCO, a rejected trim, a 3 %
+drift while locked, and every output known from reset with the ring stopped. The settling run
+through the register bus was run once at tt with the stand-ins for the TDC, rtflop and refbuf.
+It locked 70 cycles after the first comparison with a first error of +4 LSB, as before. The
+transistor run was not run. The model's timing of every case against 3 us and 1.5 us is left to
+the model bench, which will replace the testbench's plant.
