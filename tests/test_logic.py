@@ -182,6 +182,7 @@ def _system(image, *arguments):
         elif "cycles" in line:
             rows[line.split()[0]] = int(line.split()[-1])
     rows["lol_early"] = int(re.search(r"lol early (\d)", output).group(1))
+    rows["output"] = output
     return rows
 
 
@@ -193,6 +194,16 @@ def test_startup_locks_with_a_trimmed_gain(system, n):
     assert rows["startup"] < LOCK_CYCLES
     assert after["gain"] == pytest.approx(after["plant_gain"], rel=0.10)
     assert rows["lol_early"] == 0
+
+
+@pytest.mark.parametrize("plant", [["+lsb=10", "+fine_weight=0.000225"],
+                                   ["+lsb=5", "+fine_weight=0.0009"]])
+def test_trim_within_ten_percent_at_low_and_high_loop_gain(system, plant):
+    # 0.4 and 3.2 times the plant's nominal g
+    rows = _system(system, "+case=startup", "+n=16", *plant)
+    after = rows["after startup"]
+    assert after["state"] == 7 and after["cal_fail"] == 0
+    assert after["gain"] == pytest.approx(after["plant_gain"], rel=0.10)
 
 
 @pytest.mark.parametrize("first, second", [(14, 18), (18, 14), (16, 17)])
@@ -209,6 +220,22 @@ def test_preset_acquire_locks_on_the_loaded_codes(system):
     after = rows["after preset"]
     assert after["state"] == 7 and after["locked"] == 1
     assert after["gain"] == 77
+    assert "geared cycles 32" in rows["output"]
+
+
+def test_preset_resume_tracks_without_the_gear(system):
+    rows = _system(system, "+case=resume")
+    after = rows["after preset"]
+    assert after["state"] == 7 and after["locked"] == 1
+    assert "geared cycles 0" in rows["output"]
+
+
+def test_relock_after_a_preset_start_uses_the_loaded_slope_and_ratios(system):
+    rows = _system(system, "+case=preset", "+next=18")
+    after = rows["after relock"]
+    assert after["state"] == 7 and after["locked"] == 1 and after["band"] == 120
+    assert rows["relock"] < RELOCK_CYCLES
+    assert after["gain"] == pytest.approx(after["plant_gain"], rel=0.10)
 
 
 def test_frequency_no_band_reaches_ends_in_calfail(system):

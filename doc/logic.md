@@ -100,7 +100,9 @@ N, since the slope and ratios are not known yet.
 | 3, lock timeout | a start-up or a relock's retry is not in LOCKED 852 cycles after it began |
 
 A relock that is not in LOCKED 492 cycles after it began retries once with the full start-up
-under its own 852-cycle timeout, and only that retry's search may end in cause 0. CALFAIL loads
+under its own 852-cycle timeout, and only that retry's search may end in cause 0. Both
+timeouts are their budget plus half, and the start-up uses the retry's 852 cycles too, so a
+start-up between 3 us and 3.4 us ends locked and is left for the model bench to flag. CALFAIL loads
 leg 1, cap 16, fine 32 with the loop stopped, keeps en high and keeps STATUS readable. It is
 left only by clearing CTRL.en. STATUS.lol can rise only in LOCKED, because lock_detect counts
 saturated or end-of-bank cycles only once the sequencer has armed it there.
@@ -198,9 +200,10 @@ there, because the preset entries never count.
 Yosys (`synth -top pll_ctrl`), which must leave no latch. The generic netlist has 12,295 cells,
 of which 1,357 are flip-flops, and the sequencer's multipliers are more than half of it.
 `tests/test_logic.py` runs the Icarus testbenches of `band_count`, `regs`, `watchdog` and the
-whole of `pll_ctrl` around the behavioural plant: start-up at N = 14 and 18, three channel
-changes, preset acquire, a DCO that stops short of 4.5 GHz, a dead DCO, a rejected trim, a 3 %
-drift while locked, and every output known from reset with the ring stopped. The settling run
+whole of `pll_ctrl` around the behavioural plant: start-up at N = 14 and 18, the trim at 0.4
+and 3.2 times the plant's loop gain, three channel changes, preset acquire and preset resume,
+a relock after a preset start, a DCO that stops short of 4.5 GHz, a dead DCO, a rejected trim,
+a 3 % drift while locked, and every output known from reset with the ring stopped. The settling run
 through the register bus was run once at tt with the stand-ins for the TDC, rtflop and refbuf.
 It locked 70 cycles after the first comparison with a first error of +4 LSB, as before. The
 transistor run was not run. The model's timing of every case against 3 us and 1.5 us is left to

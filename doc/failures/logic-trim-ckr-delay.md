@@ -8,5 +8,5 @@ N = 14 and 7.5 % low at N = 18 against the plant's own 1/g. The error came from 
 which the square wave turns, where the share of each code follows the delay. The trim now
 skips those cycles and uses 8-cycle halves, which halves their number, with a depth of 3 codes
 so that a loop gain 3.2 times the planning one still stays clear of the TDC's ends. The same
-testbench now trims within 2 to 5 % at nominal gain and within 10 % at half and at 3.2 times
+testbench now trims within 2 to 5 % at nominal gain and within 10 % at 0.4 and 3.2 times
 the loop gain.
