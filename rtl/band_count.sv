@@ -1,13 +1,9 @@
 // Counts PCLK periods over 32-cycle windows of CKR and steps the band search.
-// swallow's cnt is read as 7 * cnt[4:3] + cnt[2:0], a count of PCLK periods
-// modulo 28, and the window sums its change from cycle to cycle, so a locked
-// DCO gives 7 a cycle and 224 a window. A command counts one band, the four legs
-// at mid band, or runs a binary search of the cap code from a base. The search
-// takes its decisions here, so its windows follow each other without waiting for
-// REFB. A higher cap code is faster, so the search keeps a bit while the count is
-// still below the target, and it adds a window at the base or one past the top
-// when it ends there, so that both neighbours of the result have been counted. Every
-// window's band and count go back to REFB with the command's tag.
+// swallow's cnt reads as a count of PCLK periods modulo 28, and a window sums its
+// change from cycle to cycle, so a DCO at the target gives 224. A command counts
+// one band, the four legs at mid band, or runs a binary search of the cap code,
+// whose windows follow each other here without waiting for REFB. Every window's
+// band and count go back to REFB with the command's tag.
 module band_count
   import pll_pkg::*;
 (
@@ -64,7 +60,7 @@ module band_count
   logic [4:0] mask_next;
   logic [5:0] above;
 
-  // phase count, modulo 28
+  // phase count, 7 * cnt[4:3] + cnt[2:0]
   function automatic logic [4:0] phase(input logic [4:0] value);
     return {3'd0, value[4:3]} * 5'd7 + {2'd0, value[2:0]};
   endfunction
@@ -90,7 +86,9 @@ module band_count
   assign window_end = busy && (position == POSITION_BITS'(COUNT_WINDOW));
   assign pass = (count < TARGET);
 
-  // search step
+  // A higher cap code is faster, so the search keeps a bit while the count is
+  // still below the target. When it ends at its base or its top, one more window
+  // counts the missing neighbour for the nearest-of-two compare.
   assign full = wide ? 5'd31 : 5'd7;
   assign found_next = (pass && !extra) ? (found | mask) : found;
   assign mask_next = mask >> 1;

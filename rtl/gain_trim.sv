@@ -1,12 +1,8 @@
 // Measures the loop gain g in closed loop and returns GAIN = 1/g.
 // While enabled it adds a square wave of +-DEPTH codes to the fine code, HALF
 // cycles each way, and correlates the change of the TDC error from cycle to
-// cycle with the code that was applied over that cycle. A code reaches the DCO a
-// CKR delay after REFB, which varies with the PCLK phase, so the cycle in which
-// the square wave turns mixes two codes and is skipped. The code still counts 7/8
-// in its own cycle and 1/8 in the one before, for the loop's own moves. Those are
-// part of the applied code, so they do not bias the result. Samples next to a
-// saturated error are skipped too, and too few valid ones reject the trim.
+// cycle with the code that was applied, the loop's own moves included. Samples
+// next to a saturated error are skipped, and too few valid ones reject the trim.
 module gain_trim
   import pll_pkg::*;
 #(
@@ -69,7 +65,10 @@ module gain_trim
   assign positive = ((phase / PHASE_BITS'(HALF)) % 2) == 0;
   assign offset = !injecting ? 4'sd0 : (positive ? 4'(DEPTH) : -4'(DEPTH));
 
-  // one sample
+  // A code reaches the DCO a CKR delay after REFB, which varies with the PCLK
+  // phase, so the cycle in which the square wave turns mixes two codes and is
+  // skipped. Elsewhere a code counts 7/8 in its own cycle and 1/8 in the next,
+  // which only the loop's own small moves see.
   assign error_change = (ERROR_BITS+1)'(error) - (ERROR_BITS+1)'(error_previous);
   assign applied = STIMULUS_BITS'(7 * {1'b0, fine_previous} + {1'b0, fine_before})
                    - STIMULUS_BITS'(8 * {1'b0, fine_base});

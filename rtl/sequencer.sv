@@ -1,14 +1,11 @@
 // Start-up, channel change and failure handling on REFB.
-// A full start-up enables the ring at mid band, counts the four legs, searches
-// the cap code in the leg nearest the target, presets the fine code from the
-// residual count, aligns the divider, acquires with the gear, trims the gain in
-// closed loop and waits for the lock window. The preset entries load the codes
-// and go straight to ALIGN. RELOCK counts the code in use, predicts the new band
-// from the slope and the leg ratios, verifies it with a 3-bit search and
-// acquires with the gain scaled for the new N and leg. The datapath's counting
-// and searching run on CKR: we send it commands and read back every window's
-// count, and each command carries a tag so that a late result of an abandoned
-// command is ignored.
+// A start-up counts the four legs, searches the cap code in the leg nearest the
+// target, presets the fine code from the residual count, then aligns, acquires,
+// trims and waits for the lock window; the preset entries go straight to ALIGN.
+// RELOCK predicts the new band from a count of the code in use, the slope and the
+// leg ratios, and verifies it with a 3-bit search. The counting runs on CKR, and
+// every command to it carries a tag so that a late result of an abandoned one is
+// ignored.
 module sequencer
   import pll_pkg::*;
 #(

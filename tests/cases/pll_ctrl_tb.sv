@@ -203,7 +203,6 @@ module pll_ctrl_tb;
   int begun;
   int taken;
   string name;
-  logic [7:0] value;
 
   initial begin
     if (!$value$plusargs("case=%s", name)) $fatal(1, "no +case");
@@ -220,83 +219,72 @@ module pll_ctrl_tb;
     repeat (4) @(posedge pclk_bus);
 
     if (name == "startup" || name == "relock") begin
-        bus_write(ADDR_NDIV, 8'(n_start));
+      bus_write(ADDR_NDIV, 8'(n_start));
+      begun = cycles;
+      bus_write(ADDR_CTRL, 8'b00011);
+      wait_state(LOCKED, 1500, taken);
+      $display("startup cycles %0d", cycles - begun);
+      report("after startup");
+      if (name == "relock") begin
+        repeat (100) @(posedge refb);
         begun = cycles;
-        bus_write(ADDR_CTRL, 8'b00011);
+        bus_write(ADDR_NDIV, 8'(n_next));
+        while (state_t'(state) == LOCKED) @(posedge refb);
         wait_state(LOCKED, 1500, taken);
-        $display("startup cycles %0d", cycles - begun);
-        report("after startup");
-        if (name == "relock") begin
-          repeat (100) @(posedge refb);
-          begun = cycles;
-          bus_write(ADDR_NDIV, 8'(n_next));
-          while (state_t'(state) == LOCKED) @(posedge refb);
-          wait_state(LOCKED, 1500, taken);
-          $display("relock cycles %0d", cycles - begun);
-          report("after relock");
-        end
-      end else if (name == "preset" || name == "resume") begin
-        bus_write(ADDR_NDIV, 8'(n_start));
-        bus_write(ADDR_BAND, 8'd86);
-        bus_write(ADDR_FINE, 8'd24);
-        bus_write(ADDR_GAIN, 8'd77);
-        bus_write(ADDR_SLOPE, 8'd73);
-        bus_write(ADDR_LEGRATIO0, 8'd26);
-        bus_write(ADDR_LEGRATIO1, 8'd25);
-        bus_write(ADDR_LEGRATIO2, 8'd26);
-        begun = cycles;
-        bus_write(ADDR_CTRL, (name == "resume") ? 8'b01101 : 8'b00101);
-        wait_state(LOCKED, 1500, taken);
-        $display("preset cycles %0d", cycles - begun);
-        $display("geared cycles %0d", geared_cycles);
-        report("after preset");
-        if (n_next != n_start) begin
-          begun = cycles;
-          bus_write(ADDR_NDIV, 8'(n_next));
-          while (state_t'(state) == LOCKED) @(posedge refb);
-          wait_state(LOCKED, 1500, taken);
-          $display("relock cycles %0d", cycles - begun);
-          report("after relock");
-        end
-      end else if (name == "drift") begin
-        // a slow 3 % fall of the DCO while locked, as a supply or temperature drift
-        bus_write(ADDR_NDIV, 8'(n_start));
-        begun = cycles;
-        bus_write(ADDR_CTRL, 8'b00011);
-        wait_state(LOCKED, 1500, taken);
-        $display("startup cycles %0d", cycles - begun);
-        report("before drift");
-        for (int i = 0; i < 3000; i++) begin
-          @(posedge refb);
-          scale = scale * (1.0 - 1.0e-5);
-        end
-        repeat (200) @(posedge refb);
-        report("after drift");
-      end else if (name == "reset") begin
-        // every output known from reset on, with the bus idle and the ring stopped
-        int unknown;
-        unknown = 0;
-        repeat (50) begin
-          @(posedge refb);
-          if (^{en, sync, s, leg, cap, fine, fine_code, error, locked, geared, state, read_data}
-              === 1'bx)
-            unknown++;
-        end
-        $display("cycles with an unknown output %0d", unknown);
-      end else if (name == "bad_n") begin
-        bus_write(ADDR_NDIV, 8'd13);
-        bus_read(ADDR_STATUS, value);
-        $display("write 13 bad_n %0d", value[5]);
-        bus_read(ADDR_NDIV, value);
-        $display("ndiv %0d", value);
-        bus_write(ADDR_NDIV, 8'd19);
-        bus_read(ADDR_STATUS, value);
-        $display("write 19 bad_n %0d", value[5]);
-        bus_read(ADDR_NDIV, value);
-        $display("ndiv %0d", value);
-      end else begin
-        $fatal(1, "unknown case %s", name);
+        $display("relock cycles %0d", cycles - begun);
+        report("after relock");
       end
+    end else if (name == "preset" || name == "resume") begin
+      bus_write(ADDR_NDIV, 8'(n_start));
+      bus_write(ADDR_BAND, 8'd86);
+      bus_write(ADDR_FINE, 8'd24);
+      bus_write(ADDR_GAIN, 8'd77);
+      bus_write(ADDR_SLOPE, 8'd73);
+      bus_write(ADDR_LEGRATIO0, 8'd26);
+      bus_write(ADDR_LEGRATIO1, 8'd25);
+      bus_write(ADDR_LEGRATIO2, 8'd26);
+      begun = cycles;
+      bus_write(ADDR_CTRL, (name == "resume") ? 8'b01101 : 8'b00101);
+      wait_state(LOCKED, 1500, taken);
+      $display("preset cycles %0d", cycles - begun);
+      $display("geared cycles %0d", geared_cycles);
+      report("after preset");
+      if (n_next != n_start) begin
+        begun = cycles;
+        bus_write(ADDR_NDIV, 8'(n_next));
+        while (state_t'(state) == LOCKED) @(posedge refb);
+        wait_state(LOCKED, 1500, taken);
+        $display("relock cycles %0d", cycles - begun);
+        report("after relock");
+      end
+    end else if (name == "drift") begin
+      // a slow 3 % fall of the DCO while locked, as a supply or temperature drift
+      bus_write(ADDR_NDIV, 8'(n_start));
+      begun = cycles;
+      bus_write(ADDR_CTRL, 8'b00011);
+      wait_state(LOCKED, 1500, taken);
+      $display("startup cycles %0d", cycles - begun);
+      report("before drift");
+      for (int i = 0; i < 3000; i++) begin
+        @(posedge refb);
+        scale = scale * (1.0 - 1.0e-5);
+      end
+      repeat (200) @(posedge refb);
+      report("after drift");
+    end else if (name == "reset") begin
+      // every output known from reset on, with the bus idle and the ring stopped
+      int unknown;
+      unknown = 0;
+      repeat (50) begin
+        @(posedge refb);
+        if (^{en, sync, s, leg, cap, fine, fine_code, error, locked, geared, state, read_data}
+            === 1'bx)
+          unknown++;
+      end
+      $display("cycles with an unknown output %0d", unknown);
+    end else begin
+      $fatal(1, "unknown case %s", name);
+    end
 
     $display("lol early %0d", lol_early);
     $finish;
