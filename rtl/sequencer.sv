@@ -70,6 +70,7 @@ module sequencer
     PREDICT,
     MOVED,
     COUNTED,
+    DRIFT,
     GAIN,
     LOADING
   } step_t;
@@ -98,6 +99,7 @@ module sequencer
   logic retry;
   logic calibrated;
   logic [1:0] moves;
+  logic moved_up;
   logic [TIMER_BITS-1:0] timer;
   logic [TIMER_BITS-1:0] limit;
   logic [$clog2(ALIGN_HOLD+1)-1:0] hold_count;
@@ -135,12 +137,15 @@ module sequencer
   logic [GAIN_BITS-1:0] work_gain;
   logic [1:0] gain_leg;
   logic [4:0] chosen_code;
+  logic [4:0] cap_gain;
+  logic [4:0] cap_now;
+  logic [7:0] step_share;
   logic [CODE_BITS-1:0] chosen_fine;
 
-  // divider jobs: three leg ratios, then the slope
-  logic [3:0] jobs;
+  // divider jobs: three leg ratios, the slope, then the slope's share of a cap step
+  logic [4:0] jobs;
   logic job_running;
-  logic [1:0] job_index;
+  logic [2:0] job_index;
   logic job_start;
   logic job_done;
   logic [17:0] job_numerator;
@@ -162,6 +167,7 @@ module sequencer
   logic [COUNT_BITS-1:0] scaled_down;
   logic [CODE_BITS-1:0] fine_preset;
   logic [GAIN_BITS-1:0] gain_for_n;
+  logic [GAIN_BITS-1:0] gain_for_drift;
   logic can_move;
   logic [4:0] narrow_base;
   logic timeout;
@@ -387,20 +393,41 @@ module sequencer
     else gain_for_n = product[7:0];
   end
 
+  // The cap steps taken in LOCKED since the gain was set show how far the ring
+  // has drifted. At a fixed frequency 1/g follows the ring's load, so each step
+  // up, which took load off, lowers the gain by the step's share.
+  always_comb begin
+    logic signed [5:0] steps;
+    logic signed [16:0] factor;
+    logic [25:0] product;
+    steps = $signed({1'b0, cap_now}) - $signed({1'b0, cap_gain});
+    factor = 17'sd8192 - steps * $signed({1'b0, step_share});
+    if (factor < 17'sd4096) factor = 17'sd4096;
+    product = ({18'd0, work_gain} * 26'(factor) + 26'd4096) >> 13;
+    if (product > 26'd255) gain_for_drift = 8'd255;
+    else if (product == 0) gain_for_drift = 8'd1;
+    else gain_for_drift = product[7:0];
+  end
+
   // divider jobs
   always_comb begin
     job_numerator = '0;
     job_denominator = '1;
     case (job_index)
-      2'd3: begin
+      3'd3: begin
         job_numerator = 18'd1024;
         job_denominator = (first_count > second_count) ? first_count - second_count
                                                        : second_count - first_count;
       end
+      // 8192 / (224 * SLOPE / 128), a cap step's share of the frequency in 1/8192
+      3'd4: begin
+        job_numerator = 18'd4681;
+        job_denominator = {1'b0, slope};
+      end
       default: begin
-        job_denominator = leg_count[job_index];
-        if (leg_count[job_index + 1] > leg_count[job_index])
-          job_numerator = 18'(leg_count[job_index + 1] - leg_count[job_index]) << 8;
+        job_denominator = leg_count[job_index[1:0]];
+        if (leg_count[job_index[1:0] + 2'd1] > leg_count[job_index[1:0]])
+          job_numerator = 18'(leg_count[job_index[1:0] + 2'd1] - leg_count[job_index[1:0]]) << 8;
       end
     endcase
   end
@@ -447,6 +474,7 @@ module sequencer
       retry <= 1'b0;
       calibrated <= 1'b0;
       moves <= '0;
+      moved_up <= 1'b0;
       timer <= '0;
       limit <= TIMER_BITS'(STARTUP_TIMEOUT);
       hold_count <= '0;
@@ -461,6 +489,9 @@ module sequencer
       gain_leg <= '0;
       chosen_code <= '0;
       chosen_fine <= '0;
+      cap_gain <= MID_CAP;
+      cap_now <= MID_CAP;
+      step_share <= 8'd64;
       jobs <= '0;
       job_running <= 1'b0;
       job_index <= '0;
@@ -473,16 +504,20 @@ module sequencer
 
       // divider jobs, in the background
       if (job_done) begin
-        if (job_index == 2'd3) slope <= job_result;
-        else if (job_index == 2'd0) legratio[7:0] <= job_result;
-        else if (job_index == 2'd1) legratio[15:8] <= job_result;
-        else legratio[23:16] <= job_result;
+        case (job_index)
+          3'd0: legratio[7:0] <= job_result;
+          3'd1: legratio[15:8] <= job_result;
+          3'd2: legratio[23:16] <= job_result;
+          3'd3: slope <= job_result;
+          default: step_share <= job_result;
+        endcase
         jobs[job_index] <= 1'b0;
+        if (job_index == 3'd3) jobs[4] <= 1'b1;
         job_running <= 1'b0;
       end else if (!job_running && jobs != 0) begin
         job_running <= 1'b1;
         job_start <= 1'b1;
-        job_index <= jobs[0] ? 2'd0 : jobs[1] ? 2'd1 : jobs[2] ? 2'd2 : 2'd3;
+        job_index <= jobs[0] ? 3'd0 : jobs[1] ? 3'd1 : jobs[2] ? 3'd2 : jobs[3] ? 3'd3 : 3'd4;
       end
 
       // sequence timer
@@ -568,12 +603,13 @@ module sequencer
                                 preset_entry ? preset_fine : CODE_BITS'(32), preset_gain);
                 n_gain <= n_active;
                 leg_gain <= preset_entry ? preset_band[6:5] : PARK_LEG;
+                cap_gain <= preset_entry ? preset_band[4:0] : MID_CAP;
                 trim_needed <= !preset_entry;
                 if (preset_entry) begin
                   slope <= preset_slope;
                   legratio <= preset_legratio;
                   calibrated <= 1'b1;
-                  jobs <= '0;
+                  jobs <= 5'b10000;
                 end
                 step <= WAIT;
               end
@@ -621,8 +657,9 @@ module sequencer
                 if (result_event && window_index == 3'd1) jobs[3] <= 1'b1;
                 if (op_done) step <= DIVIDE;
               end
+              // the slope's share of a cap step can follow in the background
               DIVIDE:
-                if (jobs == 0 && !job_running) step <= CHOOSE;
+                if (jobs[3:0] == 0 && !(job_running && job_index != 3'd4)) step <= CHOOSE;
               CHOOSE:
                 if (pinned_fast || pinned_slow) begin
                   state <= CALFAIL;
@@ -637,6 +674,7 @@ module sequencer
                   calibrated <= 1'b1;
                   n_gain <= n_active;
                   leg_gain <= work_leg;
+                  cap_gain <= nearest_code;
                   step <= LOADING;
                 end
               default:
@@ -669,6 +707,7 @@ module sequencer
               command.mode <= LOCKED_MODE;
               relocking <= 1'b0;
               retry <= 1'b0;
+              cap_gain <= report.band[4:0];
             end
 
           TRIM:
@@ -711,6 +750,7 @@ module sequencer
                                 report.gain);
                 work_leg <= report.band[6:5];
                 work_code <= report.band[4:0];
+                cap_now <= report.band[4:0];
                 moves <= '0;
                 trim_needed <= 1'b0;
                 resume_entry <= 1'b0;
@@ -729,11 +769,13 @@ module sequencer
                   work_count <= scaled_up;
                   work_leg <= work_leg + 1'b1;
                   moves <= moves + 1'b1;
+                  moved_up <= 1'b1;
                   step <= MOVED;
                 end else if (predicted < 0 && work_leg != 2'd0 && can_move) begin
                   work_count <= scaled_down;
                   work_leg <= work_leg - 1'b1;
                   moves <= moves + 1'b1;
+                  moved_up <= 1'b0;
                   step <= MOVED;
                 end else begin
                   issue <= 1'b1;
@@ -746,16 +788,26 @@ module sequencer
                   step <= CHOOSE;
                 end
 
-              MOVED: begin
-                issue <= 1'b1;
-                tag <= tag + 1'b1;
-                command.op <= OP_COUNT;
-                command.tag <= tag + 1'b1;
-                command.band <= {work_leg, predicted_code};
-                command.mode <= IDLE_MODE;
-                work_code <= predicted_code;
-                step <= COUNTED;
-              end
+              // a prediction still beyond the bank the same way moves on at once
+              MOVED:
+                if (moved_up && predicted > 9'sd31 && work_leg != 2'd3 && can_move) begin
+                  work_count <= scaled_up;
+                  work_leg <= work_leg + 1'b1;
+                  moves <= moves + 1'b1;
+                end else if (!moved_up && predicted < 0 && work_leg != 2'd0 && can_move) begin
+                  work_count <= scaled_down;
+                  work_leg <= work_leg - 1'b1;
+                  moves <= moves + 1'b1;
+                end else begin
+                  issue <= 1'b1;
+                  tag <= tag + 1'b1;
+                  command.op <= OP_COUNT;
+                  command.tag <= tag + 1'b1;
+                  command.band <= {work_leg, predicted_code};
+                  command.mode <= IDLE_MODE;
+                  work_code <= predicted_code;
+                  step <= COUNTED;
+                end
 
               COUNTED:
                 if (op_done) begin
@@ -768,12 +820,14 @@ module sequencer
                 if (op_done) begin
                   if (pinned_slow && work_leg != 2'd3 && can_move) begin
                     moves <= moves + 1'b1;
+                    moved_up <= 1'b1;
                     work_code <= nearest_code;
                     work_count <= scaled_up;
                     work_leg <= work_leg + 1'b1;
                     step <= MOVED;
                   end else if (pinned_fast && work_leg != 2'd0 && can_move) begin
                     moves <= moves + 1'b1;
+                    moved_up <= 1'b0;
                     work_code <= nearest_code;
                     work_count <= scaled_down;
                     work_leg <= work_leg - 1'b1;
@@ -783,11 +837,16 @@ module sequencer
                     chosen_fine <= fine_preset;
                     work_gain <= gain_for_n;
                     gain_leg <= leg_gain;
-                    step <= GAIN;
+                    step <= DRIFT;
                   end
                 end
 
-              // gain times the ratio of N, then one leg ratio a cycle
+              DRIFT: begin
+                work_gain <= gain_for_drift;
+                step <= GAIN;
+              end
+
+              // gain times the ratio of N and the drift, then one leg ratio a cycle
               GAIN:
                 if (gain_leg < work_leg) begin
                   work_gain <= scaled_up[8] ? 8'd255 : scaled_up[7:0];
@@ -801,6 +860,7 @@ module sequencer
                                   chosen_fine, (work_gain == 0) ? 8'd1 : work_gain);
                   n_gain <= n_active;
                   leg_gain <= work_leg;
+                  cap_gain <= chosen_code;
                   step <= LOADING;
                 end
 

@@ -267,6 +267,17 @@ def test_drift_while_locked_steps_the_cap_code_and_stays_locked(system):
     assert 8 < after["fine"] < 56
 
 
+def test_channel_change_after_a_supply_rise_while_locked(system):
+    # start-up at 0.95 of the plant's speed, 10 % faster while locked, then N = 14 to 18
+    rows = _system(system, "+case=drift", "+n=14", "+scale=0.95", "+drift=0.10", "+next=18")
+    drifted, after = rows["after drift"], rows["after relock"]
+    assert drifted["state"] == 7 and drifted["lol"] == 0
+    assert after["state"] == 7 and after["locked"] == 1 and after["ndiv"] == 18
+    assert rows["relock"] < RELOCK_CYCLES
+    # the gain follows the cap steps taken while the ring drifted
+    assert after["gain"] == pytest.approx(after["plant_gain"], rel=0.05)
+
+
 def test_outputs_known_from_reset_with_the_ring_stopped(system):
     output = _run(system, "+case=reset")
     assert "cycles with an unknown output 0" in output

@@ -14,6 +14,7 @@ module pll_ctrl_tb;
   real div_delay = 30.0;
   real ref_period = 4000.0;
   int dco_dead = 0;
+  real drift = -0.03;
 
   logic refb = 1'b0;
   logic pclk_bus = 1'b0;
@@ -213,6 +214,7 @@ module pll_ctrl_tb;
     void'($value$plusargs("lsb=%f", tdc_lsb));
     void'($value$plusargs("fine_weight=%f", fine_weight));
     void'($value$plusargs("trace=%d", trace));
+    void'($value$plusargs("drift=%f", drift));
 
     #1 rst_n = 1'b0;
     #3000 rst_n = 1'b1;
@@ -258,7 +260,8 @@ module pll_ctrl_tb;
         report("after relock");
       end
     end else if (name == "drift") begin
-      // a slow 3 % fall of the DCO while locked, as a supply or temperature drift
+      // a slow drift of the DCO while locked, 3 % down unless told, as a supply or
+      // temperature change, and a channel change after it when asked
       bus_write(ADDR_NDIV, 8'(n_start));
       begun = cycles;
       bus_write(ADDR_CTRL, 8'b00011);
@@ -267,10 +270,18 @@ module pll_ctrl_tb;
       report("before drift");
       for (int i = 0; i < 3000; i++) begin
         @(posedge refb);
-        scale = scale * (1.0 - 1.0e-5);
+        scale = scale * (1.0 + drift / 3000.0);
       end
       repeat (200) @(posedge refb);
       report("after drift");
+      if (n_next != n_start) begin
+        begun = cycles;
+        bus_write(ADDR_NDIV, 8'(n_next));
+        while (state_t'(state) == LOCKED) @(posedge refb);
+        wait_state(LOCKED, 1500, taken);
+        $display("relock cycles %0d", cycles - begun);
+        report("after relock");
+      end
     end else if (name == "reset") begin
       // every output known from reset on, with the bus idle and the ring stopped
       int unknown;

@@ -83,9 +83,14 @@ next leg by that leg pair's ratio, the code is predicted again there and counted
 the prediction is corrected from that count. A 3-bit search with the same nearest-of-two
 compare then runs from four codes below the prediction. When the result pins at code 0 with
 the DCO still too fast, or at code 31 with it still too slow, the adjacent leg is counted and
-searched. A relock moves two legs at most. The gain is scaled by N_old / N_new, because 1/g
-follows the ring's load, and by each leg ratio crossed, because a faster leg needs more load
-for the same frequency. ALIGN and ACQUIRE with the gear follow, without a trim.
+searched. A relock moves two legs at most, and a prediction that is still beyond the bank
+the same way after one move goes on to the next leg before anything is counted. The gain is
+scaled by N_old / N_new, because 1/g follows the ring's load, and by each leg ratio crossed,
+because a faster leg needs more load for the same frequency. It is also scaled for the cap
+steps taken in LOCKED since it was set, each of which shows a drift of one cap step's share of
+the frequency (the slope's 224th part, about 0.8 %), so a trim made before a supply or
+temperature change still gives the right gain after it. ALIGN and ACQUIRE with the gear
+follow, without a trim.
 
 An NDIV write during START, LEGSEL or SEARCH of a start-up restarts the start-up with the new
 N, since the slope and ratios are not known yet.
@@ -131,8 +136,13 @@ The relock's counts and search share one row because they run as one RELOCK stat
 its acquisition and lock window. A window
 takes 33 CKR cycles, since a count change is read one cycle after it happens, and every REFB
 round trip through the crossings costs about six cycles. The trim adds 3 cycles of pipeline and
-9 of division to its 64. In the same testbench every start-up from N = 14 to 18 took 524 to
-560 cycles and the 20 ordered channel changes took 244 to 348 cycles.
+9 of division to its 64. In the same testbench every start-up from N = 14 to 18 took 528 to
+563 cycles and the 20 ordered channel changes took 247 to 348 cycles, with the scaled gain
+1 % to 6 % below the plant's own 1/g. After the plant had drifted 10 % faster while locked, a
+change from 14 to 18 took 270 cycles, but one from 18 to 14 moved two legs with a count after
+each and took 391 cycles (1.56 us). The testbench's legs are 10 % apart against 13 to 25 % in
+the DCO, so it moves legs more often than the product will, and the model bench must show
+whether that case stays within 1.5 us.
 
 ## Register map
 
@@ -197,13 +207,14 @@ there, because the preset entries never count.
 ## Checks
 
 `make rtl-lint` runs Verilator with `-Wall`, builds the design in Icarus and synthesises it with
-Yosys (`synth -top pll_ctrl`), which must leave no latch. The generic netlist has 12,295 cells,
-of which 1,357 are flip-flops, and the sequencer's multipliers are more than half of it.
+Yosys (`synth -top pll_ctrl`), which must leave no latch. The generic netlist has 13,376 cells,
+of which 1,379 are flip-flops, and the sequencer's multipliers are more than half of it.
 `tests/test_logic.py` runs the Icarus testbenches of `band_count`, `regs`, `watchdog` and the
 whole of `pll_ctrl` around the behavioural plant: start-up at N = 14 and 18, the trim at 0.4
 and 3.2 times the plant's loop gain, three channel changes, preset acquire and preset resume,
-a relock after a preset start, a DCO that stops short of 4.5 GHz, a dead DCO, a rejected trim,
-a 3 % drift while locked, and every output known from reset with the ring stopped. The settling run
+a relock after a preset start, a channel change after a 10 % drift while locked, a DCO that
+stops short of 4.5 GHz, a dead DCO, a rejected trim, a 3 % drift while locked, and every output
+known from reset with the ring stopped. The settling run
 through the register bus was run once at tt with the stand-ins for the TDC, rtflop and refbuf.
 It locked 70 cycles after the first comparison with a first error of +4 LSB, as before. The
 transistor run was not run. The model's timing of every case against 3 us and 1.5 us is left to
