@@ -127,15 +127,15 @@ acquisition cycles are its own and not the product's.
 | count of the code in use, and of a new leg | | | 64 | 208 | 162 |
 | cap search and nearest-of-two compare | 192 | 188 | 96 | | |
 | align | 4 | 2 | 4 | 2 | 2 |
-| acquire with the gear | 100 | 26 | 100 | 80 | 76 |
+| acquire with the gear | 100 | 26 | 100 | 82 | 78 |
 | gain trim | 64 | 86 | 0 | | |
 | lock window | 64 | 70 | 64 | | |
-| total | 568 | 538 | 328 | 297 | 248 |
+| total | 568 | 538 | 328 | 299 | 250 |
 
 The relock's counts and search share one row because they run as one RELOCK state, and so do
-its acquisition and lock window. A window
-takes 33 CKR cycles, since a count change is read one cycle after it happens, and every REFB
-round trip through the crossings costs about six cycles. The trim adds 3 cycles of pipeline and
+its acquisition and lock window. A window takes 33 CKR cycles, since a count change is read
+one cycle after it happens, and every REFB round trip through the crossings costs about six
+cycles. The trim adds 3 cycles of pipeline and
 9 of division to its 64. In the same testbench every start-up from N = 14 to 18 took 528 to
 563 cycles and the 20 ordered channel changes took 247 to 348 cycles, with the scaled gain
 1 % to 6 % below the plant's own 1/g. After the plant had drifted 10 % faster while locked, a
