@@ -201,9 +201,10 @@ SLIDE_MARGIN_LSB = 1.0
 # DIV falls this long after REFB rises, so its falling wave reaches the taps only after
 # every sense core has decided.
 SLIDE_DIV_FALL_LSB = 5.0
-# DIV stays low this long before each rise. At 3 LSB the last transitions came 5 ps early
-# at tt, because the chain had not settled from the falling wave.
-SLIDE_DIV_LOW_LSB = 6.0
+# DIV stays low this long before each rise, so the chain settles from the falling wave. At
+# 3 LSB the last transitions came 5 ps early at tt, and at 6 LSB the last one came 4 ps late
+# at ff_0p735v_125c.
+SLIDE_DIV_LOW_LSB = 10.0
 SLIDE_START = 100e-12
 SLIDE_REF_EDGE = 20e-12
 READ_EARLY = 20e-12
