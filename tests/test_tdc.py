@@ -145,9 +145,9 @@ def test_plan_spans_the_transitions_at_the_chosen_step():
 
 def test_plan_period_holds_the_longest_sample():
     plan = tdc.slide_plan(nominal_ramp(), step_lsb=0.4, margin_lsb=1.0)
-    # DIV falls 5 LSB after REFB and is low 6 LSB before the next rise
+    # DIV falls 5 LSB after REFB and is low 10 LSB before the next rise
     assert plan["fall_ps"] == pytest.approx(40.0)
-    assert plan["period_ps"] == math.ceil(40.0 + plan["delays_ps"][-1] + 48.0)
+    assert plan["period_ps"] == math.ceil(40.0 + plan["delays_ps"][-1] + 80.0)
 
 
 @pytest.mark.parametrize("nominal", [
