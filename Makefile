@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CORNER ?= tt_0p70v_25c
 WIRES ?= 1x
-export PYTHONPATH := $(CURDIR)/scripts
+export PYTHONPATH := $(CURDIR)/scripts:$(CURDIR)
 
 .PHONY: all setup build loop blocks test pytest signoff signoff-2x lock-transistor tuning tdc-mismatch clean
 

@@ -180,6 +180,11 @@ def bands(design, workdir):
 
     lowest = min([slow["f_hz"]] + [low for low, _ in ends])
     highest = max([fast["f_hz"]] + [high for _, high in ends])
+    points = {(0, 0, 0): slow["f_hz"], (LEGS - 1, CAP_MAX, FINE_MAX): fast["f_hz"]}
+    for leg, (low, high) in enumerate(ends):
+        points[leg, 0, FINE_MID] = low
+        points[leg, CAP_MAX, FINE_MID] = high
+    points.update({(widest, cap, fine): f for (cap, fine), f in mid.items()})
     return {
         "dco_fmin_ghz": lowest / 1e9,
         "dco_fmax_ghz": highest / 1e9,
@@ -187,6 +192,7 @@ def bands(design, workdir):
         "overlap_worst_of": worst_key,
         "overlap_pct": overlaps,
         "bands_hz": ends,
+        "points_hz": points,
         "seed_bands_hz": seed_ends,
         "widest_leg": widest,
         "cap_step_hz": step,

@@ -6,6 +6,8 @@ import re
 
 import numpy as np
 
+from model.zdomain import response  # noqa: F401
+
 from . import measure, ngspice, tdc
 
 ROOT = ngspice.ROOT
@@ -135,24 +137,6 @@ def _number(preset, key):
     if not math.isfinite(value):
         raise LoopError(f"preset {key} is {value}")
     return value
-
-
-def response(kp, ki, latency=1, late=0.15, f_ref=F_REF):
-    """Closed-loop -3 dB bandwidth (Hz) and peaking (dB) of the normalised PI loop.
-
-    kp and ki act on the TDC error in units where the loop gain g is 1. The code
-    reaches the DCO latency cycles after its comparison plus a share late of the next
-    cycle, which is the CKR delay after REFB.
-    """
-    frequency = np.logspace(3, math.log10(0.499 * f_ref), 6000)
-    z = np.exp(2j * np.pi * frequency / f_ref)
-    delay = ((1 - late) / z + late / z ** 2) / z ** latency
-    open_loop = (kp + ki / (1 - 1 / z)) * delay / (1 - 1 / z)
-    gain_db = 20 * np.log10(np.abs(open_loop / (1 + open_loop)))
-    below = np.nonzero(gain_db < -3)[0]
-    if not len(below):
-        raise LoopError("closed loop never falls 3 dB below its DC gain")
-    return float(frequency[below[0]]), float(max(gain_db.max(), 0.0))
 
 
 def gain_code(f_hz, kfine_hz, tdc_lsb_s, divide=DIVIDE):
