@@ -27,19 +27,53 @@ that path.
 
 ## Gains
 
-We chose KP and KI on the z-domain loop with this latency (`loop.response`). Peaking grows
-quickly with KI, so KI is kept low and the bandwidth is set mainly by KP.
+KP and KI are chosen on the z-domain loop with this latency (`model/zdomain.py`). The
+transistor run and the model are compared on the response to a 5 LSB reference phase step
+(about 35 ps), so that response needs an overshoot that stands clear of the TDC's 1 LSB
+steps and a peak well inside the 32 cycles that the run records. Overshoot and peaking grow
+together, so the peaking row (at most 1.5 dB) caps the overshoot near 15 %. We keep KP for
+the bandwidth and raise KI until the peak comes by cycle 28 at the lowest loop gain, which
+gives KP = 17 and KI = 16.
 
-| setting | KP | KI | kp | ki | bandwidth (MHz) | peaking (dB) |
-|---|---|---|---|---|---|---|
-| normal | 17 | 10 | 0.133 | 0.0024 | 7.96 | 0.88 |
-| gear, first 32 cycles of ACQUIRE | 34 | 40 | 0.266 | 0.0098 | 23.2 | 1.08 |
-| normal, loop gain 10 % low | 17 | 10 | | | 7.0 | 0.95 |
-| normal, loop gain 10 % high | 17 | 10 | | | 9.0 | 0.82 |
+| setting | KP | KI | kp | ki | bandwidth (MHz) | peaking (dB) | overshoot | peak (cycles after the step) |
+|---|---|---|---|---|---|---|---|---|
+| normal | 17 | 16 | 0.133 | 0.0039 | 8.32 | 1.31 | 14.2 % | 26 |
+| gear, first 32 cycles of ACQUIRE | 34 | 64 | 0.266 | 0.0156 | 23.8 | 1.63 | 18.7 % | 10 |
+| normal, loop gain 10 % low | 17 | 16 | | | 7.39 | 1.41 | | |
+| normal, loop gain 10 % high | 17 | 16 | | | 9.32 | 1.23 | | |
 
-These figures come from the linear z-domain model, not from a simulation. The gear doubles
-kp and multiplies ki by four, which keeps the damping and roughly triples the bandwidth
-during pull-in. It is counted in CKR cycles from the start of ACQUIRE.
+These rows take the loop gain `g * GAIN / 16` as 1 (or as stated) and CKR 0.04 of a cycle
+after REFB. The gear doubles kp and multiplies ki by four, which roughly triples the
+bandwidth during pull-in and stays stable from 0.7 to 1.5 times the nominal loop gain. It
+is counted in CKR cycles from the start of ACQUIRE.
+
+At each corner the loop gain is not exactly 1. The trim leaves about 3 %, GAIN rounds to a
+sixteenth, and a channel change scales GAIN by the ratio of N and by the frequency ratio of
+the two legs at cap 16 and fine 32, while the true gain follows the ratio of the legs'
+drive resistance. `model/channels.py` takes every start-up at the five channels with the
+trim 3 % high and 3 % low, and every one of the 20 channel changes from both, on the DCO
+table fitted at that corner, and reads CKR's delay after REFB in lock from the plant. With
+KP = 17 and KI = 16 it gives the following.
+
+| corner | loop gain | CKR delay (cycles) | bandwidth (MHz) | peaking (dB) | overshoot and peak, lowest to highest gain |
+|---|---|---|---|---|---|
+| tt_0p70v_25c | 0.955 to 1.042 | 0.033 to 0.049 | 7.90 to 8.72 | 1.35 | 14.6 % at 27 to 13.9 % at 25 |
+| ss_0p665v_125c | 0.962 to 1.045 | 0.025 to 0.041 | 7.96 to 8.74 | 1.35 | 14.6 % at 27 to 13.8 % at 25 |
+| ss_0p665v_m40c | 0.957 to 1.041 | 0.031 to 0.047 | 7.93 to 8.71 | 1.35 | 14.6 % at 27 to 13.9 % at 25 |
+| ff_0p735v_m40c | 0.954 to 1.054 | 0.037 to 0.053 | 7.90 to 8.84 | 1.36 | 14.6 % at 28 to 13.8 % at 25 |
+| ff_0p735v_125c | 0.934 to 1.054 | 0.033 to 0.049 | 7.71 to 8.84 | 1.38 | 14.8 % at 28 to 13.8 % at 25 |
+
+The DCO tables come from the band sweeps of one CI run at each corner. The TDC LSB and
+offset and the divider delay come from the recorded blocks figures, and the rtflop delay
+from a retiming run at each corner outside CI. These are z-domain figures of the design,
+not the model rows of the specification, which need the trim and the relock of the RTL.
+
+The TDC's 1 LSB steps make the real response less regular than the linear one. Near lock
+the error reads 0 over a whole LSB, so the integrator stops there, and an overshoot of 0.7
+LSB can show as anything from none to a full LSB depending on where in its code the loop
+sat before the step. In the edge-by-edge model at tt-like figures (7 ps LSB, 1.8 MHz fine
+LSB), locked for 200 cycles and then stepped by +5 and -5 LSB with the DCO at five positions
+between two fine codes, the overshoot ranged from -6 % to 24 % over the ten cases.
 
 ## Fixed-point formats
 
