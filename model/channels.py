@@ -82,7 +82,8 @@ def cases(params, trim_error=TRIM_ERROR, f_ref=F_REF):
         for n in CHANNELS:
             found.append(Case(n, n, trim, gain[n] * trimmed[n] / 16, delay[n]))
         for start, end in itertools.permutations(CHANNELS, 2):
-            ratio = dco.frequency(setting[end][0], *LEG_CODE) / dco.frequency(setting[start][0], *LEG_CODE)
+            legs = setting[start][0], setting[end][0]
+            ratio = dco.frequency(legs[1], *LEG_CODE) / dco.frequency(legs[0], *LEG_CODE)
             scaled = round(trimmed[start] * start / end * ratio)
             found.append(Case(start, end, trim, gain[end] * scaled / 16, delay[end]))
     return found

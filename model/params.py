@@ -58,19 +58,19 @@ def fit_dco(points):
         for cap in (0, CAP_MAX):
             if (leg, cap, mid) not in points:
                 raise ModelError(f"no DCO point at leg {leg}, cap {cap}, fine {mid}")
-    rich = [leg for leg in range(LEGS)
-            if all((leg, cap, fine) in points for cap, fine in ((15, mid), (16, mid), (15, 0), (15, FINE_MAX)))]
+    across = ((15, mid), (16, mid), (15, 0), (15, FINE_MAX))
+    rich = [leg for leg in range(LEGS) if all((leg, cap, fine) in points for cap, fine in across)]
     if not rich:
         raise ModelError("no leg has cap 15 and 16 at mid fine and fine 0 and 64 at cap 15")
     leg = rich[0]
 
     # starting point from the rich leg's own points
     period = {key: 1 / f for key, f in points.items()}
-    lower = 0.5 * ((period[leg, 0, mid] - period[leg, 15, mid]) + (period[leg, 16, mid] - period[leg, CAP_MAX, mid])) / 15
+    lower = (period[leg, 0, mid] - period[leg, 15, mid] + period[leg, 16, mid] - period[leg, CAP_MAX, mid]) / 30
     msb_weight = 15 + (period[leg, 15, mid] - period[leg, 16, mid]) / lower
     fine_weight = (period[leg, 15, 0] - period[leg, 15, FINE_MAX]) / (FINE_MAX * lower)
-    resistance = [(period[l, 0, mid] - period[l, CAP_MAX, mid]) / (15 + msb_weight) for l in range(LEGS)]
-    intercept = [period[l, 0, mid] + resistance[l] * fine_weight * mid for l in range(LEGS)]
+    resistance = [(period[k, 0, mid] - period[k, CAP_MAX, mid]) / (15 + msb_weight) for k in range(LEGS)]
+    intercept = [period[k, 0, mid] + resistance[k] * fine_weight * mid for k in range(LEGS)]
     x = np.array(intercept + resistance + [msb_weight, fine_weight])
 
     codes = sorted(points)

@@ -90,7 +90,12 @@ def loop(design, workdir):
             failures.append(future.exception())
             continue
         for name, value in future.result().items():
-            report(f"{run}_{name}", value)
+            if name != "record":
+                report(f"{run}_{name}", value)
+    if tran.exception() is None:
+        comparison = timed("model step", closed.model_step, preset, tran.result()["record"])
+        for name, value in comparison.items():
+            report(f"step_{name}", value)
     if failures:
         raise failures[0]
 

@@ -6,6 +6,8 @@ import re
 
 import numpy as np
 
+from model import step
+from model.plant import Tdc
 from model.zdomain import response  # noqa: F401
 
 from . import measure, ngspice, tdc
@@ -28,6 +30,8 @@ STEP_LSB = 5
 SETTLE_CYCLES = 300
 HOLD_CYCLES = 16
 STEP_CYCLES = 32
+# CKR edge after the ALIGN release on which the filter first runs (control_crossing)
+RUN_EDGE = 4
 
 # Planning numbers, used until the divider and TDC benches hand theirs over. Only the
 # TDC stand-in uses tdc_offset_s, the delay of its first stage.
@@ -374,21 +378,23 @@ def settle(design, workdir, preset, standins=()):
     return {"locked": 1, "cycles": cycles, **result}
 
 
-def transistor(design, workdir, preset):
+def transistor(design, workdir, preset, oscillator="transistor", standins=()):
     """Transistor run started in lock through preset resume, then a 5 LSB reference phase step.
 
     Returns the first comparison's TDC error, count_ok, sign_ok, fout_ghz and spur_dbc
-    over the locked cycles, the gear and lock flags there, and the step's overshoot and
-    settling from DIV and REFB edge times when it settled.
+    over the locked cycles, the gear and lock flags there, and the step's overshoot, peak
+    and settling from DIV and REFB edge times when it settled. The edges, codes and errors
+    that the model's repeat of the step needs go under "record". The oscillator and
+    stand-ins are for trying the bench on behavioural blocks.
     """
     numbers = _numbers(preset)
-    step = STEP_LSB * numbers["tdc_lsb_s"]
-    waves, params = record(design, workdir, preset, numbers, "transistor", 0.0, resume=True,
-                           hold=HOLD_CYCLES, after=STEP_CYCLES, step=step)
+    step_s = STEP_LSB * numbers["tdc_lsb_s"]
+    waves, params = record(design, workdir, preset, numbers, oscillator, 0.0, resume=True,
+                           hold=HOLD_CYCLES, after=STEP_CYCLES, step=step_s, standins=standins)
     figures = waves.figures
 
     # the first comparison must sit at the lock point
-    _, div_first, ref_first = _first_comparison(waves)
+    release, div_first, ref_first = _first_comparison(waves)
     start_lsb = _sampled_code(waves, ref_first) - 8
     if abs(start_lsb) > LOCK_TOLERANCE:
         raise LoopError(f"first comparison reads {start_lsb:+d} LSB; the run did not start in lock")
@@ -403,7 +409,7 @@ def transistor(design, workdir, preset):
     every_div = every_div[every_div >= div[0]]
     count_ok = measure.count_ok(out[(out >= every_div[0]) & (out <= every_div[-1])], every_div,
                                 DIVIDE)
-    sign_ok = measure.sign_ok(codes, step_index + 1, -1 if step > 0 else +1)
+    sign_ok = measure.sign_ok(codes, step_index + 1, -1 if step_s > 0 else +1)
 
     # the locked cycles before the step
     window = (waves["time"] >= refb[0]) & (waves["time"] <= refb[step_index])
@@ -425,10 +431,81 @@ def transistor(design, workdir, preset):
     print("# tran: TDC error by cycle " + " ".join(f"{int(e):+d}" for e in errors), flush=True)
     print("# tran: fine code by cycle " + " ".join(str(int(c)) for c in codes), flush=True)
     try:
-        response = measure.step_response(div, refb, step_index, step * 1e12)
-    except measure.MeasureError as error:
+        response = step.figures(div, refb, step_index, step_s)
+    except step.StepError as error:
         print(f"# tran: step response not measured: {error}", flush=True)
     else:
-        result.update(overshoot_pct=float(response["overshoot_pct"]),
-                      settle_cycles=float(response["settle_cycles"]))
+        result.update(overshoot_pct=response["overshoot_pct"], peak_cycle=response["peak_cycle"],
+                      settle_cycles=response["settle_cycles"])
+
+    ckr = _edges(waves, "v(ckr)")
+    result["record"] = {
+        "refb": refb, "div": div, "ckr": ckr[ckr > release], "codes": codes, "errors": errors,
+        "release": release, "step_index": step_index, "step_s": step_s,
+        "gain": params["preset_gain"], "numbers": numbers,
+    }
+    return result
+
+
+def _weighted_code(record, preset_fine, start, end):
+    """Mean fine code over [start, end], each code held from its CKR edge to the next."""
+    ckr = record["ckr"][(record["ckr"] > start) & (record["ckr"] < end)]
+    codes = record["codes"][:len(ckr)]
+    if len(ckr) != len(codes) or not len(ckr):
+        raise LoopError(f"{len(ckr)} CKR edges for {len(record['codes'])} codes in the locked cycles")
+    times = np.concatenate([[start], ckr, [end]])
+    held = np.concatenate([[preset_fine], codes])
+    return float(np.sum(held * np.diff(times)) / (end - start))
+
+
+def model_start(preset, record, ckr_delay):
+    """The transistor run's own start for the model: its first DIV edge, codes and gains, and
+    the DCO frequency at the preset code that its locked cycles show."""
+    numbers = record["numbers"]
+    refb, div, hold = record["refb"], record["div"], record["step_index"]
+    fine = int(_number(preset, "fine"))
+    kfine = _number(preset, "kfine_hz")
+    locked = DIVIDE * hold / (div[hold] - div[0])
+    f_preset = locked - kfine * (_weighted_code(record, fine, div[0], div[hold]) - fine)
+    # The mode sent on the ALIGN release reaches the filter on the fourth CKR edge after it.
+    early = int(np.count_nonzero(record["ckr"] < refb[0]))
+    return step.Start(
+        refb=refb, div_first=float(div[0]), leg=int(_number(preset, "leg")),
+        cap=int(_number(preset, "cap")), fine=fine, s=DIVIDE - 14, f_hz=f_preset, kfine_hz=kfine,
+        tdc=Tdc.uniform(numbers["tdc_lsb_s"], numbers["tdc_offset_s"] + 8 * numbers["tdc_lsb_s"]),
+        div_delay=numbers["div_delay_s"], ckr_delay=ckr_delay, gain=int(record["gain"]), kp=KP,
+        ki=KI, run_from=RUN_EDGE - 1 - early)
+
+
+def model_step(preset, record):
+    """The transistor run's phase step repeated in the model, and the two compared.
+
+    The rtflop's delay is the one that puts the model's CKR edges on the run's own over
+    the locked cycles, found from a first pass with none.
+    """
+    hold = record["step_index"]
+    first = step.replay(model_start(preset, record, 0.0))
+    ckr = record["ckr"][record["ckr"] > record["refb"][0]][:hold]
+    ckr_delay = float(np.median(ckr - first["ckr"][:len(ckr)]))
+    if not 0 <= ckr_delay < T_REF / 8:
+        raise LoopError(f"run's CKR edges sit {ckr_delay * 1e12:.0f} ps after the model's PCLK edges")
+    start = model_start(preset, record, ckr_delay)
+    run = step.replay(start)
+    cycles = min(len(run["codes"]), len(record["codes"]))
+    print("# step: model TDC error by cycle " + " ".join(f"{int(e):+d}" for e in run["errors"][:cycles]),
+          flush=True)
+    print("# step: model fine code by cycle " + " ".join(str(int(c)) for c in run["codes"][:cycles]),
+          flush=True)
+    result = {"model_f_preset_ghz": start.f_hz / 1e9, "model_ckr_delay_ps": ckr_delay * 1e12,
+              "model_locked_codes_agree": int(np.count_nonzero(run["codes"][:hold] == record["codes"][:hold]))}
+
+    # An unsettled response leaves its figures and the comparison out, which fails their rows.
+    try:
+        model = step.figures(run["div"], run["refb"], hold, record["step_s"])
+        result.update({f"model_{name}": value for name, value in model.items()})
+        tran = step.figures(record["div"], record["refb"], hold, record["step_s"])
+    except step.StepError as error:
+        print(f"# step: not compared: {error}", flush=True)
+        return result
+    result.update(step.compare(model, tran))
     return result

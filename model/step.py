@@ -1,0 +1,158 @@
+"""Reference phase-step response from DIV and REFB edge times, and the same step in the model."""
+
+import dataclasses
+import math
+
+import numpy as np
+
+from .datapath import Datapath, decode
+from .plant import LocalDco, Params, Plant, Tdc
+
+SETTLE_BAND = 0.2
+JUMP_TOLERANCE = 0.25
+
+
+class StepError(ValueError):
+    """Edge lists from which no step response can be read."""
+
+
+def _edges(edges, what):
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or not len(edges) or not np.all(np.isfinite(edges)):
+        raise StepError(f"{what} is empty or not a finite 1-D sequence")
+    if np.any(np.diff(edges) <= 0):
+        raise StepError(f"{what} is not strictly increasing")
+    return edges
+
+
+def pairs(div_rises, refb):
+    """For every REFB edge, the last DIV rising edge before it."""
+    div_rises = _edges(div_rises, "DIV edge list")
+    refb = _edges(refb, "REFB edge list")
+    index = np.searchsorted(div_rises, refb) - 1
+    if np.any(index < 0):
+        raise StepError("a REFB edge has no DIV edge before it")
+    return div_rises[index]
+
+
+def response(t_div, t_ref, step_index, step_s):
+    """r[k] for the cycles from the step on: 0 while DIV has not moved, 1 once it follows fully.
+
+    REFB moves by step_s at t_ref[step_index] (positive is later). With y = t_div - t_ref
+    and y0 its mean before the step, r = 1 + (y - y0) / step_s.
+    """
+    t_div = _edges(t_div, "DIV edge list")
+    t_ref = _edges(t_ref, "REFB edge list")
+    if len(t_div) != len(t_ref):
+        raise StepError(f"{len(t_div)} DIV edges against {len(t_ref)} REFB edges")
+    if not 2 <= step_index < len(t_ref) - 1:
+        raise StepError(f"step index {step_index} leaves no cycles on one side")
+    if not math.isfinite(step_s) or step_s == 0:
+        raise StepError(f"step of {step_s} s")
+
+    period = np.mean(np.diff(t_ref[:step_index]))
+    jump = t_ref[step_index] - t_ref[step_index - 1] - period
+    if abs(jump - step_s) > JUMP_TOLERANCE * abs(step_s):
+        raise StepError(f"REFB moved by {jump * 1e12:.1f} ps at the step, not {step_s * 1e12:.1f} ps")
+    offset = t_div - t_ref
+    return 1 + (offset[step_index:] - offset[:step_index].mean()) / step_s
+
+
+def figures(t_div, t_ref, step_index, step_s, band=SETTLE_BAND):
+    """Overshoot (percent of the step), the cycle of the peak and the settling time in cycles.
+
+    Settling is the last entry into 1 +- band, interpolated linearly between cycles and
+    counted from the step. A response still outside the band at the last cycle raises.
+    """
+    r = response(t_div, t_ref, step_index, step_s)
+    outside = np.nonzero(np.abs(r - 1) > band)[0]
+    if len(outside) and outside[-1] == len(r) - 1:
+        raise StepError("response has not settled by the end of the record")
+    settle = 0.0
+    if len(outside):
+        last = outside[-1]
+        edge = 1 + band if r[last] > 1 else 1 - band
+        settle = last + (r[last] - edge) / (r[last] - r[last + 1])
+    peak = int(np.argmax(r))
+    return {"overshoot_pct": max(r[peak] - 1, 0.0) * 100, "peak_cycle": peak, "settle_cycles": float(settle)}
+
+
+def error_pct(model, reference, what):
+    """|model - reference| as a percentage of the reference."""
+    model, reference = float(model), float(reference)
+    if not (math.isfinite(model) and math.isfinite(reference)):
+        raise StepError(f"{what}: {model} against {reference}")
+    if reference == 0:
+        raise StepError(f"{what} of the transistor run is 0, so no share of it can be taken")
+    return 100 * abs(model - reference) / abs(reference)
+
+
+def compare(model, transistor):
+    """Settling and overshoot of the model against the transistor run, in percent of the latter."""
+    return {
+        "settle_err_pct": error_pct(model["settle_cycles"], transistor["settle_cycles"], "settling"),
+        "overshoot_err_pct": error_pct(model["overshoot_pct"], transistor["overshoot_pct"], "overshoot"),
+    }
+
+
+class Recorded:
+    """A reference that replays recorded REFB edges."""
+
+    def __init__(self, edges):
+        self.edges = _edges(edges, "REFB edge list")
+        self.high = 0.5 * float(np.mean(np.diff(self.edges)))
+
+    def edge(self, cycle):
+        if cycle >= len(self.edges):
+            raise StepError(f"no recorded REFB edge {cycle}")
+        return float(self.edges[cycle])
+
+
+@dataclasses.dataclass
+class Start:
+    """A locked run's start as the model repeats it.
+
+    refb holds the REFB edges from the first comparison on, div_first the DIV edge before
+    the first of them, f_hz the DCO at the preset fine code, and run_from the CKR edge,
+    counted from the first comparison's, on which the filter first runs.
+    """
+
+    refb: np.ndarray
+    div_first: float
+    leg: int
+    cap: int
+    fine: int
+    s: int
+    f_hz: float
+    kfine_hz: float
+    tdc: Tdc
+    div_delay: float
+    ckr_delay: float
+    gain: int
+    kp: int
+    ki: int
+    run_from: int
+
+
+def replay(start):
+    """The model from the same start, over the same REFB edges; edges, codes and errors."""
+    dco = LocalDco(start.leg, start.cap, start.fine, start.f_hz, start.kfine_hz)
+    params = Params(dco, start.tdc, 1, start.div_delay, start.ckr_delay)
+    plant = Plant.running(params, Recorded(start.refb), start.leg, start.cap, start.fine, start.s,
+                          start.div_first)
+    path = Datapath()
+    path.filter.clock(0, run=False, gain=start.gain, kp=start.kp, ki=start.ki, load=True,
+                      preset_fine=start.fine)
+    codes, errors, ckr = [], [], []
+    for cycle in range(len(start.refb)):
+        sample = plant.refb(True, False, start.s)
+        if sample.ckr is None:
+            raise StepError(f"the model gave no CKR edge after comparison {cycle}")
+        errors.append(decode(sample.q)[0])
+        fine = path.clock(sample.q, run=len(ckr) >= start.run_from, gain=start.gain, kp=start.kp,
+                          ki=start.ki)
+        plant.ckr(start.leg, start.cap, fine)
+        codes.append(fine)
+        ckr.append(sample.ckr)
+    return {"refb": np.array(plant.refb_times), "div": pairs(plant.div_rises(), plant.refb_times),
+            "ckr": np.array(ckr), "codes": np.array(codes), "errors": np.array(errors)}

@@ -1,0 +1,206 @@
+"""Tests of the phase-step measurement and of the model's repeat of a locked run's step."""
+
+import dataclasses
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "scripts"))
+
+from fundax import loop  # noqa: E402
+from model import step  # noqa: E402
+from model.plant import Tdc  # noqa: E402
+
+T_REF = 4e-9
+HOLD = 16
+
+
+# A DCO integrating a one-pole filtered phase error: 12 % overshoot and 8 cycles into +-20 %
+# at gain 0.2075 and pole 0.77, 26 % and 12 cycles at twice the gain.
+GAIN, POLE = 0.2075, 0.77
+
+
+def _edges(gain, step_ps, before=HOLD, after=32, pole=POLE):
+    phase, frequency, response = 0.0, 0.0, []
+    for _ in range(after):
+        response.append(phase)
+        frequency = pole * frequency + (1 - pole) * gain * (1 - phase)
+        phase += frequency
+    cycles = np.arange(before + after)
+    t_ref = cycles * T_REF + 1e-9
+    t_ref[before:] += step_ps * 1e-12
+    t_div = t_ref - 60e-12
+    t_div[before:] -= step_ps * 1e-12 * (1 - np.array(response))
+    return t_div, t_ref
+
+
+def _closed_form(gain, pole=POLE, band=0.2):
+    """Overshoot, peak cycle and last entry into 1 +- band from the loop's two poles."""
+    roots = np.roots([1, -(1 + pole - (1 - pole) * gain), pole]).astype(complex)
+    weights = np.linalg.solve(np.array([[1, 1], roots]), np.array([-1, (1 - pole) * gain - 1], dtype=complex))
+
+    def response(k):
+        return (1 + weights[0] * roots[0] ** k + weights[1] * roots[1] ** k).real
+
+    cycles = response(np.arange(32.0))
+    dense = np.arange(0, 32, 1e-4)
+    settle = dense[np.nonzero(np.abs(response(dense) - 1) > band)[0][-1]]
+    return (cycles.max() - 1) * 100, int(np.argmax(cycles)), settle
+
+
+def test_synthetic_loops_have_the_intended_figures():
+    overshoot, _, settle = _closed_form(GAIN)
+    assert overshoot == pytest.approx(12, abs=0.1) and settle == pytest.approx(8, abs=0.1)
+    overshoot, _, settle = _closed_form(2 * GAIN)
+    assert overshoot > 25 and settle > 11
+
+
+@pytest.mark.parametrize("gain", [GAIN, 2 * GAIN])
+@pytest.mark.parametrize("step_ps", [35, -35])
+def test_step_figures_read_back_within_two_percent(gain, step_ps):
+    overshoot, peak, settle = _closed_form(gain)
+    figures = step.figures(*_edges(gain, step_ps), HOLD, step_ps * 1e-12)
+    assert figures["overshoot_pct"] == pytest.approx(overshoot, rel=0.02)
+    assert figures["settle_cycles"] == pytest.approx(settle, rel=0.02)
+    assert figures["peak_cycle"] == peak
+
+
+def test_settling_is_the_last_entry_into_the_band():
+    # inside the band at cycle 5, out again at 9 and back for good at 12
+    r = np.array([0, 0.5, 0.7, 0.85, 0.9, 0.95, 1.0, 1.1, 1.19, 1.25, 1.22, 1.21, 1.1, 1.0, 1.0, 1.0])
+    t_ref = np.arange(HOLD + len(r)) * T_REF
+    t_ref[HOLD:] += 30e-12
+    t_div = t_ref - 60e-12
+    t_div[HOLD:] -= 30e-12 * (1 - r)
+    figures = step.figures(t_div, t_ref, HOLD, 30e-12)
+    assert figures["settle_cycles"] == pytest.approx(11 + 0.01 / 0.11)
+    assert figures["peak_cycle"] == 9
+    assert figures["overshoot_pct"] == pytest.approx(25)
+
+
+def test_step_figures_refuse_garbled_edges():
+    t_div, t_ref = _edges(GAIN, 35)
+    with pytest.raises(step.StepError):
+        step.figures(t_div, t_ref, HOLD, -35e-12)
+    with pytest.raises(step.StepError):
+        step.figures(t_div[:-1], t_ref, HOLD, 35e-12)
+    with pytest.raises(step.StepError):
+        step.figures(t_div, t_ref, 1, 35e-12)
+    with pytest.raises(step.StepError):
+        step.figures(t_div, t_ref, HOLD, 0.0)
+    garbled = t_div.copy()
+    garbled[20] = np.nan
+    with pytest.raises(step.StepError):
+        step.figures(garbled, t_ref, HOLD, 35e-12)
+    with pytest.raises(step.StepError):
+        step.figures(*_edges(GAIN, 35, after=5), HOLD, 35e-12)
+
+
+@pytest.mark.parametrize("model, transistor, expected", [(9.0, 10.0, 10.0), (10.0, 9.0, 100 / 9)])
+def test_error_is_a_share_of_the_transistor_figure_in_both_orders(model, transistor, expected):
+    figures = step.compare({"settle_cycles": model, "overshoot_pct": 2 * model},
+                           {"settle_cycles": transistor, "overshoot_pct": 2 * transistor})
+    assert figures == {"settle_err_pct": pytest.approx(expected), "overshoot_err_pct": pytest.approx(expected)}
+
+
+def test_error_of_a_transistor_figure_of_zero_raises():
+    with pytest.raises(step.StepError):
+        step.compare({"settle_cycles": 8, "overshoot_pct": 3}, {"settle_cycles": 8, "overshoot_pct": 0})
+
+
+def test_pairs_take_the_last_div_edge_before_each_refb_edge():
+    assert list(step.pairs([0.5, 1.5, 2.5, 2.9], [1, 2, 3])) == [0.5, 1.5, 2.9]
+    with pytest.raises(step.StepError):
+        step.pairs([1.5, 2.5], [1, 2, 3])
+
+
+# the model's repeat of a locked run, on a run that the model itself made
+
+LSB = 7e-12
+PRESET = {"leg": 1, "cap": 23, "fine": 34, "f_hz": 4.0e9, "kfine_hz": 1.45e6}
+NUMBERS = {"tdc_lsb_s": LSB, "tdc_offset_s": 60e-12 - 8 * LSB, "div_delay_s": 66e-12, "div_first": 1}
+
+
+def _run(f_hz, ckr_delay, early=0, step_lsb=5):
+    """A record as loop.transistor gives it, made by the model with its own DCO frequency."""
+    refb = 3e-9 + T_REF * np.arange(HOLD + 32)
+    refb[HOLD:] += step_lsb * LSB
+    start = step.Start(refb=refb, div_first=refb[0] - 60e-12 - 3.5e-12, leg=1, cap=23, fine=34, s=2,
+                       f_hz=f_hz, kfine_hz=PRESET["kfine_hz"], tdc=Tdc.uniform(LSB, 60e-12),
+                       div_delay=66e-12, ckr_delay=ckr_delay, gain=72, kp=loop.KP, ki=loop.KI,
+                       run_from=loop.RUN_EDGE - 1 - early)
+    run = step.replay(start)
+    ckr = np.concatenate([[refb[0] - 3.9e-9] * early, run["ckr"]])
+    return {"refb": run["refb"], "div": run["div"], "ckr": ckr, "codes": run["codes"][:-1],
+            "errors": run["errors"][:-1], "release": refb[0] - 4.5e-9, "step_index": HOLD,
+            "step_s": step_lsb * LSB, "gain": 72, "numbers": NUMBERS}
+
+
+@pytest.mark.parametrize("offset_codes", [0.3, -0.3])
+def test_model_repeats_its_own_run_exactly(offset_codes):
+    f_hz = 4.0e9 + offset_codes * PRESET["kfine_hz"]
+    record = _run(f_hz, 41e-12)
+    assert len(set(record["codes"][:HOLD])) > 1 or offset_codes == 0
+    start = loop.model_start(PRESET, record, 41e-12)
+    assert start.f_hz == pytest.approx(f_hz, abs=2e3)
+    figures = loop.model_step(PRESET, record)
+    assert figures["model_ckr_delay_ps"] == pytest.approx(41, abs=0.01)
+    assert figures["model_locked_codes_agree"] == HOLD
+    assert figures["settle_err_pct"] < 0.1 and figures["overshoot_err_pct"] < 0.5
+
+
+def test_model_step_leaves_out_what_did_not_settle():
+    # half a code below lock, the response is still above the band when the record ends
+    record = _run(4.0e9 - 0.45 * PRESET["kfine_hz"], 41e-12)
+    figures = loop.model_step(PRESET, record)
+    assert "settle_err_pct" not in figures and "overshoot_err_pct" not in figures
+    assert figures["model_locked_codes_agree"] == HOLD
+
+
+def test_model_start_counts_the_ckr_edges_before_the_first_comparison():
+    assert loop.model_start(PRESET, _run(4.0e9, 41e-12), 0.0).run_from == loop.RUN_EDGE - 1
+    assert loop.model_start(PRESET, _run(4.0e9, 41e-12, early=1), 0.0).run_from == loop.RUN_EDGE - 2
+
+
+def test_model_step_tells_a_different_dco_apart():
+    record = _run(4.0e9 + 0.3 * PRESET["kfine_hz"], 41e-12)
+    other = dataclasses.replace(loop.model_start(PRESET, record, 41e-12), kfine_hz=2 * PRESET["kfine_hz"])
+    run = step.replay(other)
+    model = step.figures(run["div"], run["refb"], HOLD, record["step_s"])
+    tran = step.figures(record["div"], record["refb"], HOLD, record["step_s"])
+    assert step.compare(model, tran)["settle_err_pct"] > 20
+
+
+def test_weighted_code_holds_each_code_from_its_ckr_edge():
+    record = {"ckr": np.array([1.0, 3.0, 4.0]), "codes": np.array([30, 32, 31])}
+    # 33 until 1, 30 until 3, 32 until 4, then 31 until 5
+    assert loop._weighted_code(record, 33, 0.0, 5.0) == pytest.approx((33 + 60 + 32 + 31) / 5)
+    with pytest.raises(loop.LoopError):
+        loop._weighted_code({"ckr": np.array([1.0, 3.0]), "codes": np.array([30])}, 33, 0.0, 5.0)
+
+
+def _settled(design, workdir, preset):
+    return {"locked": 1}
+
+
+def _stepped(design, workdir, preset):
+    return {"count_ok": 1, "record": _run(4.0e9 + 0.3 * PRESET["kfine_hz"], 41e-12)}
+
+
+def test_loop_bench_prints_the_comparison_and_not_the_record(monkeypatch, capsys, tmp_path):
+    from fundax import benches, preset
+
+    # the bench's pool forks, so the stand-ins live at module level
+    monkeypatch.setattr(preset, "loop_preset", lambda design, workdir: dict(PRESET, **NUMBERS))
+    monkeypatch.setattr(loop, "settle", _settled)
+    monkeypatch.setattr(loop, "transistor", _stepped)
+    benches.loop(None, tmp_path)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(printed["step_settle_err_pct"]) < 0.1
+    assert float(printed["step_overshoot_err_pct"]) < 0.5
+    assert "tran_count_ok" in printed and "settle_locked" in printed
+    assert not any("record" in name for name in printed)

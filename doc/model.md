@@ -32,7 +32,8 @@ and every DIV edge lags the DCO edge that launched it by `div_delay`.
 
 CKR is REFB retimed by the rtflop on PCLK falling edges. It rises on the first PCLK fall in
 REFB's high phase, provided the fall before it saw REFB low, and comes `ckr_delay` after that
-fall. The cnt sampled on CKR is the count after the last PCLK rise. A stopped ring or a held
+fall. PCLK edges are taken at the DCO edges themselves, so `ckr_delay` also holds PCLK's own
+delay. The cnt sampled on CKR is the count after the last PCLK rise. A stopped ring or a held
 divider therefore gives no CKR, and after the ALIGN release the first CKR can come a cycle
 late, as in the circuit.
 
@@ -112,3 +113,48 @@ it raises CKR at `sample.ckr`, and reads the code outputs back after that edge:
         dut.cnt = sample.cnt
         ...                                   # raise CKR at sample.ckr
         plant.ckr(dut.leg, dut.cap, dut.fine_code)
+
+## Against the transistor run
+
+The loop bench repeats the transistor run's 5 LSB reference phase step in the model
+(`loop.model_step`). The model starts where the run starts: from the run's DIV edge before
+its first comparison, with the preset codes and GAIN, KP and KI, and the filter's level at
+the preset code, as preset resume leaves it. It is driven by the run's own REFB edges. Its DCO
+is one band, with the period linear in the fine code, the preset's fine gain, and the
+frequency at the preset code that the run's 16 locked cycles show. That frequency is the mean
+DIV frequency times N over those cycles, less the fine gain times the mean code offset, with
+each code weighted by the time from its CKR edge to the next. The TDC has the preset's LSB and
+offset, and the divider its delay. The filter first runs on the fourth CKR edge after the
+ALIGN release, which is the latency of the REFB-to-CKR crossing. A first pass of the model
+finds the CKR delay that puts its CKR edges on the run's over the locked cycles. Nothing of the
+response after the step is fitted.
+
+Both responses are read the same way from DIV and REFB edge times (`model.step.figures`).
+With y the DIV edge less the REFB edge it precedes and y0 its mean over the 16 cycles before
+the step, `r = 1 + (y - y0) / step` is 0 at the step and 1 once DIV follows fully. Overshoot
+is the largest r above 1, and settling is the last entry into 1 +- 0.2, interpolated between
+cycles and counted from the step. The bench prints the model's figures (`step_model_*`) and
+`step_settle_err_pct` and `step_overshoot_err_pct`, each the difference as a share of the
+transistor run's figure. A response still outside the band at the end of the record leaves
+its figures out, which fails their rows.
+
+The TDC's 1 LSB steps make this comparison sensitive. The error reads 0 over a whole LSB
+near lock, so where a DIV edge falls against a TDC threshold decides the cycle on which the
+code moves, and one cycle moves the overshoot of a 5 LSB step by several percent. An
+overshoot above 20 % also moves the settling time from the first entry into the band to the
+return from the peak (about 8 against 20 to 30 cycles).
+
+The comparison was tried with the behavioural oscillator and divider and the stand-ins for
+the TDC, rtflop and refbuf in place of the transistor run, with `loop.transistor` on the same
+preset, 16 locked cycles and a 5 LSB step (40 s of CPU each). The presets used the DCO figures
+of one CI run and the recorded TDC and divider figures. No transistor run was made for this.
+
+| corner | run: overshoot, peak, settling | model: overshoot, peak, settling | settling error | overshoot error |
+|---|---|---|---|---|
+| tt_0p70v_25c | 14.2 %, cycle 17, 9.04 cycles | 18.2 %, cycle 19, 9.05 cycles | 0.03 % | 28 % |
+| ss_0p665v_125c | 21.5 %, cycle 20, 20.8 cycles | 21.2 %, cycle 20, 20.6 cycles | 0.8 % | 1.4 % |
+
+The model found the preset frequency within 20 Hz of the behavioural DCO's and gave the same
+fine code in every locked cycle. At tt the two differ on one cycle after the step, where the
+run reads -1 LSB with DIV 0.1 ps past the nominal code 7 to 8 threshold. The behavioural blocks
+place their edges on a 1 ps grid, which is what moved that cycle.
