@@ -121,33 +121,35 @@ def test_pairs_take_the_last_div_edge_before_each_refb_edge():
 # the model's repeat of a locked run, on a run that the model itself made
 
 LSB = 7e-12
-PRESET = {"leg": 1, "cap": 23, "fine": 34, "f_hz": 4.0e9, "kfine_hz": 1.45e6}
-NUMBERS = {"tdc_lsb_s": LSB, "tdc_offset_s": 60e-12 - 8 * LSB, "div_delay_s": 66e-12, "div_first": 1}
+KFINE = 1.45e6
+# the loop deck's parameters that the model reads back
+PARAMS = {"preset_band": 1 * 32 + 23, "preset_fine": 34, "preset_gain": 72, "dco_kfine": KFINE,
+          "divide": 16, "tdc_lsb": LSB, "tdc_offset": 60e-12 - 8 * LSB, "div_delay": 66e-12,
+          "kp": loop.KP, "ki": loop.KI, "step": 5 * LSB}
 
 
-def _run(f_hz, ckr_delay, early=0, step_lsb=5):
-    """A record as loop.transistor gives it, made by the model with its own DCO frequency."""
+def _run(f_hz, ckr_delay, early=0):
+    """A record as loop.transistor_figures gives it, made by the model with its own DCO."""
     refb = 3e-9 + T_REF * np.arange(HOLD + 32)
-    refb[HOLD:] += step_lsb * LSB
+    refb[HOLD:] += PARAMS["step"]
     start = step.Start(refb=refb, div_first=refb[0] - 60e-12 - 3.5e-12, leg=1, cap=23, fine=34, s=2,
-                       f_hz=f_hz, kfine_hz=PRESET["kfine_hz"], tdc=Tdc.uniform(LSB, 60e-12),
-                       div_delay=66e-12, ckr_delay=ckr_delay, gain=72, kp=loop.KP, ki=loop.KI,
+                       f_hz=f_hz, kfine_hz=KFINE, tdc=Tdc.uniform(LSB, 60e-12), div_delay=66e-12,
+                       ckr_delay=ckr_delay, gain=72, kp=loop.KP, ki=loop.KI,
                        run_from=loop.RUN_EDGE - 1 - early)
     run = step.replay(start)
     ckr = np.concatenate([[refb[0] - 3.9e-9] * early, run["ckr"]])
     return {"refb": run["refb"], "div": run["div"], "ckr": ckr, "codes": run["codes"][:-1],
-            "errors": run["errors"][:-1], "release": refb[0] - 4.5e-9, "step_index": HOLD,
-            "step_s": step_lsb * LSB, "gain": 72, "numbers": NUMBERS}
+            "errors": run["errors"][:-1], "step_index": HOLD, "params": PARAMS}
 
 
 @pytest.mark.parametrize("offset_codes", [0.3, -0.3])
 def test_model_repeats_its_own_run_exactly(offset_codes):
-    f_hz = 4.0e9 + offset_codes * PRESET["kfine_hz"]
+    f_hz = 4.0e9 + offset_codes * KFINE
     record = _run(f_hz, 41e-12)
     assert len(set(record["codes"][:HOLD])) > 1 or offset_codes == 0
-    start = loop.model_start(PRESET, record, 41e-12)
+    start = loop.model_start(record, 41e-12)
     assert start.f_hz == pytest.approx(f_hz, abs=2e3)
-    figures = loop.model_step(PRESET, record)
+    figures = loop.model_step(record)
     assert figures["model_ckr_delay_ps"] == pytest.approx(41, abs=0.01)
     assert figures["model_locked_codes_agree"] == HOLD
     assert figures["settle_err_pct"] < 0.1 and figures["overshoot_err_pct"] < 0.5
@@ -155,23 +157,23 @@ def test_model_repeats_its_own_run_exactly(offset_codes):
 
 def test_model_step_leaves_out_what_did_not_settle():
     # half a code below lock, the response is still above the band when the record ends
-    record = _run(4.0e9 - 0.45 * PRESET["kfine_hz"], 41e-12)
-    figures = loop.model_step(PRESET, record)
+    record = _run(4.0e9 - 0.45 * KFINE, 41e-12)
+    figures = loop.model_step(record)
     assert "settle_err_pct" not in figures and "overshoot_err_pct" not in figures
     assert figures["model_locked_codes_agree"] == HOLD
 
 
 def test_model_start_counts_the_ckr_edges_before_the_first_comparison():
-    assert loop.model_start(PRESET, _run(4.0e9, 41e-12), 0.0).run_from == loop.RUN_EDGE - 1
-    assert loop.model_start(PRESET, _run(4.0e9, 41e-12, early=1), 0.0).run_from == loop.RUN_EDGE - 2
+    assert loop.model_start(_run(4.0e9, 41e-12), 0.0).run_from == loop.RUN_EDGE - 1
+    assert loop.model_start(_run(4.0e9, 41e-12, early=1), 0.0).run_from == loop.RUN_EDGE - 2
 
 
 def test_model_step_tells_a_different_dco_apart():
-    record = _run(4.0e9 + 0.3 * PRESET["kfine_hz"], 41e-12)
-    other = dataclasses.replace(loop.model_start(PRESET, record, 41e-12), kfine_hz=2 * PRESET["kfine_hz"])
+    record = _run(4.0e9 + 0.3 * KFINE, 41e-12)
+    other = dataclasses.replace(loop.model_start(record, 41e-12), kfine_hz=2 * KFINE)
     run = step.replay(other)
-    model = step.figures(run["div"], run["refb"], HOLD, record["step_s"])
-    tran = step.figures(record["div"], record["refb"], HOLD, record["step_s"])
+    model = step.figures(run["div"], run["refb"], HOLD, PARAMS["step"])
+    tran = step.figures(record["div"], record["refb"], HOLD, PARAMS["step"])
     assert step.compare(model, tran)["settle_err_pct"] > 20
 
 
@@ -188,14 +190,15 @@ def _settled(design, workdir, preset):
 
 
 def _stepped(design, workdir, preset):
-    return {"count_ok": 1, "record": _run(4.0e9 + 0.3 * PRESET["kfine_hz"], 41e-12)}
+    return {"count_ok": 1, "record": _run(4.0e9 + 0.3 * KFINE, 41e-12)}
 
 
 def test_loop_bench_prints_the_comparison_and_not_the_record(monkeypatch, capsys, tmp_path):
     from fundax import benches, preset
 
     # the bench's pool forks, so the stand-ins live at module level
-    monkeypatch.setattr(preset, "loop_preset", lambda design, workdir: dict(PRESET, **NUMBERS))
+    codes = {"leg": 1, "cap": 23, "fine": 34, "f_hz": 4e9, "kfine_hz": KFINE}
+    monkeypatch.setattr(preset, "loop_preset", lambda design, workdir: codes)
     monkeypatch.setattr(loop, "settle", _settled)
     monkeypatch.setattr(loop, "transistor", _stepped)
     benches.loop(None, tmp_path)
@@ -204,3 +207,29 @@ def test_loop_bench_prints_the_comparison_and_not_the_record(monkeypatch, capsys
     assert float(printed["step_overshoot_err_pct"]) < 0.5
     assert "tran_count_ok" in printed and "settle_locked" in printed
     assert not any("record" in name for name in printed)
+
+
+def test_recorded_reads_a_finished_run_back(tmp_path):
+    (tmp_path / "params.sp").write_text(".param kp=17\n.param step=3.5e-11\n")
+    (tmp_path / "run.log").write_text("loop_shift = 1e-10\nloop_step_time = 7e-8\nloop_done = 1\n")
+    (tmp_path / "loop.dat").write_text("time v(div)\n0 0\n1e-12 0.7\n2e-12 0.7\n")
+    waves, params = loop.recorded(tmp_path, 0.7)
+    assert params == {"kp": 17.0, "step": 3.5e-11}
+    assert waves.figures["loop_step_time"] == 7e-8 and waves.vdd == 0.7
+    assert list(waves["v(div)"]) == [0, 0.7, 0.7]
+
+
+def test_recorded_refuses_a_garbled_missing_or_failed_run(tmp_path):
+    from fundax import ngspice
+
+    (tmp_path / "params.sp").write_text(".param kp=17\nkp 17\n")
+    (tmp_path / "run.log").write_text("loop_shift = 1e-10\nloop_step_time = 7e-8\nloop_done = 1\n")
+    (tmp_path / "loop.dat").write_text("time v(div)\n0 0\n1e-12 0.7\n")
+    with pytest.raises(loop.LoopError):
+        loop.recorded(tmp_path, 0.7)
+    (tmp_path / "params.sp").write_text(".param kp=17\n")
+    (tmp_path / "run.log").write_text("doAnalyses: TRAN:  Timestep too small\nloop_done = 1\n")
+    with pytest.raises(ngspice.SimError):
+        loop.recorded(tmp_path, 0.7)
+    with pytest.raises(loop.LoopError):
+        loop.recorded(tmp_path / "none", 0.7)

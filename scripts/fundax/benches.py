@@ -93,7 +93,7 @@ def loop(design, workdir):
             if name != "record":
                 report(f"{run}_{name}", value)
     if tran.exception() is None:
-        comparison = timed("model step", closed.model_step, preset, tran.result()["record"])
+        comparison = timed("model step", closed.model_step, tran.result()["record"])
         for name, value in comparison.items():
             report(f"step_{name}", value)
     if failures:

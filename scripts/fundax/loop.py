@@ -381,17 +381,49 @@ def settle(design, workdir, preset, standins=()):
 def transistor(design, workdir, preset, oscillator="transistor", standins=()):
     """Transistor run started in lock through preset resume, then a 5 LSB reference phase step.
 
-    Returns the first comparison's TDC error, count_ok, sign_ok, fout_ghz and spur_dbc
-    over the locked cycles, the gear and lock flags there, and the step's overshoot, peak
-    and settling from DIV and REFB edge times when it settled. The edges, codes and errors
-    that the model's repeat of the step needs go under "record". The oscillator and
-    stand-ins are for trying the bench on behavioural blocks.
+    The oscillator and stand-ins are there to try the bench on behavioural blocks. Returns
+    transistor_figures of the run.
     """
     numbers = _numbers(preset)
-    step_s = STEP_LSB * numbers["tdc_lsb_s"]
     waves, params = record(design, workdir, preset, numbers, oscillator, 0.0, resume=True,
-                           hold=HOLD_CYCLES, after=STEP_CYCLES, step=step_s, standins=standins)
+                           hold=HOLD_CYCLES, after=STEP_CYCLES, step=STEP_LSB * numbers["tdc_lsb_s"],
+                           standins=standins)
+    return transistor_figures(waves, params)
+
+
+PARAM = re.compile(r"^\.param\s+(\w+)\s*=\s*(\S+)\s*$")
+
+
+def recorded(workdir, vdd):
+    """A finished loop run's record and parameters, read back from its folder."""
+    workdir = pathlib.Path(workdir)
+    try:
+        log = (workdir / "run.log").read_text(errors="replace")
+        lines = (workdir / "params.sp").read_text().splitlines()
+    except OSError as error:
+        raise LoopError(f"cannot read the run in {workdir}: {error}") from error
+    params = {}
+    for line in lines:
+        match = PARAM.match(line)
+        if not match:
+            raise LoopError(f"{workdir / 'params.sp'}: unreadable line {line!r}")
+        params[match.group(1)] = float(match.group(2))
+    waves = _read(workdir / "loop.dat")
+    waves.vdd = vdd
+    waves.figures = ngspice.check_log(log, ["loop_done", "loop_shift", "loop_step_time"])
+    return waves, params
+
+
+def transistor_figures(waves, params):
+    """Figures of a run started in lock and stepped after HOLD_CYCLES comparisons.
+
+    Returns the first comparison's TDC error, count_ok, sign_ok, fout_ghz and spur_dbc
+    over the locked cycles, the gear and lock flags there, and the step's overshoot, peak
+    and settling from DIV and REFB edge times when it settled. The edges, codes, errors
+    and parameters that the model's repeat of the step needs go under "record".
+    """
     figures = waves.figures
+    step_s = params["step"]
 
     # the first comparison must sit at the lock point
     release, div_first, ref_first = _first_comparison(waves)
@@ -439,11 +471,8 @@ def transistor(design, workdir, preset, oscillator="transistor", standins=()):
                       settle_cycles=response["settle_cycles"])
 
     ckr = _edges(waves, "v(ckr)")
-    result["record"] = {
-        "refb": refb, "div": div, "ckr": ckr[ckr > release], "codes": codes, "errors": errors,
-        "release": release, "step_index": step_index, "step_s": step_s,
-        "gain": params["preset_gain"], "numbers": numbers,
-    }
+    result["record"] = {"refb": refb, "div": div, "ckr": ckr[ckr > release], "codes": codes,
+                        "errors": errors, "step_index": step_index, "params": dict(params)}
     return result
 
 
@@ -458,38 +487,40 @@ def _weighted_code(record, preset_fine, start, end):
     return float(np.sum(held * np.diff(times)) / (end - start))
 
 
-def model_start(preset, record, ckr_delay):
-    """The transistor run's own start for the model: its first DIV edge, codes and gains, and
-    the DCO frequency at the preset code that its locked cycles show."""
-    numbers = record["numbers"]
+def model_start(record, ckr_delay):
+    """The run's own start for the model: its first DIV edge, codes, gains and divider and TDC
+    figures, and the DCO frequency at the preset code that its locked cycles show."""
+    params = record["params"]
     refb, div, hold = record["refb"], record["div"], record["step_index"]
-    fine = int(_number(preset, "fine"))
-    kfine = _number(preset, "kfine_hz")
+    band, fine = int(params["preset_band"]), int(params["preset_fine"])
+    kfine = params["dco_kfine"]
     locked = DIVIDE * hold / (div[hold] - div[0])
     f_preset = locked - kfine * (_weighted_code(record, fine, div[0], div[hold]) - fine)
+    lsb = params["tdc_lsb"]
     # The mode sent on the ALIGN release reaches the filter on the fourth CKR edge after it.
     early = int(np.count_nonzero(record["ckr"] < refb[0]))
     return step.Start(
-        refb=refb, div_first=float(div[0]), leg=int(_number(preset, "leg")),
-        cap=int(_number(preset, "cap")), fine=fine, s=DIVIDE - 14, f_hz=f_preset, kfine_hz=kfine,
-        tdc=Tdc.uniform(numbers["tdc_lsb_s"], numbers["tdc_offset_s"] + 8 * numbers["tdc_lsb_s"]),
-        div_delay=numbers["div_delay_s"], ckr_delay=ckr_delay, gain=int(record["gain"]), kp=KP,
-        ki=KI, run_from=RUN_EDGE - 1 - early)
+        refb=refb, div_first=float(div[0]), leg=band // 32, cap=band % 32, fine=fine,
+        s=int(params["divide"]) - 14, f_hz=f_preset, kfine_hz=kfine,
+        tdc=Tdc.uniform(lsb, params["tdc_offset"] + 8 * lsb), div_delay=params["div_delay"],
+        ckr_delay=ckr_delay, gain=int(params["preset_gain"]), kp=int(params["kp"]),
+        ki=int(params["ki"]), run_from=RUN_EDGE - 1 - early)
 
 
-def model_step(preset, record):
+def model_step(record):
     """The transistor run's phase step repeated in the model, and the two compared.
 
     The rtflop's delay is the one that puts the model's CKR edges on the run's own over
     the locked cycles, found from a first pass with none.
     """
     hold = record["step_index"]
-    first = step.replay(model_start(preset, record, 0.0))
+    step_s = record["params"]["step"]
+    first = step.replay(model_start(record, 0.0))
     ckr = record["ckr"][record["ckr"] > record["refb"][0]][:hold]
     ckr_delay = float(np.median(ckr - first["ckr"][:len(ckr)]))
     if not 0 <= ckr_delay < T_REF / 8:
         raise LoopError(f"run's CKR edges sit {ckr_delay * 1e12:.0f} ps after the model's PCLK edges")
-    start = model_start(preset, record, ckr_delay)
+    start = model_start(record, ckr_delay)
     run = step.replay(start)
     cycles = min(len(run["codes"]), len(record["codes"]))
     print("# step: model TDC error by cycle " + " ".join(f"{int(e):+d}" for e in run["errors"][:cycles]),
@@ -501,9 +532,9 @@ def model_step(preset, record):
 
     # An unsettled response leaves its figures and the comparison out, which fails their rows.
     try:
-        model = step.figures(run["div"], run["refb"], hold, record["step_s"])
+        model = step.figures(run["div"], run["refb"], hold, step_s)
         result.update({f"model_{name}": value for name, value in model.items()})
-        tran = step.figures(record["div"], record["refb"], hold, record["step_s"])
+        tran = step.figures(record["div"], record["refb"], hold, step_s)
     except step.StepError as error:
         print(f"# step: not compared: {error}", flush=True)
         return result

@@ -127,7 +127,8 @@ each code weighted by the time from its CKR edge to the next. The TDC has the pr
 offset, and the divider its delay. The filter first runs on the fourth CKR edge after the
 ALIGN release, which is the latency of the REFB-to-CKR crossing. A first pass of the model
 finds the CKR delay that puts its CKR edges on the run's over the locked cycles. Nothing of the
-response after the step is fitted.
+response after the step is fitted. A finished run can be measured again from its folder
+with `loop.recorded` and `loop.transistor_figures`, and compared with `loop.model_step`.
 
 Both responses are read the same way from DIV and REFB edge times (`model.step.figures`).
 With y the DIV edge less the REFB edge it precedes and y0 its mean over the 16 cycles before
@@ -142,7 +143,7 @@ The TDC's 1 LSB steps make this comparison sensitive. The error reads 0 over a w
 near lock, so where a DIV edge falls against a TDC threshold decides the cycle on which the
 code moves, and one cycle moves the overshoot of a 5 LSB step by several percent. An
 overshoot above 20 % also moves the settling time from the first entry into the band to the
-return from the peak (about 8 against 20 to 30 cycles).
+return from the peak (about 9 cycles against 20 or more in the runs below).
 
 The comparison was tried with the behavioural oscillator and divider and the stand-ins for
 the TDC, rtflop and refbuf in place of the transistor run, with `loop.transistor` on the same
