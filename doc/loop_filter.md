@@ -20,7 +20,10 @@ at 4.0 GHz, N = 16) a fine LSB moves the DIV edge by 2 ps a cycle, so g = 0.25 a
 
 The TDC word is registered on the CKR edge that follows its REFB edge, and the filter and
 the code register update on the next CKR edge. A comparison therefore reaches the DCO one
-reference cycle later, plus the CKR delay after REFB, which we take as 0.15 of a cycle.
+reference cycle later, plus the CKR delay after REFB. In lock that delay is 0.03 to 0.05 of
+a cycle at every corner (table below), and the z-domain functions take 0.15 unless told
+otherwise, which errs toward more peaking.
+
 We registered the raw word first because CKR can follow REFB by little more than one flop
 delay when REFB lands just before a PCLK sampling edge, and no decode logic should sit on
 that path.
