@@ -152,6 +152,7 @@ def test_model_repeats_its_own_run_exactly(offset_codes):
     figures = loop.model_step(record)
     assert figures["model_ckr_delay_ps"] == pytest.approx(41, abs=0.01)
     assert figures["model_locked_codes_agree"] == HOLD
+    assert figures["model_tdc_agree"] == figures["model_tdc_cycles"] == len(record["errors"])
     assert figures["settle_err_pct"] < 0.1 and figures["overshoot_err_pct"] < 0.5
 
 

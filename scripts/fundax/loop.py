@@ -527,8 +527,13 @@ def model_step(record):
           flush=True)
     print("# step: model fine code by cycle " + " ".join(str(int(c)) for c in run["codes"][:cycles]),
           flush=True)
+    # the model's TDC on the run's own DIV-to-REFB delays
+    delays = (record["refb"] - record["div"])[:len(record["errors"])]
+    codes = np.searchsorted(start.tdc.transitions, delays, side="right")
     result = {"model_f_preset_ghz": start.f_hz / 1e9, "model_ckr_delay_ps": ckr_delay * 1e12,
-              "model_locked_codes_agree": int(np.count_nonzero(run["codes"][:hold] == record["codes"][:hold]))}
+              "model_locked_codes_agree": int(np.count_nonzero(run["codes"][:hold] == record["codes"][:hold])),
+              "model_tdc_agree": int(np.count_nonzero(codes - 8 == record["errors"])),
+              "model_tdc_cycles": len(codes)}
 
     # An unsettled response leaves its figures and the comparison out, which fails their rows.
     try:

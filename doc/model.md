@@ -137,7 +137,10 @@ is the largest r above 1, and settling is the last entry into 1 +- 0.2, interpol
 cycles and counted from the step. The bench prints the model's figures (`step_model_*`) and
 `step_settle_err_pct` and `step_overshoot_err_pct`, each the difference as a share of the
 transistor run's figure. A response still outside the band at the end of the record leaves
-its figures out, which fails their rows.
+its figures out, which fails their rows. Two counts help when the two disagree:
+`step_model_locked_codes_agree` (locked cycles in which the model's fine code is the run's)
+and `step_model_tdc_agree` (comparisons in which the model's TDC reads the run's own DIV-to-REFB
+delay as the run's TDC did, out of `step_model_tdc_cycles`).
 
 The TDC's 1 LSB steps make this comparison sensitive. The error reads 0 over a whole LSB
 near lock, so where a DIV edge falls against a TDC threshold decides the cycle on which the
@@ -157,5 +160,7 @@ of one CI run and the recorded TDC and divider figures. No transistor run was ma
 
 The model found the preset frequency within 20 Hz of the behavioural DCO's and gave the same
 fine code in every locked cycle. At tt the two differ on one cycle after the step, where the
-run reads -1 LSB with DIV 0.1 ps past the nominal code 7 to 8 threshold. The behavioural blocks
-place their edges on a 1 ps grid, which is what moved that cycle.
+run reads -1 LSB with DIV 0.11 ps past the code 7 to 8 threshold (59.39 ps). The TDC stand-in
+read every delay of 59.5 ps as code 7 (8 of the 48 comparisons), so its threshold sits a
+little later than the figure it was given, and the behavioural blocks place their edges on a
+1 ps grid.
