@@ -184,8 +184,6 @@ class Plant:
         self.count, self.div_count, self.div = HELD_COUNT, HELD_DIV_COUNT, 0
         self.next_rise = None
         self.fall_edge = None
-        self.pclk_falls = []
-        self.cnt_at_fall = []
 
         self.ckr_high = False
         self.ckr_pending = None
@@ -236,7 +234,7 @@ class Plant:
 
     def _retune(self, time):
         phase = self._phase(time)
-        self.frequency = self.dco.frequency(self.leg, self.cap, self.fine) if self.en else 0.0
+        self.frequency = self.dco.frequency(self.leg, self.cap, self.fine)
         self.anchor_time, self.anchor_phase = time, phase
 
     # presc23 and swallow
