@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 from fundax import loop  # noqa: E402
 from model import step  # noqa: E402
 from model.plant import Tdc  # noqa: E402
+from test_measure import loop_edges  # noqa: E402
 
 T_REF = 4e-9
 HOLD = 16
@@ -22,20 +23,6 @@ HOLD = 16
 # A DCO integrating a one-pole filtered phase error: 12 % overshoot and 8 cycles into +-20 %
 # at gain 0.2075 and pole 0.77, 26 % and 12 cycles at twice the gain.
 GAIN, POLE = 0.2075, 0.77
-
-
-def _edges(gain, step_ps, before=HOLD, after=32, pole=POLE):
-    phase, frequency, response = 0.0, 0.0, []
-    for _ in range(after):
-        response.append(phase)
-        frequency = pole * frequency + (1 - pole) * gain * (1 - phase)
-        phase += frequency
-    cycles = np.arange(before + after)
-    t_ref = cycles * T_REF + 1e-9
-    t_ref[before:] += step_ps * 1e-12
-    t_div = t_ref - 60e-12
-    t_div[before:] -= step_ps * 1e-12 * (1 - np.array(response))
-    return t_div, t_ref
 
 
 def _closed_form(gain, pole=POLE, band=0.2):
@@ -63,7 +50,7 @@ def test_synthetic_loops_have_the_intended_figures():
 @pytest.mark.parametrize("step_ps", [35, -35])
 def test_step_figures_read_back_within_two_percent(gain, step_ps):
     overshoot, peak, settle = _closed_form(gain)
-    figures = step.figures(*_edges(gain, step_ps), HOLD, step_ps * 1e-12)
+    figures = step.figures(*loop_edges(gain, POLE, step_ps), HOLD, step_ps * 1e-12)
     assert figures["overshoot_pct"] == pytest.approx(overshoot, rel=0.02)
     assert figures["settle_cycles"] == pytest.approx(settle, rel=0.02)
     assert figures["peak_cycle"] == peak
@@ -83,7 +70,7 @@ def test_settling_is_the_last_entry_into_the_band():
 
 
 def test_step_figures_refuse_garbled_edges():
-    t_div, t_ref = _edges(GAIN, 35)
+    t_div, t_ref = loop_edges(GAIN, POLE, 35)
     with pytest.raises(step.StepError):
         step.figures(t_div, t_ref, HOLD, -35e-12)
     with pytest.raises(step.StepError):
@@ -97,7 +84,7 @@ def test_step_figures_refuse_garbled_edges():
     with pytest.raises(step.StepError):
         step.figures(garbled, t_ref, HOLD, 35e-12)
     with pytest.raises(step.StepError):
-        step.figures(*_edges(GAIN, 35, after=5), HOLD, 35e-12)
+        step.figures(*loop_edges(GAIN, POLE, 35, after=5), HOLD, 35e-12)
 
 
 @pytest.mark.parametrize("model, transistor, expected", [(9.0, 10.0, 10.0), (10.0, 9.0, 100 / 9)])
