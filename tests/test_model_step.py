@@ -166,11 +166,21 @@ def test_model_step_tells_a_different_dco_apart():
 
 
 def test_weighted_code_holds_each_code_from_its_ckr_edge():
-    record = {"ckr": np.array([1.0, 3.0, 4.0]), "codes": np.array([30, 32, 31])}
+    record = {"refb": np.array([0.5]), "ckr": np.array([0.2, 1.0, 3.0, 4.0, 6.0]),
+              "codes": np.array([30, 32, 31, 29])}
     # 33 until 1, 30 until 3, 32 until 4, then 31 until 5
     assert loop._weighted_code(record, 33, 0.0, 5.0) == pytest.approx((33 + 60 + 32 + 31) / 5)
+    assert loop._weighted_code(record, 33, 3.5, 4.5) == pytest.approx(31.5)
     with pytest.raises(loop.LoopError):
-        loop._weighted_code({"ckr": np.array([1.0, 3.0]), "codes": np.array([30])}, 33, 0.0, 5.0)
+        loop._weighted_code(dict(record, codes=np.array([30, 32])), 33, 0.0, 5.0)
+
+
+def test_locked_fine_gain_reads_the_dco_slope_when_the_code_moves():
+    record = _run(4.0e9 + 0.3 * KFINE, 41e-12)
+    assert len(set(record["codes"][:HOLD])) > 1
+    assert loop._locked_fine_gain(record, 34) == pytest.approx(KFINE, rel=0.05)
+    still = _run(4.0e9, 41e-12)
+    assert loop._locked_fine_gain(still, 34) is None
 
 
 def _settled(design, workdir, preset):

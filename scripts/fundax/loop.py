@@ -477,14 +477,28 @@ def transistor_figures(waves, params):
 
 
 def _weighted_code(record, preset_fine, start, end):
-    """Mean fine code over [start, end], each code held from its CKR edge to the next."""
-    ckr = record["ckr"][(record["ckr"] > start) & (record["ckr"] < end)]
-    codes = record["codes"][:len(ckr)]
-    if len(ckr) != len(codes) or not len(ckr):
-        raise LoopError(f"{len(ckr)} CKR edges for {len(record['codes'])} codes in the locked cycles")
-    times = np.concatenate([[start], ckr, [end]])
-    held = np.concatenate([[preset_fine], codes])
+    """Mean fine code over [start, end], each code held from its CKR edge to the next.
+
+    Codes count from the first comparison's CKR edge, and the preset code holds before it.
+    """
+    ckr = record["ckr"][record["ckr"] > record["refb"][0]]
+    count = int(np.count_nonzero(ckr < end))
+    if count > len(record["codes"]):
+        raise LoopError(f"{count} CKR edges before {end:.4g} s but {len(record['codes'])} codes")
+    times = np.clip(np.concatenate([[start], ckr[:count], [end]]), start, end)
+    held = np.concatenate([[preset_fine], record["codes"][:count]])
     return float(np.sum(held * np.diff(times)) / (end - start))
+
+
+def _locked_fine_gain(record, preset_fine):
+    """Fine gain that the locked cycles show, from each DIV period against its mean code, or
+    None when the code stayed within half a code."""
+    div, hold = record["div"], record["step_index"]
+    codes = np.array([_weighted_code(record, preset_fine, div[k], div[k + 1]) for k in range(hold)])
+    if np.ptp(codes) < 0.5:
+        return None
+    frequency = DIVIDE / np.diff(div[:hold + 1])
+    return float(np.polyfit(codes, frequency, 1)[0])
 
 
 def model_start(record, ckr_delay):
@@ -534,6 +548,9 @@ def model_step(record):
               "model_locked_codes_agree": int(np.count_nonzero(run["codes"][:hold] == record["codes"][:hold])),
               "model_tdc_agree": int(np.count_nonzero(codes - 8 == record["errors"])),
               "model_tdc_cycles": len(codes)}
+    shown = _locked_fine_gain(record, start.fine)
+    if shown is not None:
+        result["locked_kfine_mhz"] = shown / 1e6
 
     # An unsettled response leaves its figures and the comparison out, which fails their rows.
     try:

@@ -140,7 +140,10 @@ transistor run's figure. A response still outside the band at the end of the rec
 its figures out, which fails their rows. Two counts help when the two disagree:
 `step_model_locked_codes_agree` (locked cycles in which the model's fine code is the run's)
 and `step_model_tdc_agree` (comparisons in which the model's TDC reads the run's own DIV-to-REFB
-delay as the run's TDC did, out of `step_model_tdc_cycles`).
+delay as the run's TDC did, out of `step_model_tdc_cycles`). When the fine code moved by half
+a code or more over the locked cycles, `step_locked_kfine_mhz` gives the fine gain that those
+cycles show (each DIV period's frequency against its mean code), beside the preset's figure
+that the model uses.
 
 The TDC's 1 LSB steps make this comparison sensitive. The error reads 0 over a whole LSB
 near lock, so where a DIV edge falls against a TDC threshold decides the cycle on which the
