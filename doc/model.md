@@ -19,8 +19,8 @@ The load is counted in units of the cap bank's lower bits. The top bit has its o
 `w_msb` because its cells are sized apart from the lower four. The fine bank adds `w_fine`
 per code, so the fine gain is `df/dfine = R[leg] * w_fine * f^2`. Between CKR edges the
 frequency is constant and the DCO phase grows linearly, so every DCO edge time is exact. With
-`en` low the ring stops and its phase is frozen; when `en` rises the next edge comes half a
-period later.
+`en` low the ring stops and its phase is frozen. When `en` rises again, the next edge comes
+half a period later.
 
 The divider counts DCO rising edges as presc23 and swallow do. PCLK rises once every 3 DCO
 cycles while the swallow count is below s and every 2 otherwise, so a DIV period holds
@@ -34,8 +34,8 @@ CKR is REFB retimed by the rtflop on PCLK falling edges. It rises on the first P
 REFB's high phase, provided the fall before it saw REFB low, and comes `ckr_delay` after that
 fall. PCLK edges are taken at the DCO edges themselves, so `ckr_delay` also holds PCLK's own
 delay. The cnt sampled on CKR is the count after the last PCLK rise. A stopped ring or a held
-divider therefore gives no CKR, and after the ALIGN release the first CKR can come a cycle
-late, as in the circuit.
+divider therefore gives no CKR. After the ALIGN release the first CKR comes a cycle late when
+CKR was left high by the hold, which is what the rtflop does with PCLK stopped.
 
 The TDC holds one transition delay per code boundary (`transitions[k]` is the DIV-to-REFB
 delay at which code k becomes k + 1). Tap k shows DIV as it was `transitions[k]` before REFB,
@@ -58,8 +58,9 @@ typed in or kept between runs.
 
 The fit is least squares on the relative period. On the DCO points of the five corners that
 CI measured it misses no point by more than 0.13 % (worst at tt 0.083 %, at ss 0.665 V 125 C
-0.124 %), and the worst point is leg 0's band end at cap 0 at every corner. A fine LSB is about 0.045 % of the frequency, so the table is good to
-about three fine codes in absolute terms, and much better in slope.
+0.124 %), and the worst point is leg 0's band end at cap 0 at every corner. A fine LSB is
+about 0.045 % of the frequency, so the table is good to about three fine codes in absolute
+terms, and much better in slope.
 
 ## Datapath
 
@@ -161,8 +162,8 @@ of one CI run and the recorded TDC and divider figures. No transistor run was ma
 | tt_0p70v_25c | 14.2 %, cycle 17, 9.04 cycles | 18.2 %, cycle 19, 9.05 cycles | 0.03 % | 28 % |
 | ss_0p665v_125c | 21.5 %, cycle 20, 20.8 cycles | 21.2 %, cycle 20, 20.6 cycles | 0.8 % | 1.4 % |
 
-The model found the preset frequency within 20 Hz of the behavioural DCO's and gave the same
-fine code in every locked cycle. At tt the two differ on one cycle after the step, where the
+The model found the behavioural DCO's frequency at the preset code within 16 Hz at tt and
+2.4 kHz at ss (0.002 of a fine code), and gave the same fine code in every locked cycle. At tt the two differ on one cycle after the step, where the
 run reads -1 LSB with DIV 0.11 ps past the code 7 to 8 threshold (59.39 ps). The TDC stand-in
 read every delay of 59.5 ps as code 7 (8 of the 48 comparisons), so its threshold sits a
 little later than the figure it was given, and the behavioural blocks place their edges on a
