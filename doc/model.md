@@ -168,3 +168,10 @@ run reads -1 LSB with DIV 0.11 ps past the code 7 to 8 threshold (59.39 ps). The
 read every delay of 59.5 ps as code 7 (8 of the 48 comparisons), so its threshold sits a
 little later than the figure it was given, and the behavioural blocks place their edges on a
 1 ps grid.
+
+How sensitive the comparison is shows when the model's TDC thresholds and fine gain are moved
+on the tt record above. Moving every threshold by -1 to +1 ps and the fine gain by -5 to +5 %
+gave model overshoots from 13 % to 22 % against the run's 14.2 %, and settling of 8.6 to 9.6
+cycles, or 24 to 25 cycles wherever the overshoot passed 20 %. The same model with its
+thresholds 0.2 ps later matched the run exactly. The TDC bench samples the delay in 2 ps steps,
+so its transitions are known to about 1 ps, and the fine gain to a few percent.
