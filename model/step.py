@@ -114,7 +114,8 @@ class Start:
 
     refb holds the REFB edges from the first comparison on, div_first the DIV edge before
     the first of them, f_hz the DCO at the preset fine code, and run_from the CKR edge,
-    counted from the first comparison's, on which the filter first runs.
+    counted from the first comparison's, on which the filter first runs, with its gear when
+    gear is set (preset acquire rather than resume).
     """
 
     refb: np.ndarray
@@ -132,6 +133,7 @@ class Start:
     kp: int
     ki: int
     run_from: int
+    gear: bool = False
 
 
 def replay(start):
@@ -150,7 +152,7 @@ def replay(start):
             raise StepError(f"the model gave no CKR edge after comparison {cycle}")
         errors.append(decode(sample.q)[0])
         fine = path.clock(sample.q, run=len(ckr) >= start.run_from, gain=start.gain, kp=start.kp,
-                          ki=start.ki)
+                          ki=start.ki, gear_enable=start.gear)
         plant.ckr(start.leg, start.cap, fine)
         codes.append(fine)
         ckr.append(sample.ckr)

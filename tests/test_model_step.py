@@ -231,3 +231,12 @@ def test_recorded_refuses_a_garbled_missing_or_failed_run(tmp_path):
         loop.recorded(tmp_path, 0.7)
     with pytest.raises(loop.LoopError):
         loop.recorded(tmp_path / "none", 0.7)
+
+
+def test_replay_with_the_gear_takes_larger_first_steps():
+    record = _run(4.0e9, 41e-12)
+    plain = loop.model_start(record, 41e-12)
+    geared = dataclasses.replace(plain, gear=True)
+    # the first code after the step answers comparison HOLD, inside the gear's 32 cycles
+    moves = [np.diff(step.replay(start)["codes"][HOLD:HOLD + 2])[0] for start in (plain, geared)]
+    assert moves[0] < 0 and moves[1] < 1.5 * moves[0]
