@@ -175,3 +175,13 @@ gave model overshoots from 13 % to 22 % against the run's 14.2 %, and settling o
 cycles, or 24 to 25 cycles wherever the overshoot passed 20 %. The same model with its
 thresholds 0.2 ps later matched the run exactly. The TDC bench samples the delay in 2 ps steps,
 so its transitions are known to about 1 ps, and the fine gain to a few percent.
+
+The TDC's thresholds in the loop deck were checked against the settling run of one CI run at
+tt, which has the behavioural DCO and divider and the transistor TDC, rtflop and refbuf (with
+KP 17 and KI 10 at the time). The model repeated that run from its own first comparison, with
+the gear. Its TDC, from the TDC bench's LSB and offset, read 11 of the 69 comparisons one code
+away from the run's. Delays of 92.9 to 93.1 ps read as code 12 instead of 13, 56.7 to 59.0 ps
+as 7 instead of 8, and 63.9 to 65.1 ps as 8 instead of 9, so in the loop deck the thresholds
+sit 1 to 3 ps earlier than in the TDC bench. The first error then read +4 instead of +5 and
+the first geared step was 5 codes instead of 7. Moving every threshold by -1.45 ps left 3
+comparisons apart. The cause of the difference between the two decks is not found.
