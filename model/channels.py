@@ -4,7 +4,7 @@ import dataclasses
 import itertools
 
 from . import zdomain
-from .plant import CAP_MAX, FINE_MAX, LEGS, LocalDco, ModelError, Params, Plant, Reference
+from .plant import CAP_MAX, FINE_MAX, LEGS, LocalDco, ModelError, Plant, Reference
 
 F_REF = 250e6
 CHANNELS = range(14, 19)
