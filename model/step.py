@@ -158,3 +158,37 @@ def replay(start):
         ckr.append(sample.ckr)
     return {"refb": np.array(plant.refb_times), "div": pairs(plant.div_rises(), plant.refb_times),
             "ckr": np.array(ckr), "codes": np.array(codes), "errors": np.array(errors)}
+
+
+def tdc_shift(delays, errors, tdc):
+    """The single shift of every TDC transition that reads most delays as the run's TDC did.
+
+    delays are DIV-to-REFB delays (s) and errors the codes less 8 that a run read at them.
+    Among the shifts with the fewest disagreements the middle one of the widest range is
+    taken. Returns the shift and the disagreements left.
+    """
+    delays = np.asarray(delays, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if delays.shape != errors.shape or not len(delays) or not np.all(np.isfinite(delays)):
+        raise StepError("delays and errors differ in length, are empty or not finite")
+    transitions = np.asarray(tdc.transitions)
+
+    def apart(shift):
+        return int(np.count_nonzero(np.searchsorted(transitions + shift, delays, side="right") - 8 != errors))
+
+    # the count changes only where a delay meets a shifted transition
+    edges = np.unique((delays[:, None] - transitions[None, :]).ravel())
+    trial = np.concatenate([[edges[0] - 1e-12], 0.5 * (edges[1:] + edges[:-1]), [edges[-1] + 1e-12]])
+    counts = np.array([apart(shift) for shift in trial])
+    best = counts.min()
+    runs, start = [], None
+    for index, count in enumerate(counts):
+        if count == best and start is None:
+            start = index
+        if count != best and start is not None:
+            runs.append((start, index - 1))
+            start = None
+    if start is not None:
+        runs.append((start, len(counts) - 1))
+    first, last = max(runs, key=lambda run: trial[run[1]] - trial[run[0]])
+    return float(0.5 * (trial[first] + trial[last])), int(best)

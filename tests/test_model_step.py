@@ -115,12 +115,13 @@ PARAMS = {"preset_band": 1 * 32 + 23, "preset_fine": 34, "preset_gain": 72, "dco
           "kp": loop.KP, "ki": loop.KI, "step": 5 * LSB}
 
 
-def _run(f_hz, ckr_delay, early=0):
-    """A record as loop.transistor_figures gives it, made by the model with its own DCO."""
+def _run(f_hz, ckr_delay, early=0, tdc_shift=0.0):
+    """A record as loop.transistor_figures gives it, made by the model with its own DCO and a
+    TDC tdc_shift away from the figures in PARAMS."""
     refb = 3e-9 + T_REF * np.arange(HOLD + 32)
     refb[HOLD:] += PARAMS["step"]
     start = step.Start(refb=refb, div_first=refb[0] - 60e-12 - 3.5e-12, leg=1, cap=23, fine=34, s=2,
-                       f_hz=f_hz, kfine_hz=KFINE, tdc=Tdc.uniform(LSB, 60e-12), div_delay=66e-12,
+                       f_hz=f_hz, kfine_hz=KFINE, tdc=Tdc.uniform(LSB, 60e-12 + tdc_shift), div_delay=66e-12,
                        ckr_delay=ckr_delay, gain=72, kp=loop.KP, ki=loop.KI,
                        run_from=loop.RUN_EDGE - 1 - early)
     run = step.replay(start)
@@ -184,7 +185,10 @@ def test_locked_fine_gain_reads_the_dco_slope_when_the_code_moves():
 
 
 def _settled(design, workdir, preset):
-    return {"locked": 1}
+    # a settling run whose TDC reads as the bench's figures say
+    delays = np.linspace(30e-12, 100e-12, 141)
+    errors = np.searchsorted(np.array(Tdc.uniform(LSB, 60e-12).transitions), delays, side="right") - 8
+    return {"locked": 1, "record": {"delays": delays, "errors": errors}}
 
 
 def _stepped(design, workdir, preset):
@@ -201,6 +205,8 @@ def test_loop_bench_prints_the_comparison_and_not_the_record(monkeypatch, capsys
     monkeypatch.setattr(loop, "transistor", _stepped)
     benches.loop(None, tmp_path)
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert abs(float(printed["step_model_tdc_shift_ps"])) < 0.3
+    assert int(printed["step_model_tdc_settle_apart"]) == 0
     assert float(printed["step_settle_err_pct"]) < 0.1
     assert float(printed["step_overshoot_err_pct"]) < 0.5
     assert "tran_count_ok" in printed and "settle_locked" in printed
@@ -240,3 +246,39 @@ def test_replay_with_the_gear_takes_larger_first_steps():
     # the first code after the step answers comparison HOLD, inside the gear's 32 cycles
     moves = [np.diff(step.replay(start)["codes"][HOLD:HOLD + 2])[0] for start in (plain, geared)]
     assert moves[0] < 0 and moves[1] < 1.5 * moves[0]
+
+
+@pytest.mark.parametrize("true_shift", [-2.3e-12, 1.1e-12])
+def test_tdc_shift_finds_the_thresholds_that_read_the_run(true_shift):
+    tdc = Tdc.uniform(LSB, 60e-12)
+    delays = np.linspace(20e-12, 100e-12, 161)
+    errors = np.searchsorted(np.array(tdc.transitions) + true_shift, delays, side="right") - 8
+    shift, apart = step.tdc_shift(delays, errors, tdc)
+    assert apart == 0
+    assert shift == pytest.approx(true_shift, abs=0.25e-12)
+
+
+def test_tdc_shift_leaves_what_no_shift_explains_and_refuses_garbled_input():
+    tdc = Tdc.uniform(LSB, 60e-12)
+    # code 7 at 55 ps and code 8 at 58 and 64 ps put the transitions 2 to 3 ps early
+    delays = np.array([55e-12, 58e-12, 64e-12])
+    shift, apart = step.tdc_shift(delays, [-1, 0, 0], tdc)
+    assert apart == 0 and -3e-12 < shift < -2e-12
+    assert step.tdc_shift(delays, [0, -1, 0], tdc)[1] == 1
+    with pytest.raises(step.StepError):
+        step.tdc_shift(delays[:2], [0, 0, 0], tdc)
+    with pytest.raises(step.StepError):
+        step.tdc_shift([np.nan, 1e-12, 2e-12], [0, 0, 0], tdc)
+
+
+def test_model_step_takes_the_tdc_shift_that_the_settling_run_shows():
+    record = _run(4.0e9 - 0.3 * KFINE, 41e-12, tdc_shift=-2.1e-12)
+    delays = np.linspace(30e-12, 100e-12, 701)
+    check = {"delays": delays, "errors": np.searchsorted(
+        np.array(Tdc.uniform(LSB, 60e-12 - 2.1e-12).transitions), delays, side="right") - 8}
+    plain = loop.model_step(record)
+    shifted = loop.model_step(record, check)
+    assert shifted["model_tdc_shift_ps"] == pytest.approx(-2.1, abs=0.1)
+    assert shifted["model_tdc_agree"] == shifted["model_tdc_cycles"]
+    assert plain["model_tdc_agree"] < plain["model_tdc_cycles"]
+    assert shifted["settle_err_pct"] < 1 and shifted["overshoot_err_pct"] < 2

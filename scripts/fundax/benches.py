@@ -93,7 +93,8 @@ def loop(design, workdir):
             if name != "record":
                 report(f"{run}_{name}", value)
     if tran.exception() is None:
-        comparison = timed("model step", closed.model_step, tran.result()["record"])
+        check = settle.result()["record"] if settle.exception() is None else None
+        comparison = timed("model step", closed.model_step, tran.result()["record"], check)
         for name, value in comparison.items():
             report(f"step_{name}", value)
     if failures:

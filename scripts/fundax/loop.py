@@ -1,5 +1,6 @@
 """The closed loop at 4.0 GHz: the settling run and the transistor run."""
 
+import dataclasses
 import math
 import pathlib
 import re
@@ -357,7 +358,8 @@ def settle(design, workdir, preset, standins=()):
     """Settling run from preset codes with a 30 ps reference phase error.
 
     Returns locked (1 or 0), the TDC error of the first comparison, and when locked the
-    reference cycles from the first comparison to the end of the lock window.
+    reference cycles from the first comparison to the end of the lock window. The DIV-to-REFB
+    delay and TDC error of every comparison go under "record", for the model's TDC.
     """
     numbers = _numbers(preset)
     waves, params = record(design, workdir, preset, numbers, "behavioural", START_ERROR,
@@ -366,8 +368,10 @@ def settle(design, workdir, preset, standins=()):
     _check_band(waves, params["preset_band"], release)
 
     _, errors, _ = _per_cycle(waves, ref_first)
+    refb, div = _pairs(waves, ref_first)
     result = {"first_lsb": _sampled_code(waves, ref_first) - 8,
-              "start_ps": float((ref_first - div_first - params["lock_interval"]) * 1e12)}
+              "start_ps": float((ref_first - div_first - params["lock_interval"]) * 1e12),
+              "record": {"delays": (refb - div)[:len(errors)], "errors": errors}}
     cycles = measure.lock_index(errors, LOCK_WINDOW, LOCK_TOLERANCE)
     flagged = waves.figures["loop_locked"] > 0.5
     if flagged != (cycles is not None):
@@ -521,11 +525,13 @@ def model_start(record, ckr_delay):
         ki=int(params["ki"]), run_from=RUN_EDGE - 1 - early)
 
 
-def model_step(record):
+def model_step(record, tdc_check=None):
     """The transistor run's phase step repeated in the model, and the two compared.
 
     The rtflop's delay is the one that puts the model's CKR edges on the run's own over
-    the locked cycles, found from a first pass with none.
+    the locked cycles, found from a first pass with none. With tdc_check (the settling
+    run's record) every TDC transition moves by the one shift that reads that run's delays
+    as its transistor TDC did.
     """
     hold = record["step_index"]
     step_s = record["params"]["step"]
@@ -535,6 +541,11 @@ def model_step(record):
     if not 0 <= ckr_delay < T_REF / 8:
         raise LoopError(f"run's CKR edges sit {ckr_delay * 1e12:.0f} ps after the model's PCLK edges")
     start = model_start(record, ckr_delay)
+    result = {}
+    if tdc_check is not None:
+        shift, apart = step.tdc_shift(tdc_check["delays"], tdc_check["errors"], start.tdc)
+        start = dataclasses.replace(start, tdc=Tdc([t + shift for t in start.tdc.transitions]))
+        result.update(model_tdc_shift_ps=shift * 1e12, model_tdc_settle_apart=apart)
     run = step.replay(start)
     cycles = min(len(run["codes"]), len(record["codes"]))
     print("# step: model TDC error by cycle " + " ".join(f"{int(e):+d}" for e in run["errors"][:cycles]),
@@ -544,10 +555,10 @@ def model_step(record):
     # the model's TDC on the run's own DIV-to-REFB delays
     delays = (record["refb"] - record["div"])[:len(record["errors"])]
     codes = np.searchsorted(start.tdc.transitions, delays, side="right")
-    result = {"model_f_preset_ghz": start.f_hz / 1e9, "model_ckr_delay_ps": ckr_delay * 1e12,
-              "model_locked_codes_agree": int(np.count_nonzero(run["codes"][:hold] == record["codes"][:hold])),
-              "model_tdc_agree": int(np.count_nonzero(codes - 8 == record["errors"])),
-              "model_tdc_cycles": len(codes)}
+    result.update({"model_f_preset_ghz": start.f_hz / 1e9, "model_ckr_delay_ps": ckr_delay * 1e12,
+                   "model_locked_codes_agree": int(np.count_nonzero(run["codes"][:hold] == record["codes"][:hold])),
+                   "model_tdc_agree": int(np.count_nonzero(codes - 8 == record["errors"])),
+                   "model_tdc_cycles": len(codes)})
     shown = _locked_fine_gain(record, start.fine)
     if shown is not None:
         result["locked_kfine_mhz"] = shown / 1e6
