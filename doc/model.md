@@ -125,7 +125,10 @@ is one band, with the period linear in the fine code, the preset's fine gain, an
 frequency at the preset code that the run's 16 locked cycles show. That frequency is the mean
 DIV frequency times N over those cycles, less the fine gain times the mean code offset, with
 each code weighted by the time from its CKR edge to the next. The TDC has the preset's LSB and
-offset, and the divider its delay. The filter first runs on the fourth CKR edge after the
+offset, with every transition moved by the one shift that reads the settling run's
+DIV-to-REFB delays as its transistor TDC read them (`model.step.tdc_shift`). The settling run
+is made by the same bench at the same corner, with the same TDC, rtflop and refbuf, and it
+crosses most codes while it settles. The divider has the preset's delay. The filter first runs on the fourth CKR edge after the
 ALIGN release, which is the latency of the REFB-to-CKR crossing. A first pass of the model
 finds the CKR delay that puts its CKR edges on the run's over the locked cycles. Nothing of the
 response after the step is fitted. A finished run can be measured again from its folder
@@ -138,7 +141,9 @@ is the largest r above 1, and settling is the last entry into 1 +- 0.2, interpol
 cycles and counted from the step. The bench prints the model's figures (`step_model_*`) and
 `step_settle_err_pct` and `step_overshoot_err_pct`, each the difference as a share of the
 transistor run's figure. A response still outside the band at the end of the record leaves
-its figures out, which fails their rows. Two counts help when the two disagree:
+its figures out, which fails their rows. The bench prints the TDC shift
+(`step_model_tdc_shift_ps`) and the settling run's comparisons that it leaves apart
+(`step_model_tdc_settle_apart`). Two more counts help when the two runs disagree:
 `step_model_locked_codes_agree` (locked cycles in which the model's fine code is the run's)
 and `step_model_tdc_agree` (comparisons in which the model's TDC reads the run's own DIV-to-REFB
 delay as the run's TDC did, out of `step_model_tdc_cycles`). When the fine code moved by half
@@ -157,17 +162,24 @@ the TDC, rtflop and refbuf in place of the transistor run, with `loop.transistor
 preset, 16 locked cycles and a 5 LSB step (40 s of CPU each). The presets used the DCO figures
 of one CI run and the recorded TDC and divider figures. No transistor run was made for this.
 
-| corner | run: overshoot, peak, settling | model: overshoot, peak, settling | settling error | overshoot error |
-|---|---|---|---|---|
-| tt_0p70v_25c | 14.2 %, cycle 17, 9.04 cycles | 18.2 %, cycle 19, 9.05 cycles | 0.03 % | 28 % |
-| ss_0p665v_125c | 21.5 %, cycle 20, 20.8 cycles | 21.2 %, cycle 20, 20.6 cycles | 0.8 % | 1.4 % |
+| corner | TDC shift (ps) | run: overshoot, peak, settling | model: overshoot, peak, settling | settling error | overshoot error |
+|---|---|---|---|---|---|
+| tt_0p70v_25c | none | 14.2 %, cycle 17, 9.04 cycles | 18.2 %, cycle 19, 9.05 cycles | 0.03 % | 28 % |
+| tt_0p70v_25c | +0.14 | 14.2 %, cycle 17, 9.04 cycles | 14.2 %, cycle 17, 9.05 cycles | 0.03 % | 0.5 % |
+| ss_0p665v_125c | none | 21.5 %, cycle 20, 20.8 cycles | 21.2 %, cycle 20, 20.6 cycles | 0.8 % | 1.4 % |
+| ss_0p665v_125c | -0.42 | 21.5 %, cycle 20, 20.8 cycles | 20.3 %, cycle 20, 27.3 cycles | 31 % | 5.5 % |
+
+The shifts come from a settling run made the same way (stand-ins included, 40 s of CPU).
 
 The model found the behavioural DCO's frequency at the preset code within 16 Hz at tt and
 2.4 kHz at ss (0.002 of a fine code), and gave the same fine code in every locked cycle. At tt the two differ on one cycle after the step, where the
 run reads -1 LSB with DIV 0.11 ps past the code 7 to 8 threshold (59.39 ps). The TDC stand-in
 read every delay of 59.5 ps as code 7 (8 of the 48 comparisons), so its threshold sits a
 little later than the figure it was given, and the behavioural blocks place their edges on a
-1 ps grid.
+1 ps grid. The settling run's shift of +0.14 ps puts the model on the run cycle for cycle. At
+ss the same grid put the settling run's delays of 79.94 ps and 89.89 ps on both sides of
+their thresholds, so its shift of -0.42 ps moved the model off a run that it had matched
+without one, by two cycles at the return from the peak.
 
 How sensitive the comparison is shows when the model's TDC thresholds and fine gain are moved
 on the tt record above. Moving every threshold by -1 to +1 ps and the fine gain by -5 to +5 %
