@@ -196,6 +196,5 @@ away from the run's. Delays of 92.9 to 93.1 ps read as code 12 instead of 13, 56
 as 7 instead of 8, and 63.9 to 65.1 ps as 8 instead of 9, so in the loop deck the thresholds
 sit 1 to 3 ps earlier than in the TDC bench. The first error then read +4 instead of +5 and
 the first geared step was 5 codes instead of 7. Moving every threshold by -1.45 ps left 3
-comparisons apart. The settling runs at ss 0.665 V 125 C and -40 C gave 18 and 12 of 70
-comparisons apart, and the best single shift was -2.3 to -2.8 ps and -2.1 to -2.2 ps, leaving
-5 apart at each. The cause of the difference between the two decks is not found.
+comparisons apart. The other corners gave shifts of -2.1 to -3.8 ps, up to 0.67 LSB at ff
+0.735 V -40 C (failure note "TDC thresholds earlier in the loop deck than in the TDC bench").
