@@ -555,8 +555,9 @@ def model_step(record, tdc_check=None):
     # the model's TDC on the run's own DIV-to-REFB delays
     delays = (record["refb"] - record["div"])[:len(record["errors"])]
     codes = np.searchsorted(start.tdc.transitions, delays, side="right")
+    same_codes = run["codes"][:hold] == record["codes"][:hold]
     result.update({"model_f_preset_ghz": start.f_hz / 1e9, "model_ckr_delay_ps": ckr_delay * 1e12,
-                   "model_locked_codes_agree": int(np.count_nonzero(run["codes"][:hold] == record["codes"][:hold])),
+                   "model_locked_codes_agree": int(np.count_nonzero(same_codes)),
                    "model_tdc_agree": int(np.count_nonzero(codes - 8 == record["errors"])),
                    "model_tdc_cycles": len(codes)})
     shown = _locked_fine_gain(record, start.fine)
