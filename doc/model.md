@@ -128,7 +128,8 @@ each code weighted by the time from its CKR edge to the next. The TDC has the pr
 offset, with every transition moved by the one shift that reads the settling run's
 DIV-to-REFB delays as its transistor TDC read them (`model.step.tdc_shift`). The settling run
 is made by the same bench at the same corner, with the same TDC, rtflop and refbuf, and it
-crosses most codes while it settles. The divider has the preset's delay. The filter first runs on the fourth CKR edge after the
+crosses most codes while it settles. When the settling run fails, the model keeps the
+bench's TDC and the bench fails on that run anyway. The divider has the preset's delay. The filter first runs on the fourth CKR edge after the
 ALIGN release, which is the latency of the REFB-to-CKR crossing. A first pass of the model
 finds the CKR delay that puts its CKR edges on the run's over the locked cycles. Nothing of the
 response after the step is fitted. A finished run can be measured again from its folder
