@@ -9,6 +9,7 @@ import pathlib
 import sys
 import time
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2]))
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
 from fundax import ngspice  # noqa: E402
@@ -89,7 +90,13 @@ def loop(design, workdir):
             failures.append(future.exception())
             continue
         for name, value in future.result().items():
-            report(f"{run}_{name}", value)
+            if name != "record":
+                report(f"{run}_{name}", value)
+    if tran.exception() is None:
+        check = settle.result()["record"] if settle.exception() is None else None
+        comparison = timed("model step", closed.model_step, tran.result()["record"], check)
+        for name, value in comparison.items():
+            report(f"step_{name}", value)
     if failures:
         raise failures[0]
 

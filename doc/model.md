@@ -1,0 +1,201 @@
+# Loop model
+
+The model in `model/` stands in for the analog half of Fundax wherever a transistor run would
+be too long: cold start, calibration, channel changes and the comparison with the transistor
+run. It steps edge by edge, once a reference cycle, and the logic around it is either the RTL
+(in the cocotb bench) or the datapath's own fixed point in Python. A linear z-domain view of
+the same loop gives bandwidth, peaking and the noise transfer functions.
+
+## Plant
+
+The DCO is a table of frequency against leg, cap and fine code. We take the ring's period as
+linear in the load that the codes switch, because the stage delay is the stage's drive
+resistance times its load:
+
+    T(leg, cap, fine) = R[leg] * (C[leg] - x(cap) - w_fine * fine)
+    x(cap) = (cap mod 16) + w_msb * floor(cap / 16)
+
+The load is counted in units of the cap bank's lower bits. The top bit has its own weight
+`w_msb` because its cells are sized apart from the lower four. The fine bank adds `w_fine`
+per code, so the fine gain is `df/dfine = R[leg] * w_fine * f^2`. Between CKR edges the
+frequency is constant and the DCO phase grows linearly, so every DCO edge time is exact. With
+`en` low the ring stops and its phase is frozen. When `en` rises again, the next edge comes
+half a period later.
+
+The divider counts DCO rising edges as presc23 and swallow do. PCLK rises once every 3 DCO
+cycles while the swallow count is below s and every 2 otherwise, so a DIV period holds
+2 * 7 + s = N cycles. PCLK is high for one DCO cycle. The count cnt[2:0] runs 0 to 6 on PCLK
+rising edges, cnt[4:3] steps on the edge that wraps it to 0, and DIV is high in counts 0 to 2
+(8 of 16 cycles at N = 16, 6 of 14 at N = 14). Sync holds count 6, DIV count 3 and DIV low,
+and forces PCLK low. After the release the first DIV edge comes on DCO edge `start_cycles`,
+and every DIV edge lags the DCO edge that launched it by `div_delay`.
+
+CKR is REFB retimed by the rtflop on PCLK falling edges. It rises on the first PCLK fall in
+REFB's high phase, provided the fall before it saw REFB low, and comes `ckr_delay` after that
+fall. PCLK edges are taken at the DCO edges themselves, so `ckr_delay` also holds PCLK's own
+delay. The cnt sampled on CKR is the count after the last PCLK rise. A stopped ring or a held
+divider therefore gives no CKR. After the ALIGN release the first CKR comes a cycle late when
+CKR was left high by the hold, which is what the rtflop does with PCLK stopped.
+
+The TDC holds one transition delay per code boundary (`transitions[k]` is the DIV-to-REFB
+delay at which code k becomes k + 1). Tap k shows DIV as it was `transitions[k]` before REFB,
+so the word carries DNL and saturates at both ends, and a DIV falling edge inside the range
+reads as it would on the chain. Even taps are inverted, which gives the transistor TDC's
+16-bit word (`0x5555` with DIV low throughout). The reference is a train of REFB rising edges
+with a period, a first edge and phase steps from given cycles on.
+
+## Parameters
+
+Every parameter comes from a bench run at the same corner in the same command. Nothing is
+typed in or kept between runs.
+
+| parameter | source |
+|---|---|
+| R[leg], C[leg], w_msb, w_fine | least-squares fit to the points `dco.bands` measures: slowest and fastest codes, both band ends of every leg at fine 32, and cap 15 and 16 at fine 32 and fine 0 and 64 at cap 15 on the widest leg (14 points) |
+| transitions | `tdc.characterise` (its `transitions_ps`), or equal steps from the loop preset's LSB and offset |
+| start_cycles, div_delay | `divider.counts` (`start_cycles`, `delay_ps`) |
+| ckr_delay | `divider.retime` (`ckr_delay_max_ps`) |
+
+The fit is least squares on the relative period. On the DCO points of the five corners that
+CI measured it misses no point by more than 0.13 % (worst at tt 0.083 %, at ss 0.665 V 125 C
+0.124 %), and the worst point is leg 0's band end at cap 0 at every corner. A fine LSB is
+about 0.045 % of the frequency, so the table is good to about three fine codes in absolute
+terms, and much better in slope.
+
+## Datapath
+
+`model.datapath` repeats tdc_decode, loop_filter and the fine half of code_register bit for
+bit: the error is the count of ones in `q ^ 0x5555` less 8, and the filter works on a level
+with 16 fraction bits,
+
+    level[k] = clamp(level[k-1] - GAIN * ((KP << 5) * (e[k] - e[k-1]) + KI * e[k]), 0, 64 << 16)
+
+with KP doubled and KI quadrupled while the gear is on. The word taken on one CKR edge is
+filtered on the next, and the code register takes the rounded level on that same edge. The
+test against the RTL drives both with the same words in Icarus and compares every cycle.
+
+## Z-domain view
+
+In units where the trimmed loop gain `g * GAIN / 16` is 1, the open loop is
+
+    L(z) = (kp + ki / (1 - z^-1)) * z^-1 * ((1 - late) z^-1 + late z^-2) / (1 - z^-1)
+
+with kp = KP / 128 and ki = KI / 4096. A comparison reaches the DCO one cycle later, plus the
+share `late` of a cycle by which CKR follows REFB. `model.zdomain` gives the closed loop's
+-3 dB bandwidth and peaking (`response`), its step response (`step`), its stability, and three
+transfer functions for the jitter estimate (`transfers`): reference or TDC phase to DIV phase
+(H), DCO phase to DIV phase (1 - H), and fine-code error to DIV phase.
+
+## Interface
+
+A bench drives the plant once a reference cycle, in the order in which the logic's flops
+change. en, sync and s belong to REFB and take effect on it, while leg, cap and fine belong
+to CKR and reach the DCO on it.
+
+| call | when | returns |
+|---|---|---|
+| `Plant(params, reference, leg, cap, fine)` | at reset, with the code register's reset codes | the plant, ring stopped and divider held |
+| `plant.next_refb` | any time | time of the next REFB edge (s) |
+| `plant.refb(en, sync, s)` | at each REFB edge, with the values the REFB flops have just taken | `Sample(refb, q, ckr, cnt)`: the TDC word sampled on this edge, and the CKR edge that follows with the cnt it samples, or `ckr = None` |
+| `plant.ckr(leg, cap, fine)` | at that CKR edge, with the codes the CKR flops have just taken | nothing |
+| `Plant.running(params, reference, leg, cap, fine, s, div_rise)` | instead of a reset | a plant already counting, with a DIV rising edge at `div_rise` |
+
+The plant refuses a second `refb()` while a CKR edge waits for its `ckr()`, a `ckr()` without
+one, and codes outside the banks. Its records (`div_edges`, `refb_times`, `ckr_times`) hold
+every edge for measurements. A start-up of 600 cycles with the Python datapath takes about
+15 ms of CPU.
+
+For example, a bench that runs the RTL in Icarus sets `q` and `cnt` from each `Sample` before
+it raises CKR at `sample.ckr`, and reads the code outputs back after that edge:
+
+    sample = plant.refb(dut.en, dut.sync, dut.s)
+    dut.q = sample.q
+    if sample.ckr is not None:
+        dut.cnt = sample.cnt
+        ...                                   # raise CKR at sample.ckr
+        plant.ckr(dut.leg, dut.cap, dut.fine_code)
+
+## Against the transistor run
+
+The loop bench repeats the transistor run's 5 LSB reference phase step in the model
+(`loop.model_step`). The model starts where the run starts: from the run's DIV edge before
+its first comparison, with the preset codes and GAIN, KP and KI, and the filter's level at
+the preset code, as preset resume leaves it. It is driven by the run's own REFB edges. Its DCO
+is one band, with the period linear in the fine code, the preset's fine gain, and the
+frequency at the preset code that the run's 16 locked cycles show. That frequency is the mean
+DIV frequency times N over those cycles, less the fine gain times the mean code offset, with
+each code weighted by the time from its CKR edge to the next. The TDC has the preset's LSB and
+offset, with every transition moved by the one shift that reads the settling run's
+DIV-to-REFB delays as its transistor TDC read them (`model.step.tdc_shift`). The settling run
+is made by the same bench at the same corner, with the same TDC, rtflop and refbuf, and it
+crosses most codes while it settles. When the settling run fails, the model keeps the
+bench's TDC and the bench fails on that run anyway. The divider has the preset's delay. The filter first runs on the fourth CKR edge after the
+ALIGN release, which is the latency of the REFB-to-CKR crossing. A first pass of the model
+finds the CKR delay that puts its CKR edges on the run's over the locked cycles. Nothing of the
+response after the step is fitted. A finished run can be measured again from its folder
+with `loop.recorded` and `loop.transistor_figures`, and compared with `loop.model_step`.
+
+Both responses are read the same way from DIV and REFB edge times (`model.step.figures`).
+With y the DIV edge less the REFB edge it precedes and y0 its mean over the 16 cycles before
+the step, `r = 1 + (y - y0) / step` is 0 at the step and 1 once DIV follows fully. Overshoot
+is the largest r above 1, and settling is the last entry into 1 +- 0.2, interpolated between
+cycles and counted from the step. The bench prints the model's figures (`step_model_*`) and
+`step_settle_err_pct` and `step_overshoot_err_pct`, each the difference as a share of the
+transistor run's figure. A response still outside the band at the end of the record leaves
+its figures out, which fails their rows. The bench prints the TDC shift
+(`step_model_tdc_shift_ps`) and the settling run's comparisons that it leaves apart
+(`step_model_tdc_settle_apart`). Two more counts help when the two runs disagree:
+`step_model_locked_codes_agree` (locked cycles in which the model's fine code is the run's)
+and `step_model_tdc_agree` (comparisons in which the model's TDC reads the run's own DIV-to-REFB
+delay as the run's TDC did, out of `step_model_tdc_cycles`). When the fine code moved by half
+a code or more over the locked cycles, `step_locked_kfine_mhz` gives the fine gain that those
+cycles show (each DIV period's frequency against its mean code), beside the preset's figure
+that the model uses.
+
+The TDC's 1 LSB steps make this comparison sensitive. The error reads 0 over a whole LSB
+near lock, so where a DIV edge falls against a TDC threshold decides the cycle on which the
+code moves, and one cycle moves the overshoot of a 5 LSB step by several percent. An
+overshoot above 20 % also moves the settling time from the first entry into the band to the
+return from the peak (about 9 cycles against 20 or more in the runs below).
+
+The comparison was tried with the behavioural oscillator and divider and the stand-ins for
+the TDC, rtflop and refbuf in place of the transistor run, with `loop.transistor` on the same
+preset, 16 locked cycles and a 5 LSB step (40 s of CPU each). The presets used the DCO figures
+of one CI run and the recorded TDC and divider figures. No transistor run was made for this.
+
+| corner | TDC shift (ps) | run: overshoot, peak, settling | model: overshoot, peak, settling | settling error | overshoot error |
+|---|---|---|---|---|---|
+| tt_0p70v_25c | none | 14.2 %, cycle 17, 9.04 cycles | 18.2 %, cycle 19, 9.05 cycles | 0.03 % | 28 % |
+| tt_0p70v_25c | +0.14 | 14.2 %, cycle 17, 9.04 cycles | 14.2 %, cycle 17, 9.05 cycles | 0.03 % | 0.5 % |
+| ss_0p665v_125c | none | 21.5 %, cycle 20, 20.8 cycles | 21.2 %, cycle 20, 20.6 cycles | 0.8 % | 1.4 % |
+| ss_0p665v_125c | -0.42 | 21.5 %, cycle 20, 20.8 cycles | 20.3 %, cycle 20, 27.3 cycles | 31 % | 5.5 % |
+
+The shifts come from a settling run made the same way (stand-ins included, 40 s of CPU).
+
+The model found the behavioural DCO's frequency at the preset code within 16 Hz at tt and
+2.4 kHz at ss (0.002 of a fine code), and gave the same fine code in every locked cycle. At tt the two differ on one cycle after the step, where the
+run reads -1 LSB with DIV 0.11 ps past the code 7 to 8 threshold (59.39 ps). The TDC stand-in
+read every delay of 59.5 ps as code 7 (8 of the 48 comparisons), so its threshold sits a
+little later than the figure it was given, and the behavioural blocks place their edges on a
+1 ps grid. The settling run's shift of +0.14 ps puts the model on the run cycle for cycle. At
+ss the same grid put the settling run's delays of 79.94 ps and 89.89 ps on both sides of
+their thresholds, so its shift of -0.42 ps moved the model off a run that it had matched
+without one, by two cycles at the return from the peak.
+
+How sensitive the comparison is shows when the model's TDC thresholds and fine gain are moved
+on the tt record above. Moving every threshold by -1 to +1 ps and the fine gain by -5 to +5 %
+gave model overshoots from 13 % to 22 % against the run's 14.2 %, and settling of 8.6 to 9.6
+cycles, or 24 to 25 cycles wherever the overshoot passed 20 %. The same model with its
+thresholds 0.2 ps later matched the run exactly. The TDC bench samples the delay in 2 ps steps,
+so its transitions are known to about 1 ps, and the fine gain to a few percent.
+
+The TDC's thresholds in the loop deck were checked against the settling run of one CI run at
+tt, which has the behavioural DCO and divider and the transistor TDC, rtflop and refbuf (with
+KP 17 and KI 10 at the time). The model repeated that run from its own first comparison, with
+the gear. Its TDC, from the TDC bench's LSB and offset, read 11 of the 69 comparisons one code
+away from the run's. Delays of 92.9 to 93.1 ps read as code 12 instead of 13, 56.7 to 59.0 ps
+as 7 instead of 8, and 63.9 to 65.1 ps as 8 instead of 9, so in the loop deck the thresholds
+sit 1 to 3 ps earlier than in the TDC bench. The first error then read +4 instead of +5 and
+the first geared step was 5 codes instead of 7. Moving every threshold by -1.45 ps left 3
+comparisons apart. The other corners gave shifts of -2.1 to -3.8 ps, up to 0.67 LSB at ff
+0.735 V -40 C (failure note "TDC thresholds earlier in the loop deck than in the TDC bench").
