@@ -79,7 +79,7 @@ package pll_pkg;
   localparam logic [7:0] SLOPE_DEFAULT = 8'd60;
   localparam logic [7:0] LEGRATIO_DEFAULT = 8'd48;
   localparam logic [KP_BITS-1:0] KP_DEFAULT = 7'd17;
-  localparam logic [KI_BITS-1:0] KI_DEFAULT = 6'd10;
+  localparam logic [KI_BITS-1:0] KI_DEFAULT = 6'd16;
 
   // park band of CALFAIL and the band that START enables
   localparam logic [1:0] PARK_LEG = 2'd1;

@@ -162,7 +162,7 @@ needs no strobe, and a read has no side effect. Fields not listed read as 0.
 | 0x7 | LEGRATIO1 | 7:0 leg 2 over leg 1, as above | 48 | as SLOPE |
 | 0x8 | LEGRATIO2 | 7:0 leg 3 over leg 2, as above | 48 | as SLOPE |
 | 0x9 | KP | 6:0 in 1/128 | 17 | read, write |
-| 0xA | KI | 5:0 in 1/4096 | 10 | read, write |
+| 0xA | KI | 5:0 in 1/4096 | 16 | read, write |
 | 0xB | STATUS | 0 locked, 1 lol, 2 cal_fail, 4:3 cause, 5 bad_n | 0 | read; a write clears lol and bad_n |
 | 0xC | STATE | 3:0 sequencer state, as in `pll_pkg` | 0 | read |
 
