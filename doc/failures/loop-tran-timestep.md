@@ -20,8 +20,8 @@ to -0.3 V, the next ones swung `tail`, `left` and `right` by several volts, and 
 ten iterations the node voltages were in the hundreds of volts and then NaN.
 
 One such attempt is enough to stop the run. Every shorter retry already evaluated the
-devices at NaN voltages, so the retries start from the failed iterate and not from the last
-accepted point. The step is therefore cut by 8 until it falls below 5e-23 s and the run
+devices at NaN voltages, which means the retries start from the failed iterate rather than
+from the last accepted point. The step is therefore cut by 8 until it falls below 5e-23 s and the run
 stops. The pin is named only because it is the first node of the matrix that no source
 sets. With the deck reordered the same stop names `xrefbuf.n1`, and in another deck it named
 `vdd`.
@@ -52,6 +52,10 @@ then changed one thing at a time.
 | sixteen sense cores behind refbuf, 0.3, 0.5 or 1 fF on `tail`, or on `left` and `right` (16 runs each) | all pass |
 | sixteen sense cores behind refbuf, 1 fF on `outp` and `outn` (16 runs) | 12 fail |
 | refbuf's last stage split into four 6-fin drivers of four cores each (16 runs) | 6 fail |
+
+So the stop needs the cores' own nodes and a REFB edge into all sixteen at once.
+Capacitance on the cores' lower nodes removes it, and capacitance on the latch outputs does
+not.
 
 The NaN showed up with ngspice's `ngdebug` set ("non-convergence, node ... is nan" on every
 retry). A copy of the kit's BSIM-CMG source, compiled with OpenVAF with a print of every
@@ -87,7 +91,7 @@ fails unless every edge is reached.
 | ff_0p735v_m40c | stops at 3.17 ns | 60 edges | 60 edges | 60 edges |
 | ff_0p735v_125c | stops at 4.05 ns | 60 edges | 60 edges | 60 edges |
 
-Each run takes 75 to 110 s of CPU.
+Each run takes 73 to 110 s of CPU.
 
 The TDC bench at tt (`tdc.characterise` with the corner window, 2 ps sweep step) before and
 after the change:
@@ -105,13 +109,13 @@ after the change:
 
 The cores now integrate a little longer before they decide, so every transition moved about
 6 ps earlier. The loop takes its lock point from this bench, so only the figures move. The
-extra power is the 114 fF charged every cycle.
+extra power goes into charging the new capacitors.
 
 ## Loop deck at 5 ps
 
 `loop.record` at tt_0p70v_25c with the transistor oscillator, a 5 ps maximum step, preset
 resume and 9 hold cycles ran to its end at 91.4 ns. Its preset was leg 1, cap 23 and fine 34
-from a 2 ps preset, with the TDC's LSB and offset from the table above. It passed the first
+from the current design's preset at 2 ps, with the TDC's LSB and offset from the table above. It passed the first
 REFB edge at 1.058 ns and 23 REFB edges in all. The ring ran from 9.3 ns, 20.5 reference
 cycles, and averaged 3.9999 GHz over the last five. After the release the TDC error read 0,
 0, 0 and then -1 while the fine code moved from 34 to 35. The run took 1,370 s of CPU. The
