@@ -123,7 +123,9 @@ signoff run, 2 ps sweep step, ff_0p735v_125c not run).
 At ss_0p665v_125c the planned sweep delays land 16 ps late, and the first transition (now
 near 2 ps) fell before the first sample of the old window, so `tdc.characterise` raised.
 `tdc.CORNER_WINDOW` now starts at -25 ps instead of -5 ps, which gave the same figures at tt.
-The LSB moves stay within the sweep's quantisation (2 ps over 15 codes).
+The LSB fell by 0.13 to 0.14 ps at these three corners, about what a 2 ps sweep resolves
+(each transition is placed within 1 ps). At ff_0p735v_m40c that leaves 5.33 ps against the
+5 ps floor.
 
 ## Loop deck at 5 ps
 
