@@ -1,0 +1,1 @@
+"""cocotb testbench of pll_ctrl around the loop model, and the Icarus reset test."""
