@@ -6,6 +6,8 @@ import re
 
 import numpy as np
 
+from model import step
+from model.plant import Tdc
 from model.zdomain import response  # noqa: F401
 
 from . import measure, ngspice, tdc
@@ -28,6 +30,8 @@ STEP_LSB = 5
 SETTLE_CYCLES = 300
 HOLD_CYCLES = 16
 STEP_CYCLES = 32
+# CKR edge after the ALIGN release on which the filter first runs (control_crossing)
+RUN_EDGE = 4
 
 # Planning numbers, used until the divider and TDC benches hand theirs over. Only the
 # TDC stand-in uses tdc_offset_s, the delay of its first stage.
@@ -376,21 +380,55 @@ def settle(design, workdir, preset, standins=()):
     return {"locked": 1, "cycles": cycles, **result}
 
 
-def transistor(design, workdir, preset):
+def transistor(design, workdir, preset, oscillator="transistor", standins=()):
     """Transistor run started in lock through preset resume, then a 5 LSB reference phase step.
 
-    Returns the first comparison's TDC error, count_ok, sign_ok, fout_ghz and spur_dbc
-    over the locked cycles, the gear and lock flags there, and the step's overshoot and
-    settling from DIV and REFB edge times when it settled.
+    The oscillator and stand-ins are there to try the bench on behavioural blocks. Returns
+    transistor_figures of the run.
     """
     numbers = _numbers(preset)
-    step = STEP_LSB * numbers["tdc_lsb_s"]
-    waves, params = record(design, workdir, preset, numbers, "transistor", 0.0, resume=True,
-                           hold=HOLD_CYCLES, after=STEP_CYCLES, step=step)
+    waves, params = record(design, workdir, preset, numbers, oscillator, 0.0, resume=True,
+                           hold=HOLD_CYCLES, after=STEP_CYCLES, step=STEP_LSB * numbers["tdc_lsb_s"],
+                           standins=standins)
+    return transistor_figures(waves, params)
+
+
+PARAM = re.compile(r"^\.param\s+(\w+)\s*=\s*(\S+)\s*$")
+
+
+def recorded(workdir, vdd):
+    """A finished loop run's record and parameters, read back from its folder."""
+    workdir = pathlib.Path(workdir)
+    try:
+        log = (workdir / "run.log").read_text(errors="replace")
+        lines = (workdir / "params.sp").read_text().splitlines()
+    except OSError as error:
+        raise LoopError(f"cannot read the run in {workdir}: {error}") from error
+    params = {}
+    for line in lines:
+        match = PARAM.match(line)
+        if not match:
+            raise LoopError(f"{workdir / 'params.sp'}: unreadable line {line!r}")
+        params[match.group(1)] = float(match.group(2))
+    waves = _read(workdir / "loop.dat")
+    waves.vdd = vdd
+    waves.figures = ngspice.check_log(log, ["loop_done", "loop_shift", "loop_step_time"])
+    return waves, params
+
+
+def transistor_figures(waves, params):
+    """Figures of a run started in lock and stepped after HOLD_CYCLES comparisons.
+
+    Returns the first comparison's TDC error, count_ok, sign_ok, fout_ghz and spur_dbc
+    over the locked cycles, the gear and lock flags there, and the step's overshoot, peak
+    and settling from DIV and REFB edge times when it settled. The edges, codes, errors
+    and parameters that the model's repeat of the step needs go under "record".
+    """
     figures = waves.figures
+    step_s = params["step"]
 
     # the first comparison must sit at the lock point
-    _, div_first, ref_first = _first_comparison(waves)
+    release, div_first, ref_first = _first_comparison(waves)
     start_lsb = _sampled_code(waves, ref_first) - 8
     if abs(start_lsb) > LOCK_TOLERANCE:
         raise LoopError(f"first comparison reads {start_lsb:+d} LSB; the run did not start in lock")
@@ -405,7 +443,7 @@ def transistor(design, workdir, preset):
     every_div = every_div[every_div >= div[0]]
     count_ok = measure.count_ok(out[(out >= every_div[0]) & (out <= every_div[-1])], every_div,
                                 DIVIDE)
-    sign_ok = measure.sign_ok(codes, step_index + 1, -1 if step > 0 else +1)
+    sign_ok = measure.sign_ok(codes, step_index + 1, -1 if step_s > 0 else +1)
 
     # the locked cycles before the step
     window = (waves["time"] >= refb[0]) & (waves["time"] <= refb[step_index])
@@ -427,10 +465,102 @@ def transistor(design, workdir, preset):
     print("# tran: TDC error by cycle " + " ".join(f"{int(e):+d}" for e in errors), flush=True)
     print("# tran: fine code by cycle " + " ".join(str(int(c)) for c in codes), flush=True)
     try:
-        response = measure.step_response(div, refb, step_index, step * 1e12)
-    except measure.MeasureError as error:
+        response = step.figures(div, refb, step_index, step_s)
+    except step.StepError as error:
         print(f"# tran: step response not measured: {error}", flush=True)
     else:
-        result.update(overshoot_pct=float(response["overshoot_pct"]),
-                      settle_cycles=float(response["settle_cycles"]))
+        result.update(overshoot_pct=response["overshoot_pct"], peak_cycle=response["peak_cycle"],
+                      settle_cycles=response["settle_cycles"])
+
+    ckr = _edges(waves, "v(ckr)")
+    result["record"] = {"refb": refb, "div": div, "ckr": ckr[ckr > release], "codes": codes,
+                        "errors": errors, "step_index": step_index, "params": dict(params)}
+    return result
+
+
+def _weighted_code(record, preset_fine, start, end):
+    """Mean fine code over [start, end], each code held from its CKR edge to the next.
+
+    Codes count from the first comparison's CKR edge, and the preset code holds before it.
+    """
+    ckr = record["ckr"][record["ckr"] > record["refb"][0]]
+    count = int(np.count_nonzero(ckr < end))
+    if count > len(record["codes"]):
+        raise LoopError(f"{count} CKR edges before {end:.4g} s but {len(record['codes'])} codes")
+    times = np.clip(np.concatenate([[start], ckr[:count], [end]]), start, end)
+    held = np.concatenate([[preset_fine], record["codes"][:count]])
+    return float(np.sum(held * np.diff(times)) / (end - start))
+
+
+def _locked_fine_gain(record, preset_fine):
+    """Fine gain that the locked cycles show, from each DIV period against its mean code, or
+    None when the code stayed within half a code."""
+    div, hold = record["div"], record["step_index"]
+    codes = np.array([_weighted_code(record, preset_fine, div[k], div[k + 1]) for k in range(hold)])
+    if np.ptp(codes) < 0.5:
+        return None
+    frequency = DIVIDE / np.diff(div[:hold + 1])
+    return float(np.polyfit(codes, frequency, 1)[0])
+
+
+def model_start(record, ckr_delay):
+    """The run's own start for the model: its first DIV edge, codes, gains and divider and TDC
+    figures, and the DCO frequency at the preset code that its locked cycles show."""
+    params = record["params"]
+    refb, div, hold = record["refb"], record["div"], record["step_index"]
+    band, fine = int(params["preset_band"]), int(params["preset_fine"])
+    kfine = params["dco_kfine"]
+    locked = DIVIDE * hold / (div[hold] - div[0])
+    f_preset = locked - kfine * (_weighted_code(record, fine, div[0], div[hold]) - fine)
+    lsb = params["tdc_lsb"]
+    # The mode sent on the ALIGN release reaches the filter on the fourth CKR edge after it.
+    early = int(np.count_nonzero(record["ckr"] < refb[0]))
+    return step.Start(
+        refb=refb, div_first=float(div[0]), leg=band // 32, cap=band % 32, fine=fine,
+        s=int(params["divide"]) - 14, f_hz=f_preset, kfine_hz=kfine,
+        tdc=Tdc.uniform(lsb, params["tdc_offset"] + 8 * lsb), div_delay=params["div_delay"],
+        ckr_delay=ckr_delay, gain=int(params["preset_gain"]), kp=int(params["kp"]),
+        ki=int(params["ki"]), run_from=RUN_EDGE - 1 - early)
+
+
+def model_step(record):
+    """The transistor run's phase step repeated in the model, and the two compared.
+
+    The rtflop's delay is the one that puts the model's CKR edges on the run's own over
+    the locked cycles, found from a first pass with none.
+    """
+    hold = record["step_index"]
+    step_s = record["params"]["step"]
+    first = step.replay(model_start(record, 0.0))
+    ckr = record["ckr"][record["ckr"] > record["refb"][0]][:hold]
+    ckr_delay = float(np.median(ckr - first["ckr"][:len(ckr)]))
+    if not 0 <= ckr_delay < T_REF / 8:
+        raise LoopError(f"run's CKR edges sit {ckr_delay * 1e12:.0f} ps after the model's PCLK edges")
+    start = model_start(record, ckr_delay)
+    run = step.replay(start)
+    cycles = min(len(run["codes"]), len(record["codes"]))
+    print("# step: model TDC error by cycle " + " ".join(f"{int(e):+d}" for e in run["errors"][:cycles]),
+          flush=True)
+    print("# step: model fine code by cycle " + " ".join(str(int(c)) for c in run["codes"][:cycles]),
+          flush=True)
+    # the model's TDC on the run's own DIV-to-REFB delays
+    delays = (record["refb"] - record["div"])[:len(record["errors"])]
+    codes = np.searchsorted(start.tdc.transitions, delays, side="right")
+    result = {"model_f_preset_ghz": start.f_hz / 1e9, "model_ckr_delay_ps": ckr_delay * 1e12,
+              "model_locked_codes_agree": int(np.count_nonzero(run["codes"][:hold] == record["codes"][:hold])),
+              "model_tdc_agree": int(np.count_nonzero(codes - 8 == record["errors"])),
+              "model_tdc_cycles": len(codes)}
+    shown = _locked_fine_gain(record, start.fine)
+    if shown is not None:
+        result["locked_kfine_mhz"] = shown / 1e6
+
+    # An unsettled response leaves its figures and the comparison out, which fails their rows.
+    try:
+        model = step.figures(run["div"], run["refb"], hold, step_s)
+        result.update({f"model_{name}": value for name, value in model.items()})
+        tran = step.figures(record["div"], record["refb"], hold, step_s)
+    except step.StepError as error:
+        print(f"# step: not compared: {error}", flush=True)
+        return result
+    result.update(step.compare(model, tran))
     return result

@@ -19,8 +19,8 @@ The load is counted in units of the cap bank's lower bits. The top bit has its o
 `w_msb` because its cells are sized apart from the lower four. The fine bank adds `w_fine`
 per code, so the fine gain is `df/dfine = R[leg] * w_fine * f^2`. Between CKR edges the
 frequency is constant and the DCO phase grows linearly, so every DCO edge time is exact. With
-`en` low the ring stops and its phase is frozen; when `en` rises the next edge comes half a
-period later.
+`en` low the ring stops and its phase is frozen. When `en` rises again, the next edge comes
+half a period later.
 
 The divider counts DCO rising edges as presc23 and swallow do. PCLK rises once every 3 DCO
 cycles while the swallow count is below s and every 2 otherwise, so a DIV period holds
@@ -32,9 +32,10 @@ and every DIV edge lags the DCO edge that launched it by `div_delay`.
 
 CKR is REFB retimed by the rtflop on PCLK falling edges. It rises on the first PCLK fall in
 REFB's high phase, provided the fall before it saw REFB low, and comes `ckr_delay` after that
-fall. The cnt sampled on CKR is the count after the last PCLK rise. A stopped ring or a held
-divider therefore gives no CKR, and after the ALIGN release the first CKR can come a cycle
-late, as in the circuit.
+fall. PCLK edges are taken at the DCO edges themselves, so `ckr_delay` also holds PCLK's own
+delay. The cnt sampled on CKR is the count after the last PCLK rise. A stopped ring or a held
+divider therefore gives no CKR. After the ALIGN release the first CKR comes a cycle late when
+CKR was left high by the hold, which is what the rtflop does with PCLK stopped.
 
 The TDC holds one transition delay per code boundary (`transitions[k]` is the DIV-to-REFB
 delay at which code k becomes k + 1). Tap k shows DIV as it was `transitions[k]` before REFB,
@@ -57,8 +58,9 @@ typed in or kept between runs.
 
 The fit is least squares on the relative period. On the DCO points of the five corners that
 CI measured it misses no point by more than 0.13 % (worst at tt 0.083 %, at ss 0.665 V 125 C
-0.124 %), and the worst point is leg 0's band end at cap 0 at every corner. A fine LSB is about 0.045 % of the frequency, so the table is good to
-about three fine codes in absolute terms, and much better in slope.
+0.124 %), and the worst point is leg 0's band end at cap 0 at every corner. A fine LSB is
+about 0.045 % of the frequency, so the table is good to about three fine codes in absolute
+terms, and much better in slope.
 
 ## Datapath
 
@@ -112,3 +114,64 @@ it raises CKR at `sample.ckr`, and reads the code outputs back after that edge:
         dut.cnt = sample.cnt
         ...                                   # raise CKR at sample.ckr
         plant.ckr(dut.leg, dut.cap, dut.fine_code)
+
+## Against the transistor run
+
+The loop bench repeats the transistor run's 5 LSB reference phase step in the model
+(`loop.model_step`). The model starts where the run starts: from the run's DIV edge before
+its first comparison, with the preset codes and GAIN, KP and KI, and the filter's level at
+the preset code, as preset resume leaves it. It is driven by the run's own REFB edges. Its DCO
+is one band, with the period linear in the fine code, the preset's fine gain, and the
+frequency at the preset code that the run's 16 locked cycles show. That frequency is the mean
+DIV frequency times N over those cycles, less the fine gain times the mean code offset, with
+each code weighted by the time from its CKR edge to the next. The TDC has the preset's LSB and
+offset, and the divider its delay. The filter first runs on the fourth CKR edge after the
+ALIGN release, which is the latency of the REFB-to-CKR crossing. A first pass of the model
+finds the CKR delay that puts its CKR edges on the run's over the locked cycles. Nothing of the
+response after the step is fitted. A finished run can be measured again from its folder
+with `loop.recorded` and `loop.transistor_figures`, and compared with `loop.model_step`.
+
+Both responses are read the same way from DIV and REFB edge times (`model.step.figures`).
+With y the DIV edge less the REFB edge it precedes and y0 its mean over the 16 cycles before
+the step, `r = 1 + (y - y0) / step` is 0 at the step and 1 once DIV follows fully. Overshoot
+is the largest r above 1, and settling is the last entry into 1 +- 0.2, interpolated between
+cycles and counted from the step. The bench prints the model's figures (`step_model_*`) and
+`step_settle_err_pct` and `step_overshoot_err_pct`, each the difference as a share of the
+transistor run's figure. A response still outside the band at the end of the record leaves
+its figures out, which fails their rows. Two counts help when the two disagree:
+`step_model_locked_codes_agree` (locked cycles in which the model's fine code is the run's)
+and `step_model_tdc_agree` (comparisons in which the model's TDC reads the run's own DIV-to-REFB
+delay as the run's TDC did, out of `step_model_tdc_cycles`). When the fine code moved by half
+a code or more over the locked cycles, `step_locked_kfine_mhz` gives the fine gain that those
+cycles show (each DIV period's frequency against its mean code), beside the preset's figure
+that the model uses.
+
+The TDC's 1 LSB steps make this comparison sensitive. The error reads 0 over a whole LSB
+near lock, so where a DIV edge falls against a TDC threshold decides the cycle on which the
+code moves, and one cycle moves the overshoot of a 5 LSB step by several percent. An
+overshoot above 20 % also moves the settling time from the first entry into the band to the
+return from the peak (about 9 cycles against 20 or more in the runs below).
+
+The comparison was tried with the behavioural oscillator and divider and the stand-ins for
+the TDC, rtflop and refbuf in place of the transistor run, with `loop.transistor` on the same
+preset, 16 locked cycles and a 5 LSB step (40 s of CPU each). The presets used the DCO figures
+of one CI run and the recorded TDC and divider figures. No transistor run was made for this.
+
+| corner | run: overshoot, peak, settling | model: overshoot, peak, settling | settling error | overshoot error |
+|---|---|---|---|---|
+| tt_0p70v_25c | 14.2 %, cycle 17, 9.04 cycles | 18.2 %, cycle 19, 9.05 cycles | 0.03 % | 28 % |
+| ss_0p665v_125c | 21.5 %, cycle 20, 20.8 cycles | 21.2 %, cycle 20, 20.6 cycles | 0.8 % | 1.4 % |
+
+The model found the behavioural DCO's frequency at the preset code within 16 Hz at tt and
+2.4 kHz at ss (0.002 of a fine code), and gave the same fine code in every locked cycle. At tt the two differ on one cycle after the step, where the
+run reads -1 LSB with DIV 0.11 ps past the code 7 to 8 threshold (59.39 ps). The TDC stand-in
+read every delay of 59.5 ps as code 7 (8 of the 48 comparisons), so its threshold sits a
+little later than the figure it was given, and the behavioural blocks place their edges on a
+1 ps grid.
+
+How sensitive the comparison is shows when the model's TDC thresholds and fine gain are moved
+on the tt record above. Moving every threshold by -1 to +1 ps and the fine gain by -5 to +5 %
+gave model overshoots from 13 % to 22 % against the run's 14.2 %, and settling of 8.6 to 9.6
+cycles, or 24 to 25 cycles wherever the overshoot passed 20 %. The same model with its
+thresholds 0.2 ps later matched the run exactly. The TDC bench samples the delay in 2 ps steps,
+so its transitions are known to about 1 ps, and the fine gain to a few percent.
