@@ -3,6 +3,14 @@
 from model import channels, zdomain
 
 CHANNELS = tuple(range(14, 19))
+LOCK_BUDGET = 3.0e-6
+RELOCK_BUDGET = 1.5e-6
+
+# Cycle limits sit past the sequencer's own timeouts (852 from START, and 492 plus
+# the 852 of the retry for RELOCK), so a case sees how the logic ends, not our limit.
+START_LIMIT = 1000
+RELOCK_LIMIT = 1450
+HOLD = 80
 
 
 def loop_response(params, n, leg, cap, fine, gain, kp, ki):

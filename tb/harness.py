@@ -1,6 +1,8 @@
 """pll_ctrl in the simulator around model.plant, one REFB edge at a time."""
 
 import dataclasses
+import json
+import os
 
 from cocotb.clock import Clock
 from cocotb.simtime import get_sim_time
@@ -95,9 +97,21 @@ class Bench:
             raise ValueError(f"start phase {share} is not a share of one period")
         self.align_shift = share
 
-    async def reset(self, table=None, cycles=None):
+    def dump(self):
+        """Append the record to the file that FUNDAX_TB_TRACE names, when it names one."""
+        path = os.environ.get("FUNDAX_TB_TRACE")
+        if not path or not self.record.times:
+            return
+        record = self.record
+        with open(path, "a") as handle:
+            handle.write(json.dumps({"times": record.times, "errors": record.errors,
+                                     "states": record.states, "lol": record.lol,
+                                     "ckr": record.ckr, "codes": record.codes}) + "\n")
+
+    async def reset(self, table=None):
         """Reset the DUT with a new plant, REFB and pclk running and CKR still."""
         dut = self.dut
+        self.dump()
         if self._driver is not None:
             self._driver.cancel()
         if self._clock is None:
@@ -238,8 +252,8 @@ class Bench:
         return Status.of(await self.read(STATUS))
 
     async def settle_bus(self):
-        """Let the live values cross to pclk after a change on REFB."""
-        await self.cycles(8)
+        """Let a write reach REFB and the live values come back to pclk."""
+        await self.cycles(16)
 
     async def calibration(self):
         """BAND, FINE, GAIN, SLOPE and LEGRATIO as read back after calibration."""
