@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""The blocks and loop benches at one corner, for signoff or by hand."""
+"""The blocks, loop and logic benches at one corner, for signoff or by hand."""
 
 import argparse
 import concurrent.futures
@@ -10,9 +10,12 @@ import sys
 import time
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2]))
+# scripts/ for fundax, and the project's root for model/ and tb/
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2]))
 
 from fundax import ngspice  # noqa: E402
+from tb import suite  # noqa: E402
 
 
 def report(name, value):
@@ -53,16 +56,46 @@ def blocks(design, workdir):
     counts = timed("divider", divider.counts, design, workdir / "divider", f_top)
     for name, value in counts.items():
         report(f"div_{name}", value)
-    report("div_retime_margin_ps", timed("retime", divider.retime_margin, design, workdir / "retime"))
+    retime = timed("retime", divider.retime, design, workdir / "retime")
+    report("div_retime_margin_ps", retime["margin_ps"])
 
     # The power row is held at tt. Where no band reaches 4.5 GHz the range_high row
     # already fails, and the chain has nothing to run at.
     if bands["dco_fmax_ghz"] * 1e9 < chain.F_POWER:
         print(f"# chain: not run, the DCO tops out at {bands['dco_fmax_ghz']:.4g} GHz", flush=True)
-        return
-    power = timed("chain", chain.power, design, workdir / "chain")
-    for name, value in power.items():
-        report(f"chain_{name}", value)
+    else:
+        power = timed("chain", chain.power, design, workdir / "chain")
+        for name, value in power.items():
+            report(f"chain_{name}", value)
+
+    # the model with the RTL, from this corner's figures
+    params = plant(bands, converter, counts, retime)
+    timed("model with the RTL", suite.model, params, workdir / "model", report)
+
+
+def plant(bands, converter, counts, retime):
+    from model.params import fit_dco, plant_params
+
+    params = plant_params(bands, converter, counts, retime)
+    _, fit = fit_dco(bands["points_hz"])
+    print(f"# model: DCO table within {fit['error_max_pct']:.3f} % of the band sweep, "
+          f"worst at leg, cap, fine {fit['error_worst_at']}; start_cycles {params.start_cycles}, "
+          f"DIV delay {params.div_delay * 1e12:.1f} ps, CKR delay {params.ckr_delay * 1e12:.1f} ps, "
+          f"TDC LSB {params.tdc.lsb * 1e12:.2f} ps", flush=True)
+    return params
+
+
+def logic(design, workdir):
+    """The logic bench: the tt plant from its own block benches, then the RTL around it."""
+    from fundax import dco, divider, tdc
+
+    bands = timed("dco bands", dco.bands, design, workdir / "dco")
+    converter = timed("tdc", tdc.characterise, design, workdir / "tdc", None, *tdc.CORNER_WINDOW)
+    counts = timed("divider", divider.counts, design, workdir / "divider",
+                   1.15 * bands["dco_fmax_ghz"] * 1e9)
+    retime = timed("retime", divider.retime, design, workdir / "retime")
+    params = plant(bands, converter, counts, retime)
+    timed("reset test and cocotb cases", suite.logic, params, workdir / "logic", report)
 
 
 def loop(design, workdir):
@@ -102,7 +135,7 @@ def loop(design, workdir):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["blocks", "loop"])
+    parser.add_argument("bench", choices=["blocks", "loop", "logic"])
     parser.add_argument("--corner", default="tt_0p70v_25c", help="outside signoff only")
     parser.add_argument("--wires", default="1x", help="outside signoff only")
     parser.add_argument("--workdir", default=None, help="outside signoff only")
@@ -116,15 +149,21 @@ def main():
         workdir = pathlib.Path(os.environ["SIGNOFF_DIR"])
     workdir = workdir.resolve()
     print(f"# {args.bench} at {design.corner.name}", flush=True)
+    start = time.process_time()
     if args.bench == "loop":
         loop(design, workdir)
+    elif args.bench == "logic":
+        logic(design, workdir)
     else:
         blocks(design, workdir)
+    children = os.times()
+    total = time.process_time() - start + children.children_user + children.children_system
+    print(f"# {args.bench}: {total:.0f} s CPU in all", flush=True)
 
 
 if __name__ == "__main__":
     try:
         main()
-    except ngspice.SimError as error:
+    except (ngspice.SimError, suite.run.BenchError) as error:
         print(f"# simulation failed: {error}", file=sys.stderr)
         sys.exit(1)
