@@ -88,3 +88,35 @@ def test_worst_of_nothing_or_of_text_fails():
         worst({})
     with pytest.raises(MeasureError):
         worst({"a": "1.2 us"})
+
+
+# loop figures at the GAIN in use
+
+def _plant():
+    from tb import plantfile
+    return plantfile.load(pathlib.Path(__file__).resolve().parent / "cases" / "tb_plant.json")
+
+
+def test_loop_gain_is_g_times_gain_over_16():
+    from tb.figures import loop_response
+
+    params = _plant()
+    leg, cap, fine = 1, 23, 42
+    f = params.dco.frequency(leg, cap, fine)
+    kfine = (params.dco.frequency(leg, cap, fine + 1) - params.dco.frequency(leg, cap, fine - 1)) / 2
+    g = 16 * kfine / (f * f * params.tdc.lsb)
+    once = loop_response(params, 16, leg, cap, fine, 73, 17, 16)
+    twice = loop_response(params, 16, leg, cap, fine, 146, 17, 16)
+    assert once["ideal_gain"] == pytest.approx(16 / g, rel=2e-3)
+    assert once["loop_gain"] == pytest.approx(g * 73 / 16, rel=2e-3)
+    assert twice["loop_gain"] == pytest.approx(2 * once["loop_gain"], rel=1e-9)
+
+
+def test_bandwidth_at_unit_loop_gain_is_the_design_point():
+    from tb.figures import loop_response
+
+    # KP 17 and KI 16 at a loop gain of 1 give 8.3 MHz and 1.3 dB
+    figures = loop_response(_plant(), 16, 1, 23, 42, 73, 17, 16)
+    assert figures["bandwidth"] == pytest.approx(8.3e6, rel=0.02)
+    assert figures["peaking"] == pytest.approx(1.3, abs=0.05)
+    assert 0.02 < figures["late"] < 0.06

@@ -1,0 +1,115 @@
+# Logic bench
+
+The logic bench runs `pll_ctrl` in Icarus under cocotb and closes every loop of the logic
+around the edge-by-edge plant in `model/plant.py`. The plant is fitted to the DCO, TDC and
+divider benches that the same command runs at the typical corner, so nothing in it is typed in
+or kept from an earlier run. Each case checks what the specification and the design review ask
+of the logic, and the bench counts the checks that fail. The same harness, around each corner's
+own plant, gives the model's lock, relock, bandwidth and peaking figures in the blocks bench.
+
+## Harness
+
+`tb/harness.py` steps the plant once a reference cycle, in the order in which the logic's flops
+change. The plant makes REFB and CKR, so a stopped ring stops CKR in the testbench just as it
+does on silicon.
+
+| signal | driven or read | when |
+|---|---|---|
+| refb | driven high at the plant's REFB edge, low half a cycle later | every 4 ns |
+| en, sync, s | read just after the REFB edge and handed to the plant | every REFB edge |
+| q, cnt | driven 1 ps after the REFB edge from the plant's TDC word and count | every REFB edge |
+| ckr | driven high at the CKR edge the plant announces, low with REFB or a quarter cycle later | when PCLK gives one |
+| leg, cap, fine | read just after the CKR edge; fine as the number of ones in the thermometer | every CKR edge |
+| pclk | free running at 200 MHz | always |
+| address, write, write_data | changed on pclk falling edges, one write a cycle | bus accesses |
+| rst_n | low for 40 ns after a new plant is made, with REFB and pclk running and CKR still | each reset |
+
+A relock or a start-up can be given a divider start phase. The bench delays REFB by that share
+of a DCO period during ALIGN, while the divider is held, so the release puts the first DIV edge
+at a different point of the DCO cycle. A drift or a supply step is a new DCO table handed to
+the plant, which takes effect at the next CKR edge.
+
+`tb.run.simulate` builds the RTL from `rtl/rtl.mk`'s source list, writes the plant to JSON and
+runs the named cocotb tests of `tb/cases.py` in one `vvp`. Each test writes its checks and
+measures as JSON lines and ends with a line saying it is done. A test that crashes records a
+failed check, and a test that never closes its record fails the bench.
+
+## Cases
+
+Every case starts from reset with the typical plant. Start-ups write NDIV and then CTRL with
+en and cal_start, and lock times count from reset release. Relocks count from the pclk edge
+that takes the NDIV write. Unless a case says otherwise, every start-up and every relock is also
+checked as follows:
+
+- it ends in LOCKED and lol stays low throughout;
+- the TDC error settles within 3 us (start-up) or 1.5 us (relock);
+- the settled fine code lies within 16 to 48;
+- the loop gain `g * GAIN / 16` at the codes in use is within 10 % of 1 (start-ups only);
+- the z-domain loop at the codes, GAIN, KP and KI in use has 6 to 10 MHz of bandwidth and at
+  most 1.5 dB of peaking;
+- STATUS reads locked with lol, cal_fail and bad_n clear.
+
+| case | what it does | what it checks besides the above |
+|---|---|---|
+| startups | a start-up at each of N = 14 to 18 | |
+| relock_pairs | a start-up at 14, then all 20 ordered channel changes in one walk | RELOCK is entered for every change |
+| bad_n | locked at 16, NDIV writes of 0, 13, 19, 21, 22 and 31 | bad_n is set, NDIV reads 16, the loop stays in LOCKED on the same band within +-1 LSB, and a STATUS write clears bad_n |
+| out_of_band | N = 18 on the typical table scaled so that its fastest code is 4.4 GHz | CALFAIL with cause 0 (no band reaches N), never LOCKED, codes parked at leg 1, cap 16, fine 32; sets `logic_out_of_band_flagged` |
+| stopped_dco | a ring that never starts, then a ring that stops while locked | CALFAIL with cause 2 (no CKR), within 16 cycles of the stop, no CKR edge, STATUS and STATE readable over the bus |
+| enable | power-up with en low for 100 cycles, then en high; in LOCKED, en low and high again | OFF with the ring stopped and no flag while en is low, and a full lock after each rise |
+| loss_of_lock | locked at 16 with auto_relock, then the ring steps 5 % fast | lol rises within 40 cycles, the automatic relock ends in LOCKED, STATUS keeps lol, and a STATUS write clears it |
+| drift | locked at 16, the ring drifts 10 % faster over 100 us, then changes 16 to 18 and 18 to 14 | LOCKED and lol low throughout the drift, the cap code steps down, and both changes meet the relock checks |
+| supply_step | a start-up on the typical table 10 % slow, then the table 10 % faster and a channel change, for all 20 ordered pairs (second review case R2-1) | the relock checks on the faster table |
+| preset_change | a calibration at 14, then preset acquire at 14 with BAND, FINE, GAIN, SLOPE and LEGRATIO loaded and a change to 18; the same at 18 with preset resume and a change to 14 (R2-2) | SLOPE and LEGRATIO read back as loaded, and the relock checks |
+
+A start-up that only repeats one checked elsewhere (the calibrations, and the four start-ups
+of supply_step after the first at each N) is checked only to end in LOCKED, so a failure is
+counted once.
+
+## Lock time
+
+The TDC error at each REFB edge is the plant's own word decoded as `tdc_decode` does (code
+minus 8). A record has locked at the end of the first run of 64 errors within +-1 LSB that
+lasts to the end of the record, that is 64 cycles after the last error outside +-1. A window
+that breaks later does not count, and the bench holds every case 80 cycles past the
+sequencer's LOCKED so that the record shows the loop staying there. `tb/measure.py` holds the
+measure and picks the worst of several, and a record that never settles is worst of all.
+
+## Reset test
+
+`tb/reset_tb.sv` instantiates `pll_ctrl` alone in Icarus, where every variable starts as X
+because the RTL gives none a value at declaration. It drives reset with REFB and pclk running
+and CKR still, as at power-up with the ring stopped, releases it, and repeats both with CKR
+running. At five points it prints every output bit that is X or Z, and `read_data` at all 16
+addresses. `tb/reset.py` counts each such bit once and adds every line of the RTL that gives a
+register a value at declaration or in an initial block, since that would hide a missing reset.
+Its test applies `tests/cases/reset_cap_unreset.patch` to a copy of `rtl/`, which removes
+the cap code's reset, and expects the five cap bits and BAND's five read-back bits.
+
+## Figures
+
+`python3 scripts/fundax/benches.py logic` runs the DCO, TDC, divider and retiming benches at
+the corner (tt outside signoff), fits the plant through `model.params`, runs the reset test
+and then every case, and prints the following. Each relock time and each failed check is
+printed as a comment line above them.
+
+| figure | meaning |
+|---|---|
+| logic_failures | failed checks over all cases; a case that crashes counts one |
+| logic_out_of_band_flagged | 1 when the out-of-band start-up ends in CALFAIL with cause 0 and never locks |
+| logic_reset_unknowns | output bits still X or Z after reset, plus RTL lines that preset a register |
+
+The blocks bench runs the same harness around its own corner's plant after the block
+figures, in two `vvp` runs, and prints the following.
+
+| figure | meaning |
+|---|---|
+| model_lock_us | worst start-up lock time over N = 14 to 18, 16 divider start phases each |
+| model_relock_us | worst relock time over the 20 ordered pairs and 4 start phases: phases 0 and 2 walk all pairs after a full start-up, phases 1 and 3 make each change from a preset resume with the calibration that the first start-up at that N left |
+| model_bw_min_mhz, model_bw_max_mhz | least and most z-domain bandwidth over every locked setting of those runs, at the codes, GAIN, KP and KI that the RTL holds |
+| model_peaking_db | most peaking over the same settings; 99 when one is unstable |
+| model_settings | number of locked settings read |
+
+A case that never settles counts as the length of its record (1,080 cycles for a start-up,
+1,530 for a relock), which is below its real time but already fails the row. The comment lines
+name the worst case of each figure and every check that failed.
