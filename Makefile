@@ -4,7 +4,7 @@ CORNER ?= tt_0p70v_25c
 WIRES ?= 1x
 export PYTHONPATH := $(CURDIR)/scripts:$(CURDIR)
 
-.PHONY: all setup build loop blocks test pytest signoff signoff-2x lock-transistor tuning tdc-mismatch clean
+.PHONY: all setup build loop blocks logic test pytest signoff signoff-2x lock-transistor tuning tdc-mismatch clean
 
 all: build
 
@@ -21,6 +21,10 @@ loop: build
 
 blocks: build
 	$(PYTHON) scripts/fundax/benches.py blocks --corner $(CORNER) --wires $(WIRES)
+
+# The logic's cocotb bench and reset test around the typical model
+logic: setup
+	$(PYTHON) scripts/fundax/benches.py logic --corner tt_0p70v_25c --wires $(WIRES)
 
 # Tests: unit tests, then the whole sign-off
 test: build rtl-lint
