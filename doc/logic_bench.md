@@ -113,3 +113,35 @@ figures, in two `vvp` runs, and prints the following.
 A case that never settles counts as the length of its record (1,080 cycles for a start-up,
 1,530 for a relock), which is below its real time but already fails the row. The comment lines
 name the worst case of each figure and every check that failed.
+
+## Results at tt
+
+`make logic` (the logic bench at tt outside signoff) was run once end to end on the RTL and
+model merged here. The plant's DCO table came within 0.083 % of the band sweep, with
+start_cycles 1, a DIV delay of 66.3 ps, a CKR delay of 37.9 ps and a TDC LSB of 6.94 ps.
+
+| figure | value | limit |
+|---|---|---|
+| logic_failures | 12 of 498 checks | 0 |
+| logic_out_of_band_flagged | 1 | 1 |
+| logic_reset_unknowns | 0 | 0 |
+
+Every start-up locked, in 2.21 to 2.33 us, and every in-band channel ended in LOCKED in every
+case, with lol low wherever it had to be. The out-of-band start-up, the stopped ring, bad NDIV
+values, en, loss of lock, the drift and the preset read-back passed every check. The misses
+are listed below, and they stay in the bench.
+
+| case | miss | value |
+|---|---|---|
+| relock_pairs | 14 to 18 within 1.5 us | 1.511 us |
+| relock_pairs | 17 to 18 within 1.5 us | 1.674 us |
+| preset_change | 14 to 18 after preset acquire within 1.5 us | 1.874 us |
+| supply_step | 15 to 14, 16 to 14, 16 to 15, 17 to 15, 18 to 14 and 18 to 16 within 1.5 us | 1.534 to 1.769 us |
+| supply_step | fine code within 16 to 48 after the start-ups at 14 and 16 on the slow ring, and after 16 to 14 | 49 to 50 |
+
+The relock misses come from the acquisition after ALIGN at the register's reset KI, and the
+fine-code misses from the search's tie-break, as the failure notes "Relocks miss 1.5 us in the
+acquisition that follows ALIGN" and "The nearest-of-two compare breaks a tie toward the farther
+code" explain. The run took 1,164 s of
+CPU on one thread: 707 s for the DCO band sweep, 241 s for the TDC, 114 s for the divider,
+75 s for the retiming bench and 26 s for the reset test and all cases.

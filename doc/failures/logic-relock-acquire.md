@@ -8,8 +8,8 @@ includes the lock window and should take 164 cycles. In the slow cases it takes 
 after the gear the TDC error sits at +2 and then +1 LSB for up to 120 cycles, so the 64-cycle
 window starts late.
 
-The integral gain sets that tail. `doc/loop_filter.md` designs the loop with KP = 17 and
-KI = 16, but the KI register resets to 10 (`KI_DEFAULT` in `pll_pkg`), and the bench runs
+The integral gain sets that tail. The loop filter document (Gains) designs the loop with
+KP = 17 and KI = 16, but the KI register resets to 10 (`KI_DEFAULT` in `pll_pkg`), and the bench runs
 from the reset values as software would. On a copy of `rtl/` with KI_DEFAULT = 16, every
 relock of the logic bench settled within 1.5 us, and the logic bench kept only its three
 fine-code misses on the 10 % slow ring. The model's relock figure at tt still came to
