@@ -11,9 +11,9 @@ import cocotb
 from tb import plantfile
 from tb.figures import (CHANNELS, HOLD, LOCK_BUDGET, RELOCK_BUDGET, RELOCK_LIMIT, START_LIMIT,
                         loop_response, relock_chain)
-from tb.harness import (ALIGN, AUTO_RELOCK, CAL_START, CALFAIL, CTRL, EN, LOCKED, MID_CAP,
-                        MID_FINE, NDIV, OFF, PARK_LEG, PRESET, RELOCK, RESUME, STATE,
-                        STATE_NAMES, STATUS, Bench)
+from tb.harness import (ALIGN, AUTO_RELOCK, CAL_START, CALFAIL, CTRL, EN, LEGRATIO0, LOCKED,
+                        MID_CAP, MID_FINE, NDIV, OFF, PARK_LEG, PRESET, RELOCK, RESUME, SLOPE,
+                        STATE, STATE_NAMES, STATUS, Bench)
 from tb.measure import lock_time
 
 CAUSE_NO_BAND, CAUSE_NO_CKR = 0, 2
@@ -407,7 +407,8 @@ async def preset_change(dut, results):
         control = EN | PRESET | (RESUME if mode == "resume" else 0)
         label = f"preset {mode} at N = {start}"
         await startup(bench, results, start, label, control=control, since="write")
-        slope, legratio = await bench.read(5), [await bench.read(6 + k) for k in range(3)]
+        slope = await bench.read(SLOPE)
+        legratio = [await bench.read(LEGRATIO0 + k) for k in range(3)]
         results.check(f"{label} reads back the loaded SLOPE and LEGRATIO",
                       slope == stored["slope"]
                       and legratio == [stored[f"legratio{k}"] for k in range(3)],
