@@ -41,13 +41,13 @@ en and cal_start, and lock times count from reset release. Relocks count from th
 that takes the NDIV write. Unless a case says otherwise, every start-up and every relock is also
 checked as follows:
 
-- it ends in LOCKED and lol stays low throughout;
-- the TDC error settles within 3 us (start-up) or 1.5 us (relock);
-- the settled fine code lies within 16 to 48;
-- the loop gain `g * GAIN / 16` at the codes in use is within 10 % of 1 (start-ups only);
+- it ends in LOCKED, and lol stays low throughout
+- the TDC error settles within 3 us (start-up) or 1.5 us (relock)
+- the settled fine code lies within 16 to 48, as the first design review (DR1) asks
+- the loop gain `g * GAIN / 16` at the codes in use is within 10 % of 1 (start-ups only)
 - the z-domain loop at the codes, GAIN, KP and KI in use has 6 to 10 MHz of bandwidth and at
-  most 1.5 dB of peaking;
-- STATUS reads locked with lol, cal_fail and bad_n clear.
+  most 1.5 dB of peaking
+- STATUS reads locked with lol, cal_fail and bad_n clear
 
 | case | what it does | what it checks besides the above |
 |---|---|---|
