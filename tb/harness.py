@@ -77,6 +77,7 @@ class Bench:
         self._waiters = []
         self._driver = None
         self._clock = None
+        self.fault = None
 
     # plant
 
@@ -134,6 +135,7 @@ class Bench:
         self.align_shift = None
         self.hooks = []
         self._waiters = []
+        self.fault = None
         self._driver = cocotb.start_soon(self._drive())
 
         await Timer(RESET_NS, "ns")
@@ -148,6 +150,16 @@ class Bench:
         await Timer(max(delay, 1), "ps")
 
     async def _drive(self):
+        # A plant or DUT fault ends the drive and is raised in the case that waits on it.
+        try:
+            await self._step()
+        except Exception as error:  # noqa: BLE001
+            self.fault = error
+            for _, event, _ in self._waiters:
+                event.set()
+            self._waiters = []
+
+    async def _step(self):
         dut = self.dut
         plant = self.plant
         record = self.record
@@ -201,12 +213,18 @@ class Bench:
 
     async def until(self, predicate, limit):
         """Wait until predicate(bench) holds at a REFB edge, at most limit cycles; True if it did."""
+        self._raise()
         if predicate(self):
             return True
         event = Event()
         self._waiters.append((predicate, event, len(self.record) + limit))
         await event.wait()
+        self._raise()
         return predicate(self)
+
+    def _raise(self):
+        if self.fault is not None:
+            raise RuntimeError(f"the plant stopped at cycle {len(self.record)}: {self.fault!r}")
 
     async def cycles(self, count):
         await self.until(lambda bench: False, count)
