@@ -445,7 +445,8 @@ async def model_relock(dut, results):
             # full start-up, then every ordered pair in one walk
             previous = CHANNELS[k // 2 % len(CHANNELS)]
             await bench.reset()
-            await startup(bench, results, previous, f"start-up at N = {previous}, phase {k}")
+            await startup(bench, results, previous, f"start-up at N = {previous}, phase {k}",
+                          full=False)
             for n in relock_chain(previous):
                 taken = await relock(bench, results, n, f"relock {previous} to {n}, phase {k}", share)
                 results.measure("relock_time", taken, start=previous, end=n, phase=k, preset=False)
@@ -459,7 +460,7 @@ async def model_relock(dut, results):
                     await bench.reset()
                     await bench.load_preset(stored[str(start)])
                     await startup(bench, results, start, f"preset at N = {start}, phase {k}",
-                                  control=EN | PRESET | RESUME, since="write")
+                                  control=EN | PRESET | RESUME, since="write", full=False)
                     taken = await relock(bench, results, end,
                                          f"relock {start} to {end} after preset, phase {k}", share)
                     results.measure("relock_time", taken, start=start, end=end, phase=k,
