@@ -21,6 +21,16 @@ def report(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
+# The transistor runs set CI's length, so everything else yields the CPU to them when
+# signoff starts more benches than there are cores.
+NICE = 5
+
+
+def lowered(function, *args):
+    os.nice(NICE)
+    return function(*args)
+
+
 def timed(label, function, *args):
     start = time.process_time()
     children = os.times()
@@ -111,7 +121,7 @@ def loop(design, workdir):
     # single-threaded ngspice each, and the bench takes as long as the longer one.
     context = multiprocessing.get_context("fork")
     with concurrent.futures.ProcessPoolExecutor(max_workers=2, mp_context=context) as pool:
-        settle = pool.submit(timed, "settling run", closed.settle, design, workdir / "settle", preset)
+        settle = pool.submit(timed, "settling run", lowered, closed.settle, design, workdir / "settle", preset)
         tran = pool.submit(timed, "transistor run", closed.transistor, design, workdir / "tran", preset)
         concurrent.futures.wait([settle, tran])
 
@@ -149,6 +159,8 @@ def main():
         workdir = pathlib.Path(os.environ["SIGNOFF_DIR"])
     workdir = workdir.resolve()
     print(f"# {args.bench} at {design.corner.name}", flush=True)
+    if args.bench != "loop":
+        os.nice(NICE)
     start = time.process_time()
     if args.bench == "loop":
         loop(design, workdir)
