@@ -3,8 +3,8 @@ Design review
 
 The plan was reviewed before design started, by reviewers who saw only the
 specification and the plan and worked concrete cases through it. A second
-reading of the plan added R2-1 and R2-2, which were found on paper and have
-not been simulated yet. DR13 to DR16 came from reading the first loop's
+reading of the plan added R2-1 and R2-2, which were found on paper and are
+now cases of the logic bench. DR13 to DR16 came from reading the first loop's
 netlists, benches and records and from short runs of its transistor deck,
 and DR17 to DR21 from a review of the changed plan. The table keeps each failing case, how the design
 answers it, and the test or run that covers it. "Pending" means the part
@@ -28,8 +28,11 @@ that carries the fix is not built yet, and the case stands in
      - swallow exposes ``cnt`` (P-counter state and a 2-bit DIV count) for a
        0.45 % count; nearest-of-two compare; fine preset from the residual;
        fine bank spans three cap steps.
-     - Pending: band search and its model bench. ``cnt`` is built into
-       swallow now.
+     - ``band_count`` and the search in the RTL; the blocks bench runs
+       start-ups at N = 14 to 18 from 16 divider start phases around this
+       corner's model (``model_lock_us``), and the logic bench checks that
+       each settled fine code lies within 16 to 48. The fine code ends at 49
+       to 50 in three R2-1 start-ups (``logic_bench`` in ``signoff/pending``).
    * - DR2
      - After the search the DIV phase is arbitrary; with a short DIV pulse
        half the start phases slipped cycles, and lock took far longer than
@@ -38,36 +41,43 @@ that carries the fix is not built yet, and the case stands in
      - ALIGN restarts presc23 and swallow through ``sync`` on REFB; DIV near
        50 % duty so saturated TDC codes carry the right sign; a gear raises
        the gains in ACQUIRE.
-     - ``sync`` and the DIV duty are in the divider bench; the loop bench's
-       settling run starts through ALIGN from preset codes. Lock-time rows
-       over start phases are pending with the model.
+     - ``sync`` and the DIV duty are in the divider bench; the settling run
+       starts through ALIGN; ``model_lock_us`` and ``model_relock_us`` take
+       16 and 4 divider start phases at every corner.
    * - DR3
      - Open-loop gain trim from an arbitrary phase sees a saturated TDC, reads
        g as 0 and runs the gain to its clamp.
      - high
      - Trim in closed loop after ACQUIRE, averaged over 64 cycles each way,
        rejected with too few unsaturated samples.
-     - Pending: gain trim and its model cases.
+     - ``gain_trim`` in the RTL; the logic bench checks the loop gain after
+       every start-up within 10 %, and the blocks bench reads bandwidth and
+       peaking at the GAIN that the trim set (``bandwidth_low``,
+       ``bandwidth_high``, ``peaking``).
    * - DR4
      - With every register on CKR nothing clocks while the DCO is stopped, so
        the PLL can't start and a dead DCO raises no flag.
      - high
      - Control on REFB, datapath on CKR, request and acknowledge across,
        watchdog to CALFAIL.
-     - The datapath and sequencer are split this way now. Watchdog and its
-       cocotb cases are pending.
+     - The logic bench's ``enable`` and ``stopped_dco`` cases (power-up with
+       en low, en off and on in LOCKED, a ring that never starts and one that
+       stops, each to CALFAIL with STATUS read over the bus), and the Icarus
+       reset test with CKR still (``logic_reset_unknowns``).
    * - DR5
      - ``S = N - 14`` on three bits folds every 5-bit NDIV onto 14 to 21, so
        bad values lock at wrong frequencies with STATUS locked.
      - high
      - Register block accepts only 14 to 18 and flags anything else; a search
        pinned at an extreme code ends in CALFAIL.
-     - Pending: register block, search and the out-of-band cocotb case.
+     - The logic bench's ``bad_n`` case (NDIV 0, 13, 19, 21, 22, 31) and its
+       ``out_of_band`` case (``logic_out_of_band_flagged``).
    * - DR6
      - Loss of lock on 16 saturated cycles fires during every acquisition.
      - high
      - Loss of lock is armed only in LOCKED.
-     - Built into ``lock_detect``. The cocotb case is pending.
+     - The logic bench checks lol low through every start-up and relock, and
+       its ``loss_of_lock`` case raises it after a 5 % step in LOCKED.
    * - DR7
      - The whole transistor loop from a phase error costs hours a corner, and
        a cap bank of repeated unit cells doubles the deck.
@@ -75,18 +85,19 @@ that carries the fix is not built yet, and the case stands in
      - Two runs: a settling run with behavioural DCO and dividers fitted at
        the corner, and a transistor run started in lock. Cap bits are one
        fin-weighted cell per stage.
-     - The settling run is in the signed-off loop bench at every corner; the
-       transistor run (1,320 transistors) is ``make loop`` and runs outside CI
-       for now, because at the 2 ps step that avoids timestep aborts it takes
-       about an hour of CPU. CI's log shows each bench's CPU time and the
-       transistor deck's device count. The full transistor lock at tt is
-       ``make lock-transistor``, which has not been run yet.
+     - Both runs are in the signed-off loop bench at every corner, and CI's
+       log shows each bench's CPU time and the transistor deck's device count
+       (1,355 transistors). The full transistor lock at tt
+       (``make lock-transistor``) locked 69 cycles after the first comparison
+       and took 6,558 s of CPU (``doc/results/lock_transistor.md``).
    * - DR8
      - Scaling the gain by N alone after a channel change that crosses a leg
        misses the bandwidth.
      - high
      - Relock scales by the N ratio and the measured leg ratio.
-     - Pending: relock and the model's bandwidth rows.
+     - The blocks bench reads bandwidth and peaking after all 20 channel
+       changes at every corner (``bandwidth_low``, ``bandwidth_high``,
+       ``peaking``).
    * - DR9
      - A 5 LSB phase step read from TDC codes is decided by quantisation, and
        the fallback compared the model with itself.
@@ -95,8 +106,9 @@ that carries the fix is not built yet, and the case stands in
        REFB edge times.
      - ``step_response`` has a unit test on synthetic responses (12 %
        overshoot with 8-cycle settling, and twice the gain). The transistor
-       run takes the +5 LSB step and reads it from edge times; the -5 LSB
-       step and the model comparison are pending.
+       run takes the +5 LSB step and reads it from edge times, and the loop
+       bench replays it in the model (``step_settle_err_pct``,
+       ``step_overshoot_err_pct``). The -5 LSB step is not taken.
    * - DR10
      - The DCO quantisation line of the jitter budget was 0.3 ps where a
        2 MHz fine LSB gives about 1.1 ps.
@@ -117,7 +129,9 @@ that carries the fix is not built yet, and the case stands in
      - medium
      - RELOCK predicts the band from the search's counts within the leg that
        LEGSEL measured for the new N, and verifies with a 3-bit search.
-     - Pending: relock and its model cases.
+     - ``model_relock_us`` over the 20 ordered pairs and 4 start phases at
+       every corner; it misses 1.5 us at most corners (``relock_time`` in
+       ``signoff/pending``).
    * - R2-1
      - After start-up at 0.665 V the supply rises to 0.735 V and the ring
        runs about 10 % faster. A channel change predicted from the start-up
@@ -125,21 +139,25 @@ that carries the fix is not built yet, and the case stands in
        of its window, the fine code saturates, and with loss of lock armed
        only in LOCKED the PLL waits forever, neither locked nor failed.
      - high
-     - To be built with RELOCK: predict from the present locked code, whose
-       frequency is known, and add a lock timeout that retries once with the
-       full search and then enters CALFAIL with its own cause.
-     - Pending (``relock-drift`` in ``signoff/pending``): a model case that
-       starts up at 0.665 V, relocks at 0.735 V and must lock or flag.
+     - RELOCK counts the code in use for 32 cycles and predicts from that
+       count; it times out at 492 cycles and retries once with the full
+       sequence under its own 852-cycle timeout, and only then enters
+       CALFAIL (cause lock timeout).
+     - The logic bench's ``supply_step`` case: start-up on the typical table
+       10 % slow, then every ordered channel change on it 10 % fast. Every
+       change ends in LOCKED, but several take over 1.5 us (``logic_bench``
+       and ``relock-drift`` in ``signoff/pending``).
    * - R2-2
      - After a preset start (no LEGSEL or SEARCH), a channel change has no
        search counts or leg ratio to predict from; a full search takes
        1.57 us, over the 1.5 us relock limit.
      - high
-     - To be built with RELOCK and the register block: make the search
-       counts and leg ratios readable after calibration and loadable with
-       BAND, FINE and GAIN in preset mode.
-     - Pending (``relock-after-preset`` in ``signoff/pending``): channel
-       changes from a preset start in the relock bench.
+     - SLOPE and LEGRATIO0 to 2 are readable after calibration and loaded
+       with BAND, FINE and GAIN in preset mode.
+     - The logic bench's ``preset_change`` case, and half of the relocks
+       behind ``model_relock_us`` start from a preset resume. The change
+       from 14 to 18 after a preset acquire is over 1.5 us
+       (``relock-after-preset`` in ``signoff/pending``).
    * - DR13
      - The transistor run never entered CI. With a maximum step above 2 ps
        the transistor deck stopped with "timestep too small" on REFB edges,
@@ -151,8 +169,11 @@ that carries the fix is not built yet, and the case stands in
        the reference so that the first comparison lands at the lock point
        from this corner's TDC bench, so the start-up is simulated once. The
        settling run and the transistor run go side by side after the preset.
-       The convergence fault itself is not mended yet, so both runs keep a
-       2 ps maximum step (``refb-timestep`` in ``signoff/pending``).
+       The convergence fault is found (Newton runaway on the TDC's
+       diffusion-only nodes when REFB turns sixteen tails on within one
+       step), but its mend is held back because it moves the TDC's fast
+       threshold-offset check at ff_0p735v_125c, so both runs keep a 2 ps
+       step (``refb-timestep`` in ``signoff/pending``).
      - The loop bench runs the transistor run at every corner and prints its
        CPU time and the deck's transistor count (``transistor_count``,
        ``transistor_correction``, ``lock_frequency``, ``ref_spur``).
@@ -178,8 +199,8 @@ that carries the fix is not built yet, and the case stands in
        the banks. The bands step by about 1.16 and the range is about 2:1 at
        tt.
      - ``range_low``, ``range_high`` and ``band_overlap`` at every corner
-       (blocks bench). The crossings are not run yet (``crossings`` in
-       ``signoff/pending``).
+       (blocks bench), and the four crossings of ``make crossings``
+       (``doc/results/crossings.md``), which all meet them.
    * - DR16
      - The TDC's threshold-offset run took 714 s a corner and ran outside CI.
      - medium
@@ -196,14 +217,17 @@ that carries the fix is not built yet, and the case stands in
      - high
      - LEGSEL counts every leg for 32 cycles; a RELOCK that changes leg
        counts the predicted code and corrects the prediction.
-     - Pending: LEGSEL, RELOCK and the model's relock cases.
+     - ``model_relock_us`` at every corner, with leg-changing pairs among
+       the 20; the logic bench's ``relock_pairs`` case prints each relock
+       time.
    * - DR18
      - After a 10 % supply rise the fine code runs out while locked, and a
        RELOCK predicted from N times the reference misses by 9 to 12 codes.
      - high
      - RELOCK counts the code in use and predicts from that count; LOCKED
        steps the cap code when the fine code stays near an end.
-     - Pending: RELOCK, the cap carry in LOCKED and their cocotb cases.
+     - The logic bench's ``drift`` case (10 % over 100 us while locked, then
+       two channel changes) and ``supply_step``.
    * - DR19
      - RELOCK's full-search retry ran under a timeout shorter than the
        search, and a pinned relock search declared no band reaches N while
@@ -211,7 +235,8 @@ that carries the fix is not built yet, and the case stands in
      - medium
      - Separate timeouts (492 and 852 cycles); only the full search may
        declare no band; a pinned relock search tries the adjacent leg.
-     - Pending: RELOCK and its cocotb cases.
+     - The logic bench treats a flag on any in-band channel as a failure; only
+       ``out_of_band`` may flag.
    * - DR20
      - Preset entry went through ALIGN and the geared ACQUIRE, so a run of
        16 + 32 cycles from preset answered the step with raised gains, and
@@ -231,10 +256,12 @@ that carries the fix is not built yet, and the case stands in
        cycles after the step, and small overshoots made the 20 % model
        comparison fragile.
      - high
-     - The run keeps 16 locked cycles and 32 after the step. KPKI is to be
-       chosen on the z-domain loop for a clear overshoot that peaks within
-       about 28 cycles, and the model starts from the run's own phase,
+     - The run keeps 16 locked cycles and 32 after the step. KP 17 and KI 16
+       give a 14 % overshoot that peaks at cycle 25 to 28 and 1.31 to
+       1.38 dB of peaking over the corners on the z-domain loop
+       (``doc/loop_filter.md``). The model starts from the run's own phase,
        codes and locked frequency.
      - The transistor run prints the step's overshoot and settling cycles
-       when it settles (``tran_overshoot_pct``, ``tran_settle_cycles``). The
-       KPKI choice and the model comparison are pending with the model.
+       when it settles (``tran_overshoot_pct``, ``tran_settle_cycles``) and
+       its peak cycle (``tran_peak_cycle``), and the model's replay gives
+       ``step_settle_err_pct`` and ``step_overshoot_err_pct``.
