@@ -93,9 +93,11 @@ the sum with F is formed in 30 bits before the clamp.
 
 ## Settling run
 
-The settling run (`benches/loop_settle.sp`) uses the behavioural DCO and divider and
-starts with the reference 30 ps late. At tt, with the planning numbers for the DCO,
-divider and TDC, it gave these results.
+The settling run (`benches/loop.sp` with the behavioural oscillator) uses the behavioural DCO
+and divider and starts with the reference 30 ps late. The table below was made with the
+earlier KI of 10, the preset path of the first logic and the planning numbers for the DCO,
+divider and TDC, so it is kept as a record only. The signoff run prints the present figures
+at every corner (`settle_` figures in `doc/figures.md`).
 
 | corner | TDC, rtflop and refbuf | first error (LSB) | cycles to ±1 LSB | cycles to lock | CPU (min) |
 |---|---|---|---|---|---|
@@ -107,6 +109,7 @@ divider and TDC, it gave these results.
 | ff_0p735v_125c | schematic | +4 | 7 | 70 | 18 |
 
 The cycles count from the first TDC comparison after ALIGN to the end of the 64-cycle
-lock window. The CPU time covers the calibration runs that place the first comparison.
+lock window. The CPU time of that version covered two calibration runs that placed the first comparison;
+the deck now places it while it runs.
 The DCO, divider and TDC numbers were the planning ones at every corner, so the corner
 rows exercise only the transistor TDC, rtflop and refbuf.

@@ -4,7 +4,7 @@ The transistor run at tt started from the DCO bench's preset (leg 1, cap 20, fin
 4.0005 GHz in the bench), and its loop walked the fine code down to about 20, so the full
 deck ran the ring about 0.2 % faster than the bench did. We reran that setting with the first
 ring (schematic, tt, 20 ns runs, frequency averaged over 8 cycles) in the bench and in a deck
-that loads the ring as `benches/loop_tran.sp` does (codebuf on en, divbuf into the running
+that loads the ring as the transistor loop deck (`benches/loop.sp` with `benches/loop_osc.sp`) does (codebuf on en, divbuf into the running
 presc23 and swallow, one supply).
 
 | loads | maximum step | frequency |
