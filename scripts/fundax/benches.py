@@ -21,8 +21,8 @@ def report(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
-# The transistor runs set CI's length, so everything else yields the CPU to them when
-# signoff starts more benches than there are cores.
+# The transistor run sets the loop bench's length, so the settling run beside it yields
+# the CPU when signoff starts more runs than there are cores.
 NICE = 5
 
 
@@ -159,8 +159,6 @@ def main():
         workdir = pathlib.Path(os.environ["SIGNOFF_DIR"])
     workdir = workdir.resolve()
     print(f"# {args.bench} at {design.corner.name}", flush=True)
-    if args.bench != "loop":
-        os.nice(NICE)
     start = time.process_time()
     if args.bench == "loop":
         loop(design, workdir)
