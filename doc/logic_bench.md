@@ -145,3 +145,30 @@ acquisition that follows ALIGN" and "The nearest-of-two compare breaks a tie tow
 code" explain. The run took 1,164 s of
 CPU on one thread: 707 s for the DCO band sweep, 241 s for the TDC, 114 s for the divider,
 75 s for the retiming bench and 26 s for the reset test and all cases.
+
+## Model figures at every corner
+
+`make blocks` was run once end to end at tt with the model at the end, in 2,145 s of CPU, of
+which the model took 37 s. At the other four corners only the benches that the plant needs
+(the DCO band sweep, the TDC, the divider counts and the retiming bench) were run by hand,
+through the same functions, and the plant went through `tb.suite.model` as in the blocks
+bench. The table holds the figures from the harness as it stands, which reads each locked
+setting once. An earlier version of the relock runs, which also read STATUS after each
+start-up and so wrote NDIV a few cycles later, gave 1.84 us for model_relock_us at tt, because
+the relock time depends on where the write falls in the DCO cycle.
+
+| corner | model_lock_us | model_relock_us | model_bw_min_mhz | model_bw_max_mhz | model_peaking_db |
+|---|---|---|---|---|---|
+| tt 0.70 V 25 C | 2.41 | 1.75 | 7.62 | 8.51 | 0.89 |
+| ss 0.665 V 125 C | 2.65 | 1.87 | 6.91 | 8.56 | 0.94 |
+| ss 0.665 V -40 C | 2.68 | 1.72 | 7.10 | 8.42 | 0.92 |
+| ff 0.735 V -40 C | 2.59 | 1.92 | 6.94 | 8.15 | 0.94 |
+| ff 0.735 V 125 C | 2.66 | 1.77 | 6.91 | 8.46 | 0.94 |
+
+Lock time, bandwidth and peaking meet the specification at every corner. The relock row
+misses at every corner, from the slow acquisition after ALIGN described in the failure note
+on relocks. Of the 80 changes, 8 miss it at tt, 7 and 4 at the slow corners, 35 at ff -40 C
+and 12 at ff 125 C. At ff -40 C the start-up at N = 14 also leaves the fine code at 49 at
+every start phase, and at ss 125 C and ff 125 C some changes into N = 17 leave it at 50 to
+52, as in the failure note on the search's tie-break. Each corner's model part took 36 to
+39 s of CPU.
