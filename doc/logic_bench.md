@@ -169,6 +169,6 @@ Lock time, bandwidth and peaking meet the specification at every corner. The rel
 misses at every corner, from the slow acquisition after ALIGN described in the failure note
 on relocks. Of the 80 changes, 8 miss it at tt, 7 and 4 at the slow corners, 35 at ff -40 C
 and 12 at ff 125 C. At ff -40 C the start-up at N = 14 also leaves the fine code at 49 at
-every start phase, and at ss 125 C and ff 125 C some changes into N = 17 leave it at 50 to
-52, as in the failure note on the search's tie-break. Each corner's model part took 36 to
-39 s of CPU.
+every start phase, and at ss 125 C and ff 125 C some changes into N = 16 and 17 in leg 3
+leave it at 50 to 52, as in the failure note on the search's tie-break. Each corner's model
+part took 36 to 39 s of CPU.
