@@ -9,8 +9,8 @@ from .measure import worst
 LOGIC_CASES = ["startups", "relock_pairs", "bad_n", "out_of_band", "stopped_dco", "enable",
                "loss_of_lock", "drift", "supply_step", "preset_change"]
 LOCK_PHASES = 16
-T_REF = 4e-9
 RELOCK_PHASES = 4
+T_REF = 4e-9
 
 
 def _misses(records):
