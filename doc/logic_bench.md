@@ -116,6 +116,10 @@ name the worst case of each figure and every check that failed.
 
 ## Results at tt
 
+The runs in this section and the next were made with KI reset to 10. KI now resets to 16, the
+value chosen on the z-domain loop, and the signoff run's figures at that value are in
+`doc/figures.md`.
+
 `make logic` (the logic bench at tt outside signoff) was run once end to end on the RTL and
 model merged here. The plant's DCO table came within 0.083 % of the band sweep, with
 start_cycles 1, a DIV delay of 66.3 ps, a CKR delay of 37.9 ps and a TDC LSB of 6.94 ps.
