@@ -25,9 +25,23 @@ away from the counter's changes and gives CKR, the datapath clock. The logic dec
 TDC word, runs the PI filter once a reference cycle and drives every code bit through its
 own `codebuf`.
 
-In preset mode the logic loads the band and fine codes and the gain, enables the ring,
-holds the divider with `sync` and releases it on REFB (ALIGN), then acquires with raised
-gains for 32 cycles and declares lock after 64 cycles within +-1 TDC LSB.
+From reset the logic calibrates itself once CTRL.en and CTRL.cal_start are set. It starts
+the ring at mid band, counts each of the four legs for 32 reference cycles, searches the
+5-bit cap code in the chosen leg on the divider's count, presets the fine code from the
+count's residual, releases the divider on REFB so that the first DIV edge lands near the
+TDC's mid-code (ALIGN), acquires with raised gains, trims the loop gain in closed loop and
+declares lock after 64 cycles within +-1 TDC LSB. A write of NDIV while running starts a
+channel change, which counts the code in use, predicts the new band from the calibration and
+verifies it with a short search. While locked, the cap code steps by one when the fine code
+stays near an end, so a slow drift of supply or temperature never runs the fine bank out.
+Missing CKR, a band that no code reaches and a lock that times out end in CALFAIL with the
+cause in STATUS, which stays readable with the ring stopped.
+
+Preset mode skips the calibration. Preset acquire loads BAND, FINE, GAIN, SLOPE and LEGRATIO
+and goes through ALIGN into the geared acquisition. Preset resume loads the same and tracks
+with the loaded gain from the release on, as a warm start after a stored calibration. The
+sequence, its time budget, the register map and the ports of the logic are in
+`doc/logic.md`.
 
 ## Conditions
 
