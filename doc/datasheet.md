@@ -58,57 +58,58 @@ the corner's spread.
 
 ## Performance at the typical corner
 
+Every figure below comes from the signoff run of this commit at tt_0p70v_25c, from the
+bench and run named. The figures at every corner are in `doc/figures.md`, generated from
+the same run.
+
 | figure | value | source and run |
 |---|---|---|
-| lowest DCO frequency, all codes | 2.93 GHz | schematic, blocks bench (DCO) |
-| highest DCO frequency, all codes | 5.52 GHz | schematic, blocks bench (DCO) |
-| least adjacent-band overlap, nominal and seeds 1 to 10 | 39.8 % | schematic, blocks bench (DCO) |
-| cap step, widest band (average / 15 to 16 carry) | 34.2 / 42.6 MHz | schematic, blocks bench (DCO) |
-| fine span in average cap steps | 3.68 | schematic, blocks bench (DCO) |
-| fine LSB at 4.0 / 4.5 GHz | 1.84 / 1.91 MHz | schematic, DCO preset runs |
+| lowest / highest DCO frequency, all codes | 2.886 / 5.803 GHz | schematic, blocks bench (DCO) |
+| least adjacent-band overlap, nominal and seeds 1 to 10 | 31.6 % | schematic, blocks bench (DCO) |
+| cap step, widest band (average / 15 to 16 carry) | 38.6 / 48.4 MHz | schematic, blocks bench (DCO) |
+| fine span in average cap steps | 3.12 | schematic, blocks bench (DCO) |
+| fine LSB at 4.0 / 4.5 GHz | 1.43 / 1.63 MHz | schematic, loop preset and chain bench |
 | TDC LSB / offset (code 7 to 8) / range | 6.94 / 59.4 / 104 ps | schematic, blocks bench (TDC) |
 | TDC worst DNL, monotonic | 0.16 LSB, yes | schematic, blocks bench (TDC) |
-| divider, N = 14 to 18 at 1.15 times the DCO's top (6.35 GHz) | exact | schematic, blocks bench (divider) |
-| DIV duty over N = 14 to 18 | 43.6 to 53.6 % | schematic, blocks bench (divider) |
+| TDC over seeds 1 to 10: LSB, worst DNL, monotonic | 6.88 to 7.43 ps, 1.00 LSB, yes | schematic, blocks bench (TDC threshold-offset run, 0.4 LSB steps) |
+| divider, N = 14 to 18 at 1.15 times the DCO's top (6.67 GHz) | exact | schematic, blocks bench (divider) |
+| DIV duty over N = 14 to 18 | 43.7 to 53.6 % | schematic, blocks bench (divider) |
 | retiming margin, cnt change to CKR edge | 168.6 ps | schematic, blocks bench (retime) |
-| power of the analog chain at 4.5 GHz | 2.01 mW | schematic, blocks bench (chain) |
-| settling run from a 30 ps phase error | locked, 71 cycles from the first comparison to the end of the 64-cycle window | settling run, behavioural DCO and dividers, transistor TDC, rtflop and refbuf |
+| power of the analog chain at 4.5 GHz | 2.57 mW | schematic, blocks bench (chain) |
+| lock time from reset, worst of 5 channels and 16 start phases | 2.27 us | model with the RTL, blocks bench |
+| relock time, worst of 20 pairs and 4 start phases | 1.74 us (limit 1.5, not met) | model with the RTL, blocks bench |
+| bandwidth after trim, 5 start-ups and 20 changes | 8.05 to 9.23 MHz | model, z-domain at the RTL's codes and GAIN |
+| peaking, as above | 1.34 dB | model, as above |
 
-The blocks bench figures come from `make blocks` at tt (`scripts/fundax/benches.py
-blocks`), which is the bench that `signoff run` executes at every corner. Figures at all
-corners are tabulated in `doc/figures.md`, generated from the sign-off run.
+The loop figures at 4.0 GHz (settling run, transistor run and the model's replay of its
+phase step) are in `doc/figures.md` for every corner. The whole loop on transistors from a
+30 ps phase error at tt locked 69 reference cycles after the first comparison
+(`doc/results/lock_transistor.md`, 6,558 s of CPU).
 
 ### Power at 4.5 GHz, tt
 
 | block | power |
 |---|---|
-| DCO with its 71 codebufs | 1.84 mW |
+| DCO with its codebufs | 2.41 mW |
 | output buffer into 50 fF | 0.135 mW |
 | divbuf, prescaler and swallow counter | 0.018 mW |
 | TDC, refbuf and retiming flop | 0.010 mW |
-| total | 2.01 mW |
+| total | 2.57 mW |
 
-### DCO bands, tt (fine code 32)
-
-| leg | low | high |
-|---|---|---|
-| 0 | 2.967 GHz | 3.832 GHz |
-| 1 | 3.452 GHz | 4.394 GHz |
-| 2 | 3.949 GHz | 4.961 GHz |
-| 3 | 4.383 GHz | 5.444 GHz |
+These come from the chain bench (schematic) at cap and fine codes for 4.51 GHz.
 
 ## Loop
 
-The PI filter's gains come from the z-domain loop with one reference cycle of latency plus
-the CKR delay (`doc/loop_filter.md`). At the planning numbers it gives 7.96 MHz bandwidth
-and 0.88 dB peaking (model, linear z-domain). The bandwidth, peaking, lock-time and jitter
-rows need the edge-by-edge model and gain trim, which are not built yet. Random jitter is
-not given here, because it must be estimated from the impulse sensitivity and .noise and
-that estimate has not been made.
+KP 17 and KI 16 (in 1/128 and 1/4096 of the trimmed loop gain) come from the z-domain loop
+with one reference cycle of latency plus the CKR delay (`doc/loop_filter.md`). They give a
+14 % overshoot to a phase step, peaking about 26 cycles after it, and 8.3 MHz of bandwidth
+with 1.31 dB of peaking at the nominal loop gain. Random jitter is not given here, because
+it must be estimated from the impulse sensitivity and .noise and that estimate has not been
+made.
 
 ## Not yet characterised
 
 Every row that is open, with its reason, is in `signoff/pending`. The main gaps are the
-transistor run's figures in CI (reference spur, output frequency, divider count and
-correction sign), the ring's top frequency at ss_0p665v_125c (4.31 GHz against 4.5), the
-loop model and everything it carries, the doubled-wire run and area.
+relock time (1.4 to 1.8 us in the model against 1.5), the logic bench's remaining misses,
+the jitter estimate, the doubled-wire run, junction areas on the devices, the logic's flow
+and area.
