@@ -28,27 +28,41 @@ reference cycle.
 
 ## Results
 
-Every figure below is from the schematic (transistors in ngspice with the ASAP7 BSIM-CMG
-models) at the typical corner `tt_0p70v_25c`, from the bench named beside it, except the
-settling run, whose DCO and dividers are behavioural models fitted to this corner's
-benches. The locked limits are the specification's. Rows not yet met, and the parts not
-built yet, are listed in `signoff/pending`, which CI prints. The other corners are
-tabulated in `doc/figures.md`; there the top of the DCO's range at ss_0p665v_125c
-(4.31 GHz) misses range_high.
+The figures below are from the signoff run of this commit (`make test`), at the typical
+corner `tt_0p70v_25c`, from the bench and run named beside each. "Schematic" means
+transistors in ngspice on the ASAP7 BSIM-CMG models; "model" means the edge-by-edge loop
+model in `model/` driven around the RTL, fitted to the block benches of the same run. The
+limits are the specification's. Every corner is tabulated in `doc/figures.md`. Rows not
+yet met, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
-| row | limit | figure | run |
+| row | limit | figure at tt | source and run |
 |---|---|---|---|
-| range_low | at most 3.5 GHz | 2.93 GHz | blocks, DCO bench |
-| range_high | at least 4.5 GHz | 5.52 GHz | blocks, DCO bench |
-| band_overlap | at least 20 % | 39.8 % (worst of nominal and seeds 1 to 10) | blocks, DCO bench |
-| power | at most 30 mW | 2.01 mW at 4.5 GHz | blocks, chain bench |
-| lock_typical | 1 | 1, locked 71 cycles after the first comparison from a 30.0 ps start | loop, settling run |
-| transistor_count | 1 | pending in CI; 1 in the recorded run (doc/results) | loop, transistor run |
-| transistor_correction | 1 | pending in CI; 1 in the recorded run | loop, transistor run |
-| lock_frequency | 3.996 to 4.004 GHz | pending in CI; 4.0013 GHz in the recorded run, which had not settled to +-1 LSB before the step | loop, transistor run |
-| ref_spur | at most -33 dBc | pending in CI; -68.9 dBc in the recorded run | loop, transistor run |
-| bandwidth, peaking, lock and relock time, jitter | | pending | the loop model is not built yet |
+| range_low | at most 3.5 GHz | @dco_fmin_ghz@ GHz | schematic, blocks bench (DCO) |
+| range_high | at least 4.5 GHz | @dco_fmax_ghz@ GHz | schematic, blocks bench (DCO) |
+| band_overlap | at least 20 % | @dco_overlap_pct@ % (worst of nominal and seeds 1 to 10) | schematic, blocks bench (DCO) |
+| power | at most 30 mW | @chain_power_mw@ mW at 4.5 GHz | schematic, blocks bench (chain) |
+| lock_typical, lock | 1 | @settle_locked@, @settle_cycles@ cycles from a @settle_first_lsb@ LSB first error | settling run: behavioural DCO and dividers, transistor TDC, rtflop and refbuf |
+| transistor_count | 1 | @tran_count_ok@ | schematic, transistor run (1,355 transistors) |
+| transistor_correction | 1 | @tran_sign_ok@ | schematic, transistor run |
+| lock_frequency | 3.996 to 4.004 GHz | @tran_fout_ghz@ GHz | schematic, transistor run |
+| ref_spur | at most -33 dBc | @tran_spur_dbc@ dBc | schematic, transistor run |
+| model_settling | at most 20 % | @step_settle_err_pct@ % | model against the transistor run |
+| model_overshoot | at most 20 % | @step_overshoot_err_pct@ % | model against the transistor run |
+| bandwidth_low, bandwidth_high | 6 to 10 MHz | @model_bw_min_mhz@ to @model_bw_max_mhz@ MHz | model, after trim, 5 start-ups and 20 channel changes |
+| peaking | at most 1.5 dB | @model_peaking_db@ dB | model, as above |
+| lock_time | at most 3 us | @model_lock_us@ us | model with the RTL, 5 channels, 16 start phases each |
+| relock_time | at most 1.5 us | @model_relock_us@ us (not met) | model with the RTL, 20 ordered pairs, 4 start phases each |
+| logic_bench | 0 failures | @logic_failures@ (not met) | logic bench, cocotb around the typical model |
+| logic_out_of_band | 1 | @logic_out_of_band_flagged@ | logic bench |
+| logic_reset | 0 | @logic_reset_unknowns@ | Icarus reset test |
+| jitter | at most 5 ps rms | pending | estimate from ISF and .noise, not made yet |
+| flow rows | | pending | the logic has not been through the OpenROAD flow |
 
+The whole loop on transistors from a 30 ps phase error locked at tt in 69 reference cycles
+from the first comparison (`make lock-transistor`, 6,558 s of CPU,
+`doc/results/lock_transistor.md`). Each block's shortest bench meets its rows at the four
+crossings of the corners' ranges (`make crossings`, `doc/results/crossings.md`). No area is
+given, because nothing analog is drawn on ASAP7 and the logic has not been through the flow.
 The datasheet (`doc/datasheet.md`) carries the block figures and their runs.
 
 ## Getting started
@@ -57,21 +71,24 @@ The machine needs ngspice 45 with OSDI and XSPICE, Verilator, Icarus Verilog, Yo
 ASAP7 kit under `$PDK_ROOT`, Python 3.11, and `signoff`, the project's sign-off command
 (`signoff help`). Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN
 means that everything that failed is on the pending list. Both commands below install what
-is missing first (`scripts/setup.sh`).
+is missing first (`scripts/setup.sh`, which also installs the Python packages, cocotb among
+them).
 
 | command | what it does |
 |---|---|
-| `make loop` | the main job: builds the logic for ngspice and runs the closed loop at tt, the settling run and then the transistor run (about an hour of CPU), printing their figures |
+| `make loop` | the main job: builds the logic for ngspice and runs the closed loop at tt, the settling run beside the transistor run (about an hour of CPU for the transistor run), then the model's replay of its phase step, printing their figures |
 | `make test` | the tests: lint of the logic, the unit tests, then `signoff run signoff/fundax.toml` on every corner, each bench's CPU time and the pending list |
 
-The signed-off loop bench runs the settling run at every corner but not the transistor
-run, which takes about an hour of CPU a corner at the 2 ps step it needs, so the four rows
-that it carries stay in `signoff/pending` until its cost comes down.
+`make test` took @ci_minutes@ minutes on 8 cores in the run that made this table, against an
+aim of 30. The transistor runs set its length: each takes about an hour of CPU at the 2 ps
+maximum step that the loop deck still needs (`refb-timestep` in `signoff/pending`).
 
-Other targets: `make blocks` (the block benches at one corner, `CORNER=...`),
-`make signoff-2x` (every row with doubled wire loads), `make lock-transistor` (the whole
-loop on transistors from a phase error to lock, about an hour or more of CPU), `make tuning`
-(the DCO tuning table). Runs go to `build/`, which is never committed.
+Other targets: `make blocks` and `make logic` (the block benches with the model, and the
+logic bench, at one corner, `CORNER=...`), `make signoff-2x` (every row with doubled wire
+loads), `make lock-transistor` (the whole loop on transistors from a phase error to lock,
+about two hours of CPU), `make crossings` (each block's shortest bench at the crossings),
+`make tuning` (the DCO tuning table) and `make tdc-mismatch`. Runs go to `build/`, which is
+never committed.
 
 ## Repository
 
@@ -80,6 +97,8 @@ loop on transistors from a phase error to lock, about an hour or more of CPU), `
 | `analog/` | one hand-written SPICE subcircuit a block |
 | `benches/` | ngspice decks, behavioural stand-ins for the settling run, d_cosim wrappers |
 | `rtl/` | the logic in SystemVerilog |
+| `model/` | the edge-by-edge loop model and its z-domain view (Python) |
+| `tb/` | the cocotb bench of the logic around the model, and the Icarus reset test |
 | `scripts/fundax/` | bench runners and measurements (Python) |
 | `signoff/` | the sign-off configuration, the locked limits copy, the pending list |
 | `tests/` | unit tests of the measurements (`tests/cases/` holds their inputs) |
