@@ -80,3 +80,13 @@ Xo n vdd 0 outer
 
 def test_device_count_with_a_nested_subcircuit():
     assert ngspice.device_count(NESTED + "Xp n vdd 0 outer\n") == 6
+
+
+def test_row_corners_of_a_typical_row_and_an_every_corner_row():
+    assert ngspice.row_corners("power") == ["tt_0p70v_25c"]
+    assert len(ngspice.row_corners("range_high")) == 5
+
+
+def test_row_corners_of_an_unknown_row_fails():
+    with pytest.raises(KeyError):
+        ngspice.row_corners("no_such_row")

@@ -68,9 +68,12 @@ def blocks(design, workdir):
     retime = timed("retime", divider.retime, design, workdir / "retime")
     report("div_retime_margin_ps", retime["margin_ps"])
 
-    # The power row is held at tt. Where no band reaches 4.5 GHz the range_high row
-    # already fails, and the chain has nothing to run at.
-    if bands["dco_fmax_ghz"] * 1e9 < chain.F_POWER:
+    # The power row is held only at its own corners, and the chain costs about 8 CPU-minutes,
+    # so it runs there alone. Where no band reaches 4.5 GHz the range_high row already fails,
+    # and the chain has nothing to run at.
+    if design.corner.name not in ngspice.row_corners("power"):
+        print("# chain: not run, the power row is not held at this corner", flush=True)
+    elif bands["dco_fmax_ghz"] * 1e9 < chain.F_POWER:
         print(f"# chain: not run, the DCO tops out at {bands['dco_fmax_ghz']:.4g} GHz", flush=True)
     else:
         power = timed("chain", chain.power, design, workdir / "chain")

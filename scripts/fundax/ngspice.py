@@ -61,6 +61,16 @@ def corners():
             for c in table["corner"]}
 
 
+def row_corners(name):
+    """Corners at which a row of the locked limits is held."""
+    with open(LIMITS, "rb") as handle:
+        table = tomllib.load(handle)
+    rows = [spec for spec in table["spec"] if spec["name"] == name]
+    if len(rows) != 1:
+        raise KeyError(f"the limits hold {len(rows)} rows named {name}")
+    return rows[0].get("corners", list(corners()))
+
+
 class Design:
     """The header and cell netlist that every deck of one run includes."""
 
