@@ -28,8 +28,11 @@ reference cycle.
 
 ## Results
 
-The figures below are from the signoff run of this commit (`make test`), at the typical
-corner `tt_0p70v_25c`, from the bench and run named beside each. "Schematic" means
+The figures below are at the typical corner `tt_0p70v_25c`, from the bench and run named
+beside each. The block and model figures come from the last signoff run (`make test`), and
+the logic rows from `signoff sim` of the logic bench, because that run's logic bench lacked its
+cell list. The loop bench of that run did not finish, so the loop rows carry no figure from
+this design yet. "Schematic" means
 transistors in ngspice on the ASAP7 BSIM-CMG models; "model" means the edge-by-edge loop
 model in `model/` driven around the RTL, fitted to the block benches of the same run. The
 limits are the specification's. Every corner is tabulated in `doc/figures.md`. Rows not
@@ -37,24 +40,24 @@ yet met, and parts not built yet, are listed in `signoff/pending`, which CI prin
 
 | row | limit | figure at tt | source and run |
 |---|---|---|---|
-| range_low | at most 3.5 GHz | @dco_fmin_ghz@ GHz | schematic, blocks bench (DCO) |
-| range_high | at least 4.5 GHz | @dco_fmax_ghz@ GHz | schematic, blocks bench (DCO) |
-| band_overlap | at least 20 % | @dco_overlap_pct@ % (worst of nominal and seeds 1 to 10) | schematic, blocks bench (DCO) |
-| power | at most 30 mW | @chain_power_mw@ mW at 4.5 GHz | schematic, blocks bench (chain) |
-| lock_typical, lock | 1 | @settle_locked@, @settle_cycles@ cycles from a @settle_first_lsb@ LSB first error | settling run: behavioural DCO and dividers, transistor TDC, rtflop and refbuf |
-| transistor_count | 1 | @tran_count_ok@ | schematic, transistor run (1,355 transistors) |
-| transistor_correction | 1 | @tran_sign_ok@ | schematic, transistor run |
-| lock_frequency | 3.996 to 4.004 GHz | @tran_fout_ghz@ GHz | schematic, transistor run |
-| ref_spur | at most -33 dBc | @tran_spur_dbc@ dBc | schematic, transistor run |
-| model_settling | at most 20 % | @step_settle_err_pct@ % | model against the transistor run |
-| model_overshoot | at most 20 % | @step_overshoot_err_pct@ % | model against the transistor run |
-| bandwidth_low, bandwidth_high | 6 to 10 MHz | @model_bw_min_mhz@ to @model_bw_max_mhz@ MHz | model, after trim, 5 start-ups and 20 channel changes |
-| peaking | at most 1.5 dB | @model_peaking_db@ dB | model, as above |
-| lock_time | at most 3 us | @model_lock_us@ us | model with the RTL, 5 channels, 16 start phases each |
-| relock_time | at most 1.5 us | @model_relock_us@ us (not met) | model with the RTL, 20 ordered pairs, 4 start phases each |
-| logic_bench | 0 failures | @logic_failures@ (not met) | logic bench, cocotb around the typical model |
-| logic_out_of_band | 1 | @logic_out_of_band_flagged@ | logic bench |
-| logic_reset | 0 | @logic_reset_unknowns@ | Icarus reset test |
+| range_low | at most 3.5 GHz | 2.886 GHz | schematic, blocks bench (DCO) |
+| range_high | at least 4.5 GHz | 5.803 GHz | schematic, blocks bench (DCO) |
+| band_overlap | at least 20 % | 31.62 % (worst of nominal and seeds 1 to 10) | schematic, blocks bench (DCO) |
+| power | at most 30 mW | 2.573 mW at 4.5 GHz | schematic, blocks bench (chain) |
+| lock_typical, lock | 1 | not measured | settling run: behavioural DCO and dividers, transistor TDC, rtflop and refbuf |
+| transistor_count | 1 | not measured | schematic, transistor run (1,355 transistors) |
+| transistor_correction | 1 | not measured | schematic, transistor run |
+| lock_frequency | 3.996 to 4.004 GHz | not measured | schematic, transistor run |
+| ref_spur | at most -33 dBc | not measured | schematic, transistor run |
+| model_settling | at most 20 % | not measured | model against the transistor run |
+| model_overshoot | at most 20 % | not measured | model against the transistor run |
+| bandwidth_low, bandwidth_high | 6 to 10 MHz | 8.052 to 9.234 MHz | model, after trim, 5 start-ups and 20 channel changes |
+| peaking | at most 1.5 dB | 1.341 dB | model, as above |
+| lock_time | at most 3 us | 2.27 us | model with the RTL, 5 channels, 16 start phases each |
+| relock_time | at most 1.5 us | 1.744 us (not met) | model with the RTL, 20 ordered pairs, 4 start phases each |
+| logic_bench | 0 failures | 5 (not met) | logic bench (`signoff sim`), cocotb around the typical model |
+| logic_out_of_band | 1 | 1 | logic bench (`signoff sim`) |
+| logic_reset | 0 | 0 | Icarus reset test, in the logic bench (`signoff sim`) |
 | jitter | at most 5 ps rms | pending | estimate from ISF and .noise, not made yet |
 | flow rows | | pending | the logic has not been through the OpenROAD flow |
 
@@ -79,9 +82,12 @@ them).
 | `make loop` | the main job: builds the logic for ngspice and runs the closed loop at tt, the settling run beside the transistor run (about an hour of CPU for the transistor run), then the model's replay of its phase step, printing their figures |
 | `make test` | the tests: lint of the logic, the unit tests, then `signoff run signoff/fundax.toml` on every corner, each bench's CPU time and the pending list |
 
-`make test` took @ci_minutes@ minutes on 8 cores in the run that made this table, against an
-aim of 30. The transistor runs set its length: each takes about an hour of CPU at the 2 ps
-maximum step that the loop deck still needs (`refb-timestep` in `signoff/pending`).
+`make test` is far over its aim of 30 minutes on 8 cores. The run that made this table
+started its ff loop benches only after 45 minutes of block benches, and those were still
+running at 80 minutes, so it would have ended near the 120-minute limit. The transistor runs
+set its length: each takes about an hour of CPU at the 2 ps maximum step that the loop deck
+still needs (`refb-timestep` in `signoff/pending`). The chain bench now runs only at tt,
+which takes about 8 CPU-minutes off every other corner's blocks bench.
 
 Other targets: `make blocks` and `make logic` (the block benches with the model, and the
 logic bench, at one corner, `CORNER=...`), `make signoff-2x` (every row with doubled wire

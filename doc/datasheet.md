@@ -81,8 +81,9 @@ the same run.
 | bandwidth after trim, 5 start-ups and 20 changes | 8.05 to 9.23 MHz | model, z-domain at the RTL's codes and GAIN |
 | peaking, as above | 1.34 dB | model, as above |
 
-The loop figures at 4.0 GHz (settling run, transistor run and the model's replay of its
-phase step) are in `doc/figures.md` for every corner. The whole loop on transistors from a
+The loop bench's figures at 4.0 GHz (settling run, transistor run and the model's replay of
+its phase step) are not given for this design yet, because its signoff run did not finish
+the loop bench. The whole loop on transistors from a
 30 ps phase error at tt locked 69 reference cycles after the first comparison
 (`doc/results/lock_transistor.md`, 6,558 s of CPU).
 
