@@ -10,6 +10,7 @@ Nmlp spare out vdd vdd pmos_slvt nfin=1 l=21n $ spare inverter as gate load, str
 Nmln spare out vss vss nmos_slvt nfin=1 l=21n $ nmos half of the spare load
 Cwout out vss {wiremult*cwire}
 Cwspare spare vss {wiremult*cwire}
+Cspare spare vss 1f $ diffusion-only node, see the sense core
 .ends tdc_stage
 
 * StrongARM core
@@ -32,6 +33,13 @@ Cwleft left vss {wiremult*cwire}
 Cwright right vss {wiremult*cwire}
 Cwoutp outp vss {wiremult*cwire}
 Cwoutn outn vss {wiremult*cwire}
+
+* Tail and input drains join diffusions only, and the kit's cards have no junction
+* capacitance, so we give each such node in the TDC 1 fF. Bare, they make the solver's
+* Newton steps diverge to NaN when REFB turns the tails on within one 5 ps step.
+Ctail tail vss 1f $ half this still diverged at ff_0p735v_m40c
+Cleft left vss 1f $ as the tail
+Cright right vss 1f $ as the tail
 .ends tdc_sense
 
 * sampling flop
@@ -49,6 +57,8 @@ Cwq q vss {wiremult*cwire}
 Cwqb qb vss {wiremult*cwire}
 Cwmid1 mid1 vss {wiremult*cwire}
 Cwmid2 mid2 vss {wiremult*cwire}
+Cmid1 mid1 vss 1f $ diffusion-only stack node, see the sense core
+Cmid2 mid2 vss 1f $ as mid1
 .ends tdc_flop
 
 * input splitter

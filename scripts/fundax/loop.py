@@ -49,9 +49,9 @@ REF_EDGE = 30e-12
 T_RESET = 0.5e-9
 T_ENABLE = 6e-9
 # The TDC stand-in reads DIV and REFB through bridges, which add up to one time step
-# of jitter, so it needs a finer step than the transistor TDC. Runs with the
-# transistor TDC stopped with "timestep too small" on REFB edges at 4 and 5 ps.
-MAX_STEP = 2e-12
+# of jitter, so it needs a finer step than the transistor TDC. scripts/fundax/refpath.py
+# checks the transistor reference path at MAX_STEP.
+MAX_STEP = 5e-12
 STANDIN_MAX_STEP = 1e-12
 # The deck reads the release from the sequencer and must see it by this cycle. The
 # presets reach the logic over its register bus, which takes about a dozen cycles

@@ -150,8 +150,9 @@ def _child_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
-# Delay sweep that reaches the last transitions at every corner (near 180 ps at ss), in ps
-CORNER_WINDOW = (-5.0, 185.0, 2.0)
+# Delay sweep in ps that reaches the first and last transitions at every corner. The planned
+# delays land up to 16 ps later at ss, where the first transition is near 1 ps.
+CORNER_WINDOW = (-25.0, 185.0, 2.0)
 
 
 def characterise(design, workdir, seed=None, first_ps=-5.0, last_ps=130.0, step_ps=None):
