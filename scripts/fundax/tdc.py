@@ -209,10 +209,10 @@ SLIDE_DIV_LOW_LSB = 10.0
 SLIDE_START = 100e-12
 SLIDE_REF_EDGE = 20e-12
 READ_EARLY = 20e-12
-# Twice the nominal sweep's maximum step, which cuts the CPU time by 1.8 and moves
-# transitions by well under the sweep's step (tt and ss_0p665v_125c).
-TRAN_MAX = 4e-12
-TRAN_MAX_FINE = 2e-12
+# The nominal sweep's maximum step. Twice that saved 1.8x in CPU until the sense cores got
+# their node capacitors, after which a 4 ps step moved transitions by up to 3.7 ps at tt.
+TRAN_MAX = 2e-12
+TRAN_MAX_FINE = 1e-12
 SHIFT_ALLOWANCE_LSB = 0.1
 
 
@@ -301,7 +301,7 @@ def reference_lag():
 def slide(design, workdir, plan, seed=None, lag_ps=None):
     """One transient of the mismatch sweep: its table, bubbles, CPU seconds and time step.
 
-    A run that aborts on a timestep too small is repeated at the nominal sweep's step.
+    A run that aborts on a timestep too small is repeated with half the step.
     """
     workdir = pathlib.Path(workdir)
     mis = 0

@@ -127,6 +127,24 @@ The LSB fell by 0.13 to 0.14 ps at these three corners, about what a 2 ps sweep 
 (each transition is placed within 1 ps). At ff_0p735v_m40c that leaves 5.33 ps against the
 5 ps floor.
 
+The capacitors give these nodes time constants of a few picoseconds, so the TDC now depends
+more on the time step. The threshold-offset run's fast sweep (nominal, no offsets) is checked
+against the nominal sweep at 2 ps, and at tt its transitions moved as follows.
+
+| TDC | fast sweep step | worst shift | mean shift | bound |
+|---|---|---|---|---|
+| bare | 4 ps | 1.98 ps | 0.68 ps | 3.08 ps |
+| with 1 fF | 4 ps | 3.64 ps | 1.11 ps | 3.08 ps |
+| with 1 fF | 2 ps | 2.30 ps | 0.33 ps | 3.08 ps |
+| with 1 fF | 5 ps | 3.81 ps | 1.92 ps | 3.08 ps |
+
+A longer DIV low time (10 LSB) or a later DIV fall (7 LSB) left the 4 ps result as it was,
+and 0.3 fF on `left` and `right` instead of 1 fF still moved the last transition by 4.0 ps.
+`tdc.TRAN_MAX` is therefore 2 ps (1 ps on a retry), which costs the fast sweep about 1.8
+times its CPU. At ss_0p665v_125c the 2 ps sweep agrees within 2.69 ps against a 3.88 ps
+bound. The last row also means that in the loop deck at 5 ps the TDC's transitions sit
+about 2 ps later than the bench at 2 ps puts them, a third of an LSB.
+
 ## Loop deck at 5 ps
 
 `loop.record` at tt_0p70v_25c with the transistor oscillator, a 5 ps maximum step, preset
