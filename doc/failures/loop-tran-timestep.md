@@ -142,8 +142,9 @@ A longer DIV low time (10 LSB) or a later DIV fall (7 LSB) left the 4 ps result 
 and 0.3 fF on `left` and `right` instead of 1 fF still moved the last transition by 4.0 ps.
 `tdc.TRAN_MAX` is therefore 2 ps (1 ps on a retry), which costs the fast sweep about 1.8
 times its CPU. At ss_0p665v_125c the 2 ps sweep agrees within 2.69 ps against a 3.88 ps
-bound. The last row also means that in the loop deck at 5 ps the TDC's transitions sit
-about 2 ps later than the bench at 2 ps puts them, a third of an LSB.
+bound. The last row suggests that in the loop deck at 5 ps the TDC's transitions sit about
+2 ps later than the bench at 2 ps puts them, a third of an LSB. That has not been measured in
+the loop deck itself, and the preset still takes the TDC's LSB and offset from a 2 ps sweep.
 
 ## Loop deck at 5 ps
 
