@@ -112,18 +112,19 @@ The cores now integrate a little longer before they decide, so every transition 
 extra power goes into charging the new capacitors.
 
 At the other corners the transitions moved 6 to 10 ps earlier (bare figures from the last
-signoff run, 2 ps sweep step, ff_0p735v_125c not run).
+signoff run, 2 ps sweep step).
 
 | corner | LSB bare, now | offset bare, now | worst DNL bare, now | sweep start |
 |---|---|---|---|---|
 | ss_0p665v_125c | 9.73, 9.60 ps | 80.36, 70.32 ps | 0.18, 0.25 LSB | -25 ps |
 | ss_0p665v_m40c | 7.74, 7.60 ps | 65.77, 56.77 ps | 0.30, 0.32 LSB | -20 ps |
 | ff_0p735v_m40c | 5.47, 5.33 ps | 47.72, 41.70 ps | 0.46, 0.25 LSB | -5 ps |
+| ff_0p735v_125c | 6.67, 6.53 ps | 58.53, 50.42 ps | 0.21, 0.39 LSB | -25 ps |
 
 At ss_0p665v_125c the planned sweep delays land 16 ps late, and the first transition (now
 near 2 ps) fell before the first sample of the old window, so `tdc.characterise` raised.
 `tdc.CORNER_WINDOW` now starts at -25 ps instead of -5 ps, which gave the same figures at tt.
-The LSB fell by 0.13 to 0.14 ps at these three corners, about what a 2 ps sweep resolves
+The LSB fell by 0.13 to 0.14 ps at these four corners, about what a 2 ps sweep resolves
 (each transition is placed within 1 ps). At ff_0p735v_m40c that leaves 5.33 ps against the
 5 ps floor.
 
