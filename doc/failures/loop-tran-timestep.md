@@ -147,6 +147,11 @@ bound. The last row suggests that in the loop deck at 5 ps the TDC's transitions
 2 ps later than the bench at 2 ps puts them, a third of an LSB. That has not been measured in
 the loop deck itself, and the preset still takes the TDC's LSB and offset from a 2 ps sweep.
 
+The whole threshold-offset run at tt (seeds 1 to 10, as `make tdc-mismatch` runs it, with the
+new window and step) passed. Its LSB spans 6.84 to 7.03 ps and its offset 50.5 to 53.3 ps,
+every seed is monotonic without bubbles, and the worst DNL is 0.62 LSB at the run's 0.4 LSB
+step (seed 7 had read 1.00 LSB bare). It took 627 s of CPU.
+
 ## Loop deck at 5 ps
 
 `loop.record` at tt_0p70v_25c with the transistor oscillator, a 5 ps maximum step, preset
@@ -171,5 +176,5 @@ Nodes of the same kind remain in cells this check does not cover, for example th
 of xnorcap, the TSPC stack nodes of presc23 and swallow, and rtflop's own. Earlier stops of
 the same kind were handled with shorter retried steps ("Start-up run aborted at ff, -40 C",
 "DCO bench aborted on its divbuf load", "Chain bench aborted at ff_0p735v_m40c"). The whole
-loop has been run at 5 ps at tt only, and the TDC's threshold-offset run and the settling
-run have not been repeated with the new capacitors.
+loop has been run at 5 ps at tt only. The threshold-offset run has been repeated at tt only,
+and the settling run not at all.
