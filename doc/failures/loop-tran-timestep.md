@@ -156,8 +156,8 @@ step (seed 7 had read 1.00 LSB bare). It took 627 s of CPU.
 
 `loop.record` at tt_0p70v_25c with the transistor oscillator, a 5 ps maximum step, preset
 resume and 9 hold cycles ran to its end at 91.4 ns. Its preset was leg 1, cap 23 and fine 34
-from the current design's preset at 2 ps, with the TDC's LSB and offset from the table above. It passed the first
-REFB edge at 1.058 ns and 23 REFB edges in all. The ring ran from 9.3 ns, 20.5 reference
+from the current design's preset at 2 ps, with the TDC's LSB and offset from the table above.
+It passed the first REFB edge at 1.058 ns and 23 REFB edges in all. The ring ran from 9.3 ns, 20.5 reference
 cycles, and averaged 3.9999 GHz over the last five. After the release the TDC error read 0,
 0, 0 and then -1 while the fine code moved from 34 to 35. The run took 1,370 s of CPU. The
 same deck run to 12 ns (start-up, the first REFB edges and the ring's start) also passed at
@@ -172,8 +172,9 @@ of the step, so a preset run that aborted at 5 ps would be measured at 3.3 ps wi
 
 ## Still open
 
-Nodes of the same kind remain in cells this check does not cover, for example the node `x`
-of xnorcap, the TSPC stack nodes of presc23 and swallow, and rtflop's own. Earlier stops of
+Nodes of the same kind remain bare elsewhere. rtflop's three stack nodes pass the reference
+path deck, but the deck does not cover other cells, for example the node `x` of xnorcap and
+the TSPC stack nodes of presc23 and swallow. Earlier stops of
 the same kind were handled with shorter retried steps ("Start-up run aborted at ff, -40 C",
 "DCO bench aborted on its divbuf load", "Chain bench aborted at ff_0p735v_m40c"). The whole
 loop has been run at 5 ps at tt only. The threshold-offset run has been repeated at tt only,
