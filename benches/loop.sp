@@ -8,7 +8,7 @@ Fundax loop at 4.0 GHz: refbuf, TDC, rtflop and logic, with the run's oscillator
 Vdd vdd 0 {vdd}
 
 * Reference with real edges. The deck moves it twice while it runs, each time in the
-* low phase of a cycle: to a shifted train that puts the first comparison after the
+* low phase of a cycle: to a shifted train that puts the second comparison after the
 * ALIGN release at the lock point, and later to a stepped train. Until the control
 * section sets them, the later trains and their switches sit beyond the run, so they
 * add no time steps before they are used.
@@ -67,15 +67,19 @@ run
 delete all
 meas tran t_release when v(seq_state)=4.5 rise=1
 
-* Read the first DIV edge after the release and the DCO period, well before the
-* switch to the shifted train. The first comparison meets a later DIV edge a whole
-* number of divider periods on, which the prescaler and counter hold exactly.
-let t_read = t_release + 0.6*tref
+* Read the second DIV edge after the release and the DCO period, before the switch to
+* the shifted train. The first DIV period after the release is not a whole divider
+* period: it ran 52 ps short at ss_0p665v_125c, where the first edge left late. So the
+* placed comparisons start on the second REFB edge after the release, and each meets a
+* DIV edge a whole number of divider periods after the second one, which the prescaler
+* and counter hold exactly. The first comparison, on the nominal train, never reaches
+* the filter, which first runs on the fourth CKR edge after the release.
+let t_read = t_release + 1.4*tref
 stop when time > $&t_read
 resume
 delete all
 meas tran t_refb when v(refb)=$&vhalf rise=last
-meas tran t_div when v(div)=$&vhalf rise=1 from=$&t_release
+meas tran t_div when v(div)=$&vhalf rise=2 from=$&t_release
 meas tran t_out_first when v(clkout)=$&vhalf rise=1 from=$&t_release
 meas tran t_out_last when v(clkout)=$&vhalf rise=8 from=$&t_release
 let t_divide = divide*(t_out_last - t_out_first)/7
@@ -89,15 +93,15 @@ while t_shift <= -tref/4
   end
 end
 
-* shifted train from the first comparison, stepped train hold cycles later
-let release_cycle = floor((t_refb - ref_delay)/tref + 0.5)
-let shift_time = ref_delay + (release_cycle + 0.75)*tref
-let shift_delay = ref_delay + (release_cycle + 1)*tref + t_shift
-let step_time = ref_delay + (release_cycle + 1 + hold - 0.25)*tref
+* shifted train from the first placed comparison, stepped train hold cycles later
+let read_cycle = floor((t_refb - ref_delay)/tref + 0.5)
+let shift_time = ref_delay + (read_cycle + 0.75)*tref
+let shift_delay = ref_delay + (read_cycle + 1)*tref + t_shift
+let step_time = ref_delay + (read_cycle + 1 + hold - 0.25)*tref
 let step_delay = shift_delay + hold*tref + step_size
 let shift_edge = shift_time + 1e-12
 let step_edge = step_time + 1e-12
-let t_end = ref_delay + (release_cycle + 1 + hold + after + 0.6)*tref
+let t_end = ref_delay + (read_cycle + 1 + hold + after + 0.6)*tref
 alter @vshifted[pulse] = [ 0 $&vsupply $&shift_delay $&ref_edge $&ref_edge $&ref_width $&tref ]
 alter @vstepped[pulse] = [ 0 $&vsupply $&step_delay $&ref_edge $&ref_edge $&ref_width $&tref ]
 alter @vshift[pwl] = [ 0 0 $&shift_time 0 $&shift_edge 1 ]

@@ -113,20 +113,28 @@ def _record(div_offsets, error_values, vdd=0.7):
     return waves, refb_edges
 
 
-def test_first_comparison_pairs_first_div_after_release():
+def test_first_comparison_is_the_second_refb_edge_after_release():
     waves, refb = _record([70e-12, 60e-12, 50e-12], [1, 0, -1])
     release, div_first, ref_first = loop._first_comparison(waves)
     assert release == pytest.approx(10.05e-9, abs=2e-12)
-    assert ref_first == pytest.approx(refb[3] + 5e-12, abs=1e-12)  # half the 10 ps ramp
-    assert ref_first - div_first == pytest.approx(70e-12, abs=1e-12)
+    assert ref_first == pytest.approx(refb[4] + 5e-12, abs=1e-12)  # half the 10 ps ramp
+    assert ref_first - div_first == pytest.approx(60e-12, abs=1e-12)
 
 
-def test_first_comparison_skips_a_div_edge_at_the_release():
+def test_first_comparison_takes_the_last_div_edge_before_it():
     waves, refb = _record([70e-12, 60e-12], [1, 0])
     t = waves["time"]
-    waves["v(div)"] = np.maximum(waves["v(div)"], _square(t, [10.3e-9], 1.5e-9))
+    waves["v(div)"] = np.maximum(waves["v(div)"], _square(t, [15.0e-9], 1.5e-9))
     _, div_first, ref_first = loop._first_comparison(waves)
-    assert ref_first - div_first == pytest.approx(70e-12, abs=1e-12)
+    assert ref_first - div_first == pytest.approx(60e-12, abs=1e-12)
+
+
+def test_first_comparison_needs_two_refb_edges_after_release():
+    waves, _ = _record([70e-12], [1])
+    t = waves["time"]
+    waves["v(refb)"] = np.where(t < 16e-9, waves["v(refb)"], 0.0)
+    with pytest.raises(loop.LoopError):
+        loop._first_comparison(waves)
 
 
 def test_pairs_take_the_last_div_edge_before_each_refb_edge():

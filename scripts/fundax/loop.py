@@ -33,6 +33,9 @@ HOLD_CYCLES = 16
 STEP_CYCLES = 32
 # CKR edge after the ALIGN release on which the filter first runs (control_crossing)
 RUN_EDGE = 4
+# REFB edge after the ALIGN release, counted from 0, from which benches/loop.sp places
+# the comparisons
+PLACED_EDGE = 1
 
 # Planning numbers, used until the divider and TDC benches hand theirs over. Only the
 # TDC stand-in uses tdc_offset_s, the delay of its first stage.
@@ -231,17 +234,22 @@ def _release(waves):
 
 
 def _first_comparison(waves):
-    """Release time, the first REFB edge after it and the last DIV edge before that."""
+    """Release time, the first placed REFB edge and the last DIV edge before that.
+
+    The deck places the comparisons from the second REFB edge after the release on, because
+    the first DIV period after the release is not a whole divider period.
+    """
     release = _release(waves)
     refb = _edges(waves, "v(refb)")
     following = refb[refb > release]
-    if not len(following):
-        raise LoopError("no REFB edge after the ALIGN release")
+    if len(following) <= PLACED_EDGE:
+        raise LoopError(f"{len(following)} REFB edge(s) after the ALIGN release")
+    first = following[PLACED_EDGE]
     div = _edges(waves, "v(div)")
-    div = div[(div > release) & (div < following[0])]
+    div = div[(div > release) & (div < first)]
     if not len(div):
-        raise LoopError("no DIV edge between the ALIGN release and the next REFB edge")
-    return release, div[-1], following[0]
+        raise LoopError("no DIV edge between the ALIGN release and the first placed REFB edge")
+    return release, div[-1], first
 
 
 def _pairs(waves, first_ref):
