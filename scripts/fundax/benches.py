@@ -17,6 +17,9 @@ from fundax import ngspice  # noqa: E402
 from tb import suite  # noqa: E402
 
 
+MISMATCH_CORNER = "tt_0p70v_25c"
+
+
 def report(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
@@ -56,9 +59,15 @@ def blocks(design, workdir):
     for name in ("lsb_ps", "offset_ps", "range_ps", "monotonic", "dnl_max_lsb", "power_mw"):
         report(f"tdc_{name}", converter[name])
     report("tdc_refbuf_power_mw", converter["refbuf_power_mw"])
-    matching = timed("tdc mismatch", tdc.mismatch, design, workdir / "tdc_mismatch", converter)
-    for name in ("monotonic", "dnl_max_lsb", "lsb_min_ps", "lsb_max_ps", "step_lsb"):
-        report(f"tdc_mis_{name}", matching[name])
+    # No row reads the threshold-offset run, which costs about 13 CPU-minutes at the 2 ps
+    # step that the sense cores' node capacitors need, so it runs at the typical corner only
+    # and CI keeps inside its time. `make tdc-mismatch CORNER=...` runs it at any corner.
+    if design.corner.name == MISMATCH_CORNER:
+        matching = timed("tdc mismatch", tdc.mismatch, design, workdir / "tdc_mismatch", converter)
+        for name in ("monotonic", "dnl_max_lsb", "lsb_min_ps", "lsb_max_ps", "step_lsb"):
+            report(f"tdc_mis_{name}", matching[name])
+    else:
+        print(f"# tdc mismatch: not run, held at {MISMATCH_CORNER} only", flush=True)
 
     # The prescaler must toggle at 1.15 times this corner's own highest DCO frequency.
     f_top = 1.15 * bands["dco_fmax_ghz"] * 1e9

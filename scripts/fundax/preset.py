@@ -1,5 +1,7 @@
 """Preset codes and fitted block figures for the loop runs at one corner."""
 
+import concurrent.futures
+import multiprocessing
 import pathlib
 
 from fundax import dco, divider, tdc
@@ -8,15 +10,27 @@ F_LOCK = 4.0e9
 DIVIDE = 16
 
 
-def loop_preset(design, workdir, f_target=F_LOCK):
-    """DCO codes for f_target, with the divider and TDC figures of this corner's benches."""
-    workdir = pathlib.Path(workdir)
+def _codes_and_count(design, workdir, f_target):
     codes = dco.preset(design, workdir / "dco", f_target)
     count = divider.count(design, workdir / "divider", DIVIDE, codes["f_hz"])
+    return codes, count
+
+
+def loop_preset(design, workdir, f_target=F_LOCK):
+    """DCO codes for f_target, with the divider and TDC figures of this corner's benches.
+
+    The TDC sweep needs nothing from the DCO runs, so it runs beside them, one
+    single-threaded ngspice each, and the loop runs start sooner.
+    """
+    workdir = pathlib.Path(workdir)
+    context = multiprocessing.get_context("fork")
+    with concurrent.futures.ProcessPoolExecutor(max_workers=2, mp_context=context) as pool:
+        # the loop needs the TDC's step and offset, not its power run
+        sweep = pool.submit(tdc.sweep, design, workdir / "tdc", *tdc.CORNER_WINDOW)
+        codes, count = _codes_and_count(design, workdir, f_target)
+        table = sweep.result()[0]
     if not count["exact"]:
         raise dco.DcoError(f"the divider does not divide by {DIVIDE} at {codes['f_hz'] / 1e9:.4g} GHz")
-    # the loop needs the TDC's step and offset, not its power run
-    table, _, _, _ = tdc.sweep(design, workdir / "tdc", *tdc.CORNER_WINDOW)
     converter = tdc.linearity(table)
     lsb = converter["lsb_ps"] * 1e-12
     codes.update({
