@@ -104,7 +104,7 @@ that carries the fix is not built yet, and the case stands in
      - medium
      - The step is taken on the transistor run and measured from DIV and
        REFB edge times.
-     - ``step_response`` has a unit test on synthetic responses (12 %
+     - ``model.step.figures`` has a unit test on synthetic responses (12 %
        overshoot with 8-cycle settling, and twice the gain). The transistor
        run takes the +5 LSB step and reads it from edge times, and the loop
        bench replays it in the model (``step_settle_err_pct``,

@@ -226,69 +226,6 @@ def test_lock_index_garbled():
         measure.lock_index([0] * 30 + [float("nan")] + [0] * 70)
 
 
-# Step response
-
-def loop_edges(gain, pole, step_ps, before=16, after=32):
-    """DIV and REFB edges of a DCO integrating a one-pole filtered phase error."""
-    step = step_ps * 1e-12
-    phase, frequency, response = 0.0, 0.0, []
-    for _ in range(after):
-        response.append(phase)
-        frequency = pole * frequency + (1 - pole) * gain * (1 - phase)
-        phase += frequency
-    cycles = np.arange(before + after)
-    t_ref = cycles * T_REF + 1e-9
-    t_ref[before:] += step
-    t_div = cycles * T_REF + 1e-9 + 3e-12
-    t_div[before:] += step * np.array(response)
-    return t_div, t_ref
-
-
-def analytic_figures(gain, pole):
-    """Overshoot and settling from the closed form of the same loop."""
-    # Poles of z^2 - (1 + pole - (1 - pole) gain) z + pole, fitted to r0 = 0 and r1 = (1 - pole) gain
-    roots = np.roots([1, -(1 + pole - (1 - pole) * gain), pole]).astype(complex)
-    start = np.array([-1, (1 - pole) * gain - 1], dtype=complex)
-    weights = np.linalg.solve(np.array([[1, 1], roots]), start)
-
-    def response(k):
-        return (1 + weights[0] * roots[0] ** k + weights[1] * roots[1] ** k).real
-
-    # The DIV phase exists only at reference edges, so the peak is taken over whole cycles
-    overshoot = (response(np.arange(32.0)).max() - 1) * 100
-    dense = np.arange(0, 32, 1e-4)
-    settle = dense[np.nonzero(np.abs(response(dense) - 1) > 0.05)[0][-1]]
-    return overshoot, settle
-
-
-@pytest.mark.parametrize("gain", [0.54, 1.08])
-@pytest.mark.parametrize("step_ps", [50, -50])
-def test_step_response(gain, step_ps):
-    overshoot, settle = analytic_figures(gain, 0.495)
-    figures = measure.step_response(*loop_edges(gain, 0.495, step_ps), 16, step_ps)
-    assert figures["overshoot_pct"] == pytest.approx(overshoot, rel=0.02)
-    assert figures["settle_cycles"] == pytest.approx(settle, rel=0.02)
-
-
-def test_step_response_fixture():
-    # The slower loop is the one with 12 % overshoot and 8-cycle settling
-    assert analytic_figures(0.54, 0.495) == pytest.approx((12.0, 8.0), rel=0.05)
-    assert analytic_figures(1.08, 0.495)[0] > 25
-
-
-def test_step_response_bad_input():
-    t_div, t_ref = loop_edges(0.54, 0.495, 50)
-    with pytest.raises(MeasureError):
-        measure.step_response(t_div, t_ref, 16, -50)
-    with pytest.raises(MeasureError):
-        measure.step_response(t_div[:-1], t_ref, 16, 50)
-    with pytest.raises(MeasureError):
-        measure.step_response(t_div, t_ref, 1, 50)
-    unsettled = loop_edges(0.54, 0.495, 50, after=6)
-    with pytest.raises(MeasureError):
-        measure.step_response(*unsettled, 16, 50)
-
-
 # Correction sign
 
 def test_sign_ok():

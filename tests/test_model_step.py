@@ -14,15 +14,31 @@ sys.path.insert(0, str(ROOT / "scripts"))
 from fundax import loop  # noqa: E402
 from model import step  # noqa: E402
 from model.plant import Tdc  # noqa: E402
-from test_measure import loop_edges  # noqa: E402
 
 T_REF = 4e-9
 HOLD = 16
 
 
 # A DCO integrating a one-pole filtered phase error: 12 % overshoot and 8 cycles into +-20 %
-# at gain 0.2075 and pole 0.77, 26 % and 12 cycles at twice the gain.
+# at gain 0.2075 and pole 0.77, 26 % and 12 cycles at twice the gain. The faster loop at pole
+# 0.495 gives 12 % and 8 cycles into +-5 % at gain 0.54.
 GAIN, POLE = 0.2075, 0.77
+FAST_GAIN, FAST_POLE = 0.54, 0.495
+
+
+def loop_edges(gain, pole, step_s, before=HOLD, after=32):
+    """DIV and REFB edges of that loop, REFB moving by step_s at edge number before."""
+    phase, frequency, response = 0.0, 0.0, []
+    for _ in range(after):
+        response.append(phase)
+        frequency = pole * frequency + (1 - pole) * gain * (1 - phase)
+        phase += frequency
+    cycles = np.arange(before + after)
+    t_ref = cycles * T_REF + 1e-9
+    t_ref[before:] += step_s
+    t_div = cycles * T_REF + 1e-9 + 3e-12
+    t_div[before:] += step_s * np.array(response)
+    return t_div, t_ref
 
 
 def _closed_form(gain, pole=POLE, band=0.2):
@@ -44,16 +60,33 @@ def test_synthetic_loops_have_the_intended_figures():
     assert overshoot == pytest.approx(12, abs=0.1) and settle == pytest.approx(8, abs=0.1)
     overshoot, _, settle = _closed_form(2 * GAIN)
     assert overshoot > 25 and settle > 11
+    overshoot, _, settle = _closed_form(FAST_GAIN, FAST_POLE, band=0.05)
+    assert overshoot == pytest.approx(12, abs=0.1) and settle == pytest.approx(8, abs=0.1)
+    assert _closed_form(2 * FAST_GAIN, FAST_POLE, band=0.05)[0] > 25
 
 
 @pytest.mark.parametrize("gain", [GAIN, 2 * GAIN])
 @pytest.mark.parametrize("step_ps", [35, -35])
 def test_step_figures_read_back_within_two_percent(gain, step_ps):
     overshoot, peak, settle = _closed_form(gain)
-    figures = step.figures(*loop_edges(gain, POLE, step_ps), HOLD, step_ps * 1e-12)
+    figures = step.figures(*loop_edges(gain, POLE, step_ps * 1e-12), HOLD, step_ps * 1e-12)
     assert figures["overshoot_pct"] == pytest.approx(overshoot, rel=0.02)
     assert figures["settle_cycles"] == pytest.approx(settle, rel=0.02)
     assert figures["peak_cycle"] == peak
+
+
+@pytest.mark.parametrize("gain", [FAST_GAIN, 2 * FAST_GAIN])
+@pytest.mark.parametrize("step_ps", [50, -50])
+def test_step_figures_take_a_narrower_band(gain, step_ps):
+    overshoot, peak, settle = _closed_form(gain, FAST_POLE, band=0.05)
+    edges = loop_edges(gain, FAST_POLE, step_ps * 1e-12)
+    figures = step.figures(*edges, HOLD, step_ps * 1e-12, band=0.05)
+    assert figures["overshoot_pct"] == pytest.approx(overshoot, rel=0.02)
+    assert figures["settle_cycles"] == pytest.approx(settle, rel=0.02)
+    assert figures["peak_cycle"] == peak
+    wide = step.figures(*edges, HOLD, step_ps * 1e-12)["settle_cycles"]
+    assert wide == pytest.approx(_closed_form(gain, FAST_POLE)[2], rel=0.02)
+    assert wide < 0.7 * settle
 
 
 def test_settling_is_the_last_entry_into_the_band():
@@ -70,9 +103,13 @@ def test_settling_is_the_last_entry_into_the_band():
 
 
 def test_step_figures_refuse_garbled_edges():
-    t_div, t_ref = loop_edges(GAIN, POLE, 35)
+    t_div, t_ref = loop_edges(GAIN, POLE, 35e-12)
     with pytest.raises(step.StepError):
         step.figures(t_div, t_ref, HOLD, -35e-12)
+    with pytest.raises(step.StepError):
+        step.figures(t_div, t_ref, HOLD, 70e-12)
+    with pytest.raises(step.StepError):
+        step.figures(t_div, t_ref, HOLD, 35)
     with pytest.raises(step.StepError):
         step.figures(t_div[:-1], t_ref, HOLD, 35e-12)
     with pytest.raises(step.StepError):
@@ -84,7 +121,7 @@ def test_step_figures_refuse_garbled_edges():
     with pytest.raises(step.StepError):
         step.figures(garbled, t_ref, HOLD, 35e-12)
     with pytest.raises(step.StepError):
-        step.figures(*loop_edges(GAIN, POLE, 35, after=5), HOLD, 35e-12)
+        step.figures(*loop_edges(GAIN, POLE, 35e-12, after=5), HOLD, 35e-12)
 
 
 @pytest.mark.parametrize("model, transistor, expected", [(9.0, 10.0, 10.0), (10.0, 9.0, 100 / 9)])

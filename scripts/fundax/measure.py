@@ -8,7 +8,6 @@ import numpy as np
 BLACKMAN_HARRIS = (0.35875, 0.48829, 0.14128, 0.01168)
 PEAK_BINS = 2
 MIN_OFFSET_PERIODS = 8
-SETTLE_BAND = 0.05
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -155,46 +154,6 @@ def lock_index(errors, window=64, tolerance=1):
         if run == window:
             return index + 1
     return None
-
-
-def step_response(t_div, t_ref, step_index, step_ps):
-    """Overshoot and settling of the DIV phase after a reference phase step.
-
-    The reference edges from t_ref[step_index] on are moved by step_ps (positive is later).
-    With y_k = t_div_k - t_ref_k and y0 its mean over the cycles before the step, the
-    response is r_k = 1 + (y_k - y0) / step for k >= step_index, which is 0 while DIV has
-    not yet moved and 1 once it follows the reference fully. overshoot_pct is the largest
-    r_k above 1, in percent (0 when r never exceeds 1). settle_cycles is the number of
-    reference cycles after step_index from which r stays within 1 +- 0.05, with the
-    crossing of that band interpolated linearly between cycles.
-    """
-    t_div = _increasing(t_div, "DIV edge list")
-    t_ref = _increasing(t_ref, "REFB edge list")
-    if len(t_div) != len(t_ref):
-        raise MeasureError(f"{len(t_div)} DIV edges against {len(t_ref)} REFB edges")
-    if not 2 <= step_index < len(t_ref) - 1:
-        raise MeasureError(f"step index {step_index} leaves no cycles on one side")
-
-    # Step as seen on REFB
-    step = step_ps * 1e-12
-    period = np.mean(np.diff(t_ref[:step_index]))
-    jump = t_ref[step_index] - t_ref[step_index - 1] - period
-    if abs(jump - step) > 0.25 * abs(step):
-        raise MeasureError(f"REFB moved by {jump * 1e12:.1f} ps at the step, not {step_ps} ps")
-
-    offset = t_div - t_ref
-    response = 1 + (offset[step_index:] - offset[:step_index].mean()) / step
-
-    outside = np.nonzero(np.abs(response - 1) > SETTLE_BAND)[0]
-    if len(outside) and outside[-1] == len(response) - 1:
-        raise MeasureError("response has not settled by the end of the record")
-    settle = 0.0
-    if len(outside):
-        last = outside[-1]
-        edge = 1 + SETTLE_BAND if response[last] > 1 else 1 - SETTLE_BAND
-        settle = last + (response[last] - edge) / (response[last] - response[last + 1])
-
-    return {"overshoot_pct": max(response.max() - 1, 0.0) * 100, "settle_cycles": settle}
 
 
 def sign_ok(codes, step_index, direction):
