@@ -58,7 +58,7 @@ tuning: setup
 
 # TDC threshold-offset run, seeds 1 to 10, as the blocks bench runs it at every corner
 tdc-mismatch: setup
-	$(PYTHON) -c "from fundax import ngspice, tdc; w = 'build/tdc-mismatch/$(CORNER)'; d = ngspice.Design.standalone('$(CORNER)', w); n = tdc.characterise(d, w + '/nominal', None, *tdc.CORNER_WINDOW); r = tdc.mismatch(d, w, n); print({k: v for k, v in r.items() if k != 'runs'})"
+	$(PYTHON) -c "from fundax import ngspice, tdc; w = '$(CURDIR)/build/tdc-mismatch/$(CORNER)'; d = ngspice.Design.standalone('$(CORNER)', w); n = tdc.characterise(d, w + '/nominal', None, *tdc.CORNER_WINDOW); r = tdc.mismatch(d, w, n); print({k: v for k, v in r.items() if k != 'runs'})"
 
 clean:
 	rm -rf build
