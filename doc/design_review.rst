@@ -164,16 +164,16 @@ that carries the fix is not built yet, and the case stands in
        and the run simulated the start-up three times (two calibration runs
        and the run itself), so one corner took about an hour of CPU.
      - high
-     - The loop deck places the reference while it runs. It stops at the
-       ALIGN release, reads the first DIV edge and the DCO period, and moves
-       the reference so that the first comparison lands at the lock point
-       from this corner's TDC bench, so the start-up is simulated once. The
-       settling run and the transistor run go side by side after the preset.
-       The convergence fault is found (Newton runaway on the TDC's
-       diffusion-only nodes when REFB turns sixteen tails on within one
-       step), but its mend is held back because it moves the TDC's fast
-       threshold-offset check at ff_0p735v_125c, so both runs keep a 2 ps
-       step (``refb-timestep`` in ``signoff/pending``).
+     - The loop deck places the reference while it runs. It stops after the
+       ALIGN release, reads the second DIV edge and the DCO period, and moves
+       the reference so that the comparisons from the second REFB edge on
+       land at the lock point from this corner's TDC bench, so the start-up
+       is simulated once. The settling run and the transistor run go side by
+       side after the preset. The convergence fault was a Newton runaway on
+       the TDC's diffusion-only nodes when REFB turns sixteen tails on within
+       one step; each such node now has 1 fF, and both runs use a 5 ps
+       maximum step. The TDC's threshold-offset run moved to a 2 ps step to
+       keep its fast sweep within its bound.
      - The loop bench runs the transistor run at every corner and prints its
        CPU time and the deck's transistor count (``transistor_count``,
        ``transistor_correction``, ``lock_frequency``, ``ref_spur``).
@@ -205,12 +205,16 @@ that carries the fix is not built yet, and the case stands in
      - The TDC's threshold-offset run took 714 s a corner and ran outside CI.
      - medium
      - One transient a seed with DIV placed by a planned PWL edge list, at a
-       step of 0.4 LSB, inside the blocks bench at every corner. It checks
-       that every sense core was precharged and decided in every cycle.
+       step of 0.4 LSB. It checks that every sense core was precharged and
+       decided in every cycle. No row reads it, and at the 2 ps step that
+       the TDC's node capacitors need it costs about 13 CPU-minutes, so the
+       blocks bench runs it at tt only; ``make tdc-mismatch CORNER=...``
+       runs it at any corner.
      - ``tdc_mis_monotonic``, ``tdc_mis_dnl_max_lsb`` and the LSB spread over
-       seeds 1 to 10, printed at every corner. At tt seed 7 has a code about
-       1 ps wide (DNL -0.86 from a 0.5 ps sweep), which is listed as
-       ``tdc-matching`` in ``signoff/pending``.
+       seeds 1 to 10, printed at tt. Seed 7 there has had a code about
+       1 ps wide (DNL -0.86 from a 0.5 ps sweep without the node
+       capacitors), which is listed as ``tdc-matching`` in
+       ``signoff/pending``.
    * - DR17
      - LEGSEL counting only two of four legs leaves RELOCK scaling with a
        design leg ratio that is about 5 % off.
