@@ -4,7 +4,7 @@ CORNER ?= tt_0p70v_25c
 WIRES ?= 1x
 export PYTHONPATH := $(CURDIR)/scripts:$(CURDIR)
 
-.PHONY: all setup build loop blocks logic test pytest signoff signoff-2x lock-transistor crossings tuning tdc-mismatch clean
+.PHONY: all setup build loop blocks logic logic-cases test pytest signoff signoff-2x lock-transistor crossings tuning tdc-mismatch clean
 
 all: build
 
@@ -25,6 +25,11 @@ blocks: build
 # The logic's cocotb bench and reset test around the typical model
 logic: setup
 	$(PYTHON) scripts/fundax/benches.py logic --corner tt_0p70v_25c --wires $(WIRES)
+
+# Some of its cases around the fixed plant of the harness tests, without the block benches
+CASES ?= startups bad_n out_of_band stopped_dco enable loss_of_lock
+logic-cases:
+	$(PYTHON) -m tb.logic_cases --workdir build/logic-cases $(CASES)
 
 # Tests: unit tests, then the whole sign-off
 test: build rtl-lint

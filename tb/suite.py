@@ -21,6 +21,16 @@ def _note(text):
     print(f"# {text}", flush=True)
 
 
+def tally(records):
+    """Prints every failed check and the count line; returns the checks and the misses."""
+    checks = [record for record in records if "check" in record]
+    misses = _misses(records)
+    for record in misses:
+        _note(f"miss: {record['case']}: {record['check']} ({record['detail']})")
+    _note(f"{len(checks)} checks, {len(misses)} failed")
+    return checks, misses
+
+
 def logic(params, workdir, report):
     """Reset test, then every case around the plant; prints the logic_ figures."""
     workdir = pathlib.Path(workdir)
@@ -29,16 +39,12 @@ def logic(params, workdir, report):
         _note(f"reset: unknown {line}")
 
     records = run.simulate(params, LOGIC_CASES, workdir / "cases")
-    checks = [record for record in records if "check" in record]
-    misses = _misses(records)
     for record in records:
         if record.get("measure") in ("lock", "relock"):
             value = record["value"]
             shown = "never" if value is None else f"{value * 1e6:.3f} us"
             _note(f"{record['case']}: {record['label']} {shown}")
-    for record in misses:
-        _note(f"miss: {record['case']}: {record['check']} ({record['detail']})")
-    _note(f"{len(checks)} checks, {len(misses)} failed")
+    _, misses = tally(records)
 
     flagged = [record["value"] for record in records
                if record["case"] == "out_of_band" and record.get("measure") == "flagged"]

@@ -90,7 +90,8 @@ still needs (`refb-timestep` in `signoff/pending`). The chain bench now runs onl
 which takes about 8 CPU-minutes off every other corner's blocks bench.
 
 Other targets: `make blocks` and `make logic` (the block benches with the model, and the
-logic bench, at one corner, `CORNER=...`), `make signoff-2x` (every row with doubled wire
+logic bench, at one corner, `CORNER=...`), `make logic-cases` (named logic bench cases around
+a fixed plant, `CASES=...`), `make signoff-2x` (every row with doubled wire
 loads), `make lock-transistor` (the whole loop on transistors from a phase error to lock,
 about two hours of CPU), `make crossings` (each block's shortest bench at the crossings),
 `make tuning` (the DCO tuning table) and `make tdc-mismatch`. Runs go to `build/`, which is

@@ -66,6 +66,14 @@ A start-up that only repeats one checked elsewhere (the calibrations, and the fo
 of supply_step after the first at each N) is checked only to end in LOCKED, so a failure is
 counted once.
 
+To try a change to the logic without the block benches, `make logic-cases CASES="bad_n enable"`
+runs the named cases around the plant that the harness tests use (`tests/cases/tb_plant.json`,
+4.0 GHz at leg 1 near cap 23). It prints every failed check and the count, and it fails when a
+check failed, when no check ran, or when the run did not finish. Without CASES it runs
+startups, bad_n, out_of_band, stopped_dco, enable and loss_of_lock, which take about 6 s of
+CPU. We leave supply_step out of that list because three of its relocks settle with the fine
+code at 49 on this plant.
+
 ## Lock time
 
 The TDC error at each REFB edge is the plant's own word decoded as `tdc_decode` does (code
