@@ -45,49 +45,62 @@ def timed(label, function, *args):
     return result
 
 
-def blocks(design, workdir):
-    from fundax import chain, dco, divider, tdc
-
-    bands = timed("dco bands", dco.bands, design, workdir / "dco")
-    for name in ("dco_fmin_ghz", "dco_fmax_ghz", "dco_overlap_pct"):
-        report(name, bands[name])
-    report("dco_cap_step_mhz", bands["cap_step_hz"] / 1e6)
-    report("dco_carry_step_mhz", bands["carry_step_hz"] / 1e6)
-    report("dco_fine_span_steps", bands["fine_span_steps"])
+def _converter(design, workdir):
+    from fundax import tdc
 
     converter = timed("tdc", tdc.characterise, design, workdir / "tdc", None, *tdc.CORNER_WINDOW)
-    for name in ("lsb_ps", "offset_ps", "range_ps", "monotonic", "dnl_max_lsb", "power_mw"):
-        report(f"tdc_{name}", converter[name])
-    report("tdc_refbuf_power_mw", converter["refbuf_power_mw"])
     # No row reads the threshold-offset run, which costs about 13 CPU-minutes at the 2 ps
     # step that the sense cores' node capacitors need, so it runs at the typical corner only
     # and CI keeps inside its time. `make tdc-mismatch CORNER=...` runs it at any corner.
-    if design.corner.name == MISMATCH_CORNER:
-        matching = timed("tdc mismatch", tdc.mismatch, design, workdir / "tdc_mismatch", converter)
+    if design.corner.name != MISMATCH_CORNER:
+        print(f"# tdc mismatch: not run, held at {MISMATCH_CORNER} only", flush=True)
+        return converter, None
+    return converter, timed("tdc mismatch", tdc.mismatch, design, workdir / "tdc_mismatch", converter)
+
+
+def blocks(design, workdir):
+    from fundax import chain, dco, divider
+
+    # The TDC needs nothing from the DCO, so its runs go beside the DCO's.
+    context = multiprocessing.get_context("fork")
+    with concurrent.futures.ProcessPoolExecutor(max_workers=1, mp_context=context) as pool:
+        converting = pool.submit(_converter, design, workdir)
+
+        bands = timed("dco bands", dco.bands, design, workdir / "dco")
+        for name in ("dco_fmin_ghz", "dco_fmax_ghz", "dco_overlap_pct"):
+            report(name, bands[name])
+        report("dco_cap_step_mhz", bands["cap_step_hz"] / 1e6)
+        report("dco_carry_step_mhz", bands["carry_step_hz"] / 1e6)
+        report("dco_fine_span_steps", bands["fine_span_steps"])
+
+        # The prescaler must toggle at 1.15 times this corner's own highest DCO frequency.
+        f_top = 1.15 * bands["dco_fmax_ghz"] * 1e9
+        counts = timed("divider", divider.counts, design, workdir / "divider", f_top)
+        for name, value in counts.items():
+            report(f"div_{name}", value)
+        retime = timed("retime", divider.retime, design, workdir / "retime")
+        report("div_retime_margin_ps", retime["margin_ps"])
+
+        # The power row is held only at its own corners, and the chain costs about 8
+        # CPU-minutes, so it runs there alone. Where no band reaches 4.5 GHz the range_high
+        # row already fails, and the chain has nothing to run at.
+        if design.corner.name not in ngspice.row_corners("power"):
+            print("# chain: not run, the power row is not held at this corner", flush=True)
+        elif bands["dco_fmax_ghz"] * 1e9 < chain.F_POWER:
+            print(f"# chain: not run, the DCO tops out at {bands['dco_fmax_ghz']:.4g} GHz", flush=True)
+        else:
+            power = timed("chain", chain.power, design, workdir / "chain")
+            for name, value in power.items():
+                report(f"chain_{name}", value)
+
+        converter, matching = converting.result()
+
+    for name in ("lsb_ps", "offset_ps", "range_ps", "monotonic", "dnl_max_lsb", "power_mw"):
+        report(f"tdc_{name}", converter[name])
+    report("tdc_refbuf_power_mw", converter["refbuf_power_mw"])
+    if matching is not None:
         for name in ("monotonic", "dnl_max_lsb", "lsb_min_ps", "lsb_max_ps", "step_lsb"):
             report(f"tdc_mis_{name}", matching[name])
-    else:
-        print(f"# tdc mismatch: not run, held at {MISMATCH_CORNER} only", flush=True)
-
-    # The prescaler must toggle at 1.15 times this corner's own highest DCO frequency.
-    f_top = 1.15 * bands["dco_fmax_ghz"] * 1e9
-    counts = timed("divider", divider.counts, design, workdir / "divider", f_top)
-    for name, value in counts.items():
-        report(f"div_{name}", value)
-    retime = timed("retime", divider.retime, design, workdir / "retime")
-    report("div_retime_margin_ps", retime["margin_ps"])
-
-    # The power row is held only at its own corners, and the chain costs about 8 CPU-minutes,
-    # so it runs there alone. Where no band reaches 4.5 GHz the range_high row already fails,
-    # and the chain has nothing to run at.
-    if design.corner.name not in ngspice.row_corners("power"):
-        print("# chain: not run, the power row is not held at this corner", flush=True)
-    elif bands["dco_fmax_ghz"] * 1e9 < chain.F_POWER:
-        print(f"# chain: not run, the DCO tops out at {bands['dco_fmax_ghz']:.4g} GHz", flush=True)
-    else:
-        power = timed("chain", chain.power, design, workdir / "chain")
-        for name, value in power.items():
-            report(f"chain_{name}", value)
 
     # the model with the RTL, from this corner's figures
     params = plant(bands, converter, counts, retime)

@@ -1,7 +1,9 @@
 """DCO bench runs: one code setting, the band table, presets, the fine fit and the tuning sweep."""
 
+import concurrent.futures
 import csv
 import math
+import multiprocessing
 import pathlib
 import resource
 
@@ -19,6 +21,7 @@ SEEDS = range(1, 11)
 WINDOW_HZ = (3.5e9, 4.5e9)
 CYCLES = 4
 SEED_CYCLES = 2
+SEED_WORKERS = 3
 LOOP_CYCLES = 8
 # band ratio at tt, cap 31 over cap 0
 RATIO = 1.26
@@ -155,26 +158,31 @@ def bands(design, workdir, seeds=SEEDS):
     workdir = pathlib.Path(workdir)
     start = _cpu()
     slow, scale = _scale(design, workdir / "nominal" / "fmin")
-    ends = _ends(design, workdir / "nominal", scale=scale)
-    fast = measure(design, workdir / "nominal" / "fmax", LEGS - 1, CAP_MAX, FINE_MAX,
-                   fguess=scale * guess(LEGS - 1, CAP_MAX, FINE_MAX))
 
-    widths = [high - low for low, high in ends]
-    widest = widths.index(max(widths))
-    pair_guess = scale * guess(widest, 16, FINE_MID)
-    mid = {}
-    for cap, fine in ((15, FINE_MID), (16, FINE_MID), (15, 0), (15, FINE_MAX)):
-        mid[cap, fine] = measure(design, workdir / "nominal" / f"l{widest}c{cap}f{fine}", widest, cap,
-                                 fine, fguess=pair_guess)["f_hz"]
+    # The seeds' band ends go to a few worker processes while this one runs the
+    # nominal ones, one single-threaded ngspice each.
+    context = multiprocessing.get_context("fork")
+    with concurrent.futures.ProcessPoolExecutor(max_workers=SEED_WORKERS, mp_context=context) as pool:
+        pending = {seed: pool.submit(_ends, design, workdir / f"seed{seed}", seed, SEED_CYCLES, scale)
+                   for seed in seeds}
+        ends = _ends(design, workdir / "nominal", scale=scale)
+        fast = measure(design, workdir / "nominal" / "fmax", LEGS - 1, CAP_MAX, FINE_MAX,
+                       fguess=scale * guess(LEGS - 1, CAP_MAX, FINE_MAX))
+
+        widths = [high - low for low, high in ends]
+        widest = widths.index(max(widths))
+        pair_guess = scale * guess(widest, 16, FINE_MID)
+        mid = {}
+        for cap, fine in ((15, FINE_MID), (16, FINE_MID), (15, 0), (15, FINE_MAX)):
+            mid[cap, fine] = measure(design, workdir / "nominal" / f"l{widest}c{cap}f{fine}", widest,
+                                     cap, fine, fguess=pair_guess)["f_hz"]
+        seed_ends = {seed: future.result() for seed, future in pending.items()}
     step = widths[widest] / CAP_MAX
     carry = mid[16, FINE_MID] - mid[15, FINE_MID]
     fine_span = mid[15, FINE_MAX] - mid[15, 0]
 
     overlaps = {"nominal": band_overlap_pct(ends)}
-    seed_ends = {}
     for seed in seeds:
-        seed_ends[seed] = _ends(design, workdir / f"seed{seed}", seed=seed, cycles=SEED_CYCLES,
-                                scale=scale)
         overlaps[f"seed{seed}"] = band_overlap_pct(seed_ends[seed])
     worst_key, worst = worst_overlap(overlaps)
 
