@@ -265,7 +265,9 @@ that carries the fix is not built yet, and the case stands in
        1.38 dB of peaking over the corners on the z-domain loop
        (``doc/loop_filter.md``). The model starts from the run's own phase,
        codes and locked frequency.
-     - The transistor run prints the step's overshoot and settling cycles
-       when it settles (``tran_overshoot_pct``, ``tran_settle_cycles``) and
-       its peak cycle (``tran_peak_cycle``), and the model's replay gives
-       ``step_settle_err_pct`` and ``step_overshoot_err_pct``.
+     - The transistor run prints the step's overshoot and peak cycle once
+       the response has come back from its peak (``tran_overshoot_pct``,
+       ``tran_peak_cycle``) and its settling when it is inside the band at
+       the end of the record (``tran_settle_cycles``). The model's replay
+       gives ``step_overshoot_err_pct``, and ``step_settle_err_pct`` where
+       both responses settled.

@@ -62,19 +62,23 @@ def figures(t_div, t_ref, step_index, step_s, band=SETTLE_BAND):
     """Overshoot (percent of the step), the cycle of the peak and the settling time in cycles.
 
     Settling is the last entry into 1 +- band, interpolated linearly between cycles and
-    counted from the step. A response still outside the band at the last cycle raises.
+    counted from the step. A response outside the band at the last cycle has no settling
+    time (None), because the record ends before it. The overshoot needs the response back
+    inside the band after its peak, and a record that ends before that raises.
     """
     r = response(t_div, t_ref, step_index, step_s)
+    peak = int(np.argmax(r))
+    if not np.any(np.abs(r[peak:] - 1) <= band):
+        raise StepError("response has not come back from its peak by the end of the record")
     outside = np.nonzero(np.abs(r - 1) > band)[0]
-    if len(outside) and outside[-1] == len(r) - 1:
-        raise StepError("response has not settled by the end of the record")
     settle = 0.0
-    if len(outside):
+    if len(outside) and outside[-1] == len(r) - 1:
+        settle = None
+    elif len(outside):
         last = outside[-1]
         edge = 1 + band if r[last] > 1 else 1 - band
-        settle = last + (r[last] - edge) / (r[last] - r[last + 1])
-    peak = int(np.argmax(r))
-    return {"overshoot_pct": max(r[peak] - 1, 0.0) * 100, "peak_cycle": peak, "settle_cycles": float(settle)}
+        settle = float(last + (r[last] - edge) / (r[last] - r[last + 1]))
+    return {"overshoot_pct": max(r[peak] - 1, 0.0) * 100, "peak_cycle": peak, "settle_cycles": settle}
 
 
 def error_pct(model, reference, what):
@@ -88,11 +92,16 @@ def error_pct(model, reference, what):
 
 
 def compare(model, transistor):
-    """Settling and overshoot of the model against the transistor run, in percent of the latter."""
-    return {
-        "settle_err_pct": error_pct(model["settle_cycles"], transistor["settle_cycles"], "settling"),
-        "overshoot_err_pct": error_pct(model["overshoot_pct"], transistor["overshoot_pct"], "overshoot"),
-    }
+    """Settling and overshoot of the model against the transistor run, in percent of the latter.
+
+    Settling is compared only where both responses settled within their records.
+    """
+    result = {"overshoot_err_pct": error_pct(model["overshoot_pct"], transistor["overshoot_pct"],
+                                             "overshoot")}
+    if model["settle_cycles"] is not None and transistor["settle_cycles"] is not None:
+        result["settle_err_pct"] = error_pct(model["settle_cycles"], transistor["settle_cycles"],
+                                             "settling")
+    return result
 
 
 class Recorded:

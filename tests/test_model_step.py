@@ -102,6 +102,34 @@ def test_settling_is_the_last_entry_into_the_band():
     assert figures["overshoot_pct"] == pytest.approx(25)
 
 
+def _edges_of(r, step_s=30e-12):
+    t_ref = np.arange(HOLD + len(r)) * T_REF
+    t_ref[HOLD:] += step_s
+    t_div = t_ref - 60e-12
+    t_div[HOLD:] -= step_s * (1 - np.asarray(r))
+    return t_div, t_ref
+
+
+def test_a_response_outside_the_band_at_the_end_has_overshoot_but_no_settling():
+    r = [0, 0.5, 0.9, 1.3, 1.1, 1.0, 0.95, 1.0, 1.05, 1.25]
+    figures = step.figures(*_edges_of(r), HOLD, 30e-12)
+    assert figures["settle_cycles"] is None
+    assert figures["overshoot_pct"] == pytest.approx(30)
+    assert figures["peak_cycle"] == 3
+
+
+def test_a_record_that_ends_at_its_peak_raises():
+    with pytest.raises(step.StepError):
+        step.figures(*_edges_of([0, 0.5, 0.9, 1.1, 1.25, 1.3]), HOLD, 30e-12)
+
+
+@pytest.mark.parametrize("model_settle, transistor_settle", [(None, 12.0), (12.0, None), (None, None)])
+def test_settling_is_compared_only_where_both_settled(model_settle, transistor_settle):
+    figures = step.compare({"settle_cycles": model_settle, "overshoot_pct": 12.0},
+                           {"settle_cycles": transistor_settle, "overshoot_pct": 10.0})
+    assert figures == {"overshoot_err_pct": pytest.approx(20.0)}
+
+
 def test_step_figures_refuse_garbled_edges():
     t_div, t_ref = loop_edges(GAIN, POLE, 35e-12)
     with pytest.raises(step.StepError):

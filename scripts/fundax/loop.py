@@ -481,8 +481,11 @@ def transistor_figures(waves, params):
     except step.StepError as error:
         print(f"# tran: step response not measured: {error}", flush=True)
     else:
-        result.update(overshoot_pct=response["overshoot_pct"], peak_cycle=response["peak_cycle"],
-                      settle_cycles=response["settle_cycles"])
+        result.update(overshoot_pct=response["overshoot_pct"], peak_cycle=response["peak_cycle"])
+        if response["settle_cycles"] is None:
+            print("# tran: settling not measured: outside the band at the end of the record", flush=True)
+        else:
+            result["settle_cycles"] = response["settle_cycles"]
 
     ckr = _edges(waves, "v(ckr)")
     result["record"] = {"refb": refb, "div": div, "ckr": ckr[ckr > release], "codes": codes,
@@ -574,13 +577,17 @@ def model_step(record, tdc_check=None):
     if shown is not None:
         result["locked_kfine_mhz"] = shown / 1e6
 
-    # An unsettled response leaves its figures and the comparison out, which fails their rows.
+    # A figure that a response cannot give is left out, which fails its row.
     try:
         model = step.figures(run["div"], run["refb"], hold, step_s)
-        result.update({f"model_{name}": value for name, value in model.items()})
+        result.update({f"model_{name}": value for name, value in model.items() if value is not None})
         tran = step.figures(record["div"], record["refb"], hold, step_s)
     except step.StepError as error:
         print(f"# step: not compared: {error}", flush=True)
         return result
+    for name, figures in (("model", model), ("transistor run", tran)):
+        if figures["settle_cycles"] is None:
+            print(f"# step: settling not compared: the {name} is outside the band at the end of "
+                  f"the record", flush=True)
     result.update(step.compare(model, tran))
     return result
