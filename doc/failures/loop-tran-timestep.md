@@ -147,6 +147,12 @@ bound. The last row suggests that in the loop deck at 5 ps the TDC's transitions
 2 ps later than the bench at 2 ps puts them, a third of an LSB. That has not been measured in
 the loop deck itself, and the preset still takes the TDC's LSB and offset from a 2 ps sweep.
 
+At ff_0p735v_125c, where the 4 ps sweep had read the last transitions 4.1 ps late and held
+the capacitors back, the 2 ps sweep agrees within 1.38 ps (mean 0.22 ps). The whole
+threshold-offset run there (`make tdc-mismatch CORNER=ff_0p735v_125c`, seeds 1 to 10) is
+monotonic without bubbles, with LSBs of 6.44 to 6.62 ps, offsets of 48.8 to 51.4 ps and a worst
+DNL of 0.60 LSB at the run's 0.4 LSB step, in 521 s of CPU.
+
 The whole threshold-offset run at tt (seeds 1 to 10, as `make tdc-mismatch` runs it, with the
 new window and step) passed. Its LSB spans 6.84 to 7.03 ps and its offset 50.5 to 53.3 ps,
 every seed is monotonic without bubbles, and the worst DNL is 0.62 LSB at the run's 0.4 LSB
