@@ -37,7 +37,7 @@ class LoopFilter:
     and KI quadrupled while the gear is on.
     """
 
-    def __init__(self, gear_cycles=32, gear_kp_shift=1, gear_ki_shift=2):
+    def __init__(self, gear_cycles=64, gear_kp_shift=1, gear_ki_shift=2):
         self.gear_cycles = gear_cycles
         self.gear_kp_shift = gear_kp_shift
         self.gear_ki_shift = gear_ki_shift

@@ -15,6 +15,7 @@ module band_count
   input  logic                   start,
   input  op_t                    op,
   input  logic                   wide,
+  input  logic                   half,
   input  logic [1:0]             leg,
   input  logic [4:0]             code,
   input  logic [1:0]             tag,
@@ -52,6 +53,7 @@ module band_count
   logic [4:0] mask;
   logic [4:0] full;
   logic extra;
+  logic halved;
   logic last_window;
 
   logic window_end;
@@ -83,7 +85,7 @@ module band_count
   // window sum
   assign total = sum + {{(SUM_BITS-5){1'b0}}, delta};
   assign count = total[SUM_BITS-1] ? {COUNT_BITS{1'b1}} : total[COUNT_BITS-1:0];
-  assign window_end = busy && (position == POSITION_BITS'(COUNT_WINDOW));
+  assign window_end = busy && (position == POSITION_BITS'(halved ? COUNT_WINDOW / 2 : COUNT_WINDOW));
   assign pass = (count < TARGET);
 
   // A higher cap code is faster, so the search keeps a bit while the count is
@@ -143,6 +145,7 @@ module band_count
       found <= '0;
       mask <= '0;
       extra <= 1'b0;
+      halved <= 1'b0;
       position <= '0;
       sum <= '0;
       result_band <= '0;
@@ -161,11 +164,12 @@ module band_count
         found <= '0;
         mask <= wide ? 5'd16 : 5'd4;
         extra <= 1'b0;
+        halved <= half && (op == OP_COUNT);
         position <= '0;
         sum <= '0;
       end else if (window_end) begin
         result_band <= {band_leg, band_cap};
-        result_count <= count;
+        result_count <= halved ? {count[COUNT_BITS-2:0], 1'b0} : count;
         result_tag <= running_tag;
         result_toggle <= ~result_toggle;
         found <= found_next;

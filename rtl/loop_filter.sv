@@ -8,7 +8,7 @@
 module loop_filter
   import pll_pkg::*;
 #(
-  parameter int GEAR_CYCLES = 32,
+  parameter int GEAR_CYCLES = 64,
   parameter int GEAR_KP_SHIFT = 1,
   parameter int GEAR_KI_SHIFT = 2
 ) (

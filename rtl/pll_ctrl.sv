@@ -289,6 +289,7 @@ module pll_ctrl
     .start        (update),
     .op           (datapath.op),
     .wide         (datapath.wide),
+    .half         (datapath.half),
     .leg          (datapath.band[6:5]),
     .code         (datapath.band[4:0]),
     .tag          (datapath.tag),

@@ -93,6 +93,7 @@ package pll_pkg;
     logic [MODE_BITS-1:0] mode;
     op_t                  op;
     logic                 wide;
+    logic                 half;
     logic [1:0]           tag;
     logic [BAND_BITS-1:0] band;
     logic [CODE_BITS-1:0] fine;

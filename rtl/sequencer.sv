@@ -86,6 +86,12 @@ module sequencer
       TRACK_MODE | (MODE_BITS'(1) << MODE_ARM) | (MODE_BITS'(1) << MODE_STEP);
   localparam int TIMER_BITS = 10;
 
+  // A relock prediction this close to the bank's end moves to the next leg when
+  // there is one, because the slope is least sure far from the count and a search
+  // pinned at the end costs another count and search.
+  localparam logic signed [8:0] NEAR_BOTTOM = 9'sd3;
+  localparam logic signed [8:0] NEAR_TOP = 9'sd28;
+
   step_t step;
   logic issue;
   logic pending;
@@ -225,6 +231,7 @@ module sequencer
     result.mode = mode;
     result.op = op;
     result.wide = wide;
+    result.half = (op == OP_COUNT);
     result.tag = word_tag;
     result.band = band_value;
     result.fine = fine_value;
@@ -765,13 +772,13 @@ module sequencer
 
               // a prediction outside the bank moves one leg and counts there first
               PREDICT:
-                if (predicted > 9'sd31 && work_leg != 2'd3 && can_move) begin
+                if (predicted > NEAR_TOP && work_leg != 2'd3 && can_move) begin
                   work_count <= scaled_up;
                   work_leg <= work_leg + 1'b1;
                   moves <= moves + 1'b1;
                   moved_up <= 1'b1;
                   step <= MOVED;
-                end else if (predicted < 0 && work_leg != 2'd0 && can_move) begin
+                end else if (predicted < NEAR_BOTTOM && work_leg != 2'd0 && can_move) begin
                   work_count <= scaled_down;
                   work_leg <= work_leg - 1'b1;
                   moves <= moves + 1'b1;
@@ -782,6 +789,7 @@ module sequencer
                   tag <= tag + 1'b1;
                   command.op <= OP_SEARCH;
                   command.wide <= 1'b0;
+                  command.half <= 1'b0;
                   command.tag <= tag + 1'b1;
                   command.band <= {work_leg, narrow_base};
                   command.mode <= IDLE_MODE;
@@ -790,11 +798,11 @@ module sequencer
 
               // a prediction still beyond the bank the same way moves on at once
               MOVED:
-                if (moved_up && predicted > 9'sd31 && work_leg != 2'd3 && can_move) begin
+                if (moved_up && predicted > NEAR_TOP && work_leg != 2'd3 && can_move) begin
                   work_count <= scaled_up;
                   work_leg <= work_leg + 1'b1;
                   moves <= moves + 1'b1;
-                end else if (!moved_up && predicted < 0 && work_leg != 2'd0 && can_move) begin
+                end else if (!moved_up && predicted < NEAR_BOTTOM && work_leg != 2'd0 && can_move) begin
                   work_count <= scaled_down;
                   work_leg <= work_leg - 1'b1;
                   moves <= moves + 1'b1;
@@ -802,6 +810,7 @@ module sequencer
                   issue <= 1'b1;
                   tag <= tag + 1'b1;
                   command.op <= OP_COUNT;
+                  command.half <= 1'b1;
                   command.tag <= tag + 1'b1;
                   command.band <= {work_leg, predicted_code};
                   command.mode <= IDLE_MODE;

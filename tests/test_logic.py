@@ -220,7 +220,7 @@ def test_preset_acquire_locks_on_the_loaded_codes(system):
     after = rows["after preset"]
     assert after["state"] == 7 and after["locked"] == 1
     assert after["gain"] == 77
-    assert "geared cycles 32" in rows["output"]
+    assert "geared cycles 64" in rows["output"]
 
 
 def test_preset_resume_tracks_without_the_gear(system):

@@ -9,6 +9,7 @@ module band_count_tb;
   logic start = 1'b0;
   op_t op = OP_NONE;
   logic wide = 1'b0;
+  logic half = 1'b0;
   logic [1:0] leg = '0;
   logic [4:0] code = '0;
   logic [1:0] tag = '0;
@@ -21,7 +22,7 @@ module band_count_tb;
   logic done_toggle;
 
   band_count dut (
-    .clk, .rst_n, .cnt, .start, .op, .wide, .leg, .code, .tag, .band_load, .band_next,
+    .clk, .rst_n, .cnt, .start, .op, .wide, .half, .leg, .code, .tag, .band_load, .band_next,
     .result_band, .result_count, .result_tag, .result_toggle, .done_toggle
   );
 
