@@ -3,7 +3,8 @@
 // change from cycle to cycle, so a DCO at the target gives 224. A command counts
 // one band, the four legs at mid band, or runs a binary search of the cap code,
 // whose windows follow each other here without waiting for REFB. Every window's
-// band and count go back to REFB with the command's tag.
+// band and count go back to REFB with the command's tag. A count with half set
+// runs 16 cycles and reports twice its sum, so it reads against the same target.
 module band_count
   import pll_pkg::*;
 (

@@ -36,7 +36,10 @@ We pick the leg whose count is nearest the target and keep the ratios between ne
 legs. SEARCH runs a 5-bit binary search of the cap code in that leg, then takes the nearer of
 the two codes either side of the target. The count's residual presets the fine code through
 the carry and the slope. ALIGN holds presc23 and swallow by sync for two cycles and releases
-them on a REFB edge. ACQUIRE runs the filter with the gear until the error has stayed within
+them on a REFB edge. The first DIV edge then comes about 270 ps late (one DCO period and the
+divider's delay), which the loop pulls in with the TDC saturated. The gear doubles KP and
+quadruples KI for the first 64 cycles of the run, so that the overshoot after a pull-in of up
+to 40 cycles is still taken at the raised gains. ACQUIRE runs the filter until the error has stayed within
 ±1 LSB for 8 cycles. TRIM measures 1/g in closed loop and loads it as the gain. ACQUIRE then
 runs the 64-cycle lock window without the gear, and LOCKED arms loss of lock and the cap steps.
 
@@ -76,15 +79,20 @@ and the gear off, and lock_detect runs its window. Neither preset entry trims.
 ### Channel change
 
 An accepted NDIV write while running, or a loss of lock in LOCKED with CTRL.auto_relock set,
-enters RELOCK. The new S goes to the divider at once, and the code in use is counted for one
-window with the fine code at 32. The predicted code is the code in use plus the count's
-distance from 224 times the slope. When it lies outside 0 to 31, the count is moved to the
-next leg by that leg pair's ratio, the code is predicted again there and counted once more, and
-the prediction is corrected from that count. A 3-bit search with the same nearest-of-two
-compare then runs from four codes below the prediction. When the result pins at code 0 with
-the DCO still too fast, or at code 31 with it still too slow, the adjacent leg is counted and
-searched. A relock moves two legs at most, and a prediction that is still beyond the bank
-the same way after one move goes on to the next leg before anything is counted. The gain is
+enters RELOCK. The new S goes to the divider at once, and the code in use is counted for half
+a window (16 cycles) with the fine code at 32. The half count is doubled, so it reads against
+224 like a whole one, and its 0.9 % step is well inside the search that follows. The predicted
+code is the code in use plus the count's distance from 224 times the slope. When it lies
+within 3 codes of either end of the bank (below 3 or above 28) and there is a further leg that
+way, the count is moved to that leg by the leg pair's ratio, the code is predicted again there
+and counted once more for half a window, and the prediction is corrected from that count. We
+move early because the slope is a mid-bank average that misses by 3 to 4 codes near the ends,
+and a search pinned there costs a count and a search in the next leg. A 3-bit search with the same nearest-of-two
+compare then runs from four codes below the prediction, with whole windows. When the result
+pins at code 0 with the DCO still too fast, or at code 31 with it still too slow, the adjacent
+leg is counted and searched. A relock moves two legs at most, and a prediction that is still
+within 3 codes of the bank's end the same way after one move goes on to the next leg before
+anything is counted. The gain is
 scaled by N_old / N_new, because 1/g follows the ring's load, and by each leg ratio crossed,
 because a faster leg needs more load for the same frequency. It is also scaled for the cap
 steps taken in LOCKED since it was set, each of which shows a drift of one cap step's share of
@@ -124,16 +132,16 @@ acquisition cycles are its own and not the product's.
 |---|---|---|---|---|---|
 | bus write, crossing, ring start, CKR present | 16 | 22 | | 7 | 8 |
 | leg select, four windows | 128 | 144 | | | |
-| count of the code in use, and of a new leg | | | 64 | 208 | 162 |
+| count of the code in use, and of a new leg | | | 32 | | |
 | cap search and nearest-of-two compare | 192 | 188 | 96 | | |
-| align | 4 | 2 | 4 | 2 | 2 |
-| acquire with the gear | 100 | 26 | 100 | 82 | 78 |
+| align | 4 | 2 | 4 | | |
+| acquire with the gear | 100 | 26 | 100 | | |
 | gain trim | 64 | 86 | 0 | | |
 | lock window | 64 | 70 | 64 | | |
-| total | 568 | 538 | 328 | 299 | 250 |
+| total | 568 | 538 | 296 | 283 | 285 |
 
-The relock's counts and search share one row because they run as one RELOCK state, and so do
-its acquisition and lock window. A window takes 33 CKR cycles, since a count change is read
+The relock columns give totals only. The change from 16 to 17 moves leg in this testbench,
+whose legs are 10 % apart, because its prediction lands above code 28. A window takes 33 CKR cycles, since a count change is read
 one cycle after it happens, and every REFB round trip through the crossings costs about six
 cycles. The trim adds 3 cycles of pipeline and
 9 of division to its 64. In the same testbench every start-up from N = 14 to 18 took 528 to
