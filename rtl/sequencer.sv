@@ -377,14 +377,26 @@ module sequencer
   assign narrow_base = (predicted_code < 5'd4) ? 5'd0
                        : (predicted_code > 5'd28) ? 5'd24 : predicted_code - 5'd4;
 
-  // fine code that cancels the residual count, through the carry and the slope
+  // Fine code that cancels the residual count, through the carry and the slope.
+  // When the two neighbours were both counted, each gives an estimate of the
+  // residual, one cap step (the carry) apart, and we take their mean, which
+  // halves the error of a whole-count reading (about 10 fine codes).
   always_comb begin
-    logic signed [COUNT_BITS+1:0] residual;
-    logic signed [COUNT_BITS+CARRY_BITS+10:0] product;
-    logic signed [COUNT_BITS+CARRY_BITS+10:0] offset;
-    residual = $signed({2'b00, TARGET}) - $signed({2'b00, nearest_count});
-    product = residual * $signed({1'b0, report.carry}) * $signed({1'b0, slope});
-    offset = (product + 1024) >>> 11;
+    logic signed [COUNT_BITS+2:0] residual;
+    logic signed [COUNT_BITS+CARRY_BITS+12:0] product;
+    logic signed [COUNT_BITS+CARRY_BITS+12:0] carry_step;
+    logic signed [COUNT_BITS+CARRY_BITS+12:0] offset;
+    carry_step = $signed({{(COUNT_BITS+6){1'b0}}, report.carry, 7'd0});
+    if (pass_valid && fail_valid && fail_code == pass_code + 5'd1) begin
+      residual = $signed({2'b00, TARGET, 1'b0}) - $signed({3'b000, pass_count})
+                 - $signed({3'b000, fail_count});
+      if (!choose_pass) carry_step = -carry_step;
+    end else begin
+      residual = $signed({2'b00, TARGET, 1'b0}) - $signed({2'b00, nearest_count, 1'b0});
+      carry_step = '0;
+    end
+    product = residual * $signed({1'b0, report.carry}) * $signed({1'b0, slope}) + carry_step;
+    offset = (product + 2048) >>> 12;
     if (offset < -32) fine_preset = '0;
     else if (offset > 32) fine_preset = CODE_BITS'(FINE_CELLS);
     else fine_preset = CODE_BITS'(32 + offset);
