@@ -91,6 +91,11 @@ module sequencer
   // pinned at the end costs another count and search.
   localparam logic signed [8:0] NEAR_BOTTOM = 9'sd3;
   localparam logic signed [8:0] NEAR_TOP = 9'sd28;
+  // A prediction from a count scaled by a leg ratio also carries the ratio's error,
+  // and at the cold corners it fell 6 codes short, so it must lie further inside
+  // the bank to be counted in that leg.
+  localparam logic signed [8:0] SCALED_BOTTOM = 9'sd6;
+  localparam logic signed [8:0] SCALED_TOP = 9'sd25;
 
   step_t step;
   logic issue;
@@ -810,11 +815,11 @@ module sequencer
 
               // a prediction still beyond the bank the same way moves on at once
               MOVED:
-                if (moved_up && predicted > NEAR_TOP && work_leg != 2'd3 && can_move) begin
+                if (moved_up && predicted > SCALED_TOP && work_leg != 2'd3 && can_move) begin
                   work_count <= scaled_up;
                   work_leg <= work_leg + 1'b1;
                   moves <= moves + 1'b1;
-                end else if (!moved_up && predicted < NEAR_BOTTOM && work_leg != 2'd0 && can_move) begin
+                end else if (!moved_up && predicted < SCALED_BOTTOM && work_leg != 2'd0 && can_move) begin
                   work_count <= scaled_down;
                   work_leg <= work_leg - 1'b1;
                   moves <= moves + 1'b1;

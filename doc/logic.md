@@ -90,9 +90,10 @@ move early because the slope is a mid-bank average that misses by 3 to 4 codes n
 and a search pinned there costs a count and a search in the next leg. A 3-bit search with the same nearest-of-two
 compare then runs from four codes below the prediction, with whole windows. When the result
 pins at code 0 with the DCO still too fast, or at code 31 with it still too slow, the adjacent
-leg is counted and searched. A relock moves two legs at most, and a prediction that is still
-within 3 codes of the bank's end the same way after one move goes on to the next leg before
-anything is counted. The gain is
+leg is counted and searched. A relock moves two legs at most. A prediction made from a count
+scaled by a leg ratio also carries the ratio's error (it fell 6 codes short at the cold
+corners), so it goes on to the next leg before anything is counted when it lies within 6 codes
+of the bank's end the same way (below 6 or above 25). The gain is
 scaled by N_old / N_new, because 1/g follows the ring's load, and by each leg ratio crossed,
 because a faster leg needs more load for the same frequency. It is also scaled for the cap
 steps taken in LOCKED since it was set, each of which shows a drift of one cap step's share of
