@@ -37,8 +37,9 @@ class LoopFilter:
     and KI quadrupled while the gear is on.
     """
 
-    def __init__(self, gear_cycles=64, gear_kp_shift=1, gear_ki_shift=2):
+    def __init__(self, gear_cycles=32, long_gear_cycles=64, gear_kp_shift=1, gear_ki_shift=2):
         self.gear_cycles = gear_cycles
+        self.long_gear_cycles = long_gear_cycles
         self.gear_kp_shift = gear_kp_shift
         self.gear_ki_shift = gear_ki_shift
         self.reset()
@@ -46,15 +47,17 @@ class LoopFilter:
     def reset(self):
         self.level = (FINE_CELLS // 2) << FRACTION
         self.error_previous = 0
-        self.gear_left = 0
+        self.gear_count = self.long_gear_cycles
         self.at_low = False
         self.at_high = False
         self.fine = FINE_CELLS // 2
 
-    def geared(self, gear_enable):
-        return bool(gear_enable) and self.gear_left != 0
+    def geared(self, gear_enable, long_gear=False):
+        length = self.long_gear_cycles if long_gear else self.gear_cycles
+        return bool(gear_enable) and self.gear_count < length
 
-    def clock(self, error, *, run, gain, kp, ki, gear_enable=False, load=False, preset_fine=0):
+    def clock(self, error, *, run, gain, kp, ki, gear_enable=False, long_gear=False, load=False,
+              preset_fine=0):
         """One CKR edge with the error that tdc_decode holds; returns the fine code registered."""
         if not isinstance(error, int) or not -8 <= error <= 8:
             raise ValueError(f"error {error!r} is outside -8 to 8")
@@ -66,7 +69,7 @@ class LoopFilter:
         # PI step
         proportional = kp * (error - self.error_previous)
         integral = ki * error
-        if self.geared(gear_enable):
+        if self.geared(gear_enable, long_gear):
             proportional <<= self.gear_kp_shift
             integral <<= self.gear_ki_shift
         step = ((proportional << 5) + integral) * gain
@@ -82,16 +85,16 @@ class LoopFilter:
         if load:
             self.level = preset_fine << FRACTION
             self.error_previous = 0
-            self.gear_left = 0
+            self.gear_count = self.long_gear_cycles
             self.at_low = self.at_high = False
         elif not run:
             self.error_previous = 0
-            self.gear_left = self.gear_cycles
+            self.gear_count = 0
         else:
             self.level = level_next
             self.error_previous = error
-            if self.gear_left:
-                self.gear_left -= 1
+            if self.gear_count < self.long_gear_cycles:
+                self.gear_count += 1
             self.at_low = level_next == 0
             self.at_high = level_next == LEVEL_MAX
         self.fine = fine_next

@@ -8,7 +8,8 @@
 module loop_filter
   import pll_pkg::*;
 #(
-  parameter int GEAR_CYCLES = 64,
+  parameter int GEAR_CYCLES = 32,
+  parameter int LONG_GEAR_CYCLES = 64,
   parameter int GEAR_KP_SHIFT = 1,
   parameter int GEAR_KI_SHIFT = 2
 ) (
@@ -18,6 +19,7 @@ module loop_filter
   input  logic [CODE_BITS-1:0]         preset_fine,
   input  logic                         run,
   input  logic                         gear_enable,
+  input  logic                         long_gear,
   input  logic [GAIN_BITS-1:0]         gain,
   input  logic [KP_BITS-1:0]           kp,
   input  logic [KI_BITS-1:0]           ki,
@@ -43,7 +45,7 @@ module loop_filter
   logic [LEVEL_BITS-1:0] level;
   logic [LEVEL_BITS-1:0] level_next;
   logic signed [ERROR_BITS-1:0] error_previous;
-  logic [$clog2(GEAR_CYCLES+1)-1:0] gear_left;
+  logic [$clog2(LONG_GEAR_CYCLES+1)-1:0] gear_count;
 
   logic signed [ERROR_BITS:0] error_change;
   logic signed [KP_BITS+ERROR_BITS+1:0] proportional;
@@ -54,7 +56,10 @@ module loop_filter
   logic [LEVEL_BITS-1:0] in_range;
   logic [CODE_BITS-1:0] rounded;
 
-  assign geared = gear_enable && gear_left != 0;
+  // The length is chosen where the gear is used, because the mode word that sets
+  // long_gear arrives together with run.
+  assign geared = gear_enable && gear_count < ($bits(gear_count))'(long_gear ? LONG_GEAR_CYCLES
+                                                                            : GEAR_CYCLES);
 
   // PI step
   always_comb begin
@@ -89,22 +94,22 @@ module loop_filter
     if (!rst_n) begin
       level <= LEVEL_BITS'(FINE_CELLS / 2) << FRACTION;
       error_previous <= '0;
-      gear_left <= '0;
+      gear_count <= ($bits(gear_count))'(LONG_GEAR_CYCLES);
       at_low <= 1'b0;
       at_high <= 1'b0;
     end else if (load) begin
       level <= LEVEL_BITS'(preset_fine) << FRACTION;
       error_previous <= '0;
-      gear_left <= '0;
+      gear_count <= ($bits(gear_count))'(LONG_GEAR_CYCLES);
       at_low <= 1'b0;
       at_high <= 1'b0;
     end else if (!run) begin
       error_previous <= '0;
-      gear_left <= ($bits(gear_left))'(GEAR_CYCLES);
+      gear_count <= '0;
     end else begin
       level <= level_next;
       error_previous <= error;
-      if (gear_left != 0) gear_left <= gear_left - 1'b1;
+      if (gear_count != ($bits(gear_count))'(LONG_GEAR_CYCLES)) gear_count <= gear_count + 1'b1;
       at_low <= (level_next == '0);
       at_high <= (level_next == LEVEL_MAX);
     end

@@ -256,6 +256,7 @@ module pll_ctrl
     .preset_fine(datapath.fine),
     .run        (datapath.mode[MODE_RUN]),
     .gear_enable(datapath.mode[MODE_GEAR]),
+    .long_gear  (datapath.mode[MODE_LONG]),
     .gain       (gain),
     .kp         (datapath.kp),
     .ki         (datapath.ki),

@@ -32,7 +32,7 @@ package pll_pkg;
   } op_t;
 
   // datapath mode bits, sent from REFB to CKR
-  localparam int MODE_BITS = 7;
+  localparam int MODE_BITS = 8;
   localparam int MODE_LOAD = 0;
   localparam int MODE_RUN = 1;
   localparam int MODE_GEAR = 2;
@@ -40,6 +40,7 @@ package pll_pkg;
   localparam int MODE_ARM = 4;
   localparam int MODE_TRIM = 5;
   localparam int MODE_STEP = 6;
+  localparam int MODE_LONG = 7;
 
   // field widths
   localparam int BAND_BITS = 7;

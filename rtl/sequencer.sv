@@ -80,6 +80,11 @@ module sequencer
   localparam logic [MODE_BITS-1:0] TRACK_MODE =
       (MODE_BITS'(1) << MODE_RUN) | (MODE_BITS'(1) << MODE_DETECT);
   localparam logic [MODE_BITS-1:0] ACQUIRE_MODE = TRACK_MODE | (MODE_BITS'(1) << MODE_GEAR);
+  // An acquisition that no trim follows keeps the gear for 64 cycles, so that the
+  // overshoot after a long pull-in is still taken at the raised gains. Before a
+  // trim it stays at 32, because the trim read 1/g up to 14 % low when it began
+  // straight after the longer gear.
+  localparam logic [MODE_BITS-1:0] LONG_GEAR = MODE_BITS'(1) << MODE_LONG;
   localparam logic [MODE_BITS-1:0] TRIM_MODE =
       (MODE_BITS'(1) << MODE_RUN) | (MODE_BITS'(1) << MODE_TRIM);
   localparam logic [MODE_BITS-1:0] LOCKED_MODE =
@@ -383,16 +388,18 @@ module sequencer
                        : (predicted_code > 5'd28) ? 5'd24 : predicted_code - 5'd4;
 
   // Fine code that cancels the residual count, through the carry and the slope.
-  // When the two neighbours were both counted, each gives an estimate of the
+  // When a relock has counted both neighbours, each gives an estimate of the
   // residual, one cap step (the carry) apart, and we take their mean, which
-  // halves the error of a whole-count reading (about 10 fine codes).
+  // halves the error of a whole-count reading (about 10 fine codes). A start-up
+  // keeps the single count, since a lower preset there met the shorter gear it
+  // needs for the trim and slewed for 100 cycles (2.9 us at ss_0p665v_m40c).
   always_comb begin
     logic signed [COUNT_BITS+2:0] residual;
     logic signed [COUNT_BITS+CARRY_BITS+12:0] product;
     logic signed [COUNT_BITS+CARRY_BITS+12:0] carry_step;
     logic signed [COUNT_BITS+CARRY_BITS+12:0] offset;
     carry_step = $signed({{(COUNT_BITS+6){1'b0}}, report.carry, 7'd0});
-    if (pass_valid && fail_valid && fail_code == pass_code + 5'd1) begin
+    if (state == RELOCK && pass_valid && fail_valid && fail_code == pass_code + 5'd1) begin
       residual = $signed({2'b00, TARGET, 1'b0}) - $signed({3'b000, pass_count})
                  - $signed({3'b000, fail_count});
       if (!choose_pass) carry_step = -carry_step;
@@ -714,7 +721,8 @@ module sequencer
               step <= WAIT;
               sync <= 1'b0;
               issue <= 1'b1;
-              command.mode <= resume_entry ? TRACK_MODE : ACQUIRE_MODE;
+              command.mode <= resume_entry ? TRACK_MODE
+                              : trim_needed ? ACQUIRE_MODE : ACQUIRE_MODE | LONG_GEAR;
               command.op <= OP_NONE;
               command.kp <= kp;
               command.ki <= ki;

@@ -21,7 +21,7 @@ module datapath_tb;
   tdc_decode decode (.clk, .rst_n, .q, .error, .saturated);
 
   loop_filter filter (
-    .clk, .rst_n, .load, .preset_fine, .run, .gear_enable(gear), .gain, .kp, .ki, .error,
+    .clk, .rst_n, .load, .preset_fine, .run, .gear_enable(gear), .long_gear(1'b0), .gain, .kp, .ki, .error,
     .move(1'b0), .move_by(10'sd0), .fine_next, .level_code, .at_low, .at_high
   );
 
