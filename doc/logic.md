@@ -38,8 +38,7 @@ the two codes either side of the target. The count's residual presets the fine c
 the carry and the slope. ALIGN holds presc23 and swallow by sync for two cycles and releases
 them on a REFB edge. The first DIV edge then comes about 270 ps late (one DCO period and the
 divider's delay), which the loop pulls in with the TDC saturated. The gear doubles KP and
-quadruples KI for the first 64 cycles of the run, so that the overshoot after a pull-in of up
-to 40 cycles is still taken at the raised gains. ACQUIRE runs the filter until the error has stayed within
+quadruples KI for the first 32 cycles of the run. ACQUIRE runs the filter until the error has stayed within
 ±1 LSB for 8 cycles. TRIM measures 1/g in closed loop and loads it as the gain. ACQUIRE then
 runs the 64-cycle lock window without the gear, and LOCKED arms loss of lock and the cap steps.
 
@@ -100,6 +99,16 @@ steps taken in LOCKED since it was set, each of which shows a drift of one cap s
 the frequency (the slope's 224th part, about 0.8 %), so a trim made before a supply or
 temperature change still gives the right gain after it. ALIGN and ACQUIRE with the gear
 follow, without a trim.
+
+The fine preset of a relock takes both neighbours of the nearest-of-two compare when they are
+adjacent codes. Each count gives its own estimate of the residual, one carry apart, and the
+mean halves the error of a whole count, which is about 10 fine codes. A fine preset that low
+makes the pull-in after ALIGN last up to 40 cycles, and a 32-cycle gear then ends just before
+the overshoot, which saturates the TDC the other way and is slewed back at the normal gains
+for up to 200 cycles. An acquisition that no trim follows (a relock or a preset acquire)
+therefore keeps the gear for 64 cycles, which the mode word's MODE_LONG bit selects. A start-up
+keeps the 32-cycle gear and the single-count preset, because the trim read 1/g up to 14 % low
+when it began straight after the longer gear.
 
 An NDIV write during START, LEGSEL or SEARCH of a start-up restarts the start-up with the new
 N, since the slope and ratios are not known yet.
