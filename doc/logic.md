@@ -148,7 +148,7 @@ acquisition cycles are its own and not the product's.
 | acquire with the gear | 100 | 26 | 100 | | |
 | gain trim | 64 | 86 | 0 | | |
 | lock window | 64 | 70 | 64 | | |
-| total | 568 | 538 | 296 | 283 | 285 |
+| total | 568 | 538 | 296 | 290 | 286 |
 
 The relock columns give totals only. The change from 16 to 17 moves leg in this testbench,
 whose legs are 10 % apart, because its prediction lands above code 28. A window takes 33 CKR cycles, since a count change is read
