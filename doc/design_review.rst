@@ -139,7 +139,7 @@ that carries the fix is not built yet, and the case stands in
        of its window, the fine code saturates, and with loss of lock armed
        only in LOCKED the PLL waits forever, neither locked nor failed.
      - high
-     - RELOCK counts the code in use for 32 cycles and predicts from that
+     - RELOCK counts the code in use for 16 cycles and predicts from that
        count; it times out at 492 cycles and retries once with the full
        sequence under its own 852-cycle timeout, and only then enters
        CALFAIL (cause lock timeout).

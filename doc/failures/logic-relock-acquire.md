@@ -58,7 +58,7 @@ so RELOCK took 140 to 211 cycles. The raised fine preset helps only while the la
 edge outweighs the preset's own error, and that lateness differs by corner, so it was not
 kept.
 
-With the 64-cycle gear in start-ups as well, the trim read 1/g 11 to 14 % low in three
+With the 64-cycle gear in start-ups as well, the trim read 1/g 10 to 14 % low in three
 start-ups at ff_0p735v_125c and three at ss_0p665v_125c (none before). Letting TRIM wait until
 the gear had ended left one at each of those corners. The long gear is therefore used only
 where no trim follows. The two-count fine preset was then also tried in start-ups, but there
