@@ -72,7 +72,13 @@ RELOCK counts over half windows, moves leg when a prediction lies within 3 codes
 bank's end (6 for a prediction from a scaled count), presets the fine code from both
 neighbours of the compare, and acquires with the gear for 64 cycles. The worst relock at the
 saved plants is 1.20 to 1.34 us, and the 64-cycle window after the last error outside ±1 LSB
-is part of it. What is left is mostly the pull-in of the late first DIV edge. Starting the
-divider one DCO period early after ALIGN would remove most of it, but that changes the
-divider and the loop decks that place the reference after the release. The signoff run must
-confirm the figure on refitted plants.
+is part of it. What is left is mostly the pull-in of the late first DIV edge.
+
+We also tried a swallow count one lower for the reference cycle after a relock's release, so
+that the first compared DIV edge comes one DCO period earlier (N = 15 to 18 only). The mean
+acquisition after ALIGN fell from 43 to 30 cycles at tt, but the worst relocks came to 1.341,
+1.194, 1.322, 1.340 and 1.205 us at the five plants. The divider start phase moves the
+lateness over a whole DCO period, so a fixed period of advance leaves some phases as far
+early as others were late. The fast pull-ins also left the integrator a fraction of a code
+off when the gear ended, and the error then wandered to +2 LSB for 11 cycles. It was not
+kept. The signoff run must confirm the figures on refitted plants.
