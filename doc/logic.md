@@ -225,8 +225,8 @@ there, because the preset entries never count.
 ## Checks
 
 `make rtl-lint` runs Verilator with `-Wall`, builds the design in Icarus and synthesises it with
-Yosys (`synth -top pll_ctrl`), which must leave no latch. The generic netlist has 13,376 cells,
-of which 1,379 are flip-flops, and the sequencer's multipliers are more than half of it.
+Yosys (`synth -top pll_ctrl`), which must leave no latch. The generic netlist has 13,676 cells,
+of which 1,387 are flip-flops, and the sequencer's multipliers are more than half of it.
 `tests/test_logic.py` runs the Icarus testbenches of `band_count`, `regs`, `watchdog` and the
 whole of `pll_ctrl` around the behavioural plant: start-up at N = 14 and 18, the trim at 0.4
 and 3.2 times the plant's loop gain, three channel changes, preset acquire and preset resume,
