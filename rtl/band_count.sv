@@ -3,7 +3,8 @@
 // change from cycle to cycle, so a DCO at the target gives 224. A command counts
 // one band, the four legs at mid band, or runs a binary search of the cap code,
 // whose windows follow each other here without waiting for REFB. Every window's
-// band and count go back to REFB with the command's tag.
+// band and count go back to REFB with the command's tag. A count with half set
+// runs 16 cycles and reports twice its sum, so it reads against the same target.
 module band_count
   import pll_pkg::*;
 (
@@ -15,6 +16,7 @@ module band_count
   input  logic                   start,
   input  op_t                    op,
   input  logic                   wide,
+  input  logic                   half,
   input  logic [1:0]             leg,
   input  logic [4:0]             code,
   input  logic [1:0]             tag,
@@ -52,6 +54,7 @@ module band_count
   logic [4:0] mask;
   logic [4:0] full;
   logic extra;
+  logic halved;
   logic last_window;
 
   logic window_end;
@@ -83,7 +86,7 @@ module band_count
   // window sum
   assign total = sum + {{(SUM_BITS-5){1'b0}}, delta};
   assign count = total[SUM_BITS-1] ? {COUNT_BITS{1'b1}} : total[COUNT_BITS-1:0];
-  assign window_end = busy && (position == POSITION_BITS'(COUNT_WINDOW));
+  assign window_end = busy && (position == POSITION_BITS'(halved ? COUNT_WINDOW / 2 : COUNT_WINDOW));
   assign pass = (count < TARGET);
 
   // A higher cap code is faster, so the search keeps a bit while the count is
@@ -143,6 +146,7 @@ module band_count
       found <= '0;
       mask <= '0;
       extra <= 1'b0;
+      halved <= 1'b0;
       position <= '0;
       sum <= '0;
       result_band <= '0;
@@ -161,11 +165,12 @@ module band_count
         found <= '0;
         mask <= wide ? 5'd16 : 5'd4;
         extra <= 1'b0;
+        halved <= half && (op == OP_COUNT);
         position <= '0;
         sum <= '0;
       end else if (window_end) begin
         result_band <= {band_leg, band_cap};
-        result_count <= count;
+        result_count <= halved ? {count[COUNT_BITS-2:0], 1'b0} : count;
         result_tag <= running_tag;
         result_toggle <= ~result_toggle;
         found <= found_next;

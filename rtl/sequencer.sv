@@ -80,11 +80,27 @@ module sequencer
   localparam logic [MODE_BITS-1:0] TRACK_MODE =
       (MODE_BITS'(1) << MODE_RUN) | (MODE_BITS'(1) << MODE_DETECT);
   localparam logic [MODE_BITS-1:0] ACQUIRE_MODE = TRACK_MODE | (MODE_BITS'(1) << MODE_GEAR);
+  // An acquisition that no trim follows keeps the gear for 64 cycles, so that the
+  // overshoot after a long pull-in is still taken at the raised gains. Before a
+  // trim it stays at 32, because the trim read 1/g up to 14 % low when it began
+  // straight after the longer gear.
+  localparam logic [MODE_BITS-1:0] LONG_GEAR = MODE_BITS'(1) << MODE_LONG;
   localparam logic [MODE_BITS-1:0] TRIM_MODE =
       (MODE_BITS'(1) << MODE_RUN) | (MODE_BITS'(1) << MODE_TRIM);
   localparam logic [MODE_BITS-1:0] LOCKED_MODE =
       TRACK_MODE | (MODE_BITS'(1) << MODE_ARM) | (MODE_BITS'(1) << MODE_STEP);
   localparam int TIMER_BITS = 10;
+
+  // A relock prediction this close to the bank's end moves to the next leg when
+  // there is one, because the slope is least sure far from the count and a search
+  // pinned at the end costs another count and search.
+  localparam logic signed [8:0] NEAR_BOTTOM = 9'sd3;
+  localparam logic signed [8:0] NEAR_TOP = 9'sd28;
+  // A prediction from a count scaled by a leg ratio also carries the ratio's error,
+  // and at the cold corners it fell 6 codes short, so it must lie further inside
+  // the bank to be counted in that leg.
+  localparam logic signed [8:0] SCALED_BOTTOM = 9'sd6;
+  localparam logic signed [8:0] SCALED_TOP = 9'sd25;
 
   step_t step;
   logic issue;
@@ -225,6 +241,7 @@ module sequencer
     result.mode = mode;
     result.op = op;
     result.wide = wide;
+    result.half = (op == OP_COUNT);
     result.tag = word_tag;
     result.band = band_value;
     result.fine = fine_value;
@@ -370,14 +387,28 @@ module sequencer
   assign narrow_base = (predicted_code < 5'd4) ? 5'd0
                        : (predicted_code > 5'd28) ? 5'd24 : predicted_code - 5'd4;
 
-  // fine code that cancels the residual count, through the carry and the slope
+  // Fine code that cancels the residual count, through the carry and the slope.
+  // When a relock has counted both neighbours, each gives an estimate of the
+  // residual, one cap step (the carry) apart, and we take their mean, which
+  // halves the error of a whole-count reading (about 10 fine codes). A start-up
+  // keeps the single count, since a lower preset there met the shorter gear it
+  // needs for the trim and slewed for 100 cycles (2.9 us at ss_0p665v_m40c).
   always_comb begin
-    logic signed [COUNT_BITS+1:0] residual;
-    logic signed [COUNT_BITS+CARRY_BITS+10:0] product;
-    logic signed [COUNT_BITS+CARRY_BITS+10:0] offset;
-    residual = $signed({2'b00, TARGET}) - $signed({2'b00, nearest_count});
-    product = residual * $signed({1'b0, report.carry}) * $signed({1'b0, slope});
-    offset = (product + 1024) >>> 11;
+    logic signed [COUNT_BITS+2:0] residual;
+    logic signed [COUNT_BITS+CARRY_BITS+12:0] product;
+    logic signed [COUNT_BITS+CARRY_BITS+12:0] carry_step;
+    logic signed [COUNT_BITS+CARRY_BITS+12:0] offset;
+    carry_step = $signed({{(COUNT_BITS+6){1'b0}}, report.carry, 7'd0});
+    if (state == RELOCK && pass_valid && fail_valid && fail_code == pass_code + 5'd1) begin
+      residual = $signed({2'b00, TARGET, 1'b0}) - $signed({3'b000, pass_count})
+                 - $signed({3'b000, fail_count});
+      if (!choose_pass) carry_step = -carry_step;
+    end else begin
+      residual = $signed({2'b00, TARGET, 1'b0}) - $signed({2'b00, nearest_count, 1'b0});
+      carry_step = '0;
+    end
+    product = residual * $signed({1'b0, report.carry}) * $signed({1'b0, slope}) + carry_step;
+    offset = (product + 2048) >>> 12;
     if (offset < -32) fine_preset = '0;
     else if (offset > 32) fine_preset = CODE_BITS'(FINE_CELLS);
     else fine_preset = CODE_BITS'(32 + offset);
@@ -690,7 +721,8 @@ module sequencer
               step <= WAIT;
               sync <= 1'b0;
               issue <= 1'b1;
-              command.mode <= resume_entry ? TRACK_MODE : ACQUIRE_MODE;
+              command.mode <= resume_entry ? TRACK_MODE
+                              : trim_needed ? ACQUIRE_MODE : ACQUIRE_MODE | LONG_GEAR;
               command.op <= OP_NONE;
               command.kp <= kp;
               command.ki <= ki;
@@ -765,13 +797,13 @@ module sequencer
 
               // a prediction outside the bank moves one leg and counts there first
               PREDICT:
-                if (predicted > 9'sd31 && work_leg != 2'd3 && can_move) begin
+                if (predicted > NEAR_TOP && work_leg != 2'd3 && can_move) begin
                   work_count <= scaled_up;
                   work_leg <= work_leg + 1'b1;
                   moves <= moves + 1'b1;
                   moved_up <= 1'b1;
                   step <= MOVED;
-                end else if (predicted < 0 && work_leg != 2'd0 && can_move) begin
+                end else if (predicted < NEAR_BOTTOM && work_leg != 2'd0 && can_move) begin
                   work_count <= scaled_down;
                   work_leg <= work_leg - 1'b1;
                   moves <= moves + 1'b1;
@@ -782,6 +814,7 @@ module sequencer
                   tag <= tag + 1'b1;
                   command.op <= OP_SEARCH;
                   command.wide <= 1'b0;
+                  command.half <= 1'b0;
                   command.tag <= tag + 1'b1;
                   command.band <= {work_leg, narrow_base};
                   command.mode <= IDLE_MODE;
@@ -790,11 +823,11 @@ module sequencer
 
               // a prediction still beyond the bank the same way moves on at once
               MOVED:
-                if (moved_up && predicted > 9'sd31 && work_leg != 2'd3 && can_move) begin
+                if (moved_up && predicted > SCALED_TOP && work_leg != 2'd3 && can_move) begin
                   work_count <= scaled_up;
                   work_leg <= work_leg + 1'b1;
                   moves <= moves + 1'b1;
-                end else if (!moved_up && predicted < 0 && work_leg != 2'd0 && can_move) begin
+                end else if (!moved_up && predicted < SCALED_BOTTOM && work_leg != 2'd0 && can_move) begin
                   work_count <= scaled_down;
                   work_leg <= work_leg - 1'b1;
                   moves <= moves + 1'b1;
@@ -802,6 +835,7 @@ module sequencer
                   issue <= 1'b1;
                   tag <= tag + 1'b1;
                   command.op <= OP_COUNT;
+                  command.half <= 1'b1;
                   command.tag <= tag + 1'b1;
                   command.band <= {work_leg, predicted_code};
                   command.mode <= IDLE_MODE;
