@@ -173,7 +173,7 @@ def synthetic(offset):
                 divider=False, **kwargs):
         f = dco.guess(leg, cap, dco.FINE_MID) + KFINE * (fine - dco.FINE_MID)
         if max_step:
-            assert divider and max_step == dco.MAX_STEP and cycles == dco.LOOP_CYCLES
+            assert divider and max_step == dco.PRESET_MAX_STEP and cycles == dco.LOOP_CYCLES
             f *= 1 + offset
         return {"f_hz": f, "dco_w": 2e-3, "outbuf_w": 1e-4, "divbuf_w": 1e-5, "cpu_s": 0.0}
     return measure

@@ -8,7 +8,7 @@ import pathlib
 import resource
 
 from fundax import ngspice
-from fundax.loop import MAX_STEP
+from fundax.loop import PRESET_MAX_STEP
 
 BENCH = "benches/dco.sp"
 FIGURES = ("dco_freq", "dco_power", "outbuf_power", "divbuf_power", "stopped_level")
@@ -222,7 +222,7 @@ def _guessed_band(leg, scale):
     return scale * guess(leg, 0, FINE_MID), scale * guess(leg, CAP_MAX, FINE_MID)
 
 
-def preset(design, workdir, f_target, table=None, max_step=MAX_STEP):
+def preset(design, workdir, f_target, table=None, max_step=PRESET_MAX_STEP):
     """Codes nearest f_target with fine near mid-code, the local fine gain and cap step.
 
     The leg is the one that puts f_target nearest the middle of its band, from table

@@ -56,6 +56,10 @@ T_ENABLE = 6e-9
 # checks the transistor reference path at MAX_STEP.
 MAX_STEP = 5e-12
 STANDIN_MAX_STEP = 1e-12
+# The DCO bench's ring matches the loop deck's at 5 ps only when the bench runs at 2 ps.
+# The deck's steps near the ring's edges are set by truncation error among many switching
+# nodes, and a preset measured at 5 ps put the loop 5 to 9 fine codes off lock.
+PRESET_MAX_STEP = 2e-12
 # The deck reads the release from the sequencer and must see it by this cycle. The
 # presets reach the logic over its register bus, which takes about a dozen cycles
 # before the ring is enabled.

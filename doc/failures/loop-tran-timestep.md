@@ -169,12 +169,15 @@ cycles, and averaged 3.9999 GHz over the last five. After the release the TDC er
 same deck run to 12 ns (start-up, the first REFB edges and the ring's start) also passed at
 5 ps at the four other corners.
 
-`loop.MAX_STEP` is now 5 ps, so the settling run, the transistor run and `dco.preset` all
-use it. The preset has to be measured again at 5 ps, because the step alone moves the ring
-by several fine codes (see "DCO preset read the ring slow against the loop deck"). The code
-needs no change for that, since the preset takes `MAX_STEP` as its default, but a preset
-kept from a 2 ps run is stale. Note that `dco.measure` repeats a run that aborts at two thirds
-of the step, so a preset run that aborted at 5 ps would be measured at 3.3 ps without notice.
+`loop.MAX_STEP` is now 5 ps for the settling run and the transistor run. The preset was
+first measured at 5 ps as well, on the idea that the step alone moves the ring by several
+fine codes. That was wrong for the loop deck. At ss_0p665v_125c the 5 ps preset (fine 25)
+started in lock but drifted to +5 LSB over the 16 locked cycles while the fine code walked
+down to 20, and the model's replay put the ring 7.4 MHz above the preset bench's 4.0004 GHz.
+At tt the 5 ps preset gave fine 43 against 34 at 2 ps, and the 2 ps preset had held lock in
+the 5 ps deck above. In the loop deck many nodes switch, so truncation error sets the steps
+near the ring's edges and the 5 ps ceiling rarely applies. `dco.preset` therefore keeps a
+2 ps step (`loop.PRESET_MAX_STEP`).
 
 ## Still open
 
