@@ -32,7 +32,10 @@ that carries the fix is not built yet, and the case stands in
        start-ups at N = 14 to 18 from 16 divider start phases around this
        corner's model (``model_lock_us``), and the logic bench checks that
        each settled fine code lies within 16 to 48. The fine code ends at 49
-       to 50 in three R2-1 start-ups (``logic_bench`` in ``signoff/pending``).
+       and 50 in two R2-1 start-ups (``logic_bench`` in ``signoff/pending``),
+       and the model's start-ups at N = 14 at ff_0p735v_m40c and some of its
+       relocks at the 125 C corners end at 49 to 52; the model reports them
+       as misses, and no row reads them.
    * - DR2
      - After the search the DIV phase is arbitrary; with a short DIV pulse
        half the start phases slipped cycles, and lock took far longer than
@@ -130,8 +133,8 @@ that carries the fix is not built yet, and the case stands in
      - RELOCK predicts the band from the search's counts within the leg that
        LEGSEL measured for the new N, and verifies with a 3-bit search.
      - ``model_relock_us`` over the 20 ordered pairs and 4 start phases at
-       every corner; it misses 1.5 us at most corners (``relock_time`` in
-       ``signoff/pending``).
+       every corner: 1.21 to 1.36 us in the signoff run of commit 5b872da,
+       against 1.5 us.
    * - R2-1
      - After start-up at 0.665 V the supply rises to 0.735 V and the ring
        runs about 10 % faster. A channel change predicted from the start-up
@@ -145,8 +148,9 @@ that carries the fix is not built yet, and the case stands in
        CALFAIL (cause lock timeout).
      - The logic bench's ``supply_step`` case: start-up on the typical table
        10 % slow, then every ordered channel change on it 10 % fast. Every
-       change ends in LOCKED, but several take over 1.5 us (``logic_bench``
-       and ``relock-drift`` in ``signoff/pending``).
+       change ends in LOCKED within 1.5 us in the signoff run of commit
+       5b872da. Two start-ups on the slow table leave the fine code at 49
+       and 50 (``logic_bench`` in ``signoff/pending``).
    * - R2-2
      - After a preset start (no LEGSEL or SEARCH), a channel change has no
        search counts or leg ratio to predict from; a full search takes
@@ -155,9 +159,8 @@ that carries the fix is not built yet, and the case stands in
      - SLOPE and LEGRATIO0 to 2 are readable after calibration and loaded
        with BAND, FINE and GAIN in preset mode.
      - The logic bench's ``preset_change`` case, and half of the relocks
-       behind ``model_relock_us`` start from a preset resume. The change
-       from 14 to 18 after a preset acquire is over 1.5 us
-       (``relock-after-preset`` in ``signoff/pending``).
+       behind ``model_relock_us`` start from a preset resume. All of them
+       relock within 1.5 us in the signoff run of commit 5b872da.
    * - DR13
      - The transistor run never entered CI. With a maximum step above 2 ps
        the transistor deck stopped with "timestep too small" on REFB edges,

@@ -69,17 +69,17 @@ the same run.
 | cap step, widest band (average / 15 to 16 carry) | 38.6 / 48.4 MHz | schematic, blocks bench (DCO) |
 | fine span in average cap steps | 3.12 | schematic, blocks bench (DCO) |
 | fine LSB at 4.0 / 4.5 GHz | 1.43 / 1.63 MHz | schematic, loop preset and chain bench |
-| TDC LSB / offset (code 7 to 8) / range | 6.94 / 59.4 / 104 ps | schematic, blocks bench (TDC) |
+| TDC LSB / offset (code 7 to 8) / range | 6.93 / 53.4 / 104 ps | schematic, blocks bench (TDC) |
 | TDC worst DNL, monotonic | 0.16 LSB, yes | schematic, blocks bench (TDC) |
-| TDC over seeds 1 to 10: LSB, worst DNL, monotonic | 6.88 to 7.43 ps, 1.00 LSB, yes | schematic, blocks bench (TDC threshold-offset run, 0.4 LSB steps) |
+| TDC over seeds 1 to 10: LSB, worst DNL, monotonic | 6.84 to 7.03 ps, 0.62 LSB, yes | schematic, blocks bench (TDC threshold-offset run, 0.4 LSB steps) |
 | divider, N = 14 to 18 at 1.15 times the DCO's top (6.67 GHz) | exact | schematic, blocks bench (divider) |
 | DIV duty over N = 14 to 18 | 43.7 to 53.6 % | schematic, blocks bench (divider) |
 | retiming margin, cnt change to CKR edge | 168.6 ps | schematic, blocks bench (retime) |
-| power of the analog chain at 4.5 GHz | 2.57 mW | schematic, blocks bench (chain) |
-| lock time from reset, worst of 5 channels and 16 start phases | 2.27 us | model with the RTL, blocks bench |
-| relock time, worst of 20 pairs and 4 start phases | 1.74 us (limit 1.5, not met) | model with the RTL, blocks bench |
-| bandwidth after trim, 5 start-ups and 20 changes | 8.05 to 9.23 MHz | model, z-domain at the RTL's codes and GAIN |
-| peaking, as above | 1.34 dB | model, as above |
+| power of the analog chain at 4.5 GHz | 2.58 mW | schematic, blocks bench (chain) |
+| lock time from reset, worst of 5 channels and 16 start phases | 2.26 us | model with the RTL, blocks bench |
+| relock time, worst of 20 pairs and 4 start phases | 1.22 us | model with the RTL, blocks bench |
+| bandwidth after trim, 5 start-ups and 20 changes | 7.79 to 9.11 MHz | model, z-domain at the RTL's codes and GAIN |
+| peaking, as above | 1.37 dB | model, as above |
 
 The loop bench's figures at 4.0 GHz (settling run, transistor run and the model's replay of
 its phase step) are not given for this design yet, because its signoff run did not finish
@@ -94,8 +94,8 @@ the loop bench. The whole loop on transistors from a
 | DCO with its codebufs | 2.41 mW |
 | output buffer into 50 fF | 0.135 mW |
 | divbuf, prescaler and swallow counter | 0.018 mW |
-| TDC, refbuf and retiming flop | 0.010 mW |
-| total | 2.57 mW |
+| TDC, refbuf and retiming flop | 0.020 mW |
+| total | 2.58 mW |
 
 These come from the chain bench (schematic) at cap and fine codes for 4.51 GHz.
 
