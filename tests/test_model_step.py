@@ -217,6 +217,15 @@ def test_model_step_leaves_out_what_did_not_settle():
     assert figures["model_locked_codes_agree"] == HOLD
 
 
+def test_model_step_leaves_out_a_comparison_that_cannot_be_made(monkeypatch):
+    def refuse(model, transistor):
+        raise step.StepError("overshoot of the transistor run is 0, so no share of it can be taken")
+    monkeypatch.setattr(step, "compare", refuse)
+    figures = loop.model_step(_run(4.0e9 + 0.3 * KFINE, 41e-12))
+    assert "settle_err_pct" not in figures and "overshoot_err_pct" not in figures
+    assert figures["model_locked_codes_agree"] == HOLD
+
+
 def test_model_start_counts_the_ckr_edges_before_the_first_comparison():
     assert loop.model_start(_run(4.0e9, 41e-12), 0.0).run_from == loop.RUN_EDGE - 1
     assert loop.model_start(_run(4.0e9, 41e-12, early=1), 0.0).run_from == loop.RUN_EDGE - 2

@@ -593,5 +593,8 @@ def model_step(record, tdc_check=None):
         if figures["settle_cycles"] is None:
             print(f"# step: settling not compared: the {name} is outside the band at the end of "
                   f"the record", flush=True)
-    result.update(step.compare(model, tran))
+    try:
+        result.update(step.compare(model, tran))
+    except step.StepError as error:
+        print(f"# step: not compared: {error}", flush=True)
     return result
