@@ -187,11 +187,16 @@ that carries the fix is not built yet, and the case stands in
      - medium
      - The maximum step was the cause: trap at the bench's 5 ps step ran the
        ring about 0.2 % slower than at the loop deck's 2 ps. ``dco.preset``
-       now sets the fine code from runs at the loop deck's maximum step, with
-       en through a codebuf and divbuf driving the running divider.
+       sets the fine code from runs at 2 ps, with en through a codebuf and
+       divbuf driving the running divider. With the loop deck at 5 ps this
+       holds lock at tt and ff_0p735v_125c, but at the two slow corners the
+       deck's ring runs 0.12 to 0.16 % below the preset and the run drifts 3
+       to 5 LSB before the step (``transistor_correction`` in
+       ``signoff/pending``, ``doc/failures/loop-preset-drift.md``).
      - The transistor run fails when its first comparison reads more than
-       1 LSB from code 8 (``tran_start_lsb``), and prints the largest error
-       over its 16 locked cycles (``tran_hold_error_max_lsb``).
+       1 LSB from code 8 (``tran_start_lsb``; 0 at every corner in the
+       signoff run of commit 5b872da), and prints the largest error over its
+       16 locked cycles (``tran_hold_error_max_lsb``).
    * - DR15
      - At ss_0p665v_125c the ring topped out at 4.31 GHz, so 4.5 GHz was out
        of reach; the range was 1.89:1 at tt.

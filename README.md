@@ -28,45 +28,54 @@ reference cycle.
 
 ## Results
 
-The figures below are at the typical corner `tt_0p70v_25c`, from the bench and run named
-beside each. The block and model figures come from the last signoff run (`make test`), and
-the logic rows from `signoff sim` of the logic bench, because that run's logic bench lacked its
-cell list. The loop bench of that run did not finish, so the loop rows carry no figure from
-this design yet. "Schematic" means
-transistors in ngspice on the ASAP7 BSIM-CMG models; "model" means the edge-by-edge loop
-model in `model/` driven around the RTL, fitted to the block benches of the same run. The
-limits are the specification's. Every corner is tabulated in `doc/figures.md`. Rows not
-yet met, and parts not built yet, are listed in `signoff/pending`, which CI prints.
+The figures below are at the typical corner `tt_0p70v_25c`, from the signoff run of commit
+5b872da (`.ci/run` in a fresh clone with an empty HOME), from the bench named beside each.
+"Schematic" means transistors in ngspice on the ASAP7 BSIM-CMG models; "model" means the
+edge-by-edge loop model in `model/` driven around the RTL, fitted to the block benches of the
+same run. The limits are the specification's. Every corner is tabulated in
+`doc/figures.md`, generated from the same run. Rows not yet met, and parts not built yet,
+are listed in `signoff/pending`, which CI prints.
 
 | row | limit | figure at tt | source and run |
 |---|---|---|---|
 | range_low | at most 3.5 GHz | 2.886 GHz | schematic, blocks bench (DCO) |
 | range_high | at least 4.5 GHz | 5.803 GHz | schematic, blocks bench (DCO) |
 | band_overlap | at least 20 % | 31.62 % (worst of nominal and seeds 1 to 10) | schematic, blocks bench (DCO) |
-| power | at most 30 mW | 2.573 mW at 4.5 GHz | schematic, blocks bench (chain) |
-| lock_typical, lock | 1 | not measured | settling run: behavioural DCO and dividers, transistor TDC, rtflop and refbuf |
-| transistor_count | 1 | not measured | schematic, transistor run (1,355 transistors) |
-| transistor_correction | 1 | not measured | schematic, transistor run |
-| lock_frequency | 3.996 to 4.004 GHz | not measured | schematic, transistor run |
-| ref_spur | at most -33 dBc | not measured | schematic, transistor run |
-| model_settling | at most 20 % | not measured | model against the transistor run |
-| model_overshoot | at most 20 % | not measured | model against the transistor run |
-| bandwidth_low, bandwidth_high | 6 to 10 MHz | 8.052 to 9.234 MHz | model, after trim, 5 start-ups and 20 channel changes |
-| peaking | at most 1.5 dB | 1.341 dB | model, as above |
-| lock_time | at most 3 us | 2.27 us | model with the RTL, 5 channels, 16 start phases each |
-| relock_time | at most 1.5 us | 1.744 us (not met) | model with the RTL, 20 ordered pairs, 4 start phases each |
-| logic_bench | 0 failures | 5 (not met) | logic bench (`signoff sim`), cocotb around the typical model |
-| logic_out_of_band | 1 | 1 | logic bench (`signoff sim`) |
-| logic_reset | 0 | 0 | Icarus reset test, in the logic bench (`signoff sim`) |
+| power | at most 30 mW | 2.583 mW at 4.5 GHz | schematic, blocks bench (chain) |
+| lock_typical, lock | 1 | 1 (69 cycles from the first comparison) | settling run: behavioural DCO and dividers, transistor TDC, rtflop and refbuf |
+| transistor_count | 1 | 1 | schematic, transistor run (1,355 transistors) |
+| transistor_correction | 1 | 1 | schematic, transistor run |
+| lock_frequency | 3.996 to 4.004 GHz | 3.99926 GHz | schematic, transistor run, 16 locked cycles |
+| ref_spur | at most -33 dBc | -71.1 dBc | schematic, transistor run |
+| model_settling | at most 20 % | 1.5 % (7.42 against 7.54 cycles) | model against the transistor run's 5 LSB step |
+| model_overshoot | at most 20 % | 5.9 % (14.5 against 13.7 %) | model against the transistor run's 5 LSB step |
+| bandwidth_low, bandwidth_high | 6 to 10 MHz | 7.789 to 9.108 MHz | model, after trim, 5 start-ups and 20 channel changes |
+| peaking | at most 1.5 dB | 1.368 dB | model, as above |
+| lock_time | at most 3 us | 2.258 us | model with the RTL, 5 channels, 16 start phases each |
+| relock_time | at most 1.5 us | 1.215 us | model with the RTL, 20 ordered pairs, 4 start phases each |
+| logic_bench | 0 failures | 2 (not met) | logic bench, cocotb around the typical model |
+| logic_out_of_band | 1 | 1 | logic bench |
+| logic_reset | 0 | 0 | Icarus reset test, in the logic bench |
 | jitter | at most 5 ps rms | pending | estimate from ISF and .noise, not made yet |
 | flow rows | | pending | the logic has not been through the OpenROAD flow |
 
+At the other corners the same run met every row above except these. The transistor runs at
+ss_0p665v_125c, ss_0p665v_m40c and ff_0p735v_m40c drifted 3, 5 and 3 LSB off lock over their
+16 locked cycles, because the fine preset sits 2 to 5 codes from the loop deck's ring
+(`doc/failures/loop-preset-drift.md`). So `transistor_correction` missed at the two slow
+corners, and the model's step could not be compared at ss_0p665v_m40c and ff_0p735v_m40c. In
+that run the loop bench at ss_0p665v_m40c also stopped on that comparison instead of printing
+its other figures; the code now leaves the comparison out and reports it, and the figures read
+back from that run's record meet the lock, count, frequency and spur rows. The relock time
+is 1.21 to 1.36 us over the corners.
+
 The whole loop on transistors from a 30 ps phase error locked at tt in 69 reference cycles
-from the first comparison (`make lock-transistor`, 6,558 s of CPU,
-`doc/results/lock_transistor.md`). Each block's shortest bench meets its rows at the four
-crossings of the corners' ranges (`make crossings`, `doc/results/crossings.md`). No area is
-given, because nothing analog is drawn on ASAP7 and the logic has not been through the flow.
-The datasheet (`doc/datasheet.md`) carries the block figures and their runs.
+from the first comparison (`make lock-transistor` at commit 20b0ccc with a 2 ps step,
+6,558 s of CPU, `doc/results/lock_transistor.md`). Each block's shortest bench meets its
+rows at the four crossings of the corners' ranges (`make crossings`,
+`doc/results/crossings.md`). No area is given, because nothing analog is drawn on ASAP7 and
+the logic has not been through the flow. The datasheet (`doc/datasheet.md`) carries the
+block figures and their runs.
 
 ## Getting started
 
@@ -82,12 +91,14 @@ them).
 | `make loop` | the main job: builds the logic for ngspice and runs the closed loop at tt, the settling run beside the transistor run (about an hour of CPU for the transistor run), then the model's replay of its phase step, printing their figures |
 | `make test` | the tests: lint of the logic, the unit tests, then `signoff run signoff/fundax.toml` on every corner, each bench's CPU time and the pending list |
 
-`make test` is far over its aim of 30 minutes on 8 cores. The run that made this table
-started its ff loop benches only after 45 minutes of block benches, and those were still
-running at 80 minutes, so it would have ended near the 120-minute limit. The transistor runs
-set its length: each takes about an hour of CPU at the 2 ps maximum step that the loop deck
-still needs (`refb-timestep` in `signoff/pending`). The chain bench now runs only at tt,
-which takes about 8 CPU-minutes off every other corner's blocks bench.
+`make test` took 95 minutes on 8 cores in the run above, against an aim of 30, and so stays
+inside the 120-minute limit with little to spare. The loop benches set its length. Each
+takes 59 to 87 CPU-minutes a corner (transistor run 43 to 71, settling run about 10, preset
+about 6), against budgets of 70 and 50, and the slowest is ff_0p735v_m40c. The blocks bench
+takes 17 to 19 CPU-minutes a corner and 35 at tt, where the chain and the TDC threshold-offset
+run are held, against 15; it runs the TDC and the DCO's seeds beside its other runs, so the
+loop benches of the last two corners start after about 15 minutes. The logic bench takes
+18 CPU-minutes.
 
 Other targets: `make blocks` and `make logic` (the block benches with the model, and the
 logic bench, at one corner, `CORNER=...`), `make logic-cases` (named logic bench cases around
@@ -108,5 +119,5 @@ never committed.
 | `tb/` | the cocotb bench of the logic around the model, and the Icarus reset test |
 | `scripts/fundax/` | bench runners and measurements (Python) |
 | `signoff/` | the sign-off configuration, the locked limits copy, the pending list |
-| `tests/` | unit tests of the measurements (`tests/cases/` holds their inputs) |
+| `tests/` | unit tests (`tests/cases/` holds their inputs, `tests/faults/` the planted test bugs) |
 | `doc/` | datasheet, design review table, loop-filter notes, design failure notes |

@@ -58,9 +58,9 @@ the corner's spread.
 
 ## Performance at the typical corner
 
-Every figure below comes from the signoff run of this commit at tt_0p70v_25c, from the
-bench and run named. The figures at every corner are in `doc/figures.md`, generated from
-the same run.
+Every figure below comes from the signoff run of commit 5b872da at tt_0p70v_25c, from
+the bench and run named. The figures at every corner are in `doc/figures.md`, generated
+from the same run.
 
 | figure | value | source and run |
 |---|---|---|
@@ -81,11 +81,20 @@ the same run.
 | bandwidth after trim, 5 start-ups and 20 changes | 7.79 to 9.11 MHz | model, z-domain at the RTL's codes and GAIN |
 | peaking, as above | 1.37 dB | model, as above |
 
-The loop bench's figures at 4.0 GHz (settling run, transistor run and the model's replay of
-its phase step) are not given for this design yet, because its signoff run did not finish
-the loop bench. The whole loop on transistors from a
-30 ps phase error at tt locked 69 reference cycles after the first comparison
-(`doc/results/lock_transistor.md`, 6,558 s of CPU).
+The loop at 4.0 GHz, from the loop bench of the same run at tt:
+
+| figure | value | source and run |
+|---|---|---|
+| settling run from a 30 ps phase error: first TDC error, lock | +4 LSB, 69 cycles from the first comparison | settling run: behavioural DCO and dividers, transistor TDC, rtflop and refbuf |
+| transistor run: preset codes (leg, cap, fine) | 1, 23, 34 | schematic, DCO bench at 2 ps with the loop deck's loads |
+| transistor run: first comparison, largest error over 16 locked cycles | 0 LSB, 1 LSB | schematic, transistor run (1,355 transistors, 5 ps maximum step) |
+| output frequency over the 16 locked cycles, spur at 250 MHz | 3.99926 GHz, -71.1 dBc | schematic, transistor run |
+| response to a 5 LSB reference step: overshoot, peak cycle, settling into 20 % | 13.7 %, 30, 7.5 cycles | schematic, transistor run |
+| the same step in the model: overshoot, settling | 14.5 %, 7.4 cycles | model, started from the run's own DIV phase, codes and locked frequency |
+
+The whole loop on transistors from a 30 ps phase error at tt locked 69 reference cycles
+after the first comparison (`doc/results/lock_transistor.md`, an earlier run at a 2 ps step,
+6,558 s of CPU).
 
 ### Power at 4.5 GHz, tt
 
@@ -111,6 +120,6 @@ made.
 ## Not yet characterised
 
 Every row that is open, with its reason, is in `signoff/pending`. The main gaps are the
-relock time (1.4 to 1.8 us in the model against 1.5), the logic bench's remaining misses,
-the jitter estimate, the doubled-wire run, junction areas on the devices, the logic's flow
-and area.
+transistor run's fine preset at the slow corners, the search's tie-break that leaves some
+fine codes at 49 to 52, the jitter estimate, the doubled-wire run, junction areas on the
+devices, the logic's flow and area.

@@ -124,63 +124,41 @@ name the worst case of each figure and every check that failed.
 
 ## Results at tt
 
-The runs in this section and the next were made with KI reset to 10. KI now resets to 16, the
-value chosen on the z-domain loop, and the signoff run's figures at that value are in
-`doc/figures.md`.
-
-`make logic` (the logic bench at tt outside signoff) was run once end to end on the RTL and
-model merged here. The plant's DCO table came within 0.083 % of the band sweep, with
-start_cycles 1, a DIV delay of 66.3 ps, a CKR delay of 37.9 ps and a TDC LSB of 6.94 ps.
+These figures come from the signoff run of commit 5b872da. Its plant's DCO table came within
+0.083 % of the band sweep, with start_cycles 1, a DIV delay of 66.3 ps, a CKR delay of
+37.9 ps and a TDC LSB of 6.93 ps.
 
 | figure | value | limit |
 |---|---|---|
-| logic_failures | 12 of 498 checks | 0 |
+| logic_failures | 2 of 498 checks | 0 |
 | logic_out_of_band_flagged | 1 | 1 |
 | logic_reset_unknowns | 0 | 0 |
 
-Every start-up locked, in 2.21 to 2.33 us, and every in-band channel ended in LOCKED in every
-case, with lol low wherever it had to be. The out-of-band start-up, the stopped ring, bad NDIV
-values, en, loss of lock, the drift and the preset read-back passed every check. The misses
-are listed below, and they stay in the bench.
+Every start-up and every relock ended in LOCKED within its budget, with lol low wherever it
+had to be. The two misses stay in the bench.
 
 | case | miss | value |
 |---|---|---|
-| relock_pairs | 14 to 18 within 1.5 us | 1.511 us |
-| relock_pairs | 17 to 18 within 1.5 us | 1.674 us |
-| preset_change | 14 to 18 after preset acquire within 1.5 us | 1.874 us |
-| supply_step | 15 to 14, 16 to 14, 16 to 15, 17 to 15, 18 to 14 and 18 to 16 within 1.5 us | 1.534 to 1.769 us |
-| supply_step | fine code within 16 to 48 after the start-ups at 14 and 16 on the slow ring, and after 16 to 14 | 49 to 50 |
+| supply_step | fine code within 16 to 48 after the start-up at N = 14 on the slow ring | 49 |
+| supply_step | fine code within 16 to 48 after the start-up at N = 16 on the slow ring | 50 |
 
-The relock misses come from the acquisition after ALIGN at the register's reset KI, and the
-fine-code misses from the search's tie-break, as the failure notes "Relocks miss 1.5 us in the
-acquisition that follows ALIGN" and "The nearest-of-two compare breaks a tie toward the farther
-code" explain. The run took 1,164 s of
-CPU on one thread: 707 s for the DCO band sweep, 241 s for the TDC, 114 s for the divider,
-75 s for the retiming bench and 26 s for the reset test and all cases.
+Both come from the search's tie-break, as the failure note "The nearest-of-two compare breaks
+a tie toward the farther code" explains. The bench took 1,098 s of CPU on one thread, nearly
+all of it in the block benches that fit the plant.
 
 ## Model figures at every corner
 
-`make blocks` was run once end to end at tt with the model at the end, in 2,145 s of CPU, of
-which the model took 37 s. At the other four corners only the benches that the plant needs
-(the DCO band sweep, the TDC, the divider counts and the retiming bench) were run by hand,
-through the same functions, and the plant went through `tb.suite.model` as in the blocks
-bench. The table holds the figures from the harness as it stands, which reads each locked
-setting once. An earlier version of the relock runs, which also read STATUS after each
-start-up and so wrote NDIV a few cycles later, gave 1.84 us for model_relock_us at tt, because
-the relock time depends on where the write falls in the DCO cycle.
+From the blocks bench of the same run:
 
 | corner | model_lock_us | model_relock_us | model_bw_min_mhz | model_bw_max_mhz | model_peaking_db |
 |---|---|---|---|---|---|
-| tt 0.70 V 25 C | 2.41 | 1.75 | 7.62 | 8.51 | 0.89 |
-| ss 0.665 V 125 C | 2.65 | 1.87 | 6.91 | 8.56 | 0.94 |
-| ss 0.665 V -40 C | 2.68 | 1.72 | 7.10 | 8.42 | 0.92 |
-| ff 0.735 V -40 C | 2.59 | 1.92 | 6.94 | 8.15 | 0.94 |
-| ff 0.735 V 125 C | 2.66 | 1.77 | 6.91 | 8.46 | 0.94 |
+| tt 0.70 V 25 C | 2.26 | 1.22 | 7.79 | 9.11 | 1.37 |
+| ss 0.665 V 125 C | 2.42 | 1.21 | 7.83 | 8.98 | 1.36 |
+| ss 0.665 V -40 C | 2.38 | 1.30 | 7.62 | 9.40 | 1.39 |
+| ff 0.735 V -40 C | 2.39 | 1.36 | 7.77 | 9.27 | 1.37 |
+| ff 0.735 V 125 C | 2.34 | 1.23 | 7.59 | 9.25 | 1.39 |
 
-Lock time, bandwidth and peaking meet the specification at every corner. The relock row
-misses at every corner, from the slow acquisition after ALIGN described in the failure note
-on relocks. Of the 80 changes, 8 miss it at tt, 7 and 4 at the slow corners, 35 at ff -40 C
-and 12 at ff 125 C. At ff -40 C the start-up at N = 14 also leaves the fine code at 49 at
-every start phase, and at ss 125 C and ff 125 C some changes into N = 16 and 17 in leg 3
-leave it at 50 to 52, as in the failure note on the search's tie-break. Each corner's model
-part took 36 to 39 s of CPU.
+Every row meets the specification at every corner. The model still reports fine codes of 49
+to 52 after some searches: at ff -40 C after the start-up at N = 14 at every start phase,
+and at the two 125 C corners after a few relocks into leg 3. No row reads these, and they are
+listed as `search-tie` in `signoff/pending`. Each corner's model part took 32 to 34 s of CPU.

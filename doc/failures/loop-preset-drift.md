@@ -1,0 +1,45 @@
+# Transistor run drifts off lock over its 16 locked cycles
+
+The transistor run starts through preset resume with the DCO bench's preset codes and must
+hold lock for 16 cycles before the 5 LSB reference step. The first comparison now lands at
+the lock point at every corner (see "Transistor run at ss_0p665v_125c started 5 LSB from
+lock"), but the ring in the loop deck does not run at the frequency that the preset bench
+measured, so the loop spends the locked cycles pulling the fine code, and at
+ss_0p665v_125c the step meets a loop that is still moving.
+
+## Attempts
+
+| attempt | preset bench step | loop deck step | corner | preset fine | ring in the deck against the bench | TDC error over the 16 cycles | result |
+|---|---|---|---|---|---|---|---|
+| 1 | 2 ps | 2 ps | ss_0p665v_m40c, tt | 21, 34 | within 1 code | 0 to +1 | held lock (signoff run of commit 3a526db) |
+| 2 | 5 ps | 5 ps | ss_0p665v_125c | 25 | +7.4 MHz (+0.18 %) | 0 to +5 | rows met, lock not held (`make loop`, commit fc6fca7) |
+| 2 | 5 ps | 5 ps | tt | 43 | +11.4 MHz | 0 to +8 (TDC end) | lock_frequency missed at 4.0051 GHz (`make loop`, commit fc6fca7) |
+| 3 | 2 ps | 5 ps | ss_0p665v_125c | 17 | -4.7 MHz (-0.12 %) | 0 to -3 | transistor_correction missed (signoff run of commit 5b872da) |
+| 3 | 2 ps | 5 ps | ss_0p665v_m40c | 21 | -6.5 MHz (-0.16 %) | 0 to -5 | transistor_correction missed, no overshoot to compare (same run) |
+| 3 | 2 ps | 5 ps | ff_0p735v_m40c | 25 | +2.3 MHz | 0 to +3 | rows met, but the step's response had not come back from its peak, so nothing was compared (same run) |
+| 3 | 2 ps | 5 ps | tt | 34 | -1.9 MHz | 0 to -1 | held lock, every row met (same run) |
+| 3 | 2 ps | 5 ps | ff_0p735v_125c | 16 | -0.4 MHz | 0 to -1 | held lock, every row met (same run) |
+
+The ring's frequency in the deck comes from the model's replay, which takes it from the
+run's own DIV edges over the locked cycles (`step_model_f_preset_ghz`). In the third
+attempt the model repeated the transistor run's fine codes cycle for cycle, so the loop
+itself behaves as designed; only the starting code is off.
+
+At ss_0p665v_125c in attempt 3 the fine code first stepped down at the step, as it should,
+but the loop was still raising it to make up the 3 codes, so over the 32 cycles after the step the code sat
+above its mean before the step and `sign_ok` read 0.
+
+## Cause
+
+With trap the ring's frequency depends on the time step by a few tenths of a percent, and
+the loop deck's steps are not the preset bench's. In the deck the maximum step is 5 ps, but
+the TDC, the logic's bridges and the reference add breakpoints that the bench does not
+have. Neither a 2 ps nor a 5 ps bench reproduces the deck's ring within the one or two fine
+codes that 16 cycles at the loop's normal gains can pull in.
+
+## Still open
+
+The preset has to come from the ring as the loop deck runs it. Options for the next attempt
+are a tighter truncation tolerance in the loop deck, so that its ring is the same at any
+step, or a fine preset taken from the DCO period that the deck already reads after the
+release, written through the register bus before the locked cycles begin.
