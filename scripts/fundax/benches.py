@@ -3,7 +3,6 @@
 
 import argparse
 import concurrent.futures
-import multiprocessing
 import os
 import pathlib
 import sys
@@ -62,8 +61,7 @@ def blocks(design, workdir):
     from fundax import chain, dco, divider
 
     # The TDC needs nothing from the DCO, so its runs go beside the DCO's.
-    context = multiprocessing.get_context("fork")
-    with concurrent.futures.ProcessPoolExecutor(max_workers=1, mp_context=context) as pool:
+    with ngspice.workers(1) as pool:
         converting = pool.submit(_converter, design, workdir)
 
         bands = timed("dco bands", dco.bands, design, workdir / "dco")
@@ -144,8 +142,7 @@ def loop(design, workdir):
 
     # The two runs share nothing but the preset, so they go side by side, one
     # single-threaded ngspice each, and the bench takes as long as the longer one.
-    context = multiprocessing.get_context("fork")
-    with concurrent.futures.ProcessPoolExecutor(max_workers=2, mp_context=context) as pool:
+    with ngspice.workers(2) as pool:
         settle = pool.submit(timed, "settling run", lowered, closed.settle, design, workdir / "settle", preset)
         tran = pool.submit(timed, "transistor run", closed.transistor, design, workdir / "tran", preset)
         concurrent.futures.wait([settle, tran])

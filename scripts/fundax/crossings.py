@@ -2,9 +2,7 @@
 """Each block's shortest bench at the crossings of the specification's ranges, outside CI."""
 
 import argparse
-import concurrent.futures
 import json
-import multiprocessing
 import os
 import pathlib
 import subprocess
@@ -114,8 +112,7 @@ def main():
     if args.table_only:
         results = json.loads((workdir / "crossings.json").read_text())
     else:
-        context = multiprocessing.get_context("fork")
-        with concurrent.futures.ProcessPoolExecutor(args.jobs, mp_context=context) as pool:
+        with ngspice.workers(args.jobs) as pool:
             results = dict(pool.map(run, CROSSINGS, [workdir] * len(CROSSINGS)))
         commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
                                 cwd=ngspice.ROOT).stdout.strip() or "unknown"

@@ -1,9 +1,7 @@
 """DCO bench runs: one code setting, the band table, presets, the fine fit and the tuning sweep."""
 
-import concurrent.futures
 import csv
 import math
-import multiprocessing
 import pathlib
 import resource
 
@@ -161,8 +159,7 @@ def bands(design, workdir, seeds=SEEDS):
 
     # The seeds' band ends go to a few worker processes while this one runs the
     # nominal ones, one single-threaded ngspice each.
-    context = multiprocessing.get_context("fork")
-    with concurrent.futures.ProcessPoolExecutor(max_workers=SEED_WORKERS, mp_context=context) as pool:
+    with ngspice.workers(SEED_WORKERS) as pool:
         pending = {seed: pool.submit(_ends, design, workdir / f"seed{seed}", seed, SEED_CYCLES, scale)
                    for seed in seeds}
         ends = _ends(design, workdir / "nominal", scale=scale)

@@ -30,9 +30,7 @@ def collect(run_folder):
             values = ngspice.parse_measures(text)
             values = {name: value for name, value in values.items() if not name.startswith("signoff_")}
             if values:
-                values.update(cpu_seconds(text))
-            if values:
-                found.setdefault(bench, {})[log.parent.name] = values
+                found.setdefault(bench, {})[log.parent.name] = {**values, **cpu_seconds(text)}
     if not found:
         raise SystemExit(f"no bench figures under {run_folder}/spec")
     return found

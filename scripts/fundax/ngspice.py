@@ -1,6 +1,8 @@
 """ngspice runs at one corner, inside signoff or standalone."""
 
+import concurrent.futures
 import dataclasses
+import multiprocessing
 import os
 import pathlib
 import re
@@ -28,6 +30,12 @@ FATAL = [
         r"cannot open", r"can't find", r"fatal",
     )
 ]
+
+
+def workers(count):
+    """A pool of count forked processes, each to run its own single-threaded ngspice."""
+    return concurrent.futures.ProcessPoolExecutor(max_workers=count,
+                                                  mp_context=multiprocessing.get_context("fork"))
 
 
 class SimError(RuntimeError):

@@ -1,10 +1,8 @@
 """Preset codes and fitted block figures for the loop runs at one corner."""
 
-import concurrent.futures
-import multiprocessing
 import pathlib
 
-from fundax import dco, divider, tdc
+from fundax import dco, divider, ngspice, tdc
 
 F_LOCK = 4.0e9
 DIVIDE = 16
@@ -23,8 +21,7 @@ def loop_preset(design, workdir, f_target=F_LOCK):
     single-threaded ngspice each, and the loop runs start sooner.
     """
     workdir = pathlib.Path(workdir)
-    context = multiprocessing.get_context("fork")
-    with concurrent.futures.ProcessPoolExecutor(max_workers=2, mp_context=context) as pool:
+    with ngspice.workers(2) as pool:
         # the loop needs the TDC's step and offset, not its power run
         sweep = pool.submit(tdc.sweep, design, workdir / "tdc", *tdc.CORNER_WINDOW)
         codes, count = _codes_and_count(design, workdir, f_target)
