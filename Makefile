@@ -4,7 +4,7 @@ CORNER ?= tt_0p70v_25c
 WIRES ?= 1x
 export PYTHONPATH := $(CURDIR)/scripts:$(CURDIR)
 
-.PHONY: all setup build loop blocks logic logic-cases test pytest signoff signoff-2x lock-transistor crossings tuning tdc-mismatch clean
+.PHONY: all setup build loop blocks logic logic-cases test pytest signoff signoff-2x wires-table lock-transistor crossings tuning tdc-mismatch clean
 
 all: build
 
@@ -46,9 +46,16 @@ pytest: setup
 signoff: build
 	signoff run signoff/fundax.toml
 
-# Every row again with doubled wire loads; results are recorded, failures too
+# Every row again with doubled wire loads, kept apart from the 1x run; failures are recorded
+# too, so the run's verdict does not stop the copy
 signoff-2x: build
-	signoff run signoff/fundax.toml -D wires=2x
+	-signoff run signoff/fundax.toml -D wires=2x
+	rm -rf build/signoff-2x && cp -r build/signoff/fundax build/signoff-2x
+
+# The 1x and 2x figures side by side: make wires-table SINGLE=<1x run folder> RUN=<commit>
+wires-table:
+	$(PYTHON) scripts/fundax/wires.py $(SINGLE) build/signoff-2x --single-run "the signoff run of commit $(RUN)" \
+	  --double-run "make signoff-2x on commit $(RUN)" --output doc/results/wires_2x.md
 
 # Whole loop on transistors from a phase error to lock (long; outside CI)
 lock-transistor: build

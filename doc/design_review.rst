@@ -117,7 +117,10 @@ that carries the fix is not built yet, and the case stands in
        2 MHz fine LSB gives about 1.1 ps.
      - medium
      - Budget carried at 1.1 ps; dither of the kept fraction is the lever.
-     - Pending: the model's jitter terms and their unit test.
+     - ``tests/test_model_noise.py`` reads the DCO quantisation term back at
+       1.12 ps for a 2 MHz step with the nominal gains (1.09 ps within 10 %
+       asked); the blocks bench prints ``model_jitter_ps`` at both slow corners
+       with every source apart.
    * - DR11
      - CKR sampled ``cnt`` on the PCLK edge that changes it.
      - medium

@@ -109,3 +109,4 @@ def model(params, workdir, report):
     # an unstable setting has no peak to print, so the row is failed outright
     report("model_peaking_db", 99.0 if unstable else peak["peaking"])
     report("model_settings", len(settings))
+    return stable

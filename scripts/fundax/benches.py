@@ -3,6 +3,7 @@
 
 import argparse
 import concurrent.futures
+import dataclasses
 import os
 import pathlib
 import sys
@@ -17,6 +18,8 @@ from tb import suite  # noqa: E402
 
 
 MISMATCH_CORNER = "tt_0p70v_25c"
+JITTER_N = 18
+EDGES = ("refbuf", "divider", "tdc")
 
 
 def report(name, value):
@@ -100,9 +103,72 @@ def blocks(design, workdir):
         for name in ("monotonic", "dnl_max_lsb", "lsb_min_ps", "lsb_max_ps", "step_lsb"):
             report(f"tdc_mis_{name}", matching[name])
 
-    # the model with the RTL, from this corner's figures
+    # the model with the RTL, from this corner's figures, and beside it the noise sources
+    # where the jitter row is held
     params = plant(bands, converter, counts, retime)
-    timed("model with the RTL", suite.model, params, workdir / "model", report)
+    if design.corner.name not in ngspice.row_corners("jitter"):
+        timed("model with the RTL", suite.model, params, workdir / "model", report)
+        print("# jitter: not run, the jitter row is not held at this corner", flush=True)
+        return
+    with ngspice.workers(1) as pool:
+        sourcing = pool.submit(timed, "noise sources", noise_sources, design, workdir, params)
+        settings = timed("model with the RTL", suite.model, params, workdir / "model", report)
+        dco_noise, edges = sourcing.result()
+    jitter(params, settings, dco_noise, edges, workdir)
+
+
+def noise_sources(design, workdir, params):
+    """The DCO's phase noise near 4.5 GHz and the edges' thermal timing noise."""
+    from fundax import dconoise, edgenoise
+    from model import channels
+
+    codes = channels.codes(params.dco, JITTER_N)
+    dco_noise = timed("dco noise", dconoise.estimate, design, workdir / "dco_noise", *codes)
+    dco_noise["codes"] = codes
+    edges = timed("edge noise", edgenoise.estimate, design, workdir / "edge_noise")
+    return dco_noise, edges
+
+
+def jitter(params, settings, dco_noise, edges, workdir):
+    """Integrated jitter at N = 18 over every locked setting the model met there; the worst."""
+    import json
+
+    from model import noise, zdomain
+
+    leg, cap, fine = dco_noise["codes"]
+    print(f"# jitter: DCO noise at leg {leg}, cap {cap}, fine {fine}, "
+          f"{dco_noise['f_hz'] / 1e9:.4f} GHz: L(1 MHz) {dconoise_dbc(dco_noise, 1e6):.1f} dBc/Hz, "
+          f"L(100 kHz) {dconoise_dbc(dco_noise, 1e5):.1f} dBc/Hz (estimated from ISF and .noise)",
+          flush=True)
+    sources = {}
+    loops = {}
+    for setting in settings:
+        if setting["n"] != JITTER_N:
+            continue
+        kp, ki = zdomain.gains(setting["kp"], setting["ki"], setting["loop_gain"])
+        loops[setting["label"]] = noise.Loop(kp, ki, setting["late"], JITTER_N)
+        sources[setting["label"]] = noise.Sources(
+            dco_noise["thermal"], dco_noise["flicker"], params.tdc.lsb,
+            params.dco.fine_gain(setting["leg"], setting["cap"], setting["fine"]),
+            {name: edges[name] for name in EDGES})
+    figures = {label: noise.jitter(loops[label], sources[label]) for label in loops}
+    label, worst = noise.worst(figures)
+    print(f"# jitter: worst of {len(figures)} settings at N = {JITTER_N}: {label}", flush=True)
+    for name, value in worst.items():
+        print(f"# jitter {name}: {value * 1e12:.3f} ps", flush=True)
+    report("model_jitter_ps", worst["total"] * 1e12)
+
+    # kept for the phase-noise plot of this corner
+    record = {"label": label, "loop": dataclasses.asdict(loops[label]),
+              "sources": dataclasses.asdict(sources[label]), "jitter_s": worst,
+              "dco_noise": {key: dco_noise[key] for key in ("f_hz", "thermal", "flicker")}}
+    (workdir / "jitter.json").write_text(json.dumps(record, indent=1))
+
+
+def dconoise_dbc(dco_noise, offset):
+    from fundax import dconoise
+
+    return dconoise.phase_noise_dbc(dco_noise, offset)
 
 
 def plant(bands, converter, counts, retime):

@@ -86,6 +86,32 @@ share `late` of a cycle by which CKR follows REFB. `model.zdomain` gives the clo
 transfer functions for the jitter estimate (`transfers`): reference or TDC phase to DIV phase
 (H), DCO phase to DIV phase (1 - H), and fine-code error to DIV phase.
 
+## Noise
+
+`model.noise` gives the locked loop's output phase noise source by source and integrates it
+from 10 kHz to 100 MHz at 4.5 GHz. Each source enters where it acts and goes through the
+z-domain transfer of that point.
+
+| source | enters as | transfer |
+|---|---|---|
+| DCO (thermal and flicker) | `a / f^2 + b / f^3`, from the DCO's impulse sensitivity and .noise | 1 - H |
+| reference | -120 dBc/Hz at 1 kHz falling 10 dB a decade to a -150 dBc/Hz floor, times N^2 | H |
+| TDC quantisation | white timing noise of LSB / sqrt(12) a comparison | H |
+| refbuf, divider and TDC thermal noise | white timing noise a comparison, from .noise at the switching points | H |
+| DCO quantisation | white fine-code error of 1 / sqrt(12) LSB, each LSB moving DIV by N * Kfine / f^2 a cycle | code to DIV phase |
+
+Timing noise of rms sigma, taken once a reference cycle, has the single-sided density
+`2 sigma^2 / f_ref`. With the nominal gains (KP 17, KI 16, loop gain 1) a 2 MHz fine step at
+4.5 GHz gives 1.12 ps and a 10 ps TDC step 0.92 ps, which the unit tests hold. ngspice's
+devices are silent in transient, so the DCO and edge terms are estimates from impulse
+sensitivity and .noise, and so is the total.
+
+The blocks bench works out the jitter for every locked setting at N = 18 that the model's
+start-ups and relocks reach, each with its own trimmed gain and codes, and prints the worst
+as `model_jitter_ps`, with every source's part beside it. It keeps that setting in
+`jitter.json` in its run folder, from which `scripts/fundax/noiseplot.py` draws the phase
+noise by source.
+
 ## Interface
 
 A bench drives the plant once a reference cycle, in the order in which the logic's flops
