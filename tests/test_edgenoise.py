@@ -18,7 +18,9 @@ CASES = ROOT / "tests" / "cases" / "edgenoise"
 PS = 1e-12
 
 # one_pole.txt: two stage devices with thermal plateaus 2e-16 and 1e-16 V^2/Hz and 1/f parts
-# of the same size at 10 MHz, one outside device at 5e-15, every part rolled off by one pole
+# of the same size at 10 MHz, one outside device at 5e-15, every part rolled off by one pole.
+# The first device also has gate shot noise with a 30 kHz pole far above its plateau, which
+# must be left out, and a resistor has a 4e-19 plateau.
 POLE = 5e9
 PLATEAU = 3e-16
 FLICKER_AT_10MHZ = 3e-16
@@ -69,8 +71,21 @@ def test_only_the_named_devices_count():
         edgenoise.integrate(frequency, both)[0] ** 2 * 2 / 3, rel=1e-3)
 
 
-@pytest.mark.parametrize("name", ["missing_flicker.txt", "garbled.txt", "short_row.txt",
-                                  "no_fall.txt", "absent.txt"])
+def test_resistor_thermal_noise():
+    columns = edgenoise.read_columns(CASES / "one_pole.txt")
+    frequency, thermal, _ = edgenoise.stage_spectra(columns, ("rsource",))
+    sigma, _ = edgenoise.integrate(frequency, thermal)
+    assert sigma == pytest.approx(math.sqrt(4e-19 * POLE * math.pi / 2), rel=5e-3)
+
+
+def test_kept_vectors_name_every_source():
+    assert edgenoise.kept_vectors(("rsource",)) == [
+        "onoise_rsource", "onoise_rsource_1overf", "onoise_rsource_thermal"]
+    assert "onoise_n.x1.nma_id" in edgenoise.kept_vectors(("n.x1.nma",))
+
+
+@pytest.mark.parametrize("name", ["missing_flicker.txt", "silent_copy.txt", "garbled.txt",
+                                  "short_row.txt", "no_fall.txt", "absent.txt"])
 def test_bad_spectra_raise(name):
     with pytest.raises(EdgeNoiseError):
         edgenoise.stage_figures(edgenoise.read_columns(CASES / name), STAGE, 50e9)
@@ -79,7 +94,7 @@ def test_bad_spectra_raise(name):
 def test_repeated_device_column_raises():
     columns = edgenoise.read_columns(CASES / "one_pole.txt")
     with pytest.raises(EdgeNoiseError):
-        edgenoise.column(columns, "onoise_n.x1.nma_id")
+        edgenoise.column(columns, "frequency")
 
 
 def test_integrate_refuses_bad_axes():

@@ -177,11 +177,23 @@ def column(columns, name):
     return found[0]
 
 
-def stage_spectra(columns, devices):
-    """Thermal and flicker output spectra in V^2/Hz of the given devices, and the frequencies.
+# ngspice's names for each device's thermal sources. The BSIM-CMG gate-tunnelling shot
+# noise (igs, igd, igb, igbs, igbd) is left out: on a dynamic node that only its hold
+# inductor keeps at the snapshot voltage it integrates over milliseconds instead of the edge,
+# while its nA over a 10 ps edge is negligible.
+THERMAL_SOURCES = {"n": ("id", "corl", "rd", "rs", "rg"), "r": ("thermal",)}
 
-    Each device's own total (onoise_<device>) less its 1/f source is its thermal part.
-    """
+
+def kept_vectors(devices):
+    names = []
+    for device in devices:
+        names += [f"onoise_{device}", f"onoise_{device}_1overf"]
+        names += [f"onoise_{device}_{source}" for source in THERMAL_SOURCES[device[0]]]
+    return names
+
+
+def stage_spectra(columns, devices):
+    """Thermal and flicker output spectra in V^2/Hz of the given devices, and the frequencies."""
     frequency = columns[0][1]
     if columns[0][0] != "frequency":
         raise EdgeNoiseError(f"first column is {columns[0][0]!r}, not frequency")
@@ -192,9 +204,16 @@ def stage_spectra(columns, devices):
     for device in devices:
         total = column(columns, f"onoise_{device}")
         one_over_f = column(columns, f"onoise_{device}_1overf")
-        if np.any(total < 0) or np.any(one_over_f < 0):
+        own = sum(column(columns, f"onoise_{device}_{source}") for source in THERMAL_SOURCES[device[0]])
+        if np.any(total < 0) or np.any(one_over_f < 0) or np.any(own < 0):
             raise EdgeNoiseError(f"negative power spectrum for {device}")
-        thermal += total - one_over_f
+        # ngspice lists some sources twice and writes only the first, so a device with noise
+        # but none in its thermal sources means it wrote a silent copy
+        if np.max(total) > 0 and not np.all(own + one_over_f <= total * (1 + 1e-6) + 1e-40):
+            raise EdgeNoiseError(f"{device}: sources exceed the device's total")
+        if np.max(total) > 0 and np.max(own) <= 0:
+            raise EdgeNoiseError(f"{device}: no thermal noise among its sources")
+        thermal += own
         flicker += one_over_f
     return frequency, thermal, flicker
 
@@ -421,7 +440,7 @@ def _noise_job(design, workdir, flat, voltages, stage, slew, params):
     workdir = pathlib.Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     (workdir / "snapshot.sp").write_text(snapshot(flat, voltages, stage))
-    kept = " ".join(f"onoise_{device} onoise_{device}_1overf" for device in stage.devices)
+    kept = " ".join(kept_vectors(stage.devices))
     (workdir / "keep.sp").write_text(f".control\nset keep = ( onoise_spectrum inoise_spectrum {kept} )\n.endc\n")
     ngspice.run(NOISE_DECK, workdir, design, dict(params, fstart=F_START, fstop=F_STOP, points=POINTS))
     try:
