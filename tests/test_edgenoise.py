@@ -245,10 +245,37 @@ def test_product_cells_flatten():
     names = {words[0] for words in flat}
     for stage in edgenoise.REFBUF_STAGES + edgenoise.tap_stages():
         assert set(stage.devices) <= names, stage.name
-    balanced = edgenoise.balanced_circuit(flat, 7, 0.3)
-    gates = {words[0]: words[2] for words in balanced if words[0].startswith("n.xtdc.xf7.xsense.nmi")}
-    assert gates == {"n.xtdc.xf7.xsense.nmip": "balance_plus", "n.xtdc.xf7.xsense.nmim": "balance_minus"}
     flat = edgenoise.flatten(edgenoise.divider_circuit(), library)
     names = {words[0] for words in flat}
     for stage in edgenoise.DIVIDER_STAGES:
         assert set(stage.devices) <= names, stage.name
+
+
+# Balance search
+
+def test_search_steps_then_follows_the_secant():
+    assert edgenoise.next_guess([(10.0, 0.2)], 1.0) == pytest.approx(11.0)
+    assert edgenoise.next_guess([(10.0, -0.2)], 1.0) == pytest.approx(9.0)
+    # secant through the last two runs, in either order
+    assert edgenoise.next_guess([(10.0, 0.2), (11.0, 0.3)], 1.0) == pytest.approx(8.0)
+    assert edgenoise.next_guess([(11.0, 0.3), (10.0, 0.2)], 1.0) == pytest.approx(8.0)
+    # a flat pair may not throw the search far away
+    assert edgenoise.next_guess([(10.0, 0.2), (11.0, 0.2001)], 1.0) == pytest.approx(1.0)
+    # bracketed: regula falsi, kept inside the pair
+    assert edgenoise.next_guess([(0.0, -0.1), (1.0, 0.3), (5.0, 0.9)], 1.0) == pytest.approx(0.25)
+    assert edgenoise.next_guess([(0.0, -0.001), (1.0, 0.3)], 1.0) == pytest.approx(0.1)
+    with pytest.raises(EdgeNoiseError):
+        edgenoise.next_guess([], 1.0)
+
+
+def test_search_converges_on_a_curved_imbalance():
+    def imbalance(start):
+        return -0.4 * math.tanh(3.0 * (start - 2.37))
+    points = [(0.0, imbalance(0.0))]
+    for _ in range(12):
+        start = edgenoise.next_guess(points, 1.0)
+        points.append((start, imbalance(start)))
+        if abs(points[-1][1]) < 1e-3:
+            break
+    assert points[-1][0] == pytest.approx(2.37, abs=1e-3)
+    assert len(points) <= 10

@@ -38,6 +38,11 @@ DIV_EDGE = 20e-12
 DIV_RS = 1000.0
 # deciding flop at lock: the loop locks on the code 7/8 boundary, which flop 7 sets
 DECIDING_TAP = 7
+# search for the balanced decision, limited by count
+BALANCE_RUNS = 10
+BALANCE_STEP = 1e-12
+BALANCE_FRACTION = 0.02
+SENSITIVITY_STEP = 0.5e-12
 
 # divider, as the div bench drives it
 F_DIVIDER = 4.0e9
@@ -535,16 +540,18 @@ DIVIDER_STAGES = [
 def tap_stages(tap=DECIDING_TAP):
     """The chain stages in front of a tap pair, and the pair's sense core.
 
-    The sense core is taken with its inputs held balanced (balanced_circuit).
+    Odd flops take the complement tap on their positive input, so a core's inputs are
+    always (falling tap, rising tap).
     """
     true_dir = +1 if tap % 2 else -1
+    falling, rising = _tap_pair(tap)
     sense = f"xtdc.xf{tap}.xsense"
     return [
         Stage(f"tdc_s{tap}", "tdc", f"xtdc.t{tap}", true_dir, (f"xtdc.t{tap - 1}",),
               _devices(f"xtdc.xs{tap}", "nmp", "nmn")),
         Stage(f"tdc_c{tap}", "tdc", f"xtdc.c{tap}", -true_dir, (f"xtdc.c{tap - 1}",),
               _devices(f"xtdc.xc{tap}", "nmp", "nmn")),
-        Stage(f"tdc_sense{tap}", "tdc", f"{sense}.left", -1, ("balance_plus", "balance_minus"),
+        Stage(f"tdc_sense{tap}", "tdc", f"{sense}.left", -1, (falling, rising),
               _devices(sense, "nmtail", "nmip", "nmim", "nmbl", "nmbr", "nmnl", "nmnr", "nmpl",
                        "nmpr", "nmrol", "nmror", "nmrl", "nmrr"),
               probe=(f"{sense}.left", f"{sense}.right")),
@@ -563,6 +570,10 @@ def walk_back(waves, stages, last_time, level):
     return edges
 
 
+def _tap_pair(tap):
+    return (f"xtdc.c{tap}", f"xtdc.t{tap}") if tap % 2 else (f"xtdc.t{tap}", f"xtdc.c{tap}")
+
+
 def decision_instant(waves, tap, level, after):
     """Mid-integration of a sense core: the common mode of its drains falls through level."""
     sense = f"xtdc.xf{tap}.xsense"
@@ -572,15 +583,52 @@ def decision_instant(waves, tap, level, after):
 
 def tap_crossing(waves, tap, after):
     """Time and slew of (falling tap - rising tap) through zero."""
-    falling, rising = (f"xtdc.c{tap}", f"xtdc.t{tap}") if tap % 2 else (f"xtdc.t{tap}", f"xtdc.c{tap}")
+    falling, rising = _tap_pair(tap)
     return edge_at(waves["time"], waves[falling] - waves[rising], 0.0, -1, after=after)
 
 
-# Runs
+def imbalance(waves, tap, level, after):
+    """A sense core's drain difference (left - right) at its mid-integration, and that instant."""
+    sense = f"xtdc.xf{tap}.xsense"
+    instant = decision_instant(waves, tap, level, after)
+    difference = waves[f"{sense}.left"] - waves[f"{sense}.right"]
+    return float(np.interp(instant, waves["time"], difference)), instant
 
-def _reference_params():
+
+def next_guess(points, step, slope_sign=-1.0, reach=10):
+    """Next DIV start of the search for a balanced decision, from (start, imbalance) pairs.
+
+    From one run it steps by `step` against the imbalance, taking the slope's sign as
+    slope_sign. From two it takes the secant through the last two, at most `reach` steps
+    away. Once the imbalance has changed sign it takes the regula falsi point of the closest
+    pair of opposite sign, kept a tenth of the pair's width from either end so the bracket
+    always shrinks.
+    """
+    if not points:
+        raise EdgeNoiseError("no runs to search from")
+    ordered = sorted(points)
+    pairs = [k for k in range(len(ordered) - 1) if ordered[k][1] * ordered[k + 1][1] < 0]
+    if pairs:
+        (low, low_value), (high, high_value) = ordered[pairs[0]], ordered[pairs[0] + 1]
+        guess = low - low_value * (high - low) / (high_value - low_value)
+        margin = 0.1 * (high - low)
+        return float(min(max(guess, low + margin), high - margin))
+
+    start, value = points[-1]
+    if len(points) > 1:
+        previous, previous_value = points[-2]
+        if start != previous and value != previous_value:
+            slope = (value - previous_value) / (start - previous)
+            move = -value / slope
+            if abs(move) > reach * step:
+                move = math.copysign(reach * step, move)
+            return float(start + move)
+    return float(start - np.sign(value) * slope_sign * step)
+
+
+def _reference_params(div_start=SETTLE):
     start = SETTLE
-    return {"ref_start": start, "ref_edge": REF_EDGE, "div_start": start, "div_edge": DIV_EDGE,
+    return {"ref_start": start, "ref_edge": REF_EDGE, "div_start": div_start, "div_edge": DIV_EDGE,
             "div_rs": DIV_RS, "tran_step": TRAN_STEP, "tran_start": start - 50e-12,
             "tran_stop": start + 250e-12, "tran_max": TRAN_MAX}
 
@@ -592,27 +640,39 @@ def _divider_params():
                      "tran_stop": release + 0.35e-9, "tran_max": TRAN_MAX, **divider.s_bits(N_DIVIDER)}
 
 
-def balanced_circuit(flat, tap, level):
-    """The flat reference circuit with one sense core's inputs taken off the chain and held
-    at level, so its decision runs exactly balanced."""
-    sense = f"n.xtdc.xf{tap}.xsense."
-    rewired = []
-    for words in flat:
-        if words[0] in (sense + "nmip", sense + "nmim"):
-            words = list(words)
-            words[2] = "balance_plus" if words[0].endswith("nmip") else "balance_minus"
-        rewired.append(words)
-    rewired += [["vbalanceplus", "balance_plus", "0", f"{level:.9g}"],
-                ["vbalanceminus", "balance_minus", "0", f"{level:.9g}"]]
-    return rewired
-
-
 def _stage_jobs(pool, design, workdir, flat, waves, stages, edges, params):
     nodes = nodes_of(flat)
     return {stage.name: pool.submit(_noise_job, design, workdir / stage.name, flat,
                                     values_at(waves, edges[stage.name][0], nodes), stage,
                                     edges[stage.name][1], params)
             for stage in stages}
+
+
+def balance(design, workdir, pool, level, guess, runs=BALANCE_RUNS):
+    """Search the DIV start that leaves the deciding sense core balanced at mid-integration.
+
+    Returns the waves and imbalance of the balanced run and the imbalance's sensitivity to
+    the DIV start (V/s), measured by one more run a small step later.
+    """
+    points = []
+    start = guess
+    for run in range(runs):
+        waves = pool.submit(transient, design, workdir / f"search{run}", reference_circuit(),
+                            _reference_params(start)).result()
+        refb = edge_at(waves["time"], waves["refb"], level, +1, after=SETTLE)[0]
+        value, _ = imbalance(waves, DECIDING_TAP, level, refb)
+        points.append((start, value))
+        if abs(value) <= BALANCE_FRACTION * level:
+            break
+        start = next_guess(points, BALANCE_STEP)
+    else:
+        raise EdgeNoiseError(f"no balanced decision in {runs} runs: {points}")
+
+    nudged = pool.submit(transient, design, workdir / "sensitivity", reference_circuit(),
+                         _reference_params(start + SENSITIVITY_STEP)).result()
+    refb = edge_at(nudged["time"], nudged["refb"], level, +1, after=SETTLE)[0]
+    sensitivity = (imbalance(nudged, DECIDING_TAP, level, refb)[0] - value) / SENSITIVITY_STEP
+    return waves, value, sensitivity, points
 
 
 def estimate(design, workdir):
@@ -624,24 +684,30 @@ def estimate(design, workdir):
     start_cpu = _cpu()
 
     release, divider_params = _divider_params()
-    reference_params = _reference_params()
     reference_flat = flatten(reference_circuit(), library)
     divider_flat = flatten(divider_circuit(), library)
     chain_true, chain_comp, sense = tap_stages()
     jobs = {}
     with ngspice.workers(2) as pool:
-        reference_run = pool.submit(transient, design, workdir / "reference", reference_circuit(),
-                                    reference_params)
+        probe_run = pool.submit(transient, design, workdir / "reference_probe", reference_circuit(),
+                                _reference_params())
         divider_run = pool.submit(transient, design, workdir / "divider", divider_circuit(),
                                   divider_params)
 
-        waves = reference_run.result()
-        refb = edge_at(waves["time"], waves["refb"], level, +1, after=SETTLE)[0]
-        crossing, input_slew = tap_crossing(waves, DECIDING_TAP, SETTLE)
-        crossing_level = float(np.interp(crossing, waves["time"], waves[f"xtdc.t{DECIDING_TAP}"]))
-        balanced_flat = balanced_circuit(reference_flat, DECIDING_TAP, crossing_level)
-        balanced_run = pool.submit(transient, design, workdir / "balanced", balanced_flat, reference_params)
+        waves = divider_run.result()
+        div_edge = edge_at(waves["time"], waves["div"], level, +1, after=release)[0]
+        edges = walk_back(waves, DIVIDER_STAGES, div_edge, level)
+        jobs.update(_stage_jobs(pool, design, workdir, divider_flat, waves, DIVIDER_STAGES, edges,
+                                divider_params))
 
+        # First guess: move DIV so the deciding taps cross at the core's mid-integration.
+        waves = probe_run.result()
+        refb = edge_at(waves["time"], waves["refb"], level, +1, after=SETTLE)[0]
+        lag = decision_instant(waves, DECIDING_TAP, level, refb) - tap_crossing(waves, DECIDING_TAP, SETTLE)[0]
+        waves, residual, sensitivity, points = balance(design, workdir, pool, level, SETTLE + lag)
+        reference_params = _reference_params(points[-1][0])
+
+        refb = edge_at(waves["time"], waves["refb"], level, +1, after=SETTLE)[0]
         edges = walk_back(waves, REFBUF_STAGES, refb, level)
         jobs.update(_stage_jobs(pool, design, workdir, reference_flat, waves, REFBUF_STAGES, edges,
                                 reference_params))
@@ -650,18 +716,10 @@ def estimate(design, workdir):
                      for stage in (chain_true, chain_comp)}
         jobs.update(_stage_jobs(pool, design, workdir, reference_flat, waves, (chain_true, chain_comp),
                                 tap_edges, reference_params))
-
-        waves = divider_run.result()
-        div_edge = edge_at(waves["time"], waves["div"], level, +1, after=release)[0]
-        edges = walk_back(waves, DIVIDER_STAGES, div_edge, level)
-        jobs.update(_stage_jobs(pool, design, workdir, divider_flat, waves, DIVIDER_STAGES, edges,
-                                divider_params))
-
-        waves = balanced_run.result()
-        refb_balanced = edge_at(waves["time"], waves["refb"], level, +1, after=SETTLE)[0]
-        decision = decision_instant(waves, DECIDING_TAP, level, refb_balanced)
-        jobs.update(_stage_jobs(pool, design, workdir, balanced_flat, waves, (sense,),
-                                {sense.name: (decision, input_slew)}, reference_params))
+        decision = imbalance(waves, DECIDING_TAP, level, refb)[1]
+        crossing, input_slew = tap_crossing(waves, DECIDING_TAP, SETTLE)
+        jobs.update(_stage_jobs(pool, design, workdir, reference_flat, waves, (sense,),
+                                {sense.name: (decision, sensitivity)}, reference_params))
         results = {name: job.result() for name, job in jobs.items()}
 
     stages = {stage.name: results[stage.name] for stage in REFBUF_STAGES + DIVIDER_STAGES}
@@ -675,12 +733,13 @@ def estimate(design, workdir):
         stages[stage.name] = dict(results[stage.name],
                                   sigma_t_in_pair=timing_sigma(results[stage.name]["sigma_v"], pair_slew))
 
+    # The core's drain-difference noise at mid-integration over that difference's sensitivity
+    # to the DIV timing is its timing noise; times the tap slew it is input-referred.
     core = results[sense.name]
-    core_in = core["sigma_v"] / core["gain"]
-    stages[sense.name] = dict(core, sigma_vin=core_in, sigma_t=timing_sigma(core_in, input_slew),
-                              flicker_t=timing_sigma(core["flicker_v"] / core["gain"], input_slew),
-                              decision_after_refb_s=decision - refb_balanced,
-                              crossing_level_v=crossing_level)
+    stages[sense.name] = dict(core, sigma_vin=core["sigma_t"] * abs(input_slew),
+                              input_slew_v_per_s=input_slew, residual_v=residual,
+                              decision_after_refb_s=decision - refb, crossing_after_refb_s=crossing - refb,
+                              search=points)
 
     return {
         "refbuf": power_sum(stages[stage.name]["sigma_t"] for stage in REFBUF_STAGES),
