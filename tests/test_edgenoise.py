@@ -155,6 +155,26 @@ def test_power_sum_either_order():
         edgenoise.power_sum([])
 
 
+def test_pair_weights():
+    assert edgenoise.pair_weights(60e9, -20e9) == pytest.approx((0.75, 0.25))
+    assert edgenoise.pair_weights(-20e9, 60e9) == pytest.approx((0.25, 0.75))
+    with pytest.raises(EdgeNoiseError):
+        edgenoise.pair_weights(60e9, 20e9)
+
+
+def test_chain_stages_alternate_and_link():
+    stages = edgenoise.chain_stages(3)
+    names = [stage.name for stage in stages]
+    assert names == ["tdc_split_true", "tdc_split_comp", "tdc_s0", "tdc_c0", "tdc_s1", "tdc_c1",
+                     "tdc_s2", "tdc_c2"]
+    by_name = {stage.name: stage for stage in stages}
+    assert by_name["tdc_s0"].direction == -1 and by_name["tdc_c0"].direction == +1
+    assert by_name["tdc_s1"].direction == +1 and by_name["tdc_s1"].inputs == ("xtdc.t0",)
+    assert by_name["tdc_c2"].inputs == ("xtdc.c1",)
+    last = edgenoise.tap_stages(3)
+    assert last[0].direction == -by_name["tdc_s2"].direction
+
+
 def test_walk_back_takes_the_launching_edges():
     t = np.arange(0, 600e-12, 0.5e-12)
     waves = {"time": t,
@@ -243,7 +263,7 @@ def test_product_cells_flatten():
     library = edgenoise.cell_library()
     flat = edgenoise.flatten(edgenoise.reference_circuit(), library)
     names = {words[0] for words in flat}
-    for stage in edgenoise.REFBUF_STAGES + edgenoise.tap_stages():
+    for stage in edgenoise.REFBUF_STAGES + edgenoise.tap_stages() + edgenoise.chain_stages():
         assert set(stage.devices) <= names, stage.name
     flat = edgenoise.flatten(edgenoise.divider_circuit(), library)
     names = {words[0] for words in flat}

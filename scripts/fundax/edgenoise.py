@@ -143,12 +143,12 @@ def cell_library():
 
 
 def nodes_of(flat):
-    found = []
+    found = {}
     for words in flat:
         for name in words[1:NODE_COUNT[words[0][0]] + 1]:
-            if name != "0" and name not in found:
-                found.append(name)
-    return found
+            if name != "0":
+                found.setdefault(name, None)
+    return list(found)
 
 
 # Spectra and edges
@@ -558,6 +558,31 @@ def tap_stages(tap=DECIDING_TAP):
     ]
 
 
+def chain_stages(tap=DECIDING_TAP):
+    """The splitter and every chain stage ahead of the stage in front of a tap."""
+    stages = [Stage("tdc_split_true", "tdc_chain", "xtdc.strue", +1, ("div",),
+                    _devices("xtdc", "nmsplitn", "nmsplitp")),
+              Stage("tdc_split_comp", "tdc_chain", "xtdc.scomp", -1, ("div",),
+                    _devices("xtdc", "nmsplitinvp", "nmsplitinvn"))]
+    for k in range(tap):
+        true_dir = +1 if k % 2 else -1
+        before_true, before_comp = (f"xtdc.t{k - 1}", f"xtdc.c{k - 1}") if k else ("xtdc.strue", "xtdc.scomp")
+        stages += [Stage(f"tdc_s{k}", "tdc_chain", f"xtdc.t{k}", true_dir, (before_true,),
+                         _devices(f"xtdc.xs{k}", "nmp", "nmn")),
+                   Stage(f"tdc_c{k}", "tdc_chain", f"xtdc.c{k}", -true_dir, (before_comp,),
+                         _devices(f"xtdc.xc{k}", "nmp", "nmn"))]
+    return stages
+
+
+def pair_weights(true_slew, comp_slew):
+    """How far the tap pair's crossing moves when the true or the complement tap is late by one
+    second; the two add to one."""
+    if true_slew * comp_slew >= 0:
+        raise EdgeNoiseError("the tap pair does not cross: its slews have the same sign")
+    span = true_slew - comp_slew
+    return true_slew / span, -comp_slew / span
+
+
 def walk_back(waves, stages, last_time, level):
     """Crossing time and slew of each stage's edge, walking back from the last stage's edge
     so each is the last crossing in its direction before the next stage's."""
@@ -716,6 +741,12 @@ def estimate(design, workdir):
                      for stage in (chain_true, chain_comp)}
         jobs.update(_stage_jobs(pool, design, workdir, reference_flat, waves, (chain_true, chain_comp),
                                 tap_edges, reference_params))
+        chain = chain_stages()
+        chain_edges = {stage.name: edge_at(waves["time"], waves[stage.output], level, stage.direction,
+                                           after=SETTLE)
+                       for stage in chain}
+        jobs.update(_stage_jobs(pool, design, workdir, reference_flat, waves, chain, chain_edges,
+                                reference_params))
         decision = imbalance(waves, DECIDING_TAP, level, refb)[1]
         crossing, input_slew = tap_crossing(waves, DECIDING_TAP, SETTLE)
         jobs.update(_stage_jobs(pool, design, workdir, reference_flat, waves, (sense,),
@@ -733,6 +764,15 @@ def estimate(design, workdir):
         stages[stage.name] = dict(results[stage.name],
                                   sigma_t_in_pair=timing_sigma(results[stage.name]["sigma_v"], pair_slew))
 
+    # Every stage ahead of the pair delays its own chain's tap, which moves the crossing by
+    # the pair's weight for that chain.
+    true_weight, comp_weight = pair_weights(tap_edges[chain_true.name][1], tap_edges[chain_comp.name][1])
+    chain_terms = []
+    for stage in chain:
+        weight = true_weight if stage.name.startswith(("tdc_s", "tdc_split_true")) else comp_weight
+        stages[stage.name] = dict(results[stage.name], sigma_t_in_pair=weight * results[stage.name]["sigma_t"])
+        chain_terms.append(stages[stage.name]["sigma_t_in_pair"])
+
     # The core's drain-difference noise at mid-integration over that difference's sensitivity
     # to the DIV timing is its timing noise; times the tap slew it is input-referred.
     core = results[sense.name]
@@ -746,6 +786,7 @@ def estimate(design, workdir):
         "divider": power_sum(stages[stage.name]["sigma_t"] for stage in DIVIDER_STAGES),
         "tdc": power_sum([pair_t, stages[sense.name]["sigma_t"]]),
         "tdc_pair": pair_t,
+        "tdc_chain": power_sum(chain_terms),
         "stages": stages,
         "corner": design.corner.name,
         "cpu_s": _cpu() - start_cpu,
@@ -758,7 +799,7 @@ def report(result):
         lines.append(f"  {name:14s} {stage['part']:8s} sigma_t {stage['sigma_t'] * 1e15:8.2f} fs"
                      f"  sigma_v {stage['sigma_v'] * 1e3:7.3f} mV  slew {abs(stage['slew_v_per_s']) * 1e-9:7.2f} V/ns"
                      f"  pole {stage['pole_hz']:.3g} Hz  to {stage['bandwidth_hz']:.3g} Hz  flicker {stage['flicker_t'] * 1e15:7.2f} fs")
-    for part in ("refbuf", "divider", "tdc"):
+    for part in ("refbuf", "divider", "tdc", "tdc_chain"):
         lines.append(f"{part}_fs = {result[part] * 1e15:.2f}")
     lines.append(f"edgenoise_cpu_s = {result['cpu_s']:.1f}")
     return "\n".join(lines)
