@@ -175,6 +175,14 @@ def test_chain_stages_alternate_and_link():
     assert last[0].direction == -by_name["tdc_s2"].direction
 
 
+def test_chain_terms_weight_each_chain():
+    chain = edgenoise.chain_stages(1)
+    results = {"tdc_split_true": {"sigma_t": 10.0}, "tdc_split_comp": {"sigma_t": 20.0},
+               "tdc_s0": {"sigma_t": 30.0}, "tdc_c0": {"sigma_t": 40.0}}
+    assert edgenoise.chain_terms(chain, results, (0.75, 0.25)) == pytest.approx([7.5, 5.0, 22.5, 10.0])
+    assert edgenoise.chain_terms(chain, results, (0.25, 0.75)) == pytest.approx([2.5, 15.0, 7.5, 30.0])
+
+
 def test_walk_back_takes_the_launching_edges():
     t = np.arange(0, 600e-12, 0.5e-12)
     waves = {"time": t,

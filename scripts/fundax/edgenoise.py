@@ -583,6 +583,16 @@ def pair_weights(true_slew, comp_slew):
     return true_slew / span, -comp_slew / span
 
 
+def chain_terms(chain, results, weights):
+    """Each chain stage's timing noise as it moves the tap pair's crossing, in chain order."""
+    true_weight, comp_weight = weights
+    terms = []
+    for stage in chain:
+        on_true = stage.output == "xtdc.strue" or stage.output.startswith("xtdc.t")
+        terms.append((true_weight if on_true else comp_weight) * results[stage.name]["sigma_t"])
+    return terms
+
+
 def walk_back(waves, stages, last_time, level):
     """Crossing time and slew of each stage's edge, walking back from the last stage's edge
     so each is the last crossing in its direction before the next stage's."""
@@ -766,15 +776,12 @@ def estimate(design, workdir):
 
     # Every stage ahead of the pair delays its own chain's tap, which moves the crossing by
     # the pair's weight for that chain.
-    true_weight, comp_weight = pair_weights(tap_edges[chain_true.name][1], tap_edges[chain_comp.name][1])
-    chain_terms = []
-    for stage in chain:
-        weight = true_weight if stage.name.startswith(("tdc_s", "tdc_split_true")) else comp_weight
-        stages[stage.name] = dict(results[stage.name], sigma_t_in_pair=weight * results[stage.name]["sigma_t"])
-        chain_terms.append(stages[stage.name]["sigma_t_in_pair"])
+    weights = pair_weights(tap_edges[chain_true.name][1], tap_edges[chain_comp.name][1])
+    for stage, term in zip(chain, chain_terms(chain, results, weights)):
+        stages[stage.name] = dict(results[stage.name], sigma_t_in_pair=term)
 
     # The core's drain-difference noise at mid-integration over that difference's sensitivity
-    # to the DIV timing is its timing noise; times the tap slew it is input-referred.
+    # to the DIV timing is its timing noise. Times the tap slew, it is input-referred.
     core = results[sense.name]
     stages[sense.name] = dict(core, sigma_vin=core["sigma_t"] * abs(input_slew),
                               input_slew_v_per_s=input_slew, residual_v=residual,
@@ -786,7 +793,7 @@ def estimate(design, workdir):
         "divider": power_sum(stages[stage.name]["sigma_t"] for stage in DIVIDER_STAGES),
         "tdc": power_sum([pair_t, stages[sense.name]["sigma_t"]]),
         "tdc_pair": pair_t,
-        "tdc_chain": power_sum(chain_terms),
+        "tdc_chain": power_sum(stages[stage.name]["sigma_t_in_pair"] for stage in chain),
         "stages": stages,
         "corner": design.corner.name,
         "cpu_s": _cpu() - start_cpu,
