@@ -61,7 +61,7 @@ by the pair's weight for its chain (about one half). They are given separately a
 
 ## Results
 
-Commit 6184693, nominal devices, 1x wires, one run per corner
+Commit ac76dc6, nominal devices, 1x wires, one run per corner
 (`python3 -m fundax.edgenoise --corner ss_0p665v_125c` from `scripts/`, which writes to
 `build/edgenoise/`). Figures are rms thermal timing noise of one edge, in fs. The CPU time is that of
 the whole estimate, with two single-threaded ngspice runs at a time.
@@ -71,9 +71,9 @@ the whole estimate, with two single-threaded ngspice runs at a time.
 | refbuf (REFB edge) | 301 | 241 | 179 |
 | divider (DIV edge from its DCO edge) | 392 | 266 | 233 |
 | tdc (decision) | 148 | 94 | 88 |
-| tdc_chain (splitter and stages 0 to 6) | 251 | 192 | 158 |
+| tdc_chain (splitter and stages 0 to 6) | 257 | 197 | 162 |
 | flicker, refbuf / divider / tdc | 18 / 23 / 11 | 22 / 23 / 11 | 12 / 16 / 8 |
-| CPU (s) | 56 | 72 | 79 |
+| CPU (s) | 72 | 67 | 66 |
 
 By stage, with the -3 dB point of each stage's thermal spectrum at ss_0p665v_125c:
 
