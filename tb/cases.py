@@ -116,7 +116,10 @@ async def startup(bench, results, n, label, control=EN | CAL_START, since=None, 
         return None
 
     taken = lock_time(record.times[first:], record.errors[first:], start)
-    results.check(f"{label} ends in LOCKED", state == LOCKED, STATE_NAMES[state])
+    detail = STATE_NAMES[state]
+    if state != LOCKED:
+        detail += f", {await bench.status()}"
+    results.check(f"{label} ends in LOCKED", state == LOCKED, detail)
     if not full:
         return taken
     results.check(f"{label} locks within 3 us", taken is not None and taken <= LOCK_BUDGET,

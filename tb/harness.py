@@ -78,6 +78,7 @@ class Bench:
         self._driver = None
         self._clock = None
         self.fault = None
+        self.read_only = False
 
     # plant
 
@@ -119,6 +120,9 @@ class Bench:
             self._clock = Clock(dut.pclk, PCLK_NS, "ns")
             self._clock.start()
         params = self.params if table is None else dataclasses.replace(self.params, dco=table)
+        if self.read_only:
+            await Timer(1, "ps")
+            self.read_only = False
 
         dut.rst_n.value = 0
         dut.refb.value = 0
@@ -219,6 +223,8 @@ class Bench:
         event = Event()
         self._waiters.append((predicate, event, len(self.record) + limit))
         await event.wait()
+        # the driver wakes waiters in the read-only phase
+        self.read_only = True
         self._raise()
         return predicate(self)
 
@@ -245,6 +251,7 @@ class Bench:
         """One bus write; returns the time of the pclk edge that takes it (s)."""
         dut = self.dut
         await FallingEdge(dut.pclk)
+        self.read_only = False
         dut.address.value = address
         dut.write_data.value = value
         dut.write.value = 1
@@ -258,6 +265,7 @@ class Bench:
     async def read(self, address):
         dut = self.dut
         await FallingEdge(dut.pclk)
+        self.read_only = False
         dut.address.value = address
         await Timer(1, "ns")
         value = dut.read_data.value

@@ -19,7 +19,7 @@ from tb import suite  # noqa: E402
 
 MISMATCH_CORNER = "tt_0p70v_25c"
 JITTER_N = 18
-EDGES = ("refbuf", "divider", "tdc")
+EDGES = ("refbuf", "divider", "tdc", "tdc_chain")
 
 
 def report(name, value):
@@ -110,11 +110,19 @@ def blocks(design, workdir):
         timed("model with the RTL", suite.model, params, workdir / "model", report)
         print("# jitter: not run, the jitter row is not held at this corner", flush=True)
         return
+    from model.noise import NoiseError
+    from model.plant import ModelError
+
     with ngspice.workers(1) as pool:
         sourcing = pool.submit(timed, "noise sources", noise_sources, design, workdir, params)
         settings = timed("model with the RTL", suite.model, params, workdir / "model", report)
-        dco_noise, edges = sourcing.result()
-    jitter(params, settings, dco_noise, edges, workdir)
+        # A ring that cannot reach 4.5 GHz, or a loop that never locks there, leaves the
+        # jitter row without a figure, which fails it; the other rows are printed above.
+        try:
+            dco_noise, edges = sourcing.result()
+            jitter(params, settings, dco_noise, edges, workdir)
+        except (ModelError, NoiseError) as error:
+            print(f"# jitter: no figure: {error}", flush=True)
 
 
 def noise_sources(design, workdir, params):
