@@ -250,3 +250,35 @@ def test_roles():
     assert dconoise.role("n.xdco.xk1.nmn1") == "capacitor banks"
     assert dconoise.role("n.xdco.nmd1pe") == "leg decoder"
     assert dconoise.role("n.xleg0.nmp2") == "buffers and bench sources"
+
+
+# bias point files
+
+def bias_files(folder, count=2):
+    text = (CASES / "noise_f0.raw").read_text()
+    for point in range(count):
+        for node in dconoise.NODES:
+            (folder / f"noise_{point:02d}_{node}.raw").write_text(text)
+
+
+def test_bias_points_take_the_white_level_at_f0(tmp_path):
+    bias_files(tmp_path)
+    noise, error, excess = dconoise.read_noise_points(tmp_path, 2, 4e9)
+    assert set(noise) == set(dconoise.NODES)
+    white, flicker = noise["s2"]["n.xdco.nmn2"]
+    assert white == pytest.approx([4e-22, 4e-22], rel=1e-6)
+    assert flicker == pytest.approx([4e-18, 4e-18], rel=1e-6)
+    white, flicker = noise["ring"]["n.xdco.xk2.nmn1"]
+    assert white == pytest.approx([5e-23, 5e-23], rel=1e-6)
+    assert flicker == pytest.approx([0, 0], abs=1e-30)
+    assert error < 1e-6
+    assert excess == pytest.approx(4.5e-22 / (4e-22 + 1e-26), rel=1e-6)
+
+
+def test_bias_points_at_another_frequency_or_missing_raise(tmp_path):
+    bias_files(tmp_path)
+    with pytest.raises(dconoise.NoiseError, match="frequencies"):
+        dconoise.read_noise_points(tmp_path, 2, 4.5e9)
+    (tmp_path / "noise_01_s3.raw").unlink()
+    with pytest.raises(dconoise.NoiseError, match="cannot read"):
+        dconoise.read_noise_points(tmp_path, 2, 4e9)

@@ -1,5 +1,7 @@
 """DCO phase noise estimated from the ring's impulse sensitivity and .noise at the cycle's bias points."""
 
+import argparse
+import json
 import math
 import pathlib
 import re
@@ -23,6 +25,7 @@ KICK_CHARGE = 2e-15
 KICK_RAMP = 0.5e-12
 KICK_FLAT = 1e-12
 STEPS_PER_PERIOD = 200
+JITTER_MARGIN = 30
 
 # unkicked waveform and bias points
 START_CYCLES = 4
@@ -31,9 +34,9 @@ FIRST_KICK_CYCLES = 6
 BIAS_POINTS = 16
 SETTLED = 1e-3
 
-# .noise: the white and 1/f parts come from the end points, the points between check the fit
-NOISE_START = 1e4
-NOISE_STOP = 1e8
+# .noise runs a decade apart from f0/1e5 up to f0. The white and 1/f parts come from the
+# two lowest decades' ends, and the white level that folds down from the harmonics from f0.
+NOISE_DECADES = 5
 NOISE_FIT_TOLERANCE = 0.1
 
 GRID = 480
@@ -332,12 +335,13 @@ def waveform(design, workdir, leg, cap, fine, fguess):
     phases = np.arange(BIAS_POINTS) / BIAS_POINTS
     volts = {node: np.interp(start + phases * period, waves["time"], waves[f"v({probe})"])
              for node, probe in NODES.items()}
-    return {"period_s": period, "dco_w": power, "phases": phases, "volts": volts, "first_edge_s": float(rises[0])}
+    return {"period_s": period, "dco_w": power, "phases": phases, "volts": volts}
 
 
 def impulse_sensitivity(design, workdir, leg, cap, fine, node, period, charge=KICK_CHARGE,
                         kicks=KICKS, spacing=KICK_SPACING, skip=KICK_SKIP):
     """h(x) of one node from kicks spread over one period in phase, one transient."""
+    start = _cpu()
     ten = 400e-12
     interval = (spacing + 1 / kicks) * period
     first = ten + FIRST_KICK_CYCLES * period
@@ -347,20 +351,24 @@ def impulse_sensitivity(design, workdir, leg, cap, fine, node, period, charge=KI
                        _kick_lines(node, charge, first, interval, kicks))
     centers = first + KICK_RAMP + KICK_FLAT / 2 + interval * np.arange(kicks)
     fit = kick_steps(_edges(waves, design.corner.vdd), centers, period, skip=skip, reference=f"{REFERENCE} rise")
+    if np.max(np.abs(fit["steps_s"])) < JITTER_MARGIN * fit["residual_rms_s"]:
+        raise NoiseError(f"kicks into {node} move the edges by at most {np.max(np.abs(fit['steps_s'])) * 1e15:.2f} fs, "
+                         f"against {fit['residual_rms_s'] * 1e15:.2f} fs rms of numerical jitter")
     h = sensitivity(fit["steps_s"], fit["period_s"], charge)
     return {"phases": fit["phases"], "isf": h, "period_s": fit["period_s"],
-            "residual_rms_s": fit["residual_rms_s"], "steps_s": fit["steps_s"]}
+            "residual_rms_s": fit["residual_rms_s"], "steps_s": fit["steps_s"], "cpu_s": _cpu() - start}
 
 
-def _noise_control(bias):
+def _noise_control(bias, frequency):
     """The .control block that holds the ring nodes at every bias point and runs .noise into each."""
+    start, stop = frequency / 10 ** NOISE_DECADES, 1.001 * frequency
     lines = [".control", "set filetype=ascii"]
     count = len(next(iter(bias["volts"].values())))
     for point in range(count):
         for node in NODES:
             lines.append(f"alter vh{node} dc = {bias['volts'][node][point]:.6f}")
         for node in NODES:
-            lines += [f"noise v(n{node}) vac dec 1 {NOISE_START:.4g} {NOISE_STOP:.4g} 1",
+            lines += [f"noise v(n{node}) vac dec 1 {start:.8g} {stop:.8g} 1",
                       "setplot previous",
                       f"write noise_{point:02d}_{node}.raw",
                       "destroy all"]
@@ -370,18 +378,26 @@ def _noise_control(bias):
 
 def device_noise(design, workdir, leg, cap, fine, bias):
     """Per node and device, the white and 1/f short-circuit noise over the bias points."""
+    start = _cpu()
     workdir = pathlib.Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
+    frequency = 1 / bias["period_s"]
     control = workdir / "noise_control.sp"
-    control.write_text(_noise_control(bias))
+    control.write_text(_noise_control(bias, frequency))
     ngspice.run(NOISE_BENCH, workdir, design, params={"leg": leg, "cap": cap, "fine": fine},
                 expected=["noise_runs"], extra_includes=[control])
-    return read_noise_points(workdir, len(bias["phases"]))
+    noise, fit_error, excess = read_noise_points(workdir, len(bias["phases"]), frequency)
+    return {"noise": noise, "fit_error": fit_error, "white_at_f0_over_low": excess, "cpu_s": _cpu() - start}
 
 
-def read_noise_points(workdir, count):
-    """The raw files of device_noise, as {node: {device: (white[], flicker[])}} and the worst fit error."""
-    result, worst = {}, 0.0
+def read_noise_points(workdir, count, frequency):
+    """The raw files of device_noise, as {node: {device: (white[], flicker[])}}.
+
+    White is the level at frequency (the oscillation's), flicker the 1/f coefficient
+    from below it. Also returns the worst fit error and the ratio of the nodes' summed
+    white noise at frequency to that at the fit's top, averaged over the bias points.
+    """
+    result, worst, levels = {}, 0.0, []
     for node in NODES:
         white, flicker = {}, {}
         for point in range(count):
@@ -391,22 +407,29 @@ def read_noise_points(workdir, count):
             except OSError as error:
                 raise NoiseError(f"cannot read {path}: {error}") from error
             frequencies, devices = read_noise_raw(text)
+            if len(frequencies) != NOISE_DECADES + 1 or abs(frequencies[-1] / frequency - 1) > 1e-3:
+                raise NoiseError(f"{path} holds {len(frequencies)} frequencies up to {frequencies[-1]:.4g} Hz, "
+                                 f"not {NOISE_DECADES + 1} up to {frequency:.4g}")
             if point and set(devices) != set(white):
                 raise NoiseError(f"{path} lists other devices than the first bias point")
             # The fit is checked on the node's sum, because a few small sources (the
             # channels of capacitor cells that are off) rise with frequency instead.
-            worst = max(worst, white_and_flicker(frequencies, sum(devices.values()))[2])
+            summed = sum(devices.values())
+            _, summed_flicker, error = white_and_flicker(frequencies[:-1], summed[:-1])
+            worst = max(worst, error)
+            levels.append((summed[-1] - summed_flicker / frequencies[-1]) / (summed[-2] - summed_flicker / frequencies[-2]))
             for device, density in devices.items():
-                w, f, _ = white_and_flicker(frequencies, density)
-                white.setdefault(device, []).append(float(w))
+                _, f, _ = white_and_flicker(frequencies[:-1], density[:-1])
+                white.setdefault(device, []).append(max(float(density[-1] - f / frequencies[-1]), 0.0))
                 flicker.setdefault(device, []).append(float(f))
         result[node] = {device: (np.array(white[device]), np.array(flicker[device])) for device in white}
-    return result, worst
+    return result, worst, float(np.mean(levels))
 
 
 def estimate(design, workdir, leg, cap, fine, charge=KICK_CHARGE, kicks=KICKS, spacing=KICK_SPACING,
              skip=KICK_SKIP, workers=WORKERS):
     """Phase noise of the DCO at one code setting, from ISF and .noise (an estimate)."""
+    dco._check_codes(leg, cap, fine)
     workdir = pathlib.Path(workdir)
     start = _cpu()
     fguess = dco.guess(leg, cap, fine)
@@ -419,13 +442,13 @@ def estimate(design, workdir, leg, cap, fine, charge=KICK_CHARGE, kicks=KICKS, s
                                       node, period, charge, kicks, spacing, skip)
                     for node in NODES}
         sensitivities = {node: future.result() for node, future in isf_runs.items()}
-        noise, fit_error = noise_run.result()
-    if fit_error > NOISE_FIT_TOLERANCE:
-        raise NoiseError(f"device noise departs {100 * fit_error:.1f} % from white plus 1/f between "
-                         f"{NOISE_START:.0e} and {NOISE_STOP:.0e} Hz")
+        sources = noise_run.result()
+    if sources["fit_error"] > NOISE_FIT_TOLERANCE:
+        raise NoiseError(f"device noise departs {100 * sources['fit_error']:.1f} % from white plus 1/f below "
+                         f"{0.1 / period:.3g} Hz")
 
     result = combine({node: (s["phases"], s["isf"]) for node, s in sensitivities.items()},
-                     {node: (bias["phases"], noise[node]) for node in NODES})
+                     {node: (bias["phases"], sources["noise"][node]) for node in NODES})
     x = (np.arange(GRID) + 0.5) / GRID
     nodes = {}
     for node, s in sensitivities.items():
@@ -433,18 +456,16 @@ def estimate(design, workdir, leg, cap, fine, charge=KICK_CHARGE, kicks=KICKS, s
         nodes[node] = {"isf_rms": float(np.sqrt(np.mean(h ** 2))), "isf_dc": float(np.mean(h)),
                        "isf_peak": float(np.max(np.abs(s["isf"]))), "residual_rms_s": s["residual_rms_s"],
                        "phases": [float(p) for p in s["phases"]], "isf": [float(v) for v in s["isf"]]}
-    result.update({"f_hz": 1 / period, "dco_w": bias["dco_w"], "nodes": nodes, "noise_fit_error": fit_error,
+    result.update({"f_hz": 1 / period, "dco_w": bias["dco_w"], "nodes": nodes,
+                   "noise_fit_error": sources["fit_error"], "white_at_f0_over_low": sources["white_at_f0_over_low"],
                    "kick_charge_c": charge, "flicker_corner_hz": flicker_corner_hz(result),
-                   "l_1mhz_dbc": None, "cpu_s": _cpu() - start})
-    result["l_1mhz_dbc"] = phase_noise_dbc(result, 1e6)
-    result["l_100khz_dbc"] = phase_noise_dbc(result, 1e5)
+                   "l_100khz_dbc": phase_noise_dbc(result, 1e5), "l_1mhz_dbc": phase_noise_dbc(result, 1e6),
+                   "cpu_isf_s": {node: s["cpu_s"] for node, s in sensitivities.items()},
+                   "cpu_noise_s": sources["cpu_s"], "cpu_s": _cpu() - start})
     return result
 
 
 def main():
-    import argparse
-    import json
-
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="ss_0p665v_125c")
     parser.add_argument("--leg", type=int, default=3)
@@ -467,7 +488,9 @@ def main():
               f"fit residual {figures['residual_rms_s'] * 1e15:.2f} fs")
     for group, figures in sorted(result["sources"].items()):
         print(f"{group:28s} thermal {figures['thermal']:.3g} flicker {figures['flicker']:.3g}")
-    print(f"# dco noise: {result['cpu_s']:.0f} s CPU")
+    isf_cpu = sum(result["cpu_isf_s"].values())
+    print(f"# dco noise: {result['cpu_s']:.0f} s CPU ({isf_cpu:.0f} in the five kick runs, "
+          f"{result['cpu_noise_s']:.0f} in .noise)")
 
 
 if __name__ == "__main__":
