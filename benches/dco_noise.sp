@@ -3,7 +3,10 @@
 .include "corner.sp"
 .include "params.sp"
 
-* Left on the default Sparse solver, because KLU breaks .noise.
+* Left on the default Sparse solver, because KLU breaks .noise. At -40 C the operating point
+* fails with singular internal nodes of the OSDI devices, and a 1 Gohm shunt on every node
+* lets it converge (its noise is seven decades under the devices').
+.option rshunt=1e9
 
 Ven ens 0 {vdd}
 .include "dco_ring.sp"
