@@ -184,8 +184,8 @@ def test_flicker_counts_the_cycle_mean_of_h_times_the_noise_amplitude():
     assert result["flicker"] == pytest.approx(h0 ** 2 * f0 / 4 / TWO_PI ** 2, rel=0.01)
 
     # with stationary noise only the dc of h counts, and h = cos has none
-    stationary = dconoise.combine({"s2": (phases, h0 * cosine)},
-                                  {"s2": (phases, {"n.xdco.nmp2": (np.zeros_like(phases), np.full_like(phases, f0))})})
+    flat = (np.zeros_like(phases), np.full_like(phases, f0))
+    stationary = dconoise.combine({"s2": (phases, h0 * cosine)}, {"s2": (phases, {"n.xdco.nmp2": flat})})
     assert stationary["flicker"] < 1e-6 * result["flicker"]
 
 
@@ -237,7 +237,8 @@ def test_phase_noise_and_corner():
     assert dconoise.phase_noise_dbc(result, 1e6) == pytest.approx(10 * math.log10((2e-15 + 2e-16) / 2), abs=1e-9)
     assert dconoise.phase_noise_dbc({"thermal": 2e-3, "flicker": 0.0}, 1e6) == pytest.approx(-150, abs=1e-9)
     assert dconoise.flicker_corner_hz(result) == pytest.approx(1e5)
-    for bad in ({"thermal": math.nan, "flicker": 0.0}, {"thermal": -1.0, "flicker": 0.0}, {"thermal": 0.0, "flicker": 0.0}):
+    for thermal in (math.nan, -1.0, 0.0):
+        bad = {"thermal": thermal, "flicker": 0.0}
         with pytest.raises(dconoise.NoiseError):
             dconoise.phase_noise_dbc(bad, 1e6)
     with pytest.raises(dconoise.NoiseError):

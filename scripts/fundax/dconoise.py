@@ -83,7 +83,8 @@ def kick_steps(series, kicks, period, skip=KICK_SKIP, guard=0.02, reference=None
             raise NoiseError(f"series {name} holds {edges.size} usable edges")
         gaps = np.diff(edges) / period
         if np.any(gaps < 0.5) or np.any(gaps > 1.5):
-            raise NoiseError(f"series {name} misses or repeats edges (gaps {gaps.min():.3f} to {gaps.max():.3f} periods)")
+            raise NoiseError(f"series {name} misses or repeats edges "
+                             f"(gaps {gaps.min():.3f} to {gaps.max():.3f} periods)")
         for index, edge in enumerate(edges):
             after = edge - kicks
             if np.any((after > -guard * period) & (after <= skip * period)):
@@ -117,8 +118,9 @@ def kick_steps(series, kicks, period, skip=KICK_SKIP, guard=0.02, reference=None
     intercept = origin + solution[names.index(reference)] * period
     earlier = np.concatenate(([0.0], np.cumsum(steps)[:-1]))
     phases = np.mod((kicks - intercept - earlier) / fitted, 1.0)
-    return {"steps_s": steps, "period_s": fitted, "residual_rms_s": float(np.sqrt(np.mean(residual ** 2))) * period,
-            "phases": phases, "edges_used": len(rows)}
+    residual_rms = float(np.sqrt(np.mean(residual ** 2))) * period
+    return {"steps_s": steps, "period_s": fitted, "residual_rms_s": residual_rms, "phases": phases,
+            "edges_used": len(rows)}
 
 
 def sensitivity(steps, period, charge):
@@ -271,7 +273,7 @@ def phase_noise_dbc(result, offset_hz):
     if not (math.isfinite(offset_hz) and offset_hz > 0):
         raise NoiseError(f"offset {offset_hz}")
     thermal, flicker = float(result["thermal"]), float(result["flicker"])
-    if not (math.isfinite(thermal) and math.isfinite(flicker)) or thermal < 0 or flicker < 0 or thermal + flicker == 0:
+    if not (math.isfinite(thermal) and math.isfinite(flicker)) or min(thermal, flicker) < 0 or thermal + flicker == 0:
         raise NoiseError(f"coefficients {thermal}, {flicker}")
     density = thermal / offset_hz ** 2 + flicker / offset_hz ** 3
     return 10 * math.log10(density / 2)
@@ -351,8 +353,9 @@ def impulse_sensitivity(design, workdir, leg, cap, fine, node, period, charge=KI
                        _kick_lines(node, charge, first, interval, kicks))
     centers = first + KICK_RAMP + KICK_FLAT / 2 + interval * np.arange(kicks)
     fit = kick_steps(_edges(waves, design.corner.vdd), centers, period, skip=skip, reference=f"{REFERENCE} rise")
-    if np.max(np.abs(fit["steps_s"])) < JITTER_MARGIN * fit["residual_rms_s"]:
-        raise NoiseError(f"kicks into {node} move the edges by at most {np.max(np.abs(fit['steps_s'])) * 1e15:.2f} fs, "
+    largest = np.max(np.abs(fit["steps_s"]))
+    if largest < JITTER_MARGIN * fit["residual_rms_s"]:
+        raise NoiseError(f"kicks into {node} move the edges by at most {largest * 1e15:.2f} fs, "
                          f"against {fit['residual_rms_s'] * 1e15:.2f} fs rms of numerical jitter")
     h = sensitivity(fit["steps_s"], fit["period_s"], charge)
     return {"phases": fit["phases"], "isf": h, "period_s": fit["period_s"],
@@ -417,7 +420,8 @@ def read_noise_points(workdir, count, frequency):
             summed = sum(devices.values())
             _, summed_flicker, error = white_and_flicker(frequencies[:-1], summed[:-1])
             worst = max(worst, error)
-            levels.append((summed[-1] - summed_flicker / frequencies[-1]) / (summed[-2] - summed_flicker / frequencies[-2]))
+            top, below = (summed[index] - summed_flicker / frequencies[index] for index in (-1, -2))
+            levels.append(top / below)
             for device, density in devices.items():
                 _, f, _ = white_and_flicker(frequencies[:-1], density[:-1])
                 white.setdefault(device, []).append(max(float(density[-1] - f / frequencies[-1]), 0.0))
@@ -457,7 +461,8 @@ def estimate(design, workdir, leg, cap, fine, charge=KICK_CHARGE, kicks=KICKS, s
                        "isf_peak": float(np.max(np.abs(s["isf"]))), "residual_rms_s": s["residual_rms_s"],
                        "phases": [float(p) for p in s["phases"]], "isf": [float(v) for v in s["isf"]]}
     result.update({"f_hz": 1 / period, "dco_w": bias["dco_w"], "nodes": nodes,
-                   "noise_fit_error": sources["fit_error"], "white_at_f0_over_low": sources["white_at_f0_over_low"],
+                   "noise_fit_error": sources["fit_error"],
+                   "white_at_f0_over_low": sources["white_at_f0_over_low"],
                    "kick_charge_c": charge, "flicker_corner_hz": flicker_corner_hz(result),
                    "l_100khz_dbc": phase_noise_dbc(result, 1e5), "l_1mhz_dbc": phase_noise_dbc(result, 1e6),
                    "cpu_isf_s": {node: s["cpu_s"] for node, s in sensitivities.items()},
@@ -478,7 +483,8 @@ def main():
     design = ngspice.Design.standalone(args.corner, workdir / "design")
     result = estimate(design, workdir, args.leg, args.cap, args.fine, charge=args.charge)
     (workdir / "result.json").write_text(json.dumps(result, indent=1))
-    print(f"# dco noise at {args.corner}, leg {args.leg} cap {args.cap} fine {args.fine} (estimate from ISF and .noise)")
+    print(f"# dco noise at {args.corner}, leg {args.leg} cap {args.cap} fine {args.fine} "
+          "(estimate from ISF and .noise)")
     print(f"f {result['f_hz'] / 1e9:.4f} GHz, DCO {result['dco_w'] * 1e3:.3f} mW")
     print(f"thermal {result['thermal']:.4g} rad^2 Hz, flicker {result['flicker']:.4g} rad^2 Hz^2, "
           f"corner {result['flicker_corner_hz'] / 1e3:.1f} kHz")
