@@ -8,5 +8,6 @@ then ran `.noise` on the unconverged solution and wrote its files anyway, so the
 15 CPU-minutes before the log's errors would have failed it. The same deck converged at 125 C,
 where leakage ties those nodes down. A 1 Gohm shunt from every node to ground
 (`.option rshunt=1e9` in `benches/dco_noise.sp`) lets the operating point converge. Its current is
-under a nanoampere a node, and its noise is about seven decades under the devices'. A shunt of
-1e12 ohm was not enough.
+under a nanoampere a node, and its noise is about seven decades under the devices'. At
+ss_0p665v_125c the estimate with the shunt is the one without it to within 1e-5. A shunt of
+1e12 ohm was not enough at -40 C.
