@@ -15,7 +15,6 @@ ISF_BENCH = "benches/dco_isf.sp"
 NOISE_BENCH = "benches/dco_noise.sp"
 NODES = {"s1": "xdco.s1", "s2": "xdco.s2", "s3": "xdco.s3", "s4": "xdco.s4", "ring": "ring"}
 REFERENCE = "ring"
-BOLTZMANN = 1.380649e-23
 
 # kicks
 KICKS = 20
@@ -34,8 +33,8 @@ FIRST_KICK_CYCLES = 6
 BIAS_POINTS = 16
 SETTLED = 1e-3
 
-# .noise runs a decade apart from f0/1e5 up to f0. The white and 1/f parts come from the
-# two lowest decades' ends, and the white level that folds down from the harmonics from f0.
+# .noise runs a decade apart from f0/1e5 up to f0. The 1/f part comes from f0/1e5 and f0/10,
+# and the white level, which folds down from around the harmonics, from f0.
 NOISE_DECADES = 5
 NOISE_FIT_TOLERANCE = 0.1
 
