@@ -3,7 +3,6 @@
 import csv
 import math
 import pathlib
-import resource
 
 from fundax import ngspice
 from fundax.loop import PRESET_MAX_STEP
@@ -29,9 +28,6 @@ class DcoError(ValueError):
     """Band figures that cannot be computed from what the benches gave."""
 
 
-def _cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def guess(leg, cap, fine):
@@ -66,7 +62,7 @@ def measure(design, workdir, leg, cap, fine, seed=None, fguess=None, cycles=CYCL
     workdir.mkdir(parents=True, exist_ok=True)
     (workdir / "seed.sp").write_text(f".option seed={1 if seed is None else int(seed)}\n")
     fguess = fguess or guess(leg, cap, fine)
-    start = _cpu()
+    start = ngspice.child_cpu()
 
     span = window
     step = max_step or 1 / (50 * fguess)
@@ -96,7 +92,7 @@ def measure(design, workdir, leg, cap, fine, seed=None, fguess=None, cycles=CYCL
     if values["stopped_level"] < STOPPED_LEVEL:
         raise DcoError(f"ring sat at {values['stopped_level']:.2f} of vdd with en low, not high")
     return {"f_hz": frequency, "dco_w": values["dco_power"], "outbuf_w": values["outbuf_power"],
-            "divbuf_w": values["divbuf_power"], "cpu_s": _cpu() - start}
+            "divbuf_w": values["divbuf_power"], "cpu_s": ngspice.child_cpu() - start}
 
 
 def band_overlap_pct(bands, window=WINDOW_HZ):
@@ -154,7 +150,7 @@ def _scale(design, workdir):
 def bands(design, workdir, seeds=SEEDS):
     """Band table and the range and overlap figures at this corner."""
     workdir = pathlib.Path(workdir)
-    start = _cpu()
+    start = ngspice.child_cpu()
     slow, scale = _scale(design, workdir / "nominal" / "fmin")
 
     # The seeds' band ends go to a few worker processes while this one runs the
@@ -206,7 +202,7 @@ def bands(design, workdir, seeds=SEEDS):
         "fine_span_steps": fine_span / step,
         "fine_span_carries": fine_span / carry if carry > 0 else math.inf,
         "carry_monotonic": carry > 0,
-        "cpu_s": _cpu() - start,
+        "cpu_s": ngspice.child_cpu() - start,
     }
 
 
@@ -230,7 +226,7 @@ def preset(design, workdir, f_target, table=None, max_step=PRESET_MAX_STEP):
     deck, because the step alone moves the frequency by several fine codes.
     """
     workdir = pathlib.Path(workdir)
-    start = _cpu()
+    start = ngspice.child_cpu()
     if table is None:
         _, scale = _scale(design, workdir / "fmin")
         table = [_guessed_band(leg, scale) for leg in range(LEGS)]
@@ -297,7 +293,7 @@ def preset(design, workdir, f_target, table=None, max_step=PRESET_MAX_STEP):
     return {"leg": leg, "cap": cap, "fine": fine, "f_hz": frequency, "kfine_hz": kfine,
             "cap_step_hz": cap_step, "f_target_hz": f_target, "error_hz": frequency - f_target,
             **{key: final[key] for key in ("dco_w", "outbuf_w", "divbuf_w")},
-            "cpu_s": _cpu() - start}
+            "cpu_s": ngspice.child_cpu() - start}
 
 
 def fine_quadratic(f0, f32, f64):

@@ -5,7 +5,6 @@ import json
 import math
 import pathlib
 import re
-import resource
 
 import numpy as np
 
@@ -46,9 +45,6 @@ class NoiseError(ValueError):
     """Edge times, noise spectra or sensitivities that cannot give a phase noise figure."""
 
 
-def _cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 # edge times to kick phase steps
@@ -342,7 +338,7 @@ def waveform(design, workdir, leg, cap, fine, fguess):
 def impulse_sensitivity(design, workdir, leg, cap, fine, node, period, charge=KICK_CHARGE,
                         kicks=KICKS, spacing=KICK_SPACING, skip=KICK_SKIP):
     """h(x) of one node from kicks spread over one period in phase, one transient."""
-    start = _cpu()
+    start = ngspice.child_cpu()
     ten = 400e-12
     interval = (spacing + 1 / kicks) * period
     first = ten + FIRST_KICK_CYCLES * period
@@ -358,7 +354,7 @@ def impulse_sensitivity(design, workdir, leg, cap, fine, node, period, charge=KI
                          f"against {fit['residual_rms_s'] * 1e15:.2f} fs rms of numerical jitter")
     h = sensitivity(fit["steps_s"], fit["period_s"], charge)
     return {"phases": fit["phases"], "isf": h, "period_s": fit["period_s"],
-            "residual_rms_s": fit["residual_rms_s"], "steps_s": fit["steps_s"], "cpu_s": _cpu() - start}
+            "residual_rms_s": fit["residual_rms_s"], "steps_s": fit["steps_s"], "cpu_s": ngspice.child_cpu() - start}
 
 
 def _noise_control(bias, frequency):
@@ -380,7 +376,7 @@ def _noise_control(bias, frequency):
 
 def device_noise(design, workdir, leg, cap, fine, bias):
     """Per node and device, the white and 1/f short-circuit noise over the bias points."""
-    start = _cpu()
+    start = ngspice.child_cpu()
     workdir = pathlib.Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     frequency = 1 / bias["period_s"]
@@ -389,7 +385,7 @@ def device_noise(design, workdir, leg, cap, fine, bias):
     ngspice.run(NOISE_BENCH, workdir, design, params={"leg": leg, "cap": cap, "fine": fine},
                 expected=["noise_runs"], extra_includes=[control])
     noise, fit_error, excess = read_noise_points(workdir, len(bias["phases"]), frequency)
-    return {"noise": noise, "fit_error": fit_error, "white_at_f0_over_low": excess, "cpu_s": _cpu() - start}
+    return {"noise": noise, "fit_error": fit_error, "white_at_f0_over_low": excess, "cpu_s": ngspice.child_cpu() - start}
 
 
 def read_noise_points(workdir, count, frequency):
@@ -434,7 +430,7 @@ def estimate(design, workdir, leg, cap, fine, charge=KICK_CHARGE, kicks=KICKS, s
     """Phase noise of the DCO at one code setting, from ISF and .noise (an estimate)."""
     dco._check_codes(leg, cap, fine)
     workdir = pathlib.Path(workdir)
-    start = _cpu()
+    start = ngspice.child_cpu()
     fguess = dco.guess(leg, cap, fine)
     bias = waveform(design, workdir / "wave", leg, cap, fine, fguess)
     period = bias["period_s"]
@@ -465,7 +461,7 @@ def estimate(design, workdir, leg, cap, fine, charge=KICK_CHARGE, kicks=KICKS, s
                    "kick_charge_c": charge, "flicker_corner_hz": flicker_corner_hz(result),
                    "l_100khz_dbc": phase_noise_dbc(result, 1e5), "l_1mhz_dbc": phase_noise_dbc(result, 1e6),
                    "cpu_isf_s": {node: s["cpu_s"] for node, s in sensitivities.items()},
-                   "cpu_noise_s": sources["cpu_s"], "cpu_s": _cpu() - start})
+                   "cpu_noise_s": sources["cpu_s"], "cpu_s": ngspice.child_cpu() - start})
     return result
 
 

@@ -381,9 +381,6 @@ def snapshot(flat, voltages, stage):
 
 # Runs
 
-def _cpu():
-    times = os.times()
-    return times.children_user + times.children_system
 
 
 def transient(design, workdir, circuit, params):
@@ -716,7 +713,7 @@ def estimate(design, workdir):
     workdir.mkdir(parents=True, exist_ok=True)
     level = design.corner.vdd / 2
     library = cell_library()
-    start_cpu = _cpu()
+    start_cpu = ngspice.child_cpu()
 
     release, divider_params = _divider_params()
     reference_flat = flatten(reference_circuit(), library)
@@ -796,7 +793,7 @@ def estimate(design, workdir):
         "tdc_chain": power_sum(stages[stage.name]["sigma_t_in_pair"] for stage in chain),
         "stages": stages,
         "corner": design.corner.name,
-        "cpu_s": _cpu() - start_cpu,
+        "cpu_s": ngspice.child_cpu() - start_cpu,
     }
 
 

@@ -6,6 +6,7 @@ import multiprocessing
 import os
 import pathlib
 import re
+import resource
 import subprocess
 import tomllib
 
@@ -30,6 +31,12 @@ FATAL = [
         r"cannot open", r"can't find", r"fatal",
     )
 ]
+
+
+def child_cpu():
+    """CPU seconds of every finished child process, ngspice runs among them."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def workers(count):

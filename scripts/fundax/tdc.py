@@ -2,7 +2,6 @@
 
 import math
 import pathlib
-import resource
 
 from . import ngspice
 
@@ -128,9 +127,9 @@ def sweep(design, workdir, first_ps=-30.0, last_ps=150.0, step_ps=1.0, mis=0):
     cycles = int(round((last_ps - first_ps) / step_ps)) + 1
     params = _params(SWEEP_PERIOD, first_ps * 1e-12, step_ps * 1e-12, cycles, mis, 2e-12)
     expected = ["delay_1", f"delay_{cycles}", f"q15_{cycles}"]
-    start = _child_cpu()
+    start = ngspice.child_cpu()
     values = ngspice.run(DECK, workdir, design, params=params, expected=expected)
-    cpu = _child_cpu() - start
+    cpu = ngspice.child_cpu() - start
     table, bubbles = parse_sweep(values, cycles, design.corner.vdd)
     return table, bubbles, values, cpu
 
@@ -145,9 +144,6 @@ def power(design, workdir, first_ps=30.0, step_ps=10.0, mis=0):
     return values, table, bubbles
 
 
-def _child_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 # Delay sweep in ps that reaches the first and last transitions at every corner. The planned
@@ -166,7 +162,7 @@ def characterise(design, workdir, seed=None, first_ps=-5.0, last_ps=130.0, step_
     if seed is not None:
         design = _seeded(design, seed, workdir)
         mis = 1
-    before = _child_cpu()
+    before = ngspice.child_cpu()
     if step_ps is None:
         step_ps = 1.0 if seed is None else 2.0
     table, bubbles, _, _ = sweep(design, workdir / "sweep", first_ps, last_ps, step_ps, mis=mis)
@@ -179,7 +175,7 @@ def characterise(design, workdir, seed=None, first_ps=-5.0, last_ps=130.0, step_
         result["refb_rise_ps"] = values["refb_rise_ps"]
         # The slow-reference samples must land on the sweep's codes.
         result["rate_check"] = _agrees(checks, result["transitions_ps"])
-    result["cpu_s"] = _child_cpu() - before
+    result["cpu_s"] = ngspice.child_cpu() - before
     return result
 
 
@@ -312,7 +308,7 @@ def slide(design, workdir, plan, seed=None, lag_ps=None):
     if lag_ps is None:
         lag_ps = reference_lag()
     cycles = len(plan["delays_ps"])
-    start = _child_cpu()
+    start = ngspice.child_cpu()
     for tran_max, folder in ((TRAN_MAX, workdir / "sweep"), (TRAN_MAX_FINE, workdir / "fine")):
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "div_edges.sp").write_text(div_edges(plan, design.corner.vdd, lag_ps))
@@ -330,7 +326,7 @@ def slide(design, workdir, plan, seed=None, lag_ps=None):
             aborted = log.exists() and "timestep too small" in log.read_text().lower()
             if not aborted or tran_max == TRAN_MAX_FINE:
                 raise
-    cpu = _child_cpu() - start
+    cpu = ngspice.child_cpu() - start
     try:
         table, bubbles = parse_slide(values, cycles, design.corner.vdd)
     except ValueError as error:
