@@ -113,13 +113,45 @@ These come from the chain bench (schematic) at cap and fine codes for 4.51 GHz.
 KP 17 and KI 16 (in 1/128 and 1/4096 of the trimmed loop gain) come from the z-domain loop
 with one reference cycle of latency plus the CKR delay (`doc/loop_filter.md`). They give a
 14 % overshoot to a phase step, peaking about 26 cycles after it, and 8.3 MHz of bandwidth
-with 1.31 dB of peaking at the nominal loop gain. Random jitter is not given here, because
-it must be estimated from the impulse sensitivity and .noise and that estimate has not been
-made.
+with 1.31 dB of peaking at the nominal loop gain.
+
+### Jitter at 4.5 GHz, estimated
+
+Random jitter is estimated, not simulated: ngspice's devices are silent in transient. The DCO's
+phase noise comes from the impulse sensitivity of each ring node (charge kicks in one
+transient) and each device's noise from `.noise` at bias points through the cycle
+(`doc/dco_noise.md`); the refbuf, divider and TDC thermal noise come the same way from their
+own decks (`doc/edge_noise.md`). The loop model's noise transfer (`doc/model.md`, Noise) then
+shapes each source, with the TDC and DCO quantisation at the LSB and fine step that the same
+bench measures and the reference at -120 dBc/Hz at 1 kHz falling 10 dB a decade to a
+-150 dBc/Hz floor. The figure is integrated from 10 kHz to 100 MHz and is the worst over the
+locked settings (band, fine code and trimmed gain) that the model's start-ups and relocks at
+N = 18 end in: 32 at ss_0p665v_125c, the worst a start-up.
+
+| source | ss_0p665v_125c (ps rms) |
+|---|---|
+| DCO quantisation | 0.931 |
+| TDC quantisation | 0.870 |
+| DCO thermal | 0.800 |
+| DCO flicker | 0.157 |
+| reference | 0.126 |
+| divider thermal | 0.123 |
+| refbuf thermal | 0.095 |
+| TDC chain thermal | 0.081 |
+| TDC sense thermal | 0.047 |
+| total | 1.529 (limit 5.0, stretch 3.5) |
+
+These are from the blocks bench at ss_0p665v_125c run by hand on commit 4ff4e79 (model, with
+the DCO and buffer terms estimated from ISF and .noise). The DCO there sits at leg 3, cap 22,
+fine 23 (4.5115 GHz), with L(100 kHz) -67.4 dBc/Hz and L(1 MHz) -91.0 dBc/Hz on its own.
+
+![Phase noise by source at ss_0p665v_125c](phase_noise_ss_0p665v_125c.png)
+
+The plot is made by `scripts/fundax/noiseplot.py` from the bench's `jitter.json`.
 
 ## Not yet characterised
 
 Every row that is open, with its reason, is in `signoff/pending`. The main gaps are the
 transistor run's fine preset at the slow corners, the search's tie-break that leaves some
-fine codes at 49 to 52, the jitter estimate, the doubled-wire run, junction areas on the
+fine codes at 49 to 52, the doubled-wire run, junction areas on the
 devices, the logic's flow and area.
