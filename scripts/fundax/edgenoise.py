@@ -155,21 +155,9 @@ def nodes_of(flat):
 def read_columns(path):
     """Columns of a wrdata file as (name, values) pairs; repeated names are kept."""
     try:
-        with open(path) as handle:
-            rows = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise EdgeNoiseError(f"cannot read {path}: {error}") from error
-    if len(rows) < 3:
-        raise EdgeNoiseError(f"{path}: fewer than two rows of data")
-    names = rows[0]
-    if any(len(row) != len(names) for row in rows[1:]):
-        raise EdgeNoiseError(f"{path}: rows of unequal length")
-    try:
-        data = np.array(rows[1:], dtype=float)
-    except ValueError as error:
-        raise EdgeNoiseError(f"{path}: {error}") from None
-    if not np.all(np.isfinite(data)):
-        raise EdgeNoiseError(f"{path}: values that are not finite")
+        names, data = measure.read_table(path)
+    except MeasureError as error:
+        raise EdgeNoiseError(str(error)) from None
     return list(zip(names, data.T.copy()))
 
 

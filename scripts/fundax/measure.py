@@ -39,8 +39,8 @@ def _waveform(t, v):
     return t, v
 
 
-def read_wrdata(path):
-    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+def read_table(path):
+    """Column names and rows of numbers of an ngspice wrdata file written with wr_vecnames."""
     try:
         with open(path) as handle:
             lines = [line.split() for line in handle if line.strip()]
@@ -52,9 +52,6 @@ def read_wrdata(path):
     names = lines[0]
     if re.fullmatch(NUMBER, names[0]):
         raise MeasureError(f"{path}: no vector names in the first line (set wr_vecnames)")
-    if len(set(names)) != len(names):
-        raise MeasureError(f"{path}: repeated column names {names} (set wr_singlescale)")
-
     for number, row in enumerate(lines[1:], start=2):
         if len(row) != len(names):
             raise MeasureError(f"{path}: row {number} has {len(row)} values for {len(names)} names")
@@ -64,6 +61,14 @@ def read_wrdata(path):
         raise MeasureError(f"{path}: {error}") from error
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: values that are not finite")
+    return names, data
+
+
+def read_wrdata(path):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    names, data = read_table(path)
+    if len(set(names)) != len(names):
+        raise MeasureError(f"{path}: repeated column names {names} (set wr_singlescale)")
 
     _increasing(data[:, 0], f"{path}: {names[0]}")
     return Waveforms(zip(names, data.T.copy()))
