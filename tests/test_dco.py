@@ -191,6 +191,18 @@ def test_preset_sets_fine_at_the_loop_step(tmp_path, monkeypatch, offset):
     assert abs(codes["fine"] - fast["fine"]) >= 3
 
 
+@pytest.mark.parametrize("offset", [0.011, -0.011])
+def test_preset_moves_the_cap_code_for_a_ring_a_cap_step_away(tmp_path, monkeypatch, offset):
+    # 44 MHz is 24 fine codes, so the band sweep's cap code leaves the fine code outside 16 to 48
+    monkeypatch.setattr(dco, "measure", synthetic(offset))
+    table = [(dco.guess(leg, 0, 32), dco.guess(leg, 31, 32)) for leg in range(dco.LEGS)]
+    codes = dco.preset(None, tmp_path, 4.0e9, table=table)
+    sweep = dco.preset(None, tmp_path, 4.0e9, table=table, max_step=None)
+    assert 16 <= codes["fine"] <= 48
+    assert (codes["cap"] - sweep["cap"]) * offset < 0
+    assert abs(codes["f_hz"] - 4.0e9) <= KFINE * (1 + abs(offset)) / 2
+
+
 def test_preset_without_a_band_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(dco, "measure", synthetic(0.0))
     with pytest.raises(dco.DcoError):

@@ -20,6 +20,8 @@ CYCLES = 4
 SEED_CYCLES = 2
 SEED_WORKERS = 3
 LOOP_CYCLES = 8
+# cap codes the preset may move from the band sweep's nearest, for the loop deck's ring
+CAP_MOVES = 2
 # band ratio at tt, cap 31 over cap 0
 RATIO = 1.26
 
@@ -271,14 +273,22 @@ def preset(design, workdir, f_target, table=None, max_step=PRESET_MAX_STEP):
     other = min((code for code in mids if code != cap), key=lambda code: abs(code - cap))
     cap_step = abs(mids[other] - mids[cap]) / abs(other - cap)
 
-    low, high = at(cap, 16), at(cap, 48)
-    kfine = (high - low) / 32
-    if kfine <= 0:
-        raise DcoError(f"fine gain {kfine:.4g} Hz per LSB at leg {leg}, cap {cap}")
-
     # fine code
+    # The loop deck's ring can sit most of a cap step from the band sweep's (17 fine codes at
+    # ss_0p665v_m40c with doubled wires), so a fine code outside 16 to 48 moves the cap code.
     measured = in_loop if max_step else at
-    fine = int(round(FINE_MID + (f_target - measured(cap, FINE_MID)) / kfine))
+    per_cap = (mids[other] - mids[cap]) / (other - cap)
+    for moves in range(CAP_MOVES + 1):
+        low, high = at(cap, 16), at(cap, 48)
+        kfine = (high - low) / 32
+        if kfine <= 0:
+            raise DcoError(f"fine gain {kfine:.4g} Hz per LSB at leg {leg}, cap {cap}")
+        wanted = f_target - measured(cap, FINE_MID)
+        fine = int(round(FINE_MID + wanted / kfine))
+        next_cap = cap + (1 if wanted * per_cap > 0 else -1)
+        if 16 <= fine <= 48 or moves == CAP_MOVES or not 0 <= next_cap <= CAP_MAX:
+            break
+        cap = next_cap
     for _ in range(2):
         if not 16 <= fine <= 48:
             raise DcoError(f"fine code {fine} for {f_target / 1e9:.4g} GHz is outside 16 to 48")
