@@ -34,12 +34,15 @@ class LoopFilter:
 
     The level is the fine code in 1/65536 LSB. The step is
     GAIN * ((KP << 5) * (e - e_previous) + KI * e), in 1/65536 LSB, with KP doubled
-    and KI quadrupled while the gear is on.
+    and KI quadrupled while the gear is on. The short gear also lasts until
+    gear_in_range errors have come inside the TDC's range (|e| < 8).
     """
 
-    def __init__(self, gear_cycles=32, long_gear_cycles=64, gear_kp_shift=1, gear_ki_shift=2):
+    def __init__(self, gear_cycles=32, long_gear_cycles=64, gear_kp_shift=1, gear_ki_shift=2,
+                 gear_in_range=12):
         self.gear_cycles = gear_cycles
         self.long_gear_cycles = long_gear_cycles
+        self.gear_in_range = gear_in_range
         self.gear_kp_shift = gear_kp_shift
         self.gear_ki_shift = gear_ki_shift
         self.reset()
@@ -48,13 +51,15 @@ class LoopFilter:
         self.level = (FINE_CELLS // 2) << FRACTION
         self.error_previous = 0
         self.gear_count = self.long_gear_cycles
+        self.in_range_count = self.gear_in_range
         self.at_low = False
         self.at_high = False
         self.fine = FINE_CELLS // 2
 
     def geared(self, gear_enable, long_gear=False):
         length = self.long_gear_cycles if long_gear else self.gear_cycles
-        return bool(gear_enable) and self.gear_count < length
+        pulling = not long_gear and self.in_range_count < self.gear_in_range
+        return bool(gear_enable) and (self.gear_count < length or pulling)
 
     def clock(self, error, *, run, gain, kp, ki, gear_enable=False, long_gear=False, load=False,
               preset_fine=0):
@@ -86,15 +91,19 @@ class LoopFilter:
             self.level = preset_fine << FRACTION
             self.error_previous = 0
             self.gear_count = self.long_gear_cycles
+            self.in_range_count = self.gear_in_range
             self.at_low = self.at_high = False
         elif not run:
             self.error_previous = 0
             self.gear_count = 0
+            self.in_range_count = 0
         else:
             self.level = level_next
             self.error_previous = error
             if self.gear_count < self.long_gear_cycles:
                 self.gear_count += 1
+            if abs(error) != 8 and self.in_range_count < self.gear_in_range:
+                self.in_range_count += 1
             self.at_low = level_next == 0
             self.at_high = level_next == LEVEL_MAX
         self.fine = fine_next

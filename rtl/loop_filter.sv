@@ -10,6 +10,7 @@ module loop_filter
 #(
   parameter int GEAR_CYCLES = 32,
   parameter int LONG_GEAR_CYCLES = 64,
+  parameter int GEAR_IN_RANGE = 12,
   parameter int GEAR_KP_SHIFT = 1,
   parameter int GEAR_KI_SHIFT = 2
 ) (
@@ -46,6 +47,7 @@ module loop_filter
   logic [LEVEL_BITS-1:0] level_next;
   logic signed [ERROR_BITS-1:0] error_previous;
   logic [$clog2(LONG_GEAR_CYCLES+1)-1:0] gear_count;
+  logic [$clog2(GEAR_IN_RANGE+1)-1:0] in_range_count;
 
   logic signed [ERROR_BITS:0] error_change;
   logic signed [KP_BITS+ERROR_BITS+1:0] proportional;
@@ -55,11 +57,21 @@ module loop_filter
   logic signed [NEXT_BITS-1:0] unclamped;
   logic [LEVEL_BITS-1:0] in_range;
   logic [CODE_BITS-1:0] rounded;
+  logic saturated_error;
 
   // The length is chosen where the gear is used, because the mode word that sets
-  // long_gear arrives together with run.
-  assign geared = gear_enable && gear_count < ($bits(gear_count))'(long_gear ? LONG_GEAR_CYCLES
-                                                                            : GEAR_CYCLES);
+  // long_gear arrives together with run. The short gear also lasts until
+  // GEAR_IN_RANGE comparisons have come inside the TDC's range, so that it still
+  // takes the overshoot of a pull-in after ALIGN that stays saturated for most of
+  // its 32 cycles; otherwise that overshoot saturates the other way and is slewed
+  // back at the normal gains for 100 cycles or more. The error is +-8 exactly
+  // when the word saturates.
+  localparam logic signed [ERROR_BITS-1:0] SATURATION = ERROR_BITS'(8);
+  assign saturated_error = (error == SATURATION) || (error == -SATURATION);
+  assign geared = gear_enable
+                  && (gear_count < ($bits(gear_count))'(long_gear ? LONG_GEAR_CYCLES : GEAR_CYCLES)
+                      || (!long_gear
+                          && in_range_count != ($bits(in_range_count))'(GEAR_IN_RANGE)));
 
   // PI step
   always_comb begin
@@ -95,21 +107,26 @@ module loop_filter
       level <= LEVEL_BITS'(FINE_CELLS / 2) << FRACTION;
       error_previous <= '0;
       gear_count <= ($bits(gear_count))'(LONG_GEAR_CYCLES);
+      in_range_count <= ($bits(in_range_count))'(GEAR_IN_RANGE);
       at_low <= 1'b0;
       at_high <= 1'b0;
     end else if (load) begin
       level <= LEVEL_BITS'(preset_fine) << FRACTION;
       error_previous <= '0;
       gear_count <= ($bits(gear_count))'(LONG_GEAR_CYCLES);
+      in_range_count <= ($bits(in_range_count))'(GEAR_IN_RANGE);
       at_low <= 1'b0;
       at_high <= 1'b0;
     end else if (!run) begin
       error_previous <= '0;
       gear_count <= '0;
+      in_range_count <= '0;
     end else begin
       level <= level_next;
       error_previous <= error;
       if (gear_count != ($bits(gear_count))'(LONG_GEAR_CYCLES)) gear_count <= gear_count + 1'b1;
+      if (!saturated_error && in_range_count != ($bits(in_range_count))'(GEAR_IN_RANGE))
+        in_range_count <= in_range_count + 1'b1;
       at_low <= (level_next == '0);
       at_high <= (level_next == LEVEL_MAX);
     end

@@ -110,3 +110,38 @@ def test_datapath_clamps_as_the_rtl_does(tmp_path):
     codes = [0] * 40 + [16] * 60 + [8] * 5
     rtl = _compare(tmp_path, (100, 60, 255, 60, 1), [_word(code) for code in codes])
     assert any(row["high"] for row in rtl) and any(row["low"] for row in rtl)
+
+
+def _geared_cycles(errors, long_gear=False):
+    """Cycles geared in a run after load and one idle edge, as ACQUIRE does it."""
+    loop = datapath.LoopFilter()
+    settings = {"gain": 16, "kp": 17, "ki": 16, "gear_enable": True, "long_gear": long_gear}
+    loop.clock(0, run=False, load=True, preset_fine=32, **settings)
+    loop.clock(0, run=False, **settings)
+    geared = []
+    for error in errors:
+        geared.append(loop.geared(True, long_gear))
+        loop.clock(error, run=True, **settings)
+    return geared
+
+
+def test_short_gear_keeps_its_length_after_a_short_pull_in():
+    geared = _geared_cycles([-8] * 10 + [1] * 60)
+    assert geared == [True] * 32 + [False] * 38
+
+
+def test_short_gear_outlasts_a_saturated_pull_in():
+    # 30 saturated cycles, then 12 comparisons in range before the gear ends
+    geared = _geared_cycles([-8] * 30 + [-3, 2, 5, 8, 8] + [1] * 35)
+    in_range = [k for k in range(30, 70) if k not in (33, 34)]
+    assert geared == [k < in_range[12] for k in range(70)]
+    assert geared.count(True) == 44
+
+
+def test_long_gear_counts_every_cycle():
+    assert _geared_cycles([-8] * 80, long_gear=True) == [True] * 64 + [False] * 16
+
+
+def test_datapath_holds_the_gear_as_the_rtl_does(tmp_path):
+    codes = [0] * 40 + [4, 6, 8, 12, 16, 16, 12, 9] + [8] * 30
+    _compare(tmp_path, (17, 16, 64, 32, 1), [_word(code) for code in codes])
