@@ -38,7 +38,10 @@ the two codes either side of the target. The count's residual presets the fine c
 the carry and the slope. ALIGN holds presc23 and swallow by sync for two cycles and releases
 them on a REFB edge. The first DIV edge then comes about 270 ps late (one DCO period and the
 divider's delay), which the loop pulls in with the TDC saturated. The gear doubles KP and
-quadruples KI for the first 32 cycles of the run. ACQUIRE runs the filter until the error has stayed within
+quadruples KI for the first 32 cycles of the run, and a start-up keeps it until 12
+comparisons have come inside the TDC's range as well. A pull-in that stays saturated for most
+of the 32 cycles then still has the gear for its overshoot, which would otherwise saturate the
+TDC the other way and be slewed back at the normal gains. ACQUIRE runs the filter until the error has stayed within
 ±1 LSB for 8 cycles. TRIM measures 1/g in closed loop and loads it as the gain. ACQUIRE then
 runs the 64-cycle lock window without the gear, and LOCKED arms loss of lock and the cap steps.
 
@@ -225,8 +228,8 @@ there, because the preset entries never count.
 ## Checks
 
 `make rtl-lint` runs Verilator with `-Wall`, builds the design in Icarus and synthesises it with
-Yosys (`synth -top pll_ctrl`), which must leave no latch. The generic netlist has 13,676 cells,
-of which 1,387 are flip-flops, and the sequencer's multipliers are more than half of it.
+Yosys (`synth -top pll_ctrl`), which must leave no latch. The generic netlist has 13,747 cells,
+of which 1,391 are flip-flops, and the sequencer's multipliers are more than half of it.
 `tests/test_logic.py` runs the Icarus testbenches of `band_count`, `regs`, `watchdog` and the
 whole of `pll_ctrl` around the behavioural plant: start-up at N = 14 and 18, the trim at 0.4
 and 3.2 times the plant's loop gain, three channel changes, preset acquire and preset resume,

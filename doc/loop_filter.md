@@ -41,7 +41,7 @@ gives KP = 17 and KI = 16.
 | setting | KP | KI | kp | ki | bandwidth (MHz) | peaking (dB) | overshoot | peak (cycles after the step) |
 |---|---|---|---|---|---|---|---|---|
 | normal | 17 | 16 | 0.133 | 0.0039 | 8.32 | 1.31 | 14.2 % | 26 |
-| gear, first 32 cycles of ACQUIRE (64 without a trim) | 34 | 64 | 0.266 | 0.0156 | 23.8 | 1.63 | 18.7 % | 10 |
+| gear, first 32 cycles of ACQUIRE and 12 in the TDC's range (64 without a trim) | 34 | 64 | 0.266 | 0.0156 | 23.8 | 1.63 | 18.7 % | 10 |
 | normal, loop gain 10 % low | 17 | 16 | | | 7.39 | 1.41 | | |
 | normal, loop gain 10 % high | 17 | 16 | | | 9.32 | 1.23 | | |
 
