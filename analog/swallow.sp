@@ -96,6 +96,7 @@ Ndf3p    divb   yd     vdd    vdd pmos_lvt nfin=2 l=42n delvtrand={mis*agauss(0,
 Ndf3c    divb   pclk   ncd    vss nmos_lvt nfin=2 l=42n delvtrand={mis*agauss(0,0.025/sqrt(2),1)} $ as above
 Ndf3y    ncd    yd     vss    vss nmos_lvt nfin=2 l=42n delvtrand={mis*agauss(0,0.025/sqrt(2),1)} $ as above
 Ndrst    divb   syncb  vdd    vdd pmos_lvt nfin=1 l=42n delvtrand={mis*agauss(0,0.025/sqrt(1),1)} $ holds DIV low while sync is high
+Ndkp     divb   div    vdd    vdd pmos_lvt nfin=1 l=42n delvtrand={mis*agauss(0,0.025/sqrt(1),1)} $ keeper, holds divb high while DIV is low against the pull-down that PCLK opens before yd falls
 Ndoip    div    divb   vdd    vdd pmos_lvt nfin=4 l=42n delvtrand={mis*agauss(0,0.025/sqrt(4),1)} $ DIV drives the TDC start line
 Ndoin    div    divb   vss    vss nmos_lvt nfin=4 l=42n delvtrand={mis*agauss(0,0.025/sqrt(4),1)} $ DIV drives the TDC start line
 

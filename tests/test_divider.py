@@ -143,6 +143,50 @@ def test_division_counts_start_from_the_sync_pin():
     assert divider.division(waves, 16, VDD / 2)["start_cycles"] == 3
 
 
+def bumped(t, at, height):
+    """A 0/VDD waveform low from 100 to 900 ps, with triangular bumps of the given heights."""
+    v = square(t, [0, 900 * PS], [100 * PS])
+    for when, top in zip(at, height):
+        v += top * np.clip(1 - np.abs(t - when) / (20 * PS), 0, None)
+    return v
+
+
+def test_low_peak_known_answer():
+    t = np.arange(0, 1000 * PS, 0.5 * PS)
+    v = bumped(t, [500 * PS], [0.2])
+    assert divider.low_peak(t, v, VDD / 2) == pytest.approx(0.2, abs=1e-3)
+
+
+@pytest.mark.parametrize("heights", [(0.1, 0.25), (0.25, 0.1)])
+def test_low_peak_takes_the_highest_bump_in_either_order(heights):
+    t = np.arange(0, 1000 * PS, 0.5 * PS)
+    v = bumped(t, [400 * PS, 600 * PS], heights)
+    assert divider.low_peak(t, v, VDD / 2) == pytest.approx(0.25, abs=1e-3)
+
+
+def test_low_peak_leaves_out_the_edges():
+    t = np.arange(0, 1000 * PS, 0.5 * PS)
+    v = bumped(t, [150 * PS], [0.3])
+    assert divider.low_peak(t, v, VDD / 2) == pytest.approx(0.0, abs=1e-3)
+    assert divider.low_peak(t, v, VDD / 2, guard=10 * PS) == pytest.approx(0.3, abs=1e-3)
+
+
+def test_low_peak_refuses_a_record_without_a_low_interval():
+    t = np.arange(0, 1000 * PS, 0.5 * PS)
+    with pytest.raises(MeasureError):
+        divider.low_peak(t, np.full_like(t, VDD), VDD / 2)
+    v = bumped(t, [500 * PS], [0.2])
+    v[100] = np.nan
+    with pytest.raises(MeasureError):
+        divider.low_peak(t, v, VDD / 2)
+
+
+def test_division_reads_the_level_while_low():
+    period = 1 / 5.7e9
+    waves, clock = divided(16, period, 25 * PS, 45 * PS)
+    assert divider.division(waves, 16, VDD / 2)["low_peak_v"] == pytest.approx(0.0, abs=1e-6)
+
+
 def test_division_needs_two_periods():
     period = 1 / 5.7e9
     waves, clock = divided(16, period, 25 * PS, 45 * PS, periods=1)

@@ -84,6 +84,24 @@ def sample_margins(sample_edges, change_edges):
     return {"setup": float(setup.min()), "hold": float(hold.min()), "samples": len(inside)}
 
 
+def low_peak(t, v, level, guard=100e-12):
+    """Highest level of v while it is low, from each fall to the next rise, leaving out
+    guard on either side of the edges."""
+    rises = measure.crossings(t, v, level, +1)
+    falls = measure.crossings(t, v, level, -1)
+    peaks = []
+    for fall in falls:
+        later = rises[rises > fall]
+        if not len(later):
+            break
+        inside = (t > fall + guard) & (t < later[0] - guard)
+        if np.any(inside):
+            peaks.append(float(np.max(v[inside])))
+    if not peaks:
+        raise MeasureError("no low interval longer than the guards")
+    return max(peaks)
+
+
 # Benches
 
 def _edges(waves, name, level, direction=+1):
@@ -110,12 +128,14 @@ def division(waves, n, level):
         raise MeasureError(f"{len(cycles)} DIV period(s) in the record, expected 2")
     launch = launch_edges(clock, pclk, div)
     delay = div - launch
+    after = waves["time"] > release
     return {
         "cycles": [int(c) for c in cycles],
         "exact": bool(np.all(cycles == n)),
         "delay_ps": float(delay[1] * 1e12),
         "start_cycles": start_cycles(clock, release, launch[0]),
         "start_delay_ps": float(delay[0] * 1e12),
+        "low_peak_v": low_peak(waves["time"][after], waves["v(div)"][after], level),
     }
 
 
@@ -148,11 +168,14 @@ def counts(design, workdir, f_top=F_TOP):
     top = {n: count(design, workdir / f"n{n}", n, f_top) for n in N_VALUES}
     power = count(design, workdir / "power", 18, F_POWER)
     duties = [result["duty"] for result in top.values()]
+    # A pulse on DIV while it is low reaches the TDC's start line.
+    runt = max(result["low_peak_v"] for result in [*top.values(), power]) / design.corner.vdd
     return {
         "count_ok": int(all(result["exact"] for result in top.values())),
         "top_ghz": f_top * 1e-9,
         "duty_min_pct": 100 * min(duties),
         "duty_max_pct": 100 * max(duties),
+        "runt_pct": 100 * runt,
         "delay_ps": power["delay_ps"],
         "start_cycles": power["start_cycles"],
         "power_mw": power["power_mw"],
