@@ -110,18 +110,22 @@ def blocks(design, workdir):
         timed("model with the RTL", suite.model, params, workdir / "model", report)
         print("# jitter: not run, the jitter row is not held at this corner", flush=True)
         return
+    from fundax.dconoise import NoiseError as DcoNoiseError
+    from fundax.edgenoise import EdgeNoiseError
+    from fundax.measure import MeasureError
     from model.noise import NoiseError
     from model.plant import ModelError
 
     with ngspice.workers(1) as pool:
         sourcing = pool.submit(timed, "noise sources", noise_sources, design, workdir, params)
         settings = timed("model with the RTL", suite.model, params, workdir / "model", report)
-        # A ring that cannot reach 4.5 GHz, or a loop that never locks there, leaves the
-        # jitter row without a figure, which fails it; the other rows are printed above.
+        # A ring that cannot reach 4.5 GHz, a loop that never locks there or a noise record
+        # that cannot be read leaves the jitter row without a figure, which fails it; the
+        # other rows are printed above.
         try:
             dco_noise, edges = sourcing.result()
             jitter(params, settings, dco_noise, edges, workdir)
-        except (ModelError, NoiseError) as error:
+        except (ModelError, NoiseError, DcoNoiseError, EdgeNoiseError, MeasureError) as error:
             print(f"# jitter: no figure: {error}", flush=True)
 
 

@@ -516,7 +516,7 @@ DIVIDER_STAGES = [
     Stage("presc23_ab", "divider", "xpre.ab", -1, ("xpre.a",), _devices("xpre", "nm7p", "nm7n")),
     Stage("presc23_out", "divider", "pclk", +1, ("xpre.ab",), _devices("xpre", "nm8p", "nm8n")),
     Stage("swallow_divb", "divider", "xswl.divb", -1, ("pclk",),
-          _devices("xswl", "ndf3p", "ndf3c", "ndf3y", "ndrst")),
+          _devices("xswl", "ndf3p", "ndf3c", "ndf3y", "ndrst", "ndkp")),
     Stage("swallow_div", "divider", "div", +1, ("xswl.divb",), _devices("xswl", "ndoip", "ndoin")),
 ]
 
@@ -648,7 +648,7 @@ def next_guess(points, step, slope_sign=-1.0, reach=10):
 def _reference_params(div_start=SETTLE):
     start = SETTLE
     return {"ref_start": start, "ref_edge": REF_EDGE, "div_start": div_start, "div_edge": DIV_EDGE,
-            "div_rs": DIV_RS, "tran_step": TRAN_STEP, "tran_start": start - 50e-12,
+            "div_rs": DIV_RS, "tran_step": TRAN_STEP, "tran_start": min(start, div_start) - 50e-12,
             "tran_stop": start + 250e-12, "tran_max": TRAN_MAX}
 
 
@@ -725,24 +725,27 @@ def estimate(design, workdir):
         lag = decision_instant(waves, DECIDING_TAP, level, refb) - tap_crossing(waves, DECIDING_TAP, SETTLE)[0]
         waves, residual, sensitivity, points = balance(design, workdir, pool, level, SETTLE + lag)
         reference_params = _reference_params(points[-1][0])
+        # With slow wires the balanced DIV start comes before REFB's, so the chain's
+        # edges are looked for from whichever starts first.
+        chain_from = min(SETTLE, points[-1][0])
 
         refb = edge_at(waves["time"], waves["refb"], level, +1, after=SETTLE)[0]
         edges = walk_back(waves, REFBUF_STAGES, refb, level)
         jobs.update(_stage_jobs(pool, design, workdir, reference_flat, waves, REFBUF_STAGES, edges,
                                 reference_params))
         tap_edges = {stage.name: edge_at(waves["time"], waves[stage.output], level, stage.direction,
-                                         after=SETTLE)
+                                         after=chain_from)
                      for stage in (chain_true, chain_comp)}
         jobs.update(_stage_jobs(pool, design, workdir, reference_flat, waves, (chain_true, chain_comp),
                                 tap_edges, reference_params))
         chain = chain_stages()
         chain_edges = {stage.name: edge_at(waves["time"], waves[stage.output], level, stage.direction,
-                                           after=SETTLE)
+                                           after=chain_from)
                        for stage in chain}
         jobs.update(_stage_jobs(pool, design, workdir, reference_flat, waves, chain, chain_edges,
                                 reference_params))
         decision = imbalance(waves, DECIDING_TAP, level, refb)[1]
-        crossing, input_slew = tap_crossing(waves, DECIDING_TAP, SETTLE)
+        crossing, input_slew = tap_crossing(waves, DECIDING_TAP, chain_from)
         jobs.update(_stage_jobs(pool, design, workdir, reference_flat, waves, (sense,),
                                 {sense.name: (decision, sensitivity)}, reference_params))
         results = {name: job.result() for name, job in jobs.items()}
