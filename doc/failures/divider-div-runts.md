@@ -20,4 +20,6 @@ supply at ss_0p665v_125c with 1x wires, 20 % at tt and 47 % with 2x wires at 4.0
 A minimum PMOS keeper on `divb`, gated by DIV, holds it high while DIV is low. The same runs
 gave 3 % of the supply at ss_0p665v_125c (4 % with 2x wires) and 2 % at tt, and DIV's delay
 grew from 92.7 to 106.3 ps at ss_0p665v_125c and from 66.3 to 78.0 ps at tt. The divider
-bench now prints the highest level while low over its runs (`div_runt_pct`).
+bench now prints the highest level while low over its runs (`div_runt_pct`). The keeper
+slows `divb`'s fall and adds its own noise, so the divider's thermal timing noise in the
+edge-noise estimate at ss_0p665v_125c rose from 392 to 884 fs rms.
