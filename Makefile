@@ -4,7 +4,7 @@ CORNER ?= tt_0p70v_25c
 WIRES ?= 1x
 export PYTHONPATH := $(CURDIR)/scripts:$(CURDIR)
 
-.PHONY: all setup build loop blocks logic logic-cases test pytest signoff signoff-2x wires-table lock-transistor crossings tuning tdc-mismatch clean
+.PHONY: all setup build loop blocks logic logic-cases test pytest signoff signoff-2x wires-table lock-transistor crossings tuning dco-channels tdc-mismatch clean
 
 all: build
 
@@ -64,6 +64,10 @@ lock-transistor: build
 # Each block's shortest bench at the crossings of the ranges (long; outside CI)
 crossings: setup
 	$(PYTHON) scripts/fundax/crossings.py
+
+# Whether the DCO's bands reach every channel at one corner (the nominal band ends only)
+dco-channels:
+	$(PYTHON) scripts/fundax/dcochannels.py --corner $(CORNER)
 
 tuning: setup
 	$(PYTHON) -c "import pathlib; from fundax import dco, ngspice; d = ngspice.Design.standalone('$(CORNER)', 'build/tuning/$(CORNER)'); dco.tuning(d, pathlib.Path('build/tuning/$(CORNER)').resolve())"

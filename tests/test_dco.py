@@ -207,3 +207,22 @@ def test_preset_without_a_band_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(dco, "measure", synthetic(0.0))
     with pytest.raises(dco.DcoError):
         dco.preset(None, tmp_path, 9.0e9, table=[(3.0e9, 4.0e9), (3.5e9, 4.5e9)])
+
+
+# channel coverage
+
+def test_uncovered_known_answer():
+    ends = [(2.9e9, 3.7e9), (3.4e9, 4.2e9), (3.9e9, 4.9e9), (4.5e9, 5.7e9)]
+    assert dco.uncovered(ends) == []
+    assert dco.uncovered(ends[:2]) == [4.25e9, 4.5e9]
+
+
+def test_uncovered_finds_a_gap_and_the_top():
+    assert dco.uncovered([(3.4e9, 3.8e9), (4.1e9, 4.377e9)]) == [4.0e9, 4.5e9]
+    assert dco.uncovered([(4.1e9, 4.377e9), (3.4e9, 3.8e9)]) == [4.0e9, 4.5e9]
+
+
+@pytest.mark.parametrize("ends", [[], [(3.0e9, float("nan"))], [(4.0e9, 3.0e9)], [(3.0e9,)], [(-1.0, 4.6e9)]])
+def test_uncovered_refuses_a_bad_table(ends):
+    with pytest.raises(dco.DcoError):
+        dco.uncovered(ends)

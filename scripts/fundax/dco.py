@@ -16,6 +16,7 @@ FINE_MAX = 64
 FINE_MID = 32
 SEEDS = range(1, 11)
 WINDOW_HZ = (3.5e9, 4.5e9)
+CHANNELS_HZ = [n * 250e6 for n in range(14, 19)]
 CYCLES = 4
 SEED_CYCLES = 2
 SEED_WORKERS = 3
@@ -147,6 +148,26 @@ def _scale(design, workdir):
     """Measured over guessed frequency at the slowest setting, to size later runs."""
     slow = measure(design, workdir, 0, 0, 0, fguess=1.15 * guess(0, 0, 0), window=0.5)
     return slow, slow["f_hz"] / guess(0, 0, 0)
+
+
+def uncovered(ends, channels_hz=CHANNELS_HZ):
+    """Channels that no leg's band (cap 0 to the top cap code at mid fine) reaches."""
+    ends = [tuple(float(value) for value in pair) for pair in ends]
+    if not ends or any(len(pair) != 2 for pair in ends):
+        raise DcoError(f"band table {ends!r} is not a list of (low, high) pairs")
+    if not all(math.isfinite(value) and value > 0 for pair in ends for value in pair):
+        raise DcoError(f"band table {ends!r} holds a value that is not positive and finite")
+    if any(high <= low for low, high in ends):
+        raise DcoError(f"band table {ends!r} has a band whose top is not above its bottom")
+    return [f for f in channels_hz if not any(low <= f <= high for low, high in ends)]
+
+
+def channel_check(design, workdir):
+    """Every leg's band ends at this corner, and the channels that none of them reaches."""
+    workdir = pathlib.Path(workdir)
+    _, scale = _scale(design, workdir / "fmin")
+    ends = _ends(design, workdir, scale=scale)
+    return ends, uncovered(ends)
 
 
 def bands(design, workdir, seeds=SEEDS):
