@@ -19,7 +19,30 @@ class WiresError(ValueError):
     """A signoff run whose values cannot be read."""
 
 
-def values(run_folder):
+def values(run_folder, limits=ngspice.LIMITS):
+    """(row, corner) to value from a signoff run's spec/values.csv, and from the benches' own
+    logs for the rows that it leaves out because one of their corners gave no value."""
+    found = logged(run_folder, limits)
+    found.update(tabulated(run_folder))
+    return found
+
+
+def logged(run_folder, limits=ngspice.LIMITS):
+    """(row, corner) to value for every row figure that a bench's log printed."""
+    printed = {}
+    for log in (pathlib.Path(run_folder) / "spec").glob("*/*/command.log"):
+        printed[log.parent.parent.name, log.parent.name] = ngspice.parse_measures(log.read_text())
+    found = {}
+    for row in rows(limits):
+        bench, name = row["figure"].split(".", 1)
+        for corner in row["corners"]:
+            value = printed.get((bench, corner), {}).get(name)
+            if value is not None:
+                found[row["name"], corner] = value
+    return found
+
+
+def tabulated(run_folder):
     """(row, corner) to value from a signoff run's spec/values.csv."""
     path = pathlib.Path(run_folder) / "spec" / "values.csv"
     if not path.exists():
@@ -44,7 +67,8 @@ def rows(limits=ngspice.LIMITS):
     """Each row of the limits file with its corners, bound and whether it is a stretch row."""
     spec = tomllib.loads(pathlib.Path(limits).read_text())["spec"]
     everywhere = list(ngspice.corners())
-    return [{"name": row["name"], "corners": row.get("corners", everywhere), "min": row.get("min"),
+    return [{"name": row["name"], "figure": row["figure"], "corners": row.get("corners", everywhere),
+             "min": row.get("min"),
              "max": row.get("max"), "stretch": row.get("stretch", False)} for row in spec]
 
 

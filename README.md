@@ -105,7 +105,8 @@ logic bench, at one corner, `CORNER=...`), `make logic-cases` (named logic bench
 a fixed plant, `CASES=...`), `make signoff-2x` (every row with doubled wire
 loads), `make lock-transistor` (the whole loop on transistors from a phase error to lock,
 about two hours of CPU), `make crossings` (each block's shortest bench at the crossings),
-`make tuning` (the DCO tuning table) and `make tdc-mismatch`. Runs go to `build/`, which is
+`make tuning` (the DCO tuning table), `make dco-channels` (whether the DCO's bands reach every
+channel at one corner) and `make tdc-mismatch`. Runs go to `build/`, which is
 never committed.
 
 ## Repository
