@@ -128,26 +128,59 @@ bench measures and the reference at -120 dBc/Hz at 1 kHz falling 10 dB a decade 
 locked settings (band, fine code and trimmed gain) that the model's start-ups and relocks at
 N = 18 end in: 32 at ss_0p665v_125c, the worst a start-up.
 
-| source | ss_0p665v_125c (ps rms) |
-|---|---|
-| DCO quantisation | 0.931 |
-| TDC quantisation | 0.870 |
-| DCO thermal | 0.800 |
-| DCO flicker | 0.157 |
-| reference | 0.126 |
-| divider thermal | 0.123 |
-| refbuf thermal | 0.095 |
-| TDC chain thermal | 0.081 |
-| TDC sense thermal | 0.047 |
-| total | 1.529 (limit 5.0, stretch 3.5) |
+| source | ss_0p665v_125c (ps rms) | ss_0p665v_m40c (ps rms) |
+|---|---|---|
+| DCO quantisation | 0.931 | 1.046 |
+| TDC quantisation | 0.870 | 0.691 |
+| DCO thermal | 0.800 | 0.570 |
+| divider thermal | 0.277 | 0.159 |
+| DCO flicker | 0.157 | 0.186 |
+| reference | 0.126 | 0.125 |
+| refbuf thermal | 0.095 | 0.075 |
+| TDC chain thermal | 0.081 | 0.061 |
+| TDC sense thermal | 0.047 | 0.029 |
+| total (limit 5.0, stretch 3.5) | 1.549 | 1.408 |
 
-These are from the blocks bench at ss_0p665v_125c run by hand on commit 4ff4e79 (model, with
-the DCO and buffer terms estimated from ISF and .noise). The DCO there sits at leg 3, cap 22,
-fine 23 (4.5115 GHz), with L(100 kHz) -67.4 dBc/Hz and L(1 MHz) -91.0 dBc/Hz on its own.
+These are from the blocks bench in the signoff run of commit 35b00ed (model, with the DCO and
+buffer terms estimated from ISF and .noise). At ss_0p665v_125c the DCO sits at leg 3, cap 22,
+fine 23 (4.5115 GHz), with L(100 kHz) -67.4 dBc/Hz and L(1 MHz) -91.0 dBc/Hz on its own; at
+ss_0p665v_m40c at leg 2, cap 9, fine 29 (4.5232 GHz), with -67.3 and -93.1 dBc/Hz. With
+doubled wires the blocks bench, run by hand, gave 1.776 ps at ss_0p665v_125c (commit 62df72f,
++14.7 %, mostly in the TDC and DCO quantisation terms) and 1.476 ps at ss_0p665v_m40c (commit fc0f37a,
++4.8 %).
 
 ![Phase noise by source at ss_0p665v_125c](phase_noise_ss_0p665v_125c.png)
 
 The plot is made by `scripts/fundax/noiseplot.py` from the bench's `jitter.json`.
+
+## Doubled wire loads
+
+Nothing analog is drawn on ASAP7, so every local wire's capacitance doubled (`wiremult = 2`)
+stands in for layout. The table compares the blocks bench at ss_0p665v_125c on commit 4ff4e79
+with 1x wires (run by hand) and with 2x wires (`make signoff-2x` on the same commit). All are
+schematic figures except the last four, which are model figures.
+
+| figure | 1x | 2x | movement |
+|---|---|---|---|
+| highest DCO frequency | 4.902 GHz | 4.890 GHz | -0.2 % |
+| least band overlap | 29.1 % | 28.8 % | -1.0 % |
+| fine span in cap steps | 3.20 | 3.66 | +14.3 % |
+| DIV delay | 92.6 ps | 117 ps | +26.4 % |
+| TDC LSB | 9.60 ps | 12.13 ps | +26.4 % |
+| TDC worst DNL | 0.25 LSB | 0.32 LSB | +27.5 % |
+| divider power | 12.9 uW | 18.4 uW | +43.4 % |
+| lock time, worst start-up | 2.42 us | 3.03 us | +25.1 % |
+| relock time, worst | 1.19 us | 1.17 us | -0.9 % |
+| least bandwidth | 8.01 MHz | 7.52 MHz | -6.1 % |
+| peaking | 1.34 dB | 1.39 dB | +3.9 % |
+
+The ring hardly moves, because the XNOR capacitance cells dominate its load. The divider and
+the TDC slow by about a quarter. That run also found three faults that the 1x runs had not
+shown, and each is mended in the design described here: pulses on DIV while it is low
+(`doc/failures/divider-div-runts.md`), a loop preset that could not reach 16 to 48 on the fine
+code (`doc/failures/loop-preset-cap-step.md`) and a start-up gear that ended inside a saturated
+pull-in (`doc/failures/logic-gear-saturated-pull-in.md`). The whole doubled-wire table, every
+row at every corner on the mended design, is not made yet.
 
 ## Not yet characterised
 
