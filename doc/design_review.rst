@@ -116,11 +116,15 @@ that carries the fix is not built yet, and the case stands in
      - The DCO quantisation line of the jitter budget was 0.3 ps where a
        2 MHz fine LSB gives about 1.1 ps.
      - medium
-     - Budget carried at 1.1 ps; dither of the kept fraction is the lever.
+     - Budget carried at 1.1 ps; dither of the kept fraction is the lever,
+       and is not used, because the whole estimate is 1.5 ps against 3.5.
      - ``tests/test_model_noise.py`` reads the DCO quantisation term back at
        1.12 ps for a 2 MHz step with the nominal gains (1.09 ps within 10 %
        asked); the blocks bench prints ``model_jitter_ps`` at both slow corners
-       with every source apart.
+       with every source apart. In the signoff run of commit 35b00ed the DCO
+       quantisation term is 0.93 ps of 1.55 at ss_0p665v_125c and 1.05 of
+       1.41 at ss_0p665v_m40c (model, DCO noise estimated from ISF and
+       .noise).
    * - DR11
      - CKR sampled ``cnt`` on the PCLK edge that changes it.
      - medium

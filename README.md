@@ -28,13 +28,14 @@ reference cycle.
 
 ## Results
 
-The figures below are at the typical corner `tt_0p70v_25c`, from the signoff run of commit
-5b872da (`.ci/run` in a fresh clone with an empty HOME), from the bench named beside each.
-"Schematic" means transistors in ngspice on the ASAP7 BSIM-CMG models; "model" means the
-edge-by-edge loop model in `model/` driven around the RTL, fitted to the block benches of the
-same run. The limits are the specification's. Every corner is tabulated in
-`doc/figures.md`, generated from the same run. Rows not yet met, and parts not built yet,
-are listed in `signoff/pending`, which CI prints.
+The figures below are at the typical corner `tt_0p70v_25c` unless the row says otherwise,
+from the signoff run of commit 35b00ed (`.ci/run` in a fresh clone with an empty HOME), from
+the bench named beside each. "Schematic" means transistors in ngspice on the ASAP7 BSIM-CMG
+models; "model" means the edge-by-edge loop model in `model/` driven around the RTL, fitted to
+the block benches of the same run; "estimated" marks noise taken from impulse sensitivity and
+`.noise`, because ngspice's devices are silent in transient. The limits are the
+specification's. Every corner is tabulated in `doc/figures.md`, generated from the same run.
+Rows not yet met, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
 | row | limit | figure at tt | source and run |
 |---|---|---|---|
@@ -43,31 +44,40 @@ are listed in `signoff/pending`, which CI prints.
 | band_overlap | at least 20 % | 31.62 % (worst of nominal and seeds 1 to 10) | schematic, blocks bench (DCO) |
 | power | at most 30 mW | 2.583 mW at 4.5 GHz | schematic, blocks bench (chain) |
 | lock_typical, lock | 1 | 1 (69 cycles from the first comparison) | settling run: behavioural DCO and dividers, transistor TDC, rtflop and refbuf |
-| transistor_count | 1 | 1 | schematic, transistor run (1,355 transistors) |
+| transistor_count | 1 | 1 | schematic, transistor run (1,356 transistors) |
 | transistor_correction | 1 | 1 | schematic, transistor run |
-| lock_frequency | 3.996 to 4.004 GHz | 3.99926 GHz | schematic, transistor run, 16 locked cycles |
-| ref_spur | at most -33 dBc | -71.1 dBc | schematic, transistor run |
-| model_settling | at most 20 % | 1.5 % (7.42 against 7.54 cycles) | model against the transistor run's 5 LSB step |
-| model_overshoot | at most 20 % | 5.9 % (14.5 against 13.7 %) | model against the transistor run's 5 LSB step |
+| lock_frequency | 3.996 to 4.004 GHz | 3.99921 GHz | schematic, transistor run, 16 locked cycles |
+| ref_spur | at most -33 dBc | -71.0 dBc | schematic, transistor run |
+| model_settling | at most 20 % | 13.0 % (6.76 against 7.77 cycles) | model against the transistor run's 5 LSB step |
+| model_overshoot | at most 20 % | 118 % (17.3 against 7.9 %), not met | model against the transistor run's 5 LSB step |
 | bandwidth_low, bandwidth_high | 6 to 10 MHz | 7.789 to 9.108 MHz | model, after trim, 5 start-ups and 20 channel changes |
 | peaking | at most 1.5 dB | 1.368 dB | model, as above |
-| lock_time | at most 3 us | 2.258 us | model with the RTL, 5 channels, 16 start phases each |
-| relock_time | at most 1.5 us | 1.215 us | model with the RTL, 20 ordered pairs, 4 start phases each |
+| lock_time | at most 3 us | 2.270 us | model with the RTL, 5 channels, 16 start phases each |
+| relock_time | at most 1.5 us | 1.205 us | model with the RTL, 20 ordered pairs, 4 start phases each |
+| jitter (held at ss_0p665v_125c and ss_0p665v_m40c) | at most 5 ps rms, stretch 3.5 | 1.549 and 1.408 ps | model, 10 kHz to 100 MHz at 4.5 GHz; DCO and buffer noise estimated from ISF and .noise (blocks bench) |
 | logic_bench | 0 failures | 2 (not met) | logic bench, cocotb around the typical model |
 | logic_out_of_band | 1 | 1 | logic bench |
 | logic_reset | 0 | 0 | Icarus reset test, in the logic bench |
-| jitter | at most 5 ps rms | pending | estimate from ISF and .noise, not made yet |
 | flow rows | | pending | the logic has not been through the OpenROAD flow |
 
-At the other corners the same run met every row above except these. The transistor runs at
-ss_0p665v_125c, ss_0p665v_m40c and ff_0p735v_m40c drifted 3, 5 and 3 LSB off lock over their
-16 locked cycles, because the fine preset sits 2 to 5 codes from the loop deck's ring
-(`doc/failures/loop-preset-drift.md`). So `transistor_correction` missed at the two slow
-corners, and the model's step could not be compared at ss_0p665v_m40c and ff_0p735v_m40c. In
-that run the loop bench at ss_0p665v_m40c also stopped on that comparison instead of printing
-its other figures; the code now leaves the comparison out and reports it, and the figures read
-back from that run's record meet the lock, count, frequency and spur rows. The relock time
-is 1.21 to 1.36 us over the corners.
+At the other corners the same run met every row above except these. The loop bench at
+ff_0p735v_m40c stopped in its transistor run with "timestep too small" at 167.8 ns, so no loop
+row has a figure there; that corner ran through before the keeper on the swallow counter's
+`divb` went in, and the cause is not found yet. The transistor runs at ss_0p665v_125c and
+ss_0p665v_m40c drifted 3 and 5 LSB off lock over their 16 locked cycles, because the fine
+preset sits codes away from the loop deck's ring (`doc/failures/loop-preset-drift.md`), so
+`transistor_correction` missed there. The model's overshoot is 52 to 118 % away from the
+transistor runs' at tt and the slow corners. The lock time is 2.27 to 2.36 us and the relock
+time 1.17 to 1.37 us over the corners.
+
+With every local wire's capacitance doubled, the ring hardly moves and the divider and TDC slow
+by about a quarter (datasheet, Doubled wire loads). The doubled-wire run of commit 4ff4e79 found
+three faults, mended since: pulses on DIV while low, which started three transistor runs off
+lock (`doc/failures/divider-div-runts.md`), a loop preset outside 16 to 48
+(`doc/failures/loop-preset-cap-step.md`) and a start-up gear that ended inside a saturated
+pull-in, which took the lock time to 3.03 us at ss_0p665v_125c
+(`doc/failures/logic-gear-saturated-pull-in.md`). The whole doubled-wire table on the mended
+design is not made yet.
 
 The whole loop on transistors from a 30 ps phase error locked at tt in 69 reference cycles
 from the first comparison (`make lock-transistor` at commit 20b0ccc with a 2 ps step,
@@ -75,7 +85,7 @@ from the first comparison (`make lock-transistor` at commit 20b0ccc with a 2 ps 
 rows at the four crossings of the corners' ranges (`make crossings`,
 `doc/results/crossings.md`). No area is given, because nothing analog is drawn on ASAP7 and
 the logic has not been through the flow. The datasheet (`doc/datasheet.md`) carries the
-block figures and their runs.
+block figures, the jitter by source and their runs.
 
 ## Getting started
 
@@ -91,14 +101,14 @@ them).
 | `make loop` | the main job: builds the logic for ngspice and runs the closed loop at tt, the settling run beside the transistor run (about an hour of CPU for the transistor run), then the model's replay of its phase step, printing their figures |
 | `make test` | the tests: lint of the logic, the unit tests, then `signoff run signoff/fundax.toml` on every corner, each bench's CPU time and the pending list |
 
-`make test` took 95 minutes on 8 cores in the run above, against an aim of 30, and so stays
-inside the 120-minute limit with little to spare. The loop benches set its length. Each
-takes 59 to 87 CPU-minutes a corner (transistor run 43 to 71, settling run about 10, preset
-about 6), against budgets of 70 and 50, and the slowest is ff_0p735v_m40c. The blocks bench
-takes 17 to 19 CPU-minutes a corner and 35 at tt, where the chain and the TDC threshold-offset
-run are held, against 15; it runs the TDC and the DCO's seeds beside its other runs, so the
-loop benches of the last two corners start after about 15 minutes. The logic bench takes
-18 CPU-minutes.
+`make test` took 81 minutes on 8 cores in the run above (433 CPU-minutes), against an aim of
+30, and so stays inside the 120-minute limit. The loop benches set its length. Each takes 53
+to 66 CPU-minutes a corner (transistor run 39 to 52, settling run about 10, preset about 5),
+against budgets of 70 and 50. The blocks bench takes 17 to 18 CPU-minutes at the fast corners,
+29 to 31 at the slow corners, where the DCO and buffer noise for the jitter row are estimated,
+and 32 at tt, where the chain and the TDC threshold-offset run are held, against 15. It runs
+the TDC, the DCO's seeds and the noise estimates beside its other runs. The logic bench takes
+15 CPU-minutes, and the two faults about 2 minutes.
 
 Other targets: `make blocks` and `make logic` (the block benches with the model, and the
 logic bench, at one corner, `CORNER=...`), `make logic-cases` (named logic bench cases around

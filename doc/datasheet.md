@@ -58,7 +58,7 @@ the corner's spread.
 
 ## Performance at the typical corner
 
-Every figure below comes from the signoff run of commit 5b872da at tt_0p70v_25c, from
+Every figure below comes from the signoff run of commit 35b00ed at tt_0p70v_25c, from
 the bench and run named. The figures at every corner are in `doc/figures.md`, generated
 from the same run.
 
@@ -73,11 +73,13 @@ from the same run.
 | TDC worst DNL, monotonic | 0.16 LSB, yes | schematic, blocks bench (TDC) |
 | TDC over seeds 1 to 10: LSB, worst DNL, monotonic | 6.84 to 7.03 ps, 0.62 LSB, yes | schematic, blocks bench (TDC threshold-offset run, 0.4 LSB steps) |
 | divider, N = 14 to 18 at 1.15 times the DCO's top (6.67 GHz) | exact | schematic, blocks bench (divider) |
-| DIV duty over N = 14 to 18 | 43.7 to 53.6 % | schematic, blocks bench (divider) |
-| retiming margin, cnt change to CKR edge | 168.6 ps | schematic, blocks bench (retime) |
+| DIV duty over N = 14 to 18 | 43.1 to 53.2 % | schematic, blocks bench (divider) |
+| highest level of DIV between its edges | 2.1 % of the supply | schematic, blocks bench (divider) |
+| DIV delay after the input edge, N = 18 at 4.5 GHz | 78.0 ps | schematic, blocks bench (divider) |
+| retiming margin, cnt change to CKR edge | 168.7 ps | schematic, blocks bench (retime) |
 | power of the analog chain at 4.5 GHz | 2.58 mW | schematic, blocks bench (chain) |
-| lock time from reset, worst of 5 channels and 16 start phases | 2.26 us | model with the RTL, blocks bench |
-| relock time, worst of 20 pairs and 4 start phases | 1.22 us | model with the RTL, blocks bench |
+| lock time from reset, worst of 5 channels and 16 start phases | 2.27 us | model with the RTL, blocks bench |
+| relock time, worst of 20 pairs and 4 start phases | 1.20 us | model with the RTL, blocks bench |
 | bandwidth after trim, 5 start-ups and 20 changes | 7.79 to 9.11 MHz | model, z-domain at the RTL's codes and GAIN |
 | peaking, as above | 1.37 dB | model, as above |
 
@@ -85,12 +87,12 @@ The loop at 4.0 GHz, from the loop bench of the same run at tt:
 
 | figure | value | source and run |
 |---|---|---|
-| settling run from a 30 ps phase error: first TDC error, lock | +4 LSB, 69 cycles from the first comparison | settling run: behavioural DCO and dividers, transistor TDC, rtflop and refbuf |
+| settling run from a 30 ps phase error: first TDC error, lock | +5 LSB, 69 cycles from the first comparison | settling run: behavioural DCO and dividers, transistor TDC, rtflop and refbuf |
 | transistor run: preset codes (leg, cap, fine) | 1, 23, 34 | schematic, DCO bench at 2 ps with the loop deck's loads |
-| transistor run: first comparison, largest error over 16 locked cycles | 0 LSB, 1 LSB | schematic, transistor run (1,355 transistors, 5 ps maximum step) |
-| output frequency over the 16 locked cycles, spur at 250 MHz | 3.99926 GHz, -71.1 dBc | schematic, transistor run |
-| response to a 5 LSB reference step: overshoot, peak cycle, settling into 20 % | 13.7 %, 30, 7.5 cycles | schematic, transistor run |
-| the same step in the model: overshoot, settling | 14.5 %, 7.4 cycles | model, started from the run's own DIV phase, codes and locked frequency |
+| transistor run: first comparison, largest error over 16 locked cycles | 0 LSB, 1 LSB | schematic, transistor run (1,356 transistors, 5 ps maximum step) |
+| output frequency over the 16 locked cycles, spur at 250 MHz | 3.99921 GHz, -71.0 dBc | schematic, transistor run |
+| response to a 5 LSB reference step: overshoot, peak cycle, settling into 20 % | 7.9 %, 30, 7.8 cycles | schematic, transistor run |
+| the same step in the model: overshoot, settling | 17.3 %, 6.8 cycles (overshoot not within 20 % of the transistor run's) | model, started from the run's own DIV phase, codes and locked frequency |
 
 The whole loop on transistors from a 30 ps phase error at tt locked 69 reference cycles
 after the first comparison (`doc/results/lock_transistor.md`, an earlier run at a 2 ps step,
