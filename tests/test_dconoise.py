@@ -1,14 +1,12 @@
 """Tests of the DCO phase noise arithmetic: kick steps, noise spectra and their combination."""
 
 import math
-import pathlib
 
 import numpy as np
 import pytest
 
 from fundax import dconoise
 
-CASES = pathlib.Path(__file__).resolve().parent / "cases" / "dconoise"
 PERIOD = 240e-12
 TWO_PI = 2 * math.pi
 
@@ -101,8 +99,49 @@ def test_garbled_edges_raise(garble):
 
 # noise spectra
 
+def noise_raw(title, frequencies, sources):
+    """An ngspice ASCII raw file of a .noise run, built from each source's known parts.
+
+    sources: (name, white, flicker, with_id, at_last) with densities in V^2/Hz; at_last, when
+    given, replaces the source's total at the last frequency (a peak at f0).
+    """
+    columns = [("inoise_spectrum", [1e-3] * len(frequencies))]
+    total = np.zeros(len(frequencies))
+    for name, white, flicker, with_id, at_last in sources:
+        density = white + flicker / np.asarray(frequencies)
+        if at_last is not None:
+            density[-1] = at_last
+        total += density
+        columns.append((f"onoise_{name}", np.sqrt(density)))
+        columns.append((f"onoise_{name}_1overf", np.sqrt(flicker / np.asarray(frequencies))))
+        if with_id:
+            columns.append((f"onoise_{name}_id", [math.sqrt(white)] * len(frequencies)))
+    columns.append(("onoise_spectrum", np.sqrt(total)))
+    lines = [f"Title: * {title}", "Date: Thu Jan  1 00:00:00  1970", "Plotname: Noise Spectral Density Curves",
+             "Flags: real", f"No. Variables: {len(columns) + 1}", f"No. Points: {len(frequencies)}",
+             "Variables:", "\t0\tfrequency\tfrequency grid=3"]
+    lines += [f"\t{index}\t{name}\tvoltage-density" for index, (name, _) in enumerate(columns, start=1)]
+    lines.append("Values:")
+    for point, frequency in enumerate(frequencies):
+        lines.append(f" {point}\t{frequency:.15e}")
+        lines += [f"\t{values[point]:.15e}" for _, values in columns]
+    return "\n".join(lines) + "\n"
+
+
+# three sources with known white and 1/f parts
+NOISE_KNOWN = noise_raw("dco noise test case", [1e4, 1e5, 1e6, 1e7, 1e8], [
+    ("n.xdco.nmp2", 1e-22, 1e-17, True, None),
+    ("n.xdco.nmn2", 4e-22, 4e-18, True, None),
+    ("rrleg0", 2e-26, 0.0, True, None)])
+
+# a driver and a capacitor cell up to f0 = 4 GHz, where the cell's noise peaks
+NOISE_F0 = noise_raw("dco noise test case at f0", [4e4, 4e5, 4e6, 4e7, 4e8, 4e9], [
+    ("n.xdco.nmn2", 4e-22, 4e-18, False, None),
+    ("n.xdco.xk2.nmn1", 1e-26, 0.0, False, 5e-23)])
+
+
 def test_noise_file_known_answer():
-    frequencies, devices = dconoise.read_noise_raw((CASES / "noise_known.raw").read_text())
+    frequencies, devices = dconoise.read_noise_raw(NOISE_KNOWN)
     assert frequencies == pytest.approx([1e4, 1e5, 1e6, 1e7, 1e8])
     assert set(devices) == {"n.xdco.nmp2", "n.xdco.nmn2", "rrleg0"}
     for device, (white, flicker) in {"n.xdco.nmp2": (1e-22, 1e-17), "n.xdco.nmn2": (4e-22, 4e-18),
@@ -128,7 +167,7 @@ def test_spectrum_that_is_not_white_plus_flicker_shows_in_the_fit_error():
 
 @pytest.mark.parametrize("garble", ["truncated", "no total", "values", "sum", "no values"])
 def test_garbled_noise_file_raises(garble):
-    text = (CASES / "noise_known.raw").read_text()
+    text = NOISE_KNOWN
     if garble == "truncated":
         text = text.rsplit("\n", 3)[0] + "\n"
     elif garble == "no total":
@@ -256,7 +295,7 @@ def test_roles():
 # bias point files
 
 def bias_files(folder, count=2):
-    text = (CASES / "noise_f0.raw").read_text()
+    text = NOISE_F0
     for point in range(count):
         for node in dconoise.NODES:
             (folder / f"noise_{point:02d}_{node}.raw").write_text(text)
