@@ -23,10 +23,8 @@ def main():
     ends, missed = dco.channel_check(design, workdir)
     for leg, (low, high) in enumerate(ends):
         print(f"# leg {leg}: {low / 1e9:.4f} to {high / 1e9:.4f} GHz")
-    for f in dco.CHANNELS_HZ:
-        n = round(f / 250e6)
-        if f in missed:
-            print(f"miss: channel N = {n} ({f / 1e9:.3f} GHz): no band reaches it")
+    for f in missed:
+        print(f"miss: channel N = {round(f / dco.F_REF)} ({f / 1e9:.3f} GHz): no band reaches it")
     print(f"# {len(dco.CHANNELS_HZ)} channels, {len(missed)} missed at {args.corner}")
     print(f"# dco channels: {ngspice.child_cpu() + time.process_time() - start:.0f} s CPU")
     return 1 if missed else 0

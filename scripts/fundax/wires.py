@@ -68,8 +68,8 @@ def rows(limits=ngspice.LIMITS):
     spec = tomllib.loads(pathlib.Path(limits).read_text())["spec"]
     everywhere = list(ngspice.corners())
     return [{"name": row["name"], "figure": row["figure"], "corners": row.get("corners", everywhere),
-             "min": row.get("min"),
-             "max": row.get("max"), "stretch": row.get("stretch", False)} for row in spec]
+             "min": row.get("min"), "max": row.get("max"), "stretch": row.get("stretch", False)}
+            for row in spec]
 
 
 def movement(single, double):
