@@ -57,4 +57,17 @@ Cwn3  n3  vss {wiremult*cwire}
 Cwp4  p4  vss {wiremult*cwire}
 Cwn5  n5  vss {wiremult*cwire}
 Cwn6  n6  vss {wiremult*cwire}
+
+* Stack nodes join diffusions only, so the cards give them no junction capacitance.
+* We give each 1 fF, as in the TDC. Bare, one 5 ps step across a PCLK or clock edge
+* made Newton diverge at ff_0p735v_m40c in a deck of the divider alone.
+Cdp1a    p1a    vss 1f $ with the swallow counter's, ran 100 DIV periods at a 5 ps step
+Cdp1s    p1s    vss 1f
+Cdp1m    p1m    vss 1f
+Cdn1m    n1m    vss 1f
+Cdn2     n2     vss 1f
+Cdn3     n3     vss 1f
+Cdp4     p4     vss 1f
+Cdn5     n5     vss 1f
+Cdn6     n6     vss 1f
 .ends presc23

@@ -264,4 +264,58 @@ Cwgmg    gmg    vss {wiremult*cwire}
 Cwmcb    mcb    vss {wiremult*cwire}
 Cwmc     mc     vss {wiremult*cwire}
 Cwsyncb  syncb  vss {wiremult*cwire}
+
+* Stack nodes join diffusions only, so the cards give them no junction capacitance.
+* We give each 1 fF, as in the TDC. Bare, one 5 ps step across a PCLK or clock edge
+* made Newton diverge at ff_0p735v_m40c in a deck of the divider alone.
+Cdpa0    pa0    vss 1f $ with the prescaler's, ran 100 DIV periods at a 5 ps step
+Cdnb0    nb0    vss 1f
+Cdnc0    nc0    vss 1f
+Cdpa1    pa1    vss 1f
+Cdnb1    nb1    vss 1f
+Cdnc1    nc1    vss 1f
+Cdpa2    pa2    vss 1f
+Cdnb2    nb2    vss 1f
+Cdnc2    nc2    vss 1f
+Cdpa3    pa3    vss 1f
+Cdnb3    nb3    vss 1f
+Cdnc3    nc3    vss 1f
+Cdpa4    pa4    vss 1f
+Cdnb4    nb4    vss 1f
+Cdnc4    nc4    vss 1f
+Cdpad    pad    vss 1f
+Cdnbd    nbd    vss 1f
+Cdncd    ncd    vss 1f
+Cdg0a    g0a    vss 1f
+Cdg0b    g0b    vss 1f
+Cdg1a    g1a    vss 1f
+Cdg1d    g1d    vss 1f
+Cdg1e    g1e    vss 1f
+Cdg1f    g1f    vss 1f
+Cdg2a    g2a    vss 1f
+Cdg2b    g2b    vss 1f
+Cdg2c    g2c    vss 1f
+Cdg2d    g2d    vss 1f
+Cdg3a    g3a    vss 1f
+Cdg3b    g3b    vss 1f
+Cdg3c    g3c    vss 1f
+Cdg3d    g3d    vss 1f
+Cdg3e    g3e    vss 1f
+Cdg4a    g4a    vss 1f
+Cdg4b    g4b    vss 1f
+Cdg4c    g4c    vss 1f
+Cdg4d    g4d    vss 1f
+Cdg4e    g4e    vss 1f
+Cdg4f    g4f    vss 1f
+Cdg4g    g4g    vss 1f
+Cdgda    gda    vss 1f
+Cdgdb    gdb    vss 1f
+Cdgdc    gdc    vss 1f
+Cdgma    gma    vss 1f
+Cdgmb    gmb    vss 1f
+Cdgmc    gmc    vss 1f
+Cdgmd    gmd    vss 1f
+Cdgme    gme    vss 1f
+Cdgmf    gmf    vss 1f
+Cdgmg    gmg    vss 1f
 .ends swallow
