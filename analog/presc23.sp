@@ -59,9 +59,9 @@ Cwn5  n5  vss {wiremult*cwire}
 Cwn6  n6  vss {wiremult*cwire}
 
 * Stack nodes join diffusions only, so the cards give them no junction capacitance.
-* We give each 1 fF, as in the TDC. Bare, one 5 ps step across a PCLK or clock edge
-* made Newton diverge at ff_0p735v_m40c in a deck of the divider alone.
-Cdp1a    p1a    vss 1f $ with the swallow counter's, ran 100 DIV periods at a 5 ps step
+* We give each 1 fF, as in the TDC, where bare nodes of this kind made Newton diverge
+* within one 5 ps step.
+Cdp1a    p1a    vss 1f
 Cdp1s    p1s    vss 1f
 Cdp1m    p1m    vss 1f
 Cdn1m    n1m    vss 1f

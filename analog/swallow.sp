@@ -266,9 +266,9 @@ Cwmc     mc     vss {wiremult*cwire}
 Cwsyncb  syncb  vss {wiremult*cwire}
 
 * Stack nodes join diffusions only, so the cards give them no junction capacitance.
-* We give each 1 fF, as in the TDC. Bare, one 5 ps step across a PCLK or clock edge
-* made Newton diverge at ff_0p735v_m40c in a deck of the divider alone.
-Cdpa0    pa0    vss 1f $ with the prescaler's, ran 100 DIV periods at a 5 ps step
+* We give each 1 fF, as in the TDC, where bare nodes of this kind made Newton diverge
+* within one 5 ps step.
+Cdpa0    pa0    vss 1f
 Cdnb0    nb0    vss 1f
 Cdnc0    nc0    vss 1f
 Cdpa1    pa1    vss 1f
