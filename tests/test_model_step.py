@@ -356,3 +356,94 @@ def test_model_step_takes_the_tdc_shift_that_the_settling_run_shows():
     assert shifted["model_tdc_agree"] == shifted["model_tdc_cycles"]
     assert plain["model_tdc_agree"] < plain["model_tdc_cycles"]
     assert shifted["settle_err_pct"] < 1 and shifted["overshoot_err_pct"] < 2
+
+
+def test_overshoot_spread_moves_the_start_by_fractions_of_the_lsb(monkeypatch):
+    record = _run(4.0e9 + 0.3 * KFINE, 41e-12)
+    start = loop.model_start(record, 41e-12)
+    replay = step.replay
+    moved = []
+
+    def watched(start):
+        moved.append(start.div_first)
+        return replay(start)
+
+    monkeypatch.setattr(step, "replay", watched)
+    overshoots = loop._overshoot_spread(start, HOLD, PARAMS["step"])
+    offsets = (np.array(moved) - start.div_first) / LSB
+    assert offsets == pytest.approx(np.linspace(-0.5, 0.5, 11), abs=1e-6)
+    assert len(overshoots) == 11
+    own = step.figures(record["div"], record["refb"], HOLD, PARAMS["step"])["overshoot_pct"]
+    assert min(overshoots) <= own <= max(overshoots)
+
+
+def test_model_step_prints_the_spread_around_its_own_figure(monkeypatch, capsys):
+    record = _run(4.0e9 + 0.3 * KFINE, 41e-12)
+    figures = loop.model_step(record)
+    assert figures["model_overshoot_low_pct"] <= figures["model_overshoot_pct"]
+    assert figures["model_overshoot_pct"] <= figures["model_overshoot_high_pct"]
+
+    # a moved start whose response cannot be read is left out and counted
+    figures_of = step.figures
+    calls = []
+
+    def refuse_one(*args, **kwargs):
+        calls.append(1)
+        if len(calls) == 5:
+            raise step.StepError("response has not come back from its peak by the end of the record")
+        return figures_of(*args, **kwargs)
+
+    monkeypatch.setattr(step, "figures", refuse_one)
+    loop.model_step(record)
+    assert "1 of 11 moved starts gave no overshoot" in capsys.readouterr().out
+
+
+def test_replay_reads_both_runs_of_a_loop_folder(monkeypatch, tmp_path):
+    record = _run(4.0e9 - 0.3 * KFINE, 41e-12, tdc_shift=-2.1e-12)
+    delays = np.linspace(30e-12, 100e-12, 701)
+    check = {"delays": delays, "errors": np.searchsorted(
+        np.array(Tdc.uniform(LSB, 60e-12 - 2.1e-12).transitions), delays, side="right") - 8}
+    read = []
+
+    def recorded(workdir, vdd):
+        read.append((pathlib.Path(workdir).name, vdd))
+        return pathlib.Path(workdir).name, {}
+
+    monkeypatch.setattr(loop, "recorded", recorded)
+    monkeypatch.setattr(loop, "transistor_figures", lambda waves, params: {"record": record})
+    monkeypatch.setattr(loop, "_first_comparison", lambda waves: (0.0, 0.0, 1e-9))
+    monkeypatch.setattr(loop, "_comparisons", lambda waves, first: check if waves == "settle" else None)
+    result, comparison = loop.replay(tmp_path, 0.7)
+    assert read == [("tran", 0.7), ("settle", 0.7)]
+    assert result["record"] is record
+    assert comparison["model_tdc_shift_ps"] == pytest.approx(-2.1, abs=0.1)
+
+
+def test_replay_refuses_a_folder_without_its_runs(tmp_path):
+    with pytest.raises(loop.LoopError):
+        loop.replay(tmp_path, 0.7)
+    (tmp_path / "tran").mkdir()
+    (tmp_path / "tran" / "params.sp").write_text(".param kp=17\n")
+    (tmp_path / "tran" / "run.log").write_text("loop_shift = 1e-10\nloop_step_time = 7e-8\n")
+    (tmp_path / "tran" / "loop.dat").write_text("time v(div)\n0 0\n1e-12 0.7\n2e-12 0.7\n")
+    from fundax import ngspice
+    with pytest.raises(ngspice.SimError):
+        loop.replay(tmp_path, 0.7)
+
+
+def test_step_bench_prints_the_figures_and_not_the_record(monkeypatch, capsys, tmp_path):
+    from fundax import benches, ngspice
+
+    record = _run(4.0e9 + 0.3 * KFINE, 41e-12)
+    folders = []
+
+    def replay(workdir, vdd):
+        folders.append((workdir, vdd))
+        return {"overshoot_pct": 7.5, "record": record}, {"overshoot_err_pct": 12.0}
+
+    monkeypatch.setattr(loop, "replay", replay)
+    corner = ngspice.corners()["tt_0p70v_25c"]
+    benches.step(corner, tmp_path)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert folders == [(tmp_path, corner.vdd)]
+    assert printed == {"tran_overshoot_pct": "7.5", "step_overshoot_err_pct": "12"}

@@ -243,13 +243,31 @@ def loop(design, workdir):
         raise failures[0]
 
 
+def step(corner, workdir):
+    """The loop bench's figures again from its finished runs, with the model repeated."""
+    from fundax import loop as closed
+
+    result, comparison = closed.replay(workdir, corner.vdd)
+    for name, value in result.items():
+        if name != "record":
+            report(f"tran_{name}", value)
+    for name, value in comparison.items():
+        report(f"step_{name}", value)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["blocks", "loop", "logic"])
+    parser.add_argument("bench", choices=["blocks", "loop", "logic", "step"],
+                        help="step reads a loop bench folder back and repeats only the model")
     parser.add_argument("--corner", default="tt_0p70v_25c", help="outside signoff only")
     parser.add_argument("--wires", default="1x", help="outside signoff only")
     parser.add_argument("--workdir", default=None, help="outside signoff only")
     args = parser.parse_args()
+
+    # a finished folder keeps its own header and cell files
+    if args.bench == "step":
+        step(ngspice.corners()[args.corner], pathlib.Path(args.workdir or f"build/loop/{args.corner}"))
+        return
 
     design = ngspice.Design.from_signoff()
     if design is None:

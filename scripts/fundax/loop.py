@@ -36,6 +36,8 @@ RUN_EDGE = 4
 # REFB edge after the ALIGN release, counted from 0, from which benches/loop.sp places
 # the comparisons
 PLACED_EDGE = 1
+# Start phases of the model's overshoot spread, in TDC LSB from the run's own
+START_FRACTIONS = np.linspace(-0.5, 0.5, 11)
 
 # Planning numbers, used until the divider and TDC benches hand theirs over. Only the
 # TDC stand-in uses tdc_offset_s, the delay of its first stage.
@@ -368,6 +370,13 @@ def record(design, workdir, preset, numbers, oscillator, start_error, resume=Fal
     return waves, params
 
 
+def _comparisons(waves, ref_first):
+    """DIV-to-REFB delay and TDC error of every comparison from ref_first on."""
+    _, errors, _ = _per_cycle(waves, ref_first)
+    refb, div = _pairs(waves, ref_first)
+    return {"delays": (refb - div)[:len(errors)], "errors": errors}
+
+
 def settle(design, workdir, preset, standins=()):
     """Settling run from preset codes with a 30 ps reference phase error.
 
@@ -381,12 +390,11 @@ def settle(design, workdir, preset, standins=()):
     release, div_first, ref_first = _first_comparison(waves)
     _check_band(waves, params["preset_band"], release)
 
-    _, errors, _ = _per_cycle(waves, ref_first)
-    refb, div = _pairs(waves, ref_first)
+    comparisons = _comparisons(waves, ref_first)
     result = {"first_lsb": _sampled_code(waves, ref_first) - 8,
               "start_ps": float((ref_first - div_first - params["lock_interval"]) * 1e12),
-              "record": {"delays": (refb - div)[:len(errors)], "errors": errors}}
-    cycles = measure.lock_index(errors, LOCK_WINDOW, LOCK_TOLERANCE)
+              "record": comparisons}
+    cycles = measure.lock_index(comparisons["errors"], LOCK_WINDOW, LOCK_TOLERANCE)
     flagged = waves.figures["loop_locked"] > 0.5
     if flagged != (cycles is not None):
         raise LoopError(f"lock_detect says {int(flagged)} but the error sequence says "
@@ -430,6 +438,17 @@ def recorded(workdir, vdd):
     waves.vdd = vdd
     waves.figures = ngspice.check_log(log, ["loop_done", "loop_shift", "loop_step_time"])
     return waves, params
+
+
+def replay(workdir, vdd):
+    """The transistor run's figures and the model's repeat of its step, from a finished loop
+    bench folder (its tran and settle runs)."""
+    workdir = pathlib.Path(workdir)
+    waves, params = recorded(workdir / "tran", vdd)
+    result = transistor_figures(waves, params)
+    settled, _ = recorded(workdir / "settle", vdd)
+    check = _comparisons(settled, _first_comparison(settled)[2])
+    return result, model_step(result["record"], check)
 
 
 def transistor_figures(waves, params):
@@ -542,6 +561,19 @@ def model_start(record, ckr_delay):
         ki=int(params["ki"]), run_from=RUN_EDGE - 1 - early)
 
 
+def _overshoot_spread(start, hold, step_s):
+    """The model's overshoot with its first DIV edge moved by START_FRACTIONS of a TDC LSB."""
+    overshoots = []
+    for fraction in START_FRACTIONS:
+        moved = dataclasses.replace(start, div_first=start.div_first + fraction * start.tdc.lsb)
+        try:
+            run = step.replay(moved)
+            overshoots.append(step.figures(run["div"], run["refb"], hold, step_s)["overshoot_pct"])
+        except step.StepError:
+            continue
+    return overshoots
+
+
 def model_step(record, tdc_check=None):
     """The transistor run's phase step repeated in the model, and the two compared.
 
@@ -589,6 +621,12 @@ def model_step(record, tdc_check=None):
     except step.StepError as error:
         print(f"# step: not compared: {error}", flush=True)
         return result
+    overshoots = _overshoot_spread(start, hold, step_s)
+    if len(overshoots) < len(START_FRACTIONS):
+        print(f"# step: {len(START_FRACTIONS) - len(overshoots)} of {len(START_FRACTIONS)} moved starts "
+              f"gave no overshoot", flush=True)
+    if overshoots:
+        result.update(model_overshoot_low_pct=min(overshoots), model_overshoot_high_pct=max(overshoots))
     for name, figures in (("model", model), ("transistor run", tran)):
         if figures["settle_cycles"] is None:
             print(f"# step: settling not compared: the {name} is outside the band at the end of "

@@ -67,7 +67,10 @@ row has a figure there; that corner ran through before the keeper on the swallow
 ss_0p665v_m40c drifted 3 and 5 LSB off lock over their 16 locked cycles, because the fine
 preset sits codes away from the loop deck's ring (`doc/failures/loop-preset-drift.md`), so
 `transistor_correction` missed there. The model's overshoot is 52 to 118 % away from the
-transistor runs' at tt and the slow corners. The lock time is 2.27 to 2.36 us and the relock
+transistor runs' at tt and the slow corners. There the overshoot is a fraction of a TDC LSB,
+set by that pull-in and by the loop's one-code limit cycle, and no model that is not fitted to
+the step can follow it within 20 % (failure note "Model overshoot after the phase step set by
+sub-LSB details"). The lock time is 2.27 to 2.36 us and the relock
 time 1.17 to 1.37 us over the corners.
 
 With every local wire's capacitance doubled, the ring hardly moves and the divider and TDC slow

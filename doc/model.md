@@ -158,8 +158,10 @@ crosses most codes while it settles. When the settling run fails, the model keep
 bench's TDC and the bench fails on that run anyway. The divider has the preset's delay. The filter first runs on the fourth CKR edge after the
 ALIGN release, which is the latency of the REFB-to-CKR crossing. A first pass of the model
 finds the CKR delay that puts its CKR edges on the run's over the locked cycles. Nothing of the
-response after the step is fitted. A finished run can be measured again from its folder
-with `loop.recorded` and `loop.transistor_figures`, and compared with `loop.model_step`.
+response after the step is fitted. A finished loop bench folder can be measured again
+without ngspice. `python3 scripts/fundax/benches.py step --corner C --workdir DIR` reads its
+transistor and settling runs back, prints the transistor run's figures and repeats the model
+(`loop.replay`, about 3 s).
 
 Both responses are read the same way from DIV and REFB edge times (`model.step.figures`).
 With y the DIV edge less the REFB edge it precedes and y0 its mean over the 16 cycles before
@@ -183,6 +185,13 @@ near lock, so where a DIV edge falls against a TDC threshold decides the cycle o
 code moves, and one cycle moves the overshoot of a 5 LSB step by several percent. An
 overshoot above 20 % also moves the settling time from the first entry into the band to the
 return from the peak (about 9 cycles against 20 or more in the runs below).
+
+To show how much of a difference that accounts for, the bench repeats the model with its
+first DIV edge moved by -0.5 to +0.5 TDC LSB in steps of 0.1 LSB and prints the lowest and
+highest overshoot (`step_model_overshoot_low_pct`, `step_model_overshoot_high_pct`). In the
+signoff run of commit 35b00ed the overshoot at tt and at the slow corners was a fraction of
+an LSB, and the model could not follow it within 20 % (failure note "Model overshoot after
+the phase step set by sub-LSB details").
 
 The comparison was tried with the behavioural oscillator and divider and the stand-ins for
 the TDC, rtflop and refbuf in place of the transistor run, with `loop.transistor` on the same

@@ -1,0 +1,94 @@
+# Model overshoot after the phase step set by sub-LSB details
+
+The loop bench repeats the transistor run's 5 LSB reference phase step in the model and
+compares the overshoot of the two responses. In the signoff run of commit 35b00ed the model
+missed the specification's 20 % at tt and at both slow corners. We read that run's saved
+transistor and settling runs back with `benches.py step`, which gives every figure of the
+bench again, and tried the model on them. Every figure below comes from those saved runs.
+
+| corner | transistor run (peak cycle) | model (peak cycle) | error | model, start moved by -0.5 to +0.5 LSB |
+|---|---|---|---|---|
+| tt_0p70v_25c | 7.93 % (30) | 17.29 % (26) | 118 % | 11.9 to 18.6 % |
+| ss_0p665v_125c | 6.02 % (16) | 10.63 % (15) | 77 % | 0 to 19.0 % |
+| ss_0p665v_m40c | 2.37 % (20) | 3.59 % (16) | 52 % | 0 to 8.6 % |
+| ff_0p735v_125c | 28.86 % (19) | 24.42 % (22) | 15 % | 22.2 to 29.1 % |
+
+## Cause
+
+At tt and at the slow corners the overshoot is a fraction of one TDC LSB (0.40 LSB at tt,
+0.30 at ss_0p665v_125c and 0.12 at ss_0p665v_m40c). A 20 % match then needs the model's DIV
+edge at the peak within 0.55, 0.58 and 0.18 ps of the run's. At ff_0p735v_125c the overshoot
+is 1.44 LSB and the allowance is 1.9 ps, which the model meets.
+
+Two effects set the figure at that scale, and neither is the overshoot that the loop's gains
+give (about 14 %, document "Loop filter", section Gains).
+
+The loop was still pulling in when the step came. The preset fine code sits 1 to 5 codes from
+the loop deck's ring (failure note "Transistor run drifts off lock over its 16 locked
+cycles"), so DIV moved by 12.5 ps at tt, 26 ps at ss_0p665v_125c and 39 ps at
+ss_0p665v_m40c over the 16 locked cycles. The measure takes the mean DIV phase over those
+cycles as its reference, so the response reads 0.15, 0.14 and 0.26 at the step instead of 0.
+Referred to the last 8 locked cycles instead, none of the three transistor runs overshoots
+at all. At ff_0p735v_125c the response reads 0.00 at the step, and the same change moves the
+figures only to 28.6 and 23.3 %.
+
+After the step the loop returns to the code it held before (35 at tt) and sits on one TDC
+threshold. DIV then drifts at the ring's residual error at that code until the integrator
+(0.019 fine code per LSB per cycle at tt) moves the code. At tt the transistor run's peak
+comes two cycles before its record ends, still on that drift, and the model's comes where
+its code finally steps to 36. The residual is a small part of a code and is not known well
+enough. With the period-2 pattern of DIV removed (successive DIV periods swing by +-0.3 to
+0.6 ps about their mean at every corner), the run's DIV period at code 35 exceeds 4 ns by
+0.181 +- 0.070 ps over the locked cycles and by 0.111 +- 0.051 ps after the step. The model
+has 0.249 ps, because it splits the locked cycles' mean frequency between codes 34 and 35
+with the preset bench's fine gain (1.427 MHz), while the run's own step from 34 to 35 is
+1.60 MHz. The model's ring is thus 17 ppm slow against the run before the step and 35 ppm
+after it. Started from the run's own state at the last locked cycle, the model gives 14.1 %
+at tt, and 7.0 % with its ring 30 ppm faster.
+
+The model's equations do follow the run once these details are known. With its TDC
+thresholds moved into what the run's own 48 comparisons allow, and each code's DIV period
+taken from the run before and after the step, the model gives 8.9 % at tt (12 % off) and
+7.1 % at ss_0p665v_125c (17 % off), with DIV within 0.57 and 0.99 ps rms of the run. That
+uses the step's own record, so it serves as a diagnosis only. The bench cannot know these
+details beforehand. The TDC bench places each threshold to about 1 ps, the settling run's
+DIV comes from the behavioural divider with a faster edge (6.3 ps from 20 to 80 % at tt,
+against 8.9 ps from the transistor divider), the cycle-to-cycle scatter of the run's DIV
+periods (0.13 to 0.35 ps rms) leaves the ring's frequency over 16 cycles uncertain by about
+12 ppm, and the run's own ring moved by 17 ppm at one code between before and after the step.
+
+So the overshoot of a 5 LSB step at tt and at the slow corners measures the pull-in and the
+loop's one-code limit cycle at the scale of a tenth of an LSB. No model that is not fitted to
+the step response can follow it within 20 %, and the model_overshoot row stays failed there.
+
+## Status
+
+The model and the measure are unchanged. The bench now also prints the model's lowest and
+highest overshoot with its first DIV edge moved by -0.5 to +0.5 LSB
+(`step_model_overshoot_low_pct`, `step_model_overshoot_high_pct`), and `benches.py step`
+repeats the model on a finished loop bench folder in about 3 s without ngspice. A transistor
+run that starts at rest would remove the first effect. The second stays while the overshoot
+is below one LSB.
+
+## Attempts
+
+Each row gives the model's overshoot from the saved runs of the signoff run of commit
+35b00ed. Ranges come from 11 or 21 evenly spaced values.
+
+| attempt | tt_0p70v_25c | ss_0p665v_125c | ss_0p665v_m40c | ff_0p735v_125c |
+|---|---|---|---|---|
+| as the bench runs it | 17.29 % | 10.63 % | 3.59 % | 24.42 % |
+| divider delay 12 ps shorter or longer | 17.29 % | 10.63 % | 3.59 % | 24.42 % |
+| TDC from the bench's 16 transitions instead of a uniform TDC | 17.54 % | 12.84 % | 0 % | 22.06 % |
+| TDC shift from the run's own locked cycles (-3.34, -0.59, -0.53, -1.65 ps) | 17.09 % | 7.41 % | 0 % | 25.88 % |
+| TDC shift moved by -1 to +1 ps | 13.9 to 18.1 % | 7.4 to 13.9 % | 0.9 to 4.3 % | 23.7 to 27.5 % |
+| ring frequency -25 to +25 ppm | 11.5 to 17.5 % | 7.6 to 12.6 % | 1.4 to 3.8 % | 24.0 to 26.3 % |
+| started at the last locked DIV edge, filter primed with the run's errors | 14.1 % | 13.8 % | 6.9 % | 24.9 % |
+| diagnosis: TDC thresholds moved into the run's own comparisons | 14.7 % | 7.4 % | 0 % | 27.1 % |
+| diagnosis: as above, from the last locked edge, with each code's period from the run | 8.9 % | 7.1 % | 0 % | 24.8 % |
+| transistor run | 7.93 % | 6.02 % | 2.37 % | 28.86 % |
+
+The divider delay drops out because the model places its DIV edges from the run's own first
+DIV edge, and the delay then only moves the DCO edges against CKR by a few thousandths of a
+cycle. The run at ff_0p735v_m40c stopped with "timestep too small" at 167.8 ns and has no
+step to compare.
