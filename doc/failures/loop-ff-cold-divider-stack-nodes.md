@@ -1,0 +1,47 @@
+# Transistor run stopped at ff_0p735v_m40c on the swallow counter's stack nodes
+
+After the keeper on the swallow counter's `divb` (failure note "DIV pulsed while low and the
+transistor run started off lock"), the transistor run at ff_0p735v_m40c stopped with
+"timestep too small ... cause unrecorded" at 167.819 ns, within its 16 locked cycles. It
+stopped at the same point in two signoff runs (commits 35b00ed and f2d7657), so no loop row
+had a figure at that corner. The same corner had run through in the signoff run of commit
+5b872da, before the keeper.
+
+## Cause
+
+We ran the stopped deck again from the folder of the f2d7657 run, unchanged except that it
+saved every node from 110 ns on. It stopped at the same 167.819 ns. At the last accepted
+points the swallow counter was taking a PCLK edge (`cnt0` falling, its next-state stack nodes
+`g0a`, `g1a`, `gdc` and `gma` moving by about 0.2 V a step), and the diffusion-only stack
+node `g4d` (between `Ng4na` and `Ng4nb`) had sat at -0.13 V for several steps. That is the node class that
+made Newton diverge in the TDC (failure note "Transistor run aborted on REFB edges"). Those
+nodes carry only their 0.12 fF wire load at this corner, and the compiled BSIM-CMG has no
+voltage limiting, so one poor first iterate runs away to NaN and every shorter retry starts
+from it. The keeper changed where the time steps fall on the PCLK edges, which explains why
+the same deck had passed before it.
+
+The internal node `x` of several xnorcaps sat at -0.23 to -0.26 V at the same points. It is
+diffusion-only too and is still bare (see "Still open").
+
+## Fix
+
+Every diffusion-only node of presc23 (9) and of the swallow counter (50) now has 1 fF to
+ground, as in the TDC. With them the loop bench at ff_0p735v_m40c ran through on commit
+cc3b6a3 (run by hand, the machine shared with other runs): lock in 80 cycles, the transistor
+run counting, correcting in the right sense, at 4.0008 GHz with a -72.4 dBc reference spur.
+Its transistor run took 4,596 s of CPU on a loaded machine. It drifted to +3 LSB over its
+16 locked cycles (the preset drift of "Transistor run drifts off lock over its 16 locked
+cycles"), and its response had not come back from its peak by the end of the record, so the
+model's overshoot and settling were not compared there.
+
+A deck of the divider alone on an ideal 4 GHz clock at a 5 ps step first seemed to stop at
+ff_0p735v_m40c and ff_0p735v_125c with and without the capacitors. Its stops came from the
+deck's own DIV load inverter, whose output joined diffusions only. With 2 fF there, the
+divider without the new capacitors ran 40 ns at both fast corners from each of the four
+start phases tried there, so that deck does not reproduce the loop deck's stop.
+
+## Still open
+
+The DCO's xnorcap `x` nodes and its leg-switch nodes remain bare. Giving them capacitance
+moves the tuning curves, so it waits for the junction areas listed in `signoff/pending`
+(`junction-areas`).
