@@ -57,17 +57,4 @@ Cwn3  n3  vss {wiremult*cwire}
 Cwp4  p4  vss {wiremult*cwire}
 Cwn5  n5  vss {wiremult*cwire}
 Cwn6  n6  vss {wiremult*cwire}
-
-* Stack nodes join diffusions only, so the cards give them no junction capacitance.
-* We give each 1 fF, as in the TDC, where bare nodes of this kind made Newton diverge
-* within one 5 ps step.
-Cdp1a    p1a    vss 1f
-Cdp1s    p1s    vss 1f
-Cdp1m    p1m    vss 1f
-Cdn1m    n1m    vss 1f
-Cdn2     n2     vss 1f
-Cdn3     n3     vss 1f
-Cdp4     p4     vss 1f
-Cdn5     n5     vss 1f
-Cdn6     n6     vss 1f
 .ends presc23

@@ -265,27 +265,10 @@ Cwmcb    mcb    vss {wiremult*cwire}
 Cwmc     mc     vss {wiremult*cwire}
 Cwsyncb  syncb  vss {wiremult*cwire}
 
-* Stack nodes join diffusions only, so the cards give them no junction capacitance.
-* We give each 1 fF, as in the TDC, where bare nodes of this kind made Newton diverge
-* within one 5 ps step.
-Cdpa0    pa0    vss 1f
-Cdnb0    nb0    vss 1f
-Cdnc0    nc0    vss 1f
-Cdpa1    pa1    vss 1f
-Cdnb1    nb1    vss 1f
-Cdnc1    nc1    vss 1f
-Cdpa2    pa2    vss 1f
-Cdnb2    nb2    vss 1f
-Cdnc2    nc2    vss 1f
-Cdpa3    pa3    vss 1f
-Cdnb3    nb3    vss 1f
-Cdnc3    nc3    vss 1f
-Cdpa4    pa4    vss 1f
-Cdnb4    nb4    vss 1f
-Cdnc4    nc4    vss 1f
-Cdpad    pad    vss 1f
-Cdnbd    nbd    vss 1f
-Cdncd    ncd    vss 1f
+* The next-state gates' stack nodes join diffusions only, so the cards give them no
+* junction capacitance. We give each 1 fF, as in the TDC, because the loop deck stopped
+* with Newton diverging while one of them sat below ground. The TSPC stages' own stack
+* nodes stay bare, because 1 fF there shares charge with divb and brings back DIV runts.
 Cdg0a    g0a    vss 1f
 Cdg0b    g0b    vss 1f
 Cdg1a    g1a    vss 1f
