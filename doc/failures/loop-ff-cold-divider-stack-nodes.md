@@ -25,14 +25,32 @@ diffusion-only too and is still bare (see "Still open").
 
 ## Fix
 
-Every diffusion-only node of presc23 (9) and of the swallow counter (50) now has 1 fF to
-ground, as in the TDC. With them the loop bench at ff_0p735v_m40c ran through on commit
-cc3b6a3 (run by hand, the machine shared with other runs): lock in 80 cycles, the transistor
-run counting, correcting in the right sense, at 4.0008 GHz with a -72.4 dBc reference spur.
-Its transistor run took 4,596 s of CPU on a loaded machine. It drifted to +3 LSB over its
-16 locked cycles (the preset drift of "Transistor run drifts off lock over its 16 locked
-cycles"), and its response had not come back from its peak by the end of the record, so the
-model's overshoot and settling were not compared there.
+The first mend gave every diffusion-only node of presc23 (9) and of the swallow counter (50)
+1 fF to ground, as in the TDC. With it the loop bench at ff_0p735v_m40c ran through on
+commit cc3b6a3 (run by hand, the machine shared with other runs): lock in 80 cycles, the
+transistor run counting, correcting in the right sense, at 4.0008 GHz with a -72.4 dBc
+reference spur. Its transistor run took 4,596 s of CPU on the loaded machine. It drifted to
++3 LSB over its 16 locked cycles (the preset drift of "Transistor run drifts off lock over
+its 16 locked cycles"), and its response had not come back from its peak by the end of the
+record, so the model's overshoot and settling were not compared there.
+
+That mend broke the divider. `make signoff-2x` on the same commit showed DIV pulsing while
+low again: `div_runt_pct` was 17.5 % at tt, 16.1 % at ff_0p735v_125c and 6.5 % at
+ff_0p735v_m40c, against 2 to 3 % before, and at both slow corners the divider bench found
+only one DIV period in its record. The capacitors on the TSPC stages' own stack nodes (for
+example `ncd` under the last stage's clocked pull-down) share charge with `divb` whenever
+PCLK opens the stack, which is the droop that the keeper holds off. The divider alone at
+N = 14, 16 and 18 (the divider bench's count runs) read these runts and DIV delays.
+
+| divider | tt_0p70v_25c, 1x | ss_0p665v_125c, 2x |
+|---|---|---|
+| bare | 2.1 %, 78.0 ps | 3.5 to 4.0 %, 133.7 to 134.0 ps |
+| 1 fF on every stack node | 11.5 to 19.0 %, 87.2 to 88.3 ps | 18.0 to 34.6 %, 144.4 to 147.8 ps |
+| 1 fF on the next-state stack nodes only | 2.1 %, 78.0 ps | 3.5 to 4.0 %, 133.8 to 134.0 ps |
+
+So only the 32 stack nodes of the swallow counter's static next-state gates keep 1 fF, and
+presc23 is bare again. The node that sat below ground at the stop (`g4d`) is one of them. The
+static gates restore their outputs, so the capacitors change no DIV figure in the table.
 
 A deck of the divider alone on an ideal 4 GHz clock at a 5 ps step first seemed to stop at
 ff_0p735v_m40c and ff_0p735v_125c with and without the capacitors. Its stops came from the
