@@ -183,7 +183,10 @@ that carries the fix is not built yet, and the case stands in
        the TDC's diffusion-only nodes when REFB turns sixteen tails on within
        one step; each such node now has 1 fF, and both runs use a 5 ps
        maximum step. The TDC's threshold-offset run moved to a 2 ps step to
-       keep its fast sweep within its bound.
+       keep its fast sweep within its bound. The same runaway later stopped
+       the run at ff_0p735v_m40c on a stack node of the swallow counter's
+       next-state gates, whose 32 such nodes now have 1 fF as well
+       (``doc/failures/loop-ff-cold-divider-stack-nodes.md``).
      - The loop bench runs the transistor run at every corner and prints its
        CPU time and the deck's transistor count (``transistor_count``,
        ``transistor_correction``, ``lock_frequency``, ``ref_spur``).
