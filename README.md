@@ -62,8 +62,9 @@ Rows not yet met, and parts not built yet, are listed in `signoff/pending`, whic
 
 At the other corners the same run met every row above except these. The loop bench at
 ff_0p735v_m40c stopped in its transistor run with "timestep too small" at 167.8 ns, so no loop
-row has a figure there; that corner ran through before the keeper on the swallow counter's
-`divb` went in, and the cause is not found yet. The transistor runs at ss_0p665v_125c and
+row had a figure there. The cause was a bare stack node of the swallow counter's next-state
+gates, and those nodes now have 1 fF each
+(`doc/failures/loop-ff-cold-divider-stack-nodes.md`). The transistor runs at ss_0p665v_125c and
 ss_0p665v_m40c drifted 3 and 5 LSB off lock over their 16 locked cycles, because the fine
 preset sits codes away from the loop deck's ring (`doc/failures/loop-preset-drift.md`), so
 `transistor_correction` missed there. The model's overshoot is 52 to 118 % away from the
