@@ -58,8 +58,25 @@ deck's own DIV load inverter, whose output joined diffusions only. With 2 fF the
 divider without the new capacitors ran 40 ns at both fast corners from each of the four
 start phases tried there, so that deck does not reproduce the loop deck's stop.
 
+## The stop moved to ff_0p735v_125c
+
+With the static-node capacitors the loop bench at ff_0p735v_m40c ran through by hand on commit
+343c375 (lock, counting, correcting in the right sense, 4.00074 GHz, -68.4 dBc, drifting to
++3 LSB over the locked cycles; transistor run 5,198 s of CPU on a loaded machine). In the
+signoff run of commit 4d0ad66 the transistor run at ff_0p735v_125c, which had run through
+before, stopped instead with "timestep too small ... cause unrecorded" at 101.2 ns, before
+the ALIGN release. Its deck, run again from that folder with every node saved from 92 ns,
+stopped at the same point. The code buffers were switching a group of fine bits and leg 0,
+with their outputs falling by 0.4 V in one 5 ps step, and the internal node `x` of those
+xnorcaps was kicked to -0.29 V (other xnorcaps' `x` sat at -0.08 to -0.20 V). So the same
+runaway now starts on the DCO's bare xnorcap nodes, and which corner it hits depends on where
+the time steps fall. After the stop the deck's later `run` and `resume` commands started the
+transient again from zero with unset measures, which cost the bench a second full run before
+it failed.
+
 ## Still open
 
 The DCO's xnorcap `x` nodes and its leg-switch nodes remain bare. Giving them capacitance
-moves the tuning curves, so it waits for the junction areas listed in `signoff/pending`
-(`junction-areas`).
+moves the tuning curves and every DCO figure, so it needs the blocks bench at every corner
+again, and it is the next mend. The loop deck should also stop at its first abort instead of
+running again.
