@@ -264,41 +264,4 @@ Cwgmg    gmg    vss {wiremult*cwire}
 Cwmcb    mcb    vss {wiremult*cwire}
 Cwmc     mc     vss {wiremult*cwire}
 Cwsyncb  syncb  vss {wiremult*cwire}
-
-* The next-state gates' stack nodes join diffusions only, so the cards give them no
-* junction capacitance. We give each 1 fF, as in the TDC, because the loop deck stopped
-* with Newton diverging while one of them sat below ground. The TSPC stages' own stack
-* nodes stay bare, because 1 fF there shares charge with divb and brings back DIV runts.
-Cdg0a    g0a    vss 1f
-Cdg0b    g0b    vss 1f
-Cdg1a    g1a    vss 1f
-Cdg1d    g1d    vss 1f
-Cdg1e    g1e    vss 1f
-Cdg1f    g1f    vss 1f
-Cdg2a    g2a    vss 1f
-Cdg2b    g2b    vss 1f
-Cdg2c    g2c    vss 1f
-Cdg2d    g2d    vss 1f
-Cdg3a    g3a    vss 1f
-Cdg3b    g3b    vss 1f
-Cdg3c    g3c    vss 1f
-Cdg3d    g3d    vss 1f
-Cdg3e    g3e    vss 1f
-Cdg4a    g4a    vss 1f
-Cdg4b    g4b    vss 1f
-Cdg4c    g4c    vss 1f
-Cdg4d    g4d    vss 1f
-Cdg4e    g4e    vss 1f
-Cdg4f    g4f    vss 1f
-Cdg4g    g4g    vss 1f
-Cdgda    gda    vss 1f
-Cdgdb    gdb    vss 1f
-Cdgdc    gdc    vss 1f
-Cdgma    gma    vss 1f
-Cdgmb    gmb    vss 1f
-Cdgmc    gmc    vss 1f
-Cdgmd    gmd    vss 1f
-Cdgme    gme    vss 1f
-Cdgmf    gmf    vss 1f
-Cdgmg    gmg    vss 1f
 .ends swallow

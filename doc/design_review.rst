@@ -185,7 +185,7 @@ that carries the fix is not built yet, and the case stands in
        maximum step. The TDC's threshold-offset run moved to a 2 ps step to
        keep its fast sweep within its bound. The same runaway later stopped
        the run at ff_0p735v_m40c on a stack node of the swallow counter's
-       next-state gates, whose 32 such nodes now have 1 fF as well
+       next-state gates; capacitors there were tried and taken out again
        (``doc/failures/loop-ff-cold-divider-stack-nodes.md``).
      - The loop bench runs the transistor run at every corner and prints its
        CPU time and the deck's transistor count (``transistor_count``,

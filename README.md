@@ -63,11 +63,11 @@ Rows not yet met, and parts not built yet, are listed in `signoff/pending`, whic
 At the other corners the same run met every row above except these. The loop bench at
 ff_0p735v_m40c stopped in its transistor run with "timestep too small" at 167.8 ns, so no loop
 row had a figure there. The cause was a bare stack node of the swallow counter's next-state
-gates, and those nodes now have 1 fF each. With them the run at ff_0p735v_m40c ran through
-by hand (commit 343c375), but in the signoff run of commit 4d0ad66 the transistor run at
-ff_0p735v_125c stopped in the same way at 101.2 ns on the DCO's bare xnorcap nodes, so the
-loop rows have no figure at that corner
-(`doc/failures/loop-ff-cold-divider-stack-nodes.md`). The transistor runs at ss_0p665v_125c and
+gates. With 1 fF on those nodes the run at ff_0p735v_m40c ran through by hand (commit
+343c375), but in the signoff run of commit 4d0ad66 the transistor run at ff_0p735v_125c
+stopped in the same way on the DCO's bare xnorcap nodes and the divider missed its count at
+the slow corners' top frequency, so the capacitors are out again and the ff_0p735v_m40c stop
+stands (`doc/failures/loop-ff-cold-divider-stack-nodes.md`). The transistor runs at ss_0p665v_125c and
 ss_0p665v_m40c drifted 3 and 5 LSB off lock over their 16 locked cycles, because the fine
 preset sits codes away from the loop deck's ring (`doc/failures/loop-preset-drift.md`), so
 `transistor_correction` missed there. The model's overshoot is 52 to 118 % away from the

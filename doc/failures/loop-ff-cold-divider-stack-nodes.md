@@ -74,6 +74,18 @@ the time steps fall. After the stop the deck's later `run` and `resume` commands
 transient again from zero with unset measures, which cost the bench a second full run before
 it failed.
 
+## Taken out again
+
+The same signoff run showed the divider bench at both slow corners finding only one DIV
+period at N = 16 at its top frequency (1.15 times the corner's highest DCO frequency, about
+5.6 GHz at ss_0p665v_125c), so the capacitors on the next-state nodes slow the count logic
+past a PCLK period there. The check by hand had run the divider at 4.0 to 6.5 GHz at
+ss_0p665v_125c and not at ss_0p665v_m40c's 7.1 GHz top. Every capacitor of this note is
+therefore out again, and the divider is as in the signoff run of commit f2d7657, with the
+stop at ff_0p735v_m40c. Three attempts are recorded here (every stack node, the static
+stack nodes, and the two bare divider decks); the next is capacitance on the xnorcap nodes
+together with a node capacitor the count logic can carry at the slow corners' top.
+
 ## Still open
 
 The DCO's xnorcap `x` nodes and its leg-switch nodes remain bare. Giving them capacitance
