@@ -183,9 +183,8 @@ near the ring's edges and the 5 ps ceiling rarely applies. `dco.preset` therefor
 
 Nodes of the same kind remain bare elsewhere. rtflop's three stack nodes pass the reference
 path deck, but the deck does not cover other cells, for example the node `x` of xnorcap. The
-stack nodes of the swallow counter's next-state gates have had 1 fF since the transistor run
-stopped on one of them, and the TSPC stack nodes of presc23 and swallow stay bare because
-capacitance there brings back DIV runts (failure note "Transistor run stopped at
+transistor run at ff_0p735v_m40c stops on one of the swallow counter's stack nodes, and the
+capacitors tried there are out again (failure note "Transistor run stopped at
 ff_0p735v_m40c on the swallow counter's stack nodes"). Earlier stops of
 the same kind were handled with shorter retried steps ("Start-up run aborted at ff, -40 C",
 "DCO bench aborted on its divbuf load", "Chain bench aborted at ff_0p735v_m40c"). The whole
