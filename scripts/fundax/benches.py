@@ -26,6 +26,13 @@ def report(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
+def report_run(prefix, figures):
+    """Every figure of one run under its prefix; the per-cycle record stays unprinted."""
+    for name, value in figures.items():
+        if name != "record":
+            report(f"{prefix}_{name}", value)
+
+
 # The transistor run sets the loop bench's length, so the settling run beside it yields
 # the CPU when signoff starts more runs than there are cores.
 NICE = 5
@@ -231,14 +238,11 @@ def loop(design, workdir):
         if future.exception() is not None:
             failures.append(future.exception())
             continue
-        for name, value in future.result().items():
-            if name != "record":
-                report(f"{run}_{name}", value)
+        report_run(run, future.result())
     if tran.exception() is None:
         check = settle.result()["record"] if settle.exception() is None else None
         comparison = timed("model step", closed.model_step, tran.result()["record"], check)
-        for name, value in comparison.items():
-            report(f"step_{name}", value)
+        report_run("step", comparison)
     if failures:
         raise failures[0]
 
@@ -248,11 +252,8 @@ def step(corner, workdir):
     from fundax import loop as closed
 
     result, comparison = closed.replay(workdir, corner.vdd)
-    for name, value in result.items():
-        if name != "record":
-            report(f"tran_{name}", value)
-    for name, value in comparison.items():
-        report(f"step_{name}", value)
+    report_run("tran", result)
+    report_run("step", comparison)
 
 
 def main():
