@@ -4,10 +4,10 @@
 
 * chain stage
 .subckt tdc_stage in out vdd vss mis=0
-Nmp out in vdd vdd pmos_slvt nfin=2 l=42n delvtrand={mis*agauss(0,0.025/sqrt(2),1)} $ slvt at 42 nm narrows the LSB spread over corners
-Nmn out in vss vss nmos_slvt nfin=2 l=42n delvtrand={mis*agauss(0,0.025/sqrt(2),1)} $ same fins as the pmos so rising and falling taps match
-Nmlp spare out vdd vdd pmos_slvt nfin=1 l=21n $ spare inverter as gate load, stretching the LSB to about 7 ps at tt so ss and ff stay inside 5 to 10 ps
-Nmln spare out vss vss nmos_slvt nfin=1 l=21n $ nmos half of the spare load
+Nmp out in vdd vdd pmos_slvt nfin=2 l=42n asej={diffarea(2)} adej={diffarea(2)} psej={diffperim(2)} pdej={diffperim(2)} delvtrand={mis*agauss(0,0.025/sqrt(2),1)} $ slvt at 42 nm narrows the LSB spread over corners
+Nmn out in vss vss nmos_slvt nfin=2 l=42n asej={diffarea(2)} adej={diffarea(2)} psej={diffperim(2)} pdej={diffperim(2)} delvtrand={mis*agauss(0,0.025/sqrt(2),1)} $ same fins as the pmos so rising and falling taps match
+Nmlp spare out vdd vdd pmos_slvt nfin=1 l=21n asej={diffarea(1)} adej={diffarea(1)} psej={diffperim(1)} pdej={diffperim(1)} $ spare inverter as gate load, stretching the LSB to about 7 ps at tt so ss and ff stay inside 5 to 10 ps
+Nmln spare out vss vss nmos_slvt nfin=1 l=21n asej={diffarea(1)} adej={diffarea(1)} psej={diffperim(1)} pdej={diffperim(1)} $ nmos half of the spare load
 Cwout out vss {wiremult*cwire}
 Cwspare spare vss {wiremult*cwire}
 Cspare spare vss 1f $ diffusion-only node, see the sense core
@@ -15,19 +15,19 @@ Cspare spare vss 1f $ diffusion-only node, see the sense core
 
 * StrongARM core
 .subckt tdc_sense inp inm clk outp outn vdd vss mis=0
-Nmtail tail clk vss vss nmos_lvt nfin=4 l=21n delvtrand={mis*agauss(0,0.025/sqrt(4),1)} $ twice the input fins for a fast decision
-Nmip left inp tail vss nmos_slvt nfin=2 l=21n delvtrand={mis*agauss(0,0.025/sqrt(2),1)} $ two fins keep the tap load small and the offset well under an LSB; slvt for overdrive where the taps cross near vdd/2
-Nmim right inm tail vss nmos_slvt nfin=2 l=21n delvtrand={mis*agauss(0,0.025/sqrt(2),1)} $ matches the other input
-Nmbl left outp tail vss nmos_lvt nfin=1 l=21n delvtrand={mis*agauss(0,0.025,1)} $ finishes a decision whose input turned off mid-regeneration; one fin keeps the input in control
-Nmbr right outn tail vss nmos_lvt nfin=1 l=21n delvtrand={mis*agauss(0,0.025,1)} $ matches the other side
-Nmnl outn outp left vss nmos_lvt nfin=2 l=21n delvtrand={mis*agauss(0,0.025/sqrt(2),1)} $ latch gain at minimum length
-Nmnr outp outn right vss nmos_lvt nfin=2 l=21n delvtrand={mis*agauss(0,0.025/sqrt(2),1)} $ matches the other side
-Nmpl outn outp vdd vdd pmos_lvt nfin=2 l=21n delvtrand={mis*agauss(0,0.025/sqrt(2),1)} $ restores the winning side to vdd
-Nmpr outp outn vdd vdd pmos_lvt nfin=2 l=21n delvtrand={mis*agauss(0,0.025/sqrt(2),1)} $ matches the other side
-Nmrol outn clk vdd vdd pmos_lvt nfin=1 l=21n $ precharge, one fin is enough in half a reference cycle
-Nmror outp clk vdd vdd pmos_lvt nfin=1 l=21n $ precharge
-Nmrl left clk vdd vdd pmos_lvt nfin=1 l=21n $ precharges the input drains so no decision is remembered
-Nmrr right clk vdd vdd pmos_lvt nfin=1 l=21n $ same for the other side
+Nmtail tail clk vss vss nmos_lvt nfin=4 l=21n asej={diffarea(4)} adej={diffarea(4)} psej={diffperim(4)} pdej={diffperim(4)} delvtrand={mis*agauss(0,0.025/sqrt(4),1)} $ twice the input fins for a fast decision
+Nmip left inp tail vss nmos_slvt nfin=2 l=21n asej={diffarea(2)} adej={diffarea(2)} psej={diffperim(2)} pdej={diffperim(2)} delvtrand={mis*agauss(0,0.025/sqrt(2),1)} $ two fins keep the tap load small and the offset well under an LSB; slvt for overdrive where the taps cross near vdd/2
+Nmim right inm tail vss nmos_slvt nfin=2 l=21n asej={diffarea(2)} adej={diffarea(2)} psej={diffperim(2)} pdej={diffperim(2)} delvtrand={mis*agauss(0,0.025/sqrt(2),1)} $ matches the other input
+Nmbl left outp tail vss nmos_lvt nfin=1 l=21n asej={diffarea(1)} adej={diffarea(1)} psej={diffperim(1)} pdej={diffperim(1)} delvtrand={mis*agauss(0,0.025,1)} $ finishes a decision whose input turned off mid-regeneration; one fin keeps the input in control
+Nmbr right outn tail vss nmos_lvt nfin=1 l=21n asej={diffarea(1)} adej={diffarea(1)} psej={diffperim(1)} pdej={diffperim(1)} delvtrand={mis*agauss(0,0.025,1)} $ matches the other side
+Nmnl outn outp left vss nmos_lvt nfin=2 l=21n asej={diffarea(2)} adej={diffarea(2)} psej={diffperim(2)} pdej={diffperim(2)} delvtrand={mis*agauss(0,0.025/sqrt(2),1)} $ latch gain at minimum length
+Nmnr outp outn right vss nmos_lvt nfin=2 l=21n asej={diffarea(2)} adej={diffarea(2)} psej={diffperim(2)} pdej={diffperim(2)} delvtrand={mis*agauss(0,0.025/sqrt(2),1)} $ matches the other side
+Nmpl outn outp vdd vdd pmos_lvt nfin=2 l=21n asej={diffarea(2)} adej={diffarea(2)} psej={diffperim(2)} pdej={diffperim(2)} delvtrand={mis*agauss(0,0.025/sqrt(2),1)} $ restores the winning side to vdd
+Nmpr outp outn vdd vdd pmos_lvt nfin=2 l=21n asej={diffarea(2)} adej={diffarea(2)} psej={diffperim(2)} pdej={diffperim(2)} delvtrand={mis*agauss(0,0.025/sqrt(2),1)} $ matches the other side
+Nmrol outn clk vdd vdd pmos_lvt nfin=1 l=21n asej={diffarea(1)} adej={diffarea(1)} psej={diffperim(1)} pdej={diffperim(1)} $ precharge, one fin is enough in half a reference cycle
+Nmror outp clk vdd vdd pmos_lvt nfin=1 l=21n asej={diffarea(1)} adej={diffarea(1)} psej={diffperim(1)} pdej={diffperim(1)} $ precharge
+Nmrl left clk vdd vdd pmos_lvt nfin=1 l=21n asej={diffarea(1)} adej={diffarea(1)} psej={diffperim(1)} pdej={diffperim(1)} $ precharges the input drains so no decision is remembered
+Nmrr right clk vdd vdd pmos_lvt nfin=1 l=21n asej={diffarea(1)} adej={diffarea(1)} psej={diffperim(1)} pdej={diffperim(1)} $ same for the other side
 Cwtail tail vss {wiremult*cwire}
 Cwleft left vss {wiremult*cwire}
 Cwright right vss {wiremult*cwire}
@@ -45,14 +45,14 @@ Cright right vss 1f $ as the tail
 * sampling flop
 .subckt tdc_flop inp inm clk q qb vdd vss mis=0
 Xsense inp inm clk outp outn vdd vss tdc_sense mis={mis}
-Nmsp1 q outn vdd vdd pmos_lvt nfin=1 l=21n $ NAND latch holds q for the whole cycle; minimum size
-Nmsp2 q qb vdd vdd pmos_lvt nfin=1 l=21n $ minimum size
-Nmsn1 q outn mid1 vss nmos_lvt nfin=2 l=21n $ two in series, so two fins
-Nmsn2 mid1 qb vss vss nmos_lvt nfin=2 l=21n $ two in series, so two fins
-Nmrp1 qb outp vdd vdd pmos_lvt nfin=1 l=21n $ mirror of the q side so outp and outn see equal loads
-Nmrp2 qb q vdd vdd pmos_lvt nfin=1 l=21n $ minimum size
-Nmrn1 qb outp mid2 vss nmos_lvt nfin=2 l=21n $ two in series, so two fins
-Nmrn2 mid2 q vss vss nmos_lvt nfin=2 l=21n $ two in series, so two fins
+Nmsp1 q outn vdd vdd pmos_lvt nfin=1 l=21n asej={diffarea(1)} adej={diffarea(1)} psej={diffperim(1)} pdej={diffperim(1)} $ NAND latch holds q for the whole cycle; minimum size
+Nmsp2 q qb vdd vdd pmos_lvt nfin=1 l=21n asej={diffarea(1)} adej={diffarea(1)} psej={diffperim(1)} pdej={diffperim(1)} $ minimum size
+Nmsn1 q outn mid1 vss nmos_lvt nfin=2 l=21n asej={stackarea(2)} adej={diffarea(2)} psej={stackperim(2)} pdej={diffperim(2)} $ two in series, so two fins
+Nmsn2 mid1 qb vss vss nmos_lvt nfin=2 l=21n asej={diffarea(2)} adej={stackarea(2)} psej={diffperim(2)} pdej={stackperim(2)} $ two in series, so two fins
+Nmrp1 qb outp vdd vdd pmos_lvt nfin=1 l=21n asej={diffarea(1)} adej={diffarea(1)} psej={diffperim(1)} pdej={diffperim(1)} $ mirror of the q side so outp and outn see equal loads
+Nmrp2 qb q vdd vdd pmos_lvt nfin=1 l=21n asej={diffarea(1)} adej={diffarea(1)} psej={diffperim(1)} pdej={diffperim(1)} $ minimum size
+Nmrn1 qb outp mid2 vss nmos_lvt nfin=2 l=21n asej={stackarea(2)} adej={diffarea(2)} psej={stackperim(2)} pdej={diffperim(2)} $ two in series, so two fins
+Nmrn2 mid2 q vss vss nmos_lvt nfin=2 l=21n asej={diffarea(2)} adej={stackarea(2)} psej={diffperim(2)} pdej={stackperim(2)} $ two in series, so two fins
 Cwq q vss {wiremult*cwire}
 Cwqb qb vss {wiremult*cwire}
 Cwmid1 mid1 vss {wiremult*cwire}
@@ -65,10 +65,10 @@ Cmid2 mid2 vss 1f $ as mid1
 * The true chain takes DIV through an always-on transmission gate and the complement chain
 * through an inverter. The two paths are sized for equal delay, so every tap pair crosses
 * near vdd/2 and all flops see the same input common mode.
-Nmsplitn strue start vdd vss nmos_slvt nfin=5 l=42n $ wide so the true path is as fast as the weak inverter below
-Nmsplitp strue start vss vdd pmos_slvt nfin=5 l=42n $ pmos half of the pass gate
-Nmsplitinvp scomp start vdd vdd pmos_slvt nfin=1 l=42n $ one fin slows the complement path to match the pass gate
-Nmsplitinvn scomp start vss vss nmos_slvt nfin=1 l=42n $ one fin, as the pmos
+Nmsplitn strue start vdd vss nmos_slvt nfin=5 l=42n asej={diffarea(5)} adej={diffarea(5)} psej={diffperim(5)} pdej={diffperim(5)} $ wide so the true path is as fast as the weak inverter below
+Nmsplitp strue start vss vdd pmos_slvt nfin=5 l=42n asej={diffarea(5)} adej={diffarea(5)} psej={diffperim(5)} pdej={diffperim(5)} $ pmos half of the pass gate
+Nmsplitinvp scomp start vdd vdd pmos_slvt nfin=1 l=42n asej={diffarea(1)} adej={diffarea(1)} psej={diffperim(1)} pdej={diffperim(1)} $ one fin slows the complement path to match the pass gate
+Nmsplitinvn scomp start vss vss nmos_slvt nfin=1 l=42n asej={diffarea(1)} adej={diffarea(1)} psej={diffperim(1)} pdej={diffperim(1)} $ one fin, as the pmos
 Cwstrue strue vss {wiremult*cwire}
 Cwscomp scomp vss {wiremult*cwire}
 

@@ -52,8 +52,8 @@ Xrt vtdc 0 refb pclk ckr rtflop
 
 * the logic's input pins
 .subckt pinload in vdd vss
-Nmp out in vdd vdd pmos_rvt nfin=1 l=21n
-Nmn out in vss vss nmos_rvt nfin=1 l=21n
+Nmp out in vdd vdd pmos_rvt nfin=1 l=21n asej={diffarea(1)} adej={diffarea(1)} psej={diffperim(1)} pdej={diffperim(1)}
+Nmn out in vss vss nmos_rvt nfin=1 l=21n asej={diffarea(1)} adej={diffarea(1)} psej={diffperim(1)} pdej={diffperim(1)}
 .ends pinload
 Xlq0 q0 vlogic 0 pinload
 Xlq1 q1 vlogic 0 pinload

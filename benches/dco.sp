@@ -41,8 +41,8 @@ Rs2 s2s s2 {rsrc}
 Xpre vload 0 dclk mc sync pclk presc23
 Xswl vload 0 pclk s0 s1 s2 sync mc div cnt0 cnt1 cnt2 cnt3 cnt4 swallow
 .else
-Nmclkp vload dclk vload vload pmos_lvt nfin=5 l=42n
-Nmclkn 0 dclk 0 0 nmos_lvt nfin=6 l=42n
+Nmclkp vload dclk vload vload pmos_lvt nfin=5 l=42n asej={diffarea(5)} adej={diffarea(5)} psej={diffperim(5)} pdej={diffperim(5)}
+Nmclkn 0 dclk 0 0 nmos_lvt nfin=6 l=42n asej={diffarea(6)} adej={diffarea(6)} psej={diffperim(6)} pdej={diffperim(6)}
 .endif
 
 * The maximum step moves the frequency (about 0.2 % from 2 ps to 5 ps at 4 GHz), so the

@@ -18,5 +18,5 @@ Cload out 0 {cload}
 
 * divbuf into the presc23 clock gates
 Xdiv vdiv 0 ring dclk divbuf
-Nmclkp vload dclk vload vload pmos_lvt nfin=5 l=42n
-Nmclkn 0 dclk 0 0 nmos_lvt nfin=6 l=42n
+Nmclkp vload dclk vload vload pmos_lvt nfin=5 l=42n asej={diffarea(5)} adej={diffarea(5)} psej={diffperim(5)} pdej={diffperim(5)}
+Nmclkn 0 dclk 0 0 nmos_lvt nfin=6 l=42n asej={diffarea(6)} adej={diffarea(6)} psej={diffperim(6)} pdej={diffperim(6)}

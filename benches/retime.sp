@@ -43,19 +43,19 @@ Cwpclk pclk 0 {wiremult*cwire}
 Cwmc   mc   0 {wiremult*cwire}
 
 * loads
-Nldp  divl div vaux vaux pmos_lvt nfin=4 l=42n
-Nldn  divl div 0    0    nmos_lvt nfin=4 l=42n
+Nldp  divl div vaux vaux pmos_lvt nfin=4 l=42n asej={diffarea(4)} adej={diffarea(4)} psej={diffperim(4)} pdej={diffperim(4)}
+Nldn  divl div 0    0    nmos_lvt nfin=4 l=42n asej={diffarea(4)} adej={diffarea(4)} psej={diffperim(4)} pdej={diffperim(4)}
 Cwdiv div 0 {2*wiremult*cwire}
-Nl0p  cnt0l cnt0 vaux vaux pmos_lvt nfin=1 l=42n
-Nl0n  cnt0l cnt0 0    0    nmos_lvt nfin=1 l=42n
-Nl1p  cnt1l cnt1 vaux vaux pmos_lvt nfin=1 l=42n
-Nl1n  cnt1l cnt1 0    0    nmos_lvt nfin=1 l=42n
-Nl2p  cnt2l cnt2 vaux vaux pmos_lvt nfin=1 l=42n
-Nl2n  cnt2l cnt2 0    0    nmos_lvt nfin=1 l=42n
-Nl3p  cnt3l cnt3 vaux vaux pmos_lvt nfin=1 l=42n
-Nl3n  cnt3l cnt3 0    0    nmos_lvt nfin=1 l=42n
-Nl4p  cnt4l cnt4 vaux vaux pmos_lvt nfin=1 l=42n
-Nl4n  cnt4l cnt4 0    0    nmos_lvt nfin=1 l=42n
+Nl0p  cnt0l cnt0 vaux vaux pmos_lvt nfin=1 l=42n asej={diffarea(1)} adej={diffarea(1)} psej={diffperim(1)} pdej={diffperim(1)}
+Nl0n  cnt0l cnt0 0    0    nmos_lvt nfin=1 l=42n asej={diffarea(1)} adej={diffarea(1)} psej={diffperim(1)} pdej={diffperim(1)}
+Nl1p  cnt1l cnt1 vaux vaux pmos_lvt nfin=1 l=42n asej={diffarea(1)} adej={diffarea(1)} psej={diffperim(1)} pdej={diffperim(1)}
+Nl1n  cnt1l cnt1 0    0    nmos_lvt nfin=1 l=42n asej={diffarea(1)} adej={diffarea(1)} psej={diffperim(1)} pdej={diffperim(1)}
+Nl2p  cnt2l cnt2 vaux vaux pmos_lvt nfin=1 l=42n asej={diffarea(1)} adej={diffarea(1)} psej={diffperim(1)} pdej={diffperim(1)}
+Nl2n  cnt2l cnt2 0    0    nmos_lvt nfin=1 l=42n asej={diffarea(1)} adej={diffarea(1)} psej={diffperim(1)} pdej={diffperim(1)}
+Nl3p  cnt3l cnt3 vaux vaux pmos_lvt nfin=1 l=42n asej={diffarea(1)} adej={diffarea(1)} psej={diffperim(1)} pdej={diffperim(1)}
+Nl3n  cnt3l cnt3 0    0    nmos_lvt nfin=1 l=42n asej={diffarea(1)} adej={diffarea(1)} psej={diffperim(1)} pdej={diffperim(1)}
+Nl4p  cnt4l cnt4 vaux vaux pmos_lvt nfin=1 l=42n asej={diffarea(1)} adej={diffarea(1)} psej={diffperim(1)} pdej={diffperim(1)}
+Nl4n  cnt4l cnt4 0    0    nmos_lvt nfin=1 l=42n asej={diffarea(1)} adej={diffarea(1)} psej={diffperim(1)} pdej={diffperim(1)}
 Cwcnt0 cnt0 0 {2*wiremult*cwire}
 Cwcnt1 cnt1 0 {2*wiremult*cwire}
 Cwcnt2 cnt2 0 {2*wiremult*cwire}

@@ -66,6 +66,7 @@ class Corner:
                  f".param vdd={self.vdd}"]
         lines += [f".param {key}={value}" for key, value in self.params.items()]
         lines.append(f'.include "{ROOT / "signoff" / f"wires_{wires}.sp"}"')
+        lines.append(f'.include "{ROOT / "analog" / "diffusion.sp"}"')
         return "\n".join(lines) + "\n"
 
 
