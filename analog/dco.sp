@@ -30,31 +30,33 @@ Nmd3pt legt3 legb3 vdd vdd pmos_lvt nfin=8 l=21n asej={diffarea(8)} adej={diffar
 Nmd3nt legt3 legb3 vss vss nmos_lvt nfin=8 l=21n asej={diffarea(8)} adej={diffarea(8)} psej={diffperim(8)} pdej={diffperim(8)} delvtrand={mis*agauss(0,0.025/sqrt(8),1)} $ drives the nmos switch gates of one leg in five stages
 
 * stage 1, a NAND with en so the ring stops high
-Nmp1 s1 ring vdd vdd pmos_slvt nfin=114 l=42n asej={diffarea(114)} adej={diffarea(114)} psej={diffperim(114)} pdej={diffperim(114)} delvtrand={mis*agauss(0,0.025/sqrt(114),1)} $ base drive, sets the lowest band with the fixed load
+Nmp1 s1 ring vdd vdd pmos_slvt nfin=129 l=42n asej={diffarea(129)} adej={diffarea(129)} psej={diffperim(129)} pdej={diffperim(129)} delvtrand={mis*agauss(0,0.025/sqrt(129),1)} $ base drive, wide enough against a fine cell for an LSB under 2 MHz at 4.5 GHz
 Nmpen s1 en vdd vdd pmos_slvt nfin=2 l=42n asej={diffarea(2)} adej={diffarea(2)} psej={diffperim(2)} pdej={diffperim(2)} delvtrand={mis*agauss(0,0.025/sqrt(2),1)} $ holds the stage high while stopped, off when running
-Nmn1 s1 ring nen vss nmos_slvt nfin=114 l=42n asej={stackarea(114)} adej={diffarea(114)} psej={stackperim(114)} pdej={diffperim(114)} delvtrand={mis*agauss(0,0.025/sqrt(114),1)} $ base drive
-Nmnen nen en vss vss nmos_slvt nfin=114 l=42n asej={diffarea(114)} adej={stackarea(114)} psej={diffperim(114)} pdej={stackperim(114)} delvtrand={mis*agauss(0,0.025/sqrt(114),1)} $ in series with the base pull-down, as wide
-Nmp1s1 p1l1 legb1 vdd vdd pmos_slvt nfin=24 l=42n asej={diffarea(24)} adej={stackarea(24)} psej={diffperim(24)} pdej={stackperim(24)} delvtrand={mis*agauss(0,0.025/sqrt(24),1)} $ switch at the rail, so the node's load does not change with the leg
-Nmp1l1 s1 ring p1l1 vdd pmos_slvt nfin=24 l=42n asej={stackarea(24)} adej={diffarea(24)} psej={stackperim(24)} pdej={diffperim(24)} delvtrand={mis*agauss(0,0.025/sqrt(24),1)} $ leg 1 raises the band about 16 %
-Nmn1l1 s1 ring n1l1 vss nmos_slvt nfin=24 l=42n asej={stackarea(24)} adej={diffarea(24)} psej={stackperim(24)} pdej={diffperim(24)} delvtrand={mis*agauss(0,0.025/sqrt(24),1)} $ leg 1 raises the band about 16 %
-Nmn1s1 n1l1 legt1 vss vss nmos_slvt nfin=24 l=42n asej={diffarea(24)} adej={stackarea(24)} psej={diffperim(24)} pdej={stackperim(24)} delvtrand={mis*agauss(0,0.025/sqrt(24),1)} $ switch at the rail
-Nmp1s2 p1l2 legb2 vdd vdd pmos_slvt nfin=27 l=42n asej={diffarea(27)} adej={stackarea(27)} psej={diffperim(27)} pdej={stackperim(27)} delvtrand={mis*agauss(0,0.025/sqrt(27),1)} $ switch at the rail, so the node's load does not change with the leg
-Nmp1l2 s1 ring p1l2 vdd pmos_slvt nfin=27 l=42n asej={stackarea(27)} adej={diffarea(27)} psej={stackperim(27)} pdej={diffperim(27)} delvtrand={mis*agauss(0,0.025/sqrt(27),1)} $ leg 2, about 16 % over leg 1
-Nmn1l2 s1 ring n1l2 vss nmos_slvt nfin=27 l=42n asej={stackarea(27)} adej={diffarea(27)} psej={stackperim(27)} pdej={diffperim(27)} delvtrand={mis*agauss(0,0.025/sqrt(27),1)} $ leg 2, about 16 % over leg 1
-Nmn1s2 n1l2 legt2 vss vss nmos_slvt nfin=27 l=42n asej={diffarea(27)} adej={stackarea(27)} psej={diffperim(27)} pdej={stackperim(27)} delvtrand={mis*agauss(0,0.025/sqrt(27),1)} $ switch at the rail
-Nmp1s3 p1l3 legb3 vdd vdd pmos_slvt nfin=30 l=42n asej={diffarea(30)} adej={stackarea(30)} psej={diffperim(30)} pdej={stackperim(30)} delvtrand={mis*agauss(0,0.025/sqrt(30),1)} $ switch at the rail, so the node's load does not change with the leg
-Nmp1l3 s1 ring p1l3 vdd pmos_slvt nfin=30 l=42n asej={stackarea(30)} adej={diffarea(30)} psej={stackperim(30)} pdej={diffperim(30)} delvtrand={mis*agauss(0,0.025/sqrt(30),1)} $ leg 3, about 16 % over leg 2
-Nmn1l3 s1 ring n1l3 vss nmos_slvt nfin=30 l=42n asej={stackarea(30)} adej={diffarea(30)} psej={stackperim(30)} pdej={diffperim(30)} delvtrand={mis*agauss(0,0.025/sqrt(30),1)} $ leg 3, about 16 % over leg 2
-Nmn1s3 n1l3 legt3 vss vss nmos_slvt nfin=30 l=42n asej={diffarea(30)} adej={stackarea(30)} psej={diffperim(30)} pdej={stackperim(30)} delvtrand={mis*agauss(0,0.025/sqrt(30),1)} $ switch at the rail
+Nmn1 s1 ring nen vss nmos_slvt nfin=129 l=42n asej={stackarea(129)} adej={diffarea(129)} psej={stackperim(129)} pdej={diffperim(129)} delvtrand={mis*agauss(0,0.025/sqrt(129),1)} $ base drive
+Nmnen nen en vss vss nmos_slvt nfin=129 l=42n asej={diffarea(129)} adej={stackarea(129)} psej={diffperim(129)} pdej={stackperim(129)} delvtrand={mis*agauss(0,0.025/sqrt(129),1)} $ in series with the base pull-down, as wide
+Nmp1s1 p1l1 legb1 vdd vdd pmos_slvt nfin=28 l=42n asej={diffarea(28)} adej={stackarea(28)} psej={diffperim(28)} pdej={stackperim(28)} delvtrand={mis*agauss(0,0.025/sqrt(28),1)} $ switch at the rail, so the node's load does not change with the leg
+Nmp1l1 s1 ring p1l1 vdd pmos_slvt nfin=28 l=42n asej={stackarea(28)} adej={diffarea(28)} psej={stackperim(28)} pdej={diffperim(28)} delvtrand={mis*agauss(0,0.025/sqrt(28),1)} $ leg 1 raises the band about 16 %
+Nmn1l1 s1 ring n1l1 vss nmos_slvt nfin=28 l=42n asej={stackarea(28)} adej={diffarea(28)} psej={stackperim(28)} pdej={diffperim(28)} delvtrand={mis*agauss(0,0.025/sqrt(28),1)} $ leg 1 raises the band about 16 %
+Nmn1s1 n1l1 legt1 vss vss nmos_slvt nfin=28 l=42n asej={diffarea(28)} adej={stackarea(28)} psej={diffperim(28)} pdej={stackperim(28)} delvtrand={mis*agauss(0,0.025/sqrt(28),1)} $ switch at the rail
+Nmp1s2 p1l2 legb2 vdd vdd pmos_slvt nfin=32 l=42n asej={diffarea(32)} adej={stackarea(32)} psej={diffperim(32)} pdej={stackperim(32)} delvtrand={mis*agauss(0,0.025/sqrt(32),1)} $ switch at the rail, so the node's load does not change with the leg
+Nmp1l2 s1 ring p1l2 vdd pmos_slvt nfin=32 l=42n asej={stackarea(32)} adej={diffarea(32)} psej={stackperim(32)} pdej={diffperim(32)} delvtrand={mis*agauss(0,0.025/sqrt(32),1)} $ leg 2, about 16 % over leg 1
+Nmn1l2 s1 ring n1l2 vss nmos_slvt nfin=32 l=42n asej={stackarea(32)} adej={diffarea(32)} psej={stackperim(32)} pdej={diffperim(32)} delvtrand={mis*agauss(0,0.025/sqrt(32),1)} $ leg 2, about 16 % over leg 1
+Nmn1s2 n1l2 legt2 vss vss nmos_slvt nfin=32 l=42n asej={diffarea(32)} adej={stackarea(32)} psej={diffperim(32)} pdej={stackperim(32)} delvtrand={mis*agauss(0,0.025/sqrt(32),1)} $ switch at the rail
+Nmp1s3 p1l3 legb3 vdd vdd pmos_slvt nfin=37 l=42n asej={diffarea(37)} adej={stackarea(37)} psej={diffperim(37)} pdej={stackperim(37)} delvtrand={mis*agauss(0,0.025/sqrt(37),1)} $ switch at the rail, so the node's load does not change with the leg
+Nmp1l3 s1 ring p1l3 vdd pmos_slvt nfin=37 l=42n asej={stackarea(37)} adej={diffarea(37)} psej={stackperim(37)} pdej={diffperim(37)} delvtrand={mis*agauss(0,0.025/sqrt(37),1)} $ leg 3, about 16 % over leg 2
+Nmn1l3 s1 ring n1l3 vss nmos_slvt nfin=37 l=42n asej={stackarea(37)} adej={diffarea(37)} psej={stackperim(37)} pdej={diffperim(37)} delvtrand={mis*agauss(0,0.025/sqrt(37),1)} $ leg 3, about 16 % over leg 2
+Nmn1s3 n1l3 legt3 vss vss nmos_slvt nfin=37 l=42n asej={diffarea(37)} adej={stackarea(37)} psej={diffperim(37)} pdej={stackperim(37)} delvtrand={mis*agauss(0,0.025/sqrt(37),1)} $ switch at the rail
 * Fixed load, an xnorcap held on. Its load moves over the corners with the banks'
-* and the drive's, so the bands move less than with a plain capacitor.
-Xk1 s1 vss vdd vss xnorcap nf=432 mis={mis}
+* and the drive's, so the bands move less than with a plain capacitor. With the drains'
+* junctions beside it, 407 fins put leg 0 at cap 0 under 3.325 GHz at ff -40 C and leg 3
+* at cap 31 over 4.725 GHz at ss 125 C.
+Xk1 s1 vss vdd vss xnorcap nf=407 mis={mis}
 * cap bank, fins offset by the cell's unswitched part so the steps stay near binary
-Xc1b0 s1 cap0 vdd vss xnorcap nf=7 mis={mis}
-Xc1b1 s1 cap1 vdd vss xnorcap nf=12 mis={mis}
-Xc1b2 s1 cap2 vdd vss xnorcap nf=23 mis={mis}
-Xc1b3 s1 cap3 vdd vss xnorcap nf=45 mis={mis}
-Xc1b4 s1 cap4 vdd vss xnorcap nf=88 mis={mis}
+Xc1b0 s1 cap0 vdd vss xnorcap nf=8 mis={mis}
+Xc1b1 s1 cap1 vdd vss xnorcap nf=14 mis={mis}
+Xc1b2 s1 cap2 vdd vss xnorcap nf=26 mis={mis}
+Xc1b3 s1 cap3 vdd vss xnorcap nf=51 mis={mis}
+Xc1b4 s1 cap4 vdd vss xnorcap nf=100 mis={mis}
 * fine cells, every fifth code on each stage
 Xf0 s1 fine0 vdd vss xnorcap nf=3 mis={mis}
 Xf5 s1 fine5 vdd vss xnorcap nf=3 mis={mis}
@@ -71,26 +73,26 @@ Xf55 s1 fine55 vdd vss xnorcap nf=3 mis={mis}
 Xf60 s1 fine60 vdd vss xnorcap nf=3 mis={mis}
 
 * stage 2
-Nmp2 s2 s1 vdd vdd pmos_slvt nfin=114 l=42n asej={diffarea(114)} adej={diffarea(114)} psej={diffperim(114)} pdej={diffperim(114)} delvtrand={mis*agauss(0,0.025/sqrt(114),1)} $ base drive, sets the lowest band with the fixed load
-Nmn2 s2 s1 vss vss nmos_slvt nfin=114 l=42n asej={diffarea(114)} adej={diffarea(114)} psej={diffperim(114)} pdej={diffperim(114)} delvtrand={mis*agauss(0,0.025/sqrt(114),1)} $ base drive
-Nmp2s1 p2l1 legb1 vdd vdd pmos_slvt nfin=24 l=42n asej={diffarea(24)} adej={stackarea(24)} psej={diffperim(24)} pdej={stackperim(24)} delvtrand={mis*agauss(0,0.025/sqrt(24),1)} $ switch at the rail, so the node's load does not change with the leg
-Nmp2l1 s2 s1 p2l1 vdd pmos_slvt nfin=24 l=42n asej={stackarea(24)} adej={diffarea(24)} psej={stackperim(24)} pdej={diffperim(24)} delvtrand={mis*agauss(0,0.025/sqrt(24),1)} $ leg 1 raises the band about 16 %
-Nmn2l1 s2 s1 n2l1 vss nmos_slvt nfin=24 l=42n asej={stackarea(24)} adej={diffarea(24)} psej={stackperim(24)} pdej={diffperim(24)} delvtrand={mis*agauss(0,0.025/sqrt(24),1)} $ leg 1 raises the band about 16 %
-Nmn2s1 n2l1 legt1 vss vss nmos_slvt nfin=24 l=42n asej={diffarea(24)} adej={stackarea(24)} psej={diffperim(24)} pdej={stackperim(24)} delvtrand={mis*agauss(0,0.025/sqrt(24),1)} $ switch at the rail
-Nmp2s2 p2l2 legb2 vdd vdd pmos_slvt nfin=27 l=42n asej={diffarea(27)} adej={stackarea(27)} psej={diffperim(27)} pdej={stackperim(27)} delvtrand={mis*agauss(0,0.025/sqrt(27),1)} $ switch at the rail, so the node's load does not change with the leg
-Nmp2l2 s2 s1 p2l2 vdd pmos_slvt nfin=27 l=42n asej={stackarea(27)} adej={diffarea(27)} psej={stackperim(27)} pdej={diffperim(27)} delvtrand={mis*agauss(0,0.025/sqrt(27),1)} $ leg 2, about 16 % over leg 1
-Nmn2l2 s2 s1 n2l2 vss nmos_slvt nfin=27 l=42n asej={stackarea(27)} adej={diffarea(27)} psej={stackperim(27)} pdej={diffperim(27)} delvtrand={mis*agauss(0,0.025/sqrt(27),1)} $ leg 2, about 16 % over leg 1
-Nmn2s2 n2l2 legt2 vss vss nmos_slvt nfin=27 l=42n asej={diffarea(27)} adej={stackarea(27)} psej={diffperim(27)} pdej={stackperim(27)} delvtrand={mis*agauss(0,0.025/sqrt(27),1)} $ switch at the rail
-Nmp2s3 p2l3 legb3 vdd vdd pmos_slvt nfin=30 l=42n asej={diffarea(30)} adej={stackarea(30)} psej={diffperim(30)} pdej={stackperim(30)} delvtrand={mis*agauss(0,0.025/sqrt(30),1)} $ switch at the rail, so the node's load does not change with the leg
-Nmp2l3 s2 s1 p2l3 vdd pmos_slvt nfin=30 l=42n asej={stackarea(30)} adej={diffarea(30)} psej={stackperim(30)} pdej={diffperim(30)} delvtrand={mis*agauss(0,0.025/sqrt(30),1)} $ leg 3, about 16 % over leg 2
-Nmn2l3 s2 s1 n2l3 vss nmos_slvt nfin=30 l=42n asej={stackarea(30)} adej={diffarea(30)} psej={stackperim(30)} pdej={diffperim(30)} delvtrand={mis*agauss(0,0.025/sqrt(30),1)} $ leg 3, about 16 % over leg 2
-Nmn2s3 n2l3 legt3 vss vss nmos_slvt nfin=30 l=42n asej={diffarea(30)} adej={stackarea(30)} psej={diffperim(30)} pdej={stackperim(30)} delvtrand={mis*agauss(0,0.025/sqrt(30),1)} $ switch at the rail
-Xk2 s2 vss vdd vss xnorcap nf=432 mis={mis}
-Xc2b0 s2 cap0 vdd vss xnorcap nf=7 mis={mis}
-Xc2b1 s2 cap1 vdd vss xnorcap nf=12 mis={mis}
-Xc2b2 s2 cap2 vdd vss xnorcap nf=23 mis={mis}
-Xc2b3 s2 cap3 vdd vss xnorcap nf=45 mis={mis}
-Xc2b4 s2 cap4 vdd vss xnorcap nf=88 mis={mis}
+Nmp2 s2 s1 vdd vdd pmos_slvt nfin=129 l=42n asej={diffarea(129)} adej={diffarea(129)} psej={diffperim(129)} pdej={diffperim(129)} delvtrand={mis*agauss(0,0.025/sqrt(129),1)} $ base drive, wide enough against a fine cell for an LSB under 2 MHz at 4.5 GHz
+Nmn2 s2 s1 vss vss nmos_slvt nfin=129 l=42n asej={diffarea(129)} adej={diffarea(129)} psej={diffperim(129)} pdej={diffperim(129)} delvtrand={mis*agauss(0,0.025/sqrt(129),1)} $ base drive
+Nmp2s1 p2l1 legb1 vdd vdd pmos_slvt nfin=28 l=42n asej={diffarea(28)} adej={stackarea(28)} psej={diffperim(28)} pdej={stackperim(28)} delvtrand={mis*agauss(0,0.025/sqrt(28),1)} $ switch at the rail, so the node's load does not change with the leg
+Nmp2l1 s2 s1 p2l1 vdd pmos_slvt nfin=28 l=42n asej={stackarea(28)} adej={diffarea(28)} psej={stackperim(28)} pdej={diffperim(28)} delvtrand={mis*agauss(0,0.025/sqrt(28),1)} $ leg 1 raises the band about 16 %
+Nmn2l1 s2 s1 n2l1 vss nmos_slvt nfin=28 l=42n asej={stackarea(28)} adej={diffarea(28)} psej={stackperim(28)} pdej={diffperim(28)} delvtrand={mis*agauss(0,0.025/sqrt(28),1)} $ leg 1 raises the band about 16 %
+Nmn2s1 n2l1 legt1 vss vss nmos_slvt nfin=28 l=42n asej={diffarea(28)} adej={stackarea(28)} psej={diffperim(28)} pdej={stackperim(28)} delvtrand={mis*agauss(0,0.025/sqrt(28),1)} $ switch at the rail
+Nmp2s2 p2l2 legb2 vdd vdd pmos_slvt nfin=32 l=42n asej={diffarea(32)} adej={stackarea(32)} psej={diffperim(32)} pdej={stackperim(32)} delvtrand={mis*agauss(0,0.025/sqrt(32),1)} $ switch at the rail, so the node's load does not change with the leg
+Nmp2l2 s2 s1 p2l2 vdd pmos_slvt nfin=32 l=42n asej={stackarea(32)} adej={diffarea(32)} psej={stackperim(32)} pdej={diffperim(32)} delvtrand={mis*agauss(0,0.025/sqrt(32),1)} $ leg 2, about 16 % over leg 1
+Nmn2l2 s2 s1 n2l2 vss nmos_slvt nfin=32 l=42n asej={stackarea(32)} adej={diffarea(32)} psej={stackperim(32)} pdej={diffperim(32)} delvtrand={mis*agauss(0,0.025/sqrt(32),1)} $ leg 2, about 16 % over leg 1
+Nmn2s2 n2l2 legt2 vss vss nmos_slvt nfin=32 l=42n asej={diffarea(32)} adej={stackarea(32)} psej={diffperim(32)} pdej={stackperim(32)} delvtrand={mis*agauss(0,0.025/sqrt(32),1)} $ switch at the rail
+Nmp2s3 p2l3 legb3 vdd vdd pmos_slvt nfin=37 l=42n asej={diffarea(37)} adej={stackarea(37)} psej={diffperim(37)} pdej={stackperim(37)} delvtrand={mis*agauss(0,0.025/sqrt(37),1)} $ switch at the rail, so the node's load does not change with the leg
+Nmp2l3 s2 s1 p2l3 vdd pmos_slvt nfin=37 l=42n asej={stackarea(37)} adej={diffarea(37)} psej={stackperim(37)} pdej={diffperim(37)} delvtrand={mis*agauss(0,0.025/sqrt(37),1)} $ leg 3, about 16 % over leg 2
+Nmn2l3 s2 s1 n2l3 vss nmos_slvt nfin=37 l=42n asej={stackarea(37)} adej={diffarea(37)} psej={stackperim(37)} pdej={diffperim(37)} delvtrand={mis*agauss(0,0.025/sqrt(37),1)} $ leg 3, about 16 % over leg 2
+Nmn2s3 n2l3 legt3 vss vss nmos_slvt nfin=37 l=42n asej={diffarea(37)} adej={stackarea(37)} psej={diffperim(37)} pdej={stackperim(37)} delvtrand={mis*agauss(0,0.025/sqrt(37),1)} $ switch at the rail
+Xk2 s2 vss vdd vss xnorcap nf=407 mis={mis}
+Xc2b0 s2 cap0 vdd vss xnorcap nf=8 mis={mis}
+Xc2b1 s2 cap1 vdd vss xnorcap nf=14 mis={mis}
+Xc2b2 s2 cap2 vdd vss xnorcap nf=26 mis={mis}
+Xc2b3 s2 cap3 vdd vss xnorcap nf=51 mis={mis}
+Xc2b4 s2 cap4 vdd vss xnorcap nf=100 mis={mis}
 Xf1 s2 fine1 vdd vss xnorcap nf=3 mis={mis}
 Xf6 s2 fine6 vdd vss xnorcap nf=3 mis={mis}
 Xf11 s2 fine11 vdd vss xnorcap nf=3 mis={mis}
@@ -106,26 +108,26 @@ Xf56 s2 fine56 vdd vss xnorcap nf=3 mis={mis}
 Xf61 s2 fine61 vdd vss xnorcap nf=3 mis={mis}
 
 * stage 3
-Nmp3 s3 s2 vdd vdd pmos_slvt nfin=114 l=42n asej={diffarea(114)} adej={diffarea(114)} psej={diffperim(114)} pdej={diffperim(114)} delvtrand={mis*agauss(0,0.025/sqrt(114),1)} $ base drive, sets the lowest band with the fixed load
-Nmn3 s3 s2 vss vss nmos_slvt nfin=114 l=42n asej={diffarea(114)} adej={diffarea(114)} psej={diffperim(114)} pdej={diffperim(114)} delvtrand={mis*agauss(0,0.025/sqrt(114),1)} $ base drive
-Nmp3s1 p3l1 legb1 vdd vdd pmos_slvt nfin=24 l=42n asej={diffarea(24)} adej={stackarea(24)} psej={diffperim(24)} pdej={stackperim(24)} delvtrand={mis*agauss(0,0.025/sqrt(24),1)} $ switch at the rail, so the node's load does not change with the leg
-Nmp3l1 s3 s2 p3l1 vdd pmos_slvt nfin=24 l=42n asej={stackarea(24)} adej={diffarea(24)} psej={stackperim(24)} pdej={diffperim(24)} delvtrand={mis*agauss(0,0.025/sqrt(24),1)} $ leg 1 raises the band about 16 %
-Nmn3l1 s3 s2 n3l1 vss nmos_slvt nfin=24 l=42n asej={stackarea(24)} adej={diffarea(24)} psej={stackperim(24)} pdej={diffperim(24)} delvtrand={mis*agauss(0,0.025/sqrt(24),1)} $ leg 1 raises the band about 16 %
-Nmn3s1 n3l1 legt1 vss vss nmos_slvt nfin=24 l=42n asej={diffarea(24)} adej={stackarea(24)} psej={diffperim(24)} pdej={stackperim(24)} delvtrand={mis*agauss(0,0.025/sqrt(24),1)} $ switch at the rail
-Nmp3s2 p3l2 legb2 vdd vdd pmos_slvt nfin=27 l=42n asej={diffarea(27)} adej={stackarea(27)} psej={diffperim(27)} pdej={stackperim(27)} delvtrand={mis*agauss(0,0.025/sqrt(27),1)} $ switch at the rail, so the node's load does not change with the leg
-Nmp3l2 s3 s2 p3l2 vdd pmos_slvt nfin=27 l=42n asej={stackarea(27)} adej={diffarea(27)} psej={stackperim(27)} pdej={diffperim(27)} delvtrand={mis*agauss(0,0.025/sqrt(27),1)} $ leg 2, about 16 % over leg 1
-Nmn3l2 s3 s2 n3l2 vss nmos_slvt nfin=27 l=42n asej={stackarea(27)} adej={diffarea(27)} psej={stackperim(27)} pdej={diffperim(27)} delvtrand={mis*agauss(0,0.025/sqrt(27),1)} $ leg 2, about 16 % over leg 1
-Nmn3s2 n3l2 legt2 vss vss nmos_slvt nfin=27 l=42n asej={diffarea(27)} adej={stackarea(27)} psej={diffperim(27)} pdej={stackperim(27)} delvtrand={mis*agauss(0,0.025/sqrt(27),1)} $ switch at the rail
-Nmp3s3 p3l3 legb3 vdd vdd pmos_slvt nfin=30 l=42n asej={diffarea(30)} adej={stackarea(30)} psej={diffperim(30)} pdej={stackperim(30)} delvtrand={mis*agauss(0,0.025/sqrt(30),1)} $ switch at the rail, so the node's load does not change with the leg
-Nmp3l3 s3 s2 p3l3 vdd pmos_slvt nfin=30 l=42n asej={stackarea(30)} adej={diffarea(30)} psej={stackperim(30)} pdej={diffperim(30)} delvtrand={mis*agauss(0,0.025/sqrt(30),1)} $ leg 3, about 16 % over leg 2
-Nmn3l3 s3 s2 n3l3 vss nmos_slvt nfin=30 l=42n asej={stackarea(30)} adej={diffarea(30)} psej={stackperim(30)} pdej={diffperim(30)} delvtrand={mis*agauss(0,0.025/sqrt(30),1)} $ leg 3, about 16 % over leg 2
-Nmn3s3 n3l3 legt3 vss vss nmos_slvt nfin=30 l=42n asej={diffarea(30)} adej={stackarea(30)} psej={diffperim(30)} pdej={stackperim(30)} delvtrand={mis*agauss(0,0.025/sqrt(30),1)} $ switch at the rail
-Xk3 s3 vss vdd vss xnorcap nf=432 mis={mis}
-Xc3b0 s3 cap0 vdd vss xnorcap nf=7 mis={mis}
-Xc3b1 s3 cap1 vdd vss xnorcap nf=12 mis={mis}
-Xc3b2 s3 cap2 vdd vss xnorcap nf=23 mis={mis}
-Xc3b3 s3 cap3 vdd vss xnorcap nf=45 mis={mis}
-Xc3b4 s3 cap4 vdd vss xnorcap nf=88 mis={mis}
+Nmp3 s3 s2 vdd vdd pmos_slvt nfin=129 l=42n asej={diffarea(129)} adej={diffarea(129)} psej={diffperim(129)} pdej={diffperim(129)} delvtrand={mis*agauss(0,0.025/sqrt(129),1)} $ base drive, wide enough against a fine cell for an LSB under 2 MHz at 4.5 GHz
+Nmn3 s3 s2 vss vss nmos_slvt nfin=129 l=42n asej={diffarea(129)} adej={diffarea(129)} psej={diffperim(129)} pdej={diffperim(129)} delvtrand={mis*agauss(0,0.025/sqrt(129),1)} $ base drive
+Nmp3s1 p3l1 legb1 vdd vdd pmos_slvt nfin=28 l=42n asej={diffarea(28)} adej={stackarea(28)} psej={diffperim(28)} pdej={stackperim(28)} delvtrand={mis*agauss(0,0.025/sqrt(28),1)} $ switch at the rail, so the node's load does not change with the leg
+Nmp3l1 s3 s2 p3l1 vdd pmos_slvt nfin=28 l=42n asej={stackarea(28)} adej={diffarea(28)} psej={stackperim(28)} pdej={diffperim(28)} delvtrand={mis*agauss(0,0.025/sqrt(28),1)} $ leg 1 raises the band about 16 %
+Nmn3l1 s3 s2 n3l1 vss nmos_slvt nfin=28 l=42n asej={stackarea(28)} adej={diffarea(28)} psej={stackperim(28)} pdej={diffperim(28)} delvtrand={mis*agauss(0,0.025/sqrt(28),1)} $ leg 1 raises the band about 16 %
+Nmn3s1 n3l1 legt1 vss vss nmos_slvt nfin=28 l=42n asej={diffarea(28)} adej={stackarea(28)} psej={diffperim(28)} pdej={stackperim(28)} delvtrand={mis*agauss(0,0.025/sqrt(28),1)} $ switch at the rail
+Nmp3s2 p3l2 legb2 vdd vdd pmos_slvt nfin=32 l=42n asej={diffarea(32)} adej={stackarea(32)} psej={diffperim(32)} pdej={stackperim(32)} delvtrand={mis*agauss(0,0.025/sqrt(32),1)} $ switch at the rail, so the node's load does not change with the leg
+Nmp3l2 s3 s2 p3l2 vdd pmos_slvt nfin=32 l=42n asej={stackarea(32)} adej={diffarea(32)} psej={stackperim(32)} pdej={diffperim(32)} delvtrand={mis*agauss(0,0.025/sqrt(32),1)} $ leg 2, about 16 % over leg 1
+Nmn3l2 s3 s2 n3l2 vss nmos_slvt nfin=32 l=42n asej={stackarea(32)} adej={diffarea(32)} psej={stackperim(32)} pdej={diffperim(32)} delvtrand={mis*agauss(0,0.025/sqrt(32),1)} $ leg 2, about 16 % over leg 1
+Nmn3s2 n3l2 legt2 vss vss nmos_slvt nfin=32 l=42n asej={diffarea(32)} adej={stackarea(32)} psej={diffperim(32)} pdej={stackperim(32)} delvtrand={mis*agauss(0,0.025/sqrt(32),1)} $ switch at the rail
+Nmp3s3 p3l3 legb3 vdd vdd pmos_slvt nfin=37 l=42n asej={diffarea(37)} adej={stackarea(37)} psej={diffperim(37)} pdej={stackperim(37)} delvtrand={mis*agauss(0,0.025/sqrt(37),1)} $ switch at the rail, so the node's load does not change with the leg
+Nmp3l3 s3 s2 p3l3 vdd pmos_slvt nfin=37 l=42n asej={stackarea(37)} adej={diffarea(37)} psej={stackperim(37)} pdej={diffperim(37)} delvtrand={mis*agauss(0,0.025/sqrt(37),1)} $ leg 3, about 16 % over leg 2
+Nmn3l3 s3 s2 n3l3 vss nmos_slvt nfin=37 l=42n asej={stackarea(37)} adej={diffarea(37)} psej={stackperim(37)} pdej={diffperim(37)} delvtrand={mis*agauss(0,0.025/sqrt(37),1)} $ leg 3, about 16 % over leg 2
+Nmn3s3 n3l3 legt3 vss vss nmos_slvt nfin=37 l=42n asej={diffarea(37)} adej={stackarea(37)} psej={diffperim(37)} pdej={stackperim(37)} delvtrand={mis*agauss(0,0.025/sqrt(37),1)} $ switch at the rail
+Xk3 s3 vss vdd vss xnorcap nf=407 mis={mis}
+Xc3b0 s3 cap0 vdd vss xnorcap nf=8 mis={mis}
+Xc3b1 s3 cap1 vdd vss xnorcap nf=14 mis={mis}
+Xc3b2 s3 cap2 vdd vss xnorcap nf=26 mis={mis}
+Xc3b3 s3 cap3 vdd vss xnorcap nf=51 mis={mis}
+Xc3b4 s3 cap4 vdd vss xnorcap nf=100 mis={mis}
 Xf2 s3 fine2 vdd vss xnorcap nf=3 mis={mis}
 Xf7 s3 fine7 vdd vss xnorcap nf=3 mis={mis}
 Xf12 s3 fine12 vdd vss xnorcap nf=3 mis={mis}
@@ -141,26 +143,26 @@ Xf57 s3 fine57 vdd vss xnorcap nf=3 mis={mis}
 Xf62 s3 fine62 vdd vss xnorcap nf=3 mis={mis}
 
 * stage 4
-Nmp4 s4 s3 vdd vdd pmos_slvt nfin=114 l=42n asej={diffarea(114)} adej={diffarea(114)} psej={diffperim(114)} pdej={diffperim(114)} delvtrand={mis*agauss(0,0.025/sqrt(114),1)} $ base drive, sets the lowest band with the fixed load
-Nmn4 s4 s3 vss vss nmos_slvt nfin=114 l=42n asej={diffarea(114)} adej={diffarea(114)} psej={diffperim(114)} pdej={diffperim(114)} delvtrand={mis*agauss(0,0.025/sqrt(114),1)} $ base drive
-Nmp4s1 p4l1 legb1 vdd vdd pmos_slvt nfin=24 l=42n asej={diffarea(24)} adej={stackarea(24)} psej={diffperim(24)} pdej={stackperim(24)} delvtrand={mis*agauss(0,0.025/sqrt(24),1)} $ switch at the rail, so the node's load does not change with the leg
-Nmp4l1 s4 s3 p4l1 vdd pmos_slvt nfin=24 l=42n asej={stackarea(24)} adej={diffarea(24)} psej={stackperim(24)} pdej={diffperim(24)} delvtrand={mis*agauss(0,0.025/sqrt(24),1)} $ leg 1 raises the band about 16 %
-Nmn4l1 s4 s3 n4l1 vss nmos_slvt nfin=24 l=42n asej={stackarea(24)} adej={diffarea(24)} psej={stackperim(24)} pdej={diffperim(24)} delvtrand={mis*agauss(0,0.025/sqrt(24),1)} $ leg 1 raises the band about 16 %
-Nmn4s1 n4l1 legt1 vss vss nmos_slvt nfin=24 l=42n asej={diffarea(24)} adej={stackarea(24)} psej={diffperim(24)} pdej={stackperim(24)} delvtrand={mis*agauss(0,0.025/sqrt(24),1)} $ switch at the rail
-Nmp4s2 p4l2 legb2 vdd vdd pmos_slvt nfin=27 l=42n asej={diffarea(27)} adej={stackarea(27)} psej={diffperim(27)} pdej={stackperim(27)} delvtrand={mis*agauss(0,0.025/sqrt(27),1)} $ switch at the rail, so the node's load does not change with the leg
-Nmp4l2 s4 s3 p4l2 vdd pmos_slvt nfin=27 l=42n asej={stackarea(27)} adej={diffarea(27)} psej={stackperim(27)} pdej={diffperim(27)} delvtrand={mis*agauss(0,0.025/sqrt(27),1)} $ leg 2, about 16 % over leg 1
-Nmn4l2 s4 s3 n4l2 vss nmos_slvt nfin=27 l=42n asej={stackarea(27)} adej={diffarea(27)} psej={stackperim(27)} pdej={diffperim(27)} delvtrand={mis*agauss(0,0.025/sqrt(27),1)} $ leg 2, about 16 % over leg 1
-Nmn4s2 n4l2 legt2 vss vss nmos_slvt nfin=27 l=42n asej={diffarea(27)} adej={stackarea(27)} psej={diffperim(27)} pdej={stackperim(27)} delvtrand={mis*agauss(0,0.025/sqrt(27),1)} $ switch at the rail
-Nmp4s3 p4l3 legb3 vdd vdd pmos_slvt nfin=30 l=42n asej={diffarea(30)} adej={stackarea(30)} psej={diffperim(30)} pdej={stackperim(30)} delvtrand={mis*agauss(0,0.025/sqrt(30),1)} $ switch at the rail, so the node's load does not change with the leg
-Nmp4l3 s4 s3 p4l3 vdd pmos_slvt nfin=30 l=42n asej={stackarea(30)} adej={diffarea(30)} psej={stackperim(30)} pdej={diffperim(30)} delvtrand={mis*agauss(0,0.025/sqrt(30),1)} $ leg 3, about 16 % over leg 2
-Nmn4l3 s4 s3 n4l3 vss nmos_slvt nfin=30 l=42n asej={stackarea(30)} adej={diffarea(30)} psej={stackperim(30)} pdej={diffperim(30)} delvtrand={mis*agauss(0,0.025/sqrt(30),1)} $ leg 3, about 16 % over leg 2
-Nmn4s3 n4l3 legt3 vss vss nmos_slvt nfin=30 l=42n asej={diffarea(30)} adej={stackarea(30)} psej={diffperim(30)} pdej={stackperim(30)} delvtrand={mis*agauss(0,0.025/sqrt(30),1)} $ switch at the rail
-Xk4 s4 vss vdd vss xnorcap nf=432 mis={mis}
-Xc4b0 s4 cap0 vdd vss xnorcap nf=7 mis={mis}
-Xc4b1 s4 cap1 vdd vss xnorcap nf=12 mis={mis}
-Xc4b2 s4 cap2 vdd vss xnorcap nf=23 mis={mis}
-Xc4b3 s4 cap3 vdd vss xnorcap nf=45 mis={mis}
-Xc4b4 s4 cap4 vdd vss xnorcap nf=88 mis={mis}
+Nmp4 s4 s3 vdd vdd pmos_slvt nfin=129 l=42n asej={diffarea(129)} adej={diffarea(129)} psej={diffperim(129)} pdej={diffperim(129)} delvtrand={mis*agauss(0,0.025/sqrt(129),1)} $ base drive, wide enough against a fine cell for an LSB under 2 MHz at 4.5 GHz
+Nmn4 s4 s3 vss vss nmos_slvt nfin=129 l=42n asej={diffarea(129)} adej={diffarea(129)} psej={diffperim(129)} pdej={diffperim(129)} delvtrand={mis*agauss(0,0.025/sqrt(129),1)} $ base drive
+Nmp4s1 p4l1 legb1 vdd vdd pmos_slvt nfin=28 l=42n asej={diffarea(28)} adej={stackarea(28)} psej={diffperim(28)} pdej={stackperim(28)} delvtrand={mis*agauss(0,0.025/sqrt(28),1)} $ switch at the rail, so the node's load does not change with the leg
+Nmp4l1 s4 s3 p4l1 vdd pmos_slvt nfin=28 l=42n asej={stackarea(28)} adej={diffarea(28)} psej={stackperim(28)} pdej={diffperim(28)} delvtrand={mis*agauss(0,0.025/sqrt(28),1)} $ leg 1 raises the band about 16 %
+Nmn4l1 s4 s3 n4l1 vss nmos_slvt nfin=28 l=42n asej={stackarea(28)} adej={diffarea(28)} psej={stackperim(28)} pdej={diffperim(28)} delvtrand={mis*agauss(0,0.025/sqrt(28),1)} $ leg 1 raises the band about 16 %
+Nmn4s1 n4l1 legt1 vss vss nmos_slvt nfin=28 l=42n asej={diffarea(28)} adej={stackarea(28)} psej={diffperim(28)} pdej={stackperim(28)} delvtrand={mis*agauss(0,0.025/sqrt(28),1)} $ switch at the rail
+Nmp4s2 p4l2 legb2 vdd vdd pmos_slvt nfin=32 l=42n asej={diffarea(32)} adej={stackarea(32)} psej={diffperim(32)} pdej={stackperim(32)} delvtrand={mis*agauss(0,0.025/sqrt(32),1)} $ switch at the rail, so the node's load does not change with the leg
+Nmp4l2 s4 s3 p4l2 vdd pmos_slvt nfin=32 l=42n asej={stackarea(32)} adej={diffarea(32)} psej={stackperim(32)} pdej={diffperim(32)} delvtrand={mis*agauss(0,0.025/sqrt(32),1)} $ leg 2, about 16 % over leg 1
+Nmn4l2 s4 s3 n4l2 vss nmos_slvt nfin=32 l=42n asej={stackarea(32)} adej={diffarea(32)} psej={stackperim(32)} pdej={diffperim(32)} delvtrand={mis*agauss(0,0.025/sqrt(32),1)} $ leg 2, about 16 % over leg 1
+Nmn4s2 n4l2 legt2 vss vss nmos_slvt nfin=32 l=42n asej={diffarea(32)} adej={stackarea(32)} psej={diffperim(32)} pdej={stackperim(32)} delvtrand={mis*agauss(0,0.025/sqrt(32),1)} $ switch at the rail
+Nmp4s3 p4l3 legb3 vdd vdd pmos_slvt nfin=37 l=42n asej={diffarea(37)} adej={stackarea(37)} psej={diffperim(37)} pdej={stackperim(37)} delvtrand={mis*agauss(0,0.025/sqrt(37),1)} $ switch at the rail, so the node's load does not change with the leg
+Nmp4l3 s4 s3 p4l3 vdd pmos_slvt nfin=37 l=42n asej={stackarea(37)} adej={diffarea(37)} psej={stackperim(37)} pdej={diffperim(37)} delvtrand={mis*agauss(0,0.025/sqrt(37),1)} $ leg 3, about 16 % over leg 2
+Nmn4l3 s4 s3 n4l3 vss nmos_slvt nfin=37 l=42n asej={stackarea(37)} adej={diffarea(37)} psej={stackperim(37)} pdej={diffperim(37)} delvtrand={mis*agauss(0,0.025/sqrt(37),1)} $ leg 3, about 16 % over leg 2
+Nmn4s3 n4l3 legt3 vss vss nmos_slvt nfin=37 l=42n asej={diffarea(37)} adej={stackarea(37)} psej={diffperim(37)} pdej={stackperim(37)} delvtrand={mis*agauss(0,0.025/sqrt(37),1)} $ switch at the rail
+Xk4 s4 vss vdd vss xnorcap nf=407 mis={mis}
+Xc4b0 s4 cap0 vdd vss xnorcap nf=8 mis={mis}
+Xc4b1 s4 cap1 vdd vss xnorcap nf=14 mis={mis}
+Xc4b2 s4 cap2 vdd vss xnorcap nf=26 mis={mis}
+Xc4b3 s4 cap3 vdd vss xnorcap nf=51 mis={mis}
+Xc4b4 s4 cap4 vdd vss xnorcap nf=100 mis={mis}
 Xf3 s4 fine3 vdd vss xnorcap nf=3 mis={mis}
 Xf8 s4 fine8 vdd vss xnorcap nf=3 mis={mis}
 Xf13 s4 fine13 vdd vss xnorcap nf=3 mis={mis}
@@ -176,26 +178,26 @@ Xf58 s4 fine58 vdd vss xnorcap nf=3 mis={mis}
 Xf63 s4 fine63 vdd vss xnorcap nf=3 mis={mis}
 
 * stage 5
-Nmp5 ring s4 vdd vdd pmos_slvt nfin=114 l=42n asej={diffarea(114)} adej={diffarea(114)} psej={diffperim(114)} pdej={diffperim(114)} delvtrand={mis*agauss(0,0.025/sqrt(114),1)} $ base drive, sets the lowest band with the fixed load
-Nmn5 ring s4 vss vss nmos_slvt nfin=114 l=42n asej={diffarea(114)} adej={diffarea(114)} psej={diffperim(114)} pdej={diffperim(114)} delvtrand={mis*agauss(0,0.025/sqrt(114),1)} $ base drive
-Nmp5s1 p5l1 legb1 vdd vdd pmos_slvt nfin=24 l=42n asej={diffarea(24)} adej={stackarea(24)} psej={diffperim(24)} pdej={stackperim(24)} delvtrand={mis*agauss(0,0.025/sqrt(24),1)} $ switch at the rail, so the node's load does not change with the leg
-Nmp5l1 ring s4 p5l1 vdd pmos_slvt nfin=24 l=42n asej={stackarea(24)} adej={diffarea(24)} psej={stackperim(24)} pdej={diffperim(24)} delvtrand={mis*agauss(0,0.025/sqrt(24),1)} $ leg 1 raises the band about 16 %
-Nmn5l1 ring s4 n5l1 vss nmos_slvt nfin=24 l=42n asej={stackarea(24)} adej={diffarea(24)} psej={stackperim(24)} pdej={diffperim(24)} delvtrand={mis*agauss(0,0.025/sqrt(24),1)} $ leg 1 raises the band about 16 %
-Nmn5s1 n5l1 legt1 vss vss nmos_slvt nfin=24 l=42n asej={diffarea(24)} adej={stackarea(24)} psej={diffperim(24)} pdej={stackperim(24)} delvtrand={mis*agauss(0,0.025/sqrt(24),1)} $ switch at the rail
-Nmp5s2 p5l2 legb2 vdd vdd pmos_slvt nfin=27 l=42n asej={diffarea(27)} adej={stackarea(27)} psej={diffperim(27)} pdej={stackperim(27)} delvtrand={mis*agauss(0,0.025/sqrt(27),1)} $ switch at the rail, so the node's load does not change with the leg
-Nmp5l2 ring s4 p5l2 vdd pmos_slvt nfin=27 l=42n asej={stackarea(27)} adej={diffarea(27)} psej={stackperim(27)} pdej={diffperim(27)} delvtrand={mis*agauss(0,0.025/sqrt(27),1)} $ leg 2, about 16 % over leg 1
-Nmn5l2 ring s4 n5l2 vss nmos_slvt nfin=27 l=42n asej={stackarea(27)} adej={diffarea(27)} psej={stackperim(27)} pdej={diffperim(27)} delvtrand={mis*agauss(0,0.025/sqrt(27),1)} $ leg 2, about 16 % over leg 1
-Nmn5s2 n5l2 legt2 vss vss nmos_slvt nfin=27 l=42n asej={diffarea(27)} adej={stackarea(27)} psej={diffperim(27)} pdej={stackperim(27)} delvtrand={mis*agauss(0,0.025/sqrt(27),1)} $ switch at the rail
-Nmp5s3 p5l3 legb3 vdd vdd pmos_slvt nfin=30 l=42n asej={diffarea(30)} adej={stackarea(30)} psej={diffperim(30)} pdej={stackperim(30)} delvtrand={mis*agauss(0,0.025/sqrt(30),1)} $ switch at the rail, so the node's load does not change with the leg
-Nmp5l3 ring s4 p5l3 vdd pmos_slvt nfin=30 l=42n asej={stackarea(30)} adej={diffarea(30)} psej={stackperim(30)} pdej={diffperim(30)} delvtrand={mis*agauss(0,0.025/sqrt(30),1)} $ leg 3, about 16 % over leg 2
-Nmn5l3 ring s4 n5l3 vss nmos_slvt nfin=30 l=42n asej={stackarea(30)} adej={diffarea(30)} psej={stackperim(30)} pdej={diffperim(30)} delvtrand={mis*agauss(0,0.025/sqrt(30),1)} $ leg 3, about 16 % over leg 2
-Nmn5s3 n5l3 legt3 vss vss nmos_slvt nfin=30 l=42n asej={diffarea(30)} adej={stackarea(30)} psej={diffperim(30)} pdej={stackperim(30)} delvtrand={mis*agauss(0,0.025/sqrt(30),1)} $ switch at the rail
-Xk5 ring vss vdd vss xnorcap nf=432 mis={mis}
-Xc5b0 ring cap0 vdd vss xnorcap nf=7 mis={mis}
-Xc5b1 ring cap1 vdd vss xnorcap nf=12 mis={mis}
-Xc5b2 ring cap2 vdd vss xnorcap nf=23 mis={mis}
-Xc5b3 ring cap3 vdd vss xnorcap nf=45 mis={mis}
-Xc5b4 ring cap4 vdd vss xnorcap nf=88 mis={mis}
+Nmp5 ring s4 vdd vdd pmos_slvt nfin=129 l=42n asej={diffarea(129)} adej={diffarea(129)} psej={diffperim(129)} pdej={diffperim(129)} delvtrand={mis*agauss(0,0.025/sqrt(129),1)} $ base drive, wide enough against a fine cell for an LSB under 2 MHz at 4.5 GHz
+Nmn5 ring s4 vss vss nmos_slvt nfin=129 l=42n asej={diffarea(129)} adej={diffarea(129)} psej={diffperim(129)} pdej={diffperim(129)} delvtrand={mis*agauss(0,0.025/sqrt(129),1)} $ base drive
+Nmp5s1 p5l1 legb1 vdd vdd pmos_slvt nfin=28 l=42n asej={diffarea(28)} adej={stackarea(28)} psej={diffperim(28)} pdej={stackperim(28)} delvtrand={mis*agauss(0,0.025/sqrt(28),1)} $ switch at the rail, so the node's load does not change with the leg
+Nmp5l1 ring s4 p5l1 vdd pmos_slvt nfin=28 l=42n asej={stackarea(28)} adej={diffarea(28)} psej={stackperim(28)} pdej={diffperim(28)} delvtrand={mis*agauss(0,0.025/sqrt(28),1)} $ leg 1 raises the band about 16 %
+Nmn5l1 ring s4 n5l1 vss nmos_slvt nfin=28 l=42n asej={stackarea(28)} adej={diffarea(28)} psej={stackperim(28)} pdej={diffperim(28)} delvtrand={mis*agauss(0,0.025/sqrt(28),1)} $ leg 1 raises the band about 16 %
+Nmn5s1 n5l1 legt1 vss vss nmos_slvt nfin=28 l=42n asej={diffarea(28)} adej={stackarea(28)} psej={diffperim(28)} pdej={stackperim(28)} delvtrand={mis*agauss(0,0.025/sqrt(28),1)} $ switch at the rail
+Nmp5s2 p5l2 legb2 vdd vdd pmos_slvt nfin=32 l=42n asej={diffarea(32)} adej={stackarea(32)} psej={diffperim(32)} pdej={stackperim(32)} delvtrand={mis*agauss(0,0.025/sqrt(32),1)} $ switch at the rail, so the node's load does not change with the leg
+Nmp5l2 ring s4 p5l2 vdd pmos_slvt nfin=32 l=42n asej={stackarea(32)} adej={diffarea(32)} psej={stackperim(32)} pdej={diffperim(32)} delvtrand={mis*agauss(0,0.025/sqrt(32),1)} $ leg 2, about 16 % over leg 1
+Nmn5l2 ring s4 n5l2 vss nmos_slvt nfin=32 l=42n asej={stackarea(32)} adej={diffarea(32)} psej={stackperim(32)} pdej={diffperim(32)} delvtrand={mis*agauss(0,0.025/sqrt(32),1)} $ leg 2, about 16 % over leg 1
+Nmn5s2 n5l2 legt2 vss vss nmos_slvt nfin=32 l=42n asej={diffarea(32)} adej={stackarea(32)} psej={diffperim(32)} pdej={stackperim(32)} delvtrand={mis*agauss(0,0.025/sqrt(32),1)} $ switch at the rail
+Nmp5s3 p5l3 legb3 vdd vdd pmos_slvt nfin=37 l=42n asej={diffarea(37)} adej={stackarea(37)} psej={diffperim(37)} pdej={stackperim(37)} delvtrand={mis*agauss(0,0.025/sqrt(37),1)} $ switch at the rail, so the node's load does not change with the leg
+Nmp5l3 ring s4 p5l3 vdd pmos_slvt nfin=37 l=42n asej={stackarea(37)} adej={diffarea(37)} psej={stackperim(37)} pdej={diffperim(37)} delvtrand={mis*agauss(0,0.025/sqrt(37),1)} $ leg 3, about 16 % over leg 2
+Nmn5l3 ring s4 n5l3 vss nmos_slvt nfin=37 l=42n asej={stackarea(37)} adej={diffarea(37)} psej={stackperim(37)} pdej={diffperim(37)} delvtrand={mis*agauss(0,0.025/sqrt(37),1)} $ leg 3, about 16 % over leg 2
+Nmn5s3 n5l3 legt3 vss vss nmos_slvt nfin=37 l=42n asej={diffarea(37)} adej={stackarea(37)} psej={diffperim(37)} pdej={stackperim(37)} delvtrand={mis*agauss(0,0.025/sqrt(37),1)} $ switch at the rail
+Xk5 ring vss vdd vss xnorcap nf=407 mis={mis}
+Xc5b0 ring cap0 vdd vss xnorcap nf=8 mis={mis}
+Xc5b1 ring cap1 vdd vss xnorcap nf=14 mis={mis}
+Xc5b2 ring cap2 vdd vss xnorcap nf=26 mis={mis}
+Xc5b3 ring cap3 vdd vss xnorcap nf=51 mis={mis}
+Xc5b4 ring cap4 vdd vss xnorcap nf=100 mis={mis}
 Xf4 ring fine4 vdd vss xnorcap nf=3 mis={mis}
 Xf9 ring fine9 vdd vss xnorcap nf=3 mis={mis}
 Xf14 ring fine14 vdd vss xnorcap nf=3 mis={mis}

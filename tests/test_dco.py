@@ -109,8 +109,8 @@ def test_codes_out_of_range_raise_before_a_run(tmp_path, codes):
 # rough tt law
 
 def test_guess_steps_with_each_code():
-    assert dco.guess(0, 0, 32) == pytest.approx(2.91e9, rel=1e-3)
-    assert dco.guess(1, 0, 32) / dco.guess(0, 0, 32) == pytest.approx(1.159, rel=1e-6)
+    assert dco.guess(0, 0, 32) == pytest.approx(2.98e9, rel=1e-3)
+    assert dco.guess(1, 0, 32) / dco.guess(0, 0, 32) == pytest.approx(1.161, rel=1e-6)
     assert dco.guess(2, 31, 32) / dco.guess(2, 0, 32) == pytest.approx(dco.RATIO, rel=1e-6)
     assert dco.guess(0, 15, 64) > dco.guess(0, 15, 0)
 

@@ -41,7 +41,7 @@ def guess(leg, cap, fine):
     15 steps by (RATIO - 1) / 31 and fine 64 codes by about three of those steps.
     """
     load = RATIO - (RATIO - 1) * cap / CAP_MAX - 0.027 * (fine - FINE_MID) / FINE_MAX
-    return 2.91e9 * 1.159 ** leg * RATIO / load
+    return 2.98e9 * 1.161 ** leg * RATIO / load
 
 
 def _check_codes(leg, cap, fine):
