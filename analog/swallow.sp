@@ -157,24 +157,27 @@ N4oip    cnt4   cnt4b  vdd    vdd pmos_lvt nfin=1 l=42n asej={diffarea(1)} adej=
 N4oin    cnt4   cnt4b  vss    vss nmos_lvt nfin=1 l=42n asej={diffarea(1)} adej={diffarea(1)} psej={diffperim(1)} pdej={diffperim(1)} delvtrand={mis*agauss(0,0.025/sqrt(1),1)} $ as above
 
 * modulus control, mc = count < s
-Ngmna    mcb    cnt2b  gma    vss nmos_lvt nfin=1 l=42n asej={diffarea(1)} adej={diffarea(1)} psej={diffperim(1)} pdej={diffperim(1)} delvtrand={mis*agauss(0,0.025/sqrt(1),1)} $ has most of a prescaler cycle, minimum
-Ngmnb    gma    s2     vss    vss nmos_lvt nfin=1 l=42n asej={diffarea(1)} adej={diffarea(1)} psej={diffperim(1)} pdej={diffperim(1)} delvtrand={mis*agauss(0,0.025/sqrt(1),1)} $ as above
-Ngmnc    gma    cnt1b  gmb    vss nmos_lvt nfin=1 l=42n asej={stackarea(1)} adej={diffarea(1)} psej={stackperim(1)} pdej={diffperim(1)} delvtrand={mis*agauss(0,0.025/sqrt(1),1)} $ as above
-Ngmnd    gmb    s1     vss    vss nmos_lvt nfin=1 l=42n asej={diffarea(1)} adej={stackarea(1)} psej={diffperim(1)} pdej={stackperim(1)} delvtrand={mis*agauss(0,0.025/sqrt(1),1)} $ as above
-Ngmne    gma    cnt0b  gmc    vss nmos_lvt nfin=1 l=42n asej={stackarea(1)} adej={diffarea(1)} psej={stackperim(1)} pdej={diffperim(1)} delvtrand={mis*agauss(0,0.025/sqrt(1),1)} $ as above
-Ngmnf    gmc    s0     gmd    vss nmos_lvt nfin=1 l=42n asej={diffarea(1)} adej={stackarea(1)} psej={diffperim(1)} pdej={stackperim(1)} delvtrand={mis*agauss(0,0.025/sqrt(1),1)} $ as above
-Ngmng    gmd    cnt1b  vss    vss nmos_lvt nfin=1 l=42n asej={diffarea(1)} adej={diffarea(1)} psej={diffperim(1)} pdej={diffperim(1)} delvtrand={mis*agauss(0,0.025/sqrt(1),1)} $ as above
-Ngmnh    gmd    s1     vss    vss nmos_lvt nfin=1 l=42n asej={diffarea(1)} adej={diffarea(1)} psej={diffperim(1)} pdej={diffperim(1)} delvtrand={mis*agauss(0,0.025/sqrt(1),1)} $ as above
-Ngmpa    mcb    cnt2b  vdd    vdd pmos_lvt nfin=1 l=42n asej={diffarea(1)} adej={diffarea(1)} psej={diffperim(1)} pdej={diffperim(1)} delvtrand={mis*agauss(0,0.025/sqrt(1),1)} $ as above
-Ngmpb    gme    s2     vdd    vdd pmos_lvt nfin=1 l=42n asej={diffarea(1)} adej={diffarea(1)} psej={diffperim(1)} pdej={diffperim(1)} delvtrand={mis*agauss(0,0.025/sqrt(1),1)} $ as above
-Ngmpc    gmf    cnt1b  gme    vdd pmos_lvt nfin=1 l=42n asej={diffarea(1)} adej={diffarea(1)} psej={diffperim(1)} pdej={diffperim(1)} delvtrand={mis*agauss(0,0.025/sqrt(1),1)} $ as above
-Ngmpd    gmf    s1     gme    vdd pmos_lvt nfin=1 l=42n asej={diffarea(1)} adej={diffarea(1)} psej={diffperim(1)} pdej={diffperim(1)} delvtrand={mis*agauss(0,0.025/sqrt(1),1)} $ as above
-Ngmpe    mcb    cnt0b  gmf    vdd pmos_lvt nfin=1 l=42n asej={diffarea(1)} adej={diffarea(1)} psej={diffperim(1)} pdej={diffperim(1)} delvtrand={mis*agauss(0,0.025/sqrt(1),1)} $ as above
-Ngmpf    mcb    s0     gmf    vdd pmos_lvt nfin=1 l=42n asej={diffarea(1)} adej={diffarea(1)} psej={diffperim(1)} pdej={diffperim(1)} delvtrand={mis*agauss(0,0.025/sqrt(1),1)} $ as above
-Ngmpg    gmg    cnt1b  gmf    vdd pmos_lvt nfin=1 l=42n asej={diffarea(1)} adej={stackarea(1)} psej={diffperim(1)} pdej={stackperim(1)} delvtrand={mis*agauss(0,0.025/sqrt(1),1)} $ as above
+* mc must settle within two input periods of the PCLK edge that changes the count, less
+* presc23's own clock-to-PCLK delay. We widen the static select devices and cnt2's, and
+* keep cnt0's and cnt1's minimum, because those two bits also set the retime setup.
+Ngmna    mcb    cnt2b  gma    vss nmos_lvt nfin=2 l=42n asej={diffarea(2)} adej={diffarea(2)} psej={diffperim(2)} pdej={diffperim(2)} delvtrand={mis*agauss(0,0.025/sqrt(2),1)} $ cnt2 has slack for the load
+Ngmnb    gma    s2     vss    vss nmos_lvt nfin=3 l=42n asej={diffarea(3)} adej={diffarea(3)} psej={diffperim(3)} pdej={diffperim(3)} delvtrand={mis*agauss(0,0.025/sqrt(3),1)} $ select input is static, so width costs the count bits nothing
+Ngmnc    gma    cnt1b  gmb    vss nmos_lvt nfin=1 l=42n asej={stackarea(1)} adej={diffarea(1)} psej={stackperim(1)} pdej={diffperim(1)} delvtrand={mis*agauss(0,0.025/sqrt(1),1)} $ cnt1 is the latest count bit, minimum
+Ngmnd    gmb    s1     vss    vss nmos_lvt nfin=3 l=42n asej={diffarea(3)} adej={stackarea(3)} psej={diffperim(3)} pdej={stackperim(3)} delvtrand={mis*agauss(0,0.025/sqrt(3),1)} $ static select input, wide
+Ngmne    gma    cnt0b  gmc    vss nmos_lvt nfin=1 l=42n asej={stackarea(1)} adej={diffarea(1)} psej={stackperim(1)} pdej={diffperim(1)} delvtrand={mis*agauss(0,0.025/sqrt(1),1)} $ cnt0 sets the retime setup, minimum
+Ngmnf    gmc    s0     gmd    vss nmos_lvt nfin=3 l=42n asej={diffarea(3)} adej={stackarea(3)} psej={diffperim(3)} pdej={stackperim(3)} delvtrand={mis*agauss(0,0.025/sqrt(3),1)} $ static select input, wide
+Ngmng    gmd    cnt1b  vss    vss nmos_lvt nfin=1 l=42n asej={diffarea(1)} adej={diffarea(1)} psej={diffperim(1)} pdej={diffperim(1)} delvtrand={mis*agauss(0,0.025/sqrt(1),1)} $ cnt1 is the latest count bit, minimum
+Ngmnh    gmd    s1     vss    vss nmos_lvt nfin=3 l=42n asej={diffarea(3)} adej={diffarea(3)} psej={diffperim(3)} pdej={diffperim(3)} delvtrand={mis*agauss(0,0.025/sqrt(3),1)} $ static select input, wide
+Ngmpa    mcb    cnt2b  vdd    vdd pmos_lvt nfin=2 l=42n asej={diffarea(2)} adej={diffarea(2)} psej={diffperim(2)} pdej={diffperim(2)} delvtrand={mis*agauss(0,0.025/sqrt(2),1)} $ as Ngmna
+Ngmpb    gme    s2     vdd    vdd pmos_lvt nfin=3 l=42n asej={diffarea(3)} adej={diffarea(3)} psej={diffperim(3)} pdej={diffperim(3)} delvtrand={mis*agauss(0,0.025/sqrt(3),1)} $ static select input, wide
+Ngmpc    gmf    cnt1b  gme    vdd pmos_lvt nfin=1 l=42n asej={diffarea(1)} adej={diffarea(1)} psej={diffperim(1)} pdej={diffperim(1)} delvtrand={mis*agauss(0,0.025/sqrt(1),1)} $ cnt1 is the latest count bit, minimum
+Ngmpd    gmf    s1     gme    vdd pmos_lvt nfin=3 l=42n asej={diffarea(3)} adej={diffarea(3)} psej={diffperim(3)} pdej={diffperim(3)} delvtrand={mis*agauss(0,0.025/sqrt(3),1)} $ static select input, wide
+Ngmpe    mcb    cnt0b  gmf    vdd pmos_lvt nfin=1 l=42n asej={diffarea(1)} adej={diffarea(1)} psej={diffperim(1)} pdej={diffperim(1)} delvtrand={mis*agauss(0,0.025/sqrt(1),1)} $ cnt0 sets the retime setup, minimum
+Ngmpf    mcb    s0     gmf    vdd pmos_lvt nfin=3 l=42n asej={diffarea(3)} adej={diffarea(3)} psej={diffperim(3)} pdej={diffperim(3)} delvtrand={mis*agauss(0,0.025/sqrt(3),1)} $ static select input, wide
+Ngmpg    gmg    cnt1b  gmf    vdd pmos_lvt nfin=1 l=42n asej={diffarea(1)} adej={stackarea(1)} psej={diffperim(1)} pdej={stackperim(1)} delvtrand={mis*agauss(0,0.025/sqrt(1),1)} $ on no timed edge, minimum
 Ngmph    mcb    s1     gmg    vdd pmos_lvt nfin=1 l=42n asej={stackarea(1)} adej={diffarea(1)} psej={stackperim(1)} pdej={diffperim(1)} delvtrand={mis*agauss(0,0.025/sqrt(1),1)} $ as above
-Nmoip    mc     mcb    vdd    vdd pmos_lvt nfin=1 l=42n asej={diffarea(1)} adej={diffarea(1)} psej={diffperim(1)} pdej={diffperim(1)} delvtrand={mis*agauss(0,0.025/sqrt(1),1)} $ drives two gates in presc23, minimum
-Nmoin    mc     mcb    vss    vss nmos_lvt nfin=1 l=42n asej={diffarea(1)} adej={diffarea(1)} psej={diffperim(1)} pdej={diffperim(1)} delvtrand={mis*agauss(0,0.025/sqrt(1),1)} $ as above
+Nmoip    mc     mcb    vdd    vdd pmos_lvt nfin=2 l=42n asej={diffarea(2)} adej={diffarea(2)} psej={diffperim(2)} pdej={diffperim(2)} delvtrand={mis*agauss(0,0.025/sqrt(2),1)} $ drives two 2-fin gates in presc23
+Nmoin    mc     mcb    vss    vss nmos_lvt nfin=2 l=42n asej={diffarea(2)} adej={diffarea(2)} psej={diffperim(2)} pdej={diffperim(2)} delvtrand={mis*agauss(0,0.025/sqrt(2),1)} $ as above
 
 * sync inverter
 Nsoip    syncb  sync   vdd    vdd pmos_lvt nfin=1 l=42n asej={diffarea(1)} adej={diffarea(1)} psej={diffperim(1)} pdej={diffperim(1)} delvtrand={mis*agauss(0,0.025/sqrt(1),1)} $ two set devices, minimum

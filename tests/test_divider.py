@@ -61,7 +61,7 @@ def test_s_bits():
 
 
 def test_release_is_a_quarter_period_after_an_edge():
-    for f_in in (4.0e9, 4.95e9, 5.7e9):
+    for f_in in (4.0e9, 6.0e9, 6.9e9):
         release = divider.release_time(f_in)
         assert release >= divider.SYNC_HOLD
         assert (release * f_in) % 1 == pytest.approx(0.25)

@@ -8,9 +8,9 @@ from . import measure, ngspice
 from .measure import MeasureError
 
 N_VALUES = range(14, 19)
-F_TOP = 5.7e9       # 1.15 times the DCO's highest frequency at tt
+F_TOP = 6.9e9       # 1.15 times the DCO's highest frequency at tt, rounded up
 F_POWER = 4.5e9
-F_RETIME = 4.95e9   # the DCO's highest frequency at tt
+F_RETIME = 6.0e9    # the DCO's highest frequency at tt
 TSTEP = 1e-12
 SYNC_HOLD = 400e-12
 
