@@ -7,7 +7,7 @@ Nmp2 n2 n1 vdd vdd pmos_lvt nfin=4 l=21n asej={diffarea(4)} adej={diffarea(4)} p
 Nmn2 n2 n1 vss vss nmos_lvt nfin=4 l=21n asej={diffarea(4)} adej={diffarea(4)} psej={diffperim(4)} pdej={diffperim(4)} $ balanced with the pmos
 Nmp3 n3 n2 vdd vdd pmos_lvt nfin=10 l=21n asej={diffarea(10)} adej={diffarea(10)} psej={diffperim(10)} pdej={diffperim(10)} $ fanout 2.5
 Nmn3 n3 n2 vss vss nmos_lvt nfin=10 l=21n asej={diffarea(10)} adej={diffarea(10)} psej={diffperim(10)} pdej={diffperim(10)} $ balanced with the pmos
-Nmp4 out n3 vdd vdd pmos_lvt nfin=24 l=21n asej={diffarea(24)} adej={diffarea(24)} psej={diffperim(24)} pdej={diffperim(24)} $ drives the 16 sense cores, rtflop and the logic clock with an edge near 10 ps
+Nmp4 out n3 vdd vdd pmos_lvt nfin=24 l=21n asej={diffarea(24)} adej={diffarea(24)} psej={diffperim(24)} pdej={diffperim(24)} $ drives the 16 sense cores, rtflop and the logic clock with an edge near 12 ps at tt
 Nmn4 out n3 vss vss nmos_lvt nfin=24 l=21n asej={diffarea(24)} adej={diffarea(24)} psej={diffperim(24)} pdej={diffperim(24)} $ balanced with the pmos
 Cwn1 n1 vss {wiremult*cwire}
 Cwn2 n2 vss {wiremult*cwire}

@@ -4,13 +4,15 @@
 
 * chain stage
 .subckt tdc_stage in out vdd vss mis=0
-Nmp out in vdd vdd pmos_slvt nfin=2 l=42n asej={diffarea(2)} adej={diffarea(2)} psej={diffperim(2)} pdej={diffperim(2)} delvtrand={mis*agauss(0,0.025/sqrt(2),1)} $ slvt at 42 nm narrows the LSB spread over corners
-Nmn out in vss vss nmos_slvt nfin=2 l=42n asej={diffarea(2)} adej={diffarea(2)} psej={diffperim(2)} pdej={diffperim(2)} delvtrand={mis*agauss(0,0.025/sqrt(2),1)} $ same fins as the pmos so rising and falling taps match
-Nmlp spare out vdd vdd pmos_slvt nfin=1 l=21n asej={diffarea(1)} adej={diffarea(1)} psej={diffperim(1)} pdej={diffperim(1)} $ spare inverter as gate load, stretching the LSB to about 7 ps at tt so ss and ff stay inside 5 to 10 ps
-Nmln spare out vss vss nmos_slvt nfin=1 l=21n asej={diffarea(1)} adej={diffarea(1)} psej={diffperim(1)} pdej={diffperim(1)} $ nmos half of the spare load
+Nmp out in vdd vdd pmos_slvt nfin=3 l=21n asej={diffarea(3)} adej={diffarea(3)} psej={diffperim(3)} pdej={diffperim(3)} delvtrand={mis*agauss(0,0.025/sqrt(3),1)} $ slvt at 21 nm into a mostly gate load keeps the LSB spread over corners near 1.6 with the junctions in
+Nmn out in vss vss nmos_slvt nfin=3 l=21n asej={diffarea(3)} adej={diffarea(3)} psej={diffperim(3)} pdej={diffperim(3)} delvtrand={mis*agauss(0,0.025/sqrt(3),1)} $ same fins as the pmos so rising and falling taps match
+Nmlp1 spare1 out vdd vdd pmos_slvt nfin=2 l=42n asej={diffarea(2)} adej={diffarea(2)} psej={diffperim(2)} pdej={diffperim(2)} $ spare inverters as gate load set the LSB to about 7 ps at tt, and gate load follows the drive over corners where junctions and wires do not
+Nmln1 spare1 out vss vss nmos_slvt nfin=2 l=42n asej={diffarea(2)} adej={diffarea(2)} psej={diffperim(2)} pdej={diffperim(2)} $ nmos half of the spare load
+Nmlp2 spare2 out vdd vdd pmos_slvt nfin=2 l=42n asej={diffarea(2)} adej={diffarea(2)} psej={diffperim(2)} pdej={diffperim(2)} $ second spare, because one 4-fin inverter in their place stopped the operating point at both -40 C corners
+Nmln2 spare2 out vss vss nmos_slvt nfin=2 l=42n asej={diffarea(2)} adej={diffarea(2)} psej={diffperim(2)} pdej={diffperim(2)} $ nmos half of the second spare
 Cwout out vss {wiremult*cwire}
-Cwspare spare vss {wiremult*cwire}
-Cspare spare vss 1f $ diffusion-only node, see the sense core
+Cwspare1 spare1 vss {wiremult*cwire}
+Cwspare2 spare2 vss {wiremult*cwire}
 .ends tdc_stage
 
 * StrongARM core
@@ -34,12 +36,8 @@ Cwright right vss {wiremult*cwire}
 Cwoutp outp vss {wiremult*cwire}
 Cwoutn outn vss {wiremult*cwire}
 
-* Tail and input drains join diffusions only, and the kit's cards have no junction
-* capacitance, so we give each such node in the TDC 1 fF. Bare, they make the solver's
-* Newton steps diverge to NaN when REFB turns the tails on within one 5 ps step.
-Ctail tail vss 1f $ half this still diverged at ff_0p735v_m40c
-Cleft left vss 1f $ as the tail
-Cright right vss 1f $ as the tail
+* The tail and input drains join diffusions only. Their junctions are enough to keep Newton
+* from diverging on the REFB edge at a 5 ps step, so they carry no node capacitor.
 .ends tdc_sense
 
 * sampling flop
@@ -57,8 +55,6 @@ Cwq q vss {wiremult*cwire}
 Cwqb qb vss {wiremult*cwire}
 Cwmid1 mid1 vss {wiremult*cwire}
 Cwmid2 mid2 vss {wiremult*cwire}
-Cmid1 mid1 vss 1f $ diffusion-only stack node, see the sense core
-Cmid2 mid2 vss 1f $ as mid1
 .ends tdc_flop
 
 * input splitter

@@ -147,7 +147,7 @@ def power(design, workdir, first_ps=30.0, step_ps=10.0, mis=0):
 
 
 # Delay sweep in ps that reaches the first and last transitions at every corner. The planned
-# delays land up to 16 ps later at ss, where the first transition is near 1 ps.
+# delays land up to 24 ps later at ss_0p665v_125c, where the first transition is near 8 ps.
 CORNER_WINDOW = (-25.0, 185.0, 2.0)
 
 
@@ -207,6 +207,8 @@ SLIDE_REF_EDGE = 20e-12
 READ_EARLY = 20e-12
 # The nominal sweep's maximum step. Twice that saved 1.8x in CPU until the sense cores got
 # their node capacitors, after which a 4 ps step moved transitions by up to 3.7 ps at tt.
+# Those capacitors are out again, with the junctions carrying the nodes, and 4 ps has not
+# been tried since.
 TRAN_MAX = 2e-12
 TRAN_MAX_FINE = 1e-12
 SHIFT_ALLOWANCE_LSB = 0.1
