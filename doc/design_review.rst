@@ -6,7 +6,10 @@ specification and the plan and worked concrete cases through it. A second
 reading of the plan added R2-1 and R2-2, which were found on paper and are
 now cases of the logic bench. DR13 to DR16 came from reading the first loop's
 netlists, benches and records and from short runs of its transistor deck,
-and DR17 to DR21 from a review of the changed plan. The table keeps each failing case, how the design
+DR17 to DR21 from a review of the changed plan, DR22 to DR26 from reading
+the second landing with short DCO runs, DR27 to DR31 from a review of those
+revisions, and DR32 and DR33 from the typical loop bench run bare and with
+junction areas side by side. The table keeps each failing case, how the design
 answers it, and the test or run that covers it. "Pending" means the part
 that carries the fix is not built yet, and the case stands in
 ``signoff/pending`` until it is.
@@ -181,8 +184,9 @@ that carries the fix is not built yet, and the case stands in
        is simulated once. The settling run and the transistor run go side by
        side after the preset. The convergence fault was a Newton runaway on
        the TDC's diffusion-only nodes when REFB turns sixteen tails on within
-       one step; each such node now has 1 fF, and both runs use a 5 ps
-       maximum step. The TDC's threshold-offset run moved to a 2 ps step to
+       one step. Those nodes first had 1 fF each; since every device carries
+       junction areas (DR22, DR27) the junctions carry them and the
+       capacitors are out. Both runs use a 5 ps maximum step. The TDC's threshold-offset run moved to a 2 ps step to
        keep its fast sweep within its bound. The same runaway later stopped
        the run at ff_0p735v_m40c on a stack node of the swallow counter's
        next-state gates; capacitors there were tried and taken out again
@@ -224,9 +228,8 @@ that carries the fix is not built yet, and the case stands in
      - medium
      - One transient a seed with DIV placed by a planned PWL edge list, at a
        step of 0.4 LSB. It checks that every sense core was precharged and
-       decided in every cycle. No row reads it, and at the 2 ps step that
-       the TDC's node capacitors need it costs about 13 CPU-minutes, so the
-       blocks bench runs it at tt only; ``make tdc-mismatch CORNER=...``
+       decided in every cycle. No row reads it, and at its 2 ps step it
+       costs about 12 CPU-minutes, so the blocks bench runs it at tt only; ``make tdc-mismatch CORNER=...``
        runs it at any corner.
      - ``tdc_mis_monotonic``, ``tdc_mis_dnl_max_lsb`` and the LSB spread over
        seeds 1 to 10, printed at tt. Seed 7 there has had a code about
@@ -289,3 +292,113 @@ that carries the fix is not built yet, and the case stands in
        the end of the record (``tran_settle_cycles``). The model's replay
        gives ``step_overshoot_err_pct``, and ``step_settle_err_pct`` where
        both responses settled.
+   * - DR22
+     - No device carried junction areas, so BSIM-CMG put no junction
+       capacitance on any diffusion. With areas from the fin counts the
+       DCO's top fell to 4.27 GHz at ss_0p665v_125c and every band fell 6
+       to 12 %.
+     - high
+     - Every transistor carries ``asej``, ``adej``, ``psej`` and ``pdej``
+       from its fin count by one rule (``analog/diffusion.sp``). The ring is
+       13 % larger with a 407-fin fixed load, so leg 3 reaches 4.85 GHz at
+       ss_0p665v_125c and leg 0 starts at 3.25 GHz at ff_0p735v_m40c
+       (``doc/failures/dco-junction-range.md``). The swallow counter's
+       modulus-control gate is wider, so the divider counts at 1.10 times
+       each corner's top (``doc/failures/divider-mc-late-junctions.md``).
+     - ``range_low``, ``range_high``, ``band_overlap`` and ``power`` (blocks
+       bench), ``div_count_ok`` at 1.15 times the corner's own top, and the
+       four crossings (``doc/results/crossings.md``).
+   * - DR23
+     - The transistor run drifted 3 to 5 LSB over its locked cycles at the
+       slow corners, because trap's truncation error moves the ring by
+       about 0.5 % at a 5 ps step and the preset came from another deck.
+     - high
+     - Pending: the fine preset is to come from the loop deck itself (DR29).
+     - ``transistor-run-at-rest`` in ``signoff/pending``; the loop bench
+       prints the largest TDC error over the locked cycles
+       (``tran_hold_error_max_lsb``).
+   * - DR24
+     - The step's overshoot is a fraction of an LSB at tt and the slow
+       corners, below the TDC bench's threshold placement, and the
+       reference level was taken over cycles still pulling in.
+     - high
+     - Pending with DR23: the run starts at rest and the step stays 5 LSB.
+     - ``model_settling`` and ``model_overshoot`` in ``signoff/pending``.
+   * - DR25
+     - The search's nearest-of-two compare cannot separate two cap codes
+       whose counts differ by about one count, and the fine code settled at
+       49 to 52.
+     - medium
+     - Pending: a start-up recount of both codes on a tie, after the trim
+       reads g within 5 % from every start phase and band (DR28).
+     - ``search-tie`` and ``logic_bench`` in ``signoff/pending``.
+   * - DR26
+     - CI took 81 minutes on 8 cores before the junctions, with the
+       doubled-wire table, the flow and two faults still to come.
+     - medium
+     - Budgets restated as measured (loop bench 60 CPU-minutes a corner,
+       transistor run 45, blocks bench 20, CI within 100 minutes on 8
+       cores).
+     - Every bench prints its CPU time by part in the CI log, and the
+       README gives the whole CI time. The transistor run is over its
+       budget until DR32 is built (``transistor-run-at-rest``).
+   * - DR27
+     - A drain fin carries about 0.026 fF of junction, while 0.5 fF on the
+       TDC's tail still diverged at ff_0p735v_m40c, so removing every
+       stand-in capacitor could bring DR13's stop back.
+     - high
+     - With the junctions in, the reference network, refbuf, TDC and rtflop
+       deck at a 5 ps step ran all 60 REFB edges at all five corners without
+       the TDC's six stand-ins, so they are out. The junctions raised the
+       LSB 20 to 26 %, so the chain has 3-fin stages at 21 nm, each loaded by
+       two 2-fin spare inverters (``doc/failures/tdc-junction-lsb.md``).
+     - ``scripts/fundax/refpath.py`` at all five corners on commit 8c58371
+       (run outside CI); ``tdc_lsb_ps`` and the transistor run at every
+       corner.
+   * - DR28
+     - A recount of a tie moved the trim's 1/g at N = 14 by 10.7 %, which
+       would take the widest bandwidth past 10 MHz.
+     - high
+     - Pending: the trim must read g within 5 % of the bench's value from
+       every divider start phase and band.
+     - ``trim-start-phase`` in ``signoff/pending``.
+   * - DR29
+     - The start at rest cannot be built as written, because FINE is loaded
+       only in OFF and a fine code from static codes misses the deck's own
+       breakpoints.
+     - medium
+     - Pending: measure the first tracking cycles of the same deck, or hold
+       the step until the error has stayed within 1 LSB for 8 cycles.
+     - ``transistor-run-at-rest`` in ``signoff/pending``.
+   * - DR30
+     - A quarter-code bar on the DCO bench's step-halving error needs a
+       0.9 ps step, 5.5 times the band sweep's cost.
+     - medium
+     - Pending: the DCO bench prints its step-halving error and no bar is
+       set on it.
+     - ``dco-step-halving`` in ``signoff/pending``.
+   * - DR31
+     - A model-row fault that reruns the blocks bench at five corners adds
+       about 127 CPU-minutes, so CI passes 90 minutes.
+     - high
+     - Each fault runs a short command at one corner. The two planted faults
+       do (``make logic-cases CASES=bad_n`` and ``make dco-channels`` at
+       ss_0p665v_125c).
+     - The faults' CPU times in the CI log.
+   * - DR32
+     - The transistor run took 6,242 s of CPU at tt bare and 4,811 s with
+       junction areas, not the 39 to 52 CPU-minutes recorded, with 77 ns of
+       register writes before the ring starts.
+     - high
+     - Pending: fewer cycles before the ring starts and before the release,
+       8 locked cycles at rest and ``xtrtol`` 7 (DR33).
+     - ``transistor-run-at-rest`` in ``signoff/pending``; the loop bench's
+       CPU time by part in the CI log.
+   * - DR33
+     - ngspice runs any deck with an XSPICE device at trtol 1 and ignores
+       ``.options trtol``, so the loop decks and the DCO bench ran the ring
+       at different tolerances, 8 fine codes apart at 5 ps.
+     - medium
+     - Pending: every deck whose figures are compared sets one step and
+       ``set xtrtol``.
+     - ``transistor-run-at-rest`` in ``signoff/pending``.
