@@ -33,8 +33,9 @@ def report_run(prefix, figures):
             report(f"{prefix}_{name}", value)
 
 
-# The transistor run sets the loop bench's length, so the settling run beside it yields
-# the CPU when signoff starts more runs than there are cores.
+# The transistor runs set the length of a whole signoff run, so the settling run beside
+# each of them, and the blocks and logic benches, yield the CPU when signoff starts more
+# runs than there are cores.
 NICE = 5
 
 
@@ -281,8 +282,10 @@ def main():
     if args.bench == "loop":
         loop(design, workdir)
     elif args.bench == "logic":
+        os.nice(NICE)
         logic(design, workdir)
     else:
+        os.nice(NICE)
         blocks(design, workdir)
     children = os.times()
     total = time.process_time() - start + children.children_user + children.children_system
