@@ -43,3 +43,24 @@ The preset has to come from the ring as the loop deck runs it. Options for the n
 are a tighter truncation tolerance in the loop deck, so that its ring is the same at any
 step, or a fine preset taken from the DCO period that the deck already reads after the
 release, written through the register bus before the locked cycles begin.
+
+## With the junctions in
+
+Junction areas on every device made the drift larger, as the design review's side-by-side run
+at tt had shown. In the signoff run of commit 94dc67a (attempt 3's steps, 2 ps preset bench
+and 5 ps loop deck) the ring in the deck ran slower than the preset at every corner, and the
+loop pulled the fine code up by several codes over the 16 locked cycles.
+
+| corner | preset fine | fine code after 16 cycles | TDC error over the 16 cycles | output frequency |
+|---|---|---|---|---|
+| tt_0p70v_25c | 22 | 29 | 0 to -8 | 3.99671 GHz |
+| ss_0p665v_125c | 31 | 38 | 0 to -7 | 3.99658 GHz |
+| ss_0p665v_m40c | 28 | 35 | 0 to -7 | 3.99669 GHz |
+| ff_0p735v_125c | 33 | 35 | 0 to -3 | 3.99876 GHz |
+
+So `transistor_correction` now misses at tt too, and the overshoot reads 0 at tt and the slow
+corners, because the step lands on a loop that is still pulling in. The cure is the one named
+above, the preset taken from the loop deck itself, together with one stated step and trtol in
+every compared deck (ngspice runs a deck with XSPICE devices at trtol 1 unless `xtrtol` is
+set, and the DCO bench at 7).
+
