@@ -29,70 +29,79 @@ reference cycle.
 ## Results
 
 The figures below are at the typical corner `tt_0p70v_25c` unless the row says otherwise,
-from the signoff run of commit 35b00ed (`.ci/run` in a fresh clone with an empty HOME), from
+from the signoff run of commit 94dc67a (`.ci/run` in a fresh clone with an empty HOME), from
 the bench named beside each. "Schematic" means transistors in ngspice on the ASAP7 BSIM-CMG
-models; "model" means the edge-by-edge loop model in `model/` driven around the RTL, fitted to
-the block benches of the same run; "estimated" marks noise taken from impulse sensitivity and
-`.noise`, because ngspice's devices are silent in transient. The limits are the
-specification's. Every corner is tabulated in `doc/figures.md`, generated from the same run.
-Rows not yet met, and parts not built yet, are listed in `signoff/pending`, which CI prints.
+models, with junction areas on every device; "model" means the edge-by-edge loop model in
+`model/` driven around the RTL, fitted to the block benches of the same run; "estimated"
+marks noise taken from impulse sensitivity and `.noise`, because ngspice's devices are silent
+in transient. The limits are the specification's. Every corner is tabulated in
+`doc/figures.md`, generated from the same run. Rows not yet met, and parts not built yet, are
+listed in `signoff/pending`, which CI prints.
 
 | row | limit | figure at tt | source and run |
 |---|---|---|---|
-| range_low | at most 3.5 GHz | 2.886 GHz | schematic, blocks bench (DCO) |
-| range_high | at least 4.5 GHz | 5.803 GHz | schematic, blocks bench (DCO) |
-| band_overlap | at least 20 % | 31.62 % (worst of nominal and seeds 1 to 10) | schematic, blocks bench (DCO) |
-| power | at most 30 mW | 2.583 mW at 4.5 GHz | schematic, blocks bench (chain) |
+| range_low | at most 3.5 GHz | 2.962 GHz | schematic, blocks bench (DCO) |
+| range_high | at least 4.5 GHz | 5.994 GHz | schematic, blocks bench (DCO) |
+| band_overlap | at least 20 % | 32.89 % (worst of nominal and seeds 1 to 10) | schematic, blocks bench (DCO) |
+| power | at most 30 mW | 2.878 mW at 4.5 GHz | schematic, blocks bench (chain) |
 | lock_typical, lock | 1 | 1 (69 cycles from the first comparison) | settling run: behavioural DCO and dividers, transistor TDC, rtflop and refbuf |
-| transistor_count | 1 | 1 | schematic, transistor run (1,356 transistors) |
-| transistor_correction | 1 | 1 | schematic, transistor run |
-| lock_frequency | 3.996 to 4.004 GHz | 3.99921 GHz | schematic, transistor run, 16 locked cycles |
-| ref_spur | at most -33 dBc | -71.0 dBc | schematic, transistor run |
-| model_settling | at most 20 % | 13.0 % (6.76 against 7.77 cycles) | model against the transistor run's 5 LSB step |
-| model_overshoot | at most 20 % | 118 % (17.3 against 7.9 %), not met | model against the transistor run's 5 LSB step |
-| bandwidth_low, bandwidth_high | 6 to 10 MHz | 7.789 to 9.108 MHz | model, after trim, 5 start-ups and 20 channel changes |
-| peaking | at most 1.5 dB | 1.368 dB | model, as above |
-| lock_time | at most 3 us | 2.270 us | model with the RTL, 5 channels, 16 start phases each |
-| relock_time | at most 1.5 us | 1.205 us | model with the RTL, 20 ordered pairs, 4 start phases each |
-| jitter (held at ss_0p665v_125c and ss_0p665v_m40c) | at most 5 ps rms, stretch 3.5 | 1.549 and 1.408 ps | model, 10 kHz to 100 MHz at 4.5 GHz; DCO and buffer noise estimated from ISF and .noise (blocks bench) |
-| logic_bench | 0 failures | 2 (not met) | logic bench, cocotb around the typical model |
+| transistor_count | 1 | 1 | schematic, transistor run (1,424 transistors) |
+| transistor_correction | 1 | 0, not met | schematic, transistor run |
+| lock_frequency | 3.996 to 4.004 GHz | 3.99671 GHz | schematic, transistor run, 16 locked cycles |
+| ref_spur | at most -33 dBc, stretch -35 | -66.1 dBc | schematic, transistor run |
+| model_settling, model_overshoot | at most 20 % | not compared, no overshoot in the transistor run | model against the transistor run's 5 LSB step |
+| bandwidth_low, bandwidth_high | 6 to 10 MHz | 7.593 to 8.691 MHz | model, after trim, 5 start-ups and 20 channel changes |
+| peaking | at most 1.5 dB | 1.388 dB | model, as above |
+| lock_time | at most 3 us | 2.250 us | model with the RTL, 5 channels, 16 start phases each |
+| relock_time | at most 1.5 us | 1.258 us | model with the RTL, 20 ordered pairs, 4 start phases each |
+| jitter (held at ss_0p665v_125c and ss_0p665v_m40c) | at most 5 ps rms, stretch 3.5 | 1.469 and 1.271 ps | model, 10 kHz to 100 MHz at 4.5 GHz; DCO and buffer noise estimated from ISF and .noise (blocks bench) |
+| logic_bench | 0 failures | 3, not met | logic bench, cocotb around the typical model |
 | logic_out_of_band | 1 | 1 | logic bench |
 | logic_reset | 0 | 0 | Icarus reset test, in the logic bench |
 | flow rows | | pending | the logic has not been through the OpenROAD flow |
 
-At the other corners the same run met every row above except these. The loop bench at
-ff_0p735v_m40c stopped in its transistor run with "timestep too small" at 167.8 ns, so no loop
-row had a figure there. The cause was a bare stack node of the swallow counter's next-state
-gates. With 1 fF on those nodes the run at ff_0p735v_m40c ran through by hand (commit
-343c375), but in the signoff run of commit 4d0ad66 the transistor run at ff_0p735v_125c
-stopped in the same way on the DCO's bare xnorcap nodes and the divider missed its count at
-the slow corners' top frequency, so the capacitors are out again and the ff_0p735v_m40c stop
-stands (`doc/failures/loop-ff-cold-divider-stack-nodes.md`). The transistor runs at ss_0p665v_125c and
-ss_0p665v_m40c drifted 3 and 5 LSB off lock over their 16 locked cycles, because the fine
-preset sits codes away from the loop deck's ring (`doc/failures/loop-preset-drift.md`), so
-`transistor_correction` missed there. The model's overshoot is 52 to 118 % away from the
-transistor runs' at tt and the slow corners. There the overshoot is a fraction of a TDC LSB,
-set by that pull-in and by the loop's one-code limit cycle, and no model that is not fitted to
-the step can follow it within 20 % (failure note "Model overshoot after the phase step set by
-sub-LSB details"). The lock time is 2.27 to 2.36 us and the relock
-time 1.17 to 1.37 us over the corners.
+Every device now carries junction areas and perimeters from its fin count
+(`analog/diffusion.sp`), because the kit's cards have no junction section and the devices had
+none before. The junctions lowered every DCO band by 6 to 12 % and raised the TDC's LSB by 20
+to 26 %, so the ring is 13 % larger with a lighter fixed load, the TDC's chain has faster
+stages with a heavier gate load, and the swallow counter's modulus-control gate is wider
+(failure notes "Junctions took 4.5 GHz away at ss, 125 C", "TDC LSB above 10 ps at
+ss_0p665v_125c with the junctions in" and "Modulus control too late at S = 2 with the
+junctions in"). The TDC's and divider's stand-in node capacitors are gone, because the
+junctions carry those nodes.
 
-With every local wire's capacitance doubled, the ring hardly moves and the divider and TDC slow
-by about a quarter (datasheet, Doubled wire loads). The doubled-wire run of commit 4ff4e79 found
-three faults, mended since: pulses on DIV while low, which started three transistor runs off
-lock (`doc/failures/divider-div-runts.md`), a loop preset outside 16 to 48
-(`doc/failures/loop-preset-cap-step.md`) and a start-up gear that ended inside a saturated
-pull-in, which took the lock time to 3.03 us at ss_0p665v_125c
-(`doc/failures/logic-gear-saturated-pull-in.md`). The whole doubled-wire table on the mended
-design is not made yet.
+Over the five corners the same run met the range (2.489 to 3.217 GHz at the bottom, 4.919 to
+6.679 GHz at the top), the overlap (26.6 % or more), the bandwidth (7.48 to 9.55 MHz), the
+peaking (1.40 dB at most), the lock time (2.25 to 2.49 us) and the relock time (1.21 to
+1.35 us). The loop bench ran through at every corner, ff_0p735v_m40c included, where it had
+stopped on "timestep too small" before the junctions; the divider's count, the output
+frequency (3.99658 to 3.99911 GHz) and the reference spur (-74.3 to -66.1 dBc) are met at all
+five. The transistor run misses `transistor_correction` at every corner, though. Its fine
+preset comes from the DCO bench, whose ring runs at another step and trtol than the loop
+deck's, and with the junctions the deck's ring runs slower, so the loop is still pulling the
+fine code up by 7 codes at tt and the slow corners when the phase step comes
+(`doc/failures/loop-preset-drift.md`). For the same reason the step's response shows no
+overshoot there and is not back in its band at the end of the record, so the model is
+compared only at the fast corners: settling 10.0 and 12.4 % apart, overshoot 5.7 % apart at
+ff_0p735v_125c and 73.8 % at ff_0p735v_m40c. The cure is the start at rest with the preset
+taken from the loop deck itself, listed in `signoff/pending`. The logic bench's three misses
+are fine codes of 50 and 51 after relocks that tie between two cap codes.
+
+With every local wire's capacitance doubled, the ring hardly moved and the divider and TDC
+slowed by about a quarter in the doubled-wire run of commit 4ff4e79, before the junctions
+(datasheet, Doubled wire loads). That run found three faults, mended since: pulses on DIV while
+low, which started three transistor runs off lock (`doc/failures/divider-div-runts.md`), a loop
+preset outside 16 to 48 (`doc/failures/loop-preset-cap-step.md`) and a start-up gear that ended
+inside a saturated pull-in (`doc/failures/logic-gear-saturated-pull-in.md`). The whole
+doubled-wire table on the current design is not made yet.
 
 The whole loop on transistors from a 30 ps phase error locked at tt in 69 reference cycles
-from the first comparison (`make lock-transistor` at commit 20b0ccc with a 2 ps step,
-6,558 s of CPU, `doc/results/lock_transistor.md`). Each block's shortest bench meets its
-rows at the four crossings of the corners' ranges (`make crossings`,
-`doc/results/crossings.md`). No area is given, because nothing analog is drawn on ASAP7 and
-the logic has not been through the flow. The datasheet (`doc/datasheet.md`) carries the
-block figures, the jitter by source and their runs.
+from the first comparison (`make lock-transistor` at commit 20b0ccc, before the junctions,
+with a 2 ps step, 6,558 s of CPU, `doc/results/lock_transistor.md`). Each block's shortest
+bench meets its rows at the four crossings of the corners' ranges with the junctions in
+(`make crossings` at commit 734d415, `doc/results/crossings.md`). No area is given, because
+nothing analog is drawn on ASAP7 and the logic has not been through the flow. The datasheet
+(`doc/datasheet.md`) carries the block figures, the jitter by source and their runs.
 
 ## Getting started
 
@@ -108,14 +117,18 @@ them).
 | `make loop` | the main job: builds the logic for ngspice and runs the closed loop at tt, the settling run beside the transistor run (about an hour of CPU for the transistor run), then the model's replay of its phase step, printing their figures |
 | `make test` | the tests: lint of the logic, the unit tests, then `signoff run signoff/fundax.toml` on every corner, each bench's CPU time and the pending list |
 
-`make test` took 81 minutes on 8 cores in the run above (433 CPU-minutes), against an aim of
-30, and so stays inside the 120-minute limit. The loop benches set its length. Each takes 53
-to 66 CPU-minutes a corner (transistor run 39 to 52, settling run about 10, preset about 5),
-against budgets of 70 and 50. The blocks bench takes 17 to 18 CPU-minutes at the fast corners,
-29 to 31 at the slow corners, where the DCO and buffer noise for the jitter row are estimated,
-and 32 at tt, where the chain and the TDC threshold-offset run are held, against 15. It runs
-the TDC, the DCO's seeds and the noise estimates beside its other runs. The logic bench takes
-15 CPU-minutes, and the two faults about 2 minutes.
+`make test` took 116 minutes on 8 cores in the run above (about 640 CPU-minutes), against an
+aim of 30 and a budget of 100, so it came within 4 minutes of the 120-minute limit. The loop
+benches set its length. Each takes 69 to 108 CPU-minutes a corner (transistor run 45 to 79,
+settling run 15 to 20, preset about 9), against budgets of 60 and 45, and the longest,
+ff_0p735v_m40c, ran 108 minutes on the shared machine against its bench time-out of 110.
+Since that run the blocks and logic benches run niced, so the transistor runs keep their cores.
+The blocks bench takes 24 to 25 CPU-minutes at the fast corners, 42 to 43 at the slow corners,
+where the DCO and buffer noise for the jitter row are estimated, and 50 at tt, where the chain
+and the TDC threshold-offset run are held, against a budget of 20. It runs the TDC, the DCO's
+seeds and the noise estimates beside its other runs. The logic bench takes 22 CPU-minutes, and
+the two faults about 2 minutes. The start at rest with 8 locked cycles and a looser trtol in
+the transistor run is the next cut (`signoff/pending`).
 
 Other targets: `make blocks` and `make logic` (the block benches with the model, and the
 logic bench, at one corner, `CORNER=...`), `make logic-cases` (named logic bench cases around

@@ -54,59 +54,69 @@ sequence, its time budget, the register map and the ports of the logic are in
 | ff_0p735v_125c | ff | 0.735 V | 125 C | 0.12 fF | 0.8 |
 
 The reference arrives through 200 ohm and 100 fF, and the output drives 50 fF, both with
-the corner's spread.
+the corner's spread. Every transistor carries junction areas and perimeters from its fin count
+(`analog/diffusion.sp`: a fin's diffusion is 27 nm wide and 44 nm long where contacted, and a
+diffusion between two stacked gates is 27 nm long and split between them), so the kit's
+BSIM-CMG cards, which have no junction section of their own, apply their default junction
+capacitance.
 
 ## Performance at the typical corner
 
-Every figure below comes from the signoff run of commit 35b00ed at tt_0p70v_25c, from
+Every figure below comes from the signoff run of commit 94dc67a at tt_0p70v_25c, from
 the bench and run named. The figures at every corner are in `doc/figures.md`, generated
 from the same run.
 
 | figure | value | source and run |
 |---|---|---|
-| lowest / highest DCO frequency, all codes | 2.886 / 5.803 GHz | schematic, blocks bench (DCO) |
-| least adjacent-band overlap, nominal and seeds 1 to 10 | 31.6 % | schematic, blocks bench (DCO) |
-| cap step, widest band (average / 15 to 16 carry) | 38.6 / 48.4 MHz | schematic, blocks bench (DCO) |
-| fine span in average cap steps | 3.12 | schematic, blocks bench (DCO) |
-| fine LSB at 4.0 / 4.5 GHz | 1.43 / 1.63 MHz | schematic, loop preset and chain bench |
-| TDC LSB / offset (code 7 to 8) / range | 6.93 / 53.4 / 104 ps | schematic, blocks bench (TDC) |
+| lowest / highest DCO frequency, all codes | 2.962 / 5.994 GHz | schematic, blocks bench (DCO) |
+| least adjacent-band overlap, nominal and seeds 1 to 10 | 32.9 % | schematic, blocks bench (DCO) |
+| cap step, widest band (average / 15 to 16 carry) | 39.7 / 33.6 MHz | schematic, blocks bench (DCO) |
+| fine span in average cap steps | 3.24 | schematic, blocks bench (DCO) |
+| fine LSB at 4.0 / 4.5 GHz | 1.46 / 1.69 MHz | schematic, loop preset and chain bench |
+| TDC LSB / offset (code 7 to 8) / range | 6.93 / 57.1 / 104 ps | schematic, blocks bench (TDC) |
 | TDC worst DNL, monotonic | 0.16 LSB, yes | schematic, blocks bench (TDC) |
 | TDC over seeds 1 to 10: LSB, worst DNL, monotonic | 6.84 to 7.03 ps, 0.62 LSB, yes | schematic, blocks bench (TDC threshold-offset run, 0.4 LSB steps) |
-| divider, N = 14 to 18 at 1.15 times the DCO's top (6.67 GHz) | exact | schematic, blocks bench (divider) |
+| divider, N = 14 to 18 at 1.15 times the DCO's top (6.89 GHz) | exact | schematic, blocks bench (divider) |
 | DIV duty over N = 14 to 18 | 43.1 to 53.2 % | schematic, blocks bench (divider) |
-| highest level of DIV between its edges | 2.1 % of the supply | schematic, blocks bench (divider) |
-| DIV delay after the input edge, N = 18 at 4.5 GHz | 78.0 ps | schematic, blocks bench (divider) |
-| retiming margin, cnt change to CKR edge | 168.7 ps | schematic, blocks bench (retime) |
-| power of the analog chain at 4.5 GHz | 2.58 mW | schematic, blocks bench (chain) |
-| lock time from reset, worst of 5 channels and 16 start phases | 2.27 us | model with the RTL, blocks bench |
-| relock time, worst of 20 pairs and 4 start phases | 1.20 us | model with the RTL, blocks bench |
-| bandwidth after trim, 5 start-ups and 20 changes | 7.79 to 9.11 MHz | model, z-domain at the RTL's codes and GAIN |
-| peaking, as above | 1.37 dB | model, as above |
+| highest level of DIV between its edges | 1.5 % of the supply | schematic, blocks bench (divider) |
+| DIV delay after the input edge, N = 18 at 4.5 GHz | 96.8 ps | schematic, blocks bench (divider) |
+| retiming margin, cnt change to CKR edge | 131.4 ps | schematic, blocks bench (retime) |
+| power of the analog chain at 4.5 GHz | 2.88 mW | schematic, blocks bench (chain) |
+| lock time from reset, worst of 5 channels and 16 start phases | 2.25 us | model with the RTL, blocks bench |
+| relock time, worst of 20 pairs and 4 start phases | 1.26 us | model with the RTL, blocks bench |
+| bandwidth after trim, 5 start-ups and 20 changes | 7.59 to 8.69 MHz | model, z-domain at the RTL's codes and GAIN |
+| peaking, as above | 1.39 dB | model, as above |
 
 The loop at 4.0 GHz, from the loop bench of the same run at tt:
 
 | figure | value | source and run |
 |---|---|---|
-| settling run from a 30 ps phase error: first TDC error, lock | +5 LSB, 69 cycles from the first comparison | settling run: behavioural DCO and dividers, transistor TDC, rtflop and refbuf |
-| transistor run: preset codes (leg, cap, fine) | 1, 23, 34 | schematic, DCO bench at 2 ps with the loop deck's loads |
-| transistor run: first comparison, largest error over 16 locked cycles | 0 LSB, 1 LSB | schematic, transistor run (1,356 transistors, 5 ps maximum step) |
-| output frequency over the 16 locked cycles, spur at 250 MHz | 3.99921 GHz, -71.0 dBc | schematic, transistor run |
-| response to a 5 LSB reference step: overshoot, peak cycle, settling into 20 % | 7.9 %, 30, 7.8 cycles | schematic, transistor run |
-| the same step in the model: overshoot, settling | 17.3 %, 6.8 cycles (overshoot not within 20 % of the transistor run's) | model, started from the run's own DIV phase, codes and locked frequency |
+| settling run from a 30 ps phase error: first TDC error, lock | +4 LSB, 69 cycles from the first comparison | settling run: behavioural DCO and dividers, transistor TDC, rtflop and refbuf |
+| transistor run: preset codes (leg, cap, fine) | 1, 20, 22 | schematic, DCO bench at 2 ps with the loop deck's loads |
+| transistor run: first comparison, largest error over 16 locked cycles | 0 LSB, -8 LSB (fine code pulled from 22 to 29) | schematic, transistor run (1,424 transistors, 5 ps maximum step) |
+| output frequency over the 16 locked cycles, spur at 250 MHz | 3.99671 GHz, -66.1 dBc | schematic, transistor run |
+| response to a 5 LSB reference step: overshoot, peak cycle, settling into 20 % | none, 12, not back in the band by the end of the record | schematic, transistor run |
+| the same step in the model: overshoot, settling | not compared, because the transistor run showed neither | model, started from the run's own DIV phase, codes and locked frequency |
+
+In the transistor run the loop deck's ring runs slower than the fine preset, which comes from
+the DCO bench at another step and trtol, so the loop is still pulling the fine code in when the
+step comes (`doc/failures/loop-preset-drift.md`). The run holds lock, counts and keeps the
+frequency and spur rows, but `transistor_correction` and the model comparison are open until
+the preset comes from the loop deck itself.
 
 The whole loop on transistors from a 30 ps phase error at tt locked 69 reference cycles
-after the first comparison (`doc/results/lock_transistor.md`, an earlier run at a 2 ps step,
-6,558 s of CPU).
+after the first comparison (`doc/results/lock_transistor.md`, an earlier run before the
+junctions, at a 2 ps step, 6,558 s of CPU).
 
 ### Power at 4.5 GHz, tt
 
 | block | power |
 |---|---|
-| DCO with its codebufs | 2.41 mW |
-| output buffer into 50 fF | 0.135 mW |
-| divbuf, prescaler and swallow counter | 0.018 mW |
+| DCO with its codebufs | 2.69 mW |
+| output buffer into 50 fF | 0.142 mW |
+| divbuf, prescaler and swallow counter | 0.023 mW |
 | TDC, refbuf and retiming flop | 0.020 mW |
-| total | 2.58 mW |
+| total | 2.88 mW |
 
 These come from the chain bench (schematic) at cap and fine codes for 4.51 GHz.
 
@@ -128,28 +138,28 @@ shapes each source, with the TDC and DCO quantisation at the LSB and fine step t
 bench measures and the reference at -120 dBc/Hz at 1 kHz falling 10 dB a decade to a
 -150 dBc/Hz floor. The figure is integrated from 10 kHz to 100 MHz and is the worst over the
 locked settings (band, fine code and trimmed gain) that the model's start-ups and relocks at
-N = 18 end in: 32 at ss_0p665v_125c, the worst a start-up.
+N = 18 end in, 32 at each corner.
 
 | source | ss_0p665v_125c (ps rms) | ss_0p665v_m40c (ps rms) |
 |---|---|---|
-| DCO quantisation | 0.931 | 1.046 |
-| TDC quantisation | 0.870 | 0.691 |
-| DCO thermal | 0.800 | 0.570 |
-| divider thermal | 0.277 | 0.159 |
-| DCO flicker | 0.157 | 0.186 |
-| reference | 0.126 | 0.125 |
-| refbuf thermal | 0.095 | 0.075 |
-| TDC chain thermal | 0.081 | 0.061 |
-| TDC sense thermal | 0.047 | 0.029 |
-| total (limit 5.0, stretch 3.5) | 1.549 | 1.408 |
+| DCO quantisation | 0.935 | 0.898 |
+| TDC quantisation | 0.808 | 0.683 |
+| DCO thermal | 0.686 | 0.495 |
+| divider thermal | 0.332 | 0.206 |
+| DCO flicker | 0.139 | 0.164 |
+| reference | 0.125 | 0.126 |
+| refbuf thermal | 0.089 | 0.074 |
+| TDC chain thermal | 0.066 | 0.053 |
+| TDC sense thermal | 0.051 | 0.054 |
+| total (limit 5.0, stretch 3.5) | 1.469 | 1.271 |
 
-These are from the blocks bench in the signoff run of commit 35b00ed (model, with the DCO and
-buffer terms estimated from ISF and .noise). At ss_0p665v_125c the DCO sits at leg 3, cap 22,
-fine 23 (4.5115 GHz), with L(100 kHz) -67.4 dBc/Hz and L(1 MHz) -91.0 dBc/Hz on its own; at
-ss_0p665v_m40c at leg 2, cap 9, fine 29 (4.5232 GHz), with -67.3 and -93.1 dBc/Hz. With
-doubled wires the blocks bench, run by hand, gave 1.776 ps at ss_0p665v_125c (commit 62df72f,
-+14.7 %, mostly in the TDC and DCO quantisation terms) and 1.476 ps at ss_0p665v_m40c (commit fc0f37a,
-+4.8 %).
+These are from the blocks bench in the signoff run of commit 94dc67a (model, with the DCO and
+buffer terms estimated from ISF and .noise). At ss_0p665v_125c the DCO sits at leg 3, cap 21,
+fine 28 (4.5153 GHz), with L(100 kHz) -68.8 dBc/Hz and L(1 MHz) -92.4 dBc/Hz on its own; at
+ss_0p665v_m40c at leg 2, cap 10, fine 37 (4.5175 GHz), with -68.4 and -94.2 dBc/Hz. Both
+worst settings are start-ups at N = 18. Before the junctions, with doubled wires, the blocks
+bench run by hand gave 1.776 ps at ss_0p665v_125c (commit 62df72f) and 1.476 ps at
+ss_0p665v_m40c (commit fc0f37a).
 
 ![Phase noise by source at ss_0p665v_125c](phase_noise_ss_0p665v_125c.png)
 
@@ -158,8 +168,9 @@ The plot is made by `scripts/fundax/noiseplot.py` from the bench's `jitter.json`
 ## Doubled wire loads
 
 Nothing analog is drawn on ASAP7, so every local wire's capacitance doubled (`wiremult = 2`)
-stands in for layout. The table compares the blocks bench at ss_0p665v_125c on commit 4ff4e79
-with 1x wires (run by hand) and with 2x wires (`make signoff-2x` on the same commit). All are
+stands in for layout. The table compares the blocks bench at ss_0p665v_125c on commit 4ff4e79,
+before the junction areas and the re-sizing that followed them, with 1x wires (run by hand)
+and with 2x wires (`make signoff-2x` on the same commit). All are
 schematic figures except the last four, which are model figures.
 
 | figure | 1x | 2x | movement |
@@ -187,6 +198,6 @@ row at every corner on the mended design, is not made yet.
 ## Not yet characterised
 
 Every row that is open, with its reason, is in `signoff/pending`. The main gaps are the
-transistor run's fine preset at the slow corners, the search's tie-break that leaves some
-fine codes at 49 to 52, the doubled-wire run, junction areas on the
-devices, the logic's flow and area.
+transistor run's fine preset, which now drifts at tt and the slow corners, the search's
+tie-break that leaves some fine codes at 49 to 52, the doubled-wire run, the logic's flow and
+area.

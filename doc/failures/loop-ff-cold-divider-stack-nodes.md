@@ -92,3 +92,16 @@ The DCO's xnorcap `x` nodes and its leg-switch nodes remain bare. Giving them ca
 moves the tuning curves and every DCO figure, so it needs the blocks bench at every corner
 again, and it is the next mend. The loop deck should also stop at its first abort instead of
 running again.
+
+## Gone with the junctions
+
+Once every device carried junction areas from its fin count (the DCO's xnorcap nodes and
+every stack node among them), the transistor run at ff_0p735v_m40c ran through in the signoff
+run of commit 94dc67a, with no node capacitor in the divider or the DCO: it counted, held
+3.99911 GHz with a -72.4 dBc reference spur, and took 4,736 s of CPU. A deck of presc23 and
+the swallow counter behind divbuf at a 5 ps step, run by hand on the divider of commit
+a431d9a and of the commit before it, ran 40 ns from each of four release phases at both fast
+corners with the junctions in. With the areas taken out again, the same deck
+stopped at ff_0p735v_m40c on divbuf's input node, so the junctions are what carries these
+nodes.
+
