@@ -60,7 +60,8 @@ def _converter(design, workdir):
 
     converter = timed("tdc", tdc.characterise, design, workdir / "tdc", None, *tdc.CORNER_WINDOW)
     # No row reads the threshold-offset run, which costs about 12 CPU-minutes at its 2 ps
-    # step, so it runs at the typical corner only and CI keeps inside its time. `make tdc-mismatch CORNER=...` runs it at any corner.
+    # step, so it runs at the typical corner only and CI keeps inside its time.
+    # `make tdc-mismatch CORNER=...` runs it at any corner.
     if design.corner.name != MISMATCH_CORNER:
         print(f"# tdc mismatch: not run, held at {MISMATCH_CORNER} only", flush=True)
         return converter, None
