@@ -54,9 +54,12 @@ Bband band_code 0 V = (v(cap0) + 2*v(cap1) + 4*v(cap2) + 8*v(cap3) + 16*v(cap4) 
 .csparam vhalf={vdd/2} vsupply={vdd} tref={tref} ref_delay={ref_delay} ref_edge={ref_edge}
 .csparam ref_width={tref/2-ref_edge} divide={divide} lock_interval={lock_interval}
 .csparam start_error={start_error} step_size={step} hold={hold_cycles} after={step_cycles}
-.csparam stop_at_lock={stop_at_lock}
+.csparam stop_at_lock={stop_at_lock} rest_cycles={rest_cycles} hold_cap={hold_cap}
 
 .control
+* A deck with XSPICE devices runs at trtol 1 unless told, and the DCO bench that gives the
+* preset runs at the default 7. At a 5 ps step the ring differs by about 0.3 % between the two.
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save v(refb) v(div) v(ckr) v(sync) v(clkout) v(band_code) v(phase_error) v(fine_code) v(locked) v(gear) v(seq_state) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
@@ -66,6 +69,7 @@ stop when v(seq_state) > 4.5
 run
 delete all
 meas tran t_release when v(seq_state)=4.5 rise=1
+shell touch released
 
 * Read the second DIV edge after the release and the DCO period, before the switch to
 * the shifted train. The first DIV period after the release is not a whole divider
@@ -97,15 +101,41 @@ end
 let read_cycle = floor((t_refb - ref_delay)/tref + 0.5)
 let shift_time = ref_delay + (read_cycle + 0.75)*tref
 let shift_delay = ref_delay + (read_cycle + 1)*tref + t_shift
-let step_time = ref_delay + (read_cycle + 1 + hold - 0.25)*tref
-let step_delay = shift_delay + hold*tref + step_size
 let shift_edge = shift_time + 1e-12
-let step_edge = step_time + 1e-12
-let t_end = ref_delay + (read_cycle + 1 + hold + after + 0.6)*tref
 alter @vshifted[pulse] = [ 0 $&vsupply $&shift_delay $&ref_edge $&ref_edge $&ref_width $&tref ]
-alter @vstepped[pulse] = [ 0 $&vsupply $&step_delay $&ref_edge $&ref_edge $&ref_width $&tref ]
 alter @vshift[pwl] = [ 0 0 $&shift_time 0 $&shift_edge 1 ]
+
+* With rest_cycles set, the step waits until that many comparisons in a row have read
+* within +-1 LSB, up to hold_cap comparisons. CKR registers each error about 0.2 ns after
+* its REFB edge, so it is read half a cycle after the edge.
+let hold_count = hold
+if rest_cycles > 0.5
+  let hold_count = 0
+  let at_rest = 0
+  while at_rest < rest_cycles
+    if hold_count >= hold_cap
+      break
+    end
+    let t_check = shift_delay + (hold_count + 0.5)*tref
+    delete all
+    stop when time > $&t_check
+    resume
+    meas tran error_now find v(phase_error) at=$&t_check
+    if abs(error_now) < 1.5
+      let at_rest = at_rest + 1
+    else
+      let at_rest = 0
+    end
+    let hold_count = hold_count + 1
+  end
+end
+let step_time = shift_delay + (hold_count - 0.25)*tref
+let step_delay = shift_delay + hold_count*tref + step_size
+let step_edge = step_time + 1e-12
+let t_end = shift_delay + (hold_count + after + 0.6)*tref
+alter @vstepped[pulse] = [ 0 $&vsupply $&step_delay $&ref_edge $&ref_edge $&ref_width $&tref ]
 alter @vstep[pwl] = [ 0 0 $&step_time 0 $&step_edge 1 ]
+delete all
 stop when time > $&t_end
 if stop_at_lock > 0.5
   stop when v(locked) > 0.5
@@ -115,8 +145,9 @@ resume
 wrdata loop.dat v(refb) v(div) v(ckr) v(sync) v(clkout) v(band_code) v(phase_error) v(fine_code) v(locked) v(gear) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 let loop_shift = t_shift
 let loop_step_time = step_time
+let loop_hold = hold_count
 let loop_locked = vecmax(v(locked)) gt 0.4
 let loop_done = 1
-print loop_shift loop_step_time loop_locked loop_done
+print loop_shift loop_step_time loop_hold loop_locked loop_done
 .endc
 .end

@@ -289,7 +289,7 @@ def test_loop_bench_prints_the_comparison_and_not_the_record(monkeypatch, capsys
 
 def test_recorded_reads_a_finished_run_back(tmp_path):
     (tmp_path / "params.sp").write_text(".param kp=17\n.param step=3.5e-11\n")
-    (tmp_path / "run.log").write_text("loop_shift = 1e-10\nloop_step_time = 7e-8\nloop_done = 1\n")
+    (tmp_path / "run.log").write_text("loop_shift = 1e-10\nloop_step_time = 7e-8\nloop_hold = 16\nloop_done = 1\n")
     (tmp_path / "loop.dat").write_text("time v(div)\n0 0\n1e-12 0.7\n2e-12 0.7\n")
     waves, params = loop.recorded(tmp_path, 0.7)
     assert params == {"kp": 17.0, "step": 3.5e-11}
@@ -301,7 +301,7 @@ def test_recorded_refuses_a_garbled_missing_or_failed_run(tmp_path):
     from fundax import ngspice
 
     (tmp_path / "params.sp").write_text(".param kp=17\nkp 17\n")
-    (tmp_path / "run.log").write_text("loop_shift = 1e-10\nloop_step_time = 7e-8\nloop_done = 1\n")
+    (tmp_path / "run.log").write_text("loop_shift = 1e-10\nloop_step_time = 7e-8\nloop_hold = 16\nloop_done = 1\n")
     (tmp_path / "loop.dat").write_text("time v(div)\n0 0\n1e-12 0.7\n")
     with pytest.raises(loop.LoopError):
         loop.recorded(tmp_path, 0.7)
@@ -424,7 +424,7 @@ def test_replay_refuses_a_folder_without_its_runs(tmp_path):
         loop.replay(tmp_path, 0.7)
     (tmp_path / "tran").mkdir()
     (tmp_path / "tran" / "params.sp").write_text(".param kp=17\n")
-    (tmp_path / "tran" / "run.log").write_text("loop_shift = 1e-10\nloop_step_time = 7e-8\n")
+    (tmp_path / "tran" / "run.log").write_text("loop_shift = 1e-10\nloop_step_time = 7e-8\nloop_hold = 16\n")
     (tmp_path / "tran" / "loop.dat").write_text("time v(div)\n0 0\n1e-12 0.7\n2e-12 0.7\n")
     from fundax import ngspice
     with pytest.raises(ngspice.SimError):

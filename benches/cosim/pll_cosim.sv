@@ -42,6 +42,7 @@ module pll_cosim
 
   logic [2:0] waited;
   logic [2:0] written;
+  logic [2:0] next_written;
   logic [4:0] control;
   logic [4:0] control_written;
 
@@ -52,6 +53,16 @@ module pll_cosim
   // register writer, with REFB as pclk
   assign control = {1'b0, resume, preset, 1'b0, enable};
 
+  // Each write costs a REFB cycle before the ring can start, and the transistor run pays
+  // for them at the full step, so KP, KI and NDIV are written only when they differ from
+  // their reset values.
+  always_comb begin
+    next_written = written + 1'b1;
+    if (next_written == 3'd3 && kp == KP_DEFAULT) next_written = 3'd4;
+    if (next_written == 3'd4 && ki == KI_DEFAULT) next_written = 3'd5;
+    if (next_written == 3'd5 && n == NDIV_DEFAULT) next_written = 3'd6;
+  end
+
   always_ff @(posedge refb or negedge rst_n)
     if (!rst_n) begin
       waited <= '0;
@@ -60,7 +71,7 @@ module pll_cosim
     end else if (waited != 3'(WAIT_CYCLES)) begin
       waited <= waited + 1'b1;
     end else if (written != 3'(PRESETS)) begin
-      written <= written + 1'b1;
+      written <= next_written;
     end else if (control != control_written) begin
       control_written <= control;
     end

@@ -29,7 +29,10 @@ LOCK_TOLERANCE = 1
 START_ERROR = 30e-12
 STEP_LSB = 5
 SETTLE_CYCLES = 300
-HOLD_CYCLES = 16
+# The transistor run steps the reference once REST_CYCLES comparisons in a row have read
+# within +-1 LSB, and after HOLD_CAP comparisons at the latest.
+REST_CYCLES = 8
+HOLD_CAP = 24
 STEP_CYCLES = 32
 # CKR edge after the ALIGN release on which the filter first runs (control_crossing)
 RUN_EDGE = 4
@@ -58,10 +61,10 @@ T_ENABLE = 6e-9
 # checks the transistor reference path at MAX_STEP.
 MAX_STEP = 5e-12
 STANDIN_MAX_STEP = 1e-12
-# The DCO bench's ring matches the loop deck's at 5 ps only when the bench runs at 2 ps.
-# The deck's steps near the ring's edges are set by truncation error among many switching
-# nodes, and a preset measured at 5 ps put the loop 5 to 9 fine codes off lock.
-PRESET_MAX_STEP = 2e-12
+# The preset's ring runs at the loop deck's own step and trtol (7, set by xtrtol in the
+# deck), because trap's truncation error moves the ring by several fine codes between
+# steps and between trtol 1 and 7.
+PRESET_MAX_STEP = MAX_STEP
 # The deck reads the release from the sequencer and must see it by this cycle. The
 # presets reach the logic over its register bus, which takes about a dozen cycles
 # before the ring is enabled.
@@ -70,6 +73,10 @@ RELEASE_LIMIT = 40
 DECK = "benches/loop.sp"
 LOGIC = ROOT / "benches" / "cosim" / "pll_logic.sp"
 OSCILLATOR = {"transistor": ROOT / "benches" / "loop_osc.sp", "behavioural": BEHAV / "dcodiv_behav.sp"}
+
+FIGURES = ["loop_done", "loop_shift", "loop_step_time", "loop_hold"]
+# files that the deck makes as it passes the ALIGN release, for the run's CPU time there
+MARKS = ("released",)
 
 INCLUDE = re.compile(r'^\s*\.include\s+"?([^"\s]+)"?\s*$', re.IGNORECASE)
 
@@ -335,12 +342,13 @@ def lock_interval(numbers):
 
 
 def record(design, workdir, preset, numbers, oscillator, start_error, resume=False, hold=0,
-           after=0, step=0.0, stop_at_lock=False, standins=()):
+           after=0, step=0.0, stop_at_lock=False, standins=(), rest=0):
     """Run the loop deck once and return its record and parameters.
 
     The deck places the reference itself while it runs (see benches/loop.sp): the first
     comparison after the ALIGN release lands start_error from the lock point, and after
-    hold comparisons the reference steps by step, for after more cycles.
+    hold comparisons the reference steps by step, for after more cycles. With rest, hold
+    is the cap, and the step comes once rest comparisons in a row read within +-1 LSB.
     """
     workdir = pathlib.Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
@@ -355,12 +363,12 @@ def record(design, workdir, preset, numbers, oscillator, start_error, resume=Fal
                    "preset_resume": int(resume), "lock_interval": lock_interval(numbers),
                    "start_error": start_error, "step": step, "hold_cycles": hold,
                    "step_cycles": after, "stop_at_lock": int(stop_at_lock),
+                   "rest_cycles": rest, "hold_cap": hold,
                    "t_stop": (RELEASE_LIMIT + hold + after) * T_REF})
     extras = [OSCILLATOR[oscillator], LOGIC]
     if oscillator == "transistor":
         print(f"# loop: {_devices(netlist, DECK, extras)} transistors", flush=True)
-    figures = ngspice.run(DECK, workdir, netlist, params, ["loop_done", "loop_shift", "loop_step_time"],
-                          extras)
+    figures = ngspice.run(DECK, workdir, netlist, params, FIGURES, extras, marks=MARKS)
     waves = _read(workdir / "loop.dat")
     waves.vdd = netlist.corner.vdd
     waves.figures = figures
@@ -405,15 +413,15 @@ def settle(design, workdir, preset, standins=()):
 
 
 def transistor(design, workdir, preset, oscillator="transistor", standins=()):
-    """Transistor run started in lock through preset resume, then a 5 LSB reference phase step.
+    """Transistor run through preset resume, held until at rest, then a 5 LSB reference phase step.
 
     The oscillator and stand-ins are there to try the bench on behavioural blocks. Returns
     transistor_figures of the run.
     """
     numbers = _numbers(preset)
     waves, params = record(design, workdir, preset, numbers, oscillator, 0.0, resume=True,
-                           hold=HOLD_CYCLES, after=STEP_CYCLES, step=STEP_LSB * numbers["tdc_lsb_s"],
-                           standins=standins)
+                           hold=HOLD_CAP, after=STEP_CYCLES, step=STEP_LSB * numbers["tdc_lsb_s"],
+                           standins=standins, rest=REST_CYCLES)
     return transistor_figures(waves, params)
 
 
@@ -436,7 +444,7 @@ def recorded(workdir, vdd):
         params[match.group(1)] = float(match.group(2))
     waves = _read(workdir / "loop.dat")
     waves.vdd = vdd
-    waves.figures = ngspice.check_log(log, ["loop_done", "loop_shift", "loop_step_time"])
+    waves.figures = ngspice.check_log(log, FIGURES)
     return waves, params
 
 
@@ -451,13 +459,32 @@ def replay(workdir, vdd):
     return result, model_step(result["record"], check)
 
 
-def transistor_figures(waves, params):
-    """Figures of a run started in lock and stepped after HOLD_CYCLES comparisons.
+def align_frequency(waves):
+    """Mean output frequency over the ALIGN hold, where the ring runs at the preset codes.
 
-    Returns the first comparison's TDC error, count_ok, sign_ok, fout_ghz and spur_dbc
-    over the locked cycles, the gear and lock flags there, and the step's overshoot, peak
-    and settling from DIV and REFB edge times when it settled. The edges, codes, errors
-    and parameters that the model's repeat of the step needs go under "record".
+    The first nanosecond after ALIGN starts is left out for the codes to settle.
+    """
+    starts = _edges(waves, "v(sync)", +1)
+    release = _release(waves)
+    starts = starts[starts < release]
+    if not len(starts):
+        raise LoopError("no ALIGN start before the release")
+    out = _edges(waves, "v(clkout)")
+    out = out[(out > starts[-1] + 1e-9) & (out < release)]
+    if len(out) < 8:
+        raise LoopError(f"{len(out)} output edges in the ALIGN hold")
+    return measure.mean_frequency(out)
+
+
+def transistor_figures(waves, params):
+    """Figures of a run stepped once it has held REST_CYCLES comparisons within +-1 LSB.
+
+    Returns the first comparison's TDC error, the comparisons before the step, the largest
+    error over the last REST_CYCLES of them (the locked cycles), count_ok, sign_ok, fout_ghz
+    and spur_dbc over the locked cycles, the gear and lock flags there, the ring's frequency
+    at the preset codes over the ALIGN hold, and the step's overshoot, peak and settling
+    from DIV and REFB edge times when it settled. The edges, codes, errors and parameters
+    that the model's repeat of the step needs go under "record".
     """
     figures = waves.figures
     step_s = params["step"]
@@ -470,8 +497,12 @@ def transistor_figures(waves, params):
     refb, errors, codes = _per_cycle(waves, ref_first)
     refb, div = _pairs(waves, ref_first)
     step_index = int(np.searchsorted(refb, figures["loop_step_time"]))
-    if step_index != HOLD_CYCLES or len(refb) < step_index + STEP_CYCLES // 2:
-        raise LoopError(f"step at comparison {step_index} of {len(refb)}, expected {HOLD_CYCLES}")
+    if step_index != int(figures["loop_hold"]) or len(refb) < step_index + STEP_CYCLES // 2:
+        raise LoopError(f"step at comparison {step_index} of {len(refb)}, "
+                        f"the deck says {figures['loop_hold']:.0f}")
+    if step_index < REST_CYCLES:
+        raise LoopError(f"step after {step_index} comparisons, fewer than {REST_CYCLES}")
+    locked = step_index - REST_CYCLES
 
     out = _edges(waves, "v(clkout)")
     every_div = _edges(waves, "v(div)")
@@ -481,14 +512,18 @@ def transistor_figures(waves, params):
     sign_ok = measure.sign_ok(codes, step_index + 1, -1 if step_s > 0 else +1)
 
     # the locked cycles before the step
-    window = (waves["time"] >= refb[0]) & (waves["time"] <= refb[step_index])
-    locked_out = out[(out >= refb[0]) & (out < refb[step_index])]
+    window = (waves["time"] >= refb[locked]) & (waves["time"] <= refb[step_index])
+    locked_out = out[(out >= refb[locked]) & (out < refb[step_index])]
     held = measure.sample_at(waves["time"], waves["v(gear)"], refb[1:step_index + 1] - 1e-12)
     flag = measure.sample_at(waves["time"], waves["v(locked)"], refb[step_index:step_index + 1] - 1e-12)
+    f_align = align_frequency(waves)
     result = {
         "start_lsb": start_lsb,
         "start_ps": float((ref_first - div_first - params["lock_interval"]) * 1e12),
-        "hold_error_max_lsb": float(np.max(np.abs(errors[:step_index]))),
+        "hold_cycles": step_index,
+        "locked_err_lsb": float(np.max(np.abs(errors[locked:step_index]))),
+        "align_f_ghz": f_align / 1e9,
+        "preset_err_codes": (f_align - params["dco_f"]) / params["dco_kfine"],
         "gear_cycles": int(np.count_nonzero(held > 0.5)),
         "lock_flag": int(flag[0] > 0.5),
         "count_ok": int(count_ok),
@@ -497,6 +532,12 @@ def transistor_figures(waves, params):
         "spur_dbc": float(measure.spur_dbc(waves["time"][window], waves["v(clkout)"][window],
                                            DIVIDE * F_REF, F_REF)),
     }
+    if "cpu_at_released" in figures:
+        before = figures["cpu_at_released"]
+        print(f"# transistor run before the ALIGN release: {before:.0f} s CPU", flush=True)
+        print(f"# transistor run after it: {figures['cpu_s'] - before:.0f} s CPU", flush=True)
+    print(f"# tran: step after {step_index} comparisons, the last {REST_CYCLES} of them locked",
+          flush=True)
     print("# tran: TDC error by cycle " + " ".join(f"{int(e):+d}" for e in errors), flush=True)
     print("# tran: fine code by cycle " + " ".join(str(int(c)) for c in codes), flush=True)
     try:

@@ -157,11 +157,19 @@ def check_log(text, expected=()):
     return values
 
 
-def run(deck, workdir, design, params=None, expected=(), extra_includes=()):
+def _process_cpu(pid):
+    """CPU seconds of a running process, from /proc."""
+    fields = pathlib.Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()
+    return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+
+
+def run(deck, workdir, design, params=None, expected=(), extra_includes=(), marks=()):
     """Run one deck in workdir and return its measures.
 
     The deck includes corner.sp (header, cells, parents and any extra files) and
-    params.sp (this run's .param lines) from the working folder.
+    params.sp (this run's .param lines) from the working folder. For each file named in
+    marks, the run's CPU time when the deck makes that file comes back as cpu_at_<name>,
+    and the whole run's as cpu_s.
     """
     workdir = pathlib.Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
@@ -176,16 +184,36 @@ def run(deck, workdir, design, params=None, expected=(), extra_includes=()):
         deck = ROOT / deck
     # the log is written as the run goes, so a long run can be watched
     log = workdir / "run.log"
+    for mark in marks:
+        (workdir / mark).unlink(missing_ok=True)
+    start = child_cpu()
+    seen = {}
     with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=workdir, stdin=subprocess.DEVNULL,
-                                stdout=handle, stderr=subprocess.STDOUT)
+        process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=workdir, stdin=subprocess.DEVNULL,
+                                   stdout=handle, stderr=subprocess.STDOUT)
+        while process.poll() is None:
+            if len(seen) < len(marks):
+                for mark in marks:
+                    if mark not in seen and (workdir / mark).exists():
+                        try:
+                            seen[mark] = _process_cpu(process.pid)
+                        except OSError:
+                            pass
+            try:
+                process.wait(timeout=1)
+            except subprocess.TimeoutExpired:
+                pass
     text = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise SimError(f"ngspice exited {result.returncode}; see {log}")
+    if process.returncode != 0:
+        raise SimError(f"ngspice exited {process.returncode}; see {log}")
     try:
-        return check_log(text, expected)
+        values = check_log(text, expected)
     except SimError as error:
         raise SimError(f"{error}; see {log}") from None
+    if marks:
+        values["cpu_s"] = child_cpu() - start
+        values.update({f"cpu_at_{mark}": cpu for mark, cpu in seen.items()})
+    return values
 
 
 def _logical_lines(text):

@@ -64,3 +64,34 @@ above, the preset taken from the loop deck itself, together with one stated step
 every compared deck (ngspice runs a deck with XSPICE devices at trtol 1 unless `xtrtol` is
 set, and the DCO bench at 7).
 
+
+## The cause found: step and trtol, not the deck's breakpoints
+
+The breakpoint explanation above did not hold up. The loop deck holds the preset codes
+static through the two ALIGN cycles before the release, so the ring's frequency there is
+the deck's own figure at the preset. We read it from the output edges of the transistor
+runs of commit 94dc67a and ran the DCO bench, loaded as in the deck, at the same codes with
+the deck's 5 ps step and trtol 1 (`.option trtol=1` in a copy of the bench).
+
+| corner | codes (leg, cap, fine) | deck over ALIGN (5 ps, trtol 1) | DCO bench 5 ps, trtol 1 | DCO bench 5 ps, trtol 7 | preset from the bench at 2 ps, trtol 7 |
+|---|---|---|---|---|---|
+| tt_0p70v_25c | 1, 20, 22 | 3.99169 GHz | 3.99175 GHz | 3.98663 GHz | 3.99969 GHz |
+| ss_0p665v_125c | 2, 25, 31 | 3.99050 GHz | 3.99045 GHz | 3.98955 GHz | 4.00061 GHz |
+| ss_0p665v_m40c | 1, 14, 28 | 3.99088 GHz | 3.99016 GHz | 3.98663 GHz | 4.00056 GHz |
+| ff_0p735v_m40c | 1, 8, 20 | 3.99753 GHz | 3.99750 GHz | 3.98503 GHz | 3.99937 GHz |
+| ff_0p735v_125c | 2, 14, 33 | 3.99702 GHz | 3.99708 GHz | 3.98877 GHz | 3.99976 GHz |
+
+At the same step and trtol the bench reproduces the deck within 0.72 MHz (0.55 fine code, at
+ss_0p665v_m40c) and elsewhere within 0.06 MHz. The whole drift came from the preset's 2 ps
+step and trtol 7 against the deck's 5 ps and trtol 1. Each DCO bench run took 14 to 33 s
+of CPU.
+
+## Fix
+
+The loop deck now sets `xtrtol=7`, which also runs it faster, and the preset's DCO runs use
+the deck's 5 ps step at the bench's default trtol 7. The transistor run no longer holds a
+fixed 16 cycles. It steps the reference once 8 comparisons in a row have read within +-1 LSB,
+or after 24 comparisons, and the bench prints the largest error over those 8 locked cycles
+(`tran_locked_err_lsb`) and the deck's frequency over the ALIGN hold against the preset
+(`tran_preset_err_codes`). On behavioural blocks at tt, the run stepped after 8 comparisons
+from an exact preset and after the 24-comparison cap from a preset 7 MHz low, as intended.
