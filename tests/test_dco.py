@@ -226,3 +226,70 @@ def test_uncovered_finds_a_gap_and_the_top():
 def test_uncovered_refuses_a_bad_table(ends):
     with pytest.raises(dco.DcoError):
         dco.uncovered(ends)
+
+
+# step-halving error
+
+def test_step_codes_known_answer_in_both_orders():
+    assert dco.step_codes(4.000e9, 4.004e9, 1.4e6) == pytest.approx(4 / 1.4, rel=1e-9)
+    assert dco.step_codes(4.004e9, 4.000e9, 1.4e6) == pytest.approx(-4 / 1.4, rel=1e-9)
+    assert dco.step_codes(4.0e9, 4.0e9, 1.4e6) == 0
+
+
+@pytest.mark.parametrize("figures", [
+    (4.000e9, 4.004e9, 0.0),
+    (4.000e9, 4.004e9, -1.4e6),
+    (math.nan, 4.004e9, 1.4e6),
+    (4.000e9, math.nan, 1.4e6),
+    (4.000e9, math.inf, 1.4e6),
+    (0.0, 4.004e9, 1.4e6),
+    (4.000e9, -4.004e9, 1.4e6),
+    (4.000e9, 4.004e9, math.nan),
+])
+def test_step_codes_refuse_bad_figures(figures):
+    with pytest.raises(dco.DcoError):
+        dco.step_codes(*figures)
+
+
+def test_fine_gain_carried_across_the_table():
+    table = ghz((3.0, 3.8), (3.5, 4.4), (4.0, 5.1))
+    assert dco.carried_fine_gain(table, 1.4e6, 2, 4.5e9, 2, 4.5e9) == pytest.approx(1.4e6)
+    assert dco.carried_fine_gain(table, 1.4e6, 2, 4.5e9, 2, 4.0e9) == pytest.approx(1.4e6 * (4 / 4.5) ** 2)
+    span = (1 / 3.5 - 1 / 4.4) / (1 / 4.0 - 1 / 5.1)
+    assert dco.carried_fine_gain(table, 1.4e6, 2, 4.0e9, 1, 4.0e9) == pytest.approx(1.4e6 * span)
+    with pytest.raises(dco.DcoError):
+        dco.carried_fine_gain(table, 0.0, 2, 4.5e9, 1, 4.0e9)
+
+
+def test_step_error_runs_the_preset_code_at_the_sweep_step_and_half(tmp_path, monkeypatch):
+    calls = []
+
+    def measure(design, workdir, leg, cap, fine, fguess=None, cycles=dco.CYCLES, max_step=None, **kwargs):
+        calls.append((leg, cap, fine, fguess, cycles, max_step))
+        workdir.mkdir(parents=True, exist_ok=True)
+        (workdir / "run.log").write_text("dco_freq = 4e9\n")
+        f = 4.0e9 * (1 - 1e11 * max_step)
+        return {"f_hz": f, "max_step_s": max_step}
+
+    monkeypatch.setattr(dco, "measure", measure)
+    table = [(dco.guess(leg, 0, 32), dco.guess(leg, 31, 32)) for leg in range(dco.LEGS)]
+    leg, position = dco.nearest_band(table, 4.0e9)
+    result = dco.step_error(None, tmp_path, table, 1.4e6, leg, 4.0e9)
+    assert [call[:3] for call in calls] == [(leg, round(position), 32)] * 2
+    assert calls[0][3] == calls[1][3] and calls[0][4] == calls[1][4] == dco.CYCLES
+    assert calls[0][5] == pytest.approx(1 / (50 * calls[0][3]))
+    assert calls[1][5] == pytest.approx(calls[0][5] / 2)
+    assert result["codes"] > 0 and result["trtol"] == 7
+    assert result["half_step_s"] == pytest.approx(result["step_s"] / 2)
+
+
+def test_step_error_refuses_a_bench_at_trtol_1(tmp_path, monkeypatch):
+    def measure(design, workdir, *args, max_step=None, **kwargs):
+        workdir.mkdir(parents=True, exist_ok=True)
+        (workdir / "run.log").write_text("Reducing trtol to 1 for xspice 'A' devices\n")
+        return {"f_hz": 4.0e9, "max_step_s": max_step}
+
+    monkeypatch.setattr(dco, "measure", measure)
+    table = [(dco.guess(leg, 0, 32), dco.guess(leg, 31, 32)) for leg in range(dco.LEGS)]
+    with pytest.raises(dco.DcoError):
+        dco.step_error(None, tmp_path, table, 1.4e6, 1, 4.0e9)

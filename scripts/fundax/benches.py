@@ -81,6 +81,11 @@ def blocks(design, workdir):
         report("dco_cap_step_mhz", bands["cap_step_hz"] / 1e6)
         report("dco_carry_step_mhz", bands["carry_step_hz"] / 1e6)
         report("dco_fine_span_steps", bands["fine_span_steps"])
+        report("dco_step_err_codes", bands["step_err_codes"])
+        leg, cap, fine = bands["step_codes_at"]
+        print(f"# dco: band sweep at a {bands['step_s'] * 1e12:.2f} ps maximum step and trtol {bands['trtol']}, "
+              f"halved to {bands['half_step_s'] * 1e12:.2f} ps at leg {leg}, cap {cap}, fine {fine}: "
+              f"{bands['step_f_hz'] / 1e9:.5f} to {bands['half_step_f_hz'] / 1e9:.5f} GHz", flush=True)
 
         # The prescaler must toggle at 1.15 times this corner's own highest DCO frequency.
         f_top = 1.15 * bands["dco_fmax_ghz"] * 1e9

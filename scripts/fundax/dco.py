@@ -26,6 +26,9 @@ LOOP_CYCLES = 8
 CAP_MOVES = 2
 # band ratio at tt, cap 31 over cap 0
 RATIO = 1.26
+STEP_TARGET_HZ = 4.0e9
+# ngspice's default; the bench holds no XSPICE device, which would force trtol to 1
+TRTOL = 7
 
 
 class DcoError(ValueError):
@@ -96,7 +99,7 @@ def measure(design, workdir, leg, cap, fine, seed=None, fguess=None, cycles=CYCL
     if values["stopped_level"] < STOPPED_LEVEL:
         raise DcoError(f"ring sat at {values['stopped_level']:.2f} of vdd with en low, not high")
     return {"f_hz": frequency, "dco_w": values["dco_power"], "outbuf_w": values["outbuf_power"],
-            "divbuf_w": values["divbuf_power"], "cpu_s": ngspice.child_cpu() - start}
+            "divbuf_w": values["divbuf_power"], "max_step_s": step, "cpu_s": ngspice.child_cpu() - start}
 
 
 def band_overlap_pct(bands, window=WINDOW_HZ):
@@ -193,10 +196,15 @@ def bands(design, workdir, seeds=SEEDS):
         for cap, fine in ((15, FINE_MID), (16, FINE_MID), (15, 0), (15, FINE_MAX)):
             mid[cap, fine] = measure(design, workdir / "nominal" / f"l{widest}c{cap}f{fine}", widest,
                                      cap, fine, fguess=pair_guess)["f_hz"]
+        fine_span = mid[15, FINE_MAX] - mid[15, 0]
+
+        # The seeds keep the workers busy longer than the nominal runs take, so the
+        # step-halving pair runs here rather than as more processes.
+        halving = step_error(design, workdir / "nominal" / "step", ends, fine_span / FINE_MAX,
+                             widest, mid[15, FINE_MID])
         seed_ends = {seed: future.result() for seed, future in pending.items()}
     step = widths[widest] / CAP_MAX
     carry = mid[16, FINE_MID] - mid[15, FINE_MID]
-    fine_span = mid[15, FINE_MAX] - mid[15, 0]
 
     overlaps = {"nominal": band_overlap_pct(ends)}
     for seed in seeds:
@@ -226,6 +234,15 @@ def bands(design, workdir, seeds=SEEDS):
         "fine_span_steps": fine_span / step,
         "fine_span_carries": fine_span / carry if carry > 0 else math.inf,
         "carry_monotonic": carry > 0,
+        "step_err_codes": halving["codes"],
+        "step_err_hz": halving["half_step_f_hz"] - halving["step_f_hz"],
+        "step_s": halving["step_s"],
+        "half_step_s": halving["half_step_s"],
+        "step_f_hz": halving["step_f_hz"],
+        "half_step_f_hz": halving["half_step_f_hz"],
+        "step_codes_at": (halving["leg"], halving["cap"], FINE_MID),
+        "step_kfine_hz": halving["kfine_hz"],
+        "trtol": TRTOL,
         "cpu_s": ngspice.child_cpu() - start,
     }
 
@@ -237,6 +254,70 @@ def _inverse_position(low, high, f_target):
 
 def _guessed_band(leg, scale):
     return scale * guess(leg, 0, FINE_MID), scale * guess(leg, CAP_MAX, FINE_MID)
+
+
+def nearest_band(table, f_target):
+    """Leg that puts f_target nearest the middle of its band, and the cap position there."""
+    positions = {leg: _inverse_position(low, high, f_target) for leg, (low, high) in enumerate(table)}
+    inside = {leg: x for leg, x in positions.items() if -1 <= x <= CAP_MAX + 1}
+    if not inside:
+        raise DcoError(f"no band reaches {f_target / 1e9:.4g} GHz")
+    leg = min(inside, key=lambda key: abs(inside[key] - CAP_MAX / 2))
+    return leg, inside[leg]
+
+
+def step_codes(f_step_hz, f_half_hz, kfine_hz):
+    """Fine codes that halving the step moves the ring, positive when the finer step runs faster."""
+    values = (float(f_step_hz), float(f_half_hz), float(kfine_hz))
+    if not all(math.isfinite(value) and value > 0 for value in values):
+        raise DcoError(f"frequencies and fine gain {values} are not all positive and finite")
+    return (values[1] - values[0]) / values[2]
+
+
+def carried_fine_gain(table, kfine_hz, from_leg, from_hz, to_leg, to_hz):
+    """Fine gain read at one point of the band table, carried to another point.
+
+    With 1/f linear in the load, as in _inverse_position, the gain of one fine cell goes
+    as f^2 times the band's span in 1/f, because the cap and fine cells load the same nodes.
+    """
+    def span(leg):
+        low, high = table[leg]
+        return 1 / low - 1 / high
+
+    for value in (kfine_hz, from_hz, to_hz, span(from_leg), span(to_leg)):
+        if not math.isfinite(value) or value <= 0:
+            raise DcoError(f"cannot carry a fine gain with {value} among its inputs")
+    return kfine_hz * (to_hz / from_hz) ** 2 * span(to_leg) / span(from_leg)
+
+
+def step_error(design, workdir, table, kfine_hz, gain_leg, gain_hz, f_target=STEP_TARGET_HZ):
+    """How far halving the band sweep's step moves the ring near f_target, in fine codes.
+
+    The codes are the leg and cap code that preset() would start from, at mid fine, and
+    both runs take the band sweep's cycles. kfine_hz is the fine gain read at gain_hz in
+    leg gain_leg of table, carried to the code that runs.
+    """
+    workdir = pathlib.Path(workdir)
+    start = ngspice.child_cpu()
+    leg, position = nearest_band(table, f_target)
+    cap = min(max(int(round(position)), 0), CAP_MAX)
+    low, high = table[leg]
+    expected = 1 / (1 / low - cap * (1 / low - 1 / high) / CAP_MAX)
+
+    runs = {}
+    for name, step in (("step", 1 / (50 * expected)), ("half_step", 1 / (100 * expected))):
+        run = workdir / name
+        runs[name] = measure(design, run, leg, cap, FINE_MID, fguess=expected, max_step=step)
+        # A deck that gains an XSPICE device runs at trtol 1 whatever it asks for.
+        if "reducing trtol" in (run / "run.log").read_text(errors="replace").lower():
+            raise DcoError(f"the DCO bench in {run} ran at trtol 1, not {TRTOL}")
+
+    coarse, fine = runs["step"], runs["half_step"]
+    local = carried_fine_gain(table, kfine_hz, gain_leg, gain_hz, leg, coarse["f_hz"])
+    return {"leg": leg, "cap": cap, "codes": step_codes(coarse["f_hz"], fine["f_hz"], local),
+            "step_f_hz": coarse["f_hz"], "half_step_f_hz": fine["f_hz"],
+            "step_s": coarse["max_step_s"], "half_step_s": fine["max_step_s"], "kfine_hz": local,
+            "trtol": TRTOL, "cpu_s": ngspice.child_cpu() - start}
 
 
 def preset(design, workdir, f_target, table=None, max_step=PRESET_MAX_STEP):
@@ -255,11 +336,7 @@ def preset(design, workdir, f_target, table=None, max_step=PRESET_MAX_STEP):
         _, scale = _scale(design, workdir / "fmin")
         table = [_guessed_band(leg, scale) for leg in range(LEGS)]
 
-    positions = {leg: _inverse_position(low, high, f_target) for leg, (low, high) in enumerate(table)}
-    inside = {leg: x for leg, x in positions.items() if -1 <= x <= CAP_MAX + 1}
-    if not inside:
-        raise DcoError(f"no band reaches {f_target / 1e9:.4g} GHz")
-    leg = min(inside, key=lambda key: abs(inside[key] - CAP_MAX / 2))
+    leg, position = nearest_band(table, f_target)
     runs = {}
     loop_runs = {}
 
@@ -279,7 +356,7 @@ def preset(design, workdir, f_target, table=None, max_step=PRESET_MAX_STEP):
         return loop_runs[cap_code, fine_code]["f_hz"]
 
     # cap walk
-    cap = min(max(int(round(inside[leg])), 0), CAP_MAX)
+    cap = min(max(int(round(position)), 0), CAP_MAX)
     for _ in range(4):
         here = at(cap, FINE_MID)
         neighbour = min(max(cap + (1 if here < f_target else -1), 0), CAP_MAX)
