@@ -374,9 +374,15 @@ that carries the fix is not built yet, and the case stands in
      - A quarter-code bar on the DCO bench's step-halving error needs a
        0.9 ps step, 5.5 times the band sweep's cost.
      - medium
-     - Pending: the DCO bench prints its step-halving error and no bar is
-       set on it.
-     - ``dco-step-halving`` in ``signoff/pending``.
+     - The DCO bench prints ``dco_step_err_codes``, how far halving its
+       maximum step (a fiftieth of the period, trtol 7) moves the ring near
+       4 GHz in fine codes, with its step and trtol beside it. No bar is set
+       on it, because every code shares about one relative error and the
+       search and the model use ratios. The loop preset runs at the loop
+       deck's own step and trtol instead (DR33).
+     - ``dco_step_err_codes`` in the blocks bench at every corner; measured
+       outside CI on commit 9b1bf52 at +7.2 codes at tt_0p70v_25c and +6.3
+       at ss_0p665v_125c.
    * - DR31
      - A model-row fault that reruns the blocks bench at five corners adds
        about 127 CPU-minutes, so CI passes 90 minutes.
