@@ -313,17 +313,24 @@ that carries the fix is not built yet, and the case stands in
        slow corners, because trap's truncation error moves the ring by
        about 0.5 % at a 5 ps step and the preset came from another deck.
      - high
-     - Pending: the fine preset is to come from the loop deck itself (DR29).
-     - ``transistor-run-at-rest`` in ``signoff/pending``; the loop bench
-       prints the largest TDC error over the locked cycles
-       (``tran_hold_error_max_lsb``).
+     - The drift came from the preset's step and trtol, not from the deck.
+       Over the two ALIGN cycles the loop deck holds the preset codes, and
+       there its ring ran within 0.06 MHz of the DCO bench at the deck's
+       5 ps step and trtol 1 at four corners, and within 0.72 MHz (0.55
+       code) at ss_0p665v_m40c. The preset now runs at the deck's step, and
+       the deck sets ``xtrtol`` 7, the bench's own trtol
+       (``doc/failures/loop-preset-drift.md``).
+     - ``transistor_at_rest`` (``tran_locked_err_lsb`` at most 1 LSB over
+       the 8 locked cycles) and ``transistor_correction`` at every corner;
+       the loop bench prints ``tran_preset_err_codes``, the deck's ring over
+       the ALIGN hold against the preset.
    * - DR24
      - The step's overshoot is a fraction of an LSB at tt and the slow
        corners, below the TDC bench's threshold placement, and the
        reference level was taken over cycles still pulling in.
      - high
-     - Pending with DR23: the run starts at rest and the step stays 5 LSB.
-     - ``model_settling`` and ``model_overshoot`` in ``signoff/pending``.
+     - The run starts at rest (DR23, DR29) and the step stays 5 LSB.
+     - ``model_settling`` and ``model_overshoot`` at every corner.
    * - DR25
      - The search's nearest-of-two compare cannot separate two cap codes
        whose counts differ by about one count, and the fine code settled at
@@ -367,9 +374,12 @@ that carries the fix is not built yet, and the case stands in
        only in OFF and a fine code from static codes misses the deck's own
        breakpoints.
      - medium
-     - Pending: measure the first tracking cycles of the same deck, or hold
-       the step until the error has stayed within 1 LSB for 8 cycles.
-     - ``transistor-run-at-rest`` in ``signoff/pending``.
+     - The hold form was chosen, because it needs no restart. The step waits
+       until 8 comparisons in a row have read within +-1 LSB, and comes
+       after 24 comparisons at the latest. With the preset at the deck's
+       own step and trtol (DR23) the 8 locked cycles are the first 8.
+     - ``transistor_at_rest`` at every corner; the loop bench prints the
+       comparisons before the step (``tran_hold_cycles``).
    * - DR30
      - A quarter-code bar on the DCO bench's step-halving error needs a
        0.9 ps step, 5.5 times the band sweep's cost.
@@ -405,6 +415,9 @@ that carries the fix is not built yet, and the case stands in
        ``.options trtol``, so the loop decks and the DCO bench ran the ring
        at different tolerances, 8 fine codes apart at 5 ps.
      - medium
-     - Pending: every deck whose figures are compared sets one step and
-       ``set xtrtol``.
-     - ``transistor-run-at-rest`` in ``signoff/pending``.
+     - The loop deck sets ``xtrtol`` 7 and runs at a 5 ps maximum step, the
+       preset's DCO runs use the same step at the bench's trtol 7, and the
+       model takes the run's own edges. The DCO bench prints its step and
+       trtol with its table (DR30).
+     - ``transistor_at_rest`` and ``tran_preset_err_codes`` at every
+       corner.
