@@ -55,6 +55,7 @@ Bband band_code 0 V = (v(cap0) + 2*v(cap1) + 4*v(cap2) + 8*v(cap3) + 16*v(cap4) 
 .csparam ref_width={tref/2-ref_edge} divide={divide} lock_interval={lock_interval}
 .csparam start_error={start_error} step_size={step} hold={hold_cycles} after={step_cycles}
 .csparam stop_at_lock={stop_at_lock} rest_cycles={rest_cycles} hold_cap={hold_cap}
+.csparam t_last={t_stop}
 
 .control
 * A deck with XSPICE devices runs at trtol 1 unless told, and the DCO bench that gives the
@@ -65,9 +66,15 @@ set wr_vecnames
 save v(refb) v(div) v(ckr) v(sync) v(clkout) v(band_code) v(phase_error) v(fine_code) v(locked) v(gear) v(seq_state) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 
 * up to the ALIGN release, where the sequencer enters ACQUIRE (state 5)
+* After an abort ("timestep too small") a further resume would start the transient again
+* from zero, so each stop is checked and an aborted run quits at once.
 stop when v(seq_state) > 4.5
 run
 delete all
+if vecmax(v(seq_state)) < 4.5
+  echo "loop: transient aborted before the ALIGN release"
+  quit
+end
 meas tran t_release when v(seq_state)=4.5 rise=1
 shell touch released
 
@@ -82,6 +89,11 @@ let t_read = t_release + 1.4*tref
 stop when time > $&t_read
 resume
 delete all
+let t_now = time[length(time)-1]
+if t_now < t_read
+  echo "loop: transient aborted at $&t_now s, before the read"
+  quit
+end
 meas tran t_refb when v(refb)=$&vhalf rise=last
 meas tran t_div when v(div)=$&vhalf rise=2 from=$&t_release
 meas tran t_out_first when v(clkout)=$&vhalf rise=1 from=$&t_release
@@ -120,6 +132,11 @@ if rest_cycles > 0.5
     delete all
     stop when time > $&t_check
     resume
+    let t_now = time[length(time)-1]
+    if t_now < t_check
+      echo "loop: transient aborted at $&t_now s, in the hold"
+      quit
+    end
     meas tran error_now find v(phase_error) at=$&t_check
     if abs(error_now) < 1.5
       let at_rest = at_rest + 1
@@ -141,6 +158,21 @@ if stop_at_lock > 0.5
   stop when v(locked) > 0.5
 end
 resume
+let t_now = time[length(time)-1]
+let t_limit = t_end
+if t_last < t_end
+  let t_limit = t_last
+end
+let ended = t_now ge 0.999999*t_limit
+if stop_at_lock > 0.5
+  if vecmax(v(locked)) > 0.5
+    let ended = 1
+  end
+end
+if ended < 0.5
+  echo "loop: transient aborted at $&t_now s, before the end of the record"
+  quit
+end
 
 wrdata loop.dat v(refb) v(div) v(ckr) v(sync) v(clkout) v(band_code) v(phase_error) v(fine_code) v(locked) v(gear) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 let loop_shift = t_shift
