@@ -347,8 +347,10 @@ that carries the fix is not built yet, and the case stands in
        transistor run 45, blocks bench 20, CI within 100 minutes on 8
        cores).
      - Every bench prints its CPU time by part in the CI log, and the
-       README gives the whole CI time. The transistor run is over its
-       budget until DR32 is built (``transistor-run-at-rest``).
+       README gives the whole CI time. In the signoff run of commit
+       55ba135 CI took 60 minutes, the loop bench 42 to 49 CPU-minutes a
+       corner and the transistor run 26 to 30; the blocks bench took 23 to
+       42 CPU-minutes against its 20 and is still over it.
    * - DR27
      - A drain fin carries about 0.026 fF of junction, while 0.5 fF on the
        TDC's tail still diverged at ff_0p735v_m40c, so removing every
@@ -406,10 +408,15 @@ that carries the fix is not built yet, and the case stands in
        junction areas, not the 39 to 52 CPU-minutes recorded, with 77 ns of
        register writes before the ring starts.
      - high
-     - Pending: fewer cycles before the ring starts and before the release,
-       8 locked cycles at rest and ``xtrtol`` 7 (DR33).
-     - ``transistor-run-at-rest`` in ``signoff/pending``; the loop bench's
-       CPU time by part in the CI log.
+     - Built: 8 locked cycles at rest (DR29), ``xtrtol`` 7 in the loop
+       deck (DR33), and a deck that quits at its first abort instead of
+       starting the transient again. In the signoff run of commit 55ba135
+       the transistor run took 1,573 to 1,800 s of CPU (467 to 572 s before
+       ALIGN's release) at the four corners that ran through; the run at
+       ff_0p735v_m40c stopped at 133.4 ns and is listed in
+       ``signoff/pending``. The register writes before the ring starts
+       were not cut further.
+     - The loop bench's CPU time by part in the CI log.
    * - DR33
      - ngspice runs any deck with an XSPICE device at trtol 1 and ignores
        ``.options trtol``, so the loop decks and the DCO bench ran the ring

@@ -29,7 +29,7 @@ reference cycle.
 ## Results
 
 The figures below are at the typical corner `tt_0p70v_25c` unless the row says otherwise,
-from the signoff run of commit 94dc67a (`.ci/run` in a fresh clone with an empty HOME), from
+from the signoff run of commit 55ba135 (`.ci/run` in a fresh clone with an empty HOME), from
 the bench named beside each. "Schematic" means transistors in ngspice on the ASAP7 BSIM-CMG
 models, with junction areas on every device; "model" means the edge-by-edge loop model in
 `model/` driven around the RTL, fitted to the block benches of the same run; "estimated"
@@ -46,10 +46,11 @@ listed in `signoff/pending`, which CI prints.
 | power | at most 30 mW | 2.878 mW at 4.5 GHz | schematic, blocks bench (chain) |
 | lock_typical, lock | 1 | 1 (69 cycles from the first comparison) | settling run: behavioural DCO and dividers, transistor TDC, rtflop and refbuf |
 | transistor_count | 1 | 1 | schematic, transistor run (1,424 transistors) |
-| transistor_correction | 1 | 0, not met | schematic, transistor run |
-| lock_frequency | 3.996 to 4.004 GHz | 3.99671 GHz | schematic, transistor run, 16 locked cycles |
-| ref_spur | at most -33 dBc, stretch -35 | -66.1 dBc | schematic, transistor run |
-| model_settling, model_overshoot | at most 20 % | not compared, no overshoot in the transistor run | model against the transistor run's 5 LSB step |
+| transistor_correction | 1 | 1 | schematic, transistor run, started at rest |
+| transistor_at_rest | at most 1 LSB | 0 LSB over 8 locked cycles | schematic, transistor run |
+| lock_frequency | 3.996 to 4.004 GHz | 4.00017 GHz | schematic, transistor run, 8 locked cycles at rest |
+| ref_spur | at most -33 dBc, stretch -35 | -75.2 dBc | schematic, transistor run |
+| model_settling, model_overshoot | at most 20 % | not compared at tt, not met: the response is past its peak but not back in its band at the end of the record | model against the transistor run's 5 LSB step |
 | bandwidth_low, bandwidth_high | 6 to 10 MHz | 7.593 to 8.691 MHz | model, after trim, 5 start-ups and 20 channel changes |
 | peaking | at most 1.5 dB | 1.388 dB | model, as above |
 | lock_time | at most 3 us | 2.250 us | model with the RTL, 5 channels, 16 start phases each |
@@ -73,19 +74,20 @@ junctions carry those nodes.
 Over the five corners the same run met the range (2.489 to 3.217 GHz at the bottom, 4.919 to
 6.679 GHz at the top), the overlap (26.6 % or more), the bandwidth (7.48 to 9.55 MHz), the
 peaking (1.40 dB at most), the lock time (2.25 to 2.49 us) and the relock time (1.21 to
-1.35 us). The loop bench ran through at every corner, ff_0p735v_m40c included, where it had
-stopped on "timestep too small" before the junctions; the divider's count, the output
-frequency (3.99658 to 3.99911 GHz) and the reference spur (-74.3 to -66.1 dBc) are met at all
-five. The transistor run misses `transistor_correction` at every corner, though. Its fine
-preset comes from the DCO bench, whose ring runs at another step and trtol than the loop
-deck's, and with the junctions the deck's ring runs slower, so the loop is still pulling the
-fine code up by 7 codes at tt and the slow corners when the phase step comes
-(`doc/failures/loop-preset-drift.md`). For the same reason the step's response shows no
-overshoot there and is not back in its band at the end of the record, so the model is
-compared only at the fast corners: settling 10.0 and 12.4 % apart, overshoot 5.7 % apart at
-ff_0p735v_125c and 73.8 % at ff_0p735v_m40c. The cure is the start at rest with the preset
-taken from the loop deck itself, listed in `signoff/pending`. The logic bench's three misses
-are fine codes of 50 and 51 after relocks that tie between two cap codes.
+1.35 us). The transistor run now starts at rest: its fine preset is taken from the DCO bench
+at the loop deck's own 5 ps step and trtol 7, and the phase step waits until 8 comparisons in
+a row have read within +-1 LSB (`doc/failures/loop-preset-drift.md`). At tt, both slow
+corners and ff_0p735v_125c it stepped after the shortest hold of 8 comparisons, with a locked
+TDC error of 0 LSB (1 LSB at ff_0p735v_125c), and met the divider's count, the correction's
+sign, the output frequency (3.99955 to 4.00046 GHz) and the reference spur (-67.8 to
+-75.2 dBc). At ff_0p735v_m40c the transistor run stopped with "timestep too small" at
+133.4 ns, just after the step, so that corner has no transistor figures
+(`doc/failures/loop-ff-m40c-step-abort.md`). The model is compared with the step's response
+at both slow corners: settling 5.2 and 10.9 % apart, overshoot 127 % apart at ss_0p665v_125c
+(17.0 % against 7.5 %, both under one TDC LSB of the step) and 14.3 % at ss_0p665v_m40c. At
+tt and ff_0p735v_125c the response sits at -1 to -2 LSB at the end of the 32-cycle record, so
+neither model row is compared there (`doc/failures/loop-step-overshoot.md`). The logic
+bench's three misses are fine codes of 50 and 51 after relocks that tie between two cap codes.
 
 With every local wire's capacitance doubled, the ring hardly moved and the divider and TDC
 slowed by about a quarter in the doubled-wire run of commit 4ff4e79, before the junctions
@@ -114,21 +116,19 @@ them).
 
 | command | what it does |
 |---|---|
-| `make loop` | the main job: builds the logic for ngspice and runs the closed loop at tt, the settling run beside the transistor run (about an hour of CPU for the transistor run), then the model's replay of its phase step, printing their figures |
+| `make loop` | the main job: builds the logic for ngspice and runs the closed loop at tt, the settling run beside the transistor run (about half an hour of CPU for the transistor run), then the model's replay of its phase step, printing their figures |
 | `make test` | the tests: lint of the logic, the unit tests, then `signoff run signoff/fundax.toml` on every corner, each bench's CPU time and the pending list |
 
-`make test` took 116 minutes on 8 cores in the run above (about 640 CPU-minutes), against an
-aim of 30 and a budget of 100, so it came within 4 minutes of the 120-minute limit. The loop
-benches set its length. Each takes 69 to 108 CPU-minutes a corner (transistor run 45 to 79,
-settling run 15 to 20, preset about 9), against budgets of 60 and 45, and the longest,
-ff_0p735v_m40c, ran 108 minutes on the shared machine against its bench time-out of 110.
-Since that run the blocks and logic benches run niced, so the transistor runs keep their cores.
-The blocks bench takes 24 to 25 CPU-minutes at the fast corners, 42 to 43 at the slow corners,
-where the DCO and buffer noise for the jitter row are estimated, and 50 at tt, where the chain
-and the TDC threshold-offset run are held, against a budget of 20. It runs the TDC, the DCO's
-seeds and the noise estimates beside its other runs. The logic bench takes 22 CPU-minutes, and
-the two faults about 2 minutes. The start at rest with 8 locked cycles and a looser trtol in
-the transistor run is the next cut (`signoff/pending`).
+`make test` took 60 minutes on 8 cores in the run above (about 400 CPU-minutes), against an
+aim of 30, a budget of 100 and a limit of 120. The loop benches set its length. Each took 42
+to 49 CPU-minutes a corner (preset and fit 5 to 7, settling run 11 to 13, transistor run 26 to
+30, of which 8 to 10 before ALIGN's release), against budgets of 60 and 45. The transistor
+run at ff_0p735v_m40c stopped at 133.4 ns, so a run through there would add the rest of it
+(about 19 CPU-minutes after the release at the other corners). The blocks bench takes 23
+CPU-minutes at the fast corners, 36 to 38 at the slow corners, where the DCO and buffer noise
+for the jitter row are estimated, and 42 at tt, where the chain and the TDC threshold-offset
+run are held, against a budget of 20. The logic bench takes 16 CPU-minutes, and the two
+faults about 2 minutes.
 
 Other targets: `make blocks` and `make logic` (the block benches with the model, and the
 logic bench, at one corner, `CORNER=...`), `make logic-cases` (named logic bench cases around

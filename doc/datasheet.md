@@ -62,7 +62,7 @@ capacitance.
 
 ## Performance at the typical corner
 
-Every figure below comes from the signoff run of commit 94dc67a at tt_0p70v_25c, from
+Every figure below comes from the signoff run of commit 55ba135 at tt_0p70v_25c, from
 the bench and run named. The figures at every corner are in `doc/figures.md`, generated
 from the same run.
 
@@ -92,17 +92,24 @@ The loop at 4.0 GHz, from the loop bench of the same run at tt:
 | figure | value | source and run |
 |---|---|---|
 | settling run from a 30 ps phase error: first TDC error, lock | +4 LSB, 69 cycles from the first comparison | settling run: behavioural DCO and dividers, transistor TDC, rtflop and refbuf |
-| transistor run: preset codes (leg, cap, fine) | 1, 20, 22 | schematic, DCO bench at 2 ps with the loop deck's loads |
-| transistor run: first comparison, largest error over 16 locked cycles | 0 LSB, -8 LSB (fine code pulled from 22 to 29) | schematic, transistor run (1,424 transistors, 5 ps maximum step) |
-| output frequency over the 16 locked cycles, spur at 250 MHz | 3.99671 GHz, -66.1 dBc | schematic, transistor run |
-| response to a 5 LSB reference step: overshoot, peak cycle, settling into 20 % | none, 12, not back in the band by the end of the record | schematic, transistor run |
-| the same step in the model: overshoot, settling | not compared, because the transistor run showed neither | model, started from the run's own DIV phase, codes and locked frequency |
+| transistor run: preset codes (leg, cap, fine) | 1, 20, 31 | schematic, DCO bench at the loop deck's 5 ps step and trtol 7, with its loads |
+| transistor run: comparisons before the step, largest error over the last 8 | 8 (the shortest hold), 0 LSB | schematic, transistor run (1,424 transistors, 5 ps maximum step, trap, xtrtol 7) |
+| frequency during ALIGN's hold against the preset | 4.00038 GHz, 0.29 fine codes above the preset | schematic, transistor run |
+| output frequency over the 8 locked cycles, spur at 250 MHz | 4.00017 GHz, -75.2 dBc | schematic, transistor run |
+| response to a 5 LSB reference step: overshoot, peak cycle | 23.2 %, 16 cycles after the step; at -1 LSB from cycle 15 to the end of the record | schematic, transistor run |
+| the same step in the model | not compared at tt, because the run's response had not come back into its band by the end of the record | model, started from the run's own DIV phase, codes and locked frequency |
 
-In the transistor run the loop deck's ring runs slower than the fine preset, which comes from
-the DCO bench at another step and trtol, so the loop is still pulling the fine code in when the
-step comes (`doc/failures/loop-preset-drift.md`). The run holds lock, counts and keeps the
-frequency and spur rows, but `transistor_correction` and the model comparison are open until
-the preset comes from the loop deck itself.
+The transistor run starts at rest: the step waits until 8 comparisons in a row have read
+within +-1 LSB, up to 24 (`doc/failures/loop-preset-drift.md`). At both slow corners the
+model's settling is 5.2 and 10.9 % from the run's and its overshoot 127 and 14.3 %
+(`doc/figures.md`). At ff_0p735v_m40c the transistor run stopped with "timestep too small"
+just after the step (`doc/failures/loop-ff-m40c-step-abort.md`).
+
+Absolute frequencies from transistor runs depend on the time step. Halving the DCO bench's
+5 ps maximum step (trtol 7) near 4 GHz raised the ring by 6.3 to 8.3 fine codes over the five
+corners (`dco_step_err_codes`, blocks bench of the same run), about 0.3 to 0.4 %, so absolute
+frequencies on the 5 ps step read that much low; ratios between codes, and the loop's own
+figures taken at the same step as its preset, are not moved by it.
 
 The whole loop on transistors from a 30 ps phase error at tt locked 69 reference cycles
 after the first comparison (`doc/results/lock_transistor.md`, an earlier run before the

@@ -148,7 +148,7 @@ The loop bench repeats the transistor run's 5 LSB reference phase step in the mo
 its first comparison, with the preset codes and GAIN, KP and KI, and the filter's level at
 the preset code, as preset resume leaves it. It is driven by the run's own REFB edges. Its DCO
 is one band, with the period linear in the fine code, the preset's fine gain, and the
-frequency at the preset code that the run's 16 locked cycles show. That frequency is the mean
+frequency at the preset code that the run's locked cycles before the step show. That frequency is the mean
 DIV frequency times N over those cycles, less the fine gain times the mean code offset, with
 each code weighted by the time from its CKR edge to the next. The TDC has the preset's LSB and
 offset, with every transition moved by the one shift that reads the settling run's

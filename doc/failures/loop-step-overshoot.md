@@ -92,3 +92,25 @@ The divider delay drops out because the model places its DIV edges from the run'
 DIV edge, and the delay then only moves the DCO edges against CKR by a few thousandths of a
 cycle. The run at ff_0p735v_m40c stopped with "timestep too small" at 167.8 ns and has no
 step to compare.
+
+## Attempt at rest
+
+In the signoff run of commit 55ba135 the transistor run started at rest: it held the step until
+eight comparisons in a row read within +-1 LSB, and at tt, both slow corners and
+ff_0p735v_125c that took the shortest hold, with every locked comparison at 0 (1 LSB at
+ff_0p735v_125c). The first effect above is gone. The second is not: after the 5 LSB step
+each response crosses zero and then sits at -1 LSB (-2 LSB at ff_0p735v_125c) to the end of
+the 32-cycle record.
+
+| corner | transistor run | model | overshoot difference | settling difference |
+|---|---|---|---|---|
+| tt_0p70v_25c | 23.2 % | not compared | - | - |
+| ss_0p665v_125c | 7.5 % | 17.0 % | 127 % | 5.2 % |
+| ss_0p665v_m40c | 14.2 % | 16.2 % | 14.3 % | 10.9 % |
+| ff_0p735v_125c | 27.0 % | not compared | - | - |
+
+At tt and ff_0p735v_125c the bench found the response not back from its peak at the end of
+the record, so neither row was compared there. At ss_0p665v_125c the model's overshoot moved
+from 4.7 to 21.4 % over its 11 moved starts, and the run's 7.5 % is under one TDC LSB of the
+5 LSB step. The run at ff_0p735v_m40c stopped at 133.4 ns (failure note "Transistor run at
+rest stopped at ff_0p735v_m40c just after the step"). Both rows stay in `signoff/pending`.
