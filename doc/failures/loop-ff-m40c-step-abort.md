@@ -19,9 +19,24 @@ a node can meet its poor iterate again.
 
 ## Cause
 
-Not found yet. The next step is the method of the earlier note: run the stopped deck again
-from the run's folder, unchanged except that it saves every node, and read which node moves
-by tenths of a volt a step or sits outside the rails at the last accepted points.
+Not found yet. We ran the stopped deck again from the run's folder, unchanged except that it
+saved every node and wrote them out at the stop. It stopped at the same 133.401 ns, and the
+quit after the abort held (no second transient). At the last accepted points:
+
+- the stepped REFB edge had just reached the TDC: REFB at 0.73 V, and the sense flops of taps
+  8 to 10 were deciding (their `mid1` nodes fell by 0.23 V in the last 2.5 ps step) while
+  `q9` and `q11` rose from 0 V, the 5 LSB step moving the code by five taps;
+- the time step had been cut to 0.625 ps just before and had grown back to 2.5 ps, and the
+  next step failed at every length down to 6e-24 s, so the failure is a Newton solve that
+  never recovers, not a truncation limit;
+- the internal node `x` of several xnorcaps (`xk5`, `xc5b4`, `xc5b2`, `xk3`, `xc5b1`) sat at
+  -0.25 to -0.28 V, pulled below ground on each ring edge, as in the earlier note, though
+  they now carry junctions; no other node was outside the rails by more than 0.08 V.
+
+So the stop falls where a TDC sense core decides on the step's edge, with the bare-diffusion
+nodes of the xnorcaps below ground. Which of the two sends the first Newton iterate away is not
+known: the next run bisects it by giving the xnorcap `x` nodes, then the sense cores' stack
+nodes, a stated capacitance in a copy of the deck.
 
 ## Fix
 
