@@ -27,8 +27,8 @@ quit after the abort held (no second transient). At the last accepted points:
   8 to 10 were deciding (their `mid1` nodes fell by 0.23 V in the last 2.5 ps step) while
   `q9` and `q11` rose from 0 V, the 5 LSB step moving the code by five taps;
 - the time step had been cut to 0.625 ps just before and had grown back to 2.5 ps, and the
-  next step failed at every length down to 6e-24 s, so the failure is a Newton solve that
-  never recovers, not a truncation limit;
+  next step was rejected at every length down to 6e-24 s, with no node named, as in the
+  earlier stops of this class;
 - the internal node `x` of several xnorcaps (`xk5`, `xc5b4`, `xc5b2`, `xk3`, `xc5b1`) sat at
   -0.25 to -0.28 V, pulled below ground on each ring edge, as in the earlier note, though
   they now carry junctions; no other node was outside the rails by more than 0.08 V.
