@@ -25,7 +25,7 @@ quit after the abort held (no second transient). At the last accepted points:
 
 - the stepped REFB edge had just reached the TDC: REFB at 0.73 V, and the sense flops of taps
   8 to 10 were deciding (their `mid1` nodes fell by 0.23 V in the last 2.5 ps step) while
-  `q9` and `q11` rose from 0 V, the 5 LSB step moving the code by five taps;
+  `q9` and `q11` rose from 0 V;
 - the time step had been cut to 0.625 ps just before and had grown back to 2.5 ps, and the
   next step was rejected at every length down to 6e-24 s, with no node named, as in the
   earlier stops of this class;
@@ -33,7 +33,7 @@ quit after the abort held (no second transient). At the last accepted points:
   -0.25 to -0.28 V, pulled below ground on each ring edge, as in the earlier note, though
   they now carry junctions; no other node was outside the rails by more than 0.08 V.
 
-So the stop falls where a TDC sense core decides on the step's edge, with the bare-diffusion
+So the stop falls where a TDC sense core decides on the step's edge, with the diffusion-only
 nodes of the xnorcaps below ground. Which of the two sends the first Newton iterate away is not
 known: the next run bisects it by giving the xnorcap `x` nodes, then the sense cores' stack
 nodes, a stated capacitance in a copy of the deck.
@@ -41,7 +41,8 @@ nodes, a stated capacitance in a copy of the deck.
 ## Fix
 
 None yet. Until the node is mended in the circuit, the five rows that the transistor run
-gives at this corner (`lock` included, because the loop bench that prints it exits on the
-stop) and both model rows stay in `signoff/pending` with the other corners' figures. The deck
+gives at this corner, `lock` (whose settling run had a figure, but the loop bench that prints
+it exits on the stop) and both model rows stay in `signoff/pending` with the other corners'
+figures. The deck
 now quits at the first abort: before, a further `resume` in its control section would have
 started the transient again from zero, at the cost of the whole run again.
