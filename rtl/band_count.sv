@@ -5,6 +5,7 @@
 // whose windows follow each other here without waiting for REFB. Every window's
 // band and count go back to REFB with the command's tag. A count with half set
 // runs 16 cycles and reports twice its sum, so it reads against the same target.
+// A count with wide set counts the code and then the next one up.
 module band_count
   import pll_pkg::*;
 (
@@ -55,6 +56,7 @@ module band_count
   logic [4:0] full;
   logic extra;
   logic halved;
+  logic paired;
   logic last_window;
 
   logic window_end;
@@ -129,6 +131,11 @@ module band_count
             last_window = 1'b0;
             band_next = {band_leg, above[4:0]};
           end
+        OP_COUNT:
+          if (paired) begin
+            last_window = 1'b0;
+            band_next = {band_leg, band_cap + 5'd1};
+          end
         default: ;
       endcase
       band_load = !last_window;
@@ -147,6 +154,7 @@ module band_count
       mask <= '0;
       extra <= 1'b0;
       halved <= 1'b0;
+      paired <= 1'b0;
       position <= '0;
       sum <= '0;
       result_band <= '0;
@@ -166,6 +174,7 @@ module band_count
         mask <= wide ? 5'd16 : 5'd4;
         extra <= 1'b0;
         halved <= half && (op == OP_COUNT);
+        paired <= wide && (op == OP_COUNT);
         position <= '0;
         sum <= '0;
       end else if (window_end) begin
@@ -176,6 +185,7 @@ module band_count
         found <= found_next;
         mask <= mask_next;
         extra <= (running == OP_SEARCH) && (mask_next == 0);
+        paired <= 1'b0;
         position <= '0;
         sum <= '0;
         if (last_window) begin

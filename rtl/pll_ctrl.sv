@@ -78,6 +78,7 @@ module pll_ctrl
   logic status_locked;
   logic status_settled;
   logic status_lost;
+  logic locked_reported;
 
   // datapath
   command_t datapath;
@@ -100,6 +101,7 @@ module pll_ctrl
   logic result_toggle;
   logic done_toggle;
   logic signed [3:0] trim_offset;
+  logic trim_holding;
   logic trim_done;
   logic trim_toggle;
   logic trim_rejected;
@@ -129,6 +131,10 @@ module pll_ctrl
     .rst_n    (rst_n),
     .rst_n_out(ckr_rst_n)
   );
+
+  // The lock detector runs on CKR, so it keeps its flag once en stops the ring.
+  // STATUS reads locked only in LOCKED to avoid reporting lock from OFF or CALFAIL.
+  assign locked_reported = status_locked && (sequence_state == LOCKED);
 
   // registers
   regs registers (
@@ -160,7 +166,7 @@ module pll_ctrl
     .gain           (report.gain),
     .slope          (slope),
     .legratio       (legratio),
-    .locked         (status_locked),
+    .locked         (locked_reported),
     .lol            (lol),
     .cal_fail       (cal_fail),
     .cause          (cause),
@@ -254,7 +260,7 @@ module pll_ctrl
     .rst_n      (ckr_rst_n),
     .load       (load),
     .preset_fine(datapath.fine),
-    .run        (datapath.mode[MODE_RUN]),
+    .run        (datapath.mode[MODE_RUN] && !trim_holding),
     .gear_enable(datapath.mode[MODE_GEAR]),
     .long_gear  (datapath.mode[MODE_LONG]),
     .gain       (gain),
@@ -311,6 +317,7 @@ module pll_ctrl
     .saturated  (saturated),
     .fine_code  (fine_code),
     .offset     (trim_offset),
+    .holding    (trim_holding),
     .done       (trim_done),
     .done_toggle(trim_toggle),
     .rejected   (trim_rejected),

@@ -73,6 +73,7 @@ module regs
   logic [SETTING_BITS-1:0] delivered;
   logic settings_update;
   logic ndiv_seen;
+  logic [4:0] ndiv_last;
   logic clear_seen;
   logic ndiv_toggle_refb;
   logic clear_toggle_refb;
@@ -175,7 +176,13 @@ module regs
       clear_seen <= clear_toggle_refb;
     end
 
-  assign ndiv_written = settings_update && (ndiv_toggle_refb != ndiv_seen);
+  // Two NDIV writes within one transfer toggle twice and cancel, so a new value
+  // counts as a write as well.
+  always_ff @(posedge refb or negedge refb_rst_n)
+    if (!refb_rst_n) ndiv_last <= NDIV_DEFAULT;
+    else if (settings_update) ndiv_last <= ndiv;
+
+  assign ndiv_written = settings_update && ((ndiv_toggle_refb != ndiv_seen) || (ndiv != ndiv_last));
   assign clear = settings_update && (clear_toggle_refb != clear_seen);
 
   // live values back to pclk, sent again as soon as each transfer completes

@@ -72,7 +72,8 @@ module sequencer
     COUNTED,
     DRIFT,
     GAIN,
-    LOADING
+    LOADING,
+    RECOUNT
   } step_t;
 
   localparam logic [MODE_BITS-1:0] IDLE_MODE = '0;
@@ -145,6 +146,8 @@ module sequencer
   logic [4:0] fail_code;
   logic [COUNT_BITS-1:0] pass_count;
   logic [COUNT_BITS-1:0] fail_count;
+  logic [7:0] code_sum;
+  logic [COUNT_BITS+2:0] count_sum;
 
   // working values
   logic [1:0] work_leg;
@@ -157,6 +160,12 @@ module sequencer
   logic [4:0] cap_now;
   logic [7:0] step_share;
   logic [CODE_BITS-1:0] chosen_fine;
+
+  // start-up recount of a tie
+  logic recounted;
+  logic [4:0] tie_code;
+  logic [COUNT_BITS:0] low_sum;
+  logic [COUNT_BITS:0] high_sum;
 
   // divider jobs: three leg ratios, the slope, then the slope's share of a cap step
   logic [4:0] jobs;
@@ -173,6 +182,11 @@ module sequencer
   logic choose_pass;
   logic [4:0] nearest_code;
   logic [COUNT_BITS-1:0] nearest_count;
+  logic tied;
+  logic keep_low;
+  logic [4:0] search_code;
+  logic [COUNT_BITS:0] search_sum;
+  logic upper_by_fit;
   logic pinned_fast;
   logic pinned_slow;
   logic signed [8:0] predicted;
@@ -315,11 +329,17 @@ module sequencer
       fail_code <= '0;
       pass_count <= '0;
       fail_count <= '0;
+      code_sum <= '0;
+      count_sum <= '0;
     end else if (issue && command.op != OP_NONE) begin
       window_index <= '0;
       pass_valid <= 1'b0;
       fail_valid <= 1'b0;
+      code_sum <= '0;
+      count_sum <= '0;
     end else if (result_event) begin
+      code_sum <= code_sum + {3'd0, report.result_band[4:0]};
+      count_sum <= count_sum + {3'd0, report.result_count};
       if (command.op == OP_LEGS) leg_count[report.result_band[6:5]] <= report.result_count;
       if (window_index == 0) first_count <= report.result_count;
       if (window_index == 1) second_count <= report.result_count;
@@ -356,7 +376,9 @@ module sequencer
   // Nearest of the two codes either side of the target. The highest code below
   // the target is the pass, the lowest at or above it the fail.
   always_comb begin
-    if (pass_valid && fail_valid)
+    if (state == RELOCK && tied)
+      choose_pass = !upper_by_fit;
+    else if (pass_valid && fail_valid)
       choose_pass = (TARGET - pass_count) <= (fail_count - TARGET);
     else
       choose_pass = pass_valid;
@@ -364,6 +386,42 @@ module sequencer
     nearest_count = choose_pass ? pass_count : fail_count;
     pinned_fast = !choose_pass && fail_code == 5'd0 && fail_count > TARGET;
     pinned_slow = choose_pass && pass_code == 5'd31;
+  end
+
+  // A count is whole, so two codes whose distances differ by one count at most
+  // can lie either way. The start-up counts both once more and compares the
+  // 64-cycle sums, whose distances to twice the target may fall on either side.
+  always_comb begin
+    logic [COUNT_BITS:0] below;
+    logic [COUNT_BITS:0] above;
+    logic [COUNT_BITS:0] twice;
+    logic [COUNT_BITS:0] low_distance;
+    logic [COUNT_BITS:0] high_distance;
+    below = {1'b0, TARGET - pass_count};
+    above = {1'b0, fail_count - TARGET};
+    tied = pass_valid && fail_valid && fail_code == pass_code + 5'd1
+           && (below + 1'b1 >= above) && (above + 1'b1 >= below);
+    twice = {TARGET, 1'b0};
+    low_distance = (low_sum > twice) ? low_sum - twice : twice - low_sum;
+    high_distance = (high_sum > twice) ? high_sum - twice : twice - high_sum;
+    keep_low = low_distance <= high_distance;
+    search_code = !recounted ? nearest_code : keep_low ? tie_code : tie_code + 5'd1;
+    search_sum = !recounted ? {nearest_count, 1'b0} : keep_low ? low_sum : high_sum;
+  end
+
+  // RELOCK has no time for a recount. Each window of its search, moved to the
+  // target along the slope, gives an estimate of the code at which the count
+  // meets the target, and a tie goes to the code nearer their mean.
+  always_comb begin
+    logic signed [23:0] shortfall;
+    logic signed [23:0] estimate;
+    logic signed [23:0] middle;
+    shortfall = 24'($signed({1'b0, window_index}) * $signed({1'b0, TARGET}))
+                - $signed({12'd0, count_sum});
+    estimate = $signed({9'd0, code_sum, 7'd0}) + shortfall * $signed({16'd0, slope});
+    middle = $signed({9'd0, 8'(window_index * pass_code), 7'd0})
+             + $signed({15'd0, window_index, 6'd0});
+    upper_by_fit = estimate > middle;
   end
 
   // band and fine predictions
@@ -404,7 +462,7 @@ module sequencer
                  - $signed({3'b000, fail_count});
       if (!choose_pass) carry_step = -carry_step;
     end else begin
-      residual = $signed({2'b00, TARGET, 1'b0}) - $signed({2'b00, nearest_count, 1'b0});
+      residual = $signed({2'b00, TARGET, 1'b0}) - $signed({2'b00, search_sum});
       carry_step = '0;
     end
     product = residual * $signed({1'b0, report.carry}) * $signed({1'b0, slope}) + carry_step;
@@ -520,6 +578,10 @@ module sequencer
       gain_leg <= '0;
       chosen_code <= '0;
       chosen_fine <= '0;
+      recounted <= 1'b0;
+      tie_code <= '0;
+      low_sum <= '0;
+      high_sum <= '0;
       cap_gain <= MID_CAP;
       cap_now <= MID_CAP;
       step_share <= 8'd64;
@@ -593,7 +655,9 @@ module sequencer
         n_active <= ndiv;
         step <= ISSUE;
         timer <= '0;
-        if (calibrated && state != START && state != LEGSEL && state != SEARCH) begin
+        // RELOCK scales the gain it finds, so a start-up that has not trimmed yet
+        // starts again rather than relock on the untrimmed GAIN.
+        if (calibrated && !trim_needed && state != START && state != LEGSEL && state != SEARCH) begin
           state <= RELOCK;
           relocking <= 1'b1;
           retry <= 1'b0;
@@ -681,6 +745,7 @@ module sequencer
                 tag <= tag + 1'b1;
                 command <= word(IDLE_MODE, OP_SEARCH, 1'b1, tag + 1'b1, {work_leg, 5'd0},
                                 CODE_BITS'(32), preset_gain);
+                recounted <= 1'b0;
                 step <= WAIT;
               end
               // the slope needs only the first two windows, 8 codes apart
@@ -692,21 +757,40 @@ module sequencer
               DIVIDE:
                 if (jobs[3:0] == 0 && !(job_running && job_index != 3'd4)) step <= CHOOSE;
               CHOOSE:
-                if (pinned_fast || pinned_slow) begin
+                if (!recounted && (pinned_fast || pinned_slow)) begin
                   state <= CALFAIL;
                   step <= ISSUE;
                   cal_fail <= 1'b1;
                   cause <= CAUSE_NO_BAND;
+                end else if (!recounted && tied) begin
+                  issue <= 1'b1;
+                  tag <= tag + 1'b1;
+                  command <= word(IDLE_MODE, OP_COUNT, 1'b1, tag + 1'b1, {work_leg, pass_code},
+                                  CODE_BITS'(32), preset_gain);
+                  command.half <= 1'b0;
+                  tie_code <= pass_code;
+                  low_sum <= {1'b0, pass_count};
+                  high_sum <= {1'b0, fail_count};
+                  step <= RECOUNT;
                 end else begin
                   issue <= 1'b1;
-                  command <= word(LOAD_MODE, OP_NONE, 1'b0, tag, {work_leg, nearest_code},
+                  command <= word(LOAD_MODE, OP_NONE, 1'b0, tag, {work_leg, search_code},
                                   fine_preset, preset_gain);
-                  chosen_code <= nearest_code;
+                  chosen_code <= search_code;
                   calibrated <= 1'b1;
                   n_gain <= n_active;
                   leg_gain <= work_leg;
-                  cap_gain <= nearest_code;
+                  cap_gain <= search_code;
                   step <= LOADING;
+                end
+
+              // the lower code, then the upper, for 32 cycles each
+              RECOUNT:
+                if (op_done) begin
+                  low_sum <= low_sum + {1'b0, first_count};
+                  high_sum <= high_sum + {1'b0, second_count};
+                  recounted <= 1'b1;
+                  step <= CHOOSE;
                 end
               default:
                 if (delivered) begin
@@ -835,6 +919,7 @@ module sequencer
                   issue <= 1'b1;
                   tag <= tag + 1'b1;
                   command.op <= OP_COUNT;
+                  command.wide <= 1'b0;
                   command.half <= 1'b1;
                   command.tag <= tag + 1'b1;
                   command.band <= {work_leg, predicted_code};

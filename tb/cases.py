@@ -1,5 +1,6 @@
 """cocotb tests of pll_ctrl around the plant that tb.run hands over."""
 
+import collections
 import functools
 import json
 import os
@@ -7,17 +8,23 @@ import pathlib
 import traceback
 
 import cocotb
+from cocotb.triggers import Timer
 
-from tb import plantfile
+from tb import instants, plantfile
 from tb.figures import (CHANNELS, HOLD, LOCK_BUDGET, RELOCK_BUDGET, RELOCK_LIMIT, START_LIMIT,
                         loop_response, relock_chain)
-from tb.harness import (ALIGN, AUTO_RELOCK, CAL_START, CALFAIL, CTRL, EN, LEGRATIO0, LOCKED,
-                        MID_CAP, MID_FINE, NDIV, OFF, PARK_LEG, PRESET, RELOCK, RESUME, SLOPE,
-                        STATE, STATE_NAMES, STATUS, Bench)
+from tb.harness import (ALIGN, AUTO_RELOCK, CAL_START, CALFAIL, CTRL, EN, LEGRATIO0, LEGSEL,
+                        LOCKED, MID_CAP, MID_FINE, NDIV, OFF, PARK_LEG, PRESET, RELOCK, RESUME,
+                        SEARCH, SLOPE, START, STATE, STATE_NAMES, STATUS, T_REF, Bench)
 from tb.measure import lock_time
 
 CAUSE_NO_BAND, CAUSE_NO_CKR = 0, 2
 BAD_N = (0, 13, 19, 21, 22, 31)
+
+# seed of write_instants
+WRITES_SEED = "FUNDAX_WRITES_SEED"
+WRITES_SEED_DEFAULT = 1
+WRITES = 64
 
 # a supply or temperature drift of 10 % over 100 us
 DRIFT_CYCLES = 25000
@@ -25,6 +32,11 @@ DRIFT_CYCLES = 25000
 # settled fine code after the search, and trimmed loop gain
 FINE_WINDOW = (16, 48)
 GAIN_TOLERANCE = 0.10
+TRIM_TOLERANCE = 0.05
+
+# The trim cases move the target across a cap step (about 0.75 %) in thirds, so the
+# search lands on either code of a pair.
+TRIM_SHIFTS = (0.0, 0.0025, 0.005)
 BANDWIDTH = (6e6, 10e6)
 PEAKING_DB = 1.5
 
@@ -419,6 +431,171 @@ async def preset_change(dut, results):
         await relock(bench, results, end, f"relock {start} to {end} after preset {mode}")
 
 
+def _writes_seed():
+    text = os.environ.get(WRITES_SEED, str(WRITES_SEED_DEFAULT))
+    try:
+        return int(text)
+    except ValueError:
+        raise ValueError(f"{WRITES_SEED}={text!r} is not a whole number") from None
+
+
+def _ctrl_name(value):
+    bits = [name for name, bit in (("en", EN), ("cal_start", CAL_START), ("resume", RESUME))
+            if value & bit]
+    return "CTRL " + ("|".join(bits) if bits else "0")
+
+
+def _has_locked(states):
+    for state in reversed(states):
+        if state == LOCKED:
+            return True
+        if state in (OFF, START, LEGSEL, SEARCH, CALFAIL):
+            return False
+    return False
+
+
+def _asked(ask):
+    if ask.end == "OFF":
+        text = "OFF"
+    elif ask.end == "CALFAIL":
+        text = f"CALFAIL, no band reaches N = {ask.n}"
+    else:
+        budget = "3" if ask.kind == "start-up" else "1.5"
+        text = f"LOCKED at N = {ask.n} within {budget} us"
+    return text + (" with bad_n" if ask.bad_n else "")
+
+
+# one bus write of write_instants, with the cycle of the record it fell in
+Entry = collections.namedtuple("Entry", "register value state has_locked time cycle")
+
+
+async def _ending(bench, ask, since):
+    """Waits for the end that the writes ask for; returns what is wrong, the lock time and
+    the loop response at the codes in use."""
+    record = bench.record
+    await bench.cycles(16)
+    if ask.end == "OFF":
+        await bench.cycles(40)
+    else:
+        await bench.state_in((LOCKED, CALFAIL), START_LIMIT + RELOCK_LIMIT)
+        await bench.cycles(HOLD)
+    status = await bench.status()
+    state_read = await bench.read(STATE)
+    ndiv = await bench.read(NDIV)
+    wrong, taken, loop = [], None, None
+    if status.bad_n != ask.bad_n:
+        wrong.append("bad_n")
+
+    if ask.end == "OFF":
+        if set(record.states[-40:]) != {OFF} or state_read != OFF:
+            wrong.append("state")
+        if int(bench.dut.en.value) or any(record.ckr[-32:]) or status.locked:
+            wrong.append("ring or STATUS not off")
+    elif ask.end == "CALFAIL":
+        if bench.state != CALFAIL or state_read != CALFAIL or LOCKED in record.states[since.cycle:]:
+            wrong.append("state")
+        if not status.cal_fail or status.cause != CAUSE_NO_BAND or status.locked:
+            wrong.append("STATUS")
+    else:
+        taken = lock_time(record.times[since.cycle:], record.errors[since.cycle:], since.time)
+        budget = LOCK_BUDGET if ask.kind == "start-up" else RELOCK_BUDGET
+        if bench.state != LOCKED or state_read != LOCKED:
+            wrong.append("state")
+        if int(bench.dut.s.value) != ask.n - 14 or ndiv != ask.n:
+            wrong.append("channel")
+        if taken is None or taken > budget:
+            wrong.append("lock time")
+        if not status.locked or status.lol or status.cal_fail:
+            wrong.append("STATUS")
+
+    if bench.state == LOCKED:
+        leg, cap, fine = bench.codes()
+        loop = loop_response(bench.plant.params, ask.n, leg, cap, fine, bench.gain(),
+                             *bench.kpki())
+        if (loop["bandwidth"] is None or not BANDWIDTH[0] <= loop["bandwidth"] <= BANDWIDTH[1]
+                or loop["peaking"] > PEAKING_DB):
+            wrong.append("loop response")
+
+    seen = (f"{STATE_NAMES[bench.state]}, s {int(bench.dut.s.value)}, NDIV {ndiv}, "
+            f"STATE {state_read}, settled {_span(taken)}, {status}")
+    if loop is not None:
+        seen += f", loop gain {loop['loop_gain']:.3f}, " + (
+            "unstable" if loop["bandwidth"] is None
+            else f"{loop['bandwidth'] / 1e6:.2f} MHz, {loop['peaking']:.2f} dB")
+    return wrong, seen, taken, loop
+
+
+async def _write_trial(bench, results, seed, trial, tables):
+    """One trial of write_instants; returns whether it ended as asked and its writes' states."""
+    table = tables["slow" if trial.route == "calfail" else "typical"]
+    top = max(table.frequency(leg, 31, MID_FINE) for leg in range(4))
+    await bench.reset(table=table)
+    log = []
+
+    async def put(register, value):
+        taken, state = await bench.write_now(NDIV if register == "NDIV" else CTRL, value)
+        log.append(Entry(register, value, STATE_NAMES[state], _has_locked(bench.record.states),
+                         taken, len(bench.record)))
+
+    # bring the logic into the trial's state
+    await put("NDIV", trial.start)
+    await put("CTRL", EN | CAL_START)
+    if trial.route == "relock":
+        await bench.state_in((LOCKED, CALFAIL), START_LIMIT)
+        await put("NDIV", trial.relock_to)
+        await bench.state_in((RELOCK,), 16)
+    reached = await bench.state_in((STATE_NAMES.index(trial.state),), START_LIMIT)
+    first = len(log)
+
+    # the trial's own writes
+    await Timer(trial.delay_ps + 1, "ps")
+    for k, write in enumerate(trial.writes):
+        if k:
+            await Timer(write.gap_ps + 1, "ps")
+        await put(write.register, write.value)
+
+    ask = instants.ask([entry[:4] for entry in log], lambda n: n / T_REF <= top)
+    since = log[ask.since] if ask.since is not None else None
+    wrong, seen, taken, loop = await _ending(bench, ask, since)
+    ok = reached and not wrong
+
+    writes = ", ".join(
+        f"{'NDIV ' + str(entry.value) if entry.register == 'NDIV' else _ctrl_name(entry.value)} "
+        f"at {(entry.time - bench.release) * 1e6:.4f} us in {entry.state}" for entry in log[first:])
+    counted = "" if since is None else f" from the write at {(since.time - bench.release) * 1e6:.4f} us"
+    results.check(f"seed {seed} trial {trial.index}: {writes} ends {_asked(ask)}{counted}", ok,
+                  ("" if reached else f"never reached {trial.state}; ")
+                  + (", ".join(wrong) + " wrong; " if wrong else "") + seen)
+    figures = {} if loop is None else {name: loop[name] for name in ("loop_gain", "bandwidth",
+                                                                      "peaking")}
+    results.measure("write_trial", {"trial": trial.index, "route": trial.route,
+                                    "target": trial.state, "reached": reached,
+                                    "writes": [entry[:4] for entry in log[first:]],
+                                    "end": ask.end, "kind": ask.kind, "n": ask.n,
+                                    "settled": taken, "ok": ok, **figures})
+    return ok, [entry.state for entry in log[first:]]
+
+
+@case
+async def write_instants(dut, results):
+    seed = _writes_seed()
+    dut._log.info("write_instants seed %d (%s)", seed, WRITES_SEED)
+    results.measure("seed", seed, variable=WRITES_SEED)
+    params = _plant()
+    table = params.dco
+    top = max(table.frequency(leg, 31, 64) for leg in range(4))
+    tables = {"typical": table, "slow": plantfile.scaled(table, 4.4e9 / top)}
+    bench = results.bench = Bench(dut, params)
+    tally = {}
+    for trial in instants.plan(seed, writes=WRITES):
+        ok, states = await _write_trial(bench, results, seed, trial, tables)
+        for state in states:
+            counts = tally.setdefault(state, {"tried": 0, "as_asked": 0})
+            counts["tried"] += 1
+            counts["as_asked"] += int(ok)
+    results.measure("writes", tally, seed=seed)
+
+
 # the model figures at one corner
 
 @case
@@ -468,6 +645,34 @@ async def model_relock(dut, results):
                                          f"relock {start} to {end} after preset, phase {k}", share)
                     results.measure("relock_time", taken, start=start, end=end, phase=k,
                                     preset=True)
+
+
+@case
+async def model_trim(dut, results):
+    settings = _settings()
+    phases = settings.get("trim_phases", 16)
+    params = _plant()
+    bench = results.bench = Bench(dut, params)
+    for shift in settings.get("trim_shifts", TRIM_SHIFTS):
+        table = plantfile.scaled(params.dco, 1 + shift)
+        for n in CHANNELS:
+            for k in range(phases):
+                label = f"trim at N = {n}, phase {k}/{phases}, ring {shift * 100:+.2f} %"
+                await bench.reset(table=table)
+                bench.shift_at_align(k / phases)
+                await startup(bench, results, n, label, full=False)
+                if bench.state != LOCKED:
+                    continue
+                leg, cap, fine = bench.codes()
+                gain = bench.gain()
+                figures = loop_response(bench.plant.params, n, leg, cap, fine, gain, *bench.kpki())
+                ideal = figures["ideal_gain"]
+                error = gain / ideal - 1
+                results.check(f"{label} reads 1/g within 5 %", abs(error) <= TRIM_TOLERANCE,
+                              f"leg {leg} cap {cap} fine {fine} GAIN {gain} against {ideal:.1f}, "
+                              f"{error * 100:+.1f} %")
+                results.measure("trim", {"n": n, "phase": k, "shift": shift, "leg": leg, "cap": cap,
+                                         "fine": fine, "gain": gain, "ideal": ideal})
 
 
 # the harness's own test

@@ -249,18 +249,34 @@ class Bench:
 
     async def write(self, address, value):
         """One bus write; returns the time of the pclk edge that takes it (s)."""
-        dut = self.dut
-        await FallingEdge(dut.pclk)
+        await FallingEdge(self.dut.pclk)
         self.read_only = False
+        taken, _ = await self._take(address, value)
+        return taken
+
+    async def write_now(self, address, value):
+        """A bus write set up at once and taken at the next pclk edge, whatever the phase.
+
+        Returns the time of that edge (s) and the sequencer state there.
+        """
+        if self.read_only:
+            await Timer(1, "ps")
+            self.read_only = False
+        return await self._take(address, value)
+
+    async def _take(self, address, value):
+        """Drive a write until the next pclk edge takes it; returns that edge's time and state."""
+        dut = self.dut
         dut.address.value = address
         dut.write_data.value = value
         dut.write.value = 1
         await RisingEdge(dut.pclk)
         taken = get_sim_time("ps") * 1e-12
+        state = int(dut.state.value)
         await FallingEdge(dut.pclk)
         dut.write.value = 0
         dut.address.value = STATUS
-        return taken
+        return taken, state
 
     async def read(self, address):
         dut = self.dut

@@ -35,6 +35,7 @@ def main(argv=None):
         print(f"# logic cases did not run: {error}", file=sys.stderr, flush=True)
         return 2
 
+    suite.write_outcomes(records)
     checks, misses = suite.tally(records)
     return status(checks, misses)
 

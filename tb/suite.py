@@ -2,12 +2,12 @@
 
 import pathlib
 
-from . import reset, run
+from . import instants, reset, run
 from .figures import HOLD, RELOCK_LIMIT, START_LIMIT
 from .measure import worst
 
 LOGIC_CASES = ["startups", "relock_pairs", "bad_n", "out_of_band", "stopped_dco", "enable",
-               "loss_of_lock", "drift", "supply_step", "preset_change"]
+               "loss_of_lock", "drift", "supply_step", "preset_change", "write_instants"]
 LOCK_PHASES = 16
 RELOCK_PHASES = 4
 T_REF = 4e-9
@@ -31,6 +31,24 @@ def tally(records):
     return checks, misses
 
 
+def write_outcomes(records):
+    """Prints the seed of write_instants and its writes by the state they fell in."""
+    for record in records:
+        if record.get("measure") == "seed":
+            _note(f"{record['case']}: seed {record['value']} ({record['variable']})")
+        if record.get("measure") != "writes":
+            continue
+        tally = record["value"]
+        tried = sum(counts["tried"] for counts in tally.values())
+        kept = sum(counts["as_asked"] for counts in tally.values())
+        _note(f"{record['case']}: {tried} writes, {kept} in trials that ended as asked")
+        for state in instants.SEQUENCE:
+            if state in tally:
+                counts = tally[state]
+                _note(f"{record['case']}: writes in {state}: {counts['tried']}, "
+                      f"{counts['as_asked']} ended as asked")
+
+
 def logic(params, workdir, report):
     """Reset test, then every case around the plant; prints the logic_ figures."""
     workdir = pathlib.Path(workdir)
@@ -44,6 +62,7 @@ def logic(params, workdir, report):
             value = record["value"]
             shown = "never" if value is None else f"{value * 1e6:.3f} us"
             _note(f"{record['case']}: {record['label']} {shown}")
+    write_outcomes(records)
     _, misses = tally(records)
 
     flagged = [record["value"] for record in records
@@ -53,6 +72,28 @@ def logic(params, workdir, report):
     report("logic_failures", len(misses))
     report("logic_out_of_band_flagged", flagged[0])
     report("logic_reset_unknowns", count)
+
+
+def trim_table(records):
+    """Prints GAIN against the plant's 1/g at each start phase, a line for each channel and ring."""
+    rows = {}
+    for record in records:
+        if record.get("measure") == "trim":
+            value = record["value"]
+            rows.setdefault((value["shift"], value["n"]), []).append(value)
+    if not rows:
+        raise run.BenchError("the trim cases left no reading")
+    worst = None
+    for (shift, n), values in sorted(rows.items()):
+        errors = [value["gain"] / value["ideal"] - 1 for value in values]
+        bands = sorted({(value["leg"], value["cap"]) for value in values})
+        _note(f"trim at N = {n}, ring {shift * 100:+.2f} %: 1/g {values[0]['ideal']:.1f}, GAIN by phase "
+              f"{' '.join(str(value['gain']) for value in values)}, bands {bands}")
+        for value, error in zip(values, errors):
+            if worst is None or abs(error) > abs(worst[0]):
+                worst = (error, n, shift, value["phase"])
+    error, n, shift, phase = worst
+    _note(f"trim: worst {error * 100:+.1f} % at N = {n}, ring {shift * 100:+.2f} %, phase {phase}")
 
 
 def model(params, workdir, report):
@@ -85,6 +126,10 @@ def model(params, workdir, report):
         _note(f"{name}: worst {label}")
         figures[name] = value * 1e6
 
+    trims = run.simulate(params, ["model_trim"], workdir / "trim", {"trim_phases": LOCK_PHASES},
+                         image=image)
+    trim_table(trims)
+
     settings = [r["value"] for r in locks + relocks if r.get("measure") == "setting"]
     unstable = [s["label"] for s in settings if s["bandwidth"] is None]
     stable = [s for s in settings if s["bandwidth"] is not None]
@@ -98,7 +143,7 @@ def model(params, workdir, report):
               f"{setting['loop_gain']:.3f})")
     if unstable:
         _note(f"unstable at the GAIN set: {', '.join(unstable)}")
-    misses = _misses(locks + relocks)
+    misses = _misses(locks + relocks + trims)
     for record in misses:
         _note(f"model miss: {record['check']} ({record['detail']})")
 

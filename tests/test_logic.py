@@ -151,6 +151,11 @@ def test_ndiv_14_and_18_are_accepted_and_passed_on_once(registers):
         assert rows[value]["events"] == 1
 
 
+def test_two_ndiv_writes_in_one_transfer_pass_on_the_last(registers):
+    lines = {line.split()[0]: _fields(line) for line in _run(registers).splitlines() if line}
+    assert lines["pair"] == {"refb": 17, "events": 1}
+
+
 def test_register_defaults_burst_and_read_back(registers):
     lines = {line.split()[0]: _fields(line) for line in _run(registers).splitlines() if line}
     assert lines["defaults"] == {"ndiv": 16, "kp": 17, "ki": 16, "enable": 0}
@@ -267,9 +272,6 @@ def test_drift_while_locked_steps_the_cap_code_and_stays_locked(system):
     assert 8 < after["fine"] < 56
 
 
-# Listed miss (signoff/pending, relock-gain-after-drift): with KI 16 the gain after this relock
-# is 7 % under the plant's, outside the 5 % that this test asks.
-@pytest.mark.xfail(reason="relock gain 7 % low after a drift with KI 16", strict=False)
 def test_channel_change_after_a_supply_rise_while_locked(system):
     # start-up at 0.95 of the plant's speed, 10 % faster while locked, then N = 14 to 18
     rows = _system(system, "+case=drift", "+n=14", "+scale=0.95", "+drift=0.10", "+next=18")

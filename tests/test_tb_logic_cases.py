@@ -6,7 +6,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from tb import logic_cases  # noqa: E402
+from tb import logic_cases, suite  # noqa: E402
 
 
 def test_defaults_take_the_harness_plant():
@@ -42,3 +42,18 @@ def test_a_run_that_cannot_complete_fails(tmp_path, capsys):
     assert logic_cases.main(["bad_n", "--plant", str(tmp_path / "missing.json"),
                              "--workdir", str(tmp_path / "missing")]) == 2
     assert capsys.readouterr().err.count("did not run") == 2
+
+
+def test_write_outcomes_print_the_seed_and_every_state_written(capsys):
+    records = [{"case": "write_instants", "measure": "seed", "value": 5,
+                "variable": "FUNDAX_WRITES_SEED"},
+               {"case": "write_instants", "measure": "writes", "seed": 5,
+                "value": {"RELOCK": {"tried": 3, "as_asked": 2},
+                          "LEGSEL": {"tried": 4, "as_asked": 4}}}]
+    suite.write_outcomes(records)
+    assert capsys.readouterr().out.splitlines() == [
+        "# write_instants: seed 5 (FUNDAX_WRITES_SEED)",
+        "# write_instants: 7 writes, 6 in trials that ended as asked",
+        "# write_instants: writes in LEGSEL: 4, 4 ended as asked",
+        "# write_instants: writes in RELOCK: 3, 2 ended as asked",
+    ]

@@ -64,6 +64,7 @@ module regs_tb;
   endtask
 
   logic [7:0] value;
+  int events_before;
 
   initial begin
     rst_n = 1'b1;
@@ -79,6 +80,14 @@ module regs_tb;
     try_ndiv(8'd14);
     try_ndiv(8'd18);
     try_ndiv(8'd50);
+
+    // two NDIV writes behind a transfer in flight go out in one word
+    events_before = events;
+    bus_write(ADDR_KP, 8'd17);
+    bus_write(ADDR_NDIV, 8'd15);
+    bus_write(ADDR_NDIV, 8'd17);
+    repeat (12) @(posedge refb);
+    $display("pair refb %0d events %0d", ndiv, events - events_before);
 
     // a burst arrives whole
     bus_write(ADDR_BAND, 8'd86);
