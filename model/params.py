@@ -118,11 +118,8 @@ def _figure(figures, key, what):
     return value
 
 
-def plant_params(bands, converter, counts, retime):
-    """Params from dco.bands, tdc.characterise, divider.counts and divider.retime at one corner."""
-    if not isinstance(bands, dict) or "points_hz" not in bands:
-        raise ModelError("DCO figures have no points_hz")
-    table, _ = fit_dco(bands["points_hz"])
+def divider_params(counts, retime):
+    """The plant's divider figures from divider.counts or divider.power_count, and divider.retime."""
     start = _figure(counts, "start_cycles", "divider")
     if start != int(start) or start < 1:
         raise ModelError(f"divider start_cycles {start} is not a whole number of cycles")
@@ -130,4 +127,12 @@ def plant_params(bands, converter, counts, retime):
     ckr_delay = _figure(retime, "ckr_delay_max_ps", "retime") * 1e-12
     if delay < 0 or ckr_delay < 0:
         raise ModelError("divider or retime delay is negative")
-    return Params(table, tdc_from(converter), int(start), delay, ckr_delay)
+    return {"start_cycles": int(start), "div_delay": delay, "ckr_delay": ckr_delay}
+
+
+def plant_params(bands, converter, counts, retime):
+    """Params from dco.bands, tdc.characterise, divider.counts and divider.retime at one corner."""
+    if not isinstance(bands, dict) or "points_hz" not in bands:
+        raise ModelError("DCO figures have no points_hz")
+    table, _ = fit_dco(bands["points_hz"])
+    return Params(table, tdc_from(converter), **divider_params(counts, retime))

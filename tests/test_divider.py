@@ -281,3 +281,13 @@ def test_retime_figures_need_every_flop():
     del waves["v(ckr3)"]
     with pytest.raises(MeasureError):
         divider.retime_figures(waves, VDD / 2, 0.0)
+
+
+def test_division_reads_a_start_several_periods_late():
+    period = 1 / 4.5e9
+    waves, clock = divided(18, period, 25 * PS, 45 * PS, release_edge=12, periods=2)
+    waves["v(sync)"] = VDD - square(waves["time"], [clock[3] - period / 4], [])
+    result = divider.division(waves, 18, VDD / 2)
+    assert result["start_cycles"] == 10
+    assert result["cycles"] == [18, 18]
+    assert result["delay_ps"] == pytest.approx(70, abs=0.1)

@@ -89,3 +89,23 @@ def test_plant_params_refuse_a_missing_or_garbled_figure(which, key, value):
         figures[which][key] = value
     with pytest.raises(ModelError):
         params.plant_params(*figures)
+
+
+def test_divider_params_alone():
+    _, _, counts, retime = _figures()
+    assert params.divider_params(counts, retime) == {
+        "start_cycles": 1, "div_delay": pytest.approx(66.3e-12), "ckr_delay": pytest.approx(41e-12)}
+
+
+@pytest.mark.parametrize("which, key, value", [
+    (0, "start_cycles", 0), (0, "start_cycles", "one"), (0, "delay_ps", -5.0),
+    (1, "ckr_delay_max_ps", None),
+])
+def test_divider_params_refuse_a_missing_or_garbled_figure(which, key, value):
+    figures = list(_figures()[2:])
+    if value is None:
+        del figures[which][key]
+    else:
+        figures[which][key] = value
+    with pytest.raises(ModelError):
+        params.divider_params(*figures)

@@ -13,6 +13,9 @@ F_POWER = 4.5e9
 F_RETIME = 6.0e9    # the DCO's highest frequency at tt
 TSTEP = 1e-12
 SYNC_HOLD = 400e-12
+# The model takes its start-up and DIV delay from the power run, so that run records a
+# third DIV period, and a first edge up to a whole period late still leaves two.
+POWER_PERIODS = 3
 
 
 def s_bits(n):
@@ -139,15 +142,16 @@ def division(waves, n, level):
     }
 
 
-def count(design, workdir, n, f_in, release_phase=0.25):
-    """Division, duty, delay, start-up and power at one N and input frequency."""
+def count(design, workdir, n, f_in, release_phase=0.25, periods=2):
+    """Division, duty, delay, start-up and power at one N and input frequency, with a record of
+    periods DIV periods after the release."""
     workdir = pathlib.Path(workdir)
     period = 1 / f_in
     release = release_time(f_in, release_phase)
     window = release + 0.6e-9
     params = dict(fin=f_in, fref=250e6, tref=100e-12, tsync=release, tstep=TSTEP,
-                  pfrom=window, pto=window + n * period, tstop=release + 0.45e-9 + 2 * n * period,
-                  **s_bits(n))
+                  pfrom=window, pto=window + n * period,
+                  tstop=release + 0.45e-9 + periods * n * period, **s_bits(n))
     figures = ngspice.run("benches/div.sp", workdir, design, params,
                           expected=["div_cycles", "div_duty", "div_delay", "div_power_uw", "rt_power_uw"])
     result = division(measure.read_wrdata(workdir / "div_waves.txt"), n, design.corner.vdd / 2)
@@ -162,11 +166,16 @@ def count(design, workdir, n, f_in, release_phase=0.25):
     return result
 
 
+def power_count(design, workdir):
+    """The run at N = 18 and 4.5 GHz that gives the power and the model's start-up and delay."""
+    return count(design, workdir, 18, F_POWER, periods=POWER_PERIODS)
+
+
 def counts(design, workdir, f_top=F_TOP):
     """Figures for the blocks bench: every N at the top frequency, power at 4.5 GHz and N = 18."""
     workdir = pathlib.Path(workdir)
     top = {n: count(design, workdir / f"n{n}", n, f_top) for n in N_VALUES}
-    power = count(design, workdir / "power", 18, F_POWER)
+    power = power_count(design, workdir / "power")
     duties = [result["duty"] for result in top.values()]
     # A pulse on DIV while it is low reaches the TDC's start line.
     runt = max(result["low_peak_v"] for result in [*top.values(), power]) / design.corner.vdd
