@@ -55,6 +55,11 @@ Cwq q vss {wiremult*cwire}
 Cwqb qb vss {wiremult*cwire}
 Cwmid1 mid1 vss {wiremult*cwire}
 Cwmid2 mid2 vss {wiremult*cwire}
+* The stack nodes carry only their wire and half a shared diffusion. The transistor run at
+* ff_0p735v_m40c stopped on a Newton failure while they fell 0.23 V in one step, so each
+* carries a stated capacitance.
+Cstmid1 mid1 vss 0.24f
+Cstmid2 mid2 vss 0.24f
 .ends tdc_flop
 
 * input splitter
