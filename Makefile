@@ -4,7 +4,7 @@ CORNER ?= tt_0p70v_25c
 WIRES ?= 1x
 export PYTHONPATH := $(CURDIR)/scripts:$(CURDIR)
 
-.PHONY: all setup build loop blocks logic logic-cases test pytest signoff signoff-2x wires-table lock-transistor crossings tuning dco-channels tdc-mismatch clean
+.PHONY: all setup build loop blocks logic logic-cases test pytest signoff signoff-2x wires-table lock-transistor crossings tuning dco-channels divider-model tdc-mismatch clean
 
 all: build
 
@@ -28,7 +28,7 @@ logic: setup
 
 # Some of its cases around the fixed plant of the harness tests, without the block benches
 CASES ?= startups bad_n out_of_band stopped_dco enable loss_of_lock
-logic-cases:
+logic-cases: setup
 	$(PYTHON) -m tb.logic_cases --workdir build/logic-cases $(CASES)
 
 # Tests: unit tests, then the whole sign-off
@@ -66,8 +66,13 @@ crossings: setup
 	$(PYTHON) scripts/fundax/crossings.py
 
 # Whether the DCO's bands reach every channel at one corner (the nominal band ends only)
-dco-channels:
+dco-channels: setup
 	$(PYTHON) scripts/fundax/dcochannels.py --corner $(CORNER)
+
+# The divider bench at one corner, then the model with the RTL from its figures and the
+# corner's saved DCO table and TDC
+divider-model: setup
+	$(PYTHON) scripts/fundax/dividermodel.py --corner $(CORNER)
 
 tuning: setup
 	$(PYTHON) -c "import pathlib; from fundax import dco, ngspice; d = ngspice.Design.standalone('$(CORNER)', 'build/tuning/$(CORNER)'); dco.tuning(d, pathlib.Path('build/tuning/$(CORNER)').resolve())"

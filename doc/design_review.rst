@@ -34,11 +34,8 @@ that carries the fix is not built yet, and the case stands in
      - ``band_count`` and the search in the RTL; the blocks bench runs
        start-ups at N = 14 to 18 from 16 divider start phases around this
        corner's model (``model_lock_us``), and the logic bench checks that
-       each settled fine code lies within 16 to 48. The fine code ends at 49
-       and 50 in two R2-1 start-ups (``logic_bench`` in ``signoff/pending``),
-       and the model's start-ups at N = 14 at ff_0p735v_m40c and some of its
-       relocks at the 125 C corners end at 49 to 52; the model reports them
-       as misses, and no row reads them.
+       each settled fine code lies within 16 to 48. Ties between two cap
+       codes are settled as DR25 describes.
    * - DR2
      - After the search the DIV phase is arbitrary; with a short DIV pulse
        half the start phases slipped cycles, and lock took far longer than
@@ -190,7 +187,10 @@ that carries the fix is not built yet, and the case stands in
        keep its fast sweep within its bound. The same runaway later stopped
        the run at ff_0p735v_m40c on a stack node of the swallow counter's
        next-state gates; capacitors there were tried and taken out again
-       (``doc/failures/loop-ff-cold-divider-stack-nodes.md``).
+       (``doc/failures/loop-ff-cold-divider-stack-nodes.md``). With the run
+       at rest it stopped at ff_0p735v_m40c as the TDC flops decided on the
+       stepped edge, so the flops' NAND stack nodes carry a stated 0.24 fF
+       each (``doc/failures/loop-ff-m40c-step-abort.md``).
      - The loop bench runs the transistor run at every corner and prints its
        CPU time and the deck's transistor count (``transistor_count``,
        ``transistor_correction``, ``lock_frequency``, ``ref_spur``).
@@ -333,12 +333,19 @@ that carries the fix is not built yet, and the case stands in
      - ``model_settling`` and ``model_overshoot`` at every corner.
    * - DR25
      - The search's nearest-of-two compare cannot separate two cap codes
-       whose counts differ by about one count, and the fine code settled at
-       49 to 52.
+       whose counts differ by about one count (one count 0.45 %, a cap step
+       about 0.75 %), and the fine code settled at 49 to 52.
      - medium
-     - Pending: a start-up recount of both codes on a tie, after the trim
-       reads g within 5 % from every start phase and band (DR28).
-     - ``search-tie`` and ``logic_bench`` in ``signoff/pending``.
+     - A start-up tie (adjacent codes, distances within one count) is
+       counted once more, both codes in one paired ``band_count`` command,
+       and the 64-cycle sums choose the code and preset the fine code
+       (start-up budget 632 cycles). RELOCK settles its tie from the mean of
+       its search windows' estimates along the slope
+       (``doc/failures/logic-search-tie.md``).
+     - The logic bench's ``supply_step``, ``relock_pairs`` and ``drift``
+       cases, and the model's ``model_lock`` and ``model_relock`` at every
+       corner, check each settled fine code within 16 to 48 and the lock and
+       relock times.
    * - DR26
      - CI took 81 minutes on 8 cores before the junctions, with the
        doubled-wire table, the flow and two faults still to come.
@@ -368,9 +375,15 @@ that carries the fix is not built yet, and the case stands in
      - A recount of a tie moved the trim's 1/g at N = 14 by 10.7 %, which
        would take the widest bandwidth past 10 MHz.
      - high
-     - Pending: the trim must read g within 5 % of the bench's value from
-       every divider start phase and band.
-     - ``trim-start-phase`` in ``signoff/pending``.
+     - The error was the TDC's quantisation read at the same phases by a
+       repeating limit cycle, not the CKR delay. The trim holds the filter,
+       drives the phase with a relay of ±3 codes turning at ±5 LSB, and fits
+       every unsaturated reading by least squares
+       (``doc/failures/logic-trim-ckr-delay.md``).
+     - ``model_trim`` in the blocks bench at every corner (16 start phases,
+       every channel, the ring moved across a cap step in thirds, GAIN within
+       5 % of the plant's 1/g), the loop-gain check of ``model_lock``, and
+       the logic tests of the trim at 0.4 and 3.2 times the loop gain.
    * - DR29
      - The start at rest cannot be built as written, because FINE is loaded
        only in OFF and a fine code from static codes misses the deck's own
@@ -399,9 +412,11 @@ that carries the fix is not built yet, and the case stands in
      - A model-row fault that reruns the blocks bench at five corners adds
        about 127 CPU-minutes, so CI passes 90 minutes.
      - high
-     - Each fault runs a short command at one corner. The two planted faults
-       do (``make logic-cases CASES=bad_n`` and ``make dco-channels`` at
-       ss_0p665v_125c).
+     - Each fault runs a short command at one corner. The three planted
+       faults do (``make logic-cases CASES=bad_n``, and ``make dco-channels``
+       and ``make divider-model`` at ss_0p665v_125c). The divider hold fault
+       runs the divider's own runs and then the model with the RTL, about 2.5
+       CPU-minutes.
      - The faults' CPU times in the CI log.
    * - DR32
      - The transistor run took 6,242 s of CPU at tt bare and 4,811 s with
@@ -410,12 +425,11 @@ that carries the fix is not built yet, and the case stands in
      - high
      - Built: 8 locked cycles at rest (DR29), ``xtrtol`` 7 in the loop
        deck (DR33), and a deck that quits at its first abort instead of
-       starting the transient again. In the signoff run of commit 55ba135
-       the transistor run took 1,573 to 1,800 s of CPU (467 to 572 s before
-       ALIGN's release) at the four corners that ran through; the run at
-       ff_0p735v_m40c stopped at 133.4 ns and is listed in
-       ``signoff/pending``. The register writes before the ring starts
-       were not cut further.
+       starting the transient again. In the signoff run of commit a4043a2
+       the transistor run took 1,924 to 2,613 s of CPU (526 to 700 s before
+       ALIGN's release) at all five corners, on a machine shared with other
+       runs. The register writes before the ring starts were not cut
+       further.
      - The loop bench's CPU time by part in the CI log.
    * - DR33
      - ngspice runs any deck with an XSPICE device at trtol 1 and ignores

@@ -29,8 +29,9 @@ reference cycle.
 ## Results
 
 The figures below are at the typical corner `tt_0p70v_25c` unless the row says otherwise,
-from the signoff run of commit 55ba135 (`.ci/run` in a fresh clone with an empty HOME), from
-the bench named beside each. "Schematic" means transistors in ngspice on the ASAP7 BSIM-CMG
+from the signoff run of commit a4043a2 (`.ci/run` in a fresh clone with an empty HOME), from
+the bench named beside each, except the model and logic rows, which changed with the gain trim
+after that run and are given from the runs named below the table. "Schematic" means transistors in ngspice on the ASAP7 BSIM-CMG
 models, with junction areas on every device; "model" means the edge-by-edge loop model in
 `model/` driven around the RTL, fitted to the block benches of the same run; "estimated"
 marks noise taken from impulse sensitivity and `.noise`, because ngspice's devices are silent
@@ -51,12 +52,12 @@ listed in `signoff/pending`, which CI prints.
 | lock_frequency | 3.996 to 4.004 GHz | 4.00017 GHz | schematic, transistor run, 8 locked cycles at rest |
 | ref_spur | at most -33 dBc, stretch -35 | -75.2 dBc | schematic, transistor run |
 | model_settling, model_overshoot | at most 20 % | not compared at tt, not met: the response is past its peak but not back in its band at the end of the record | model against the transistor run's 5 LSB step |
-| bandwidth_low, bandwidth_high | 6 to 10 MHz | 7.593 to 8.691 MHz | model, after trim, 5 start-ups and 20 channel changes |
-| peaking | at most 1.5 dB | 1.388 dB | model, as above |
-| lock_time | at most 3 us | 2.250 us | model with the RTL, 5 channels, 16 start phases each |
-| relock_time | at most 1.5 us | 1.258 us | model with the RTL, 20 ordered pairs, 4 start phases each |
+| bandwidth_low, bandwidth_high | 6 to 10 MHz | 7.83 to 8.46 MHz | model, after trim, 5 start-ups and 20 channel changes |
+| peaking | at most 1.5 dB | 1.36 dB | model, as above |
+| lock_time | at most 3 us | 2.59 us | model with the RTL, 5 channels, 16 start phases each |
+| relock_time | at most 1.5 us | 1.31 us | model with the RTL, 20 ordered pairs, 4 start phases each |
 | jitter (held at ss_0p665v_125c and ss_0p665v_m40c) | at most 5 ps rms, stretch 3.5 | 1.469 and 1.271 ps | model, 10 kHz to 100 MHz at 4.5 GHz; DCO and buffer noise estimated from ISF and .noise (blocks bench) |
-| logic_bench | 0 failures | 3, not met | logic bench, cocotb around the typical model |
+| logic_bench | 0 failures | 0 of 530 checks | logic bench, cocotb around the typical model (`make logic` on commit 8f0b686) |
 | logic_out_of_band | 1 | 1 | logic bench |
 | logic_reset | 0 | 0 | Icarus reset test, in the logic bench |
 | flow rows | | pending | the logic has not been through the OpenROAD flow |
@@ -72,22 +73,29 @@ junctions in"). The TDC's and divider's stand-in node capacitors are gone, becau
 junctions carry those nodes.
 
 Over the five corners the same run met the range (2.489 to 3.217 GHz at the bottom, 4.919 to
-6.679 GHz at the top), the overlap (26.6 % or more), the bandwidth (7.48 to 9.55 MHz), the
-peaking (1.40 dB at most), the lock time (2.25 to 2.49 us) and the relock time (1.21 to
-1.35 us). The transistor run now starts at rest: its fine preset is taken from the DCO bench
-at the loop deck's own 5 ps step and trtol 7, and the phase step waits until 8 comparisons in
-a row have read within +-1 LSB (`doc/failures/loop-preset-drift.md`). At tt, both slow
-corners and ff_0p735v_125c it stepped after the shortest hold of 8 comparisons, with a locked
-TDC error of 0 LSB (1 LSB at ff_0p735v_125c), and met the divider's count, the correction's
-sign, the output frequency (3.99955 to 4.00046 GHz) and the reference spur (-67.8 to
--75.2 dBc). At ff_0p735v_m40c the transistor run stopped with "timestep too small" at
-133.4 ns, just after the step, so that corner has no transistor figures
+6.679 GHz at the top) and the overlap (26.6 % or more). The transistor run starts at rest: its
+fine preset is taken from the DCO bench at the loop deck's own 5 ps step and trtol 7, and the
+phase step waits until 8 comparisons in a row have read within +-1 LSB
+(`doc/failures/loop-preset-drift.md`). At every corner it stepped after the shortest hold of
+8 comparisons, with a locked TDC error of 0 LSB (1 LSB at ff_0p735v_125c), and met the
+divider's count, the correction's sign, the output frequency (3.99955 to 4.00046 GHz) and the
+reference spur (-57.6 to -75.2 dBc). At ff_0p735v_m40c it had stopped with "timestep too
+small" just after the step; the TDC flops' NAND stack nodes now carry a stated 0.24 fF each
 (`doc/failures/loop-ff-m40c-step-abort.md`). The model is compared with the step's response
-at both slow corners: settling 5.2 and 10.9 % apart, overshoot 127 % apart at ss_0p665v_125c
-(17.0 % against 7.5 %, both under one TDC LSB of the step) and 14.3 % at ss_0p665v_m40c. At
-tt and ff_0p735v_125c the response sits at -1 to -2 LSB at the end of the 32-cycle record, so
-neither model row is compared there (`doc/failures/loop-step-overshoot.md`). The logic
-bench's three misses are fine codes of 50 and 51 after relocks that tie between two cap codes.
+at three corners: settling 5.2, 10.9 and 4.8 % apart and overshoot 127, 14.3 and 27.0 % apart
+at ss_0p665v_125c, ss_0p665v_m40c and ff_0p735v_m40c, each overshoot under one TDC LSB of the
+step. At tt and ff_0p735v_125c the response sits at -1 to -2 LSB at the end of the 32-cycle
+record, so neither model row is compared there (`doc/failures/loop-step-overshoot.md`).
+
+The gain trim now holds the loop filter and fits every unsaturated reading against the
+applied codes, so it reads g within 4.1 % of the plant's 1/g from every start phase and band,
+and a start-up recounts a tie between two cap codes (`doc/failures/logic-trim-ckr-delay.md`,
+`doc/failures/logic-search-tie.md`). Around the five plants saved by the signoff run of commit
+55ba135, the model part of the blocks bench on commit 16cd174 gave lock times of 2.59 to
+2.81 us, relock times of 1.22 to 1.33 us, bandwidths of 7.79 to 9.18 MHz and peaking of
+1.37 dB at most (`doc/logic_bench.md`). `make logic` on commit 8f0b686 gave no miss in 530
+checks, among them 81 register writes at seeded instants across every sequencer state, each
+trial ending as its writes ask.
 
 With every local wire's capacitance doubled, the ring hardly moved and the divider and TDC
 slowed by about a quarter in the doubled-wire run of commit 4ff4e79, before the junctions
@@ -119,16 +127,15 @@ them).
 | `make loop` | the main job: builds the logic for ngspice and runs the closed loop at tt, the settling run beside the transistor run (about half an hour of CPU for the transistor run), then the model's replay of its phase step, printing their figures |
 | `make test` | the tests: lint of the logic, the unit tests, then `signoff run signoff/fundax.toml` on every corner, each bench's CPU time and the pending list |
 
-`make test` took 60 minutes on 8 cores in the run above (about 400 CPU-minutes), against an
-aim of 30, a budget of 100 and a limit of 120. The loop benches set its length. Each took 42
-to 49 CPU-minutes a corner (preset and fit 5 to 7, settling run 11 to 13, transistor run 26 to
-30, of which 8 to 10 before ALIGN's release), against budgets of 60 and 45. The transistor
-run at ff_0p735v_m40c stopped at 133.4 ns, so a run through there would add the rest of it
-(about 19 CPU-minutes after the release at the other corners). The blocks bench takes 23
-CPU-minutes at the fast corners, 36 to 38 at the slow corners, where the DCO and buffer noise
-for the jitter row are estimated, and 42 at tt, where the chain and the TDC threshold-offset
-run are held, against a budget of 20. The logic bench takes 16 CPU-minutes, and the two
-faults about 2 minutes.
+`make test` took 89 minutes on 8 cores in the run above, on a machine shared with other runs
+(about 500 CPU-minutes), against an aim of 30, a budget of 100 and a limit of 120. The loop
+benches set its length. Each took 53 to 69 CPU-minutes a corner (preset and fit 6.5 to 7.5,
+settling run 15 to 17.5, transistor run 32 to 44, of which 9 to 12 before ALIGN's release),
+against budgets of 60 and 45, so the loop bench at ff_0p735v_m40c (69) is over its budget. The blocks bench took 23 to 24
+CPU-minutes at the fast corners, 42 to 43 at the slow corners, where the DCO and buffer noise
+for the jitter row are estimated, and 49 at tt, where the chain and the TDC threshold-offset
+run are held, against a budget of 20. The logic bench took 25 CPU-minutes, and the three
+faults 5.5 minutes of wall time together.
 
 Other targets: `make blocks` and `make logic` (the block benches with the model, and the
 logic bench, at one corner, `CORNER=...`), `make logic-cases` (named logic bench cases around
@@ -136,7 +143,9 @@ a fixed plant, `CASES=...`), `make signoff-2x` (every row with doubled wire
 loads), `make lock-transistor` (the whole loop on transistors from a phase error to lock,
 about two hours of CPU), `make crossings` (each block's shortest bench at the crossings),
 `make tuning` (the DCO tuning table), `make dco-channels` (whether the DCO's bands reach every
-channel at one corner) and `make tdc-mismatch`. Runs go to `build/`, which is
+channel at one corner), `make divider-model` (the divider bench at one corner, then the model
+with the RTL from its figures and that corner's saved DCO table and TDC, judged on the model
+rows) and `make tdc-mismatch`. Runs go to `build/`, which is
 never committed.
 
 ## Repository

@@ -100,10 +100,12 @@ The loop at 4.0 GHz, from the loop bench of the same run at tt:
 | the same step in the model | not compared at tt, because the run's response had not come back into its band by the end of the record | model, started from the run's own DIV phase, codes and locked frequency |
 
 The transistor run starts at rest: the step waits until 8 comparisons in a row have read
-within +-1 LSB, up to 24 (`doc/failures/loop-preset-drift.md`). At both slow corners the
-model's settling is 5.2 and 10.9 % from the run's and its overshoot 127 and 14.3 %
-(`doc/figures.md`). At ff_0p735v_m40c the transistor run stopped with "timestep too small"
-just after the step (`doc/failures/loop-ff-m40c-step-abort.md`).
+within +-1 LSB, up to 24 (`doc/failures/loop-preset-drift.md`). In the signoff run of commit
+a4043a2 it stepped after 8 comparisons at every corner, with a locked error of 0 LSB (1 LSB at
+ff_0p735v_125c). At ss_0p665v_125c, ss_0p665v_m40c and ff_0p735v_m40c the model's settling is
+5.2, 10.9 and 4.8 % from the run's and its overshoot 127, 14.3 and 27.0 % (`doc/figures.md`).
+The run at ff_0p735v_m40c goes through since the TDC flops' stack nodes carry a stated
+capacitance (`doc/failures/loop-ff-m40c-step-abort.md`).
 
 Absolute frequencies from transistor runs depend on the time step. Halving the DCO bench's
 5 ps maximum step (trtol 7) near 4 GHz raised the ring by 6.3 to 8.3 fine codes over the five
@@ -205,6 +207,5 @@ row at every corner on the mended design, is not made yet.
 ## Not yet characterised
 
 Every row that is open, with its reason, is in `signoff/pending`. The main gaps are the
-transistor run's fine preset, which now drifts at tt and the slow corners, the search's
-tie-break that leaves some fine codes at 49 to 52, the doubled-wire run, the logic's flow and
+model's overshoot against the transistor run's step, the doubled-wire run, the logic's flow and
 area.

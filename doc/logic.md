@@ -34,7 +34,9 @@ cap 16, fine 32 with the divider running, and waits until the datapath has taken
 which also shows that CKR is alive. LEGSEL counts the four legs at cap 16 for one window each.
 We pick the leg whose count is nearest the target and keep the ratios between neighbouring
 legs. SEARCH runs a 5-bit binary search of the cap code in that leg, then takes the nearer of
-the two codes either side of the target. The count's residual presets the fine code through
+the two codes either side of the target. When the two are adjacent and their distances from
+the target differ by one count at most, both are counted once more for 32 cycles each, and
+the 64-cycle sums choose the code and give the residual. The count's residual presets the fine code through
 the carry and the slope. ALIGN holds presc23 and swallow by sync for two cycles and releases
 them on a REFB edge. The first DIV edge then comes about 270 ps late (one DCO period and the
 divider's delay), which the loop pulls in with the TDC saturated. The gear doubles KP and
@@ -42,7 +44,7 @@ quadruples KI for the first 32 cycles of the run, and a start-up keeps it until 
 comparisons have come inside the TDC's range as well. A pull-in that stays saturated for most
 of the 32 cycles then still has the gear for its overshoot, which would otherwise saturate the
 TDC the other way and be slewed back at the normal gains. ACQUIRE runs the filter until the error has stayed within
-±1 LSB for 8 cycles. TRIM measures 1/g in closed loop and loads it as the gain. ACQUIRE then
+±1 LSB for 8 cycles. TRIM holds the filter, measures 1/g and loads it as the gain. ACQUIRE then
 runs the 64-cycle lock window without the gear, and LOCKED arms loss of lock and the cap steps.
 
 A window counts PCLK periods. Swallow's cnt reads as 7 × cnt[4:3] + cnt[2:0], a count modulo
@@ -59,12 +61,17 @@ and 1.9 MHz fine LSB. For example, a residual of 2 counts below the target with 
 0.57 codes a count (SLOPE 73) and a carry of 18 presets the fine code to 32 + 2 × 0.57 × 18,
 which is 53.
 
-The gain trim adds a square wave of ±3 fine codes, 8 cycles each way, to the fine code for 64
-cycles while the loop runs. It correlates the change of the error from cycle to cycle with the
-code that was applied, which includes the loop's own moves, and skips the cycle in which the
-square wave turns, because the CKR delay mixes two codes there. GAIN is twice the applied
-code sum in eighths over the error sum. The trim is rejected when fewer than 40 samples are
-unsaturated, or when either sum is not positive.
+The gain trim holds the filter's level and adds ±3 fine codes to the fine code for 64
+cycles. The sign turns when the error reaches ±5 LSB, so the phase sweeps most of the TDC's
+range whatever g is, and each sweep reads the TDC at new phases. Every unsaturated error is
+fitted by least squares to an offset, a drift (the held code is not exactly the lock code) and
+g times the sum of the code changes that reached the DCO before it. The trim keeps nine
+running sums, and one multiplier forms the fit's two terms in 15 cycles after the last
+reading, while the filter runs again. GAIN is 16 times their ratio. The trim is rejected when
+fewer than 40 readings are unsaturated, when the sum of code changes passes ±255, or when the
+fit is not positive. A fit of the readings, rather than of their changes, is needed because a
+repeating pattern reads the TDC at the same few phases, and its quantisation then moved 1/g by
+up to 11 % with the start phase (failure note "Gain trim moved with the start phase").
 
 In LOCKED, when the fine code stays within 8 codes of an end for 16 cycles, the cap code steps
 by one the same way (up when the fine code is near 64) and the filter's level moves back by the
@@ -103,6 +110,10 @@ the frequency (the slope's 224th part, about 0.8 %), so a trim made before a sup
 temperature change still gives the right gain after it. ALIGN and ACQUIRE with the gear
 follow, without a trim.
 
+A relock whose two nearest codes tie as above has no time for a recount. Each window of its
+search, moved to the target along the slope, estimates the code at which the count meets the
+target, and the tie goes to the code nearer the mean of those estimates.
+
 The fine preset of a relock takes both neighbours of the nearest-of-two compare when they are
 adjacent codes. Each count gives its own estimate of the residual, one carry apart, and the
 mean halves the error of a whole count, which is about 10 fine codes. A fine preset that low
@@ -114,7 +125,9 @@ keeps the 32-cycle gear and the single-count preset, because the trim read 1/g u
 when it began straight after the longer gear.
 
 An NDIV write during START, LEGSEL or SEARCH of a start-up restarts the start-up with the new
-N, since the slope and ratios are not known yet.
+N, since the slope and ratios are not known yet. So does one later in a start-up that has not
+finished its trim, because RELOCK scales the gain that it finds, and before the trim that is
+GAIN's reset value (a relock from there settled 20 % low with 1.53 dB of peaking).
 
 ### Failures
 
@@ -147,17 +160,19 @@ acquisition cycles are its own and not the product's.
 | leg select, four windows | 128 | 144 | | | |
 | count of the code in use, and of a new leg | | | 32 | | |
 | cap search and nearest-of-two compare | 192 | 188 | 96 | | |
+| recount of a tie, start-up only | 64 | 80 | | | |
 | align | 4 | 2 | 4 | | |
-| acquire with the gear | 100 | 26 | 100 | | |
-| gain trim | 64 | 86 | 0 | | |
+| acquire with the gear | 100 | 34 | 100 | | |
+| gain trim | 64 | 104 | 0 | | |
 | lock window | 64 | 70 | 64 | | |
-| total | 568 | 538 | 296 | 290 | 286 |
+| total | 632 | 643 | 296 | 278 | 286 |
 
 The relock columns give totals only. The change from 16 to 17 moves leg in this testbench,
 whose legs are 10 % apart, because its prediction lands above code 28. A window takes 33 CKR cycles, since a count change is read
 one cycle after it happens, and every REFB round trip through the crossings costs about six
-cycles. The trim adds 3 cycles of pipeline and
-9 of division to its 64. In the same testbench every start-up from N = 14 to 18 took 528 to
+cycles. The trim adds 2 readings, 15 cycles of fit and 9 of division to its 64. In the same
+testbench every start-up from N = 14 to 18 took 543 to 648 cycles, 643 to 648 where the search
+tied, with GAIN within 1 % of the plant's 1/g. Before the recount and the present trim they took 528 to
 563 cycles and the 20 ordered channel changes took 247 to 348 cycles, with the scaled gain
 1 % to 6 % below the plant's own 1/g. After the plant had drifted 10 % faster while locked, a
 change from 14 to 18 took 270 cycles, but one from 18 to 14 moved two legs with a count after
@@ -188,7 +203,9 @@ needs no strobe, and a read has no side effect. Fields not listed read as 0.
 | 0xC | STATE | 3:0 sequencer state, as in `pll_pkg` | 0 | read |
 
 A write of NDIV outside 14 to 18, or with bits 7:5 set, sets STATUS.bad_n and changes nothing.
-An accepted one clears bad_n. FINE above 64 is held at 64. The sequencer reads cal_start,
+An accepted one clears bad_n. Accepted writes that reach REFB in one word, as writes a few pclk
+cycles apart can, count as one write of the last value. STATUS.locked reads 1 only in LOCKED,
+because lock_detect runs on CKR and keeps its flag once en has stopped the ring. FINE above 64 is held at 64. The sequencer reads cal_start,
 preset and resume only in OFF and auto_relock when lock is lost, and clearing en stops
 everything at once. KP and KI reach the datapath with the next state
 change. The values read back through BAND, FINE, GAIN, SLOPE, LEGRATIO, STATUS and STATE reach

@@ -61,6 +61,7 @@ checked as follows:
 | drift | locked at 16, the ring drifts 10 % faster over 100 us, then changes 16 to 18 and 18 to 14 | LOCKED and lol low throughout the drift, the cap code steps down, and both changes meet the relock checks |
 | supply_step | a start-up on the typical table 10 % slow, then the table 10 % faster and a channel change, for all 20 ordered pairs (second review case R2-1) | the relock checks on the faster table |
 | preset_change | a calibration at 14, then preset acquire at 14 with BAND, FINE, GAIN, SLOPE and LEGRATIO loaded and a change to 18; the same at 18 with preset resume and a change to 14 (R2-2) | SLOPE and LEGRATIO read back as loaded, and the relock checks |
+| write_instants | seeded NDIV and CTRL writes at drawn instants in every state from LEGSEL to CALFAIL, at least 64 in all (below) | each trial ends as its writes ask, with STATUS saying so |
 
 A start-up that only repeats one checked elsewhere (the calibrations, and the four start-ups
 of supply_step after the first at each N) is checked only to end in LOCKED, so a failure is
@@ -71,8 +72,78 @@ runs the named cases around the plant that the harness tests use (`tests/cases/t
 4.0 GHz at leg 1 near cap 23). It prints every failed check and the count, and it fails when a
 check failed, when no check ran, or when the run did not finish. Without CASES it runs
 startups, bad_n, out_of_band, stopped_dco, enable and loss_of_lock, which take about 6 s of
-CPU. We leave supply_step out of that list because three of its relocks settle with the fine
-code at 49 on this plant.
+CPU. The other cases can be named too, and `--plant` runs them around another plant file, such
+as one saved by a blocks bench.
+
+## Writes at any instant
+
+Software writes NDIV and CTRL whenever it runs, so write_instants makes those writes at
+instants drawn from a seeded generator (`tb/instants.py`) rather than at the tidy points of
+the other cases. The seed is read from `FUNDAX_WRITES_SEED` and is 1 when that is unset, and
+the bench prints it. The case is a list of trials, each from reset. A trial brings the logic
+into one state by a start-up at a drawn N (and a channel change for RELOCK, and for ALIGN,
+ACQUIRE and LOCKED half the time). CALFAIL is reached by a start-up at N = 18 on the typical
+table scaled so that its fastest code is 4.4 GHz. The trial then makes one to four writes,
+the first at a drawn delay into the state and the rest after gaps that are either zero (the
+next pclk edge), up to 400 ns, or 0.4 to 4 us. Each write is NDIV, with a value from 14 to 18
+or out of band (up to 255), or CTRL with one of en, cal_start and resume toggled. The states
+are taken in shuffled rounds until at least 64 writes are planned, so every state gets
+writes. With seed 1 that is 32 trials and 81 writes.
+
+The writes merge in the crossing to REFB by design, so a CTRL write that turns the logic on or
+off is followed by the next CTRL write no sooner than 80 ns (twice the round trip). Otherwise
+a short en pulse could be missed or seen, and the trial would ask for nothing definite.
+
+What the writes ask for is worked out from the writes since reset and the state at each
+write's instant, as follows.
+
+- With en low at the end, the logic must be OFF with the ring stopped, STATE reading OFF and
+  STATUS reading no lock.
+- With en high, the logic runs if it was running, or from OFF once cal_start is high too,
+  and it then must end in LOCKED at the last accepted N, with s and NDIV at that N, STATUS reading locked with
+  no lol or cal_fail, and a loop of 6 to 10 MHz with at most 1.5 dB of peaking.
+- The lock must come within 3 us of the write that started the last start-up, or within
+  1.5 us of the NDIV write that started the last relock. A change written before the logic
+  first locked counts as a start-up, because there was no channel to change from.
+- cal_start and resume change nothing while the logic runs, and resume needs preset, which
+  these writes never set.
+- A run at N = 18 on the slow table must end in CALFAIL with cause 0 and never lock. CALFAIL
+  holds until en falls, so NDIV written there only sets the channel of the next start.
+- STATUS.bad_n must be set exactly when the last NDIV write was out of band, and the channel
+  is then the last accepted one.
+
+Every trial is one check, so a trial that fails is listed as a miss with the seed, the trial
+number, every write with its instant (from reset release) and state, and what it asked for.
+The bench prints the number of writes tried in each state, counted by the state at the write's
+pclk edge, and how many of them were in trials that ended as asked.
+
+Around the harness plant (`make logic-cases CASES=write_instants`) the default seed gave the
+following. The case took 17.6 s of wall time and 17.8 s of CPU.
+
+| state at the write | writes | in trials that ended as asked |
+|---|---|---|
+| OFF | 7 | 7 |
+| LEGSEL | 12 | 12 |
+| SEARCH | 8 | 8 |
+| ALIGN | 4 | 4 |
+| ACQUIRE | 6 | 6 |
+| TRIM | 6 | 6 |
+| LOCKED | 19 | 19 |
+| RELOCK | 10 | 10 |
+| CALFAIL | 9 | 9 |
+
+Twelve trials ended in a start-up, eight in a relock, ten in OFF and two in CALFAIL.
+`make logic`, around the tt plant that it fits, gave the same writes by state, all in trials
+that ended as asked. With the start-up's recount of a tie and RELOCK's tie-break, `make
+logic` on commit 8f0b686 gave 530 checks and no miss (1,488 s of CPU). On the
+logic as it was before this case, the same seed missed six trials (4, 7, 13, 15, 16 and 22)
+and seed 8 a seventh (trial 22). They came from three faults in the logic, each mended since
+and described in its failure note: STATUS read locked after en had stopped the ring, two NDIV
+writes in one transfer left the old channel running, and a channel change before the trim
+relocked on the untrimmed gain with 1.53 dB of peaking. Seeds 2 to 21 then ended every trial
+as asked. The state spans of the generator are set from the harness plant, so around another
+corner's plant a first write can fall into the next state. It is counted under the state it
+fell in.
 
 ## Lock time
 
@@ -99,7 +170,8 @@ the cap code's reset, and expects the five cap bits and BAND's five read-back bi
 `python3 scripts/fundax/benches.py logic` runs the DCO, TDC, divider and retiming benches at
 the corner (tt outside signoff), fits the plant through `model.params`, runs the reset test
 and then every case, and prints the following. Each relock time and each failed check is
-printed as a comment line above them.
+printed as a comment line above them, and so are the seed of write_instants and its writes
+by state.
 
 | figure | meaning |
 |---|---|
@@ -108,7 +180,7 @@ printed as a comment line above them.
 | logic_reset_unknowns | output bits still X or Z after reset, plus RTL lines that preset a register |
 
 The blocks bench runs the same harness around its own corner's plant after the block
-figures, in two `vvp` runs, and prints the following.
+figures, in three `vvp` runs, and prints the following.
 
 | figure | meaning |
 |---|---|
@@ -118,47 +190,48 @@ figures, in two `vvp` runs, and prints the following.
 | model_peaking_db | most peaking over the same settings; 99 when one is unstable |
 | model_settings | number of locked settings read |
 
+The third run, `model_trim`, checks the gain trim on its own. It starts up at N = 14 to 18 from
+16 divider start phases, with the ring as fitted and 0.25 and 0.5 % faster, which moves the
+target across a cap step in thirds so that a search lands on either code of a pair. Each
+start-up that locks must leave GAIN within 5 % of the plant's 1/g at the codes in use. The
+bench prints one comment line for each channel and ring with GAIN at every start phase, the
+plant's 1/g and the bands the searches chose, then the worst error, and every miss of these
+checks among the model misses.
+
 A case that never settles counts as the length of its record (1,080 cycles for a start-up,
 1,530 for a relock), which is below its real time but already fails the row. The comment lines
 name the worst case of each figure and every check that failed.
 
 ## Results at tt
 
-These figures come from the signoff run of commit 5b872da. Its plant's DCO table came within
-0.083 % of the band sweep, with start_cycles 1, a DIV delay of 66.3 ps, a CKR delay of
-37.9 ps and a TDC LSB of 6.93 ps.
+These figures come from `make logic` on commit 8f0b686. Its plant's DCO table came within
+0.141 % of the band sweep, with start_cycles 1, a DIV delay of 96.8 ps, a CKR delay of
+47.8 ps and a TDC LSB of 6.93 ps.
 
 | figure | value | limit |
 |---|---|---|
-| logic_failures | 2 of 498 checks | 0 |
+| logic_failures | 0 of 530 checks | 0 |
 | logic_out_of_band_flagged | 1 | 1 |
 | logic_reset_unknowns | 0 | 0 |
 
 Every start-up and every relock ended in LOCKED within its budget, with lol low wherever it
-had to be. The two misses stay in the bench.
-
-| case | miss | value |
-|---|---|---|
-| supply_step | fine code within 16 to 48 after the start-up at N = 14 on the slow ring | 49 |
-| supply_step | fine code within 16 to 48 after the start-up at N = 16 on the slow ring | 50 |
-
-Both come from the search's tie-break, as the failure note "The nearest-of-two compare breaks
-a tie toward the farther code" explains. The bench took 1,098 s of CPU on one thread, nearly
-all of it in the block benches that fit the plant.
+had to be, and every fine code after a search lay within 16 to 48. The bench took 1,488 s of
+CPU on one thread, nearly all of it in the block benches that fit the plant.
 
 ## Model figures at every corner
 
-From the blocks bench of the same run:
+From the model part of the blocks bench (`model_lock`, `model_relock` and `model_trim`) on
+commit 16cd174, run around the five plants that the signoff run of commit 55ba135 saved
+(`tests/cases/plants`):
 
-| corner | model_lock_us | model_relock_us | model_bw_min_mhz | model_bw_max_mhz | model_peaking_db |
+| corner | model_lock_us | model_relock_us | bandwidth (MHz) | model_peaking_db | worst trim error |
 |---|---|---|---|---|---|
-| tt 0.70 V 25 C | 2.26 | 1.22 | 7.79 | 9.11 | 1.37 |
-| ss 0.665 V 125 C | 2.42 | 1.21 | 7.83 | 8.98 | 1.36 |
-| ss 0.665 V -40 C | 2.38 | 1.30 | 7.62 | 9.40 | 1.39 |
-| ff 0.735 V -40 C | 2.39 | 1.36 | 7.77 | 9.27 | 1.37 |
-| ff 0.735 V 125 C | 2.34 | 1.23 | 7.59 | 9.25 | 1.39 |
+| tt 0.70 V 25 C | 2.59 | 1.31 | 7.83 to 8.46 | 1.36 | 3.9 % |
+| ss 0.665 V 125 C | 2.81 | 1.22 | 7.90 to 8.52 | 1.35 | 2.6 % |
+| ss 0.665 V -40 C | 2.59 | 1.25 | 8.07 to 9.18 | 1.33 | 2.6 % |
+| ff 0.735 V -40 C | 2.63 | 1.33 | 7.94 to 8.61 | 1.35 | 3.9 % |
+| ff 0.735 V 125 C | 2.60 | 1.22 | 7.79 to 8.83 | 1.37 | 4.1 % |
 
-Every row meets the specification at every corner. The model still reports fine codes of 49
-to 52 after some searches: at ff -40 C after the start-up at N = 14 at every start phase,
-and at the two 125 C corners after a few relocks into leg 3. No row reads these, and they are
-listed as `search-tie` in `signoff/pending`. Each corner's model part took 32 to 34 s of CPU.
+Every row meets the specification at every corner, and every fine code after a search lies
+within 16 to 48. The trim error is the largest of GAIN against the plant's 1/g over 16 start
+phases, N = 14 to 18 and the ring moved across a cap step in thirds.

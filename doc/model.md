@@ -53,7 +53,7 @@ typed in or kept between runs.
 |---|---|
 | R[leg], C[leg], w_msb, w_fine | least-squares fit to the points `dco.bands` measures: slowest and fastest codes, both band ends of every leg at fine 32, and cap 15 and 16 at fine 32 and fine 0 and 64 at cap 15 on the widest leg (14 points) |
 | transitions | `tdc.characterise` (its `transitions_ps`), or equal steps from the loop preset's LSB and offset |
-| start_cycles, div_delay | `divider.counts` (`start_cycles`, `delay_ps`) |
+| start_cycles, div_delay | `divider.counts`, its power run at N = 18 and 4.5 GHz (`start_cycles`, `delay_ps`) |
 | ckr_delay | `divider.retime` (`ckr_delay_max_ps`) |
 
 The fit is least squares on the relative period. On the DCO points of the five corners that
@@ -61,6 +61,11 @@ CI measured it misses no point by more than 0.13 % (worst at tt 0.083 %, at ss 0
 0.124 %), and the worst point is leg 0's band end at cap 0 at every corner. A fine LSB is
 about 0.045 % of the frequency, so the table is good to about three fine codes in absolute
 terms, and much better in slope.
+
+`make divider-model` is the one exception to a single command. It runs the divider's power run
+and the retime bench at one corner, and takes the DCO table and the TDC from that corner's
+plant in `tests/cases/plants`, which the model run of the blocks bench wrote in the signoff run
+of commit 55ba135. After a change to the DCO or the TDC those plants must be written again.
 
 ## Datapath
 

@@ -19,13 +19,13 @@ a node can meet its poor iterate again.
 
 ## Cause
 
-Not found yet. We ran the stopped deck again from the run's folder, unchanged except that it
-saved every node and wrote them out at the stop. It stopped at the same 133.401 ns, and the
-quit after the abort held (no second transient). At the last accepted points:
+We ran the stopped deck again from the run's folder, unchanged except that it saved every node
+and wrote them out at the stop. It stopped at the same 133.401 ns, and the quit after the abort
+held (no second transient). At the last accepted points:
 
 - the stepped REFB edge had just reached the TDC: REFB at 0.73 V, and the sense flops of taps
-  8 to 10 were deciding (their `mid1` nodes fell by 0.23 V in the last 2.5 ps step) while
-  `q9` and `q11` rose from 0 V;
+  8 to 10 were deciding (their `mid1` nodes fell by 0.23 V in the last 2.5 ps step, the
+  largest move of any node) while `q9` and `q11` rose from 0 V;
 - the time step had been cut to 0.625 ps just before and had grown back to 2.5 ps, and the
   next step was rejected at every length down to 6e-24 s, with no node named, as in the
   earlier stops of this class;
@@ -33,16 +33,34 @@ quit after the abort held (no second transient). At the last accepted points:
   -0.25 to -0.28 V, pulled below ground on each ring edge, as in the earlier note, though
   they now carry junctions; no other node was outside the rails by more than 0.08 V.
 
-So the stop falls where a TDC sense core decides on the step's edge, with the diffusion-only
-nodes of the xnorcaps below ground. Which of the two sends the first Newton iterate away is not
-known: the next run bisects it by giving the xnorcap `x` nodes, then the sense cores' stack
-nodes, a stated capacitance in a copy of the deck.
+We then ran copies of the same deck, one change each, four at a time on the shared machine:
+
+| change | result |
+|---|---|
+| every reference edge 31 ps instead of 30 ps | stopped at 133.403 ns, the same edge |
+| the stepped train 0.5 ps later, nothing else | ran through (2,813 s CPU) |
+| 0.36 fF instead of 0.12 fF on every xnorcap `x` | ran through (the DCO moved, so the hold took 13 comparisons) |
+| 0.24 fF on every xnorcap `x` | past 133.4 ns, stopped by hand at 145 ns |
+| 0.36 fF on the TDC sense cores' tail, left, right, outp and outn and the flops' stack nodes | ran through (2,779 s CPU) |
+| 0.36 fF on the flops' stack nodes `mid1` and `mid2` only | ran through (2,701 s CPU, step after 8 comparisons) |
+| `xmu` 0.4, and `rshunt` 1e9 (deck settings, not mends) | past 133.4 ns, stopped by hand |
+
+A deck of the reference network, refbuf, TDC and rtflop alone, driven by the saved reference
+source, DIV and PCLK of the last 2 ns with the saved flop states as initial conditions, ran
+through the same instant. So the stop needs the whole deck's time steps. Moving the stepped
+edge by 0.5 ps, a tenth of an LSB, clears it while a 1 ps longer edge on every cycle does not,
+which ties it to the place of the REFB edge against the TDC taps, where the flops of taps 8 to
+10 decide. Every change that moved the time steps cleared it, though, so these runs do not
+prove which node sends Newton away.
 
 ## Fix
 
-None yet. Until the node is mended in the circuit, the five rows that the transistor run
-gives at this corner, `lock` (whose settling run had a figure, but the loop bench that prints
-it exits on the stop) and both model rows stay in `signoff/pending` with the other corners'
-figures. The deck
-now quits at the first abort: before, a further `resume` in its control section would have
-started the transient again from zero, at the cost of the whole run again.
+The flops' NAND stack nodes `mid1` and `mid2` carry only their wire and half a shared
+diffusion, the class of node behind the earlier stops, and they moved most at the stop. Each
+now carries a stated 0.24 fF beside its 0.12 fF wire load. They sit behind the sense core, so
+the TDC's decisions and LSB do not depend on them. With them the stopped deck ran through at
+ff_0p735v_m40c by hand. In the signoff run of commit a4043a2 the transistor run then ran
+through at all five corners, and at ff_0p735v_m40c it stepped after 8 comparisons at 0 LSB,
+counted, corrected in the right sense, and held 3.99969 GHz with a -57.6 dBc reference spur
+(2,613 s of CPU). Against the signoff run of commit 55ba135 the TDC's LSB and DNL moved by
+at most 0.02 % and its power by under 1 %.

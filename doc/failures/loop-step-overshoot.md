@@ -114,3 +114,9 @@ the record, so neither row was compared there. At ss_0p665v_125c the model's ove
 from 4.7 to 21.4 % over its 11 moved starts, and the run's 7.5 % is under one TDC LSB of the
 5 LSB step. The run at ff_0p735v_m40c stopped at 133.4 ns (failure note "Transistor run at
 rest stopped at ff_0p735v_m40c just after the step"). Both rows stay in `signoff/pending`.
+
+With the stated capacitance on the TDC flops' stack nodes, the signoff run of commit a4043a2
+ran the transistor run at rest through at ff_0p735v_m40c as well. It stepped after 8
+comparisons, every one at 0 LSB, and overshot by 11.3 %. The model put its settling 4.8 %
+apart and its overshoot 27.0 % apart, so the overshoot row misses there too. The other
+corners gave the figures of the table again.
