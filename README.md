@@ -39,6 +39,9 @@ in transient. The limits are the specification's. Every corner is tabulated in
 `doc/figures.md`, generated from the same run. Rows not yet met, and parts not built yet, are
 listed in `signoff/pending`, which CI prints.
 
+Commits a4043a2, 8f0b686 and 16cd174, named below as the runs' commits, were made in a checkout
+that was lost before they were merged; their changes were committed again as 326911b to 1b999f4.
+
 | row | limit | figure at tt | source and run |
 |---|---|---|---|
 | range_low | at most 3.5 GHz | 2.962 GHz | schematic, blocks bench (DCO) |
