@@ -4,7 +4,7 @@ CORNER ?= tt_0p70v_25c
 WIRES ?= 1x
 export PYTHONPATH := $(CURDIR)/scripts:$(CURDIR)
 
-.PHONY: all setup build loop blocks logic logic-cases test pytest signoff signoff-2x wires-table lock-transistor crossings tuning dco-channels divider-model tdc-mismatch clean
+.PHONY: all setup build loop blocks logic logic-cases test pytest signoff signoff-2x wires-table datasheet lock-transistor crossings tuning dco-channels divider-model tdc-mismatch clean
 
 all: build
 
@@ -56,6 +56,13 @@ signoff-2x: build
 wires-table:
 	$(PYTHON) scripts/fundax/wires.py $(SINGLE) build/signoff-2x --single-run "the signoff run of commit $(RUN)" \
 	  --double-run "make signoff-2x on commit $(RUN)" --output doc/results/wires_2x.md
+
+# The datasheet's generated tables from the 1x run, with the 2x run beside it if given:
+# make datasheet RUN="signoff run of commit <commit>" DOUBLE=build/signoff-2x DOUBLE_RUN="signoff-2x run of commit <commit>"
+SINGLE ?= build/signoff/fundax
+datasheet:
+	$(PYTHON) scripts/fundax/datasheet.py $(SINGLE) --run "$(RUN)" \
+	  $(if $(DOUBLE),--double $(DOUBLE) --double-run "$(DOUBLE_RUN)") $(DATASHEET_FLAGS)
 
 # Whole loop on transistors from a phase error to lock (long; outside CI)
 lock-transistor: build

@@ -1,0 +1,5 @@
+# Datasheet
+
+## Results
+
+No markers here.
