@@ -114,7 +114,9 @@ with a 2 ps step, 6,558 s of CPU, `doc/results/lock_transistor.md`). Each block'
 bench meets its rows at the four crossings of the corners' ranges with the junctions in
 (`make crossings` at commit 734d415, `doc/results/crossings.md`). No area is given, because
 nothing analog is drawn on ASAP7 and the logic has not been through the flow. The datasheet
-(`doc/datasheet.md`) carries the block figures, the jitter by source and their runs.
+(`doc/datasheet.md`) carries the pins, the register map, every row at every corner with its
+margin, source and doubled-wire movement, power by block, area, the plots and the integration
+notes. Its tables are generated from a signoff run by `make datasheet`.
 
 ## Getting started
 

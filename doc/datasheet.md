@@ -1,49 +1,172 @@
 # Fundax datasheet
 
-Fundax is an integer-N all-digital PLL that makes 3.5 to 4.5 GHz in 250 MHz steps from a
-250 MHz reference (N = 14 to 18). It runs from one supply of 0.7 V +-5 % on ASAP7, from
--40 to 125 C. This is a pre-layout datasheet: every figure is marked as coming from the
-schematic (transistors in ngspice) or from the model, and names the run that made it.
-Nothing analog is drawn on ASAP7, so no figure comes from an extracted layout, and no area
-is given yet.
+Fundax is an integer-N all-digital PLL for the core and interface clocks of a mobile
+application processor. It makes 3.5, 3.75, 4.0, 4.25 and 4.5 GHz from a 250 MHz reference
+(N = 14 to 18) on ASAP7, from one 0.7 V supply (+-5 %) over -40 to 125 C. The IP comes in two
+parts: an analog macro of hand-written SPICE subcircuits on transistors, and the control logic
+`pll_ctrl` in synthesisable SystemVerilog. This is a pre-layout datasheet. Nothing analog is
+drawn on ASAP7, so every analog figure comes from the schematic, the model or an estimate, and
+only the logic has a routed layout.
 
-## Operation
+## Features
+
+- A five-stage inverter-ring DCO tuned by switched three-transistor XNOR capacitance cells
+  ("Ring VCO Design with Variable Capacitance XNOR Delay Cell", System Description), with four
+  leg bands, a 5-bit binary cap bank and a 64-cell fine bank.
+- A 16-stage flash TDC with saturating ends, and a TSPC 2/3 prescaler with a pulse-swallow
+  counter for N = 14 to 18.
+- A PI loop filter at the reference rate designed for an 8 MHz bandwidth, with a closed-loop
+  gain trim that normalises the DCO gain against the TDC step.
+- Self-calibration from reset: leg selection, a binary band search by counting, a fine preset,
+  divider alignment and lock detection.
+- A channel change by one register write, predicted from the calibration and verified by a
+  short search.
+- Tracking of supply and temperature drift while locked, by cap steps that keep the fine code
+  away from its ends.
+- Two preset entries that skip the calibration, for a warm start from stored codes.
+- Lock, loss-of-lock, refused-N and calibration-failure flags with the cause, all readable with
+  the ring stopped.
+
+## Block diagram
+
+```
+ ref --ref_rs--+-- refbuf -- REFB --------+----------------------+--------------------+
+       ref_cp                             | clk                  | d                  |
+                                          v                      v                    v
+            DIV ----------------------> tdc (16 stages)       rtflop (ck = PCLK)   sequencer
+             ^                              | q[15:0]             | CKR            (on REFB)
+             |                              v                     v                    |
+          swallow --cnt[4:0]--------> datapath on CKR: decode, PI filter, lock detect, <--+
+          (P = 7, S = N - 14)          code register
+             ^    ^ sync                    |
+          PCLK    |                   codebuf (one per code bit)
+             |    |                         |
+          presc23 <-- divbuf <-- dco <---- en, leg[1:0], cap[4:0], fine[63:0]
+                                  |
+                                  +--> outbuf --> CLKOUT (cload)
+```
 
 The DCO is a five-stage inverter ring. Stage 1 is a NAND with `en`, so the ring stops with
-its nodes parked and starts by itself when `en` rises. Every stage carries switched
-three-transistor XNOR cells ("Ring VCO Design with Variable Capacitance XNOR Delay Cell",
-System Description). A cell whose code bit is low loads the ring node with the full
-channel of its long device, and a high bit removes most of that load, so the frequency
-rises with every code. Two leg bits add tristate inverter legs to every stage for four
-coarse bands, a 5-bit fin-weighted bank steps within a band, and 64 unit cells, spread over
-the stages, take the loop's fine code as a thermometer.
+its nodes parked and starts by itself when `en` rises. Every stage carries switched XNOR
+cells. A cell whose code bit is low loads the ring node with the full channel of its long
+device, and a high bit removes most of that load, so the frequency rises with every code. The
+two leg bits add tristate inverter legs to every stage for four coarse bands, the 5-bit bank
+steps within a band, and the 64 unit cells, spread over the stages, take the loop's fine code
+as a thermometer.
 
-The ring drives the output buffer and, through `divbuf`, a TSPC 2/3 prescaler and a
-pulse-swallow counter (P = 7, S = N - 14). DIV starts the 16-stage TDC, whose flops are
-clocked by the buffered reference REFB. The retiming flop samples REFB on the PCLK edge
-away from the counter's changes and gives CKR, the datapath clock. The logic decodes the
-TDC word, runs the PI filter once a reference cycle and drives every code bit through its
-own `codebuf`.
+The ring drives the output buffer and, through `divbuf`, the prescaler and the swallow counter
+(P = 7, S = N - 14). DIV starts the TDC, whose flops are clocked by the buffered reference
+REFB. The retiming flop samples REFB on the PCLK edge away from the counter's changes and
+gives CKR, the datapath clock. The logic decodes the TDC word, runs the PI filter once a
+reference cycle and drives every code bit through its own `codebuf`. The design of the logic
+is described in [Logic](logic.md), and that of the filter in [Loop filter](loop_filter.md).
 
-From reset the logic calibrates itself once CTRL.en and CTRL.cal_start are set. It starts
-the ring at mid band, counts each of the four legs for 32 reference cycles, searches the
-5-bit cap code in the chosen leg on the divider's count, presets the fine code from the
-count's residual, releases the divider on REFB so that the first DIV edge lands near the
-TDC's mid-code (ALIGN), acquires with raised gains, trims the loop gain in closed loop and
-declares lock after 64 cycles within +-1 TDC LSB. A write of NDIV while running starts a
-channel change, which counts the code in use, predicts the new band from the calibration and
-verifies it with a short search. While locked, the cap code steps by one when the fine code
-stays near an end, so a slow drift of supply or temperature never runs the fine bank out.
-Missing CKR, a band that no code reaches and a lock that times out end in CALFAIL with the
-cause in STATUS, which stays readable with the ring stopped.
+## Pins
 
-Preset mode skips the calibration. Preset acquire loads BAND, FINE, GAIN, SLOPE and LEGRATIO
-and goes through ALIGN into the geared acquisition. Preset resume loads the same and tracks
-with the loaded gain from the release on, as a warm start after a stored calibration. The
-sequence, its time budget, the register map and the ports of the logic are in
-`doc/logic.md`.
+### Analog macro
 
-## Conditions
+The macro is the analog blocks wired as in the block diagram. Its pins are the reference, the
+output, the supply and the interface to the logic. Directions are seen from the macro.
+
+| pin | direction | width | function |
+|---|---|---|---|
+| ref | in | 1 | 250 MHz reference, through the source's resistance (ref_rs) onto the pin's capacitance (ref_cp) |
+| clkout | out | 1 | output clock from `outbuf`, 3.5 to 4.5 GHz into cload |
+| vdd | supply | 1 | 0.7 V +-5 % |
+| vss | ground | 1 | |
+| en | in | 1 | ring enable, from the logic through a `codebuf` |
+| leg | in | 2 | leg code, as en |
+| cap | in | 5 | binary cap code, as en |
+| fine | in | 64 | fine thermometer, as en |
+| sync | in | 1 | holds presc23 and swallow while high |
+| s | in | 3 | swallow count, N - 14 |
+| refb | out | 1 | buffered reference, the logic's REFB clock |
+| ckr | out | 1 | REFB retimed on a PCLK edge by `rtflop`, the datapath clock |
+| cnt | out | 5 | swallow's count state, stable when CKR samples it |
+| q | out | 16 | TDC word, alternating polarity |
+
+Each block is one subcircuit under `analog/`.
+
+| block | ports | function |
+|---|---|---|
+| dco | vdd vss en leg[1:0] cap[4:0] fine[63:0] ring | five-stage ring with its leg, cap and fine banks |
+| xnorcap | a b vdd vss | switched XNOR load, a on the ring node and b on the code bit |
+| codebuf | vdd vss in out | inverter pair driving one code bit from the logic |
+| outbuf | vdd vss in out | tapered inverter chain into cload |
+| divbuf | vdd vss in out | keeps the prescaler's changing load off the ring |
+| presc23 | vdd vss clk mc sync out | TSPC divide-by-2/3, held by sync |
+| swallow | vdd vss pclk s[2:0] sync mc div cnt[4:0] | pulse-swallow counter, P = 7, giving DIV and cnt |
+| refbuf | vdd vss in out | squares the reference |
+| tdc | vdd vss start clk q[15:0] | DIV runs down 16 inverters and REFB samples every tap |
+| rtflop | vdd vss d ck q | retiming flop that gives CKR |
+
+### Logic
+
+| port | direction | width | function |
+|---|---|---|---|
+| refb | in | 1 | buffered reference |
+| ckr | in | 1 | REFB retimed by rtflop |
+| rst_n | in | 1 | asynchronous reset, active low |
+| pclk | in | 1 | register bus clock |
+| address | in | 4 | register address |
+| write | in | 1 | write strobe |
+| write_data | in | 8 | write data |
+| read_data | out | 8 | read data |
+| cnt | in | 5 | swallow's count, sampled on CKR |
+| q | in | 16 | TDC word |
+| en | out | 1 | ring enable |
+| sync | out | 1 | divider hold |
+| s | out | 3 | swallow count, N - 14 |
+| leg | out | 2 | leg code |
+| cap | out | 5 | binary cap code |
+| fine | out | 64 | fine thermometer |
+| fine_code | out | 7 | fine code as a number, for observation |
+| error | out | 5 | TDC error in LSB, signed, for observation |
+| locked | out | 1 | lock_detect's flag on CKR, for observation |
+| geared | out | 1 | the filter's gear is on, for observation |
+| state | out | 4 | sequencer state, for observation |
+
+## Register map
+
+The bus is a plain synchronous port on `pclk`. A write takes `address` and `write_data` on a
+rising edge of `pclk` with `write` high. `read_data` follows `address` combinationally and
+needs no strobe, and a read has no side effect. Fields not listed read as 0.
+
+| address | name | bits | reset | access |
+|---|---|---|---|---|
+| 0x0 | CTRL | 0 en, 1 cal_start, 2 preset, 3 resume, 4 auto_relock | 0 | read, write |
+| 0x1 | NDIV | 4:0 N | 16 | read, write 14 to 18 |
+| 0x2 | BAND | 6:5 leg, 4:0 cap | 48 | read the code in use, write the preset |
+| 0x3 | FINE | 6:0 fine code, 0 to 64 | 32 | read the code in use, write the preset |
+| 0x4 | GAIN | 7:0 1/g in 1/16 | 64 | read the gain in use, write the preset |
+| 0x5 | SLOPE | 7:0 cap codes a count, in 1/128 | 60 | read the calibration, write the preset |
+| 0x6 | LEGRATIO0 | 7:0 leg 1 over leg 0, less 1, in 1/256 | 48 | as SLOPE |
+| 0x7 | LEGRATIO1 | 7:0 leg 2 over leg 1, as above | 48 | as SLOPE |
+| 0x8 | LEGRATIO2 | 7:0 leg 3 over leg 2, as above | 48 | as SLOPE |
+| 0x9 | KP | 6:0 in 1/128 | 17 | read, write |
+| 0xA | KI | 5:0 in 1/4096 | 16 | read, write |
+| 0xB | STATUS | 0 locked, 1 lol, 2 cal_fail, 4:3 cause, 5 bad_n | 0 | read, and a write clears lol and bad_n |
+| 0xC | STATE | 3:0 sequencer state, as in `pll_pkg` | 0 | read |
+
+A write of NDIV outside 14 to 18, or with bits 7:5 set, sets STATUS.bad_n and changes nothing.
+An accepted one clears bad_n. Accepted writes that reach REFB in one word, as writes a few pclk
+cycles apart can, count as one write of the last value. STATUS.locked reads 1 only in LOCKED,
+because lock_detect runs on CKR and keeps its flag once en has stopped the ring. FINE above 64
+is held at 64. The sequencer reads cal_start, preset and resume only in OFF and auto_relock when
+lock is lost, and clearing en stops everything at once. KP and KI reach the datapath with the
+next state change, and their reset values are the filter's design values. The values read back
+through BAND, FINE, GAIN, SLOPE, LEGRATIO, STATUS and STATE reach the bus a few cycles of both
+clocks late, because they cross twice.
+
+| STATE | name | STATE | name |
+|---|---|---|---|
+| 0 | OFF | 5 | ACQUIRE |
+| 1 | START | 6 | TRIM |
+| 2 | LEGSEL | 7 | LOCKED |
+| 3 | SEARCH | 8 | RELOCK |
+| 4 | ALIGN | 9 | CALFAIL |
+
+## Operating conditions
 
 | corner | process | supply | temperature | wire load | R and C spread |
 |---|---|---|---|---|---|
@@ -53,159 +176,169 @@ sequence, its time budget, the register map and the ports of the logic are in
 | ff_0p735v_m40c | ff | 0.735 V | -40 C | 0.12 fF | 0.8 |
 | ff_0p735v_125c | ff | 0.735 V | 125 C | 0.12 fF | 0.8 |
 
-The reference arrives through 200 ohm and 100 fF, and the output drives 50 fF, both with
-the corner's spread. Every transistor carries junction areas and perimeters from its fin count
-(`analog/diffusion.sp`: a fin's diffusion is 27 nm wide and 44 nm long where contacted, and a
-diffusion between two stacked gates is 27 nm long and split between them), so the kit's
+The reference arrives through 200 ohm onto 100 fF, and the output drives 50 fF, both scaled by
+the corner's spread. Every local net carries the wire load in the table. Every transistor
+carries junction areas and perimeters from its fin count (`analog/diffusion.sp`), so the kit's
 BSIM-CMG cards, which have no junction section of their own, apply their default junction
-capacitance.
+capacitance. Mismatch is a threshold offset with a sigma of 25 mV over the square root of the
+fin count, drawn from fixed seeds 1 to 10 in the DCO and TDC benches.
 
-## Performance at the typical corner
+## Specification at every corner
 
-Every figure below comes from the signoff run of commit 55ba135 at tt_0p70v_25c, from
-the bench and run named. The figures at every corner are in `doc/figures.md`, generated
-from the same run.
+The table holds every row of the specification, and the project's own rows, at each corner
+where the row is held. The margin is the figure minus the minimum, or the maximum minus the
+figure, so a negative margin is a miss. A corner without a figure counts as not met. Stretch
+rows are shown but gate nothing. The source column says which run made the figure:
 
-| figure | value | source and run |
-|---|---|---|
-| lowest / highest DCO frequency, all codes | 2.962 / 5.994 GHz | schematic, blocks bench (DCO) |
-| least adjacent-band overlap, nominal and seeds 1 to 10 | 32.9 % | schematic, blocks bench (DCO) |
-| cap step, widest band (average / 15 to 16 carry) | 39.7 / 33.6 MHz | schematic, blocks bench (DCO) |
-| fine span in average cap steps | 3.24 | schematic, blocks bench (DCO) |
-| fine LSB at 4.0 / 4.5 GHz | 1.46 / 1.69 MHz | schematic, loop preset and chain bench |
-| TDC LSB / offset (code 7 to 8) / range | 6.93 / 57.1 / 104 ps | schematic, blocks bench (TDC) |
-| TDC worst DNL, monotonic | 0.16 LSB, yes | schematic, blocks bench (TDC) |
-| TDC over seeds 1 to 10: LSB, worst DNL, monotonic | 6.84 to 7.03 ps, 0.62 LSB, yes | schematic, blocks bench (TDC threshold-offset run, 0.4 LSB steps) |
-| divider, N = 14 to 18 at 1.15 times the DCO's top (6.89 GHz) | exact | schematic, blocks bench (divider) |
-| DIV duty over N = 14 to 18 | 43.1 to 53.2 % | schematic, blocks bench (divider) |
-| highest level of DIV between its edges | 1.5 % of the supply | schematic, blocks bench (divider) |
-| DIV delay after the input edge, N = 18 at 4.5 GHz | 96.8 ps | schematic, blocks bench (divider) |
-| retiming margin, cnt change to CKR edge | 131.4 ps | schematic, blocks bench (retime) |
-| power of the analog chain at 4.5 GHz | 2.88 mW | schematic, blocks bench (chain) |
-| lock time from reset, worst of 5 channels and 16 start phases | 2.25 us | model with the RTL, blocks bench |
-| relock time, worst of 20 pairs and 4 start phases | 1.26 us | model with the RTL, blocks bench |
-| bandwidth after trim, 5 start-ups and 20 changes | 7.59 to 8.69 MHz | model, z-domain at the RTL's codes and GAIN |
-| peaking, as above | 1.39 dB | model, as above |
+- "Schematic" is transistors in ngspice on the ASAP7 BSIM-CMG models, in the block benches or
+  in the transistor run of the whole loop at 4.0 GHz.
+- The settling run is the same loop with a behavioural DCO and dividers fitted to the corner's
+  benches, and the TDC, rtflop, refbuf and logic as in the product.
+- "Model" is the edge-by-edge loop model in `model/` around the RTL, fitted to the block benches
+  of the same run ([Loop model](model.md)).
+- "Estimated from ISF and .noise" marks random jitter, because ngspice's devices are silent in
+  transient ([DCO phase noise](dco_noise.md), [Timing noise of the REFB, DIV and TDC
+  edges](edge_noise.md)).
+- "RTL bench" is the cocotb bench of the logic around the model, with the Icarus reset test.
+- "Routed layout" is the logic after the kit's stock OpenROAD flow.
 
-The loop at 4.0 GHz, from the loop bench of the same run at tt:
+The 2x column repeats the row with every local wire's capacitance doubled (`make signoff-2x`),
+which stands in for layout, and gives the movement from 1x to 2x in percent of the 1x figure.
+Every figure of every bench, beyond the rows, is in the figures table (`doc/figures.md`).
 
-| figure | value | source and run |
-|---|---|---|
-| settling run from a 30 ps phase error: first TDC error, lock | +4 LSB, 69 cycles from the first comparison | settling run: behavioural DCO and dividers, transistor TDC, rtflop and refbuf |
-| transistor run: preset codes (leg, cap, fine) | 1, 20, 31 | schematic, DCO bench at the loop deck's 5 ps step and trtol 7, with its loads |
-| transistor run: comparisons before the step, largest error over the last 8 | 8 (the shortest hold), 0 LSB | schematic, transistor run (1,424 transistors, 5 ps maximum step, trap, xtrtol 7) |
-| frequency during ALIGN's hold against the preset | 4.00038 GHz, 0.29 fine codes above the preset | schematic, transistor run |
-| output frequency over the 8 locked cycles, spur at 250 MHz | 4.00017 GHz, -75.2 dBc | schematic, transistor run |
-| response to a 5 LSB reference step: overshoot, peak cycle | 23.2 %, 16 cycles after the step; at -1 LSB from cycle 15 to the end of the record | schematic, transistor run |
-| the same step in the model | not compared at tt, because the run's response had not come back into its band by the end of the record | model, started from the run's own DIV phase, codes and locked frequency |
-
-The transistor run starts at rest: the step waits until 8 comparisons in a row have read
-within +-1 LSB, up to 24 (`doc/failures/loop-preset-drift.md`). In the signoff run of commit
-a4043a2 it stepped after 8 comparisons at every corner, with a locked error of 0 LSB (1 LSB at
-ff_0p735v_125c). At ss_0p665v_125c, ss_0p665v_m40c and ff_0p735v_m40c the model's settling is
-5.2, 10.9 and 4.8 % from the run's and its overshoot 127, 14.3 and 27.0 % (`doc/figures.md`).
-The run at ff_0p735v_m40c goes through since the TDC flops' stack nodes carry a stated
-capacitance (`doc/failures/loop-ff-m40c-step-abort.md`).
+<!-- generated: rows begin (scripts/fundax/datasheet.py from no run yet) -->
+Generated after the next signoff run
+<!-- generated: rows end -->
 
 Absolute frequencies from transistor runs depend on the time step. Halving the DCO bench's
-5 ps maximum step (trtol 7) near 4 GHz raised the ring by 6.3 to 8.3 fine codes over the five
-corners (`dco_step_err_codes`, blocks bench of the same run), about 0.3 to 0.4 %, so absolute
-frequencies on the 5 ps step read that much low; ratios between codes, and the loop's own
+5 ps maximum step near 4 GHz raised the ring by 6.3 to 8.3 fine codes over the five corners
+(about 0.3 to 0.4 %) in the blocks bench of the signoff run of commit 55ba135, so absolute
+frequencies on the 5 ps step read that much low. Ratios between codes, and the loop's own
 figures taken at the same step as its preset, are not moved by it.
 
-The whole loop on transistors from a 30 ps phase error at tt locked 69 reference cycles
-after the first comparison (`doc/results/lock_transistor.md`, an earlier run before the
-junctions, at a 2 ps step, 6,558 s of CPU).
+### Doubled wire loads
 
-### Power at 4.5 GHz, tt
+The ring hardly moves with doubled wires, because the XNOR cells dominate its load, while the
+divider and the TDC slow. In `make signoff-2x` on commit 4ff4e79, before the junction areas
+and the re-sizing that followed them, the highest DCO frequency at ss_0p665v_125c moved by
+-0.2 %, the DIV delay and the TDC LSB by +26 % and the worst start-up by +25 %. That run found
+three faults that the 1x runs had not shown, and each is mended in the present design. They
+are described in the failure notes "DIV pulsed while low and the transistor run started off
+lock", "Loop preset stopped with a fine code outside 16 to 48" and "Start-ups miss 3 us when the
+gear ends inside a saturated pull-in". The 2x column above is filled from the doubled-wire run
+of the present design.
 
-| block | power |
-|---|---|
-| DCO with its codebufs | 2.69 mW |
-| output buffer into 50 fF | 0.142 mW |
-| divbuf, prescaler and swallow counter | 0.023 mW |
-| TDC, refbuf and retiming flop | 0.020 mW |
-| total | 2.88 mW |
+## Power by block
 
-These come from the chain bench (schematic) at cap and fine codes for 4.51 GHz.
+<!-- generated: power begin (scripts/fundax/datasheet.py from no run yet) -->
+Generated after the next signoff run
+<!-- generated: power end -->
 
-## Loop
+The DCO's share includes its codebufs, and the output buffer's includes its 50 fF load. The
+logic's power is not estimated.
 
-KP 17 and KI 16 (in 1/128 and 1/4096 of the trimmed loop gain) come from the z-domain loop
-with one reference cycle of latency plus the CKR delay (`doc/loop_filter.md`). They give a
-14 % overshoot to a phase step, peaking about 26 cycles after it, and 8.3 MHz of bandwidth
-with 1.31 dB of peaking at the nominal loop gain.
+## Area
 
-### Jitter at 4.5 GHz, estimated
+<!-- generated: area begin (scripts/fundax/datasheet.py from no run yet) -->
+Generated after the next signoff run
+<!-- generated: area end -->
 
-Random jitter is estimated, not simulated: ngspice's devices are silent in transient. The DCO's
-phase noise comes from the impulse sensitivity of each ring node (charge kicks in one
-transient) and each device's noise from `.noise` at bias points through the cycle
-(`doc/dco_noise.md`); the refbuf, divider and TDC thermal noise come the same way from their
-own decks (`doc/edge_noise.md`). The loop model's noise transfer (`doc/model.md`, Noise) then
-shapes each source, with the TDC and DCO quantisation at the LSB and fine step that the same
-bench measures and the reference at -120 dBc/Hz at 1 kHz falling 10 dB a decade to a
--150 dBc/Hz floor. The figure is integrated from 10 kHz to 100 MHz and is the worst over the
-locked settings (band, fine code and trimmed gain) that the model's start-ups and relocks at
-N = 18 end in, 32 at each corner.
+## Plots
 
-| source | ss_0p665v_125c (ps rms) | ss_0p665v_m40c (ps rms) |
-|---|---|---|
-| DCO quantisation | 0.935 | 0.898 |
-| TDC quantisation | 0.808 | 0.683 |
-| DCO thermal | 0.686 | 0.495 |
-| divider thermal | 0.332 | 0.206 |
-| DCO flicker | 0.139 | 0.164 |
-| reference | 0.125 | 0.126 |
-| refbuf thermal | 0.089 | 0.074 |
-| TDC chain thermal | 0.066 | 0.053 |
-| TDC sense thermal | 0.051 | 0.054 |
-| total (limit 5.0, stretch 3.5) | 1.469 | 1.271 |
+![DCO tuning at tt_0p70v_25c](tuning_tt_0p70v_25c.png)
 
-These are from the blocks bench in the signoff run of commit 94dc67a (model, with the DCO and
-buffer terms estimated from ISF and .noise). At ss_0p665v_125c the DCO sits at leg 3, cap 21,
-fine 28 (4.5153 GHz), with L(100 kHz) -68.8 dBc/Hz and L(1 MHz) -92.4 dBc/Hz on its own; at
-ss_0p665v_m40c at leg 2, cap 10, fine 37 (4.5175 GHz), with -68.4 and -94.2 dBc/Hz. Both
-worst settings are start-ups at N = 18. Before the junctions, with doubled wires, the blocks
-bench run by hand gave 1.776 ps at ss_0p665v_125c (commit 62df72f) and 1.476 ps at
-ss_0p665v_m40c (commit fc0f37a).
+The tuning curves are the coarse frequency against leg and cap code at mid fine, and the fine
+frequency in one band, from the DCO bench on the schematic (`make tuning CORNER=tt_0p70v_25c`).
+
+![Lock on transistors at tt_0p70v_25c](results/lock_transistor_tt_0p70v_25c.png)
+
+The lock transient is the whole loop on transistors from a 30 ps phase error to lock, with the
+logic in Verilator (`make lock-transistor` at commit 20b0ccc, schematic, before the junction
+areas, at a 2 ps maximum step). It is described in [Whole loop on transistors at tt, from a
+phase error to lock](results/lock_transistor.md).
 
 ![Phase noise by source at ss_0p665v_125c](phase_noise_ss_0p665v_125c.png)
 
-The plot is made by `scripts/fundax/noiseplot.py` from the bench's `jitter.json`.
+The phase noise at 4.5 GHz is shown by source at the worst locked setting, estimated from ISF
+and .noise and shaped by the model's noise transfer, from the blocks bench's jitter record in
+the signoff run of commit 94dc67a (`scripts/fundax/noiseplot.py`). The reference is taken at
+-120 dBc/Hz at 1 kHz falling 10 dB a decade to a -150 dBc/Hz floor, and jitter is integrated
+from 10 kHz to 100 MHz.
 
-## Doubled wire loads
+![Routed pll_ctrl](flow_pll_ctrl.png)
 
-Nothing analog is drawn on ASAP7, so every local wire's capacitance doubled (`wiremult = 2`)
-stands in for layout. The table compares the blocks bench at ss_0p665v_125c on commit 4ff4e79,
-before the junction areas and the re-sizing that followed them, with 1x wires (run by hand)
-and with 2x wires (`make signoff-2x` on the same commit). All are
-schematic figures except the last four, which are model figures.
+The logic's layout is `pll_ctrl` after the kit's stock OpenROAD flow (routed layout, flow bench).
 
-| figure | 1x | 2x | movement |
-|---|---|---|---|
-| highest DCO frequency | 4.902 GHz | 4.890 GHz | -0.2 % |
-| least band overlap | 29.1 % | 28.8 % | -1.0 % |
-| fine span in cap steps | 3.20 | 3.66 | +14.3 % |
-| DIV delay | 92.6 ps | 117 ps | +26.4 % |
-| TDC LSB | 9.60 ps | 12.13 ps | +26.4 % |
-| TDC worst DNL | 0.25 LSB | 0.32 LSB | +27.5 % |
-| divider power | 12.9 uW | 18.4 uW | +43.4 % |
-| lock time, worst start-up | 2.42 us | 3.03 us | +25.1 % |
-| relock time, worst | 1.19 us | 1.17 us | -0.9 % |
-| least bandwidth | 8.01 MHz | 7.52 MHz | -6.1 % |
-| peaking | 1.34 dB | 1.39 dB | +3.9 % |
+## Integration
 
-The ring hardly moves, because the XNOR capacitance cells dominate its load. The divider and
-the TDC slow by about a quarter. That run also found three faults that the 1x runs had not
-shown, and each is mended in the design described here: pulses on DIV while it is low
-(`doc/failures/divider-div-runts.md`), a loop preset that could not reach 16 to 48 on the fine
-code (`doc/failures/loop-preset-cap-step.md`) and a start-up gear that ended inside a saturated
-pull-in (`doc/failures/logic-gear-saturated-pull-in.md`). The whole doubled-wire table, every
-row at every corner on the mended design, is not made yet.
+### Clocks
+
+The reference must run whenever the PLL is enabled, because the sequencer, the watchdog and
+the register crossings run on REFB. `pclk` is the processor's bus clock and may be asynchronous
+to the reference. Every register, STATUS and STATE among them, can be read with the ring
+stopped. CKR exists only while the ring runs, and the datapath stops with it. CLKOUT should be
+used only while STATUS.locked reads 1 and STATUS.lol reads 0.
+
+### Reset
+
+`rst_n` is asserted asynchronously and released on each domain's own clock (pclk, REFB and
+CKR), so the reference and `pclk` must run for a few cycles after its release before the first
+write. Every output of the logic is known from reset, and en is low, so the ring stays stopped
+until it is enabled.
+
+### Start-up
+
+1. Release `rst_n` with the reference and `pclk` running.
+2. Write NDIV with the channel's N (14 to 18) if it is not the reset value of 16.
+3. Write CTRL with en and cal_start (0x03), and auto_relock as well (0x13) to relock by
+   itself after a loss of lock.
+4. Poll STATUS until locked or cal_fail is set.
+
+The calibration selects the leg, searches the cap code, presets the fine code, aligns the
+divider to the reference, acquires with raised gains, trims the loop gain and then runs the
+64-cycle lock window. Its budget is 632 reference cycles (2.53 us), and the specification
+limits it to 3 us (lock_time). A start-up that is not locked 852 reference cycles after it
+began ends in CALFAIL. After a start-up, BAND, FINE, GAIN, SLOPE and LEGRATIO0 to 2 can be read
+and stored for a warm start.
+
+A warm start writes the stored values and NDIV, then CTRL with en and preset (0x05) for preset
+acquire, which goes through ALIGN into the geared acquisition and lock window, or with en,
+preset and resume (0x0D) for preset resume, which tracks with the loaded gain from the release
+on. Neither entry trims the gain.
+
+### Channel change
+
+A write of NDIV while running starts a channel change (RELOCK). It counts the code in use,
+predicts the new band from the calibration, verifies it with a short search, aligns and
+acquires with the gain scaled to the new N. The specification limits a change between any two
+of the five frequencies to 1.5 us (relock_time). A relock that is not locked after 492 cycles
+retries once with the full start-up, under its own 852-cycle timeout. An NDIV write during the
+calibration restarts it with the new N.
+
+### Status and failures
+
+| flag | meaning | response |
+|---|---|---|
+| STATUS.locked | the loop is in LOCKED | CLKOUT can be used while lol is clear |
+| STATUS.lol | lock was lost in LOCKED (sticky, cleared by a write of STATUS) | with auto_relock the PLL relocks by itself, otherwise an NDIV write starts a relock |
+| STATUS.bad_n | an NDIV write outside 14 to 18 was refused (cleared by a write of STATUS or an accepted NDIV) | write a valid N |
+| STATUS.cal_fail | the sequencer is in CALFAIL, with the cause in STATUS.cause | clear CTRL.en, then start again |
+
+| STATUS.cause | failure | raised when |
+|---|---|---|
+| 0 | no band reaches N | the search ended at cap code 0 with the DCO still too fast, or at 31 still too slow |
+| 1 | trim rejected | too few unsaturated readings, or a fit that is not positive |
+| 2 | no CKR | the watchdog saw no CKR edge for 8 reference cycles while en was high |
+| 3 | lock timeout | a start-up or a relock's retry was not locked 852 cycles after it began |
+
+CALFAIL loads leg 1, cap 16, fine 32 with the loop stopped, keeps en high and keeps STATUS
+readable. It is left only by clearing CTRL.en. Without auto_relock, a loss of lock leaves the
+sequencer in LOCKED, so STATUS.lol is the flag that shows it. While
+locked, the cap code steps by one when the fine code stays near an end, so a slow drift of
+supply or temperature does not run the fine bank out.
 
 ## Not yet characterised
 
-Every row that is open, with its reason, is in `signoff/pending`. The main gaps are the
-model's overshoot against the transistor run's step, the doubled-wire run, the logic's flow and
-area.
+Every row that is open, with its reason, is listed in `signoff/pending`, which CI prints after
+each run. The generated tables above show each such row as not met or without a figure until a
+run meets it.

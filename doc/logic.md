@@ -180,62 +180,10 @@ each and took 391 cycles (1.56 us). The testbench's legs are 10 % apart against 
 the DCO, so it moves legs more often than the product will, and the model bench must show
 whether that case stays within 1.5 us.
 
-## Register map
+## Registers and ports
 
-The bus is a plain synchronous port on `pclk`. A write takes `address` and `write_data` on a
-rising edge of `pclk` with `write` high. `read_data` follows `address` combinationally and
-needs no strobe, and a read has no side effect. Fields not listed read as 0.
-
-| address | name | bits | reset | access |
-|---|---|---|---|---|
-| 0x0 | CTRL | 0 en, 1 cal_start, 2 preset, 3 resume, 4 auto_relock | 0 | read, write |
-| 0x1 | NDIV | 4:0 N | 16 | read, write 14 to 18 |
-| 0x2 | BAND | 6:5 leg, 4:0 cap | 48 | read the code in use, write the preset |
-| 0x3 | FINE | 6:0 fine code, 0 to 64 | 32 | read the code in use, write the preset |
-| 0x4 | GAIN | 7:0 1/g in 1/16 | 64 | read the gain in use, write the preset |
-| 0x5 | SLOPE | 7:0 cap codes a count, in 1/128 | 60 | read the calibration, write the preset |
-| 0x6 | LEGRATIO0 | 7:0 leg 1 over leg 0, less 1, in 1/256 | 48 | as SLOPE |
-| 0x7 | LEGRATIO1 | 7:0 leg 2 over leg 1, as above | 48 | as SLOPE |
-| 0x8 | LEGRATIO2 | 7:0 leg 3 over leg 2, as above | 48 | as SLOPE |
-| 0x9 | KP | 6:0 in 1/128 | 17 | read, write |
-| 0xA | KI | 5:0 in 1/4096 | 16 | read, write |
-| 0xB | STATUS | 0 locked, 1 lol, 2 cal_fail, 4:3 cause, 5 bad_n | 0 | read; a write clears lol and bad_n |
-| 0xC | STATE | 3:0 sequencer state, as in `pll_pkg` | 0 | read |
-
-A write of NDIV outside 14 to 18, or with bits 7:5 set, sets STATUS.bad_n and changes nothing.
-An accepted one clears bad_n. Accepted writes that reach REFB in one word, as writes a few pclk
-cycles apart can, count as one write of the last value. STATUS.locked reads 1 only in LOCKED,
-because lock_detect runs on CKR and keeps its flag once en has stopped the ring. FINE above 64 is held at 64. The sequencer reads cal_start,
-preset and resume only in OFF and auto_relock when lock is lost, and clearing en stops
-everything at once. KP and KI reach the datapath with the next state
-change. The values read back through BAND, FINE, GAIN, SLOPE, LEGRATIO, STATUS and STATE reach
-the bus a few cycles of both clocks late, because they cross twice.
-
-## Ports of pll_ctrl
-
-| port | dir | width | function |
-|---|---|---|---|
-| refb | in | 1 | buffered reference |
-| ckr | in | 1 | REFB retimed by rtflop |
-| rst_n | in | 1 | asynchronous reset, active low |
-| pclk | in | 1 | register bus clock |
-| address | in | 4 | register address |
-| write | in | 1 | write strobe |
-| write_data | in | 8 | write data |
-| read_data | out | 8 | read data |
-| cnt | in | 5 | swallow's count, sampled on CKR |
-| q | in | 16 | TDC word |
-| en | out | 1 | ring enable |
-| sync | out | 1 | divider hold |
-| s | out | 3 | swallow count, N - 14 |
-| leg | out | 2 | leg code |
-| cap | out | 5 | binary cap code |
-| fine | out | 64 | fine thermometer |
-| fine_code | out | 7 | fine code as a number, for observation |
-| error | out | 5 | TDC error in LSB, signed, for observation |
-| locked | out | 1 | lock_detect's flag on CKR, for observation |
-| geared | out | 1 | the filter's gear is on, for observation |
-| state | out | 4 | sequencer state, for observation |
+The register map, the bus's timing and the ports of `pll_ctrl` are given once, in the
+[Fundax datasheet](datasheet.md) under Register map and Pins.
 
 The loop decks run `pll_ctrl` through `benches/cosim/pll_cosim.sv`, whose small writer uses REFB
 as `pclk`, writes BAND, FINE, GAIN, KP, KI and NDIV from the deck's values after reset, then CTRL
