@@ -4,7 +4,7 @@ CORNER ?= tt_0p70v_25c
 WIRES ?= 1x
 export PYTHONPATH := $(CURDIR)/scripts:$(CURDIR)
 
-.PHONY: all setup build loop blocks logic logic-cases test pytest signoff signoff-2x wires-table lock-transistor crossings tuning dco-channels divider-model tdc-mismatch clean
+.PHONY: all setup build loop blocks logic logic-cases test pytest signoff signoff-2x wires-table lock-transistor crossings tuning dco-channels divider-model tdc-mismatch area clean
 
 all: build
 
@@ -76,6 +76,10 @@ divider-model: setup
 
 tuning: setup
 	$(PYTHON) -c "import pathlib; from fundax import dco, ngspice; d = ngspice.Design.standalone('$(CORNER)', 'build/tuning/$(CORNER)'); dco.tuning(d, pathlib.Path('build/tuning/$(CORNER)').resolve())"
+
+# Area of each analog block, estimated from its fins and gates on the kit's rules
+area:
+	$(PYTHON) scripts/fundax/area.py --output doc/results/area.md
 
 # TDC threshold-offset run, seeds 1 to 10, as the blocks bench runs it at every corner
 tdc-mismatch: setup
