@@ -4,7 +4,7 @@ CORNER ?= tt_0p70v_25c
 WIRES ?= 1x
 export PYTHONPATH := $(CURDIR)/scripts:$(CURDIR)
 
-.PHONY: all setup build loop blocks logic logic-cases test pytest signoff signoff-2x wires-table lock-transistor crossings tuning dco-channels divider-model tdc-mismatch area clean
+.PHONY: all setup build loop blocks logic logic-cases test pytest signoff signoff-2x wires-table lock-transistor crossings tuning dco-channels divider-model tdc-mismatch area tuning-plot clean
 
 all: build
 
@@ -76,6 +76,13 @@ divider-model: setup
 
 tuning: setup
 	$(PYTHON) -c "import pathlib; from fundax import dco, ngspice; d = ngspice.Design.standalone('$(CORNER)', 'build/tuning/$(CORNER)'); dco.tuning(d, pathlib.Path('build/tuning/$(CORNER)').resolve())"
+
+# Its curves and table for the docs: make tuning-plot RUN=<commit of the tuning run>
+tuning-plot: setup
+	@test -n "$(RUN)" || { echo "tuning-plot: RUN must name the commit of the tuning run" >&2; exit 1; }
+	$(PYTHON) scripts/fundax/tuningplot.py build/tuning/$(CORNER)/tuning.csv --corner $(CORNER) \
+	  --run "make tuning CORNER=$(CORNER) at commit $(RUN)" --output doc/tuning_$(CORNER).png \
+	  --table doc/results/tuning_$(CORNER).md
 
 # Area of each analog block, estimated from its fins and gates on the kit's rules
 area:
