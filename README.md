@@ -112,8 +112,10 @@ The whole loop on transistors from a 30 ps phase error locked at tt in 69 refere
 from the first comparison (`make lock-transistor` at commit 20b0ccc, before the junctions,
 with a 2 ps step, 6,558 s of CPU, `doc/results/lock_transistor.md`). Each block's shortest
 bench meets its rows at the four crossings of the corners' ranges with the junctions in
-(`make crossings` at commit 734d415, `doc/results/crossings.md`). No area is given, because
-nothing analog is drawn on ASAP7 and the logic has not been through the flow. The datasheet
+(`make crossings` at commit 734d415, `doc/results/crossings.md`). Nothing analog is drawn on
+ASAP7, so the analog blocks' area is only estimated from their fins and gates on the kit's
+design rules, at about 289 um2 (`make area` at commit f5af48c, `doc/results/area.md`). The
+logic's area waits for the flow. The datasheet
 (`doc/datasheet.md`) carries the block figures, the jitter by source and their runs.
 
 ## Getting started
@@ -145,7 +147,9 @@ logic bench, at one corner, `CORNER=...`), `make logic-cases` (named logic bench
 a fixed plant, `CASES=...`), `make signoff-2x` (every row with doubled wire
 loads), `make lock-transistor` (the whole loop on transistors from a phase error to lock,
 about two hours of CPU), `make crossings` (each block's shortest bench at the crossings),
-`make tuning` (the DCO tuning table), `make dco-channels` (whether the DCO's bands reach every
+`make tuning` (the DCO tuning table), `make tuning-plot` (its curves and table in `doc/`,
+`RUN=<commit>`), `make area` (the analog blocks' estimated area), `make dco-channels` (whether
+the DCO's bands reach every
 channel at one corner), `make divider-model` (the divider bench at one corner, then the model
 with the RTL from its figures and that corner's saved DCO table and TDC, judged on the model
 rows) and `make tdc-mismatch`. Runs go to `build/`, which is
