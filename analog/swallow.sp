@@ -159,7 +159,12 @@ N4oin    cnt4   cnt4b  vss    vss nmos_lvt nfin=1 l=42n asej={diffarea(1)} adej=
 * modulus control, mc = count < s
 * mc must settle within two input periods of the PCLK edge that changes the count, less
 * presc23's own clock-to-PCLK delay. We widen the static select devices and cnt2's, and
-* keep cnt0's and cnt1's minimum, because those two bits also set the retime setup.
+* keep cnt0's and cnt1's minimum where we can, because those two bits also set the retime
+* setup.
+* The pull-up is not the mirror of the pull-down. Its c1 branch starts at gme through s0 or
+* s1 and ends in the cnt1b device at mcb, so the late bit at every S (cnt0b at S = 1 and 3,
+* cnt1b at S = 2) switches next to mcb under a node that is already charged. At S = 3 that
+* branch hangs discharged on mcb while cnt1 is high, so the cnt0b device has 2 fins.
 Ngmna    mcb    cnt2b  gma    vss nmos_lvt nfin=2 l=42n asej={diffarea(2)} adej={diffarea(2)} psej={diffperim(2)} pdej={diffperim(2)} delvtrand={mis*agauss(0,0.025/sqrt(2),1)} $ cnt2 has slack for the load
 Ngmnb    gma    s2     vss    vss nmos_lvt nfin=3 l=42n asej={diffarea(3)} adej={diffarea(3)} psej={diffperim(3)} pdej={diffperim(3)} delvtrand={mis*agauss(0,0.025/sqrt(3),1)} $ select input is static, so width costs the count bits nothing
 Ngmnc    gma    cnt1b  gmb    vss nmos_lvt nfin=1 l=42n asej={stackarea(1)} adej={diffarea(1)} psej={stackperim(1)} pdej={diffperim(1)} delvtrand={mis*agauss(0,0.025/sqrt(1),1)} $ cnt1 is the latest count bit, minimum
@@ -172,10 +177,11 @@ Ngmpa    mcb    cnt2b  vdd    vdd pmos_lvt nfin=2 l=42n asej={diffarea(2)} adej=
 Ngmpb    gme    s2     vdd    vdd pmos_lvt nfin=3 l=42n asej={diffarea(3)} adej={diffarea(3)} psej={diffperim(3)} pdej={diffperim(3)} delvtrand={mis*agauss(0,0.025/sqrt(3),1)} $ static select input, wide
 Ngmpc    gmf    cnt1b  gme    vdd pmos_lvt nfin=1 l=42n asej={diffarea(1)} adej={diffarea(1)} psej={diffperim(1)} pdej={diffperim(1)} delvtrand={mis*agauss(0,0.025/sqrt(1),1)} $ cnt1 is the latest count bit, minimum
 Ngmpd    gmf    s1     gme    vdd pmos_lvt nfin=3 l=42n asej={diffarea(3)} adej={diffarea(3)} psej={diffperim(3)} pdej={diffperim(3)} delvtrand={mis*agauss(0,0.025/sqrt(3),1)} $ static select input, wide
-Ngmpe    mcb    cnt0b  gmf    vdd pmos_lvt nfin=1 l=42n asej={diffarea(1)} adej={diffarea(1)} psej={diffperim(1)} pdej={diffperim(1)} delvtrand={mis*agauss(0,0.025/sqrt(1),1)} $ cnt0 sets the retime setup, minimum
-Ngmpf    mcb    s0     gmf    vdd pmos_lvt nfin=3 l=42n asej={diffarea(3)} adej={diffarea(3)} psej={diffperim(3)} pdej={diffperim(3)} delvtrand={mis*agauss(0,0.025/sqrt(3),1)} $ static select input, wide
-Ngmpg    gmg    cnt1b  gmf    vdd pmos_lvt nfin=1 l=42n asej={diffarea(1)} adej={stackarea(1)} psej={diffperim(1)} pdej={stackperim(1)} delvtrand={mis*agauss(0,0.025/sqrt(1),1)} $ on no timed edge, minimum
-Ngmph    mcb    s1     gmg    vdd pmos_lvt nfin=1 l=42n asej={stackarea(1)} adej={diffarea(1)} psej={stackperim(1)} pdej={diffperim(1)} delvtrand={mis*agauss(0,0.025/sqrt(1),1)} $ as above
+Ngmpe    mcb    cnt0b  gmf    vdd pmos_lvt nfin=2 l=42n asej={diffarea(2)} adej={diffarea(2)} psej={diffperim(2)} pdej={diffperim(2)} delvtrand={mis*agauss(0,0.025/sqrt(2),1)} $ also charges gmg at S = 3, 2 fins for 2x wires
+Ngmpf    mcb    s0     gmf    vdd pmos_lvt nfin=1 l=42n asej={diffarea(1)} adej={diffarea(1)} psej={diffperim(1)} pdej={diffperim(1)} delvtrand={mis*agauss(0,0.025/sqrt(1),1)} $ needed alone only at S = 0, which is static, minimum
+Ngmpg    mcb    cnt1b  gmg    vdd pmos_lvt nfin=1 l=42n asej={diffarea(1)} adej={diffarea(1)} psej={diffperim(1)} pdej={diffperim(1)} delvtrand={mis*agauss(0,0.025/sqrt(1),1)} $ next to mcb, so at S = 2 it charges no stack node
+Ngmph    gmg    s1     gme    vdd pmos_lvt nfin=1 l=42n asej={diffarea(1)} adej={diffarea(1)} psej={diffperim(1)} pdej={diffperim(1)} delvtrand={mis*agauss(0,0.025/sqrt(1),1)} $ on no timed edge, minimum
+Ngmpi    gmg    s0     gme    vdd pmos_lvt nfin=3 l=42n asej={diffarea(3)} adej={diffarea(3)} psej={diffperim(3)} pdej={diffperim(3)} delvtrand={mis*agauss(0,0.025/sqrt(3),1)} $ holds gmg charged before the S = 2 edge, wide
 Nmoip    mc     mcb    vdd    vdd pmos_lvt nfin=2 l=42n asej={diffarea(2)} adej={diffarea(2)} psej={diffperim(2)} pdej={diffperim(2)} delvtrand={mis*agauss(0,0.025/sqrt(2),1)} $ drives two 2-fin gates in presc23
 Nmoin    mc     mcb    vss    vss nmos_lvt nfin=2 l=42n asej={diffarea(2)} adej={diffarea(2)} psej={diffperim(2)} pdej={diffperim(2)} delvtrand={mis*agauss(0,0.025/sqrt(2),1)} $ as above
 
