@@ -1,10 +1,12 @@
 # Fundax build, benches and sign-off
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
+export FLOW_HOME ?= /opt/orfs/flow
 CORNER ?= tt_0p70v_25c
 WIRES ?= 1x
 export PYTHONPATH := $(CURDIR)/scripts:$(CURDIR)
 
-.PHONY: all setup build loop blocks logic logic-cases test pytest signoff signoff-2x wires-table lock-transistor crossings tuning dco-channels divider-model tdc-mismatch clean
+.PHONY: all setup build loop blocks logic logic-cases test pytest signoff signoff-2x wires-table lock-transistor crossings tuning dco-channels divider-model tdc-mismatch flow flow-png clean
 
 all: build
 
@@ -14,6 +16,15 @@ setup:
 -include rtl/rtl.mk
 
 build: setup cosim
+
+# The logic through the kit's stock OpenROAD flow (work in build/flow), then its figures
+flow: setup
+	bash flow/run.sh && $(PYTHON) scripts/fundax/flowreport.py build/flow
+
+# The routed logic from the last flow run, as committed in doc/
+flow-png:
+	$(PYTHON_EXE) scripts/fundax/flowpng.py build/flow/results/asap7/pll_ctrl/base/6_final.gds \
+	  doc/flow_pll_ctrl.png --layers $(FLOW_HOME)/platforms/asap7/KLayout/asap7.lyp
 
 # Main job: the closed loop at one corner
 loop: build

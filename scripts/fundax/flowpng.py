@@ -1,0 +1,39 @@
+"""Draws the routed logic from the flow's final GDS into a PNG."""
+import argparse
+import os
+import sys
+
+import klayout.db as db
+import klayout.lay as lay
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("gds")
+    parser.add_argument("png")
+    parser.add_argument("--layers", required=True, help="the kit's .lyp layer properties")
+    parser.add_argument("--width", type=int, default=900)
+    args = parser.parse_args()
+
+    if not os.path.isfile(args.gds):
+        sys.exit(f"flowpng: no GDS at {args.gds}")
+
+    view = lay.LayoutView()
+    view.load_layout(args.gds, True)
+    view.load_layer_props(args.layers)
+    view.max_hier()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
+    view.zoom_fit()
+
+    box = view.active_cellview().cell.dbbox()
+    height = max(1, round(args.width * box.height() / box.width()))
+
+    # A palette image keeps the file to a few tens of kilobytes.
+    view.save_image_with_options(args.png, args.width, height, 0, 0, 0, db.DBox(), True)
+    print(f"flowpng: {args.png} ({os.path.getsize(args.png)} bytes)")
+
+
+if __name__ == "__main__":
+    main()
