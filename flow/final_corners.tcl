@@ -1,12 +1,9 @@
 # Worst slack at each Liberty corner, on the final report's parasitics
-set corner_report [file join $::env(REPORTS_DIR) 6_corners.rpt]
-close [open $corner_report w]
-
+set stream [open [file join $::env(REPORTS_DIR) 6_corners.rpt] w]
+puts $stream "time unit [sta::unit_scale_suffix time]"
 foreach corner $::env(CORNERS) {
-  foreach delay {max min} {
-    set stream [open $corner_report a]
-    puts $stream "corner $corner $delay"
-    close $stream
-    report_worst_slack -$delay -corner $corner -digits 3 >> $corner_report
+  foreach {check delay} {setup max hold min} {
+    puts $stream "$corner $check [format %.3f [sta::worst_slack -$delay -corner $corner]]"
   }
 }
+close $stream

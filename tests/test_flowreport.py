@@ -49,6 +49,20 @@ def test_negative_slack_keeps_its_sign(tmp_path):
     assert found["flow_setup_slack_fast_ns"] == pytest.approx(2.1035)
 
 
+def test_slack_in_ns_reads_the_same(tmp_path):
+    folder = work(tmp_path, {"reports/6_corners.rpt": "corners_in_ns.rpt",
+                             "logs/6_report.json": "corners_in_ns.json"})
+    found = figures(folder)
+    assert found["flow_setup_slack_slow_ns"] == pytest.approx(0.812345)
+    assert found["flow_hold_slack_fast_ns"] == pytest.approx(0.0125)
+
+
+def test_repeated_corner_keeps_its_worst(tmp_path):
+    found = figures(work(tmp_path, {"reports/6_corners.rpt": "corners_repeated.rpt"}))
+    assert found["flow_setup_slack_slow_ns"] == pytest.approx(0.812345)
+    assert found["flow_hold_slack_slow_ns"] == pytest.approx(0.04125)
+
+
 @pytest.mark.parametrize("case, margin", [
     ("derate_early_worse.sdc", 3.0),
     ("derate_late_worse.sdc", 2.0),
@@ -72,6 +86,8 @@ def test_route_counts_markers_and_antennas(tmp_path):
     {"reports/6_corners.rpt": "corners_garbled.rpt"},
     {"reports/6_corners.rpt": "corners_no_fast_hold.rpt"},
     {"reports/6_corners.rpt": "corners_negative.rpt"},
+    {"reports/6_corners.rpt": "corners_no_unit.rpt"},
+    {"reports/6_corners.rpt": "corners_in_ns.rpt"},
     {"results/6_1_fill.sdc": "derate_garbled.sdc"},
     {"reports/5_route_drc.rpt": "route_violations.rpt"},
     {"reports/6_corners.rpt": None},

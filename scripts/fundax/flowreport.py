@@ -16,7 +16,7 @@ DRT_VIOLATIONS = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.
 ANTENNA_NETS = re.compile(r"\[INFO ANT-0002\] Found (\d+) net violations\.")
 ANTENNA_PINS = re.compile(r"\[INFO ANT-0001\] Found (\d+) pin violations\.")
 
-# The corner report's slack and the metrics' worst slack are printed to three decimals.
+# Both worst slacks are printed to three decimals of a ps.
 AGREEMENT_NS = 2e-6
 
 
@@ -47,37 +47,29 @@ def metric(values, key):
     return float(value)
 
 
-def time_scale(values):
-    units = values.get("run__flow__platform__time_units")
-    if units not in TIME_UNITS:
-        raise FlowReportError(f"6_report.json: time unit {units!r} is not one of {sorted(TIME_UNITS)}")
-    return TIME_UNITS[units]
-
-
-def corner_slacks(text, scale):
+def corner_slacks(text):
     """Worst setup and hold slack in ns for each corner, from flow/final_corners.tcl's report."""
+    lines = [line.split() for line in text.splitlines() if line.strip()]
+    if not lines or len(lines[0]) != 3 or lines[0][:2] != ["time", "unit"]:
+        raise FlowReportError("6_corners.rpt does not begin with its time unit")
+    unit = lines[0][2]
+    if unit not in TIME_UNITS:
+        raise FlowReportError(f"6_corners.rpt: time unit {unit!r} is not one of {sorted(TIME_UNITS)}")
+    scale = TIME_UNITS[unit]
+
     slacks = {}
-    heading = None
-    for number, line in enumerate(text.splitlines(), 1):
-        words = line.split()
-        if not words:
-            continue
-        if len(words) == 3 and words[0] == "corner" and words[2] in ("max", "min"):
-            heading = (words[1], words[2])
-            continue
-        match = re.fullmatch(rf"worst slack (max|min) ({NUMBER})", line.strip())
-        if not match or heading is None or match.group(1) != heading[1]:
-            raise FlowReportError(f"6_corners.rpt line {number} not understood: {line!r}")
-        check = "setup" if heading[1] == "max" else "hold"
-        slack = float(match.group(2)) * scale
-        key = (heading[0], check)
+    for words in lines[1:]:
+        if (len(words) != 3 or words[1] not in ("setup", "hold")
+                or not re.fullmatch(NUMBER, words[2])):
+            raise FlowReportError(f"6_corners.rpt line not understood: {' '.join(words)!r}")
+        key = (words[0], words[1])
+        slack = float(words[2]) * scale
         slacks[key] = min(slack, slacks.get(key, slack))
-        heading = None
     for corner in CORNERS:
         for check in ("setup", "hold"):
             if (corner, check) not in slacks:
                 raise FlowReportError(f"6_corners.rpt has no {check} slack at the {corner} corner")
-    return slacks
+    return slacks, scale
 
 
 def derate_margin(sdc):
@@ -144,8 +136,7 @@ def figures(work, variant=VARIANT):
     results = Path(work) / "results" / variant
 
     values = metrics(logs)
-    scale = time_scale(values)
-    slacks = corner_slacks(read(reports / "6_corners.rpt"), scale)
+    slacks, scale = corner_slacks(read(reports / "6_corners.rpt"))
 
     # the corner report and the flow's own worst slack come from one timing session
     for check in ("setup", "hold"):
