@@ -3,7 +3,6 @@ import argparse
 import os
 import sys
 
-import klayout.db as db
 import klayout.lay as lay
 
 
@@ -12,6 +11,7 @@ def main():
     parser.add_argument("gds")
     parser.add_argument("png")
     parser.add_argument("--layers", required=True, help="the kit's .lyp layer properties")
+    parser.add_argument("--top", help="the cell to draw, when the GDS has several top cells")
     parser.add_argument("--width", type=int, default=900)
     args = parser.parse_args()
 
@@ -20,18 +20,21 @@ def main():
 
     view = lay.LayoutView()
     view.load_layout(args.gds, True)
+    cellview = view.active_cellview()
+    if args.top:
+        cellview.cell_name = args.top
+    elif len(cellview.layout().top_cells()) != 1:
+        sys.exit(f"flowpng: {args.gds} has several top cells; name one with --top")
     view.load_layer_props(args.layers)
     view.max_hier()
-    view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
     view.zoom_fit()
 
-    box = view.active_cellview().cell.dbbox()
+    box = cellview.cell.dbbox()
     height = max(1, round(args.width * box.height() / box.width()))
 
-    # A palette image keeps the file to a few tens of kilobytes.
-    view.save_image_with_options(args.png, args.width, height, 0, 0, 0, db.DBox(), True)
+    view.save_image(args.png, args.width, height)
     print(f"flowpng: {args.png} ({os.path.getsize(args.png)} bytes)")
 
 

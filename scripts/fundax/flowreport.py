@@ -89,7 +89,7 @@ def derate_margin(sdc):
             early.append((1 - factor) * 100)
         else:
             late.append((factor - 1) * 100)
-    return min(min(early, default=0.0), min(late, default=0.0))
+    return round(min(min(early, default=0.0), min(late, default=0.0)), 6)
 
 
 def final_sdc(log, results):

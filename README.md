@@ -148,8 +148,9 @@ about two hours of CPU), `make crossings` (each block's shortest bench at the cr
 `make tuning` (the DCO tuning table), `make dco-channels` (whether the DCO's bands reach every
 channel at one corner), `make divider-model` (the divider bench at one corner, then the model
 with the RTL from its figures and that corner's saved DCO table and TDC, judged on the model
-rows) and `make tdc-mismatch`. Runs go to `build/`, which is
-never committed.
+rows) and `make tdc-mismatch`, and `make flow` (the logic through the kit's stock OpenROAD flow, with
+its figures, `doc/flow.md`) and `make flow-png` (the routed logic's picture). Runs go to
+`build/`, which is never committed.
 
 ## Repository
 
@@ -158,6 +159,7 @@ never committed.
 | `analog/` | one hand-written SPICE subcircuit a block |
 | `benches/` | ngspice decks, behavioural stand-ins for the settling run, d_cosim wrappers |
 | `rtl/` | the logic in SystemVerilog |
+| `flow/` | the logic's OpenROAD flow: script, ORFS configuration, SDC and hooks |
 | `model/` | the edge-by-edge loop model and its z-domain view (Python) |
 | `tb/` | the cocotb bench of the logic around the model, and the Icarus reset test |
 | `scripts/fundax/` | bench runners and measurements (Python) |
