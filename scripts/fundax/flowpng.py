@@ -12,7 +12,7 @@ def main():
     parser.add_argument("png")
     parser.add_argument("--layers", required=True, help="the kit's .lyp layer properties")
     parser.add_argument("--top", help="the cell to draw, when the GDS has several top cells")
-    parser.add_argument("--width", type=int, default=900)
+    parser.add_argument("--width", type=int, default=500)
     args = parser.parse_args()
 
     if not os.path.isfile(args.gds):

@@ -63,7 +63,7 @@ that was lost before they were merged; their changes were committed again as 326
 | logic_bench | 0 failures | 0 of 530 checks | logic bench, cocotb around the typical model (`make logic` on commit 8f0b686) |
 | logic_out_of_band | 1 | 1 | logic bench |
 | logic_reset | 0 | 0 | Icarus reset test, in the logic bench |
-| flow rows | | pending | the logic has not been through the OpenROAD flow |
+| flow rows | slack at least 0, derate at least 5 %, no route violation | slack 0.248 and 0.020 ns at worst, 5 %, 0 | routed layout, stock OpenROAD flow (`doc/flow.md`); pending, because signoff did not take the bench's figures |
 
 Every device now carries junction areas and perimeters from its fin count
 (`analog/diffusion.sp`), because the kit's cards have no junction section and the devices had
@@ -113,7 +113,8 @@ from the first comparison (`make lock-transistor` at commit 20b0ccc, before the 
 with a 2 ps step, 6,558 s of CPU, `doc/results/lock_transistor.md`). Each block's shortest
 bench meets its rows at the four crossings of the corners' ranges with the junctions in
 (`make crossings` at commit 734d415, `doc/results/crossings.md`). No area is given, because
-nothing analog is drawn on ASAP7 and the logic has not been through the flow. The datasheet
+nothing analog is drawn on ASAP7; the logic's routed standard-cell area is 3070 um2
+(`doc/flow.md`). The datasheet
 (`doc/datasheet.md`) carries the block figures, the jitter by source and their runs.
 
 ## Getting started
