@@ -19,6 +19,7 @@ build: setup cosim
 
 # The logic through the kit's stock OpenROAD flow (work in build/flow), then its figures
 flow: setup
+	rm -rf build/flow
 	bash flow/run.sh && $(PYTHON) scripts/fundax/flowreport.py build/flow
 
 # The routed logic from the last flow run, as committed in doc/

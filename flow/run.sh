@@ -9,7 +9,7 @@ work=${FLOW_WORK:-$root/build/flow}
 rtl=$(make -s --no-print-directory -C "$root" -f rtl/rtl.mk \
   --eval 'flow-rtl: ; @echo $(RTL_SOURCES)' flow-rtl)
 
-rm -rf "$work"
+# ORFS remakes only the steps whose inputs changed; `make flow` starts from scratch.
 mkdir -p "$work"
 
 make -C "$FLOW_HOME" --no-print-directory \
