@@ -1,0 +1,42 @@
+"""Draws the routed logic from the flow's final GDS into a PNG."""
+import argparse
+import os
+import sys
+
+import klayout.lay as lay
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("gds")
+    parser.add_argument("png")
+    parser.add_argument("--layers", required=True, help="the kit's .lyp layer properties")
+    parser.add_argument("--top", help="the cell to draw, when the GDS has several top cells")
+    parser.add_argument("--width", type=int, default=500)
+    args = parser.parse_args()
+
+    if not os.path.isfile(args.gds):
+        sys.exit(f"flowpng: no GDS at {args.gds}")
+
+    view = lay.LayoutView()
+    view.load_layout(args.gds, True)
+    cellview = view.active_cellview()
+    if args.top:
+        cellview.cell_name = args.top
+    elif len(cellview.layout().top_cells()) != 1:
+        sys.exit(f"flowpng: {args.gds} has several top cells; name one with --top")
+    view.load_layer_props(args.layers)
+    view.max_hier()
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
+    view.zoom_fit()
+
+    box = cellview.cell.dbbox()
+    height = max(1, round(args.width * box.height() / box.width()))
+
+    view.save_image(args.png, args.width, height)
+    print(f"flowpng: {args.png} ({os.path.getsize(args.png)} bytes)")
+
+
+if __name__ == "__main__":
+    main()

@@ -63,7 +63,7 @@ that was lost before they were merged; their changes were committed again as 326
 | logic_bench | 0 failures | 0 of 530 checks | logic bench, cocotb around the typical model (`make logic` on commit 8f0b686) |
 | logic_out_of_band | 1 | 1 | logic bench |
 | logic_reset | 0 | 0 | Icarus reset test, in the logic bench |
-| flow rows | | pending | the logic has not been through the OpenROAD flow |
+| flow rows | slack at least 0, derate at least 5 %, no route violation | slack 0.248 and 0.020 ns at worst, 5 %, 0 | routed layout, stock OpenROAD flow (`doc/flow.md`); pending, because signoff did not take the bench's figures |
 
 Every device now carries junction areas and perimeters from its fin count
 (`analog/diffusion.sp`), because the kit's cards have no junction section and the devices had
@@ -115,7 +115,7 @@ bench meets its rows at the four crossings of the corners' ranges with the junct
 (`make crossings` at commit 734d415, `doc/results/crossings.md`). Nothing analog is drawn on
 ASAP7, so the analog blocks' area is only estimated from their fins and gates on the kit's
 design rules, at about 289 um2 (`make area` at commit f5af48c, `doc/results/area.md`). The
-logic's area waits for the flow. The datasheet
+logic's routed standard-cell area is 3070 um2 (`doc/flow.md`). The datasheet
 (`doc/datasheet.md`) carries the pins, the register map, every row at every corner with its
 margin, source and doubled-wire movement, power by block, area, the plots and the integration
 notes. Its tables are generated from a signoff run by `make datasheet`.
@@ -154,8 +154,9 @@ about two hours of CPU), `make crossings` (each block's shortest bench at the cr
 the DCO's bands reach every
 channel at one corner), `make divider-model` (the divider bench at one corner, then the model
 with the RTL from its figures and that corner's saved DCO table and TDC, judged on the model
-rows) and `make tdc-mismatch`. Runs go to `build/`, which is
-never committed.
+rows) and `make tdc-mismatch`, and `make flow` (the logic through the kit's stock OpenROAD flow, with
+its figures, `doc/flow.md`) and `make flow-png` (the routed logic's picture). Runs go to
+`build/`, which is never committed.
 
 ## Repository
 
@@ -164,6 +165,7 @@ never committed.
 | `analog/` | one hand-written SPICE subcircuit a block |
 | `benches/` | ngspice decks, behavioural stand-ins for the settling run, d_cosim wrappers |
 | `rtl/` | the logic in SystemVerilog |
+| `flow/` | the logic's OpenROAD flow: script, ORFS configuration, SDC and hooks |
 | `model/` | the edge-by-edge loop model and its z-domain view (Python) |
 | `tb/` | the cocotb bench of the logic around the model, and the Icarus reset test |
 | `scripts/fundax/` | bench runners and measurements (Python) |
