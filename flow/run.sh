@@ -12,7 +12,8 @@ rtl=$(make -s --no-print-directory -C "$root" -f rtl/rtl.mk \
 # ORFS remakes only the steps whose inputs changed; `make flow` starts from scratch.
 mkdir -p "$work"
 
-make -C "$FLOW_HOME" --no-print-directory \
+# The flow yields to the transistor benches, which set the length of a signoff run.
+nice -n 10 make -C "$FLOW_HOME" --no-print-directory \
   DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" FUNDAX_RTL="$rtl" \
   NUM_CORES="${FLOW_CORES:-3}" finish 2>&1 | tee "$work/flow.log"
 
