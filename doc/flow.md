@@ -145,9 +145,11 @@ on commit 890b639 (the flow files are unchanged in bf3174b, whose parser rounds 
 
 The cell count and area leave out the fill cells and include 1046 tap cells and 1911 tie
 cells. The run took 40 minutes of wall time on 3 cores of a shared machine, 24 of them in
-detailed routing. signoff did not accept the figures in that run, because the bench's command
-never reads `$SIGNOFF_NETLIST`, so the flow rows stay on the pending list.
+detailed routing. The bench no longer lists the analog cells, which it never simulates, and
+`signoff sim signoff/fundax.toml flow` on commit a29c52d, reading the same routed layout, took
+all six rows as met.
 
 ![Routed pll_ctrl](flow_pll_ctrl.png)
 
-The picture is drawn from `6_final.gds` by `make flow-png`.
+The picture shows the routing on M3 to M6, drawn from `6_final.gds` of the same run by
+`make flow-png`.
