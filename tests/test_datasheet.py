@@ -88,6 +88,12 @@ def test_area_columns_by_header_and_total_from_its_row(tmp_path):
     assert "| pll_ctrl | 1234.5 | 5678 | routed layout |" in text
 
 
+def test_area_from_the_blocks_table_and_the_whole_pll_column(tmp_path):
+    text = make(tmp_path, area=CASES / "area_two_tables.md")
+    assert "| codebuf | 15.1 | estimated |" in text
+    assert "| analog total | 259.1 | estimated |" in text
+
+
 def test_area_without_a_total_fails(tmp_path):
     with pytest.raises(datasheet.DatasheetError, match="no total"):
         make(tmp_path, area=CASES / "area_no_total.md", allow_missing_area=True)

@@ -234,14 +234,24 @@ def analog_area(path):
     path = pathlib.Path(path)
     if not path.exists():
         return None
-    table = [line for line in path.read_text().splitlines() if line.lstrip().startswith("|")]
+    tables, table = [], []
+    for line in path.read_text().splitlines() + [""]:
+        if line.lstrip().startswith("|"):
+            table.append(line)
+        elif table:
+            tables.append(table)
+            table = []
+    # the blocks' table, where the file also tabulates its rules
+    table = next((found for found in tables if "block" in [cell.lower() for cell in cells(found[0])]),
+                 tables[0] if tables else [])
     if len(table) < 3:
         raise DatasheetError(f"{path} holds no table")
     header = [cell.lower() for cell in cells(table[0])]
     areas = [index for index, cell in enumerate(header) if "area" in cell]
     if not areas:
         raise DatasheetError(f"{path}: no area column in {table[0].strip()}")
-    area = next((index for index in areas if "um" in header[index]), areas[0])
+    area = next((index for index in areas if "in the pll" in header[index]),
+                next((index for index in areas if "um" in header[index]), areas[0]))
     block = header.index("block") if "block" in header else 0
     blocks, total = [], None
     for line in table[2:]:
