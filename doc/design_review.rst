@@ -121,10 +121,12 @@ that carries the fix is not built yet, and the case stands in
      - ``tests/test_model_noise.py`` reads the DCO quantisation term back at
        1.12 ps for a 2 MHz step with the nominal gains (1.09 ps within 10 %
        asked); the blocks bench prints ``model_jitter_ps`` at both slow corners
-       with every source apart. In the signoff run of commit 35b00ed the DCO
-       quantisation term is 0.93 ps of 1.55 at ss_0p665v_125c and 1.05 of
-       1.41 at ss_0p665v_m40c (model, DCO noise estimated from ISF and
-       .noise).
+       with every source apart. In the signoff run of commit 2c506ac the DCO
+       quantisation term is 0.93 ps of 1.47 at ss_0p665v_125c and 0.89 of
+       1.27 at ss_0p665v_m40c (model, DCO noise estimated from ISF and
+       .noise). With doubled wires the total at ss_0p665v_m40c is 1.38 ps;
+       at ss_0p665v_125c the 2x estimate gave no figure (``wires-2x-jitter``
+       in ``signoff/pending``).
    * - DR11
      - CKR sampled ``cnt`` on the PCLK edge that changes it.
      - medium
@@ -354,10 +356,11 @@ that carries the fix is not built yet, and the case stands in
        transistor run 45, blocks bench 20, CI within 100 minutes on 8
        cores).
      - Every bench prints its CPU time by part in the CI log, and the
-       README gives the whole CI time. In the signoff run of commit
-       55ba135 CI took 60 minutes, the loop bench 42 to 49 CPU-minutes a
-       corner and the transistor run 26 to 30; the blocks bench took 23 to
-       42 CPU-minutes against its 20 and is still over it.
+       README gives the whole CI time. On commit 2c506ac, with the flow
+       bench added, CI took 105 minutes, over its 100 (``ci-time`` in
+       ``signoff/pending``), the loop bench 54 to 64 CPU-minutes a corner,
+       the transistor run 32 to 41 and the blocks bench 25 to 50, still over
+       its 20.
    * - DR27
      - A drain fin carries about 0.026 fF of junction, while 0.5 fF on the
        TDC's tail still diverged at ff_0p735v_m40c, so removing every
@@ -416,8 +419,11 @@ that carries the fix is not built yet, and the case stands in
        faults do (``make logic-cases CASES=bad_n``, and ``make dco-channels``
        and ``make divider-model`` at ss_0p665v_125c). The divider hold fault
        runs the divider's own runs and then the model with the RTL, about 2.5
-       CPU-minutes.
-     - The faults' CPU times in the CI log.
+       CPU-minutes. The layout fault reruns the whole flow (about 90
+       CPU-minutes), so it runs with ``--release`` only and stands in
+       ``signoff/pending`` as ``fault-layout``.
+     - The faults' CPU times in the CI log: 7.4 minutes of wall time for
+       the three on commit 2c506ac.
    * - DR32
      - The transistor run took 6,242 s of CPU at tt bare and 4,811 s with
        junction areas, not the 39 to 52 CPU-minutes recorded, with 77 ns of
@@ -425,10 +431,9 @@ that carries the fix is not built yet, and the case stands in
      - high
      - Built: 8 locked cycles at rest (DR29), ``xtrtol`` 7 in the loop
        deck (DR33), and a deck that quits at its first abort instead of
-       starting the transient again. In the signoff run of commit a4043a2
-       the transistor run took 1,924 to 2,613 s of CPU (526 to 700 s before
-       ALIGN's release) at all five corners, on a machine shared with other
-       runs. The register writes before the ring starts were not cut
+       starting the transient again. In the signoff run of commit 2c506ac
+       the transistor run took 1,912 to 2,465 s of CPU at the five corners
+       and the whole loop bench 3,212 to 3,824 s. The register writes before the ring starts were not cut
        further.
      - The loop bench's CPU time by part in the CI log.
    * - DR33

@@ -29,9 +29,8 @@ reference cycle.
 ## Results
 
 The figures below are at the typical corner `tt_0p70v_25c` unless the row says otherwise,
-from the signoff run of commit a4043a2 (`.ci/run` in a fresh clone with an empty HOME), from
-the bench named beside each, except the model and logic rows, which changed with the gain trim
-after that run and are given from the runs named below the table. "Schematic" means transistors in ngspice on the ASAP7 BSIM-CMG
+from the signoff run of commit 2c506ac (`.ci/run` in a fresh clone with an empty HOME), from
+the bench named beside each. "Schematic" means transistors in ngspice on the ASAP7 BSIM-CMG
 models, with junction areas on every device; "model" means the edge-by-edge loop model in
 `model/` driven around the RTL, fitted to the block benches of the same run; "estimated"
 marks noise taken from impulse sensitivity and `.noise`, because ngspice's devices are silent
@@ -39,8 +38,9 @@ in transient. The limits are the specification's. Every corner is tabulated in
 `doc/figures.md`, generated from the same run. Rows not yet met, and parts not built yet, are
 listed in `signoff/pending`, which CI prints.
 
-Commits a4043a2, 8f0b686 and 16cd174, named below as the runs' commits, were made in a checkout
-that was lost before they were merged; their changes were committed again as 326911b to 1b999f4.
+Commits a4043a2, 8f0b686 and 16cd174, named in some notes as the runs' commits, were made in a
+checkout that was lost before they were merged; their changes were committed again as 326911b
+to 1b999f4.
 
 | row | limit | figure at tt | source and run |
 |---|---|---|---|
@@ -49,21 +49,24 @@ that was lost before they were merged; their changes were committed again as 326
 | band_overlap | at least 20 % | 32.89 % (worst of nominal and seeds 1 to 10) | schematic, blocks bench (DCO) |
 | power | at most 30 mW | 2.878 mW at 4.5 GHz | schematic, blocks bench (chain) |
 | lock_typical, lock | 1 | 1 (69 cycles from the first comparison) | settling run: behavioural DCO and dividers, transistor TDC, rtflop and refbuf |
-| transistor_count | 1 | 1 | schematic, transistor run (1,424 transistors) |
+| transistor_count | 1 | 1 | schematic, transistor run (1,425 transistors) |
 | transistor_correction | 1 | 1 | schematic, transistor run, started at rest |
 | transistor_at_rest | at most 1 LSB | 0 LSB over 8 locked cycles | schematic, transistor run |
 | lock_frequency | 3.996 to 4.004 GHz | 4.00017 GHz | schematic, transistor run, 8 locked cycles at rest |
 | ref_spur | at most -33 dBc, stretch -35 | -75.2 dBc | schematic, transistor run |
-| model_settling, model_overshoot | at most 20 % | not compared at tt, not met: the response is past its peak but not back in its band at the end of the record | model against the transistor run's 5 LSB step |
+| model_settling, model_overshoot | at most 20 % | not compared at tt, not met: the response is past its peak but not back in its band at the end of the record | model against the transistor run's 5 LSB step (pending) |
 | bandwidth_low, bandwidth_high | 6 to 10 MHz | 7.83 to 8.46 MHz | model, after trim, 5 start-ups and 20 channel changes |
 | peaking | at most 1.5 dB | 1.36 dB | model, as above |
 | lock_time | at most 3 us | 2.59 us | model with the RTL, 5 channels, 16 start phases each |
 | relock_time | at most 1.5 us | 1.31 us | model with the RTL, 20 ordered pairs, 4 start phases each |
-| jitter (held at ss_0p665v_125c and ss_0p665v_m40c) | at most 5 ps rms, stretch 3.5 | 1.469 and 1.271 ps | model, 10 kHz to 100 MHz at 4.5 GHz; DCO and buffer noise estimated from ISF and .noise (blocks bench) |
-| logic_bench | 0 failures | 0 of 530 checks | logic bench, cocotb around the typical model (`make logic` on commit 8f0b686) |
+| jitter (held at ss_0p665v_125c and ss_0p665v_m40c) | at most 5 ps rms, stretch 3.5 | 1.467 and 1.269 ps | model, 10 kHz to 100 MHz at 4.5 GHz; DCO and buffer noise estimated from ISF and .noise (blocks bench) |
+| logic_bench | 0 failures | 0 of 530 checks | logic bench, cocotb around the typical model |
 | logic_out_of_band | 1 | 1 | logic bench |
 | logic_reset | 0 | 0 | Icarus reset test, in the logic bench |
-| flow rows | slack at least 0, derate at least 5 %, no route violation | slack 0.248 and 0.020 ns at worst, 5 %, 0 | routed layout, stock OpenROAD flow (`doc/flow.md`); pending, because signoff did not take the bench's figures |
+| flow_setup_slow, flow_setup_fast | slack at least 0 | 0.248 and 1.804 ns | routed layout, stock OpenROAD flow at the WC and BC Liberty corners with a 5 % derate (`doc/flow.md`) |
+| flow_hold_slow, flow_hold_fast | slack at least 0 | 0.035 and 0.020 ns | routed layout, as above |
+| flow_derate, flow_route | at least 5 %, no violation | 5 %, 0 | routed layout, as above |
+| area (no limit) | | logic 3070 um2 (27,268 cells), analog about 289 um2 | routed layout; analog estimated from fins and gates (`doc/results/area.md`) |
 
 Every device now carries junction areas and perimeters from its fin count
 (`analog/diffusion.sp`), because the kit's cards have no junction section and the devices had
@@ -85,28 +88,29 @@ divider's count, the correction's sign, the output frequency (3.99955 to 4.00046
 reference spur (-57.6 to -75.2 dBc). At ff_0p735v_m40c it had stopped with "timestep too
 small" just after the step; the TDC flops' NAND stack nodes now carry a stated 0.24 fF each
 (`doc/failures/loop-ff-m40c-step-abort.md`). The model is compared with the step's response
-at three corners: settling 5.2, 10.9 and 4.8 % apart and overshoot 127, 14.3 and 27.0 % apart
-at ss_0p665v_125c, ss_0p665v_m40c and ff_0p735v_m40c, each overshoot under one TDC LSB of the
-step. At tt and ff_0p735v_125c the response sits at -1 to -2 LSB at the end of the 32-cycle
+at two corners: settling 5.2 and 10.8 % apart and overshoot 126 and 14.1 % apart at
+ss_0p665v_125c and ss_0p665v_m40c, each overshoot under one TDC LSB of the step. At tt and
+both fast corners the response had not come back from its peak by the end of the 32-cycle
 record, so neither model row is compared there (`doc/failures/loop-step-overshoot.md`).
 
 The gain trim now holds the loop filter and fits every unsaturated reading against the
 applied codes, so it reads g within 4.1 % of the plant's 1/g from every start phase and band,
 and a start-up recounts a tie between two cap codes (`doc/failures/logic-trim-ckr-delay.md`,
-`doc/failures/logic-search-tie.md`). Around the five plants saved by the signoff run of commit
-55ba135, the model part of the blocks bench on commit 16cd174 gave lock times of 2.59 to
-2.81 us, relock times of 1.22 to 1.33 us, bandwidths of 7.79 to 9.18 MHz and peaking of
-1.37 dB at most (`doc/logic_bench.md`). `make logic` on commit 8f0b686 gave no miss in 530
-checks, among them 81 register writes at seeded instants across every sequencer state, each
-trial ending as its writes ask.
+`doc/failures/logic-search-tie.md`). Over the five corners the same run's model gave lock times of 2.59 to 2.82 us, relock
+times of 1.22 to 1.33 us, bandwidths of 7.79 to 9.18 MHz and peaking of 1.37 dB at most, and
+its logic bench gave no miss in 530 checks, among them register writes at seeded instants
+across every sequencer state, each trial ending as its writes ask (`doc/logic_bench.md`).
 
-With every local wire's capacitance doubled, the ring hardly moved and the divider and TDC
-slowed by about a quarter in the doubled-wire run of commit 4ff4e79, before the junctions
-(datasheet, Doubled wire loads). That run found three faults, mended since: pulses on DIV while
-low, which started three transistor runs off lock (`doc/failures/divider-div-runts.md`), a loop
-preset outside 16 to 48 (`doc/failures/loop-preset-cap-step.md`) and a start-up gear that ended
-inside a saturated pull-in (`doc/failures/logic-gear-saturated-pull-in.md`). The whole
-doubled-wire table on the current design is not made yet.
+Every row was run again with every local wire's capacitance doubled (`make signoff-2x` on
+commit 7658db8 and three blocks-bench runs by hand, `doc/results/wires_2x.md`, datasheet,
+Doubled wire loads). The ring moved by 0.2 % at most, bandwidth by -5.3 to +2.4 %, lock time
+by -4 to +6 %, jitter at ss_0p665v_m40c by +8.6 % and the divider's and TDC's power by about a
+fifth. Every row met at 1x was met at 2x, except that the divider then missed N = 16 at 1.15
+times the top at both slow corners, now mended (`doc/failures/divider-mc-late-2x-wires.md`),
+and the edge-noise estimate gave no jitter figure at ss_0p665v_125c, which is pending. Earlier
+doubled-wire runs, before the junctions, found three faults that are mended too
+(`doc/failures/divider-div-runts.md`, `doc/failures/loop-preset-cap-step.md`,
+`doc/failures/logic-gear-saturated-pull-in.md`).
 
 The whole loop on transistors from a 30 ps phase error locked at tt in 69 reference cycles
 from the first comparison (`make lock-transistor` at commit 20b0ccc, before the junctions,
@@ -134,15 +138,18 @@ them).
 | `make loop` | the main job: builds the logic for ngspice and runs the closed loop at tt, the settling run beside the transistor run (about half an hour of CPU for the transistor run), then the model's replay of its phase step, printing their figures |
 | `make test` | the tests: lint of the logic, the unit tests, then `signoff run signoff/fundax.toml` on every corner, each bench's CPU time and the pending list |
 
-`make test` took 89 minutes on 8 cores in the run above, on a machine shared with other runs
-(about 500 CPU-minutes), against an aim of 30, a budget of 100 and a limit of 120. The loop
-benches set its length. Each took 53 to 69 CPU-minutes a corner (preset and fit 6.5 to 7.5,
-settling run 15 to 17.5, transistor run 32 to 44, of which 9 to 12 before ALIGN's release),
-against budgets of 60 and 45, so the loop bench at ff_0p735v_m40c (69) is over its budget. The blocks bench took 23 to 24
-CPU-minutes at the fast corners, 42 to 43 at the slow corners, where the DCO and buffer noise
-for the jitter row are estimated, and 49 at tt, where the chain and the TDC threshold-offset
-run are held, against a budget of 20. The logic bench took 25 CPU-minutes, and the three
-faults 5.5 minutes of wall time together.
+`make test` took 105 minutes on 8 cores in the run above (about 585 CPU-minutes in the
+benches), against an aim of 30, a budget of 100 and a limit of 120, so it is over its budget.
+For its first 43 minutes the machine also ran two doubled-wire blocks benches. The loop
+benches set most of its length. Each took 54 to 64 CPU-minutes a corner (preset and fit 6.5 to
+7.5, settling run 15 to 16, transistor run 32 to 41), against budgets of 60 and 45, so the loop
+bench at ff_0p735v_m40c (64) is over its budget. The blocks bench took 25 to 26 CPU-minutes at
+the fast corners, 43 to 45 at the slow corners, where the DCO and buffer noise for the jitter
+row are estimated, and 50 at tt, where the chain and the TDC threshold-offset run are held,
+against a budget of 20. The logic bench took 22 CPU-minutes. signoff starts the flow bench
+(90 CPU-minutes on 3 cores) only once a corner bench has finished, 54 minutes in, so it was
+the last bench to end, 12 minutes after the last loop bench. The three faults took 7.4 minutes of wall time together, and the
+layout fault, which reruns the whole flow, runs only with `--release`.
 
 Other targets: `make blocks` and `make logic` (the block benches with the model, and the
 logic bench, at one corner, `CORNER=...`), `make logic-cases` (named logic bench cases around

@@ -206,8 +206,114 @@ The 2x column repeats the row with every local wire's capacitance doubled (`make
 which stands in for layout, and gives the movement from 1x to 2x in percent of the 1x figure.
 Every figure of every bench, beyond the rows, is in the figures table (`doc/figures.md`).
 
-<!-- generated: rows begin (scripts/fundax/datasheet.py from no run yet) -->
-Generated after the next signoff run
+<!-- generated: rows begin (scripts/fundax/datasheet.py from the signoff run of commit 2c506ac, 2x from the doubled-wire runs named in doc/results/wires_2x.md) -->
+Figures are from the signoff run of commit 2c506ac.
+The 2x figures are from the doubled-wire runs named in doc/results/wires_2x.md, and their movement is from 1x to 2x in percent of the 1x figure.
+
+| row | corner | limit | figure | margin (% of the limit) | met | source | 2x | movement (%) |
+|---|---|---|---|---|---|---|---|---|
+| range_low | tt_0p70v_25c | at most 3.5 GHz | 2.962 GHz | +0.5383 GHz (+15.4 %) | met | schematic, DCO bench | 2.958 GHz | -0.1 |
+| range_low | ss_0p665v_125c | at most 3.5 GHz | 2.489 GHz | +1.011 GHz (+28.9 %) | met | schematic, DCO bench | 2.484 GHz | -0.2 |
+| range_low | ss_0p665v_m40c | at most 3.5 GHz | 3.123 GHz | +0.3771 GHz (+10.8 %) | met | schematic, DCO bench | 3.118 GHz | -0.2 |
+| range_low | ff_0p735v_m40c | at most 3.5 GHz | 3.217 GHz | +0.2831 GHz (+8.1 %) | met | schematic, DCO bench | 3.215 GHz | -0.1 |
+| range_low | ff_0p735v_125c | at most 3.5 GHz | 2.634 GHz | +0.8658 GHz (+24.7 %) | met | schematic, DCO bench | 2.632 GHz | -0.1 |
+| range_high | tt_0p70v_25c | at least 4.5 GHz | 5.994 GHz | +1.494 GHz (+33.2 %) | met | schematic, DCO bench | 5.992 GHz | -0.0 |
+| range_high | ss_0p665v_125c | at least 4.5 GHz | 4.919 GHz | +0.4186 GHz (+9.3 %) | met | schematic, DCO bench | 4.914 GHz | -0.1 |
+| range_high | ss_0p665v_m40c | at least 4.5 GHz | 6.12 GHz | +1.62 GHz (+36.0 %) | met | schematic, DCO bench | 6.113 GHz | -0.1 |
+| range_high | ff_0p735v_m40c | at least 4.5 GHz | 6.679 GHz | +2.179 GHz (+48.4 %) | met | schematic, DCO bench | 6.676 GHz | -0.0 |
+| range_high | ff_0p735v_125c | at least 4.5 GHz | 5.483 GHz | +0.9827 GHz (+21.8 %) | met | schematic, DCO bench | 5.482 GHz | -0.0 |
+| band_overlap | tt_0p70v_25c | at least 20 % | 32.89 % | +12.89 % (+64.5 %) | met | schematic, DCO bench | 33.08 % | +0.6 |
+| band_overlap | ss_0p665v_125c | at least 20 % | 26.63 % | +6.633 % (+33.2 %) | met | schematic, DCO bench | 26.9 % | +1.0 |
+| band_overlap | ss_0p665v_m40c | at least 20 % | 29.34 % | +9.344 % (+46.7 %) | met | schematic, DCO bench | 29.78 % | +1.5 |
+| band_overlap | ff_0p735v_m40c | at least 20 % | 37.34 % | +17.34 % (+86.7 %) | met | schematic, DCO bench | 37.49 % | +0.4 |
+| band_overlap | ff_0p735v_125c | at least 20 % | 35.96 % | +15.96 % (+79.8 %) | met | schematic, DCO bench | 36 % | +0.1 |
+| power | tt_0p70v_25c | at most 30 mW | 2.878 mW | +27.12 mW (+90.4 %) | met | schematic, chain bench | 2.886 mW | +0.3 |
+| bandwidth_low | tt_0p70v_25c | at least 6 MHz | 7.835 MHz | +1.835 MHz (+30.6 %) | met | model | 8.021 MHz | +2.4 |
+| bandwidth_low | ss_0p665v_125c | at least 6 MHz | 7.896 MHz | +1.896 MHz (+31.6 %) | met | model | 8.068 MHz | +2.2 |
+| bandwidth_low | ss_0p665v_m40c | at least 6 MHz | 8.068 MHz | +2.068 MHz (+34.5 %) | met | model | 7.989 MHz | -1.0 |
+| bandwidth_low | ff_0p735v_m40c | at least 6 MHz | 7.943 MHz | +1.943 MHz (+32.4 %) | met | model | 7.85 MHz | -1.2 |
+| bandwidth_low | ff_0p735v_125c | at least 6 MHz | 7.789 MHz | +1.789 MHz (+29.8 %) | met | model | 7.819 MHz | +0.4 |
+| bandwidth_high | tt_0p70v_25c | at most 10 MHz | 8.456 MHz | +1.544 MHz (+15.4 %) | met | model | 8.64 MHz | +2.2 |
+| bandwidth_high | ss_0p665v_125c | at most 10 MHz | 8.522 MHz | +1.478 MHz (+14.8 %) | met | model | 8.606 MHz | +1.0 |
+| bandwidth_high | ss_0p665v_m40c | at most 10 MHz | 9.18 MHz | +0.8202 MHz (+8.2 %) | met | model | 8.691 MHz | -5.3 |
+| bandwidth_high | ff_0p735v_m40c | at most 10 MHz | 8.606 MHz | +1.394 MHz (+13.9 %) | met | model | 8.39 MHz | -2.5 |
+| bandwidth_high | ff_0p735v_125c | at most 10 MHz | 8.828 MHz | +1.172 MHz (+11.7 %) | met | model | 8.373 MHz | -5.1 |
+| peaking | tt_0p70v_25c | at most 1.5 dB | 1.36 dB | +0.1398 dB (+9.3 %) | met | model | 1.338 dB | -1.7 |
+| peaking | ss_0p665v_125c | at most 1.5 dB | 1.353 dB | +0.1473 dB (+9.8 %) | met | model | 1.36 dB | +0.5 |
+| peaking | ss_0p665v_m40c | at most 1.5 dB | 1.333 dB | +0.167 dB (+11.1 %) | met | model | 1.342 dB | +0.7 |
+| peaking | ff_0p735v_m40c | at most 1.5 dB | 1.347 dB | +0.1525 dB (+10.2 %) | met | model | 1.358 dB | +0.8 |
+| peaking | ff_0p735v_125c | at most 1.5 dB | 1.367 dB | +0.1329 dB (+8.9 %) | met | model | 1.363 dB | -0.3 |
+| lock_time | tt_0p70v_25c | at most 3 us | 2.59 us | +0.4099 us (+13.7 %) | met | model | 2.57 us | -0.8 |
+| lock_time | ss_0p665v_125c | at most 3 us | 2.818 us | +0.1819 us (+6.1 %) | met | model | 2.702 us | -4.1 |
+| lock_time | ss_0p665v_m40c | at most 3 us | 2.594 us | +0.4059 us (+13.5 %) | met | model | 2.614 us | +0.8 |
+| lock_time | ff_0p735v_m40c | at most 3 us | 2.63 us | +0.3698 us (+12.3 %) | met | model | 2.77 us | +5.3 |
+| lock_time | ff_0p735v_125c | at most 3 us | 2.602 us | +0.3978 us (+13.3 %) | met | model | 2.746 us | +5.5 |
+| relock_time | tt_0p70v_25c | at most 1.5 us | 1.313 us | +0.1869 us (+12.5 %) | met | model | 1.252 us | -4.6 |
+| relock_time | ss_0p665v_125c | at most 1.5 us | 1.228 us | +0.272 us (+18.1 %) | met | model | 1.188 us | -3.3 |
+| relock_time | ss_0p665v_m40c | at most 1.5 us | 1.253 us | +0.2473 us (+16.5 %) | met | model | 1.233 us | -1.6 |
+| relock_time | ff_0p735v_m40c | at most 1.5 us | 1.329 us | +0.1713 us (+11.4 %) | met | model | 1.314 us | -1.1 |
+| relock_time | ff_0p735v_125c | at most 1.5 us | 1.217 us | +0.2829 us (+18.9 %) | met | model | 1.233 us | +1.3 |
+| jitter | ss_0p665v_125c | at most 5 ps rms | 1.467 ps rms | +3.533 ps rms (+70.7 %) | met | estimated from ISF and .noise (model) | not run |  |
+| jitter | ss_0p665v_m40c | at most 5 ps rms | 1.269 ps rms | +3.731 ps rms (+74.6 %) | met | estimated from ISF and .noise (model) | 1.378 ps rms | +8.6 |
+| jitter_stretch | ss_0p665v_125c | at most 3.5 ps rms (stretch) | 1.467 ps rms | +2.033 ps rms (+58.1 %) | met | estimated from ISF and .noise (model) | not run |  |
+| jitter_stretch | ss_0p665v_m40c | at most 3.5 ps rms (stretch) | 1.269 ps rms | +2.231 ps rms (+63.7 %) | met | estimated from ISF and .noise (model) | 1.378 ps rms | +8.6 |
+| lock_typical | tt_0p70v_25c | at least 1 | 1 | +0 (+0.0 %) | met | schematic, settling run (behavioural DCO and dividers) | 1 | +0.0 |
+| lock | tt_0p70v_25c | at least 1 | 1 | +0 (+0.0 %) | met | schematic, settling run (behavioural DCO and dividers) | 1 | +0.0 |
+| lock | ss_0p665v_125c | at least 1 | 1 | +0 (+0.0 %) | met | schematic, settling run (behavioural DCO and dividers) | 1 | +0.0 |
+| lock | ss_0p665v_m40c | at least 1 | 1 | +0 (+0.0 %) | met | schematic, settling run (behavioural DCO and dividers) | 1 | +0.0 |
+| lock | ff_0p735v_m40c | at least 1 | 1 | +0 (+0.0 %) | met | schematic, settling run (behavioural DCO and dividers) | 1 | +0.0 |
+| lock | ff_0p735v_125c | at least 1 | 1 | +0 (+0.0 %) | met | schematic, settling run (behavioural DCO and dividers) | 1 | +0.0 |
+| transistor_count | tt_0p70v_25c | at least 1 | 1 | +0 (+0.0 %) | met | schematic, transistor run | 1 | +0.0 |
+| transistor_count | ss_0p665v_125c | at least 1 | 1 | +0 (+0.0 %) | met | schematic, transistor run | 1 | +0.0 |
+| transistor_count | ss_0p665v_m40c | at least 1 | 1 | +0 (+0.0 %) | met | schematic, transistor run | 1 | +0.0 |
+| transistor_count | ff_0p735v_m40c | at least 1 | 1 | +0 (+0.0 %) | met | schematic, transistor run | 1 | +0.0 |
+| transistor_count | ff_0p735v_125c | at least 1 | 1 | +0 (+0.0 %) | met | schematic, transistor run | 1 | +0.0 |
+| transistor_correction | tt_0p70v_25c | at least 1 | 1 | +0 (+0.0 %) | met | schematic, transistor run | 1 | +0.0 |
+| transistor_correction | ss_0p665v_125c | at least 1 | 1 | +0 (+0.0 %) | met | schematic, transistor run | 1 | +0.0 |
+| transistor_correction | ss_0p665v_m40c | at least 1 | 1 | +0 (+0.0 %) | met | schematic, transistor run | 1 | +0.0 |
+| transistor_correction | ff_0p735v_m40c | at least 1 | 1 | +0 (+0.0 %) | met | schematic, transistor run | 1 | +0.0 |
+| transistor_correction | ff_0p735v_125c | at least 1 | 1 | +0 (+0.0 %) | met | schematic, transistor run | 1 | +0.0 |
+| lock_frequency | tt_0p70v_25c | 3.996 to 4.004 GHz | 4 GHz | +0.00383 GHz (+0.1 %) | met | schematic, transistor run | 4 GHz | -0.0 |
+| lock_frequency | ss_0p665v_125c | 3.996 to 4.004 GHz | 4 GHz | +0.00384 GHz (+0.1 %) | met | schematic, transistor run | 4 GHz | +0.0 |
+| lock_frequency | ss_0p665v_m40c | 3.996 to 4.004 GHz | 4 GHz | +0.00354 GHz (+0.1 %) | met | schematic, transistor run | 4.001 GHz | +0.0 |
+| lock_frequency | ff_0p735v_m40c | 3.996 to 4.004 GHz | 4 GHz | +0.00371 GHz (+0.1 %) | met | schematic, transistor run | 4 GHz | +0.0 |
+| lock_frequency | ff_0p735v_125c | 3.996 to 4.004 GHz | 4 GHz | +0.00355 GHz (+0.1 %) | met | schematic, transistor run | 4 GHz | +0.0 |
+| ref_spur | tt_0p70v_25c | at most -33 dBc | -75.17 dBc | +42.17 dBc (+127.8 %) | met | schematic, transistor run | -78.62 dBc | -4.6 |
+| ref_spur | ss_0p665v_125c | at most -33 dBc | -69.56 dBc | +36.56 dBc (+110.8 %) | met | schematic, transistor run | -80.67 dBc | -16.0 |
+| ref_spur | ss_0p665v_m40c | at most -33 dBc | -67.76 dBc | +34.76 dBc (+105.3 %) | met | schematic, transistor run | -57.48 dBc | +15.2 |
+| ref_spur | ff_0p735v_m40c | at most -33 dBc | -51.59 dBc | +18.59 dBc (+56.3 %) | met | schematic, transistor run | -67.18 dBc | -30.2 |
+| ref_spur | ff_0p735v_125c | at most -33 dBc | -71.45 dBc | +38.45 dBc (+116.5 %) | met | schematic, transistor run | -77.23 dBc | -8.1 |
+| ref_spur_stretch | tt_0p70v_25c | at most -35 dBc (stretch) | -75.17 dBc | +40.17 dBc (+114.8 %) | met | schematic, transistor run | -78.62 dBc | -4.6 |
+| ref_spur_stretch | ss_0p665v_125c | at most -35 dBc (stretch) | -69.56 dBc | +34.56 dBc (+98.7 %) | met | schematic, transistor run | -80.67 dBc | -16.0 |
+| ref_spur_stretch | ss_0p665v_m40c | at most -35 dBc (stretch) | -67.76 dBc | +32.76 dBc (+93.6 %) | met | schematic, transistor run | -57.48 dBc | +15.2 |
+| ref_spur_stretch | ff_0p735v_m40c | at most -35 dBc (stretch) | -51.59 dBc | +16.59 dBc (+47.4 %) | met | schematic, transistor run | -67.18 dBc | -30.2 |
+| ref_spur_stretch | ff_0p735v_125c | at most -35 dBc (stretch) | -71.45 dBc | +36.45 dBc (+104.1 %) | met | schematic, transistor run | -77.23 dBc | -8.1 |
+| model_settling | tt_0p70v_25c | at most 20 % | no figure |  | not met | model against the transistor run | 13.7 % |  |
+| model_settling | ss_0p665v_125c | at most 20 % | 5.199 % | +14.8 % (+74.0 %) | met | model against the transistor run | 14.77 % | +184.0 |
+| model_settling | ss_0p665v_m40c | at most 20 % | 10.84 % | +9.164 % (+45.8 %) | met | model against the transistor run | 1.546 % | -85.7 |
+| model_settling | ff_0p735v_m40c | at most 20 % | no figure |  | not met | model against the transistor run | 11.5 % |  |
+| model_settling | ff_0p735v_125c | at most 20 % | no figure |  | not met | model against the transistor run | 163.7 % |  |
+| model_overshoot | tt_0p70v_25c | at most 20 % | no figure |  | not met | model against the transistor run | 1.482 % |  |
+| model_overshoot | ss_0p665v_125c | at most 20 % | 126.4 % | -106.4 % (-531.9 %) | not met | model against the transistor run | 53.07 % | -58.0 |
+| model_overshoot | ss_0p665v_m40c | at most 20 % | 14.15 % | +5.855 % (+29.3 %) | met | model against the transistor run | 19.31 % | +36.5 |
+| model_overshoot | ff_0p735v_m40c | at most 20 % | no figure |  | not met | model against the transistor run | 84.73 % |  |
+| model_overshoot | ff_0p735v_125c | at most 20 % | no figure |  | not met | model against the transistor run | 34.79 % |  |
+| logic_bench | tt_0p70v_25c | at most 0 | 0 | +0 | met | RTL bench | 0 | +0.0 |
+| logic_out_of_band | tt_0p70v_25c | at least 1 | 1 | +0 (+0.0 %) | met | RTL bench | 1 | +0.0 |
+| logic_reset | tt_0p70v_25c | at most 0 | 0 | +0 | met | RTL bench | 0 | +0.0 |
+| flow_setup_slow | tt_0p70v_25c | at least 0 ns | 0.2477 ns | +0.2477 ns | met | routed layout | not run |  |
+| flow_hold_slow | tt_0p70v_25c | at least 0 ns | 0.03522 ns | +0.03522 ns | met | routed layout | not run |  |
+| flow_setup_fast | tt_0p70v_25c | at least 0 ns | 1.804 ns | +1.804 ns | met | routed layout | not run |  |
+| flow_hold_fast | tt_0p70v_25c | at least 0 ns | 0.02015 ns | +0.02015 ns | met | routed layout | not run |  |
+| flow_derate | tt_0p70v_25c | at least 5 % | 5 % | +0 % (+0.0 %) | met | routed layout | not run |  |
+| flow_route | tt_0p70v_25c | at most 0 | 0 | +0 | met | routed layout | not run |  |
+| transistor_at_rest | tt_0p70v_25c | at most 1 LSB | 0 LSB | +1 LSB (+100.0 %) | met | schematic, transistor run | 0 LSB | +0.0 |
+| transistor_at_rest | ss_0p665v_125c | at most 1 LSB | 0 LSB | +1 LSB (+100.0 %) | met | schematic, transistor run | 0 LSB | +0.0 |
+| transistor_at_rest | ss_0p665v_m40c | at most 1 LSB | 0 LSB | +1 LSB (+100.0 %) | met | schematic, transistor run | 0 LSB | +0.0 |
+| transistor_at_rest | ff_0p735v_m40c | at most 1 LSB | 0 LSB | +1 LSB (+100.0 %) | met | schematic, transistor run | 0 LSB | +0.0 |
+| transistor_at_rest | ff_0p735v_125c | at most 1 LSB | 1 LSB | +0 LSB (+0.0 %) | met | schematic, transistor run | 0 LSB | -100.0 |
+
+86 of the 93 binding row and corner pairs are met in this run. Stretch rows are shown but gate nothing.
 <!-- generated: rows end -->
 
 Absolute frequencies from transistor runs depend on the time step. Halving the DCO bench's
@@ -218,20 +324,45 @@ figures taken at the same step as its preset, are not moved by it.
 
 ### Doubled wire loads
 
-The ring hardly moves with doubled wires, because the XNOR cells dominate its load, while the
-divider and the TDC slow. In `make signoff-2x` on commit 4ff4e79, before the junction areas
-and the re-sizing that followed them, the highest DCO frequency at ss_0p665v_125c moved by
--0.2 %, the DIV delay and the TDC LSB by +26 % and the worst start-up by +25 %. That run found
-three faults that the 1x runs had not shown, and each is mended in the present design. They
-are described in the failure notes "DIV pulsed while low and the transistor run started off
-lock", "Loop preset stopped with a fine code outside 16 to 48" and "Start-ups miss 3 us when the
-gear ends inside a saturated pull-in". The 2x column above is filled from the doubled-wire run
-of the present design.
+Nothing analog is drawn, so every row was run again with every wire load doubled
+(`wiremult = 2`). The 2x column above and `doc/results/wires_2x.md` (generated by
+`scripts/fundax/wires.py`) come from `make signoff-2x` on commit 7658db8 (88 minutes on 8
+cores), with three blocks-bench runs made again by hand: tt on the same commit, because the
+signoff run's blocks bench hit its 70-minute time-out on a machine shared with other runs, and
+both slow corners on commit 04966d2. The 1x figures are from the signoff run of commit
+2c506ac. Between 7658db8 and 2c506ac only the divider's mc gate changed in the analog netlists.
+
+The ring hardly moves (range ends by 0.2 % at most), because the XNOR cells dominate its load.
+The divider and the TDC slow, and their power rises by 18 to 20 %, which moves the chain's
+total by 0.3 %. Bandwidth moves by -5.3 to +2.4 %, lock time by -4 to +6 % and jitter at
+ss_0p665v_m40c by +8.6 % (1.378 ps). The reference spur moves by up to 30 % in dB, between
+-51.6 and -80.7 dBc, all far inside the -35 dBc stretch row. Every row met at 1x is met at 2x
+except as follows:
+
+- At 2x the divider divided N = 16 by 17 at 1.15 times the DCO's top at both slow corners,
+  which stopped their blocks bench. The mc gate is mended (failure note "Modulus control too
+  late at S = 2 with doubled wires") and the divider counts every N there at 2x.
+- At ss_0p665v_125c the edge-noise estimate found no crossing with 2x wires, so `jitter` has
+  no 2x figure there. It is listed in `signoff/pending`.
+- The model's settling and overshoot against the transistor run miss at 2x as at 1x
+  (`signoff/pending`).
+
+The flow rows are not rerun at 2x, because the wire multiplier applies to the analog decks and
+the logic's wires come from its own routed layout.
 
 ## Power by block
 
-<!-- generated: power begin (scripts/fundax/datasheet.py from no run yet) -->
-Generated after the next signoff run
+<!-- generated: power begin (scripts/fundax/datasheet.py from the signoff run of commit 2c506ac, 2x from the doubled-wire runs named in doc/results/wires_2x.md) -->
+These figures are from the chain bench (schematic) at tt_0p70v_25c, with every analog block on transistors at 4.5 GHz, in the signoff run of commit 2c506ac.
+The 2x column is from the doubled-wire runs named in doc/results/wires_2x.md.
+
+| block | power (mW) | 2x (mW) | movement (%) |
+|---|---|---|---|
+| DCO with its codebufs | 2.692 | 2.692 | -0.0 |
+| output buffer into cload | 0.142 | 0.1429 | +0.7 |
+| divbuf, prescaler and swallow counter | 0.02312 | 0.0278 | +20.2 |
+| TDC, refbuf and retiming flop | 0.02025 | 0.02385 | +17.8 |
+| total | 2.878 | 2.886 | +0.3 |
 <!-- generated: power end -->
 
 The DCO's share includes its codebufs, and the output buffer's includes its 50 fF load. The
@@ -239,8 +370,28 @@ logic's power is not estimated.
 
 ## Area
 
-<!-- generated: area begin (scripts/fundax/datasheet.py from no run yet) -->
-Generated after the next signoff run
+<!-- generated: area begin (scripts/fundax/datasheet.py from the signoff run of commit 2c506ac) -->
+The analog area is estimated from the schematic, because nothing analog is drawn on ASAP7.
+
+| block | area (um^2) | source |
+|---|---|---|
+| dco | 244 | estimated |
+| codebuf | 15.1 | estimated |
+| outbuf | 1.1 | estimated |
+| divbuf | 0.2 | estimated |
+| presc23 | 1.3 | estimated |
+| swallow | 5.9 | estimated |
+| refbuf | 0.9 | estimated |
+| tdc | 20.2 | estimated |
+| rtflop | 0.5 | estimated |
+| analog total | 289.2 | estimated |
+
+The logic's area and cell count are from the routed layout in the signoff run of commit 2c506ac.
+
+| part | area (um^2) | cells | source |
+|---|---|---|---|
+| pll_ctrl | 3070.5 | 27268 | routed layout |
+| analog and logic | 3359.7 | | estimated and routed layout |
 <!-- generated: area end -->
 
 ## Plots

@@ -128,8 +128,7 @@ row `flow_derate` fails.
 ## Results
 
 The figures come from the routed layout, the final database with parasitics extracted by
-OpenRCX, in the bench `flow` run by `signoff sim signoff/fundax.toml flow --corner tt_0p70v_25c`
-on commit 890b639 (the flow files are unchanged in bf3174b, whose parser rounds the derate).
+OpenRCX, in the flow bench of the signoff run of commit 2c506ac (`.ci/run` in a fresh clone).
 
 | figure | value | limit |
 |---|---|---|
@@ -141,15 +140,15 @@ on commit 890b639 (the flow files are unchanged in bf3174b, whose parser rounds 
 | `flow_route_violations` | 0 | at most 0 |
 | `flow_area_um2` | 3070 um2 | |
 | `flow_cells` | 27268 | |
-| `flow_cpu_s` | 5686 s | |
+| `flow_cpu_s` | 5425 s | |
 
 The cell count and area leave out the fill cells and include 1046 tap cells and 1911 tie
-cells. The run took 40 minutes of wall time on 3 cores of a shared machine, 24 of them in
-detailed routing. The bench no longer lists the analog cells, which it never simulates, and
-`signoff sim signoff/fundax.toml flow` on commit a29c52d, reading the same routed layout, took
-all six rows as met.
+cells. The same figures came from a run by hand on commit 890b639, which took 40 minutes of
+wall time on 3 cores of a shared machine, 24 of them in detailed routing. In the signoff run
+the flow started 54 minutes in, once a corner bench had finished, took 42 minutes and was the
+last bench to end, 12 minutes after the last loop bench.
 
 ![Routed pll_ctrl](flow_pll_ctrl.png)
 
-The picture shows the routing on M3 to M6, drawn from `6_final.gds` of the same run by
-`make flow-png`.
+The picture shows the routing on M3 to M6, drawn by `make flow-png` from `6_final.gds` of the
+run by hand on commit 890b639.

@@ -135,7 +135,8 @@ following. The case took 17.6 s of wall time and 17.8 s of CPU.
 Twelve trials ended in a start-up, eight in a relock, ten in OFF and two in CALFAIL.
 `make logic`, around the tt plant that it fits, gave the same writes by state, all in trials
 that ended as asked. With the start-up's recount of a tie and RELOCK's tie-break, `make
-logic` on commit 8f0b686 gave 530 checks and no miss (1,488 s of CPU). On the
+logic` on commit 8f0b686 gave 530 checks and no miss (1,488 s of CPU), and so did the logic
+bench of the signoff run of commit 2c506ac (1,298 s). On the
 logic as it was before this case, the same seed missed six trials (4, 7, 13, 15, 16 and 22)
 and seed 8 a seventh (trial 22). They came from three faults in the logic, each mended since
 and described in its failure note: STATUS read locked after en had stopped the ring, two NDIV
@@ -204,7 +205,8 @@ name the worst case of each figure and every check that failed.
 
 ## Results at tt
 
-These figures come from `make logic` on commit 8f0b686. Its plant's DCO table came within
+These figures come from `make logic` on commit 8f0b686, and the logic bench of the signoff run
+of commit 2c506ac gave the same three. The first run's plant's DCO table came within
 0.141 % of the band sweep, with start_cycles 1, a DIV delay of 96.8 ps, a CKR delay of
 47.8 ps and a TDC LSB of 6.93 ps.
 

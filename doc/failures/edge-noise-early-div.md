@@ -19,3 +19,12 @@ record begins 50 ps before it. With 1x wires at ss_0p665v_125c the REFB, TDC and
 are unchanged (301, 148 and 257 fs); with 2x wires the estimate now runs (287, 169 and 287 fs).
 A noise record that cannot be read now leaves the jitter row without a figure instead of
 stopping the bench.
+
+## Seen again on the re-sized design
+
+With the junction areas, the re-sized TDC and the divider's new mc gate, the blocks bench with
+doubled wires at ss_0p665v_125c again found no edge, now "no rising crossing after 5.625e-10 s",
+and printed no jitter figure (`make blocks CORNER=ss_0p665v_125c WIRES=2x` on commit 04966d2).
+At ss_0p665v_m40c with 2x wires, and at both slow corners with 1x wires, the estimate ran. The
+cause has not been looked into yet, so the case stands in `signoff/pending` as
+`wires-2x-jitter`.
