@@ -329,7 +329,9 @@ Nothing analog is drawn, so every row was run again with every wire load doubled
 `scripts/fundax/wires.py`) come from `make signoff-2x` on commit 7658db8 (88 minutes on 8
 cores), with three blocks-bench runs made again by hand: tt on the same commit, because the
 signoff run's blocks bench hit its 70-minute time-out on a machine shared with other runs, and
-both slow corners on commit 04966d2. The 1x figures are from the signoff run of commit
+both slow corners on commit 04966d2. The benches that finished took 487 CPU-minutes: the five
+loop benches 288, the blocks bench 25 and 25 at the fast corners, 45 at tt and 38 and 40 at the
+slow corners, and the logic bench 25. The 1x figures are from the signoff run of commit
 2c506ac. Between 7658db8 and 2c506ac only the divider's mc gate changed in the analog netlists.
 
 The ring hardly moves (range ends by 0.2 % at most), because the XNOR cells dominate its load.
