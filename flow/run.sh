@@ -12,10 +12,11 @@ rtl=$(make -s --no-print-directory -C "$root" -f rtl/rtl.mk \
 # ORFS remakes only the steps whose inputs changed; `make flow` starts from scratch.
 mkdir -p "$work"
 
-# The flow yields to the transistor benches, which set the length of a signoff run.
+# The flow yields to the transistor benches, which set the length of a signoff run. signoff
+# starts it once a corner bench has finished, so it ends last unless it takes every core.
 nice -n 10 make -C "$FLOW_HOME" --no-print-directory \
   DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" FUNDAX_RTL="$rtl" \
-  NUM_CORES="${FLOW_CORES:-3}" finish 2>&1 | tee "$work/flow.log"
+  NUM_CORES="${FLOW_CORES:-8}" finish 2>&1 | tee "$work/flow.log"
 
 # ASAP7 steps can stop with exit code 0, so the logs are searched as well.
 logs=$work/logs/asap7/pll_ctrl/base

@@ -148,7 +148,9 @@ the fast corners, 43 to 45 at the slow corners, where the DCO and buffer noise f
 row are estimated, and 50 at tt, where the chain and the TDC threshold-offset run are held,
 against a budget of 20. The logic bench took 22 CPU-minutes. signoff starts the flow bench
 (90 CPU-minutes on 3 cores) only once a corner bench has finished, 54 minutes in, so it was
-the last bench to end, 12 minutes after the last loop bench. The three faults took 7.4 minutes of wall time together, and the
+the last bench to end, 12 minutes after the last loop bench. The flow now runs on 8 threads,
+which took it from 42 to 24 minutes with the same figures (`bash flow/run.sh` by hand on
+commit 839e5c9); a whole run with it has not been made yet. The three faults took 7.4 minutes of wall time together, and the
 layout fault, which reruns the whole flow, runs only with `--release`.
 
 Other targets: `make blocks` and `make logic` (the block benches with the model, and the

@@ -146,7 +146,9 @@ The cell count and area leave out the fill cells and include 1046 tap cells and 
 cells. The same figures came from a run by hand on commit 890b639, which took 40 minutes of
 wall time on 3 cores of a shared machine, 24 of them in detailed routing. In the signoff run
 the flow started 54 minutes in, once a corner bench had finished, took 42 minutes and was the
-last bench to end, 12 minutes after the last loop bench.
+last bench to end, 12 minutes after the last loop bench. On 8 threads, now the default of
+`flow/run.sh`, the flow gave exactly the same figures in 24 minutes on an otherwise quiet
+machine (by hand on commit 839e5c9, 5870 s of CPU).
 
 ![Routed pll_ctrl](flow_pll_ctrl.png)
 
