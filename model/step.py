@@ -10,10 +10,16 @@ from .plant import LocalDco, Params, Plant, Tdc
 
 SETTLE_BAND = 0.2
 JUMP_TOLERANCE = 0.25
+# A maximum this close to the end of a record may still be rising, so it is no peak.
+PEAK_MARGIN = 8
 
 
 class StepError(ValueError):
     """Edge lists from which no step response can be read."""
+
+
+class LatePeak(StepError):
+    """A response whose largest value falls in the last PEAK_MARGIN cycles of its record."""
 
 
 def _edges(edges, what):
@@ -63,11 +69,15 @@ def figures(t_div, t_ref, step_index, step_s, band=SETTLE_BAND):
 
     Settling is the last entry into 1 +- band, interpolated linearly between cycles and
     counted from the step. A response outside the band at the last cycle has no settling
-    time (None), because the record ends before it. The overshoot needs the response back
-    inside the band after its peak, and a record that ends before that raises.
+    time (None), because the record ends before it. The overshoot needs its peak at least
+    PEAK_MARGIN cycles before the end and the response back inside the band after it, and a
+    record that ends before either raises.
     """
     r = response(t_div, t_ref, step_index, step_s)
     peak = int(np.argmax(r))
+    if peak >= len(r) - PEAK_MARGIN:
+        raise LatePeak(f"the response peaks {len(r) - 1 - peak} cycle(s) before the end of its "
+                       f"{len(r)}-cycle record")
     if not np.any(np.abs(r[peak:] - 1) <= band):
         raise StepError("response has not come back from its peak by the end of the record")
     outside = np.nonzero(np.abs(r - 1) > band)[0]

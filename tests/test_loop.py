@@ -173,7 +173,8 @@ def test_settle_without_libraries_raises(tmp_path, monkeypatch):
     monkeypatch.setattr(loop, "COSIM", tmp_path / "nothing")
     with pytest.raises(loop.LoopError):
         loop.settle(_standalone(tmp_path), tmp_path / "run", {"leg": 1, "cap": 16, "fine": 32,
-                                                              "f_hz": 4e9, "kfine_hz": 2e6})
+                                                              "f_hz": 4e9, "kfine_hz": 2e6,
+                                                              "kfine_step_hz": 2.2e6})
 
 
 def test_settle_with_failed_simulation_raises(tmp_path, monkeypatch):
@@ -187,7 +188,8 @@ def test_settle_with_failed_simulation_raises(tmp_path, monkeypatch):
     monkeypatch.setattr(ngspice, "run", failed)
     with pytest.raises(ngspice.SimError):
         loop.settle(_standalone(tmp_path), tmp_path / "run", {"leg": 1, "cap": 16, "fine": 32,
-                                                              "f_hz": 4e9, "kfine_hz": 2e6})
+                                                              "f_hz": 4e9, "kfine_hz": 2e6,
+                                                              "kfine_step_hz": 2.2e6})
 
 
 def test_preset_without_codes_raises(tmp_path):

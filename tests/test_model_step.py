@@ -91,7 +91,8 @@ def test_step_figures_take_a_narrower_band(gain, step_ps):
 
 def test_settling_is_the_last_entry_into_the_band():
     # inside the band at cycle 5, out again at 9 and back for good at 12
-    r = np.array([0, 0.5, 0.7, 0.85, 0.9, 0.95, 1.0, 1.1, 1.19, 1.25, 1.22, 1.21, 1.1, 1.0, 1.0, 1.0])
+    r = np.array([0, 0.5, 0.7, 0.85, 0.9, 0.95, 1.0, 1.1, 1.19, 1.25, 1.22, 1.21, 1.1, 1.0, 1.0, 1.0,
+                  1.0, 1.0])
     t_ref = np.arange(HOLD + len(r)) * T_REF
     t_ref[HOLD:] += 30e-12
     t_div = t_ref - 60e-12
@@ -111,7 +112,7 @@ def _edges_of(r, step_s=30e-12):
 
 
 def test_a_response_outside_the_band_at_the_end_has_overshoot_but_no_settling():
-    r = [0, 0.5, 0.9, 1.3, 1.1, 1.0, 0.95, 1.0, 1.05, 1.25]
+    r = [0, 0.5, 0.9, 1.3, 1.1, 1.0, 0.95, 1.0, 1.05, 1.1, 1.0, 0.98, 1.25]
     figures = step.figures(*_edges_of(r), HOLD, 30e-12)
     assert figures["settle_cycles"] is None
     assert figures["overshoot_pct"] == pytest.approx(30)
@@ -121,6 +122,25 @@ def test_a_response_outside_the_band_at_the_end_has_overshoot_but_no_settling():
 def test_a_record_that_ends_at_its_peak_raises():
     with pytest.raises(step.StepError):
         step.figures(*_edges_of([0, 0.5, 0.9, 1.1, 1.25, 1.3]), HOLD, 30e-12)
+
+
+# back inside the band after a peak of 1.15 at cycle 6, then flat
+TRUNCATED = [0, 0.4, 0.7, 0.9, 1.05, 1.12, 1.15, 1.12, 1.08, 1.04, 1.02, 1.01] + [1.0] * 6
+
+
+@pytest.mark.parametrize("cut", [7, 8, 10, 14])
+def test_a_peak_in_the_last_eight_cycles_is_no_peak(cut):
+    # the maximum sits 0 to 7 cycles from the end, inside the band there
+    with pytest.raises(step.LatePeak):
+        step.figures(*_edges_of(TRUNCATED[:cut]), HOLD, 30e-12)
+
+
+@pytest.mark.parametrize("cut", [15, len(TRUNCATED)])
+def test_a_peak_eight_cycles_before_the_end_is_read(cut):
+    figures = step.figures(*_edges_of(TRUNCATED[:cut]), HOLD, 30e-12)
+    assert figures["peak_cycle"] == 6
+    assert figures["overshoot_pct"] == pytest.approx(15)
+    assert figures["settle_cycles"] == pytest.approx(2 + 0.1 / 0.2)
 
 
 @pytest.mark.parametrize("model_settle, transistor_settle", [(None, 12.0), (12.0, None), (None, None)])
@@ -175,18 +195,19 @@ def test_pairs_take_the_last_div_edge_before_each_refb_edge():
 LSB = 7e-12
 KFINE = 1.45e6
 # the loop deck's parameters that the model reads back
-PARAMS = {"preset_band": 1 * 32 + 23, "preset_fine": 34, "preset_gain": 72, "dco_kfine": KFINE,
+PARAMS = {"preset_band": 1 * 32 + 23, "preset_fine": 34, "preset_gain": 72, "dco_kfine": 0.9 * KFINE,
+          "dco_kfine_step": KFINE,
           "divide": 16, "tdc_lsb": LSB, "tdc_offset": 60e-12 - 8 * LSB, "div_delay": 66e-12,
-          "kp": loop.KP, "ki": loop.KI, "step": 5 * LSB}
+          "kp": loop.KP, "ki": loop.KI, "step": 20 * LSB}
 
 
-def _run(f_hz, ckr_delay, early=0, tdc_shift=0.0):
+def _run(f_hz, ckr_delay, early=0, tdc_shift=0.0, kfine_hz=KFINE):
     """A record as loop.transistor_figures gives it, made by the model with its own DCO and a
     TDC tdc_shift away from the figures in PARAMS."""
-    refb = 3e-9 + T_REF * np.arange(HOLD + 32)
+    refb = 3e-9 + T_REF * np.arange(HOLD + 56)
     refb[HOLD:] += PARAMS["step"]
     start = step.Start(refb=refb, div_first=refb[0] - 60e-12 - 3.5e-12, leg=1, cap=23, fine=34, s=2,
-                       f_hz=f_hz, kfine_hz=KFINE, tdc=Tdc.uniform(LSB, 60e-12 + tdc_shift), div_delay=66e-12,
+                       f_hz=f_hz, kfine_hz=kfine_hz, tdc=Tdc.uniform(LSB, 60e-12 + tdc_shift), div_delay=66e-12,
                        ckr_delay=ckr_delay, gain=72, kp=loop.KP, ki=loop.KI,
                        run_from=loop.RUN_EDGE - 1 - early)
     run = step.replay(start)
@@ -209,12 +230,33 @@ def test_model_repeats_its_own_run_exactly(offset_codes):
     assert figures["settle_err_pct"] < 0.1 and figures["overshoot_err_pct"] < 0.5
 
 
-def test_model_step_leaves_out_what_did_not_settle():
-    # half a code below lock, the response is still above the band when the record ends
-    record = _run(4.0e9 - 0.45 * KFINE, 41e-12)
-    figures = loop.model_step(record)
+def _cut(record, cycles):
+    """The record with only the first cycles after the step."""
+    end = HOLD + cycles
+    return dict(record, refb=record["refb"][:end], div=record["div"][:end], codes=record["codes"][:end - 1],
+                errors=record["errors"][:end - 1], ckr=record["ckr"][:end])
+
+
+def test_model_step_leaves_out_a_transistor_run_that_ends_near_its_peak(capsys):
+    # the response peaks about 31 cycles after the step
+    figures = loop.model_step(_cut(_run(4.0e9 + 0.3 * KFINE, 41e-12), 34))
     assert "settle_err_pct" not in figures and "overshoot_err_pct" not in figures
     assert figures["model_locked_codes_agree"] == HOLD
+    assert "not compared: the response peaks" in capsys.readouterr().out
+
+
+def test_model_step_continues_a_model_that_peaks_after_the_run(monkeypatch, capsys):
+    record = _run(4.0e9 + 0.3 * KFINE, 41e-12)
+    whole = loop.model_step(record)
+    # the transistor run as recorded peaks 3 cycles before the model does
+    early = record["div"].copy()
+    early[HOLD + whole["model_peak_cycle"] - 3] += 0.1 * PARAMS["step"]
+    cut = _cut(dict(record, div=early), whole["model_peak_cycle"] + 6)
+    figures = loop.model_step(cut)
+    assert "continued on ideal REFB edges" in capsys.readouterr().out
+    assert figures["model_peak_cycle"] == whole["model_peak_cycle"]
+    assert figures["model_overshoot_pct"] == pytest.approx(whole["model_overshoot_pct"], rel=1e-6)
+    assert "overshoot_err_pct" in figures
 
 
 def test_model_step_leaves_out_a_comparison_that_cannot_be_made(monkeypatch):
@@ -250,12 +292,24 @@ def test_weighted_code_holds_each_code_from_its_ckr_edge():
         loop._weighted_code(dict(record, codes=np.array([30, 32])), 33, 0.0, 5.0)
 
 
-def test_locked_fine_gain_reads_the_dco_slope_when_the_code_moves():
+def test_shown_fine_gain_reads_the_dco_slope_over_the_step():
     record = _run(4.0e9 + 0.3 * KFINE, 41e-12)
-    assert len(set(record["codes"][:HOLD])) > 1
-    assert loop._locked_fine_gain(record, 34) == pytest.approx(KFINE, rel=0.05)
-    still = _run(4.0e9, 41e-12)
-    assert loop._locked_fine_gain(still, 34) is None
+    assert np.ptp(record["codes"]) >= 5
+    assert loop.shown_fine_gain(record, 34) == pytest.approx(KFINE, rel=0.03)
+    doubled = _run(4.0e9 + 0.3 * KFINE, 41e-12, kfine_hz=2 * KFINE)
+    assert loop.shown_fine_gain(doubled, 34) == pytest.approx(2 * KFINE, rel=0.03)
+    still = _cut(_run(4.0e9, 41e-12), 0)
+    assert loop.shown_fine_gain(still, 34) is None
+
+
+def test_model_takes_the_fine_gain_over_the_step_codes():
+    record = _run(4.0e9 + 0.3 * KFINE, 41e-12)
+    assert loop.model_start(record, 41e-12).kfine_hz == PARAMS["dco_kfine_step"]
+    figures = loop.model_step(record)
+    assert figures["model_kfine_mhz"] == pytest.approx(KFINE / 1e6)
+    # the preset's average gain would move the model off its own run
+    average = dict(record, params=dict(PARAMS, dco_kfine_step=PARAMS["dco_kfine"]))
+    assert loop.model_step(average)["settle_err_pct"] > 2
 
 
 def _settled(design, workdir, preset):
@@ -273,7 +327,7 @@ def test_loop_bench_prints_the_comparison_and_not_the_record(monkeypatch, capsys
     from fundax import benches, preset
 
     # the bench's pool forks, so the stand-ins live at module level
-    codes = {"leg": 1, "cap": 23, "fine": 34, "f_hz": 4e9, "kfine_hz": KFINE}
+    codes = {"leg": 1, "cap": 23, "fine": 34, "f_hz": 4e9, "kfine_hz": KFINE, "kfine_step_hz": KFINE}
     monkeypatch.setattr(preset, "loop_preset", lambda design, workdir: codes)
     monkeypatch.setattr(loop, "settle", _settled)
     monkeypatch.setattr(loop, "transistor", _stepped)
@@ -284,6 +338,10 @@ def test_loop_bench_prints_the_comparison_and_not_the_record(monkeypatch, capsys
     assert float(printed["step_settle_err_pct"]) < 0.1
     assert float(printed["step_overshoot_err_pct"]) < 0.5
     assert "tran_count_ok" in printed and "settle_locked" in printed
+    assert float(printed["step_model_spread_overshoot_pct"]) < loop.CONDITION_LIMIT_PCT
+    assert float(printed["step_model_spread_settle_pct"]) < loop.CONDITION_LIMIT_PCT
+    assert int(printed["step_model_smallest_step_lsb"]) in loop.CONDITION_STEPS
+    assert float(printed["preset_kfine_step_mhz"]) == pytest.approx(KFINE / 1e6)
     assert not any("record" in name for name in printed)
 
 
@@ -358,44 +416,92 @@ def test_model_step_takes_the_tdc_shift_that_the_settling_run_shows():
     assert shifted["settle_err_pct"] < 1 and shifted["overshoot_err_pct"] < 2
 
 
-def test_overshoot_spread_moves_the_start_by_fractions_of_the_lsb(monkeypatch):
-    record = _run(4.0e9 + 0.3 * KFINE, 41e-12)
-    start = loop.model_start(record, 41e-12)
-    replay = step.replay
-    moved = []
-
-    def watched(start):
-        moved.append(start.div_first)
-        return replay(start)
-
-    monkeypatch.setattr(step, "replay", watched)
-    overshoots = loop._overshoot_spread(start, HOLD, PARAMS["step"])
-    offsets = (np.array(moved) - start.div_first) / LSB
-    assert offsets == pytest.approx(np.linspace(-0.5, 0.5, 11), abs=1e-6)
-    assert len(overshoots) == 11
-    own = step.figures(record["div"], record["refb"], HOLD, PARAMS["step"])["overshoot_pct"]
-    assert min(overshoots) <= own <= max(overshoots)
+def test_ideal_step_and_continued_edges():
+    refb = np.array([0.0, 4.0, 8.0, 12.0, 16.3, 20.3])
+    assert list(loop.ideal_step(refb, 4, 0.3, 3)) == pytest.approx([0, 4, 8, 12, 16.3, 20.3, 24.3])
+    assert list(loop.continued(refb, 4, 8)) == pytest.approx([0, 4, 8, 12, 16.3, 20.3, 24.3, 28.3])
 
 
-def test_model_step_prints_the_spread_around_its_own_figure(monkeypatch, capsys):
+@pytest.mark.parametrize("values, middle, share", [
+    ([1.0, 2.0, 3.0], 2.0, 50.0), ([3.0, 2.0, 1.0], 2.0, 50.0), ([10.0, 12.0, 11.0], 12.0, 100 / 12),
+    ([1.0, None, 3.0], None, None), ([1.0, 0.0, 3.0], 0.0, None)])
+def test_spread_is_half_the_range_as_a_share_of_the_middle(values, middle, share):
+    got_middle, got_share = loop.spread(values)
+    assert got_middle == middle
+    assert got_share == (pytest.approx(share) if share is not None else None)
+
+
+def test_perturbed_moves_every_threshold_or_the_ring():
+    start = loop.model_start(_run(4.0e9, 41e-12), 41e-12)
+    moved = loop.perturbed(start, "thresholds", 1e-12)
+    assert np.array(moved.tdc.transitions) - np.array(start.tdc.transitions) == pytest.approx(1e-12)
+    assert moved.f_hz == start.f_hz
+    faster = loop.perturbed(start, "ring", 25e-6)
+    assert faster.f_hz == pytest.approx(start.f_hz * 1.000025) and faster.tdc == start.tdc
+
+
+def _table(spreads):
+    """A conditioning table with the given spread of overshoot and settling for each step."""
+    return {(size, kind): {"overshoot_pct": (15.0, spreads[size]), "settle_cycles": (14.0, spreads[size] / 2),
+                           "settle_narrow_cycles": (None, None), "failed": 0}
+            for size in spreads for kind in loop.PERTURBATIONS}
+
+
+def test_conditioned_needs_every_spread_within_the_limit():
+    table = _table({16: 9.0, 20: 7.9})
+    assert not loop.conditioned(table, 16) and loop.conditioned(table, 20)
+    table[20, "ring"]["settle_cycles"] = (14.0, 8.5)
+    assert not loop.conditioned(table, 20)
+    table[20, "ring"]["settle_cycles"] = (14.0, None)
+    assert not loop.conditioned(table, 20)
+
+
+def test_conditioning_of_a_larger_step_is_tighter():
+    start = loop.model_start(_run(4.0e9 + 0.3 * KFINE, 41e-12), 41e-12)
+    table = loop.conditioning(start, HOLD, LSB, steps=(5, 20))
+    assert table[5, "thresholds"]["overshoot_pct"][1] is None or \
+        table[5, "thresholds"]["overshoot_pct"][1] > table[20, "thresholds"]["overshoot_pct"][1]
+    for kind in loop.PERTURBATIONS:
+        assert table[20, kind]["failed"] == 0
+        assert table[20, kind]["settle_cycles"][1] < 4
+    # the middle value is the unperturbed model on the same ideal edges
+    base = dataclasses.replace(start, refb=loop.ideal_step(start.refb, HOLD, 20 * LSB, loop.STEP_CYCLES))
+    run = step.replay(base)
+    own = step.figures(run["div"], run["refb"], HOLD, 20 * LSB)
+    assert table[20, "ring"]["overshoot_pct"][0] == pytest.approx(own["overshoot_pct"])
+    assert table[20, "thresholds"]["settle_cycles"][0] == pytest.approx(own["settle_cycles"])
+
+
+def test_model_step_prints_its_conditioning(monkeypatch, capsys):
     record = _run(4.0e9 + 0.3 * KFINE, 41e-12)
     figures = loop.model_step(record)
-    assert figures["model_overshoot_low_pct"] <= figures["model_overshoot_pct"]
-    assert figures["model_overshoot_pct"] <= figures["model_overshoot_high_pct"]
+    out = capsys.readouterr().out
+    assert out.count("# step conditioning: ") == 2 * len(loop.CONDITION_STEPS)
+    assert figures["model_spread_overshoot_pct"] < loop.CONDITION_LIMIT_PCT
+    assert figures["model_smallest_step_lsb"] <= loop.STEP_LSB
 
-    # a moved start whose response cannot be read is left out and counted
+    # a perturbed response that cannot be read is counted, and leaves its step unconditioned
     figures_of = step.figures
     calls = []
 
     def refuse_one(*args, **kwargs):
         calls.append(1)
-        if len(calls) == 5:
+        if len(calls) == 3:
             raise step.StepError("response has not come back from its peak by the end of the record")
         return figures_of(*args, **kwargs)
 
     monkeypatch.setattr(step, "figures", refuse_one)
-    loop.model_step(record)
-    assert "1 of 11 moved starts gave no overshoot" in capsys.readouterr().out
+    figures = loop.model_step(record)
+    out = capsys.readouterr().out
+    assert "8 LSB, TDC thresholds -1 to +1 ps" in out and "1 of 11 not read" in out
+
+
+def test_model_step_says_when_the_run_took_another_step(capsys):
+    record = _run(4.0e9 + 0.3 * KFINE, 41e-12)
+    record = dict(record, params=dict(PARAMS, step=19.5 * LSB))
+    figures = loop.model_step(record)
+    assert "model_spread_overshoot_pct" not in figures
+    assert "not among" in capsys.readouterr().out
 
 
 def test_replay_reads_both_runs_of_a_loop_folder(monkeypatch, tmp_path):

@@ -230,6 +230,7 @@ def loop(design, workdir):
         report(f"preset_{name}", preset[name])
     report("preset_f_ghz", preset["f_hz"] / 1e9)
     report("preset_kfine_mhz", preset["kfine_hz"] / 1e6)
+    report("preset_kfine_step_mhz", preset["kfine_step_hz"] / 1e6)
 
     # The two runs share nothing but the preset, so they go side by side, one
     # single-threaded ngspice each, and the bench takes as long as the longer one.

@@ -405,6 +405,24 @@ def preset(design, workdir, f_target, table=None, max_step=PRESET_MAX_STEP):
             "cpu_s": ngspice.child_cpu() - start}
 
 
+def step_gain(design, workdir, codes, below, max_step=PRESET_MAX_STEP):
+    """Fine gain over the codes from a preset's fine code down to below codes under it.
+
+    The fine cells are not all alike in where they load the ring, so the gain over a few
+    codes can differ from the band's average by a tenth. The run matches the preset's own.
+    """
+    leg, cap, fine = codes["leg"], codes["cap"], codes["fine"]
+    low = fine - below
+    if below < 1 or low < 0:
+        raise DcoError(f"no code {below} below fine {fine}")
+    run = measure(design, pathlib.Path(workdir) / f"loop_l{leg}c{cap}f{low}", leg, cap, low,
+                  fguess=0.97 * codes["f_hz"], cycles=LOOP_CYCLES, max_step=max_step, divider=True)
+    gain = (codes["f_hz"] - run["f_hz"]) / below
+    if gain <= 0:
+        raise DcoError(f"fine gain {gain:.4g} Hz per LSB from fine {low} to {fine}")
+    return {"kfine_step_hz": gain, "f_step_low_hz": run["f_hz"]}
+
+
 def fine_quadratic(f0, f32, f64):
     """Coefficients (a, b, c) of f = a + b F + c F^2 through fine codes 0, 32 and 64."""
     values = (float(f0), float(f32), float(f64))

@@ -27,20 +27,36 @@ KI = 16
 LOCK_WINDOW = 64
 LOCK_TOLERANCE = 1
 START_ERROR = 30e-12
-STEP_LSB = 5
+# The phase step is positive (REFB later) and the same at every corner, so every transistor
+# run is compared on the same test. It is the smallest step of CONDITION_STEPS that keeps the
+# model's overshoot and settling within +-CONDITION_LIMIT_PCT under both perturbations of
+# conditioning() at every corner. At 5 LSB the 20 % band was one TDC LSB, and the TDC's dead
+# zone and the fine bank's one-code limit cycle decided both figures.
+STEP_LSB = 20
+# The code falls about this far below the preset after the step, so the model's fine gain is
+# measured over these codes.
+STEP_CODES = 8
 SETTLE_CYCLES = 300
 # The transistor run steps the reference once REST_CYCLES comparisons in a row have read
 # within +-1 LSB, and after HOLD_CAP comparisons at the latest.
 REST_CYCLES = 8
 HOLD_CAP = 24
-STEP_CYCLES = 32
+STEP_CYCLES = 56
 # CKR edge after the ALIGN release on which the filter first runs (control_crossing)
 RUN_EDGE = 4
 # REFB edge after the ALIGN release, counted from 0, from which benches/loop.sp places
 # the comparisons
 PLACED_EDGE = 1
-# Start phases of the model's overshoot spread, in TDC LSB from the run's own
-START_FRACTIONS = np.linspace(-0.5, 0.5, 11)
+# The model's conditioning: its figures for each step with every TDC threshold moved
+# within the TDC bench's +-1 ps, and with its ring moved within the +-25 ppm that 8 locked
+# cycles leave it known to
+CONDITION_STEPS = (8, 12, 16, 20, 24)
+THRESHOLD_SHIFTS = np.linspace(-1e-12, 1e-12, 11)
+RING_SHIFTS = np.linspace(-25e-6, 25e-6, 11)
+CONDITION_LIMIT_PCT = 8
+# Settling into +-10 % is printed beside the row's +-20 %, which an overshoot near 20 %
+# makes either the first entry into the band or the return from the peak.
+NARROW_BAND = 0.1
 
 # Planning numbers, used until the divider and TDC benches hand theirs over. Only the
 # TDC stand-in uses tdc_offset_s, the delay of its first stage.
@@ -179,13 +195,14 @@ def _params(design, preset, numbers):
         raise LoopError(f"preset codes leg {leg}, cap {cap}, fine {fine} out of range")
     f_hz = _number(preset, "f_hz")
     kfine_hz = _number(preset, "kfine_hz")
+    kfine_step_hz = _number(preset, "kfine_step_hz")
     return {
         "fref": F_REF, "ref_delay": REF_DELAY, "ref_edge": REF_EDGE,
         "shift_time": 1, "shift_delay": 1, "step_time": 1, "step_delay": 1,
         "t_reset": T_RESET, "t_enable": T_ENABLE,
         "preset_band": leg * 32 + cap, "preset_fine": fine, "preset_resume": 0, "divide": DIVIDE,
         "preset_gain": gain_code(f_hz, kfine_hz, numbers["tdc_lsb_s"]), "kp": KP, "ki": KI,
-        "dco_f": f_hz, "dco_kfine": kfine_hz, "dco_fine0": fine,
+        "dco_f": f_hz, "dco_kfine": kfine_hz, "dco_kfine_step": kfine_step_hz, "dco_fine0": fine,
         "div_first": int(numbers["div_first"]), "div_delay": numbers["div_delay_s"],
         "tdc_lsb": numbers["tdc_lsb_s"], "tdc_offset": numbers["tdc_offset_s"],
     }
@@ -571,14 +588,15 @@ def _weighted_code(record, preset_fine, start, end):
     return float(np.sum(held * np.diff(times)) / (end - start))
 
 
-def _locked_fine_gain(record, preset_fine):
-    """Fine gain that the locked cycles show, from each DIV period against its mean code, or
-    None when the code stayed within half a code."""
-    div, hold = record["div"], record["step_index"]
-    codes = np.array([_weighted_code(record, preset_fine, div[k], div[k + 1]) for k in range(hold)])
+def shown_fine_gain(record, preset_fine):
+    """Fine gain that the run's own codes show over its whole record, from each DIV period
+    against its mean code, or None when the code stayed within half a code."""
+    div = record["div"]
+    codes = np.array([_weighted_code(record, preset_fine, div[k], div[k + 1])
+                      for k in range(len(div) - 1)])
     if np.ptp(codes) < 0.5:
         return None
-    frequency = DIVIDE / np.diff(div[:hold + 1])
+    frequency = DIVIDE / np.diff(div)
     return float(np.polyfit(codes, frequency, 1)[0])
 
 
@@ -588,7 +606,8 @@ def model_start(record, ckr_delay):
     params = record["params"]
     refb, div, hold = record["refb"], record["div"], record["step_index"]
     band, fine = int(params["preset_band"]), int(params["preset_fine"])
-    kfine = params["dco_kfine"]
+    # the ring's own gain over the codes that the step crosses, from the preset's DCO runs
+    kfine = params["dco_kfine_step"]
     locked = DIVIDE * hold / (div[hold] - div[0])
     f_preset = locked - kfine * (_weighted_code(record, fine, div[0], div[hold]) - fine)
     lsb = params["tdc_lsb"]
@@ -602,17 +621,109 @@ def model_start(record, ckr_delay):
         ki=int(params["ki"]), run_from=RUN_EDGE - 1 - early)
 
 
-def _overshoot_spread(start, hold, step_s):
-    """The model's overshoot with its first DIV edge moved by START_FRACTIONS of a TDC LSB."""
-    overshoots = []
-    for fraction in START_FRACTIONS:
-        moved = dataclasses.replace(start, div_first=start.div_first + fraction * start.tdc.lsb)
-        try:
-            run = step.replay(moved)
-            overshoots.append(step.figures(run["div"], run["refb"], hold, step_s)["overshoot_pct"])
-        except step.StepError:
-            continue
-    return overshoots
+def ideal_step(refb, hold, step_s, cycles):
+    """The REFB edges before the step, then ideal ones at their mean period carrying step_s."""
+    period = float(np.mean(np.diff(refb[:hold])))
+    return np.concatenate([refb[:hold], refb[hold - 1] + period * np.arange(1, cycles + 1) + step_s])
+
+
+def continued(refb, hold, length):
+    """The REFB edges, continued to length edges at the mean period before the step."""
+    period = float(np.mean(np.diff(refb[:hold])))
+    return np.concatenate([refb, refb[-1] + period * np.arange(1, length - len(refb) + 1)])
+
+
+def response_figures(div, refb, hold, step_s):
+    """step.figures, with settling into +-NARROW_BAND beside it (None where not read)."""
+    figures = step.figures(div, refb, hold, step_s)
+    try:
+        figures["settle_narrow_cycles"] = step.figures(div, refb, hold, step_s, band=NARROW_BAND)["settle_cycles"]
+    except step.StepError:
+        figures["settle_narrow_cycles"] = None
+    return figures
+
+
+def spread(values):
+    """The middle value of an odd-length list and half its range as a percentage of it, or
+    None for the spread when a value is missing or the middle is 0."""
+    middle = values[len(values) // 2]
+    if any(value is None for value in values) or not middle:
+        return middle, None
+    return middle, 100 * (max(values) - min(values)) / 2 / abs(middle)
+
+
+def perturbed(start, kind, shift):
+    """The model's start with every TDC threshold moved by shift (s) or its ring by shift (ratio)."""
+    if kind == "thresholds":
+        return dataclasses.replace(start, tdc=Tdc([t + shift for t in start.tdc.transitions]))
+    return dataclasses.replace(start, f_hz=start.f_hz * (1 + shift))
+
+
+PERTURBATIONS = {"thresholds": THRESHOLD_SHIFTS, "ring": RING_SHIFTS}
+CONDITIONED = ("overshoot_pct", "settle_cycles", "settle_narrow_cycles")
+
+
+def conditioning(start, hold, lsb, steps=CONDITION_STEPS, cycles=STEP_CYCLES):
+    """How far the model's step response moves under each perturbation, for each step size.
+
+    The model runs from the run's own start over its REFB edges before the step and ideal ones
+    after it, carrying a positive step of each size in TDC LSB. Returns, by (step, kind), the
+    middle value and spread of every figure in CONDITIONED, and the perturbed runs whose
+    response could not be read.
+    """
+    table = {}
+    for size in steps:
+        step_s = size * lsb
+        base = dataclasses.replace(start, refb=ideal_step(start.refb, hold, step_s, cycles))
+        for kind, shifts in PERTURBATIONS.items():
+            runs, failed = [], 0
+            for shift in shifts:
+                run = step.replay(perturbed(base, kind, shift))
+                try:
+                    runs.append(response_figures(run["div"], run["refb"], hold, step_s))
+                except step.StepError:
+                    runs.append(dict.fromkeys(CONDITIONED))
+                    failed += 1
+            table[size, kind] = {name: spread([run[name] for run in runs]) for name in CONDITIONED}
+            table[size, kind]["failed"] = failed
+    return table
+
+
+def conditioned(table, size, limit=CONDITION_LIMIT_PCT):
+    """Whether a step keeps the model's overshoot and settling within +-limit % under every
+    perturbation; a spread that could not be read does not."""
+    return all(table[size, kind][name][1] is not None and table[size, kind][name][1] <= limit
+               for kind in PERTURBATIONS for name in ("overshoot_pct", "settle_cycles"))
+
+
+def _print_conditioning(table):
+    def cell(figure, unit):
+        middle, share = figure
+        if middle is None:
+            return "none"
+        return f"{middle:.2f}{unit} +-{share:.1f} %" if share is not None else f"{middle:.2f}{unit} +-?"
+
+    for (size, kind), row in table.items():
+        shifts = "TDC thresholds -1 to +1 ps" if kind == "thresholds" else "ring -25 to +25 ppm"
+        print(f"# step conditioning: {size} LSB, {shifts}: overshoot {cell(row['overshoot_pct'], ' %')}, "
+              f"settling {cell(row['settle_cycles'], ' cycles')}, into +-{NARROW_BAND * 100:.0f} % "
+              f"{cell(row['settle_narrow_cycles'], ' cycles')}"
+              + (f", {row['failed']} of {len(PERTURBATIONS[kind])} not read" if row["failed"] else ""),
+              flush=True)
+
+
+def _model_response(start, hold, step_s, length):
+    """The model's run from start and its figures, over the run's own record of length REFB
+    edges, or continued on ideal edges when its peak falls in that record's last cycles."""
+    run = step.replay(start)
+    try:
+        return run, response_figures(run["div"], run["refb"], hold, step_s)
+    except step.LatePeak as error:
+        cycles = max(STEP_CYCLES, length - hold) + step.PEAK_MARGIN
+        print(f"# step: model: {error}; continued on ideal REFB edges to {cycles} cycles after the step",
+              flush=True)
+    run = step.replay(dataclasses.replace(start, refb=continued(start.refb, hold, hold + cycles)))
+    return run, response_figures(run["div"], run["refb"], hold, step_s)
 
 
 def model_step(record, tdc_check=None):
@@ -621,10 +732,12 @@ def model_step(record, tdc_check=None):
     The rtflop's delay is the one that puts the model's CKR edges on the run's own over
     the locked cycles, found from a first pass with none. With tdc_check (the settling
     run's record) every TDC transition moves by the one shift that reads that run's delays
-    as its transistor TDC did.
+    as its transistor TDC did. The model's conditioning for every step of CONDITION_STEPS is
+    printed, and its spread at the run's own step returned.
     """
     hold = record["step_index"]
     step_s = record["params"]["step"]
+    lsb = record["params"]["tdc_lsb"]
     first = step.replay(model_start(record, 0.0))
     ckr = record["ckr"][record["ckr"] > record["refb"][0]][:hold]
     ckr_delay = float(np.median(ckr - first["ckr"][:len(ckr)]))
@@ -636,6 +749,27 @@ def model_step(record, tdc_check=None):
         shift, apart = step.tdc_shift(tdc_check["delays"], tdc_check["errors"], start.tdc)
         start = dataclasses.replace(start, tdc=Tdc([t + shift for t in start.tdc.transitions]))
         result.update(model_tdc_shift_ps=shift * 1e12, model_tdc_settle_apart=apart)
+
+    # the model's own conditioning, before any comparison
+    table = conditioning(start, hold, lsb)
+    _print_conditioning(table)
+    passing = [size for size in CONDITION_STEPS if conditioned(table, size)]
+    if passing:
+        result["model_smallest_step_lsb"] = passing[0]
+    else:
+        print(f"# step conditioning: no step of {CONDITION_STEPS} LSB is within +-{CONDITION_LIMIT_PCT} %",
+              flush=True)
+    size = step_s / lsb
+    if round(size) in CONDITION_STEPS and abs(size - round(size)) < 1e-6:
+        for name, key in (("overshoot_pct", "overshoot"), ("settle_cycles", "settle")):
+            spreads = [table[round(size), kind][name][1] for kind in PERTURBATIONS]
+            if None in spreads:
+                print(f"# step conditioning: no {key} spread at the run's {size:.0f} LSB step", flush=True)
+            else:
+                result[f"model_spread_{key}_pct"] = max(spreads)
+    else:
+        print(f"# step conditioning: the run's step of {size:.3g} LSB is not among {CONDITION_STEPS}", flush=True)
+
     run = step.replay(start)
     cycles = min(len(run["codes"]), len(record["codes"]))
     print("# step: model TDC error by cycle " + " ".join(f"{int(e):+d}" for e in run["errors"][:cycles]),
@@ -647,31 +781,31 @@ def model_step(record, tdc_check=None):
     codes = np.searchsorted(start.tdc.transitions, delays, side="right")
     same_codes = run["codes"][:hold] == record["codes"][:hold]
     result.update({"model_f_preset_ghz": start.f_hz / 1e9, "model_ckr_delay_ps": ckr_delay * 1e12,
+                   "model_kfine_mhz": start.kfine_hz / 1e6,
                    "model_locked_codes_agree": int(np.count_nonzero(same_codes)),
                    "model_tdc_agree": int(np.count_nonzero(codes - 8 == record["errors"])),
                    "model_tdc_cycles": len(codes)})
-    shown = _locked_fine_gain(record, start.fine)
+    shown = shown_fine_gain(record, start.fine)
     if shown is not None:
         result["locked_kfine_mhz"] = shown / 1e6
 
     # A figure that a response cannot give is left out, which fails its row.
     try:
-        model = step.figures(run["div"], run["refb"], hold, step_s)
-        result.update({f"model_{name}": value for name, value in model.items() if value is not None})
-        tran = step.figures(record["div"], record["refb"], hold, step_s)
+        tran = response_figures(record["div"], record["refb"], hold, step_s)
+        _, model = _model_response(start, hold, step_s, len(record["refb"]))
     except step.StepError as error:
         print(f"# step: not compared: {error}", flush=True)
         return result
-    overshoots = _overshoot_spread(start, hold, step_s)
-    if len(overshoots) < len(START_FRACTIONS):
-        print(f"# step: {len(START_FRACTIONS) - len(overshoots)} of {len(START_FRACTIONS)} moved starts "
-              f"gave no overshoot", flush=True)
-    if overshoots:
-        result.update(model_overshoot_low_pct=min(overshoots), model_overshoot_high_pct=max(overshoots))
+    result.update({f"model_{name}": value for name, value in model.items() if value is not None})
+    if tran["settle_narrow_cycles"] is not None:
+        result["transistor_settle_narrow_cycles"] = tran["settle_narrow_cycles"]
     for name, figures in (("model", model), ("transistor run", tran)):
         if figures["settle_cycles"] is None:
             print(f"# step: settling not compared: the {name} is outside the band at the end of "
                   f"the record", flush=True)
+    if None not in (model["settle_narrow_cycles"], tran["settle_narrow_cycles"]):
+        result["settle_narrow_err_pct"] = step.error_pct(model["settle_narrow_cycles"],
+                                                         tran["settle_narrow_cycles"], "settling into 10 %")
     try:
         result.update(step.compare(model, tran))
     except step.StepError as error:

@@ -3,6 +3,7 @@
 import pathlib
 
 from fundax import dco, divider, ngspice, tdc
+from fundax.loop import STEP_CODES
 
 F_LOCK = 4.0e9
 DIVIDE = 16
@@ -10,7 +11,10 @@ DIVIDE = 16
 
 def _codes_and_count(design, workdir, f_target):
     codes = dco.preset(design, workdir / "dco", f_target)
-    count = divider.count(design, workdir / "divider", DIVIDE, codes["f_hz"])
+    with ngspice.workers(1) as pool:
+        gain = pool.submit(dco.step_gain, design, workdir / "dco", codes, STEP_CODES)
+        count = divider.count(design, workdir / "divider", DIVIDE, codes["f_hz"])
+        codes.update(gain.result())
     return codes, count
 
 
