@@ -63,13 +63,23 @@ Bband band_code 0 V = (v(cap0) + 2*v(cap1) + 4*v(cap2) + 8*v(cap3) + 16*v(cap4) 
 set xtrtol=7
 set wr_singlescale
 set wr_vecnames
-save v(refb) v(div) v(ckr) v(sync) v(clkout) v(band_code) v(phase_error) v(fine_code) v(locked) v(gear) v(seq_state) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+save v(refb) v(div) v(ckr) v(en) v(sync) v(clkout) v(band_code) v(phase_error) v(fine_code) v(locked) v(gear) v(seq_state) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 
-* up to the ALIGN release, where the sequencer enters ACQUIRE (state 5)
-* After an abort ("timestep too small") a further resume would start the transient again
-* from zero, so each stop is checked and an aborted run quits at once.
-stop when v(seq_state) > 4.5
+* Up to the ring's start (en high), then to the ALIGN release, where the sequencer enters
+* ACQUIRE (state 5). The file at each gives the run's CPU time there. After an abort
+* ("timestep too small") a further resume would start the transient again from zero, so
+* each stop is checked and an aborted run quits at once.
+stop when v(en) > $&vhalf
 run
+delete all
+let t_now = time[length(time)-1]
+if vecmax(v(en)) < vhalf
+  echo "loop: transient aborted at $&t_now s, before the ring's start"
+  quit
+end
+shell touch started
+stop when v(seq_state) > 4.5
+resume
 delete all
 if vecmax(v(seq_state)) < 4.5
   echo "loop: transient aborted before the ALIGN release"
@@ -149,9 +159,59 @@ end
 let step_time = shift_delay + (hold_count - 0.25)*tref
 let step_delay = shift_delay + hold_count*tref + step_size
 let step_edge = step_time + 1e-12
-let t_end = shift_delay + (hold_count + after + 0.6)*tref
 alter @vstepped[pulse] = [ 0 $&vsupply $&step_delay $&ref_edge $&ref_edge $&ref_width $&tref ]
 alter @vstep[pwl] = [ 0 0 $&step_time 0 $&step_edge 1 ]
+
+* The settling run ends at lock. The transistor run reads the error once a cycle after
+* the step and ends 8 comparisons after the error has come back by 1 LSB from its
+* overshoot, the most negative reading (with the step's sign) once it has read 0 or
+* below, and after at most the cycles in after.
+let recorded = after
+let back_cycle = -1
+if stop_at_lock < 0.5
+  let step_sign = 1
+  if step_size < 0
+    let step_sign = -1
+  end
+  let crossed = 0
+  let extreme = 0
+  let cycle = 0
+  while cycle < after
+    let t_check = shift_delay + (hold_count + cycle + 0.5)*tref
+    delete all
+    stop when time > $&t_check
+    resume
+    let t_now = time[length(time)-1]
+    if t_now < t_check
+      echo "loop: transient aborted at $&t_now s, after the step"
+      quit
+    end
+    meas tran error_now find v(phase_error) at=$&t_check
+    let reading = step_sign*error_now
+    if crossed > 0.5
+      if reading > extreme + 0.5
+        let back_cycle = cycle
+        break
+      end
+      if reading < extreme
+        let extreme = reading
+      end
+    else
+      if reading < 0.5
+        let crossed = 1
+        let extreme = reading
+      end
+    end
+    let cycle = cycle + 1
+  end
+  if back_cycle > -0.5
+    if back_cycle + 8 < after
+      let recorded = back_cycle + 8
+    end
+  end
+end
+
+let t_end = shift_delay + (hold_count + recorded + 0.6)*tref
 delete all
 stop when time > $&t_end
 if stop_at_lock > 0.5
@@ -173,13 +233,22 @@ if ended < 0.5
   echo "loop: transient aborted at $&t_now s, before the end of the record"
   quit
 end
+if stop_at_lock < 0.5
+  if back_cycle > -0.5
+    echo "loop: $&recorded cycles recorded after the step, the error back by 1 LSB at cycle $&back_cycle"
+  else
+    echo "loop: $&recorded cycles recorded after the step, the error not back by 1 LSB"
+  end
+end
 
 wrdata loop.dat v(refb) v(div) v(ckr) v(sync) v(clkout) v(band_code) v(phase_error) v(fine_code) v(locked) v(gear) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 let loop_shift = t_shift
 let loop_step_time = step_time
 let loop_hold = hold_count
 let loop_locked = vecmax(v(locked)) gt 0.4
+let loop_after = recorded
+let loop_back = back_cycle
 let loop_done = 1
-print loop_shift loop_step_time loop_hold loop_locked loop_done
+print loop_shift loop_step_time loop_hold loop_after loop_back loop_locked loop_done
 .endc
 .end

@@ -8,8 +8,11 @@ now cases of the logic bench. DR13 to DR16 came from reading the first loop's
 netlists, benches and records and from short runs of its transistor deck,
 DR17 to DR21 from a review of the changed plan, DR22 to DR26 from reading
 the second landing with short DCO runs, DR27 to DR31 from a review of those
-revisions, and DR32 and DR33 from the typical loop bench run bare and with
-junction areas side by side. The table keeps each failing case, how the design
+revisions, DR32 and DR33 from the typical loop bench run bare and with
+junction areas side by side, and DR34 to DR42 from a review of the third
+landing, with the model run alone on the records of its CI run and the loop
+bench run with a 20 LSB step. DR37 to DR41 concern the controller's power and
+the fractional-N mode that follows the release. The table keeps each failing case, how the design
 answers it, and the test or run that covers it. "Pending" means the part
 that carries the fix is not built yet, and the case stands in
 ``signoff/pending`` until it is.
@@ -446,4 +449,96 @@ that carries the fix is not built yet, and the case stands in
        model takes the run's own edges. The DCO bench prints its step and
        trtol with its table (DR30).
      - ``transistor_at_rest`` and ``tran_preset_err_codes`` at every
+       corner.
+   * - DR34
+     - The 5 LSB phase step's 20 % settling band is one TDC LSB and its
+       overshoot 0.1 to 1.4 LSB, so the TDC's dead zone and the fine bank's
+       one-code limit cycle decide both figures. With every TDC threshold
+       moved by the TDC bench's +-1 ps the model's own overshoot moved by
+       +-13 % and its settling by +-46 % at tt, so no model could agree
+       within 20 %.
+     - high
+     - A positive step of 20 LSB (REFB later) at every corner, the smallest
+       of 8, 12, 16, 20 and 24 LSB that keeps the model's overshoot and
+       settling within +-8 % with its TDC thresholds moved by -1 to +1 ps and
+       its ring by -25 to +25 ppm, from the run's own start. The model's fine
+       gain is the ring's over the 8 codes under the preset, from the
+       preset's own DCO runs (``preset_kfine_step_mhz``).
+     - The loop bench prints the conditioning table at its corner, the
+       smallest conditioned step (``step_model_smallest_step_lsb``) and the
+       spread at the run's step (``step_model_spread_overshoot_pct``,
+       ``step_model_spread_settle_pct``) beside ``model_settling`` and
+       ``model_overshoot`` at every corner.
+   * - DR35
+     - ``step.figures`` took the record's largest value as the peak even on
+       its last sample, so a record that ended before the peak gave too small
+       an overshoot.
+     - medium
+     - A peak in the last 8 cycles of a record is no peak, and the measure
+       fails. A model that peaks that late in the run's record is continued on
+       ideal REFB edges at the locked period.
+     - ``tests/test_model_step.py`` (a truncated response, and a model that
+       peaks after the run's record).
+   * - DR36
+     - The start-up budget of 632 cycles left out the trim's 104 cycles with
+       the filter held and the tie's 80-cycle recount; the logic bench
+       measured 643 to 648 cycles.
+     - low
+     - The budget is 688 cycles (2.75 us) on the logic testbench's plant,
+       with the model's 648 to 705 cycles beside it in the logic notes. A
+       faster search is later work.
+     - ``lock_time`` at every corner (model) and the logic bench's phases in
+       the logic notes.
+   * - DR37
+     - The controller has 24,770 cells after synthesis, all SLVT, and the
+       flow's own ``report_power`` at OpenSTA's default activity gives it 34.3
+       mW at the slow Liberty corner against the analog blocks' 2.9 mW. With
+       every data input held static it still reads 1.40 mW at the typical
+       corner. The datasheet does not estimate the logic's power.
+     - high
+     - Pending: the controller's power from the logic bench's own switching
+       activity on the routed netlist at the typical Liberty corner, with
+       analog, controller and total in the datasheet; then a slimmer
+       controller.
+     - Not run yet.
+   * - DR38
+     - In the planned fractional-N mode the DTC delayed REFB by the
+       accumulator's residue, which doubles the error instead of cancelling
+       it.
+     - high
+     - Pending with the fractional-N mode, after the release: REFB is
+       delayed by one minus the residue times the DCO period.
+     - Not built yet.
+   * - DR39
+     - The planned DTC's range was set at the slow corner, so it falls short
+       of a 3.5 GHz period at ff_0p735v_m40c.
+     - high
+     - Pending with the fractional-N mode: range specified at
+       ff_0p735v_m40c and LSB at ss_0p665v_125c, with 10 bits.
+     - Not built yet.
+   * - DR40
+     - The swallow counter's S, changed every reference cycle in fractional
+       mode, can land inside count 0 and take the old or the new value by
+       corner.
+     - high
+     - Pending with the fractional-N mode: S is latched on the PCLK edge that
+       wraps the count.
+     - Not built yet.
+   * - DR41
+     - A K_DTC error that leaves a sawtooth under one TDC LSB is invisible to
+       a noiseless model but is a spur in a real loop.
+     - medium
+     - Pending with the fractional-N mode: the spur and K_DTC rows are judged
+       with seeded edge noise, and K_DTC must settle within 0.4 %.
+     - Not built yet.
+   * - DR42
+     - The record after the step was sized from the model's peaks, but the
+       transistor run's peak has come 9 cycles before and 4 after the
+       model's, so a late transistor peak would fail the measure with the
+       overshoot in agreement.
+     - medium
+     - The transistor run ends on its own TDC readings, 8 cycles after its
+       error has come back by 1 LSB from its extreme after the step, and 56
+       cycles after the step at most.
+     - The loop bench's transistor peak cycle and recorded length at every
        corner.

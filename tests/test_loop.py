@@ -280,3 +280,57 @@ def test_transistor_deck_count_is_the_same_with_inline_cells(tmp_path):
     count = loop.device_count(standalone, tmp_path / "a")
     assert count > 1000
     assert loop.device_count(signoff_like, tmp_path / "b") == count
+
+
+# end of the stepped record
+
+# a 20 LSB step: saturated, down through 0, an overshoot to -3, back to -2 at cycle 21
+STEPPED = [8] * 12 + [6, 4, 2, 1, 0, -1, -2, -3, -3, -2, -2, -1, -1, 0, 0, 0, 0, 0, 0, 0, 0, 0]
+
+
+def test_record_ends_eight_comparisons_after_the_error_comes_back():
+    assert loop.record_end(STEPPED, +1) == (29, 21)
+    assert loop.record_end([-e for e in STEPPED], -1) == (29, 21)
+
+
+def test_record_end_waits_for_the_error_to_cross_zero():
+    # a dip while still positive is no overshoot
+    errors = [8, 8, 3, 2, 4, 1, 0, 0, -1, 0]
+    assert loop.record_end(errors, +1) == (17, 9)
+    assert loop.record_end([3, 0, 1], +1) == (10, 2)
+
+
+def test_record_end_is_capped():
+    assert loop.record_end(STEPPED, +1, cap=24) == (24, 21)
+    assert loop.record_end([8] * 60, +1) == (56, None)
+
+
+def _stepped_figures(after, back):
+    log = f"loop_shift = 1e-10\nloop_hold = 10\nloop_after = {after}\nloop_back = {back}\nloop_done = 1\n"
+    return ngspice.check_log(log, loop.FIGURES[:1])
+
+
+def test_step_record_takes_the_deck_figures_that_the_errors_bear_out():
+    errors = np.array([0] * 10 + STEPPED[:29])
+    assert loop.step_record(_stepped_figures(29, 21), errors, 10, 80e-12, 56) == (29, 21)
+    flat = np.array([0] * 10 + [8] * 56)
+    assert loop.step_record(_stepped_figures(56, -1), flat, 10, 80e-12, 56) == (56, None)
+
+
+@pytest.mark.parametrize("after, back", [(30, 21), (29, 22), (29, -1), (28, 20), ("x", 21), (29, "nan"),
+                                         (29.5, 21), (29, -2)])
+def test_step_record_refuses_a_garbled_or_inconsistent_figure(after, back):
+    errors = np.array([0] * 10 + STEPPED[:29])
+    with pytest.raises(loop.LoopError):
+        loop.step_record(_stepped_figures(after, back), errors, 10, 80e-12, 56)
+
+
+def test_step_record_refuses_missing_figures_and_the_wrong_sign():
+    errors = np.array([0] * 10 + STEPPED[:29])
+    figures = _stepped_figures(29, 21)
+    for name in loop.STEP_FIGURES:
+        with pytest.raises(loop.LoopError):
+            loop.step_record({key: value for key, value in figures.items() if key != name}, errors, 10,
+                             80e-12, 56)
+    with pytest.raises(loop.LoopError):
+        loop.step_record(figures, errors, 10, -80e-12, 56)

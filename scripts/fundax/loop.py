@@ -41,6 +41,11 @@ SETTLE_CYCLES = 300
 # within +-1 LSB, and after HOLD_CAP comparisons at the latest.
 REST_CYCLES = 8
 HOLD_CAP = 24
+# After the step the record runs until BACK_CYCLES comparisons after the error has come
+# back by 1 LSB from its overshoot, and for STEP_CYCLES comparisons at most. The run's peak
+# can sit several cycles from the model's, and the step measure refuses a peak near the
+# record's end.
+BACK_CYCLES = 8
 STEP_CYCLES = 56
 # CKR edge after the ALIGN release on which the filter first runs (control_crossing)
 RUN_EDGE = 4
@@ -91,8 +96,11 @@ LOGIC = ROOT / "benches" / "cosim" / "pll_logic.sp"
 OSCILLATOR = {"transistor": ROOT / "benches" / "loop_osc.sp", "behavioural": BEHAV / "dcodiv_behav.sp"}
 
 FIGURES = ["loop_done", "loop_shift", "loop_step_time", "loop_hold"]
-# files that the deck makes as it passes the ALIGN release, for the run's CPU time there
-MARKS = ("released",)
+# printed by the deck for a stepped run only
+STEP_FIGURES = ["loop_after", "loop_back"]
+# files that the deck makes as the ring starts and as it passes the ALIGN release, for the
+# run's CPU time there
+MARKS = ("started", "released")
 
 INCLUDE = re.compile(r'^\s*\.include\s+"?([^"\s]+)"?\s*$', re.IGNORECASE)
 
@@ -430,7 +438,7 @@ def settle(design, workdir, preset, standins=()):
 
 
 def transistor(design, workdir, preset, oscillator="transistor", standins=()):
-    """Transistor run through preset resume, held until at rest, then a 5 LSB reference phase step.
+    """Transistor run through preset resume, held until at rest, then a reference phase step.
 
     The oscillator and stand-ins are there to try the bench on behavioural blocks. Returns
     transistor_figures of the run.
@@ -476,6 +484,46 @@ def replay(workdir, vdd):
     return result, model_step(result["record"], check)
 
 
+def record_end(errors, sign, cap=STEP_CYCLES):
+    """Comparisons to record after the step and the one at which the error came back, or None.
+
+    errors start at the step. The error has come back at the first reading at least 1 LSB
+    above the lowest one (times sign) since it first read 0 or below, and the record then
+    runs BACK_CYCLES more comparisons, up to cap in all.
+    """
+    crossed, extreme = False, 0
+    for cycle, error in enumerate(errors[:cap]):
+        reading = sign * error
+        if crossed:
+            if reading >= extreme + 1:
+                return min(cycle + BACK_CYCLES, cap), cycle
+            extreme = min(extreme, reading)
+        elif reading <= 0:
+            crossed, extreme = True, reading
+    return cap, None
+
+
+def step_record(figures, errors, step_index, step_s, cap):
+    """The deck's cycles after the step and come-back cycle, checked against the record's errors."""
+    printed = []
+    for name in STEP_FIGURES:
+        value = figures.get(name)
+        if value is None or not math.isfinite(value) or value != round(value):
+            raise LoopError(f"the deck printed {name} = {value}, not a whole number")
+        printed.append(int(value))
+    recorded, back = printed
+    if back < -1 or not 0 < recorded <= cap:
+        raise LoopError(f"the deck printed {recorded} cycles after the step, back at {back}")
+    after = errors[step_index:]
+    if len(after) != recorded:
+        raise LoopError(f"the record holds {len(after)} errors after the step, the deck says {recorded}")
+    expected = record_end(after, 1 if step_s > 0 else -1, cap)
+    if (recorded, back if back >= 0 else None) != expected:
+        raise LoopError(f"the deck ended {recorded} cycles after the step, back at {back}, "
+                        f"but the record's errors give {expected[0]}, back at {expected[1]}")
+    return expected
+
+
 def align_frequency(waves):
     """Mean output frequency over the ALIGN hold, where the ring runs at the preset codes.
 
@@ -499,8 +547,9 @@ def transistor_figures(waves, params):
     Returns the first comparison's TDC error, the comparisons before the step, the largest
     error over the last REST_CYCLES of them (the locked cycles), count_ok, sign_ok, fout_ghz
     and spur_dbc over the locked cycles, the gear and lock flags there, the ring's frequency
-    at the preset codes over the ALIGN hold, and the step's overshoot, peak and settling
-    from DIV and REFB edge times when it settled. The edges, codes, errors and parameters
+    at the preset codes over the ALIGN hold, the cycles recorded after the step and the one
+    at which the error came back, and the step's overshoot, peak and settling from DIV and
+    REFB edge times when it settled. The edges, codes, errors and parameters
     that the model's repeat of the step needs go under "record".
     """
     figures = waves.figures
@@ -514,11 +563,15 @@ def transistor_figures(waves, params):
     refb, errors, codes = _per_cycle(waves, ref_first)
     refb, div = _pairs(waves, ref_first)
     step_index = int(np.searchsorted(refb, figures["loop_step_time"]))
-    if step_index != int(figures["loop_hold"]) or len(refb) < step_index + STEP_CYCLES // 2:
+    if step_index != int(figures["loop_hold"]):
         raise LoopError(f"step at comparison {step_index} of {len(refb)}, "
                         f"the deck says {figures['loop_hold']:.0f}")
     if step_index < REST_CYCLES:
         raise LoopError(f"step after {step_index} comparisons, fewer than {REST_CYCLES}")
+    recorded, back = step_record(figures, errors, step_index, step_s, int(params["step_cycles"]))
+    if len(refb) != step_index + recorded + 1:
+        raise LoopError(f"{len(refb) - step_index - 1} REFB edges after the step's, "
+                        f"the deck says {recorded}")
     locked = step_index - REST_CYCLES
 
     out = _edges(waves, "v(clkout)")
@@ -548,7 +601,15 @@ def transistor_figures(waves, params):
         "fout_ghz": measure.mean_frequency(locked_out) / 1e9,
         "spur_dbc": float(measure.spur_dbc(waves["time"][window], waves["v(clkout)"][window],
                                            DIVIDE * F_REF, F_REF)),
+        "recorded_cycles": recorded,
     }
+    if back is None:
+        print(f"# tran: the error did not come back by 1 LSB within {recorded} cycles after the step",
+              flush=True)
+    else:
+        result["back_cycle"] = back
+    if "cpu_at_started" in figures:
+        print(f"# transistor run before the ring starts: {figures['cpu_at_started']:.0f} s CPU", flush=True)
     if "cpu_at_released" in figures:
         before = figures["cpu_at_released"]
         print(f"# transistor run before the ALIGN release: {before:.0f} s CPU", flush=True)

@@ -158,14 +158,20 @@ acquisition cycles are its own and not the product's.
 |---|---|---|---|---|---|
 | bus write, crossing, ring start, CKR present | 16 | 22 | | 7 | 8 |
 | leg select, four windows | 128 | 144 | | | |
-| count of the code in use, and of a new leg | | | 32 | | |
+| count of the code in use, and of a new leg | | | 64 | | |
 | cap search and nearest-of-two compare | 192 | 188 | 96 | | |
-| recount of a tie, start-up only | 64 | 80 | | | |
+| recount of a tie, start-up only | 80 | 80 | | | |
 | align | 4 | 2 | 4 | | |
 | acquire with the gear | 100 | 34 | 100 | | |
-| gain trim | 64 | 104 | 0 | | |
+| gain trim with the filter held | 104 | 104 | 0 | | |
 | lock window | 64 | 70 | 64 | | |
-| total | 632 | 643 | 296 | 278 | 286 |
+| total | 688 | 643 | 328 | 278 | 286 |
+
+The start-up budget of 688 cycles (2.75 us) carries the trim's 104 cycles with the loop
+filter held and the 80-cycle recount of a tied search, which an earlier budget of 632 cycles
+left out. On each corner's own block figures the model takes longer than this testbench,
+2.59 to 2.82 us from reset (648 to 705 cycles, signoff run of commit 2c506ac), so the
+specification's 3 us leaves 6 % at ss_0p665v_125c. A faster search is later work.
 
 The relock columns give totals only. The change from 16 to 17 moves leg in this testbench,
 whose legs are 10 % apart, because its prediction lands above code 28. A window takes 33 CKR cycles, since a count change is read
