@@ -112,9 +112,11 @@ that carries the fix is not built yet, and the case stands in
        REFB edge times.
      - ``model.step.figures`` has a unit test on synthetic responses (12 %
        overshoot with 8-cycle settling, and twice the gain). The transistor
-       run takes the +5 LSB step and reads it from edge times, and the loop
-       bench replays it in the model (``step_settle_err_pct``,
-       ``step_overshoot_err_pct``). The -5 LSB step is not taken.
+       run takes a positive step, now 20 LSB (DR34), and reads it from edge
+       times, and the loop bench replays it in the model
+       (``step_settle_err_pct``, ``step_overshoot_err_pct``). A negative
+       step is not taken: at 12 LSB or more it puts REFB before the DIV
+       edge that it is paired with.
    * - DR10
      - The DCO quantisation line of the jitter budget was 0.3 ps where a
        2 MHz fine LSB gives about 1.1 ps.
@@ -334,7 +336,8 @@ that carries the fix is not built yet, and the case stands in
        corners, below the TDC bench's threshold placement, and the
        reference level was taken over cycles still pulling in.
      - high
-     - The run starts at rest (DR23, DR29) and the step stays 5 LSB.
+     - The run starts at rest (DR23, DR29). The step stayed 5 LSB until
+       DR34 made it 20 LSB.
      - ``model_settling`` and ``model_overshoot`` at every corner.
    * - DR25
      - The search's nearest-of-two compare cannot separate two cap codes
@@ -363,7 +366,10 @@ that carries the fix is not built yet, and the case stands in
        bench added, CI took 105 minutes, over its 100 (``ci-time`` in
        ``signoff/pending``), the loop bench 54 to 64 CPU-minutes a corner,
        the transistor run 32 to 41 and the blocks bench 25 to 50, still over
-       its 20.
+       its 20. On commit 4284432, with the flow on 8 threads and the 20 LSB
+       step's longer record, CI took 77 minutes, within its 100; the loop
+       bench took 48 to 57 CPU-minutes a corner, the transistor run 31 to
+       39 and the blocks bench 21 to 40, still over its 20.
    * - DR27
      - A drain fin carries about 0.026 fF of junction, while 0.5 fF on the
        TDC's tail still diverged at ff_0p735v_m40c, so removing every
@@ -426,7 +432,7 @@ that carries the fix is not built yet, and the case stands in
        CPU-minutes), so it runs with ``--release`` only and stands in
        ``signoff/pending`` as ``fault-layout``.
      - The faults' CPU times in the CI log: 7.4 minutes of wall time for
-       the three on commit 2c506ac.
+       the three on commit 2c506ac, 4.6 minutes on commit 4284432.
    * - DR32
      - The transistor run took 6,242 s of CPU at tt bare and 4,811 s with
        junction areas, not the 39 to 52 CPU-minutes recorded, with 77 ns of
@@ -436,8 +442,13 @@ that carries the fix is not built yet, and the case stands in
        deck (DR33), and a deck that quits at its first abort instead of
        starting the transient again. In the signoff run of commit 2c506ac
        the transistor run took 1,912 to 2,465 s of CPU at the five corners
-       and the whole loop bench 3,212 to 3,824 s. The register writes before the ring starts were not cut
-       further.
+       and the whole loop bench 3,212 to 3,824 s. In the signoff run of
+       commit 4284432 the transistor run took 1,873 to 2,357 s, of which 188
+       to 217 s came before the ring starts and 453 to 532 s before ALIGN's
+       release. In an Icarus trial of the logic alone (not kept) the ring's
+       enable rose 53 ns into the run, once the settings crossing's two
+       transfers had carried the writes and the enable, so the bench's
+       write order cannot move it; it was not cut further.
      - The loop bench's CPU time by part in the CI log.
    * - DR33
      - ngspice runs any deck with an XSPICE device at trtol 1 and ignores
@@ -468,7 +479,11 @@ that carries the fix is not built yet, and the case stands in
        smallest conditioned step (``step_model_smallest_step_lsb``) and the
        spread at the run's step (``step_model_spread_overshoot_pct``,
        ``step_model_spread_settle_pct``) beside ``model_settling`` and
-       ``model_overshoot`` at every corner.
+       ``model_overshoot`` at every corner. In the signoff run of commit
+       4284432 the spreads at 20 LSB were 5.0 % at most (overshoot) and
+       2.1 % at most (settling), 20 LSB was the smallest step within
+       +-8 % at every corner, and both rows were met at every corner:
+       overshoot 0.5 to 14.6 % apart, settling 1.7 to 4.2 % apart.
    * - DR35
      - ``step.figures`` took the record's largest value as the peak even on
        its last sample, so a record that ended before the peak gave too small
@@ -541,4 +556,8 @@ that carries the fix is not built yet, and the case stands in
        error has come back by 1 LSB from its extreme after the step, and 56
        cycles after the step at most.
      - The loop bench's transistor peak cycle and recorded length at every
-       corner.
+       corner (``tran_peak_cycle``, ``tran_back_cycle``,
+       ``tran_recorded_cycles``), and ``tests/test_loop.py`` for the record's
+       end. In the signoff run of commit 4284432 the runs came back by 1 LSB
+       at cycles 34 to 39 and recorded 42 to 47 cycles after the step, with
+       their peaks at cycles 26 to 33 against the model's 28 to 33.

@@ -29,7 +29,7 @@ reference cycle.
 ## Results
 
 The figures below are at the typical corner `tt_0p70v_25c` unless the row says otherwise,
-from the signoff run of commit 2c506ac (`.ci/run` in a fresh clone with an empty HOME), from
+from the signoff run of commit 4284432 (`.ci/run` in a fresh clone with an empty HOME), from
 the bench named beside each. "Schematic" means transistors in ngspice on the ASAP7 BSIM-CMG
 models, with junction areas on every device; "model" means the edge-by-edge loop model in
 `model/` driven around the RTL, fitted to the block benches of the same run; "estimated"
@@ -53,8 +53,8 @@ to 1b999f4.
 | transistor_correction | 1 | 1 | schematic, transistor run, started at rest |
 | transistor_at_rest | at most 1 LSB | 0 LSB over 8 locked cycles | schematic, transistor run |
 | lock_frequency | 3.996 to 4.004 GHz | 4.00017 GHz | schematic, transistor run, 8 locked cycles at rest |
-| ref_spur | at most -33 dBc, stretch -35 | -75.2 dBc | schematic, transistor run |
-| model_settling, model_overshoot | at most 20 % | not compared at tt, not met: the response is past its peak but not back in its band at the end of the record | model against the transistor run's 5 LSB step (pending) |
+| ref_spur | at most -33 dBc, stretch -35 | -76.0 dBc | schematic, transistor run |
+| model_settling, model_overshoot | at most 20 % | 2.8 % and 0.5 % apart (run 13.58 cycles and 16.27 %, model 13.97 cycles and 16.35 %) | model against the transistor run's 20 LSB phase step, chosen by the model's own conditioning (`doc/model.md`) |
 | bandwidth_low, bandwidth_high | 6 to 10 MHz | 7.83 to 8.46 MHz | model, after trim, 5 start-ups and 20 channel changes |
 | peaking | at most 1.5 dB | 1.36 dB | model, as above |
 | lock_time | at most 3 us | 2.59 us | model with the RTL, 5 channels, 16 start phases each |
@@ -85,13 +85,21 @@ phase step waits until 8 comparisons in a row have read within +-1 LSB
 (`doc/failures/loop-preset-drift.md`). At every corner it stepped after the shortest hold of
 8 comparisons, with a locked TDC error of 0 LSB (1 LSB at ff_0p735v_125c), and met the
 divider's count, the correction's sign, the output frequency (3.99955 to 4.00046 GHz) and the
-reference spur (-57.6 to -75.2 dBc). At ff_0p735v_m40c it had stopped with "timestep too
+reference spur (-50.8 to -76.0 dBc). At ff_0p735v_m40c it had stopped with "timestep too
 small" just after the step; the TDC flops' NAND stack nodes now carry a stated 0.24 fF each
-(`doc/failures/loop-ff-m40c-step-abort.md`). The model is compared with the step's response
-at two corners: settling 5.2 and 10.8 % apart and overshoot 126 and 14.1 % apart at
-ss_0p665v_125c and ss_0p665v_m40c, each overshoot under one TDC LSB of the step. At tt and
-both fast corners the response had not come back from its peak by the end of the 32-cycle
-record, so neither model row is compared there (`doc/failures/loop-step-overshoot.md`).
+(`doc/failures/loop-ff-m40c-step-abort.md`).
+
+The model is compared with the transistor run's response to a positive reference phase step
+of 20 TDC LSB. At the earlier 5 LSB the rows' 20 % band was one TDC LSB, so the TDC's dead zone
+and the fine bank's one-code limit cycle decided both figures
+(`doc/failures/loop-step-overshoot.md`). The bench first runs the model alone from the run's
+own start for steps of 8 to 24 LSB with its TDC thresholds moved by -1 to +1 ps and its ring by
+-25 to +25 ppm, and prints how far its overshoot and settling move; 20 LSB is the smallest
+step that keeps both within +-8 % at every corner (5.0 % at most in this run). Over the five
+corners the model's settling was 1.7 to 4.2 % apart from the run's and its overshoot 0.5 to
+14.6 % apart, the largest at the slow corners, where the model overshoots by 1.7 to 1.8
+points more than the run (about 0.35 LSB) for a cause not yet found (`doc/model.md`, section
+Against the transistor run at every corner).
 
 The gain trim now holds the loop filter and fits every unsaturated reading against the
 applied codes, so it reads g within 4.1 % of the plant's 1/g from every start phase and band,
@@ -121,7 +129,7 @@ ASAP7, so the analog blocks' area is only estimated from their fins and gates on
 design rules, at about 289 um2 (`make area` at commit f5af48c, `doc/results/area.md`). The
 logic's routed standard-cell area is 3070 um2 (`doc/flow.md`). The datasheet
 (`doc/datasheet.md`) carries the pins, the register map, every row at every corner with its
-margin, source and doubled-wire movement, power by block, area, the plots and the integration
+margin and source, power by block, area, the plots and the integration
 notes. Its tables are generated from a signoff run by `make datasheet`.
 
 ## Getting started
@@ -138,19 +146,21 @@ them).
 | `make loop` | the main job: builds the logic for ngspice and runs the closed loop at tt, the settling run beside the transistor run (about half an hour of CPU for the transistor run), then the model's replay of its phase step, printing their figures |
 | `make test` | the tests: lint of the logic, the unit tests, then `signoff run signoff/fundax.toml` on every corner, each bench's CPU time and the pending list |
 
-`make test` took 105 minutes on 8 cores in the run above (about 585 CPU-minutes in the
-benches), against an aim of 30, a budget of 100 and a limit of 120, so it is over its budget.
-For its first 43 minutes the machine also ran two doubled-wire blocks benches. The loop
-benches set most of its length. Each took 54 to 64 CPU-minutes a corner (preset and fit 6.5 to
-7.5, settling run 15 to 16, transistor run 32 to 41), against budgets of 60 and 45, so the loop
-bench at ff_0p735v_m40c (64) is over its budget. The blocks bench took 25 to 26 CPU-minutes at
-the fast corners, 43 to 45 at the slow corners, where the DCO and buffer noise for the jitter
-row are estimated, and 50 at tt, where the chain and the TDC threshold-offset run are held,
-against a budget of 20. The logic bench took 22 CPU-minutes. signoff starts the flow bench
-(90 CPU-minutes on 3 cores) only once a corner bench has finished, 54 minutes in, so it was
-the last bench to end, 12 minutes after the last loop bench. The flow now runs on 8 threads,
-which took it from 42 to 24 minutes with the same figures (`bash flow/run.sh` by hand on
-commit 839e5c9); a whole run with it has not been made yet. The three faults took 7.4 minutes of wall time together, and the
+`make test` took 77 minutes (4,603 s) on 8 cores in the run above, with nothing else on the
+machine, against an aim of 30, a budget of 100 and a limit of 120. Its benches took about 517
+CPU-minutes. The loop benches set most of its length: each took 48 to 57 CPU-minutes a corner
+(preset and fit 5 to 7, settling run 11 to 12, transistor run 31 to 39), within budgets of 60
+and 45. Of each transistor run, 3.1 to 3.6 CPU-minutes came before the ring starts and 7.6 to
+8.9 before ALIGN's release. That part is set by the design, not by the bench: the ring starts
+once the register bus has carried the preset codes and the enable through the settings
+crossing's two transfers, 53 ns into the run in an Icarus trial of the logic alone (not kept
+in the project), and the deck already writes the registers as early as the bus takes them. The blocks bench took 21 to 22 CPU-minutes at the fast corners,
+34 to 35 at the slow corners, where the DCO and buffer noise for the jitter row are estimated,
+and 40 at tt, where the chain and the TDC threshold-offset run are held, against a budget of
+20, so it is over its budget at every corner. The logic bench took 16 CPU-minutes. signoff
+starts the flow bench (90 CPU-minutes on 8 threads) once a corner bench has finished; it
+started 46 minutes in and ended 26 minutes later, just after the last loop bench. The three
+faults took 4.6 minutes of wall time together, and the
 layout fault, which reruns the whole flow, runs only with `--release`.
 
 Other targets: `make blocks` and `make logic` (the block benches with the model, and the

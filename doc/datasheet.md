@@ -196,6 +196,10 @@ rows are shown but gate nothing. The source column says which run made the figur
   benches, and the TDC, rtflop, refbuf and logic as in the product.
 - "Model" is the edge-by-edge loop model in `model/` around the RTL, fitted to the block benches
   of the same run ([Loop model](model.md)).
+- "Model against the transistor run" is the model repeating the transistor run's positive
+  reference phase step of 20 TDC LSB from the run's own start, with the difference in
+  overshoot and settling as a share of the run's figure ([Loop model](model.md), section
+  Against the transistor run).
 - "Estimated from ISF and .noise" marks random jitter, because ngspice's devices are silent in
   transient ([DCO phase noise](dco_noise.md), [Timing noise of the REFB, DIV and TDC
   edges](edge_noise.md)).
@@ -204,116 +208,120 @@ rows are shown but gate nothing. The source column says which run made the figur
 
 The 2x column repeats the row with every local wire's capacitance doubled (`make signoff-2x`),
 which stands in for layout, and gives the movement from 1x to 2x in percent of the 1x figure.
+It is empty in this edition: the doubled-wire run of commit 7658db8 compared the model on the
+earlier 5 LSB phase step, its folder is not kept on this machine, and `make signoff-2x` has not
+been run on commit 4284432. Its figures stay in the doubled-wire table
+(`doc/results/wires_2x.md`) and in Doubled wire loads below.
 Every figure of every bench, beyond the rows, is in the figures table (`doc/figures.md`).
 
-<!-- generated: rows begin (scripts/fundax/datasheet.py from the signoff run of commit 2c506ac, 2x from the doubled-wire runs named in doc/results/wires_2x.md) -->
-Figures are from the signoff run of commit 2c506ac.
-The 2x figures are from the doubled-wire runs named in doc/results/wires_2x.md, and their movement is from 1x to 2x in percent of the 1x figure.
+<!-- generated: rows begin (scripts/fundax/datasheet.py from the signoff run of commit 4284432) -->
+Figures are from the signoff run of commit 4284432.
+The 2x run is not given, so no figure with doubled wire loads is shown.
 
 | row | corner | limit | figure | margin (% of the limit) | met | source | 2x | movement (%) |
 |---|---|---|---|---|---|---|---|---|
-| range_low | tt_0p70v_25c | at most 3.5 GHz | 2.962 GHz | +0.5383 GHz (+15.4 %) | met | schematic, DCO bench | 2.958 GHz | -0.1 |
-| range_low | ss_0p665v_125c | at most 3.5 GHz | 2.489 GHz | +1.011 GHz (+28.9 %) | met | schematic, DCO bench | 2.484 GHz | -0.2 |
-| range_low | ss_0p665v_m40c | at most 3.5 GHz | 3.123 GHz | +0.3771 GHz (+10.8 %) | met | schematic, DCO bench | 3.118 GHz | -0.2 |
-| range_low | ff_0p735v_m40c | at most 3.5 GHz | 3.217 GHz | +0.2831 GHz (+8.1 %) | met | schematic, DCO bench | 3.215 GHz | -0.1 |
-| range_low | ff_0p735v_125c | at most 3.5 GHz | 2.634 GHz | +0.8658 GHz (+24.7 %) | met | schematic, DCO bench | 2.632 GHz | -0.1 |
-| range_high | tt_0p70v_25c | at least 4.5 GHz | 5.994 GHz | +1.494 GHz (+33.2 %) | met | schematic, DCO bench | 5.992 GHz | -0.0 |
-| range_high | ss_0p665v_125c | at least 4.5 GHz | 4.919 GHz | +0.4186 GHz (+9.3 %) | met | schematic, DCO bench | 4.914 GHz | -0.1 |
-| range_high | ss_0p665v_m40c | at least 4.5 GHz | 6.12 GHz | +1.62 GHz (+36.0 %) | met | schematic, DCO bench | 6.113 GHz | -0.1 |
-| range_high | ff_0p735v_m40c | at least 4.5 GHz | 6.679 GHz | +2.179 GHz (+48.4 %) | met | schematic, DCO bench | 6.676 GHz | -0.0 |
-| range_high | ff_0p735v_125c | at least 4.5 GHz | 5.483 GHz | +0.9827 GHz (+21.8 %) | met | schematic, DCO bench | 5.482 GHz | -0.0 |
-| band_overlap | tt_0p70v_25c | at least 20 % | 32.89 % | +12.89 % (+64.5 %) | met | schematic, DCO bench | 33.08 % | +0.6 |
-| band_overlap | ss_0p665v_125c | at least 20 % | 26.63 % | +6.633 % (+33.2 %) | met | schematic, DCO bench | 26.9 % | +1.0 |
-| band_overlap | ss_0p665v_m40c | at least 20 % | 29.34 % | +9.344 % (+46.7 %) | met | schematic, DCO bench | 29.78 % | +1.5 |
-| band_overlap | ff_0p735v_m40c | at least 20 % | 37.34 % | +17.34 % (+86.7 %) | met | schematic, DCO bench | 37.49 % | +0.4 |
-| band_overlap | ff_0p735v_125c | at least 20 % | 35.96 % | +15.96 % (+79.8 %) | met | schematic, DCO bench | 36 % | +0.1 |
-| power | tt_0p70v_25c | at most 30 mW | 2.878 mW | +27.12 mW (+90.4 %) | met | schematic, chain bench | 2.886 mW | +0.3 |
-| bandwidth_low | tt_0p70v_25c | at least 6 MHz | 7.835 MHz | +1.835 MHz (+30.6 %) | met | model | 8.021 MHz | +2.4 |
-| bandwidth_low | ss_0p665v_125c | at least 6 MHz | 7.896 MHz | +1.896 MHz (+31.6 %) | met | model | 8.068 MHz | +2.2 |
-| bandwidth_low | ss_0p665v_m40c | at least 6 MHz | 8.068 MHz | +2.068 MHz (+34.5 %) | met | model | 7.989 MHz | -1.0 |
-| bandwidth_low | ff_0p735v_m40c | at least 6 MHz | 7.943 MHz | +1.943 MHz (+32.4 %) | met | model | 7.85 MHz | -1.2 |
-| bandwidth_low | ff_0p735v_125c | at least 6 MHz | 7.789 MHz | +1.789 MHz (+29.8 %) | met | model | 7.819 MHz | +0.4 |
-| bandwidth_high | tt_0p70v_25c | at most 10 MHz | 8.456 MHz | +1.544 MHz (+15.4 %) | met | model | 8.64 MHz | +2.2 |
-| bandwidth_high | ss_0p665v_125c | at most 10 MHz | 8.522 MHz | +1.478 MHz (+14.8 %) | met | model | 8.606 MHz | +1.0 |
-| bandwidth_high | ss_0p665v_m40c | at most 10 MHz | 9.18 MHz | +0.8202 MHz (+8.2 %) | met | model | 8.691 MHz | -5.3 |
-| bandwidth_high | ff_0p735v_m40c | at most 10 MHz | 8.606 MHz | +1.394 MHz (+13.9 %) | met | model | 8.39 MHz | -2.5 |
-| bandwidth_high | ff_0p735v_125c | at most 10 MHz | 8.828 MHz | +1.172 MHz (+11.7 %) | met | model | 8.373 MHz | -5.1 |
-| peaking | tt_0p70v_25c | at most 1.5 dB | 1.36 dB | +0.1398 dB (+9.3 %) | met | model | 1.338 dB | -1.7 |
-| peaking | ss_0p665v_125c | at most 1.5 dB | 1.353 dB | +0.1473 dB (+9.8 %) | met | model | 1.36 dB | +0.5 |
-| peaking | ss_0p665v_m40c | at most 1.5 dB | 1.333 dB | +0.167 dB (+11.1 %) | met | model | 1.342 dB | +0.7 |
-| peaking | ff_0p735v_m40c | at most 1.5 dB | 1.347 dB | +0.1525 dB (+10.2 %) | met | model | 1.358 dB | +0.8 |
-| peaking | ff_0p735v_125c | at most 1.5 dB | 1.367 dB | +0.1329 dB (+8.9 %) | met | model | 1.363 dB | -0.3 |
-| lock_time | tt_0p70v_25c | at most 3 us | 2.59 us | +0.4099 us (+13.7 %) | met | model | 2.57 us | -0.8 |
-| lock_time | ss_0p665v_125c | at most 3 us | 2.818 us | +0.1819 us (+6.1 %) | met | model | 2.702 us | -4.1 |
-| lock_time | ss_0p665v_m40c | at most 3 us | 2.594 us | +0.4059 us (+13.5 %) | met | model | 2.614 us | +0.8 |
-| lock_time | ff_0p735v_m40c | at most 3 us | 2.63 us | +0.3698 us (+12.3 %) | met | model | 2.77 us | +5.3 |
-| lock_time | ff_0p735v_125c | at most 3 us | 2.602 us | +0.3978 us (+13.3 %) | met | model | 2.746 us | +5.5 |
-| relock_time | tt_0p70v_25c | at most 1.5 us | 1.313 us | +0.1869 us (+12.5 %) | met | model | 1.252 us | -4.6 |
-| relock_time | ss_0p665v_125c | at most 1.5 us | 1.228 us | +0.272 us (+18.1 %) | met | model | 1.188 us | -3.3 |
-| relock_time | ss_0p665v_m40c | at most 1.5 us | 1.253 us | +0.2473 us (+16.5 %) | met | model | 1.233 us | -1.6 |
-| relock_time | ff_0p735v_m40c | at most 1.5 us | 1.329 us | +0.1713 us (+11.4 %) | met | model | 1.314 us | -1.1 |
-| relock_time | ff_0p735v_125c | at most 1.5 us | 1.217 us | +0.2829 us (+18.9 %) | met | model | 1.233 us | +1.3 |
-| jitter | ss_0p665v_125c | at most 5 ps rms | 1.467 ps rms | +3.533 ps rms (+70.7 %) | met | estimated from ISF and .noise (model) | not run |  |
-| jitter | ss_0p665v_m40c | at most 5 ps rms | 1.269 ps rms | +3.731 ps rms (+74.6 %) | met | estimated from ISF and .noise (model) | 1.378 ps rms | +8.6 |
-| jitter_stretch | ss_0p665v_125c | at most 3.5 ps rms (stretch) | 1.467 ps rms | +2.033 ps rms (+58.1 %) | met | estimated from ISF and .noise (model) | not run |  |
-| jitter_stretch | ss_0p665v_m40c | at most 3.5 ps rms (stretch) | 1.269 ps rms | +2.231 ps rms (+63.7 %) | met | estimated from ISF and .noise (model) | 1.378 ps rms | +8.6 |
-| lock_typical | tt_0p70v_25c | at least 1 | 1 | +0 (+0.0 %) | met | schematic, settling run (behavioural DCO and dividers) | 1 | +0.0 |
-| lock | tt_0p70v_25c | at least 1 | 1 | +0 (+0.0 %) | met | schematic, settling run (behavioural DCO and dividers) | 1 | +0.0 |
-| lock | ss_0p665v_125c | at least 1 | 1 | +0 (+0.0 %) | met | schematic, settling run (behavioural DCO and dividers) | 1 | +0.0 |
-| lock | ss_0p665v_m40c | at least 1 | 1 | +0 (+0.0 %) | met | schematic, settling run (behavioural DCO and dividers) | 1 | +0.0 |
-| lock | ff_0p735v_m40c | at least 1 | 1 | +0 (+0.0 %) | met | schematic, settling run (behavioural DCO and dividers) | 1 | +0.0 |
-| lock | ff_0p735v_125c | at least 1 | 1 | +0 (+0.0 %) | met | schematic, settling run (behavioural DCO and dividers) | 1 | +0.0 |
-| transistor_count | tt_0p70v_25c | at least 1 | 1 | +0 (+0.0 %) | met | schematic, transistor run | 1 | +0.0 |
-| transistor_count | ss_0p665v_125c | at least 1 | 1 | +0 (+0.0 %) | met | schematic, transistor run | 1 | +0.0 |
-| transistor_count | ss_0p665v_m40c | at least 1 | 1 | +0 (+0.0 %) | met | schematic, transistor run | 1 | +0.0 |
-| transistor_count | ff_0p735v_m40c | at least 1 | 1 | +0 (+0.0 %) | met | schematic, transistor run | 1 | +0.0 |
-| transistor_count | ff_0p735v_125c | at least 1 | 1 | +0 (+0.0 %) | met | schematic, transistor run | 1 | +0.0 |
-| transistor_correction | tt_0p70v_25c | at least 1 | 1 | +0 (+0.0 %) | met | schematic, transistor run | 1 | +0.0 |
-| transistor_correction | ss_0p665v_125c | at least 1 | 1 | +0 (+0.0 %) | met | schematic, transistor run | 1 | +0.0 |
-| transistor_correction | ss_0p665v_m40c | at least 1 | 1 | +0 (+0.0 %) | met | schematic, transistor run | 1 | +0.0 |
-| transistor_correction | ff_0p735v_m40c | at least 1 | 1 | +0 (+0.0 %) | met | schematic, transistor run | 1 | +0.0 |
-| transistor_correction | ff_0p735v_125c | at least 1 | 1 | +0 (+0.0 %) | met | schematic, transistor run | 1 | +0.0 |
-| lock_frequency | tt_0p70v_25c | 3.996 to 4.004 GHz | 4 GHz | +0.00383 GHz (+0.1 %) | met | schematic, transistor run | 4 GHz | -0.0 |
-| lock_frequency | ss_0p665v_125c | 3.996 to 4.004 GHz | 4 GHz | +0.00384 GHz (+0.1 %) | met | schematic, transistor run | 4 GHz | +0.0 |
-| lock_frequency | ss_0p665v_m40c | 3.996 to 4.004 GHz | 4 GHz | +0.00354 GHz (+0.1 %) | met | schematic, transistor run | 4.001 GHz | +0.0 |
-| lock_frequency | ff_0p735v_m40c | 3.996 to 4.004 GHz | 4 GHz | +0.00371 GHz (+0.1 %) | met | schematic, transistor run | 4 GHz | +0.0 |
-| lock_frequency | ff_0p735v_125c | 3.996 to 4.004 GHz | 4 GHz | +0.00355 GHz (+0.1 %) | met | schematic, transistor run | 4 GHz | +0.0 |
-| ref_spur | tt_0p70v_25c | at most -33 dBc | -75.17 dBc | +42.17 dBc (+127.8 %) | met | schematic, transistor run | -78.62 dBc | -4.6 |
-| ref_spur | ss_0p665v_125c | at most -33 dBc | -69.56 dBc | +36.56 dBc (+110.8 %) | met | schematic, transistor run | -80.67 dBc | -16.0 |
-| ref_spur | ss_0p665v_m40c | at most -33 dBc | -67.76 dBc | +34.76 dBc (+105.3 %) | met | schematic, transistor run | -57.48 dBc | +15.2 |
-| ref_spur | ff_0p735v_m40c | at most -33 dBc | -51.59 dBc | +18.59 dBc (+56.3 %) | met | schematic, transistor run | -67.18 dBc | -30.2 |
-| ref_spur | ff_0p735v_125c | at most -33 dBc | -71.45 dBc | +38.45 dBc (+116.5 %) | met | schematic, transistor run | -77.23 dBc | -8.1 |
-| ref_spur_stretch | tt_0p70v_25c | at most -35 dBc (stretch) | -75.17 dBc | +40.17 dBc (+114.8 %) | met | schematic, transistor run | -78.62 dBc | -4.6 |
-| ref_spur_stretch | ss_0p665v_125c | at most -35 dBc (stretch) | -69.56 dBc | +34.56 dBc (+98.7 %) | met | schematic, transistor run | -80.67 dBc | -16.0 |
-| ref_spur_stretch | ss_0p665v_m40c | at most -35 dBc (stretch) | -67.76 dBc | +32.76 dBc (+93.6 %) | met | schematic, transistor run | -57.48 dBc | +15.2 |
-| ref_spur_stretch | ff_0p735v_m40c | at most -35 dBc (stretch) | -51.59 dBc | +16.59 dBc (+47.4 %) | met | schematic, transistor run | -67.18 dBc | -30.2 |
-| ref_spur_stretch | ff_0p735v_125c | at most -35 dBc (stretch) | -71.45 dBc | +36.45 dBc (+104.1 %) | met | schematic, transistor run | -77.23 dBc | -8.1 |
-| model_settling | tt_0p70v_25c | at most 20 % | no figure |  | not met | model against the transistor run | 13.7 % |  |
-| model_settling | ss_0p665v_125c | at most 20 % | 5.199 % | +14.8 % (+74.0 %) | met | model against the transistor run | 14.77 % | +184.0 |
-| model_settling | ss_0p665v_m40c | at most 20 % | 10.84 % | +9.164 % (+45.8 %) | met | model against the transistor run | 1.546 % | -85.7 |
-| model_settling | ff_0p735v_m40c | at most 20 % | no figure |  | not met | model against the transistor run | 11.5 % |  |
-| model_settling | ff_0p735v_125c | at most 20 % | no figure |  | not met | model against the transistor run | 163.7 % |  |
-| model_overshoot | tt_0p70v_25c | at most 20 % | no figure |  | not met | model against the transistor run | 1.482 % |  |
-| model_overshoot | ss_0p665v_125c | at most 20 % | 126.4 % | -106.4 % (-531.9 %) | not met | model against the transistor run | 53.07 % | -58.0 |
-| model_overshoot | ss_0p665v_m40c | at most 20 % | 14.15 % | +5.855 % (+29.3 %) | met | model against the transistor run | 19.31 % | +36.5 |
-| model_overshoot | ff_0p735v_m40c | at most 20 % | no figure |  | not met | model against the transistor run | 84.73 % |  |
-| model_overshoot | ff_0p735v_125c | at most 20 % | no figure |  | not met | model against the transistor run | 34.79 % |  |
-| logic_bench | tt_0p70v_25c | at most 0 | 0 | +0 | met | RTL bench | 0 | +0.0 |
-| logic_out_of_band | tt_0p70v_25c | at least 1 | 1 | +0 (+0.0 %) | met | RTL bench | 1 | +0.0 |
-| logic_reset | tt_0p70v_25c | at most 0 | 0 | +0 | met | RTL bench | 0 | +0.0 |
-| flow_setup_slow | tt_0p70v_25c | at least 0 ns | 0.2477 ns | +0.2477 ns | met | routed layout | not run |  |
-| flow_hold_slow | tt_0p70v_25c | at least 0 ns | 0.03522 ns | +0.03522 ns | met | routed layout | not run |  |
-| flow_setup_fast | tt_0p70v_25c | at least 0 ns | 1.804 ns | +1.804 ns | met | routed layout | not run |  |
-| flow_hold_fast | tt_0p70v_25c | at least 0 ns | 0.02015 ns | +0.02015 ns | met | routed layout | not run |  |
-| flow_derate | tt_0p70v_25c | at least 5 % | 5 % | +0 % (+0.0 %) | met | routed layout | not run |  |
-| flow_route | tt_0p70v_25c | at most 0 | 0 | +0 | met | routed layout | not run |  |
-| transistor_at_rest | tt_0p70v_25c | at most 1 LSB | 0 LSB | +1 LSB (+100.0 %) | met | schematic, transistor run | 0 LSB | +0.0 |
-| transistor_at_rest | ss_0p665v_125c | at most 1 LSB | 0 LSB | +1 LSB (+100.0 %) | met | schematic, transistor run | 0 LSB | +0.0 |
-| transistor_at_rest | ss_0p665v_m40c | at most 1 LSB | 0 LSB | +1 LSB (+100.0 %) | met | schematic, transistor run | 0 LSB | +0.0 |
-| transistor_at_rest | ff_0p735v_m40c | at most 1 LSB | 0 LSB | +1 LSB (+100.0 %) | met | schematic, transistor run | 0 LSB | +0.0 |
-| transistor_at_rest | ff_0p735v_125c | at most 1 LSB | 1 LSB | +0 LSB (+0.0 %) | met | schematic, transistor run | 0 LSB | -100.0 |
+| range_low | tt_0p70v_25c | at most 3.5 GHz | 2.962 GHz | +0.5383 GHz (+15.4 %) | met | schematic, DCO bench | 2x run not given |  |
+| range_low | ss_0p665v_125c | at most 3.5 GHz | 2.489 GHz | +1.011 GHz (+28.9 %) | met | schematic, DCO bench | 2x run not given |  |
+| range_low | ss_0p665v_m40c | at most 3.5 GHz | 3.123 GHz | +0.3771 GHz (+10.8 %) | met | schematic, DCO bench | 2x run not given |  |
+| range_low | ff_0p735v_m40c | at most 3.5 GHz | 3.217 GHz | +0.2831 GHz (+8.1 %) | met | schematic, DCO bench | 2x run not given |  |
+| range_low | ff_0p735v_125c | at most 3.5 GHz | 2.634 GHz | +0.8658 GHz (+24.7 %) | met | schematic, DCO bench | 2x run not given |  |
+| range_high | tt_0p70v_25c | at least 4.5 GHz | 5.994 GHz | +1.494 GHz (+33.2 %) | met | schematic, DCO bench | 2x run not given |  |
+| range_high | ss_0p665v_125c | at least 4.5 GHz | 4.919 GHz | +0.4186 GHz (+9.3 %) | met | schematic, DCO bench | 2x run not given |  |
+| range_high | ss_0p665v_m40c | at least 4.5 GHz | 6.12 GHz | +1.62 GHz (+36.0 %) | met | schematic, DCO bench | 2x run not given |  |
+| range_high | ff_0p735v_m40c | at least 4.5 GHz | 6.679 GHz | +2.179 GHz (+48.4 %) | met | schematic, DCO bench | 2x run not given |  |
+| range_high | ff_0p735v_125c | at least 4.5 GHz | 5.483 GHz | +0.9827 GHz (+21.8 %) | met | schematic, DCO bench | 2x run not given |  |
+| band_overlap | tt_0p70v_25c | at least 20 % | 32.89 % | +12.89 % (+64.5 %) | met | schematic, DCO bench | 2x run not given |  |
+| band_overlap | ss_0p665v_125c | at least 20 % | 26.63 % | +6.633 % (+33.2 %) | met | schematic, DCO bench | 2x run not given |  |
+| band_overlap | ss_0p665v_m40c | at least 20 % | 29.34 % | +9.344 % (+46.7 %) | met | schematic, DCO bench | 2x run not given |  |
+| band_overlap | ff_0p735v_m40c | at least 20 % | 37.34 % | +17.34 % (+86.7 %) | met | schematic, DCO bench | 2x run not given |  |
+| band_overlap | ff_0p735v_125c | at least 20 % | 35.96 % | +15.96 % (+79.8 %) | met | schematic, DCO bench | 2x run not given |  |
+| power | tt_0p70v_25c | at most 30 mW | 2.878 mW | +27.12 mW (+90.4 %) | met | schematic, chain bench | 2x run not given |  |
+| bandwidth_low | tt_0p70v_25c | at least 6 MHz | 7.835 MHz | +1.835 MHz (+30.6 %) | met | model | 2x run not given |  |
+| bandwidth_low | ss_0p665v_125c | at least 6 MHz | 7.896 MHz | +1.896 MHz (+31.6 %) | met | model | 2x run not given |  |
+| bandwidth_low | ss_0p665v_m40c | at least 6 MHz | 8.068 MHz | +2.068 MHz (+34.5 %) | met | model | 2x run not given |  |
+| bandwidth_low | ff_0p735v_m40c | at least 6 MHz | 7.943 MHz | +1.943 MHz (+32.4 %) | met | model | 2x run not given |  |
+| bandwidth_low | ff_0p735v_125c | at least 6 MHz | 7.789 MHz | +1.789 MHz (+29.8 %) | met | model | 2x run not given |  |
+| bandwidth_high | tt_0p70v_25c | at most 10 MHz | 8.456 MHz | +1.544 MHz (+15.4 %) | met | model | 2x run not given |  |
+| bandwidth_high | ss_0p665v_125c | at most 10 MHz | 8.522 MHz | +1.478 MHz (+14.8 %) | met | model | 2x run not given |  |
+| bandwidth_high | ss_0p665v_m40c | at most 10 MHz | 9.18 MHz | +0.8202 MHz (+8.2 %) | met | model | 2x run not given |  |
+| bandwidth_high | ff_0p735v_m40c | at most 10 MHz | 8.606 MHz | +1.394 MHz (+13.9 %) | met | model | 2x run not given |  |
+| bandwidth_high | ff_0p735v_125c | at most 10 MHz | 8.828 MHz | +1.172 MHz (+11.7 %) | met | model | 2x run not given |  |
+| peaking | tt_0p70v_25c | at most 1.5 dB | 1.36 dB | +0.1398 dB (+9.3 %) | met | model | 2x run not given |  |
+| peaking | ss_0p665v_125c | at most 1.5 dB | 1.353 dB | +0.1473 dB (+9.8 %) | met | model | 2x run not given |  |
+| peaking | ss_0p665v_m40c | at most 1.5 dB | 1.333 dB | +0.167 dB (+11.1 %) | met | model | 2x run not given |  |
+| peaking | ff_0p735v_m40c | at most 1.5 dB | 1.347 dB | +0.1525 dB (+10.2 %) | met | model | 2x run not given |  |
+| peaking | ff_0p735v_125c | at most 1.5 dB | 1.367 dB | +0.1329 dB (+8.9 %) | met | model | 2x run not given |  |
+| lock_time | tt_0p70v_25c | at most 3 us | 2.59 us | +0.4099 us (+13.7 %) | met | model | 2x run not given |  |
+| lock_time | ss_0p665v_125c | at most 3 us | 2.818 us | +0.1819 us (+6.1 %) | met | model | 2x run not given |  |
+| lock_time | ss_0p665v_m40c | at most 3 us | 2.594 us | +0.4059 us (+13.5 %) | met | model | 2x run not given |  |
+| lock_time | ff_0p735v_m40c | at most 3 us | 2.63 us | +0.3698 us (+12.3 %) | met | model | 2x run not given |  |
+| lock_time | ff_0p735v_125c | at most 3 us | 2.602 us | +0.3978 us (+13.3 %) | met | model | 2x run not given |  |
+| relock_time | tt_0p70v_25c | at most 1.5 us | 1.313 us | +0.1869 us (+12.5 %) | met | model | 2x run not given |  |
+| relock_time | ss_0p665v_125c | at most 1.5 us | 1.228 us | +0.272 us (+18.1 %) | met | model | 2x run not given |  |
+| relock_time | ss_0p665v_m40c | at most 1.5 us | 1.253 us | +0.2473 us (+16.5 %) | met | model | 2x run not given |  |
+| relock_time | ff_0p735v_m40c | at most 1.5 us | 1.329 us | +0.1713 us (+11.4 %) | met | model | 2x run not given |  |
+| relock_time | ff_0p735v_125c | at most 1.5 us | 1.217 us | +0.2829 us (+18.9 %) | met | model | 2x run not given |  |
+| jitter | ss_0p665v_125c | at most 5 ps rms | 1.467 ps rms | +3.533 ps rms (+70.7 %) | met | estimated from ISF and .noise (model) | 2x run not given |  |
+| jitter | ss_0p665v_m40c | at most 5 ps rms | 1.269 ps rms | +3.731 ps rms (+74.6 %) | met | estimated from ISF and .noise (model) | 2x run not given |  |
+| jitter_stretch | ss_0p665v_125c | at most 3.5 ps rms (stretch) | 1.467 ps rms | +2.033 ps rms (+58.1 %) | met | estimated from ISF and .noise (model) | 2x run not given |  |
+| jitter_stretch | ss_0p665v_m40c | at most 3.5 ps rms (stretch) | 1.269 ps rms | +2.231 ps rms (+63.7 %) | met | estimated from ISF and .noise (model) | 2x run not given |  |
+| lock_typical | tt_0p70v_25c | at least 1 | 1 | +0 (+0.0 %) | met | schematic, settling run (behavioural DCO and dividers) | 2x run not given |  |
+| lock | tt_0p70v_25c | at least 1 | 1 | +0 (+0.0 %) | met | schematic, settling run (behavioural DCO and dividers) | 2x run not given |  |
+| lock | ss_0p665v_125c | at least 1 | 1 | +0 (+0.0 %) | met | schematic, settling run (behavioural DCO and dividers) | 2x run not given |  |
+| lock | ss_0p665v_m40c | at least 1 | 1 | +0 (+0.0 %) | met | schematic, settling run (behavioural DCO and dividers) | 2x run not given |  |
+| lock | ff_0p735v_m40c | at least 1 | 1 | +0 (+0.0 %) | met | schematic, settling run (behavioural DCO and dividers) | 2x run not given |  |
+| lock | ff_0p735v_125c | at least 1 | 1 | +0 (+0.0 %) | met | schematic, settling run (behavioural DCO and dividers) | 2x run not given |  |
+| transistor_count | tt_0p70v_25c | at least 1 | 1 | +0 (+0.0 %) | met | schematic, transistor run | 2x run not given |  |
+| transistor_count | ss_0p665v_125c | at least 1 | 1 | +0 (+0.0 %) | met | schematic, transistor run | 2x run not given |  |
+| transistor_count | ss_0p665v_m40c | at least 1 | 1 | +0 (+0.0 %) | met | schematic, transistor run | 2x run not given |  |
+| transistor_count | ff_0p735v_m40c | at least 1 | 1 | +0 (+0.0 %) | met | schematic, transistor run | 2x run not given |  |
+| transistor_count | ff_0p735v_125c | at least 1 | 1 | +0 (+0.0 %) | met | schematic, transistor run | 2x run not given |  |
+| transistor_correction | tt_0p70v_25c | at least 1 | 1 | +0 (+0.0 %) | met | schematic, transistor run | 2x run not given |  |
+| transistor_correction | ss_0p665v_125c | at least 1 | 1 | +0 (+0.0 %) | met | schematic, transistor run | 2x run not given |  |
+| transistor_correction | ss_0p665v_m40c | at least 1 | 1 | +0 (+0.0 %) | met | schematic, transistor run | 2x run not given |  |
+| transistor_correction | ff_0p735v_m40c | at least 1 | 1 | +0 (+0.0 %) | met | schematic, transistor run | 2x run not given |  |
+| transistor_correction | ff_0p735v_125c | at least 1 | 1 | +0 (+0.0 %) | met | schematic, transistor run | 2x run not given |  |
+| lock_frequency | tt_0p70v_25c | 3.996 to 4.004 GHz | 4 GHz | +0.00383 GHz (+0.1 %) | met | schematic, transistor run | 2x run not given |  |
+| lock_frequency | ss_0p665v_125c | 3.996 to 4.004 GHz | 4 GHz | +0.00384 GHz (+0.1 %) | met | schematic, transistor run | 2x run not given |  |
+| lock_frequency | ss_0p665v_m40c | 3.996 to 4.004 GHz | 4 GHz | +0.00354 GHz (+0.1 %) | met | schematic, transistor run | 2x run not given |  |
+| lock_frequency | ff_0p735v_m40c | 3.996 to 4.004 GHz | 4 GHz | +0.00371 GHz (+0.1 %) | met | schematic, transistor run | 2x run not given |  |
+| lock_frequency | ff_0p735v_125c | 3.996 to 4.004 GHz | 4 GHz | +0.00355 GHz (+0.1 %) | met | schematic, transistor run | 2x run not given |  |
+| ref_spur | tt_0p70v_25c | at most -33 dBc | -75.98 dBc | +42.98 dBc (+130.2 %) | met | schematic, transistor run | 2x run not given |  |
+| ref_spur | ss_0p665v_125c | at most -33 dBc | -68.98 dBc | +35.98 dBc (+109.0 %) | met | schematic, transistor run | 2x run not given |  |
+| ref_spur | ss_0p665v_m40c | at most -33 dBc | -66.26 dBc | +33.26 dBc (+100.8 %) | met | schematic, transistor run | 2x run not given |  |
+| ref_spur | ff_0p735v_m40c | at most -33 dBc | -50.83 dBc | +17.83 dBc (+54.0 %) | met | schematic, transistor run | 2x run not given |  |
+| ref_spur | ff_0p735v_125c | at most -33 dBc | -71.04 dBc | +38.04 dBc (+115.3 %) | met | schematic, transistor run | 2x run not given |  |
+| ref_spur_stretch | tt_0p70v_25c | at most -35 dBc (stretch) | -75.98 dBc | +40.98 dBc (+117.1 %) | met | schematic, transistor run | 2x run not given |  |
+| ref_spur_stretch | ss_0p665v_125c | at most -35 dBc (stretch) | -68.98 dBc | +33.98 dBc (+97.1 %) | met | schematic, transistor run | 2x run not given |  |
+| ref_spur_stretch | ss_0p665v_m40c | at most -35 dBc (stretch) | -66.26 dBc | +31.26 dBc (+89.3 %) | met | schematic, transistor run | 2x run not given |  |
+| ref_spur_stretch | ff_0p735v_m40c | at most -35 dBc (stretch) | -50.83 dBc | +15.83 dBc (+45.2 %) | met | schematic, transistor run | 2x run not given |  |
+| ref_spur_stretch | ff_0p735v_125c | at most -35 dBc (stretch) | -71.04 dBc | +36.04 dBc (+103.0 %) | met | schematic, transistor run | 2x run not given |  |
+| model_settling | tt_0p70v_25c | at most 20 % | 2.849 % | +17.15 % (+85.8 %) | met | model against the transistor run | 2x run not given |  |
+| model_settling | ss_0p665v_125c | at most 20 % | 2.243 % | +17.76 % (+88.8 %) | met | model against the transistor run | 2x run not given |  |
+| model_settling | ss_0p665v_m40c | at most 20 % | 1.941 % | +18.06 % (+90.3 %) | met | model against the transistor run | 2x run not given |  |
+| model_settling | ff_0p735v_m40c | at most 20 % | 4.151 % | +15.85 % (+79.2 %) | met | model against the transistor run | 2x run not given |  |
+| model_settling | ff_0p735v_125c | at most 20 % | 1.693 % | +18.31 % (+91.5 %) | met | model against the transistor run | 2x run not given |  |
+| model_overshoot | tt_0p70v_25c | at most 20 % | 0.5141 % | +19.49 % (+97.4 %) | met | model against the transistor run | 2x run not given |  |
+| model_overshoot | ss_0p665v_125c | at most 20 % | 14.63 % | +5.368 % (+26.8 %) | met | model against the transistor run | 2x run not given |  |
+| model_overshoot | ss_0p665v_m40c | at most 20 % | 13.65 % | +6.345 % (+31.7 %) | met | model against the transistor run | 2x run not given |  |
+| model_overshoot | ff_0p735v_m40c | at most 20 % | 4.686 % | +15.31 % (+76.6 %) | met | model against the transistor run | 2x run not given |  |
+| model_overshoot | ff_0p735v_125c | at most 20 % | 4.212 % | +15.79 % (+78.9 %) | met | model against the transistor run | 2x run not given |  |
+| logic_bench | tt_0p70v_25c | at most 0 | 0 | +0 | met | RTL bench | 2x run not given |  |
+| logic_out_of_band | tt_0p70v_25c | at least 1 | 1 | +0 (+0.0 %) | met | RTL bench | 2x run not given |  |
+| logic_reset | tt_0p70v_25c | at most 0 | 0 | +0 | met | RTL bench | 2x run not given |  |
+| flow_setup_slow | tt_0p70v_25c | at least 0 ns | 0.2477 ns | +0.2477 ns | met | routed layout | 2x run not given |  |
+| flow_hold_slow | tt_0p70v_25c | at least 0 ns | 0.03522 ns | +0.03522 ns | met | routed layout | 2x run not given |  |
+| flow_setup_fast | tt_0p70v_25c | at least 0 ns | 1.804 ns | +1.804 ns | met | routed layout | 2x run not given |  |
+| flow_hold_fast | tt_0p70v_25c | at least 0 ns | 0.02015 ns | +0.02015 ns | met | routed layout | 2x run not given |  |
+| flow_derate | tt_0p70v_25c | at least 5 % | 5 % | +0 % (+0.0 %) | met | routed layout | 2x run not given |  |
+| flow_route | tt_0p70v_25c | at most 0 | 0 | +0 | met | routed layout | 2x run not given |  |
+| transistor_at_rest | tt_0p70v_25c | at most 1 LSB | 0 LSB | +1 LSB (+100.0 %) | met | schematic, transistor run | 2x run not given |  |
+| transistor_at_rest | ss_0p665v_125c | at most 1 LSB | 0 LSB | +1 LSB (+100.0 %) | met | schematic, transistor run | 2x run not given |  |
+| transistor_at_rest | ss_0p665v_m40c | at most 1 LSB | 0 LSB | +1 LSB (+100.0 %) | met | schematic, transistor run | 2x run not given |  |
+| transistor_at_rest | ff_0p735v_m40c | at most 1 LSB | 0 LSB | +1 LSB (+100.0 %) | met | schematic, transistor run | 2x run not given |  |
+| transistor_at_rest | ff_0p735v_125c | at most 1 LSB | 1 LSB | +0 LSB (+0.0 %) | met | schematic, transistor run | 2x run not given |  |
 
-86 of the 93 binding row and corner pairs are met in this run. Stretch rows are shown but gate nothing.
+93 of the 93 binding row and corner pairs are met in this run. Stretch rows are shown but gate nothing.
 <!-- generated: rows end -->
 
 Absolute frequencies from transistor runs depend on the time step. Halving the DCO bench's
@@ -325,8 +333,8 @@ figures taken at the same step as its preset, are not moved by it.
 ### Doubled wire loads
 
 Nothing analog is drawn, so every row was run again with every wire load doubled
-(`wiremult = 2`). The 2x column above and `doc/results/wires_2x.md` (generated by
-`scripts/fundax/wires.py`) come from `make signoff-2x` on commit 7658db8 (88 minutes on 8
+(`wiremult = 2`). The doubled-wire table `doc/results/wires_2x.md` (generated by
+`scripts/fundax/wires.py`) comes from `make signoff-2x` on commit 7658db8 (88 minutes on 8
 cores), with three blocks-bench runs made again by hand: tt on the same commit, because the
 signoff run's blocks bench hit its 70-minute time-out on a machine shared with other runs, and
 both slow corners on commit 04966d2. The benches that finished took 487 CPU-minutes: the five
@@ -346,25 +354,26 @@ except as follows:
   late at S = 2 with doubled wires") and the divider counts every N there at 2x.
 - At ss_0p665v_125c the edge-noise estimate found no crossing with 2x wires, so `jitter` has
   no 2x figure there. It is listed in `signoff/pending`.
-- The model's settling and overshoot against the transistor run miss at 2x as at 1x
-  (`signoff/pending`).
+- The model's settling and overshoot against the transistor run missed at 2x, as they did
+  at 1x then, on the 5 LSB step of that commit (`signoff/pending`). At 1x they are met at every
+  corner on the 20 LSB step of commit 4284432; the 20 LSB step has not been run at 2x.
 
 The flow rows are not rerun at 2x, because the wire multiplier applies to the analog decks and
 the logic's wires come from its own routed layout.
 
 ## Power by block
 
-<!-- generated: power begin (scripts/fundax/datasheet.py from the signoff run of commit 2c506ac, 2x from the doubled-wire runs named in doc/results/wires_2x.md) -->
-These figures are from the chain bench (schematic) at tt_0p70v_25c, with every analog block on transistors at 4.5 GHz, in the signoff run of commit 2c506ac.
-The 2x column is from the doubled-wire runs named in doc/results/wires_2x.md.
+<!-- generated: power begin (scripts/fundax/datasheet.py from the signoff run of commit 4284432) -->
+These figures are from the chain bench (schematic) at tt_0p70v_25c, with every analog block on transistors at 4.5 GHz, in the signoff run of commit 4284432.
+The 2x run is not given.
 
 | block | power (mW) | 2x (mW) | movement (%) |
 |---|---|---|---|
-| DCO with its codebufs | 2.692 | 2.692 | -0.0 |
-| output buffer into cload | 0.142 | 0.1429 | +0.7 |
-| divbuf, prescaler and swallow counter | 0.02312 | 0.0278 | +20.2 |
-| TDC, refbuf and retiming flop | 0.02025 | 0.02385 | +17.8 |
-| total | 2.878 | 2.886 | +0.3 |
+| DCO with its codebufs | 2.692 | 2x run not given |  |
+| output buffer into cload | 0.142 | 2x run not given |  |
+| divbuf, prescaler and swallow counter | 0.02312 | 2x run not given |  |
+| TDC, refbuf and retiming flop | 0.02025 | 2x run not given |  |
+| total | 2.878 | 2x run not given |  |
 <!-- generated: power end -->
 
 The DCO's share includes its codebufs, and the output buffer's includes its 50 fF load. The
@@ -372,7 +381,7 @@ logic's power is not estimated.
 
 ## Area
 
-<!-- generated: area begin (scripts/fundax/datasheet.py from the signoff run of commit 2c506ac) -->
+<!-- generated: area begin (scripts/fundax/datasheet.py from the signoff run of commit 4284432) -->
 The analog area is estimated from the schematic, because nothing analog is drawn on ASAP7.
 
 | block | area (um^2) | source |
@@ -388,7 +397,7 @@ The analog area is estimated from the schematic, because nothing analog is drawn
 | rtflop | 0.5 | estimated |
 | analog total | 289.2 | estimated |
 
-The logic's area and cell count are from the routed layout in the signoff run of commit 2c506ac.
+The logic's area and cell count are from the routed layout in the signoff run of commit 4284432.
 
 | part | area (um^2) | cells | source |
 |---|---|---|---|

@@ -129,6 +129,8 @@ row `flow_derate` fails.
 
 The figures come from the routed layout, the final database with parasitics extracted by
 OpenRCX, in the flow bench of the signoff run of commit 2c506ac (`.ci/run` in a fresh clone).
+The signoff run of commit 4284432 gave the same figures, with the flow on 8 threads (90
+CPU-minutes, 26 minutes of wall time beside the last loop benches).
 
 | figure | value | limit |
 |---|---|---|

@@ -31,12 +31,14 @@ that path.
 ## Gains
 
 KP and KI are chosen on the z-domain loop with this latency (`model/zdomain.py`). The
-transistor run and the model are compared on the response to a 5 LSB reference phase step
-(about 35 ps), so that response needs an overshoot that stands clear of the TDC's 1 LSB
-steps and a peak well inside the 32 cycles that the run records. Overshoot and peaking grow
+transistor run and the model were then compared on the response to a 5 LSB reference phase
+step (about 35 ps), so that response needed an overshoot that stands clear of the TDC's 1 LSB
+steps and a peak well inside the 32 cycles that the run recorded. Overshoot and peaking grow
 together, so the peaking row (at most 1.5 dB) caps the overshoot near 15 %. We keep KP for
 the bandwidth and raise KI until the peak comes by cycle 28 at the lowest loop gain, which
-gives KP = 17 and KI = 16.
+gives KP = 17 and KI = 16. The comparison now uses a 20 LSB step, which saturates the TDC for
+10 to 12 cycles and peaks 26 to 33 cycles after the step, and the run's record ends on its own
+readings (document "Loop model", section Against the transistor run).
 
 | setting | KP | KI | kp | ki | bandwidth (MHz) | peaking (dB) | overshoot | peak (cycles after the step) |
 |---|---|---|---|---|---|---|---|---|

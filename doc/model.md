@@ -148,55 +148,127 @@ it raises CKR at `sample.ckr`, and reads the code outputs back after that edge:
 
 ## Against the transistor run
 
-The loop bench repeats the transistor run's 5 LSB reference phase step in the model
+The loop bench repeats the transistor run's reference phase step in the model
 (`loop.model_step`). The model starts where the run starts: from the run's DIV edge before
 its first comparison, with the preset codes and GAIN, KP and KI, and the filter's level at
 the preset code, as preset resume leaves it. It is driven by the run's own REFB edges. Its DCO
-is one band, with the period linear in the fine code, the preset's fine gain, and the
-frequency at the preset code that the run's locked cycles before the step show. That frequency is the mean
-DIV frequency times N over those cycles, less the fine gain times the mean code offset, with
-each code weighted by the time from its CKR edge to the next. The TDC has the preset's LSB and
+is one band, with the period linear in the fine code, and the frequency at the preset code
+that the run's locked cycles before the step show. That frequency is the mean DIV frequency
+times N over those cycles, less the fine gain times the mean code offset, with each code
+weighted by the time from its CKR edge to the next. The fine gain is the ring's over the
+codes that the step crosses: the preset bench runs the DCO at the preset's leg and cap with
+the fine code STEP_CODES (8) below the preset as well, and the model takes the gain between
+the two (`preset_kfine_step_mhz`). The bench prints it beside the gain that the run's own
+codes show (`step_model_kfine_mhz`, `step_locked_kfine_mhz`). The TDC has the preset's LSB and
 offset, with every transition moved by the one shift that reads the settling run's
 DIV-to-REFB delays as its transistor TDC read them (`model.step.tdc_shift`). The settling run
 is made by the same bench at the same corner, with the same TDC, rtflop and refbuf, and it
 crosses most codes while it settles. When the settling run fails, the model keeps the
-bench's TDC and the bench fails on that run anyway. The divider has the preset's delay. The filter first runs on the fourth CKR edge after the
-ALIGN release, which is the latency of the REFB-to-CKR crossing. A first pass of the model
-finds the CKR delay that puts its CKR edges on the run's over the locked cycles. Nothing of the
-response after the step is fitted. A finished loop bench folder can be measured again
-without ngspice. `python3 scripts/fundax/benches.py step --corner C --workdir DIR` reads its
-transistor and settling runs back, prints the transistor run's figures and repeats the model
-(`loop.replay`, about 3 s).
+bench's TDC and the bench fails on that run anyway. The divider has the preset's delay. The
+filter first runs on the fourth CKR edge after the ALIGN release, which is the latency of
+the REFB-to-CKR crossing. A first pass of the model finds the CKR delay that puts its CKR
+edges on the run's over the locked cycles. Nothing of the response after the step is
+fitted. A finished loop bench folder can be measured again without ngspice.
+`python3 scripts/fundax/benches.py step --corner C --workdir DIR` reads its transistor and
+settling runs back, prints the transistor run's figures and repeats the model (`loop.replay`,
+a few seconds).
 
 Both responses are read the same way from DIV and REFB edge times (`model.step.figures`).
-With y the DIV edge less the REFB edge it precedes and y0 its mean over the 16 cycles before
+With y the DIV edge less the REFB edge it precedes and y0 its mean over the cycles before
 the step, `r = 1 + (y - y0) / step` is 0 at the step and 1 once DIV follows fully. Overshoot
 is the largest r above 1, and settling is the last entry into 1 +- 0.2, interpolated between
-cycles and counted from the step. The bench prints the model's figures (`step_model_*`) and
+cycles and counted from the step. A peak in the last 8 cycles of a record (`PEAK_MARGIN`) is
+no peak: the response may still be rising there, so `step.figures` refuses it
+(`step.LatePeak`). The bench prints the model's figures (`step_model_*`) and
 `step_settle_err_pct` and `step_overshoot_err_pct`, each the difference as a share of the
 transistor run's figure. A response still outside the band at the end of the record leaves
-its figures out, which fails their rows. The bench prints the TDC shift
-(`step_model_tdc_shift_ps`) and the settling run's comparisons that it leaves apart
-(`step_model_tdc_settle_apart`). Two more counts help when the two runs disagree:
-`step_model_locked_codes_agree` (locked cycles in which the model's fine code is the run's)
-and `step_model_tdc_agree` (comparisons in which the model's TDC reads the run's own DIV-to-REFB
-delay as the run's TDC did, out of `step_model_tdc_cycles`). When the fine code moved by half
-a code or more over the locked cycles, `step_locked_kfine_mhz` gives the fine gain that those
-cycles show (each DIV period's frequency against its mean code), beside the preset's figure
-that the model uses.
+its figures out, which fails their rows. Settling into +-10 % is printed beside them for a
+response that reaches it within its record (`step_model_settle_narrow_cycles`,
+`step_transistor_settle_narrow_cycles`, and `step_settle_narrow_err_pct` when both do); the
+rows read the +-20 % figure. In the signoff run of commit 4284432 the transistor run reached
++-10 % at three corners, 38 to 42 cycles after the step, and the model at none within the
+run's record, so no narrow-band error was printed; the overshoot stayed below 20 % at every
+corner, so the +-20 % settling was the first entry into the band everywhere. The bench also prints the
+TDC shift (`step_model_tdc_shift_ps`), the settling run's comparisons that it leaves apart
+(`step_model_tdc_settle_apart`), the locked cycles in which the model's fine code is the
+run's (`step_model_locked_codes_agree`) and the comparisons in which the model's TDC reads
+the run's own DIV-to-REFB delay as the run's TDC did (`step_model_tdc_agree` out of
+`step_model_tdc_cycles`).
 
-The TDC's 1 LSB steps make this comparison sensitive. The error reads 0 over a whole LSB
-near lock, so where a DIV edge falls against a TDC threshold decides the cycle on which the
-code moves, and one cycle moves the overshoot of a 5 LSB step by several percent. An
-overshoot above 20 % also moves the settling time from the first entry into the band to the
-return from the peak (about 9 cycles against 20 or more in the runs below).
+### The step and its conditioning
 
-To show how much of a difference that accounts for, the bench repeats the model with its
-first DIV edge moved by -0.5 to +0.5 TDC LSB in steps of 0.1 LSB and prints the lowest and
-highest overshoot (`step_model_overshoot_low_pct`, `step_model_overshoot_high_pct`). In the
-signoff run of commit 35b00ed the overshoot at tt and at the slow corners was a fraction of
-an LSB, and the model could not follow it within 20 % (failure note "Model overshoot after
-the phase step set by sub-LSB details").
+The step is 20 TDC LSB, positive (REFB later), the same at every corner, so that every
+transistor run is compared on the same test (`STEP_LSB` in `scripts/fundax/loop.py`). A
+negative step of 12 LSB or more would put REFB before the DIV edge that it is paired with.
+The model alone chooses the size. Before it compares, the bench runs the model from the
+transistor run's own start over the run's REFB edges before the step and ideal ones after
+it, for steps of 8, 12, 16, 20 and 24 LSB, each with every TDC threshold moved by -1 to +1 ps
+(the TDC bench places each threshold to about 1 ps) and, apart, with its ring moved by -25 to
++25 ppm (what 8 locked cycles leave its frequency known to), 11 evenly spaced values each. It
+prints, for each step and perturbation, the middle value of the overshoot, the settling and
+the settling into +-10 %, with half the range over the 11 as a share of the middle
+(`# step conditioning:` lines). The smallest step that keeps both the overshoot and the
+settling within +-8 % (two fifths of the rows' 20 %) under both perturbations is
+`step_model_smallest_step_lsb`, and the spreads at the run's own step are
+`step_model_spread_overshoot_pct` and `step_model_spread_settle_pct`. The transistor run's
+response is never used for this. A step passes only at a corner where both spreads were
+read for all 11 values.
+
+At 5 LSB, the step of earlier runs, the 20 % settling band was exactly one TDC LSB and the
+overshoot 0.1 to 1.4 LSB, so both figures were set by the TDC's dead zone and the fine bank's
+one-code limit cycle rather than by the loop's gains, and the model's overshoot moved by up to
++-52 % under the same perturbations (failure note "Model overshoot after the phase step set
+by sub-LSB details"). At 20 LSB the TDC saturates at +8 for about 10 to 12 cycles after the
+step, fewer than the 16 saturated cycles after which an armed `lock_detect` flags a loss of
+lock, and the overshoot is about 3 LSB.
+
+The transistor run's record after the step ends on its own TDC readings: 8 comparisons after
+its error has come back by 1 LSB from its most negative reading after it has crossed zero,
+and 56 comparisons after the step at most (`BACK_CYCLES`, `STEP_CYCLES`,
+`tran_recorded_cycles`, `tran_back_cycle`), because its peak can come several cycles from the
+model's. The model's record is as long as the run's. A model whose peak falls later than
+that is continued on ideal REFB edges at the locked period.
+
+The bench's machinery was tried at tt on commit 72ed757 with the behavioural oscillator and
+divider and the stand-ins for the TDC, rtflop and refbuf in place of the transistors
+(`loop.transistor` by hand, 29 s of CPU, then `loop.model_step` on its record without a
+settling run). The run stepped after 8 comparisons at 0 LSB, saturated the TDC at +8 for 12
+cycles, came back by 1 LSB at cycle 38 and recorded 46 cycles after the step. Its overshoot
+was 14.16 % at cycle 36 and its settling 13.67 cycles; the model gave 13.93 % at cycle 28 and
+13.88 cycles, 1.6 % and 1.5 % apart. The conditioning chose 20 LSB there, with spreads of
+5.3 % (overshoot, ring) and 1.5 % (settling); 16 LSB spread the overshoot by 9.8 %. These
+figures are from behavioural blocks and say only that the bench's parts work together; the
+rows are judged on the transistor runs below.
+
+### Against the transistor run at every corner
+
+From the signoff run of commit 4284432 (`.ci/run` in a fresh clone with an empty HOME). The
+conditioning columns give the model's spread at 20 LSB, the larger of its two perturbations,
+and the smallest step within +-8 % at that corner alone; the smallest step within +-8 % at
+every corner is 20 LSB, because 12 LSB spreads by more at ss_0p665v_125c and both fast corners
+and 16 LSB by 10.2 % (overshoot, TDC thresholds) at ss_0p665v_m40c.
+
+| corner | spread at 20 LSB: overshoot, settling | smallest step at this corner | transistor run: overshoot, peak cycle, settling | model: overshoot, peak cycle, settling | overshoot apart | settling apart | fine gain: model, run's locked codes (MHz) |
+|---|---|---|---|---|---|---|---|
+| tt_0p70v_25c | 5.0 %, 1.9 % | 12 LSB | 16.27 %, 26, 13.58 cycles | 16.35 %, 28, 13.97 cycles | 0.5 % | 2.8 % | 1.458, 1.480 |
+| ss_0p665v_125c | 3.4 %, 1.0 % | 16 LSB | 12.50 %, 30, 14.21 cycles | 14.33 %, 28, 13.89 cycles | 14.6 % | 2.2 % | 1.550, 1.513 |
+| ss_0p665v_m40c | 4.3 %, 1.4 % | 12 LSB | 12.18 %, 31, 14.35 cycles | 13.85 %, 29, 14.07 cycles | 13.7 % | 1.9 % | 1.378, 1.335 |
+| ff_0p735v_m40c | 4.8 %, 1.4 % | 16 LSB | 17.33 %, 33, 13.35 cycles | 18.14 %, 33, 12.80 cycles | 4.7 % | 4.2 % | 1.435, 1.408 |
+| ff_0p735v_125c | 5.0 %, 2.1 % | 16 LSB | 17.17 %, 33, 13.04 cycles | 17.90 %, 31, 12.82 cycles | 4.2 % | 1.7 % | 1.468, 1.544 |
+
+Every transistor run stepped after the shortest hold of 8 comparisons, saturated its TDC at +8
+for 10 to 12 cycles after the step, as the model did, came back by 1 LSB at cycle 34 to 39 and
+recorded 42 to 47 cycles after the step. The model read the run's own DIV-to-REFB delays as
+the run's TDC did in 37 to 45 of 50 to 55 comparisons. Both rows are met at every corner. At
+both slow corners the model's overshoot is 1.7 to 1.8 points (about 0.35 LSB of the step) above the run's,
+which is 14 % of the run's figure, three to four times the model's own spread there; the cause
+of that offset has not been found. The transistor runs took 1,873 to 2,357 s of CPU: 188 to
+217 s before the ring starts, 453 to 532 s up to ALIGN's release, 1,415 to 1,819 s after it.
+
+### Earlier, with a 5 LSB step
+
+The runs in the rest of this section used the earlier 5 LSB step, with the preset bench's
+average fine gain, and are kept as the record of how the comparison came to its present form.
 
 The comparison was tried with the behavioural oscillator and divider and the stand-ins for
 the TDC, rtflop and refbuf in place of the transistor run, with `loop.transistor` on the same

@@ -63,12 +63,15 @@ the step response can follow it within 20 %, and the model_overshoot row stays f
 
 ## Status
 
-The model and the measure are unchanged. The bench now also prints the model's lowest and
-highest overshoot with its first DIV edge moved by -0.5 to +0.5 LSB
-(`step_model_overshoot_low_pct`, `step_model_overshoot_high_pct`), and `benches.py step`
-repeats the model on a finished loop bench folder in about 3 s without ngspice. A transistor
-run that starts at rest would remove the first effect. The second stays while the overshoot
-is below one LSB.
+Mended by the step's size. The transistor run now takes a positive step of 20 TDC LSB, the
+smallest of 8, 12, 16, 20 and 24 LSB that keeps the model's own overshoot and settling within
++-8 % at every corner with its TDC thresholds moved by -1 to +1 ps and, apart, its ring by -25
+to +25 ppm. The loop bench computes that table at its own corner from the run's start and
+prints it. The model's fine gain is the ring's over the 8 codes under the preset. The sections
+below keep the 5 LSB attempts; the 20 LSB attempt is the last section. `benches.py step` still
+repeats the model on a finished loop bench folder in a few seconds without ngspice. The
+bench no longer prints `step_model_overshoot_low_pct` and `step_model_overshoot_high_pct`;
+the conditioning table took their place.
 
 ## Attempts
 
@@ -120,3 +123,27 @@ ran the transistor run at rest through at ff_0p735v_m40c as well. It stepped aft
 comparisons, every one at 0 LSB, and overshot by 11.3 %. The model put its settling 4.8 %
 apart and its overshoot 27.0 % apart, so the overshoot row misses there too. The other
 corners gave the figures of the table again.
+
+## Attempt with a 20 LSB step
+
+At 5 LSB the 20 % settling band was one TDC LSB, so no model could agree within 20 %: with its
+TDC thresholds moved by -1 to +1 ps the model's own overshoot moved by +-13 % and its settling
+by +-46 % at tt. At 20 LSB the TDC saturates for 10 to 12 cycles, the overshoot is about 3 LSB
+and the same perturbations move the model by 5 % at most. In the signoff run of commit
+4284432 (`.ci/run` in a fresh clone with an empty HOME), with the record ending 8 comparisons
+after the error came back by 1 LSB and the model's fine gain from the preset's own DCO runs 8
+codes apart:
+
+| corner | model's spread at 20 LSB: overshoot, settling | transistor run: overshoot, settling | model: overshoot, settling | overshoot apart | settling apart |
+|---|---|---|---|---|---|
+| tt_0p70v_25c | 5.0 %, 1.9 % | 16.27 %, 13.58 cycles | 16.35 %, 13.97 cycles | 0.5 % | 2.8 % |
+| ss_0p665v_125c | 3.4 %, 1.0 % | 12.50 %, 14.21 cycles | 14.33 %, 13.89 cycles | 14.6 % | 2.2 % |
+| ss_0p665v_m40c | 4.3 %, 1.4 % | 12.18 %, 14.35 cycles | 13.85 %, 14.07 cycles | 13.7 % | 1.9 % |
+| ff_0p735v_m40c | 4.8 %, 1.4 % | 17.33 %, 13.35 cycles | 18.14 %, 12.80 cycles | 4.7 % | 4.2 % |
+| ff_0p735v_125c | 5.0 %, 2.1 % | 17.17 %, 13.04 cycles | 17.90 %, 12.82 cycles | 4.2 % | 1.7 % |
+
+Both rows are met at every corner, and both leave `signoff/pending`. At both slow corners the
+model's overshoot stands 1.7 to 1.8 points above the run's, more than the model's spread
+there accounts for, and uses about 70 % of the allowance; its cause has not been found. The
+per-corner table with peak cycles and CPU time is in the document "Loop model", section
+Against the transistor run at every corner.
