@@ -307,3 +307,16 @@ def test_search_converges_on_a_curved_imbalance():
             break
     assert points[-1][0] == pytest.approx(2.37, abs=1e-3)
     assert len(points) <= 10
+
+
+def test_divider_record_holds_a_late_div_edge():
+    # With 2x wires at ss_0p665v_125c the clock edge at 757.5 ps launches DIV at 927.5 ps,
+    # which the earlier record, ending 350 ps after the release, missed.
+    release, params = edgenoise._divider_params()
+    t = np.arange(params["tran_start"], params["tran_stop"], 0.5 * PS)
+    waves = {"time": t, "div": ramps(t, [(927.5 * PS, 27e9)])}
+    assert edgenoise.divider_edge(waves, release, 0.35) == pytest.approx(927.5 * PS, abs=1e-15)
+
+    short = t < release + 350 * PS
+    with pytest.raises(EdgeNoiseError, match="record's end"):
+        edgenoise.divider_edge({"time": t[short], "div": waves["div"][short]}, release, 0.35)

@@ -47,6 +47,9 @@ SENSITIVITY_STEP = 0.5e-12
 F_DIVIDER = 4.0e9
 N_DIVIDER = 16
 CLK_EDGE = 15e-12
+# DIV rises 144 ps after the input edge that launches it at ss_0p665v_125c with 1x wires and
+# 170 ps with 2x wires, so the record runs this long past that edge.
+DIV_LATEST = 0.3e-9
 
 
 class EdgeNoiseError(RuntimeError):
@@ -654,9 +657,19 @@ def _reference_params(div_start=SETTLE):
 
 def _divider_params():
     release = divider.release_time(F_DIVIDER)
+    launch = math.ceil(release * F_DIVIDER) / F_DIVIDER
     return release, {"fin": F_DIVIDER, "clk_edge": CLK_EDGE, "tsync": release,
                      "tran_step": TRAN_STEP, "tran_start": release,
-                     "tran_stop": release + 0.35e-9, "tran_max": TRAN_MAX, **divider.s_bits(N_DIVIDER)}
+                     "tran_stop": launch + DIV_LATEST, "tran_max": TRAN_MAX, **divider.s_bits(N_DIVIDER)}
+
+
+def divider_edge(waves, release, level):
+    """Time of the first DIV rising edge after the sync release."""
+    try:
+        return edge_at(waves["time"], waves["div"], level, +1, after=release)[0]
+    except MeasureError:
+        raise EdgeNoiseError(f"DIV does not rise between the release at {release:.4g} s and the "
+                             f"record's end at {waves['time'][-1]:.4g} s") from None
 
 
 def _stage_jobs(pool, design, workdir, flat, waves, stages, edges, params):
@@ -714,7 +727,7 @@ def estimate(design, workdir):
                                   divider_params)
 
         waves = divider_run.result()
-        div_edge = edge_at(waves["time"], waves["div"], level, +1, after=release)[0]
+        div_edge = divider_edge(waves, release, level)
         edges = walk_back(waves, DIVIDER_STAGES, div_edge, level)
         jobs.update(_stage_jobs(pool, design, workdir, divider_flat, waves, DIVIDER_STAGES, edges,
                                 divider_params))

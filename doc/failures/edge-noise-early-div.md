@@ -26,5 +26,25 @@ With the junction areas, the re-sized TDC and the divider's new mc gate, the blo
 doubled wires at ss_0p665v_125c again found no edge, now "no rising crossing after 5.625e-10 s",
 and printed no jitter figure (`make blocks CORNER=ss_0p665v_125c WIRES=2x` on commit 04966d2).
 At ss_0p665v_m40c with 2x wires, and at both slow corners with 1x wires, the estimate ran. The
-cause has not been looked into yet, so the case stands in `signoff/pending` as
-`wires-2x-jitter`.
+case stands in `signoff/pending` as `wires-2x-jitter`.
+
+This time the reference path was not involved. The crossing that was missing is DIV's in the
+divider record, which began at the sync release (0.5625 ns) and ended 350 ps later, at
+0.9125 ns. The input edge at 0.7575 ns launches DIV, which rose at 0.9012 ns with 1x wires,
+only 11 ps before the end. With 2x wires divb falls at 0.9040 ns and DIV rises at 0.9275 ns,
+after the record had ended.
+
+The divider record now ends 300 ps after the launching input edge (at 1.05 ns), which leaves
+130 ps over the 170 ps that DIV takes with 2x wires. A DIV edge missing from the record is
+reported with the record's end. The estimate alone at ss_0p665v_125c, run from Python on
+commit e7fa2a1 with this change (about 4.5 CPU-minutes), gave every stage's figure with 1x
+wires unchanged to the last digit, and with 2x wires it now runs:
+
+| figure (fs) | 1x wires | 2x wires |
+|---|---|---|
+| refbuf | 288 | 282 |
+| divider | 1076 | 1309 |
+| tdc | 167 | 161 |
+| tdc_chain | 213 | 226 |
+
+The bench with doubled wires has not been run again with the change.
