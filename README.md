@@ -115,7 +115,10 @@ Doubled wire loads). The ring moved by 0.2 % at most, bandwidth by -5.3 to +2.4 
 by -4 to +6 %, jitter at ss_0p665v_m40c by +8.6 % and the divider's and TDC's power by about a
 fifth. Every row met at 1x was met at 2x, except that the divider then missed N = 16 at 1.15
 times the top at both slow corners, now mended (`doc/failures/divider-mc-late-2x-wires.md`),
-and the edge-noise estimate gave no jitter figure at ss_0p665v_125c, which is pending. Earlier
+and the edge-noise estimate gave no jitter figure at ss_0p665v_125c, because DIV rose after
+its divider record had ended. With the record lengthened, the blocks bench with 2x wires there
+gave 1.593 ps on commit fc8909f, 8.6 % above 1x (`doc/failures/edge-noise-early-div.md`). The
+model's step rows were compared at 2x only on the earlier 5 LSB step (pending). Earlier
 doubled-wire runs, before the junctions, found three faults that are mended too
 (`doc/failures/divider-div-runts.md`, `doc/failures/loop-preset-cap-step.md`,
 `doc/failures/logic-gear-saturated-pull-in.md`).
@@ -147,7 +150,10 @@ them).
 | `make test` | the tests: lint of the logic, the unit tests, then `signoff run signoff/fundax.toml` on every corner, each bench's CPU time and the pending list |
 
 `make test` took 77 minutes (4,603 s) on 8 cores in the run above, with nothing else on the
-machine, against an aim of 30, a budget of 100 and a limit of 120. Its benches took about 517
+machine, against an aim of 30, a budget of 100 and a limit of 120. On commit fc8909f, which
+changed only the edge-noise estimate's divider record, it took 95 minutes (5,722 s) with the
+same figures elsewhere, while a doubled-wire blocks bench, the TDC threshold-offset runs at four
+corners and TDC bench trials ran beside it for about 70 minutes. Its benches took about 517
 CPU-minutes. The loop benches set most of its length: each took 48 to 57 CPU-minutes a corner
 (preset and fit 5 to 7, settling run 11 to 12, transistor run 31 to 39), within budgets of 60
 and 45. Of each transistor run, 3.1 to 3.6 CPU-minutes came before the ring starts and 7.6 to

@@ -352,14 +352,35 @@ except as follows:
 - At 2x the divider divided N = 16 by 17 at 1.15 times the DCO's top at both slow corners,
   which stopped their blocks bench. The mc gate is mended (failure note "Modulus control too
   late at S = 2 with doubled wires") and the divider counts every N there at 2x.
-- At ss_0p665v_125c the edge-noise estimate found no crossing with 2x wires, so `jitter` has
-  no 2x figure there. It is listed in `signoff/pending`.
+- At ss_0p665v_125c the edge-noise estimate found no crossing with 2x wires, because DIV
+  rose after its divider record had ended. With the record lengthened, the blocks bench with 2x
+  wires there gave 1.593 ps on commit fc8909f, 8.6 % above the 1.467 ps of 1x wires, estimated
+  from ISF and .noise (failure note "Edge-noise estimate found no splitter edge with doubled
+  wires").
 - The model's settling and overshoot against the transistor run missed at 2x, as they did
   at 1x then, on the 5 LSB step of that commit (`signoff/pending`). At 1x they are met at every
   corner on the 20 LSB step of commit 4284432; the 20 LSB step has not been run at 2x.
 
 The flow rows are not rerun at 2x, because the wire multiplier applies to the analog decks and
 the logic's wires come from its own routed layout.
+
+### TDC threshold offsets
+
+The TDC bench repeats its sweep with threshold offsets drawn from seeds 1 to 10 and a delay
+step of 0.4 LSB, so a DNL below about 0.6 LSB cannot be told apart from the step. CI runs it at
+tt only. The other corners were run by hand with `make tdc-mismatch` on commit fc8909f
+(schematic, 1x wires).
+
+| corner | LSB over the seeds (ps) | offset over the seeds (ps) | worst DNL (LSB) | monotonic | run |
+|---|---|---|---|---|---|
+| tt_0p70v_25c | 6.84 to 7.03 | | 0.62 | every seed | signoff run of commit fc8909f |
+| ss_0p665v_125c | 8.95 to 9.19 | 69.7 to 73.3 | 0.62 | every seed | `make tdc-mismatch`, 712 s of CPU |
+| ss_0p665v_m40c | no figure | | | | seed 7 found no operating point |
+| ff_0p735v_m40c | 5.53 to 5.83 | 46.0 to 48.2 | 0.63 | every seed | `make tdc-mismatch`, 542 s of CPU |
+| ff_0p735v_125c | 6.45 to 6.79 | 53.3 to 56.0 | 0.62 | every seed | `make tdc-mismatch`, 591 s of CPU |
+
+No seed had a bubble. At ss_0p665v_m40c the deck of seed 7 stopped at its initial time point
+("timestep too small", at node refpin), so that corner has no figure yet (`signoff/pending`).
 
 ## Power by block
 

@@ -47,4 +47,8 @@ wires unchanged to the last digit, and with 2x wires it now runs:
 | tdc | 167 | 161 |
 | tdc_chain | 213 | 226 |
 
-The bench with doubled wires has not been run again with the change.
+The blocks bench with doubled wires at ss_0p665v_125c on commit fc8909f
+(`python3 scripts/fundax/benches.py blocks --corner ss_0p665v_125c --wires 2x`, 2,067 s of
+CPU) then gave a jitter of 1.593 ps, estimated from ISF and .noise, against 1.467 ps with 1x
+wires in the signoff run of the same commit. The divider's share rose from 0.336 to 0.411 ps
+and the TDC quantisation's from 0.816 to 0.918 ps.
