@@ -147,8 +147,11 @@ def power(design, workdir, first_ps=30.0, step_ps=10.0, mis=0):
 
 
 # Delay sweep in ps that reaches the first and last transitions at every corner. The planned
-# delays land up to 24 ps later at ss_0p665v_125c, where the first transition is near 8 ps.
-CORNER_WINDOW = (-25.0, 185.0, 2.0)
+# delays land up to 24 ps later at ss_0p665v_125c, where the first transition is near 8 ps, and
+# every corner's last transition lies below 145 ps. The sweep ends at 175 ps because DIV falls
+# 199 ps after it rises in the sweep's 2.5 GHz clock: at ss_0p665v_125c the falling wave
+# reaches tap 0 while the sense cores still decide a delay of 206 ps.
+CORNER_WINDOW = (-25.0, 175.0, 2.0)
 
 
 def characterise(design, workdir, seed=None, first_ps=-5.0, last_ps=130.0, step_ps=None):

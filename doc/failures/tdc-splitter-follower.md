@@ -49,9 +49,11 @@ were still deciding. They read code 15 with a bubble and the bench's monotonicit
 0. The bench's own sweep then has to end at 175 ps instead of 185 ps (every corner's last
 transition lies below 145 ps), which gives the same LSB, offset and DNL with no bubble.
 
-## Status
+## Fix
 
-Not mended yet. The gate moves the TDC's offset by 4.4 to 4.7 ps, which the loop's preset,
-the divider bench's load on DIV, the edge-noise estimate and the crossings all see, so it goes
-in with a whole signoff run. Not run with the gate: the loop, edge-noise, chain, crossing and
-threshold-offset benches, and doubled wires.
+The splitter is now the always-on gate (1-fin nmos with its gate on vdd and 1-fin pmos with its
+gate on vss) beside a 2-fin complement inverter, and the TDC bench's sweep ends at 175 ps at every
+corner (`CORNER_WINDOW`). The TDC bench alone at tt_0p70v_25c on the mended netlist gave the
+figures above again (LSB 6.801 ps, offset 52.41 ps, DNL 0.179 LSB). The loop, edge-noise, chain,
+crossing and threshold-offset figures with the gate come from the whole signoff run that follows
+the change, as the datasheet names.
