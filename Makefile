@@ -6,7 +6,7 @@ CORNER ?= tt_0p70v_25c
 WIRES ?= 1x
 export PYTHONPATH := $(CURDIR)/scripts:$(CURDIR)
 
-.PHONY: all setup build loop blocks logic logic-cases test pytest signoff signoff-2x wires-table datasheet lock-transistor crossings tuning dco-channels divider-model tdc-mismatch area tuning-plot flow flow-png clean
+.PHONY: all setup build loop blocks logic logic-cases test pytest signoff signoff-2x wires-table datasheet lock-transistor crossings tuning dco-channels divider-model tdc-mismatch area tuning-plot flow flow-png ctrl-power clean
 
 all: build
 
@@ -26,6 +26,12 @@ flow: setup
 flow-png:
 	$(PYTHON_EXE) scripts/fundax/flowpng.py build/flow/results/asap7/pll_ctrl/base/6_final.gds \
 	  doc/flow_pll_ctrl.png --layers $(FLOW_HOME)/platforms/asap7/KLayout/asap7.lyp
+
+# The routed logic's power from the logic bench's own gate-level activity at the TT Liberty
+# corner, from a finished flow: make ctrl-power FLOW=<the flow's work folder>
+FLOW ?= build/flow
+ctrl-power: setup
+	$(PYTHON) scripts/fundax/ctrlpower.py $(FLOW) --workdir build/ctrl-power
 
 # Main job: the closed loop at one corner
 loop: build

@@ -675,6 +675,37 @@ async def model_trim(dut, results):
                                          "fine": fine, "gain": gain, "ideal": ideal})
 
 
+# activity windows for the controller's power estimate
+
+POWER_N = 18
+POWER_HOLD = 500
+
+
+@case
+async def startup_hold(dut, results):
+    """A start-up at N = 18, then 2 us held in LOCKED; measures the two windows' times (s)."""
+    bench = results.bench = Bench(dut, _plant())
+    await bench.reset()
+    await bench.write(NDIV, POWER_N)
+    enabled = await bench.write(CTRL, EN | CAL_START)
+    await bench.state_in((LOCKED, CALFAIL), START_LIMIT)
+    record = bench.record
+    state = bench.state
+    results.check(f"start-up at N = {POWER_N} ends in LOCKED", state == LOCKED, STATE_NAMES[state])
+    if state != LOCKED:
+        return
+
+    locked = record.times[-1]
+    first = len(record)
+    await bench.cycles(POWER_HOLD)
+    held = record.states[first:]
+    results.check(f"N = {POWER_N} stays in LOCKED for {POWER_HOLD} cycles",
+                  len(held) == POWER_HOLD and all(state == LOCKED for state in held),
+                  f"{len(held)} cycles, {sorted({STATE_NAMES[state] for state in held})}")
+    results.measure("window", {"name": "startup", "start": enabled, "end": locked})
+    results.measure("window", {"name": "locked", "start": locked, "end": record.times[-1]})
+
+
 # the harness's own test
 
 @case

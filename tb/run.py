@@ -26,8 +26,12 @@ def sources():
     return [ROOT / name for name in match.group(1).replace("\\\n", " ").split()]
 
 
-def build(workdir, files=None, top=TOP):
-    """Compile the RTL, or the given files, for Icarus with a 1 ps step."""
+def build(workdir, files=None, top=TOP, roots=()):
+    """Compile the RTL, or the given files, for Icarus with a 1 ps step.
+
+    roots names further top-level modules to elaborate beside top, such as one that dumps
+    a VCD.
+    """
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise BenchError(f"{tool} is not installed")
@@ -36,7 +40,8 @@ def build(workdir, files=None, top=TOP):
     commands = workdir / "cmds.f"
     commands.write_text("+timescale+1ps/1ps\n")
     image = workdir / f"{top}.vvp"
-    result = subprocess.run(["iverilog", "-g2012", "-s", top, "-o", str(image), "-f", str(commands),
+    tops = [option for root in (top, *roots) for option in ("-s", root)]
+    result = subprocess.run(["iverilog", "-g2012", *tops, "-o", str(image), "-f", str(commands),
                              *map(str, files or sources())], capture_output=True, text=True)
     if result.returncode != 0:
         raise BenchError(f"iverilog failed:\n{result.stderr[-3000:]}")
@@ -69,11 +74,12 @@ def _environment(workdir, plant, settings, tests):
     return env, cocotb_tools.config
 
 
-def simulate(params, tests, workdir, settings=None, image=None, timeout=3600):
+def simulate(params, tests, workdir, settings=None, image=None, timeout=3600, dumps=False):
     """Run the named tests of tb.cases on one plant; returns every result record.
 
     Each test writes its checks and measures as JSON lines and ends with a line
-    saying it is done, so a test that crashed or never ended shows up here.
+    saying it is done, so a test that crashed or never ended shows up here. vvp
+    writes no waveform unless dumps is set.
     """
     workdir = pathlib.Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
@@ -87,7 +93,7 @@ def simulate(params, tests, workdir, settings=None, image=None, timeout=3600):
 
     env, config = _environment(workdir, plant, options, tests)
     command = ["vvp", "-M", str(config.libs_dir), "-m", config.lib_name("vpi", "icarus"), str(image),
-               "-none"]
+               *([] if dumps else ["-none"])]
     with open(workdir / "sim.log", "w") as log:
         try:
             status = subprocess.run(command, cwd=workdir, env=env, stdout=log, stderr=subprocess.STDOUT,
