@@ -511,11 +511,17 @@ that carries the fix is not built yet, and the case stands in
        every data input held static it still reads 1.40 mW at the typical
        corner. The datasheet does not estimate the logic's power.
      - high
-     - Pending: the controller's power from the logic bench's own switching
-       activity on the routed netlist at the typical Liberty corner, with
-       analog, controller and total in the datasheet; then a slimmer
-       controller.
-     - Not run yet.
+     - The controller's power is estimated from the logic bench's own
+       gate-level activity: the start-up at N = 18 and 2 us of LOCKED run on
+       the routed netlist in Icarus, and OpenROAD reads each window's VCD
+       into the routed database with its parasitics at the TT Liberty corner.
+       It takes 1.82 mW in LOCKED and 1.82 mW over the start-up, 41 % of it
+       in the clock tree and 40 % in the flops, and the datasheet gives
+       analog, controller and total. The slimmer controller is not built, so
+       the 1 mW budget in LOCKED is missed and stands in ``signoff/pending``
+       (``controller-power``).
+     - ``make ctrl-power`` (notes "Controller power") and the datasheet's
+       power table, each naming its run.
    * - DR38
      - In the planned fractional-N mode the DTC delayed REFB by the
        accumulator's residue, which doubles the error instead of cancelling

@@ -29,7 +29,7 @@ reference cycle.
 ## Results
 
 The figures below are at the typical corner `tt_0p70v_25c` unless the row says otherwise,
-from the signoff run of commit 4284432 (`.ci/run` in a fresh clone with an empty HOME), from
+from the signoff run of commit 07970dc (`.ci/run` in a fresh clone with an empty HOME), from
 the bench named beside each. "Schematic" means transistors in ngspice on the ASAP7 BSIM-CMG
 models, with junction areas on every device; "model" means the edge-by-edge loop model in
 `model/` driven around the RTL, fitted to the block benches of the same run; "estimated"
@@ -48,18 +48,19 @@ to 1b999f4.
 | range_high | at least 4.5 GHz | 5.994 GHz | schematic, blocks bench (DCO) |
 | band_overlap | at least 20 % | 32.89 % (worst of nominal and seeds 1 to 10) | schematic, blocks bench (DCO) |
 | power | at most 30 mW | 2.878 mW at 4.5 GHz | schematic, blocks bench (chain) |
+| controller power (no row) | | 1.82 mW in LOCKED at N = 18, 4.70 mW with the analog blocks | routed netlist at the TT Liberty corner, estimated from the logic bench's gate-level activity (`make ctrl-power`, `doc/controller_power.md`) |
 | lock_typical, lock | 1 | 1 (69 cycles from the first comparison) | settling run: behavioural DCO and dividers, transistor TDC, rtflop and refbuf |
 | transistor_count | 1 | 1 | schematic, transistor run (1,425 transistors) |
 | transistor_correction | 1 | 1 | schematic, transistor run, started at rest |
 | transistor_at_rest | at most 1 LSB | 0 LSB over 8 locked cycles | schematic, transistor run |
-| lock_frequency | 3.996 to 4.004 GHz | 4.00017 GHz | schematic, transistor run, 8 locked cycles at rest |
-| ref_spur | at most -33 dBc, stretch -35 | -76.0 dBc | schematic, transistor run |
-| model_settling, model_overshoot | at most 20 % | 2.8 % and 0.5 % apart (run 13.58 cycles and 16.27 %, model 13.97 cycles and 16.35 %) | model against the transistor run's 20 LSB phase step, chosen by the model's own conditioning (`doc/model.md`) |
-| bandwidth_low, bandwidth_high | 6 to 10 MHz | 7.83 to 8.46 MHz | model, after trim, 5 start-ups and 20 channel changes |
-| peaking | at most 1.5 dB | 1.36 dB | model, as above |
-| lock_time | at most 3 us | 2.59 us | model with the RTL, 5 channels, 16 start phases each |
-| relock_time | at most 1.5 us | 1.31 us | model with the RTL, 20 ordered pairs, 4 start phases each |
-| jitter (held at ss_0p665v_125c and ss_0p665v_m40c) | at most 5 ps rms, stretch 3.5 | 1.467 and 1.269 ps | model, 10 kHz to 100 MHz at 4.5 GHz; DCO and buffer noise estimated from ISF and .noise (blocks bench) |
+| lock_frequency | 3.996 to 4.004 GHz | 4.00022 GHz | schematic, transistor run, 8 locked cycles at rest |
+| ref_spur | at most -33 dBc, stretch -35 | -61.6 dBc | schematic, transistor run |
+| model_settling, model_overshoot | at most 20 % | 4.6 % and 2.9 % apart (run 13.71 cycles and 15.42 %, model 14.34 cycles and 14.96 %) | model against the transistor run's 20 LSB phase step, chosen by the model's own conditioning (`doc/model.md`) |
+| bandwidth_low, bandwidth_high | 6 to 10 MHz | 8.02 to 8.73 MHz | model, after trim, 5 start-ups and 20 channel changes |
+| peaking | at most 1.5 dB | 1.34 dB | model, as above |
+| lock_time | at most 3 us | 2.60 us | model with the RTL, 5 channels, 16 start phases each |
+| relock_time | at most 1.5 us | 1.24 us | model with the RTL, 20 ordered pairs, 4 start phases each |
+| jitter (held at ss_0p665v_125c and ss_0p665v_m40c) | at most 5 ps rms, stretch 3.5 | 1.452 and 1.265 ps | model, 10 kHz to 100 MHz at 4.5 GHz; DCO and buffer noise estimated from ISF and .noise (blocks bench) |
 | logic_bench | 0 failures | 0 of 530 checks | logic bench, cocotb around the typical model |
 | logic_out_of_band | 1 | 1 | logic bench |
 | logic_reset | 0 | 0 | Icarus reset test, in the logic bench |
@@ -84,8 +85,8 @@ fine preset is taken from the DCO bench at the loop deck's own 5 ps step and trt
 phase step waits until 8 comparisons in a row have read within +-1 LSB
 (`doc/failures/loop-preset-drift.md`). At every corner it stepped after the shortest hold of
 8 comparisons, with a locked TDC error of 0 LSB (1 LSB at ff_0p735v_125c), and met the
-divider's count, the correction's sign, the output frequency (3.99955 to 4.00046 GHz) and the
-reference spur (-50.8 to -76.0 dBc). At ff_0p735v_m40c it had stopped with "timestep too
+divider's count, the correction's sign, the output frequency (3.99951 to 4.00046 GHz) and the
+reference spur (-57.6 to -68.1 dBc). At ff_0p735v_m40c it had stopped with "timestep too
 small" just after the step; the TDC flops' NAND stack nodes now carry a stated 0.24 fF each
 (`doc/failures/loop-ff-m40c-step-abort.md`).
 
@@ -95,31 +96,34 @@ and the fine bank's one-code limit cycle decided both figures
 (`doc/failures/loop-step-overshoot.md`). The bench first runs the model alone from the run's
 own start for steps of 8 to 24 LSB with its TDC thresholds moved by -1 to +1 ps and its ring by
 -25 to +25 ppm, and prints how far its overshoot and settling move; 20 LSB is the smallest
-step that keeps both within +-8 % at every corner (5.0 % at most in this run). Over the five
-corners the model's settling was 1.7 to 4.2 % apart from the run's and its overshoot 0.5 to
-14.6 % apart, the largest at the slow corners, where the model overshoots by 1.7 to 1.8
-points more than the run (about 0.35 LSB) for a cause not yet found (`doc/model.md`, section
-Against the transistor run at every corner).
+step that keeps both within +-8 % at every corner (3.7 % at most in this run). Over the five
+corners the model's settling was 2.1 to 6.9 % apart from the run's and its overshoot 1.7 to
+19.3 % apart, the largest at ss_0p665v_125c and ff_0p735v_m40c, where the model overshoots by
+about 0.45 LSB more than the run for a cause not yet found (`doc/model.md`, section Against the
+transistor run at every corner). The TDC's splitter is now an always-on transmission gate, so
+its true and complement taps stay within 0.70 ps of each other at every corner
+(`doc/failures/tdc-splitter-follower.md`); that moved the runs' overshoot by up to 3.9 points
+and left 0.7 points of the overshoot row's 20 % at ss_0p665v_125c.
 
 The gain trim now holds the loop filter and fits every unsaturated reading against the
 applied codes, so it reads g within 4.1 % of the plant's 1/g from every start phase and band,
 and a start-up recounts a tie between two cap codes (`doc/failures/logic-trim-ckr-delay.md`,
-`doc/failures/logic-search-tie.md`). Over the five corners the same run's model gave lock times of 2.59 to 2.82 us, relock
-times of 1.22 to 1.33 us, bandwidths of 7.79 to 9.18 MHz and peaking of 1.37 dB at most, and
+`doc/failures/logic-search-tie.md`). Over the five corners the same run's model gave lock times of 2.59 to 2.78 us, relock
+times of 1.20 to 1.33 us, bandwidths of 7.61 to 9.20 MHz and peaking of 1.39 dB at most, and
 its logic bench gave no miss in 530 checks, among them register writes at seeded instants
 across every sequencer state, each trial ending as its writes ask (`doc/logic_bench.md`).
 
 Every row was run again with every local wire's capacitance doubled (`make signoff-2x` on
-commit 7658db8 and three blocks-bench runs by hand, `doc/results/wires_2x.md`, datasheet,
-Doubled wire loads). The ring moved by 0.2 % at most, bandwidth by -5.3 to +2.4 %, lock time
-by -4 to +6 %, jitter at ss_0p665v_m40c by +8.6 % and the divider's and TDC's power by about a
-fifth. Every row met at 1x was met at 2x, except that the divider then missed N = 16 at 1.15
-times the top at both slow corners, now mended (`doc/failures/divider-mc-late-2x-wires.md`),
-and the edge-noise estimate gave no jitter figure at ss_0p665v_125c, because DIV rose after
-its divider record had ended. With the record lengthened, the blocks bench with 2x wires there
-gave 1.593 ps on commit fc8909f, 8.6 % above 1x (`doc/failures/edge-noise-early-div.md`). The
-model's step rows were compared at 2x only on the earlier 5 LSB step (pending). Earlier
-doubled-wire runs, before the junctions, found three faults that are mended too
+commit 07970dc, `doc/results/wires_2x.md`, datasheet, Doubled wire loads). The ring moved by
+0.2 % at most, bandwidth by -5.5 to +5.2 %, lock time by -3.2 to +2.9 %, jitter by +7.5 % at
+ss_0p665v_125c (1.562 ps) and +8.7 % at ss_0p665v_m40c, and the divider's and TDC's power by
+about a fifth. Every row met at 1x was met at 2x where the 2x run gave a figure. Its transistor
+run at ff_0p735v_m40c stopped 33 comparisons after the step with no trouble node named, so
+that corner has no 2x loop figure (pending, `doc/failures/loop-ff-m40c-2x-step-abort.md`).
+Earlier 2x runs found the divider missing N = 16 at both slow corners and the edge-noise
+estimate's record ending before DIV rose, both mended
+(`doc/failures/divider-mc-late-2x-wires.md`, `doc/failures/edge-noise-early-div.md`). Runs
+before the junctions found three more faults, mended too
 (`doc/failures/divider-div-runts.md`, `doc/failures/loop-preset-cap-step.md`,
 `doc/failures/logic-gear-saturated-pull-in.md`).
 
@@ -127,7 +131,7 @@ The whole loop on transistors from a 30 ps phase error locked at tt in 69 refere
 from the first comparison (`make lock-transistor` at commit 20b0ccc, before the junctions,
 with a 2 ps step, 6,558 s of CPU, `doc/results/lock_transistor.md`). Each block's shortest
 bench meets its rows at the four crossings of the corners' ranges with the junctions in
-(`make crossings` at commit 734d415, `doc/results/crossings.md`). Nothing analog is drawn on
+(`make crossings` on the transmission-gate splitter of commit 07970dc, `doc/results/crossings.md`). Nothing analog is drawn on
 ASAP7, so the analog blocks' area is only estimated from their fins and gates on the kit's
 design rules, at about 289 um2 (`make area` at commit f5af48c, `doc/results/area.md`). The
 logic's routed standard-cell area is 3070 um2 (`doc/flow.md`). The datasheet
@@ -149,24 +153,25 @@ them).
 | `make loop` | the main job: builds the logic for ngspice and runs the closed loop at tt, the settling run beside the transistor run (about half an hour of CPU for the transistor run), then the model's replay of its phase step, printing their figures |
 | `make test` | the tests: lint of the logic, the unit tests, then `signoff run signoff/fundax.toml` on every corner, each bench's CPU time and the pending list |
 
-`make test` took 77 minutes (4,603 s) on 8 cores in the run above, with nothing else on the
-machine, against an aim of 30, a budget of 100 and a limit of 120. On commit fc8909f, which
-changed only the edge-noise estimate's divider record, it took 95 minutes (5,722 s) with the
-same figures elsewhere, while a doubled-wire blocks bench, the TDC threshold-offset runs at four
-corners and TDC bench trials ran beside it for about 70 minutes. Its benches took about 517
-CPU-minutes. The loop benches set most of its length: each took 48 to 57 CPU-minutes a corner
-(preset and fit 5 to 7, settling run 11 to 12, transistor run 31 to 39), within budgets of 60
-and 45. Of each transistor run, 3.1 to 3.6 CPU-minutes came before the ring starts and 7.6 to
-8.9 before ALIGN's release. That part is set by the design, not by the bench: the ring starts
+`make test` took 77 minutes (4,603 s) on 8 cores in the signoff run of commit 4284432, and 76
+minutes (4,578 s) on commit c70198f, each with nothing else on the machine, against an aim of 30,
+a budget of 100 and a limit of 120. The run above, on commit 07970dc, took 143 minutes (8,605 s)
+because the doubled-wire signoff run, the crossings, the TDC threshold-offset runs and the
+controller's power ran beside it for most of its length. Its benches took about 560
+CPU-minutes. The loop benches set most of its length: each took 53 to 68 CPU-minutes a corner
+(preset and fit 6, settling run 12 to 16, transistor run 35 to 46), against budgets of 60 and
+45, which the loop bench at ff_0p735v_m40c (68 and 46 CPU-minutes) exceeded on the loaded
+machine; on the unloaded run of commit 4284432 it took 57 and 39. Of each transistor run, 3.5
+to 3.7 CPU-minutes came before the ring starts and 8.5 to 10.4 before ALIGN's release. That part is set by the design, not by the bench: the ring starts
 once the register bus has carried the preset codes and the enable through the settings
 crossing's two transfers, 53 ns into the run in an Icarus trial of the logic alone (not kept
-in the project), and the deck already writes the registers as early as the bus takes them. The blocks bench took 21 to 22 CPU-minutes at the fast corners,
-34 to 35 at the slow corners, where the DCO and buffer noise for the jitter row are estimated,
-and 40 at tt, where the chain and the TDC threshold-offset run are held, against a budget of
-20, so it is over its budget at every corner. The logic bench took 16 CPU-minutes. signoff
-starts the flow bench (90 CPU-minutes on 8 threads) once a corner bench has finished; it
-started 46 minutes in and ended 26 minutes later, just after the last loop bench. The three
-faults took 4.6 minutes of wall time together, and the
+in the project), and the deck already writes the registers as early as the bus takes them. The blocks bench took 21 CPU-minutes at the fast corners,
+36 to 37 at the slow corners, where the DCO and buffer noise for the jitter row are estimated,
+and 41 at tt, where the chain and the TDC threshold-offset run are held, against a budget of
+20, so it is over its budget at every corner. The logic bench took 19 CPU-minutes. signoff
+starts the flow bench (94 CPU-minutes on 8 threads) once a corner bench has finished; in the
+unloaded run of commit 4284432 it started 46 minutes in and ended 26 minutes later, just after the last loop bench. The three
+faults took 5.0 minutes of wall time together, and the
 layout fault, which reruns the whole flow, runs only with `--release`.
 
 Other targets: `make blocks` and `make logic` (the block benches with the model, and the
@@ -175,7 +180,8 @@ a fixed plant, `CASES=...`), `make signoff-2x` (every row with doubled wire
 loads), `make lock-transistor` (the whole loop on transistors from a phase error to lock,
 about two hours of CPU), `make crossings` (each block's shortest bench at the crossings),
 `make tuning` (the DCO tuning table), `make tuning-plot` (its curves and table in `doc/`,
-`RUN=<commit>`), `make area` (the analog blocks' estimated area), `make dco-channels` (whether
+`RUN=<commit>`), `make area` (the analog blocks' estimated area), `make ctrl-power FLOW=<flow folder>` (the
+routed controller's power from the logic bench's gate-level activity), `make dco-channels` (whether
 the DCO's bands reach every
 channel at one corner), `make divider-model` (the divider bench at one corner, then the model
 with the RTL from its figures and that corner's saved DCO table and TDC, judged on the model

@@ -10,8 +10,9 @@ work folder>` does all of it and prints the figures.
 ## Results
 
 The figures are estimated from the logic bench's gate-level activity on the routed netlist at
-the TT Liberty corner. They come from make ctrl-power on commit 07970dc with the routed database
-of the signoff run of commit c70198f.
+the TT Liberty corner. They come from make ctrl-power on commit c8e8cd2 with the routed database
+of the signoff run of commit 07970dc. The routed database of the signoff run of commit c70198f,
+the same RTL and flow, gave the same figures.
 
 | window | length | total (mW) | internal (mW) | switching (mW) | leakage (mW) |
 |---|---|---|---|---|---|
@@ -112,16 +113,15 @@ be higher there than in the bench.
 
 ## CPU time
 
-The run takes 59 s of CPU on one thread at a time (64 s of wall time), beside transistor
-benches that kept the machine's load above 25. An earlier run on a quieter machine took 50 s
-and gave the same figures.
+The run takes 64 s of CPU on one thread at a time (74 s of wall time), beside a doubled-wire
+signoff run that kept the machine's load near 10.
 
 | step | CPU (s) |
 |---|---|
-| gate-level simulation (compile and run) | 25.8 |
-| cutting the VCD into windows | 2.3 |
-| OpenROAD, start-up window | 15.4 |
-| OpenROAD, LOCKED window | 15.9 |
+| gate-level simulation (compile and run) | 28.2 |
+| cutting the VCD into windows | 2.2 |
+| OpenROAD, start-up window | 17.1 |
+| OpenROAD, LOCKED window | 16.2 |
 
 ## Printed figures
 

@@ -208,118 +208,117 @@ rows are shown but gate nothing. The source column says which run made the figur
 
 The 2x column repeats the row with every local wire's capacitance doubled (`make signoff-2x`),
 which stands in for layout, and gives the movement from 1x to 2x in percent of the 1x figure.
-It is empty in this edition: the doubled-wire run of commit 7658db8 compared the model on the
-earlier 5 LSB phase step, its folder is not kept on this machine, and `make signoff-2x` has not
-been run on commit 4284432. Its figures stay in the doubled-wire table
-(`doc/results/wires_2x.md`) and in Doubled wire loads below.
+It comes from `make signoff-2x` on commit 07970dc, the design of the 1x run. "Not run" there
+means that the 2x run gave no figure: its transistor run at ff_0p735v_m40c stopped after the
+step (Doubled wire loads, below).
 Every figure of every bench, beyond the rows, is in the figures table (`doc/figures.md`).
 
-<!-- generated: rows begin (scripts/fundax/datasheet.py from the signoff run of commit 4284432) -->
-Figures are from the signoff run of commit 4284432.
-The 2x run is not given, so no figure with doubled wire loads is shown.
+<!-- generated: rows begin (scripts/fundax/datasheet.py from the signoff run of commit 07970dc, 2x from the make signoff-2x on commit 07970dc) -->
+Figures are from the signoff run of commit 07970dc.
+The 2x figures are from the make signoff-2x on commit 07970dc, and their movement is from 1x to 2x in percent of the 1x figure.
 
 | row | corner | limit | figure | margin (% of the limit) | met | source | 2x | movement (%) |
 |---|---|---|---|---|---|---|---|---|
-| range_low | tt_0p70v_25c | at most 3.5 GHz | 2.962 GHz | +0.5383 GHz (+15.4 %) | met | schematic, DCO bench | 2x run not given |  |
-| range_low | ss_0p665v_125c | at most 3.5 GHz | 2.489 GHz | +1.011 GHz (+28.9 %) | met | schematic, DCO bench | 2x run not given |  |
-| range_low | ss_0p665v_m40c | at most 3.5 GHz | 3.123 GHz | +0.3771 GHz (+10.8 %) | met | schematic, DCO bench | 2x run not given |  |
-| range_low | ff_0p735v_m40c | at most 3.5 GHz | 3.217 GHz | +0.2831 GHz (+8.1 %) | met | schematic, DCO bench | 2x run not given |  |
-| range_low | ff_0p735v_125c | at most 3.5 GHz | 2.634 GHz | +0.8658 GHz (+24.7 %) | met | schematic, DCO bench | 2x run not given |  |
-| range_high | tt_0p70v_25c | at least 4.5 GHz | 5.994 GHz | +1.494 GHz (+33.2 %) | met | schematic, DCO bench | 2x run not given |  |
-| range_high | ss_0p665v_125c | at least 4.5 GHz | 4.919 GHz | +0.4186 GHz (+9.3 %) | met | schematic, DCO bench | 2x run not given |  |
-| range_high | ss_0p665v_m40c | at least 4.5 GHz | 6.12 GHz | +1.62 GHz (+36.0 %) | met | schematic, DCO bench | 2x run not given |  |
-| range_high | ff_0p735v_m40c | at least 4.5 GHz | 6.679 GHz | +2.179 GHz (+48.4 %) | met | schematic, DCO bench | 2x run not given |  |
-| range_high | ff_0p735v_125c | at least 4.5 GHz | 5.483 GHz | +0.9827 GHz (+21.8 %) | met | schematic, DCO bench | 2x run not given |  |
-| band_overlap | tt_0p70v_25c | at least 20 % | 32.89 % | +12.89 % (+64.5 %) | met | schematic, DCO bench | 2x run not given |  |
-| band_overlap | ss_0p665v_125c | at least 20 % | 26.63 % | +6.633 % (+33.2 %) | met | schematic, DCO bench | 2x run not given |  |
-| band_overlap | ss_0p665v_m40c | at least 20 % | 29.34 % | +9.344 % (+46.7 %) | met | schematic, DCO bench | 2x run not given |  |
-| band_overlap | ff_0p735v_m40c | at least 20 % | 37.34 % | +17.34 % (+86.7 %) | met | schematic, DCO bench | 2x run not given |  |
-| band_overlap | ff_0p735v_125c | at least 20 % | 35.96 % | +15.96 % (+79.8 %) | met | schematic, DCO bench | 2x run not given |  |
-| power | tt_0p70v_25c | at most 30 mW | 2.878 mW | +27.12 mW (+90.4 %) | met | schematic, chain bench | 2x run not given |  |
-| bandwidth_low | tt_0p70v_25c | at least 6 MHz | 7.835 MHz | +1.835 MHz (+30.6 %) | met | model | 2x run not given |  |
-| bandwidth_low | ss_0p665v_125c | at least 6 MHz | 7.896 MHz | +1.896 MHz (+31.6 %) | met | model | 2x run not given |  |
-| bandwidth_low | ss_0p665v_m40c | at least 6 MHz | 8.068 MHz | +2.068 MHz (+34.5 %) | met | model | 2x run not given |  |
-| bandwidth_low | ff_0p735v_m40c | at least 6 MHz | 7.943 MHz | +1.943 MHz (+32.4 %) | met | model | 2x run not given |  |
-| bandwidth_low | ff_0p735v_125c | at least 6 MHz | 7.789 MHz | +1.789 MHz (+29.8 %) | met | model | 2x run not given |  |
-| bandwidth_high | tt_0p70v_25c | at most 10 MHz | 8.456 MHz | +1.544 MHz (+15.4 %) | met | model | 2x run not given |  |
-| bandwidth_high | ss_0p665v_125c | at most 10 MHz | 8.522 MHz | +1.478 MHz (+14.8 %) | met | model | 2x run not given |  |
-| bandwidth_high | ss_0p665v_m40c | at most 10 MHz | 9.18 MHz | +0.8202 MHz (+8.2 %) | met | model | 2x run not given |  |
-| bandwidth_high | ff_0p735v_m40c | at most 10 MHz | 8.606 MHz | +1.394 MHz (+13.9 %) | met | model | 2x run not given |  |
-| bandwidth_high | ff_0p735v_125c | at most 10 MHz | 8.828 MHz | +1.172 MHz (+11.7 %) | met | model | 2x run not given |  |
-| peaking | tt_0p70v_25c | at most 1.5 dB | 1.36 dB | +0.1398 dB (+9.3 %) | met | model | 2x run not given |  |
-| peaking | ss_0p665v_125c | at most 1.5 dB | 1.353 dB | +0.1473 dB (+9.8 %) | met | model | 2x run not given |  |
-| peaking | ss_0p665v_m40c | at most 1.5 dB | 1.333 dB | +0.167 dB (+11.1 %) | met | model | 2x run not given |  |
-| peaking | ff_0p735v_m40c | at most 1.5 dB | 1.347 dB | +0.1525 dB (+10.2 %) | met | model | 2x run not given |  |
-| peaking | ff_0p735v_125c | at most 1.5 dB | 1.367 dB | +0.1329 dB (+8.9 %) | met | model | 2x run not given |  |
-| lock_time | tt_0p70v_25c | at most 3 us | 2.59 us | +0.4099 us (+13.7 %) | met | model | 2x run not given |  |
-| lock_time | ss_0p665v_125c | at most 3 us | 2.818 us | +0.1819 us (+6.1 %) | met | model | 2x run not given |  |
-| lock_time | ss_0p665v_m40c | at most 3 us | 2.594 us | +0.4059 us (+13.5 %) | met | model | 2x run not given |  |
-| lock_time | ff_0p735v_m40c | at most 3 us | 2.63 us | +0.3698 us (+12.3 %) | met | model | 2x run not given |  |
-| lock_time | ff_0p735v_125c | at most 3 us | 2.602 us | +0.3978 us (+13.3 %) | met | model | 2x run not given |  |
-| relock_time | tt_0p70v_25c | at most 1.5 us | 1.313 us | +0.1869 us (+12.5 %) | met | model | 2x run not given |  |
-| relock_time | ss_0p665v_125c | at most 1.5 us | 1.228 us | +0.272 us (+18.1 %) | met | model | 2x run not given |  |
-| relock_time | ss_0p665v_m40c | at most 1.5 us | 1.253 us | +0.2473 us (+16.5 %) | met | model | 2x run not given |  |
-| relock_time | ff_0p735v_m40c | at most 1.5 us | 1.329 us | +0.1713 us (+11.4 %) | met | model | 2x run not given |  |
-| relock_time | ff_0p735v_125c | at most 1.5 us | 1.217 us | +0.2829 us (+18.9 %) | met | model | 2x run not given |  |
-| jitter | ss_0p665v_125c | at most 5 ps rms | 1.467 ps rms | +3.533 ps rms (+70.7 %) | met | estimated from ISF and .noise (model) | 2x run not given |  |
-| jitter | ss_0p665v_m40c | at most 5 ps rms | 1.269 ps rms | +3.731 ps rms (+74.6 %) | met | estimated from ISF and .noise (model) | 2x run not given |  |
-| jitter_stretch | ss_0p665v_125c | at most 3.5 ps rms (stretch) | 1.467 ps rms | +2.033 ps rms (+58.1 %) | met | estimated from ISF and .noise (model) | 2x run not given |  |
-| jitter_stretch | ss_0p665v_m40c | at most 3.5 ps rms (stretch) | 1.269 ps rms | +2.231 ps rms (+63.7 %) | met | estimated from ISF and .noise (model) | 2x run not given |  |
-| lock_typical | tt_0p70v_25c | at least 1 | 1 | +0 (+0.0 %) | met | schematic, settling run (behavioural DCO and dividers) | 2x run not given |  |
-| lock | tt_0p70v_25c | at least 1 | 1 | +0 (+0.0 %) | met | schematic, settling run (behavioural DCO and dividers) | 2x run not given |  |
-| lock | ss_0p665v_125c | at least 1 | 1 | +0 (+0.0 %) | met | schematic, settling run (behavioural DCO and dividers) | 2x run not given |  |
-| lock | ss_0p665v_m40c | at least 1 | 1 | +0 (+0.0 %) | met | schematic, settling run (behavioural DCO and dividers) | 2x run not given |  |
-| lock | ff_0p735v_m40c | at least 1 | 1 | +0 (+0.0 %) | met | schematic, settling run (behavioural DCO and dividers) | 2x run not given |  |
-| lock | ff_0p735v_125c | at least 1 | 1 | +0 (+0.0 %) | met | schematic, settling run (behavioural DCO and dividers) | 2x run not given |  |
-| transistor_count | tt_0p70v_25c | at least 1 | 1 | +0 (+0.0 %) | met | schematic, transistor run | 2x run not given |  |
-| transistor_count | ss_0p665v_125c | at least 1 | 1 | +0 (+0.0 %) | met | schematic, transistor run | 2x run not given |  |
-| transistor_count | ss_0p665v_m40c | at least 1 | 1 | +0 (+0.0 %) | met | schematic, transistor run | 2x run not given |  |
-| transistor_count | ff_0p735v_m40c | at least 1 | 1 | +0 (+0.0 %) | met | schematic, transistor run | 2x run not given |  |
-| transistor_count | ff_0p735v_125c | at least 1 | 1 | +0 (+0.0 %) | met | schematic, transistor run | 2x run not given |  |
-| transistor_correction | tt_0p70v_25c | at least 1 | 1 | +0 (+0.0 %) | met | schematic, transistor run | 2x run not given |  |
-| transistor_correction | ss_0p665v_125c | at least 1 | 1 | +0 (+0.0 %) | met | schematic, transistor run | 2x run not given |  |
-| transistor_correction | ss_0p665v_m40c | at least 1 | 1 | +0 (+0.0 %) | met | schematic, transistor run | 2x run not given |  |
-| transistor_correction | ff_0p735v_m40c | at least 1 | 1 | +0 (+0.0 %) | met | schematic, transistor run | 2x run not given |  |
-| transistor_correction | ff_0p735v_125c | at least 1 | 1 | +0 (+0.0 %) | met | schematic, transistor run | 2x run not given |  |
-| lock_frequency | tt_0p70v_25c | 3.996 to 4.004 GHz | 4 GHz | +0.00383 GHz (+0.1 %) | met | schematic, transistor run | 2x run not given |  |
-| lock_frequency | ss_0p665v_125c | 3.996 to 4.004 GHz | 4 GHz | +0.00384 GHz (+0.1 %) | met | schematic, transistor run | 2x run not given |  |
-| lock_frequency | ss_0p665v_m40c | 3.996 to 4.004 GHz | 4 GHz | +0.00354 GHz (+0.1 %) | met | schematic, transistor run | 2x run not given |  |
-| lock_frequency | ff_0p735v_m40c | 3.996 to 4.004 GHz | 4 GHz | +0.00371 GHz (+0.1 %) | met | schematic, transistor run | 2x run not given |  |
-| lock_frequency | ff_0p735v_125c | 3.996 to 4.004 GHz | 4 GHz | +0.00355 GHz (+0.1 %) | met | schematic, transistor run | 2x run not given |  |
-| ref_spur | tt_0p70v_25c | at most -33 dBc | -75.98 dBc | +42.98 dBc (+130.2 %) | met | schematic, transistor run | 2x run not given |  |
-| ref_spur | ss_0p665v_125c | at most -33 dBc | -68.98 dBc | +35.98 dBc (+109.0 %) | met | schematic, transistor run | 2x run not given |  |
-| ref_spur | ss_0p665v_m40c | at most -33 dBc | -66.26 dBc | +33.26 dBc (+100.8 %) | met | schematic, transistor run | 2x run not given |  |
-| ref_spur | ff_0p735v_m40c | at most -33 dBc | -50.83 dBc | +17.83 dBc (+54.0 %) | met | schematic, transistor run | 2x run not given |  |
-| ref_spur | ff_0p735v_125c | at most -33 dBc | -71.04 dBc | +38.04 dBc (+115.3 %) | met | schematic, transistor run | 2x run not given |  |
-| ref_spur_stretch | tt_0p70v_25c | at most -35 dBc (stretch) | -75.98 dBc | +40.98 dBc (+117.1 %) | met | schematic, transistor run | 2x run not given |  |
-| ref_spur_stretch | ss_0p665v_125c | at most -35 dBc (stretch) | -68.98 dBc | +33.98 dBc (+97.1 %) | met | schematic, transistor run | 2x run not given |  |
-| ref_spur_stretch | ss_0p665v_m40c | at most -35 dBc (stretch) | -66.26 dBc | +31.26 dBc (+89.3 %) | met | schematic, transistor run | 2x run not given |  |
-| ref_spur_stretch | ff_0p735v_m40c | at most -35 dBc (stretch) | -50.83 dBc | +15.83 dBc (+45.2 %) | met | schematic, transistor run | 2x run not given |  |
-| ref_spur_stretch | ff_0p735v_125c | at most -35 dBc (stretch) | -71.04 dBc | +36.04 dBc (+103.0 %) | met | schematic, transistor run | 2x run not given |  |
-| model_settling | tt_0p70v_25c | at most 20 % | 2.849 % | +17.15 % (+85.8 %) | met | model against the transistor run | 2x run not given |  |
-| model_settling | ss_0p665v_125c | at most 20 % | 2.243 % | +17.76 % (+88.8 %) | met | model against the transistor run | 2x run not given |  |
-| model_settling | ss_0p665v_m40c | at most 20 % | 1.941 % | +18.06 % (+90.3 %) | met | model against the transistor run | 2x run not given |  |
-| model_settling | ff_0p735v_m40c | at most 20 % | 4.151 % | +15.85 % (+79.2 %) | met | model against the transistor run | 2x run not given |  |
-| model_settling | ff_0p735v_125c | at most 20 % | 1.693 % | +18.31 % (+91.5 %) | met | model against the transistor run | 2x run not given |  |
-| model_overshoot | tt_0p70v_25c | at most 20 % | 0.5141 % | +19.49 % (+97.4 %) | met | model against the transistor run | 2x run not given |  |
-| model_overshoot | ss_0p665v_125c | at most 20 % | 14.63 % | +5.368 % (+26.8 %) | met | model against the transistor run | 2x run not given |  |
-| model_overshoot | ss_0p665v_m40c | at most 20 % | 13.65 % | +6.345 % (+31.7 %) | met | model against the transistor run | 2x run not given |  |
-| model_overshoot | ff_0p735v_m40c | at most 20 % | 4.686 % | +15.31 % (+76.6 %) | met | model against the transistor run | 2x run not given |  |
-| model_overshoot | ff_0p735v_125c | at most 20 % | 4.212 % | +15.79 % (+78.9 %) | met | model against the transistor run | 2x run not given |  |
-| logic_bench | tt_0p70v_25c | at most 0 | 0 | +0 | met | RTL bench | 2x run not given |  |
-| logic_out_of_band | tt_0p70v_25c | at least 1 | 1 | +0 (+0.0 %) | met | RTL bench | 2x run not given |  |
-| logic_reset | tt_0p70v_25c | at most 0 | 0 | +0 | met | RTL bench | 2x run not given |  |
-| flow_setup_slow | tt_0p70v_25c | at least 0 ns | 0.2477 ns | +0.2477 ns | met | routed layout | 2x run not given |  |
-| flow_hold_slow | tt_0p70v_25c | at least 0 ns | 0.03522 ns | +0.03522 ns | met | routed layout | 2x run not given |  |
-| flow_setup_fast | tt_0p70v_25c | at least 0 ns | 1.804 ns | +1.804 ns | met | routed layout | 2x run not given |  |
-| flow_hold_fast | tt_0p70v_25c | at least 0 ns | 0.02015 ns | +0.02015 ns | met | routed layout | 2x run not given |  |
-| flow_derate | tt_0p70v_25c | at least 5 % | 5 % | +0 % (+0.0 %) | met | routed layout | 2x run not given |  |
-| flow_route | tt_0p70v_25c | at most 0 | 0 | +0 | met | routed layout | 2x run not given |  |
-| transistor_at_rest | tt_0p70v_25c | at most 1 LSB | 0 LSB | +1 LSB (+100.0 %) | met | schematic, transistor run | 2x run not given |  |
-| transistor_at_rest | ss_0p665v_125c | at most 1 LSB | 0 LSB | +1 LSB (+100.0 %) | met | schematic, transistor run | 2x run not given |  |
-| transistor_at_rest | ss_0p665v_m40c | at most 1 LSB | 0 LSB | +1 LSB (+100.0 %) | met | schematic, transistor run | 2x run not given |  |
-| transistor_at_rest | ff_0p735v_m40c | at most 1 LSB | 0 LSB | +1 LSB (+100.0 %) | met | schematic, transistor run | 2x run not given |  |
-| transistor_at_rest | ff_0p735v_125c | at most 1 LSB | 1 LSB | +0 LSB (+0.0 %) | met | schematic, transistor run | 2x run not given |  |
+| range_low | tt_0p70v_25c | at most 3.5 GHz | 2.962 GHz | +0.5383 GHz (+15.4 %) | met | schematic, DCO bench | 2.958 GHz | -0.1 |
+| range_low | ss_0p665v_125c | at most 3.5 GHz | 2.489 GHz | +1.011 GHz (+28.9 %) | met | schematic, DCO bench | 2.484 GHz | -0.2 |
+| range_low | ss_0p665v_m40c | at most 3.5 GHz | 3.123 GHz | +0.3771 GHz (+10.8 %) | met | schematic, DCO bench | 3.118 GHz | -0.2 |
+| range_low | ff_0p735v_m40c | at most 3.5 GHz | 3.217 GHz | +0.2831 GHz (+8.1 %) | met | schematic, DCO bench | 3.215 GHz | -0.1 |
+| range_low | ff_0p735v_125c | at most 3.5 GHz | 2.634 GHz | +0.8658 GHz (+24.7 %) | met | schematic, DCO bench | 2.632 GHz | -0.1 |
+| range_high | tt_0p70v_25c | at least 4.5 GHz | 5.994 GHz | +1.494 GHz (+33.2 %) | met | schematic, DCO bench | 5.992 GHz | -0.0 |
+| range_high | ss_0p665v_125c | at least 4.5 GHz | 4.919 GHz | +0.4186 GHz (+9.3 %) | met | schematic, DCO bench | 4.914 GHz | -0.1 |
+| range_high | ss_0p665v_m40c | at least 4.5 GHz | 6.12 GHz | +1.62 GHz (+36.0 %) | met | schematic, DCO bench | 6.113 GHz | -0.1 |
+| range_high | ff_0p735v_m40c | at least 4.5 GHz | 6.679 GHz | +2.179 GHz (+48.4 %) | met | schematic, DCO bench | 6.676 GHz | -0.0 |
+| range_high | ff_0p735v_125c | at least 4.5 GHz | 5.483 GHz | +0.9827 GHz (+21.8 %) | met | schematic, DCO bench | 5.482 GHz | -0.0 |
+| band_overlap | tt_0p70v_25c | at least 20 % | 32.89 % | +12.89 % (+64.5 %) | met | schematic, DCO bench | 33.08 % | +0.6 |
+| band_overlap | ss_0p665v_125c | at least 20 % | 26.63 % | +6.633 % (+33.2 %) | met | schematic, DCO bench | 26.9 % | +1.0 |
+| band_overlap | ss_0p665v_m40c | at least 20 % | 29.34 % | +9.344 % (+46.7 %) | met | schematic, DCO bench | 29.78 % | +1.5 |
+| band_overlap | ff_0p735v_m40c | at least 20 % | 37.34 % | +17.34 % (+86.7 %) | met | schematic, DCO bench | 37.49 % | +0.4 |
+| band_overlap | ff_0p735v_125c | at least 20 % | 35.96 % | +15.96 % (+79.8 %) | met | schematic, DCO bench | 36 % | +0.1 |
+| power | tt_0p70v_25c | at most 30 mW | 2.878 mW | +27.12 mW (+90.4 %) | met | schematic, chain bench | 2.886 mW | +0.3 |
+| bandwidth_low | tt_0p70v_25c | at least 6 MHz | 8.021 MHz | +2.021 MHz (+33.7 %) | met | model | 8.147 MHz | +1.6 |
+| bandwidth_low | ss_0p665v_125c | at least 6 MHz | 8.068 MHz | +2.068 MHz (+34.5 %) | met | model | 8.26 MHz | +2.4 |
+| bandwidth_low | ss_0p665v_m40c | at least 6 MHz | 8.115 MHz | +2.115 MHz (+35.3 %) | met | model | 7.989 MHz | -1.6 |
+| bandwidth_low | ff_0p735v_m40c | at least 6 MHz | 7.865 MHz | +1.865 MHz (+31.1 %) | met | model | 8.052 MHz | +2.4 |
+| bandwidth_low | ff_0p735v_125c | at least 6 MHz | 7.608 MHz | +1.608 MHz (+26.8 %) | met | model | 8.005 MHz | +5.2 |
+| bandwidth_high | tt_0p70v_25c | at most 10 MHz | 8.725 MHz | +1.275 MHz (+12.8 %) | met | model | 8.606 MHz | -1.4 |
+| bandwidth_high | ss_0p665v_125c | at most 10 MHz | 8.845 MHz | +1.155 MHz (+11.6 %) | met | model | 8.932 MHz | +1.0 |
+| bandwidth_high | ss_0p665v_m40c | at most 10 MHz | 9.198 MHz | +0.8023 MHz (+8.0 %) | met | model | 8.691 MHz | -5.5 |
+| bandwidth_high | ff_0p735v_m40c | at most 10 MHz | 8.373 MHz | +1.627 MHz (+16.3 %) | met | model | 8.623 MHz | +3.0 |
+| bandwidth_high | ff_0p735v_125c | at most 10 MHz | 8.325 MHz | +1.675 MHz (+16.8 %) | met | model | 8.572 MHz | +3.0 |
+| peaking | tt_0p70v_25c | at most 1.5 dB | 1.342 dB | +0.1577 dB (+10.5 %) | met | model | 1.326 dB | -1.2 |
+| peaking | ss_0p665v_125c | at most 1.5 dB | 1.334 dB | +0.1659 dB (+11.1 %) | met | model | 1.34 dB | +0.5 |
+| peaking | ss_0p665v_m40c | at most 1.5 dB | 1.332 dB | +0.1676 dB (+11.2 %) | met | model | 1.341 dB | +0.7 |
+| peaking | ff_0p735v_m40c | at most 1.5 dB | 1.359 dB | +0.141 dB (+9.4 %) | met | model | 1.338 dB | -1.6 |
+| peaking | ff_0p735v_125c | at most 1.5 dB | 1.386 dB | +0.1135 dB (+7.6 %) | met | model | 1.341 dB | -3.3 |
+| lock_time | tt_0p70v_25c | at most 3 us | 2.602 us | +0.3979 us (+13.3 %) | met | model | 2.574 us | -1.1 |
+| lock_time | ss_0p665v_125c | at most 3 us | 2.782 us | +0.2178 us (+7.3 %) | met | model | 2.694 us | -3.2 |
+| lock_time | ss_0p665v_m40c | at most 3 us | 2.594 us | +0.4059 us (+13.5 %) | met | model | 2.67 us | +2.9 |
+| lock_time | ff_0p735v_m40c | at most 3 us | 2.63 us | +0.37 us (+12.3 %) | met | model | 2.586 us | -1.7 |
+| lock_time | ff_0p735v_125c | at most 3 us | 2.734 us | +0.2658 us (+8.9 %) | met | model | 2.786 us | +1.9 |
+| relock_time | tt_0p70v_25c | at most 1.5 us | 1.239 us | +0.2611 us (+17.4 %) | met | model | 1.308 us | +5.5 |
+| relock_time | ss_0p665v_125c | at most 1.5 us | 1.201 us | +0.2993 us (+20.0 %) | met | model | 1.192 us | -0.8 |
+| relock_time | ss_0p665v_m40c | at most 1.5 us | 1.23 us | +0.2703 us (+18.0 %) | met | model | 1.219 us | -0.9 |
+| relock_time | ff_0p735v_m40c | at most 1.5 us | 1.333 us | +0.1674 us (+11.2 %) | met | model | 1.324 us | -0.6 |
+| relock_time | ff_0p735v_125c | at most 1.5 us | 1.288 us | +0.212 us (+14.1 %) | met | model | 1.216 us | -5.6 |
+| jitter | ss_0p665v_125c | at most 5 ps rms | 1.452 ps rms | +3.548 ps rms (+71.0 %) | met | estimated from ISF and .noise (model) | 1.562 ps rms | +7.5 |
+| jitter | ss_0p665v_m40c | at most 5 ps rms | 1.265 ps rms | +3.735 ps rms (+74.7 %) | met | estimated from ISF and .noise (model) | 1.375 ps rms | +8.7 |
+| jitter_stretch | ss_0p665v_125c | at most 3.5 ps rms (stretch) | 1.452 ps rms | +2.048 ps rms (+58.5 %) | met | estimated from ISF and .noise (model) | 1.562 ps rms | +7.5 |
+| jitter_stretch | ss_0p665v_m40c | at most 3.5 ps rms (stretch) | 1.265 ps rms | +2.235 ps rms (+63.9 %) | met | estimated from ISF and .noise (model) | 1.375 ps rms | +8.7 |
+| lock_typical | tt_0p70v_25c | at least 1 | 1 | +0 (+0.0 %) | met | schematic, settling run (behavioural DCO and dividers) | 1 | +0.0 |
+| lock | tt_0p70v_25c | at least 1 | 1 | +0 (+0.0 %) | met | schematic, settling run (behavioural DCO and dividers) | 1 | +0.0 |
+| lock | ss_0p665v_125c | at least 1 | 1 | +0 (+0.0 %) | met | schematic, settling run (behavioural DCO and dividers) | 1 | +0.0 |
+| lock | ss_0p665v_m40c | at least 1 | 1 | +0 (+0.0 %) | met | schematic, settling run (behavioural DCO and dividers) | 1 | +0.0 |
+| lock | ff_0p735v_m40c | at least 1 | 1 | +0 (+0.0 %) | met | schematic, settling run (behavioural DCO and dividers) | 1 | +0.0 |
+| lock | ff_0p735v_125c | at least 1 | 1 | +0 (+0.0 %) | met | schematic, settling run (behavioural DCO and dividers) | 1 | +0.0 |
+| transistor_count | tt_0p70v_25c | at least 1 | 1 | +0 (+0.0 %) | met | schematic, transistor run | 1 | +0.0 |
+| transistor_count | ss_0p665v_125c | at least 1 | 1 | +0 (+0.0 %) | met | schematic, transistor run | 1 | +0.0 |
+| transistor_count | ss_0p665v_m40c | at least 1 | 1 | +0 (+0.0 %) | met | schematic, transistor run | 1 | +0.0 |
+| transistor_count | ff_0p735v_m40c | at least 1 | 1 | +0 (+0.0 %) | met | schematic, transistor run | not run |  |
+| transistor_count | ff_0p735v_125c | at least 1 | 1 | +0 (+0.0 %) | met | schematic, transistor run | 1 | +0.0 |
+| transistor_correction | tt_0p70v_25c | at least 1 | 1 | +0 (+0.0 %) | met | schematic, transistor run | 1 | +0.0 |
+| transistor_correction | ss_0p665v_125c | at least 1 | 1 | +0 (+0.0 %) | met | schematic, transistor run | 1 | +0.0 |
+| transistor_correction | ss_0p665v_m40c | at least 1 | 1 | +0 (+0.0 %) | met | schematic, transistor run | 1 | +0.0 |
+| transistor_correction | ff_0p735v_m40c | at least 1 | 1 | +0 (+0.0 %) | met | schematic, transistor run | not run |  |
+| transistor_correction | ff_0p735v_125c | at least 1 | 1 | +0 (+0.0 %) | met | schematic, transistor run | 1 | +0.0 |
+| lock_frequency | tt_0p70v_25c | 3.996 to 4.004 GHz | 4 GHz | +0.00378 GHz (+0.1 %) | met | schematic, transistor run | 4 GHz | -0.0 |
+| lock_frequency | ss_0p665v_125c | 3.996 to 4.004 GHz | 4 GHz | +0.00387 GHz (+0.1 %) | met | schematic, transistor run | 4 GHz | +0.0 |
+| lock_frequency | ss_0p665v_m40c | 3.996 to 4.004 GHz | 4 GHz | +0.00354 GHz (+0.1 %) | met | schematic, transistor run | 4.001 GHz | +0.0 |
+| lock_frequency | ff_0p735v_m40c | 3.996 to 4.004 GHz | 4 GHz | +0.00351 GHz (+0.1 %) | met | schematic, transistor run | not run |  |
+| lock_frequency | ff_0p735v_125c | 3.996 to 4.004 GHz | 4 GHz | +0.00395 GHz (+0.1 %) | met | schematic, transistor run | 4 GHz | +0.0 |
+| ref_spur | tt_0p70v_25c | at most -33 dBc | -61.65 dBc | +28.65 dBc (+86.8 %) | met | schematic, transistor run | -80.68 dBc | -30.9 |
+| ref_spur | ss_0p665v_125c | at most -33 dBc | -68.12 dBc | +35.12 dBc (+106.4 %) | met | schematic, transistor run | -82.89 dBc | -21.7 |
+| ref_spur | ss_0p665v_m40c | at most -33 dBc | -59.56 dBc | +26.56 dBc (+80.5 %) | met | schematic, transistor run | -58.98 dBc | +1.0 |
+| ref_spur | ff_0p735v_m40c | at most -33 dBc | -57.61 dBc | +24.61 dBc (+74.6 %) | met | schematic, transistor run | not run |  |
+| ref_spur | ff_0p735v_125c | at most -33 dBc | -62.37 dBc | +29.37 dBc (+89.0 %) | met | schematic, transistor run | -85.73 dBc | -37.4 |
+| ref_spur_stretch | tt_0p70v_25c | at most -35 dBc (stretch) | -61.65 dBc | +26.65 dBc (+76.1 %) | met | schematic, transistor run | -80.68 dBc | -30.9 |
+| ref_spur_stretch | ss_0p665v_125c | at most -35 dBc (stretch) | -68.12 dBc | +33.12 dBc (+94.6 %) | met | schematic, transistor run | -82.89 dBc | -21.7 |
+| ref_spur_stretch | ss_0p665v_m40c | at most -35 dBc (stretch) | -59.56 dBc | +24.56 dBc (+70.2 %) | met | schematic, transistor run | -58.98 dBc | +1.0 |
+| ref_spur_stretch | ff_0p735v_m40c | at most -35 dBc (stretch) | -57.61 dBc | +22.61 dBc (+64.6 %) | met | schematic, transistor run | not run |  |
+| ref_spur_stretch | ff_0p735v_125c | at most -35 dBc (stretch) | -62.37 dBc | +27.37 dBc (+78.2 %) | met | schematic, transistor run | -85.73 dBc | -37.4 |
+| model_settling | tt_0p70v_25c | at most 20 % | 4.569 % | +15.43 % (+77.2 %) | met | model against the transistor run | 1.978 % | -56.7 |
+| model_settling | ss_0p665v_125c | at most 20 % | 2.135 % | +17.86 % (+89.3 %) | met | model against the transistor run | 0.5379 % | -74.8 |
+| model_settling | ss_0p665v_m40c | at most 20 % | 2.793 % | +17.21 % (+86.0 %) | met | model against the transistor run | 4.159 % | +48.9 |
+| model_settling | ff_0p735v_m40c | at most 20 % | 2.641 % | +17.36 % (+86.8 %) | met | model against the transistor run | not run |  |
+| model_settling | ff_0p735v_125c | at most 20 % | 6.948 % | +13.05 % (+65.3 %) | met | model against the transistor run | 0.6022 % | -91.3 |
+| model_overshoot | tt_0p70v_25c | at most 20 % | 2.944 % | +17.06 % (+85.3 %) | met | model against the transistor run | 4.474 % | +51.9 |
+| model_overshoot | ss_0p665v_125c | at most 20 % | 19.3 % | +0.6965 % (+3.5 %) | met | model against the transistor run | 15.07 % | -21.9 |
+| model_overshoot | ss_0p665v_m40c | at most 20 % | 6.35 % | +13.65 % (+68.3 %) | met | model against the transistor run | 11.31 % | +78.1 |
+| model_overshoot | ff_0p735v_m40c | at most 20 % | 16.45 % | +3.547 % (+17.7 %) | met | model against the transistor run | not run |  |
+| model_overshoot | ff_0p735v_125c | at most 20 % | 1.747 % | +18.25 % (+91.3 %) | met | model against the transistor run | 0.3587 % | -79.5 |
+| logic_bench | tt_0p70v_25c | at most 0 | 0 | +0 | met | RTL bench | 0 | +0.0 |
+| logic_out_of_band | tt_0p70v_25c | at least 1 | 1 | +0 (+0.0 %) | met | RTL bench | 1 | +0.0 |
+| logic_reset | tt_0p70v_25c | at most 0 | 0 | +0 | met | RTL bench | 0 | +0.0 |
+| flow_setup_slow | tt_0p70v_25c | at least 0 ns | 0.2477 ns | +0.2477 ns | met | routed layout | 0.2477 ns | +0.0 |
+| flow_hold_slow | tt_0p70v_25c | at least 0 ns | 0.03522 ns | +0.03522 ns | met | routed layout | 0.03522 ns | +0.0 |
+| flow_setup_fast | tt_0p70v_25c | at least 0 ns | 1.804 ns | +1.804 ns | met | routed layout | 1.804 ns | +0.0 |
+| flow_hold_fast | tt_0p70v_25c | at least 0 ns | 0.02015 ns | +0.02015 ns | met | routed layout | 0.02015 ns | +0.0 |
+| flow_derate | tt_0p70v_25c | at least 5 % | 5 % | +0 % (+0.0 %) | met | routed layout | 5 % | +0.0 |
+| flow_route | tt_0p70v_25c | at most 0 | 0 | +0 | met | routed layout | 0 | +0.0 |
+| transistor_at_rest | tt_0p70v_25c | at most 1 LSB | 0 LSB | +1 LSB (+100.0 %) | met | schematic, transistor run | 0 LSB | +0.0 |
+| transistor_at_rest | ss_0p665v_125c | at most 1 LSB | 0 LSB | +1 LSB (+100.0 %) | met | schematic, transistor run | 0 LSB | +0.0 |
+| transistor_at_rest | ss_0p665v_m40c | at most 1 LSB | 0 LSB | +1 LSB (+100.0 %) | met | schematic, transistor run | 0 LSB | +0.0 |
+| transistor_at_rest | ff_0p735v_m40c | at most 1 LSB | 0 LSB | +1 LSB (+100.0 %) | met | schematic, transistor run | not run |  |
+| transistor_at_rest | ff_0p735v_125c | at most 1 LSB | 1 LSB | +0 LSB (+0.0 %) | met | schematic, transistor run | 0 LSB | -100.0 |
 
 93 of the 93 binding row and corner pairs are met in this run. Stretch rows are shown but gate nothing.
 <!-- generated: rows end -->
@@ -334,75 +333,90 @@ figures taken at the same step as its preset, are not moved by it.
 
 Nothing analog is drawn, so every row was run again with every wire load doubled
 (`wiremult = 2`). The doubled-wire table `doc/results/wires_2x.md` (generated by
-`scripts/fundax/wires.py`) comes from `make signoff-2x` on commit 7658db8 (88 minutes on 8
-cores), with three blocks-bench runs made again by hand: tt on the same commit, because the
-signoff run's blocks bench hit its 70-minute time-out on a machine shared with other runs, and
-both slow corners on commit 04966d2. The benches that finished took 487 CPU-minutes: the five
-loop benches 288, the blocks bench 25 and 25 at the fast corners, 45 at tt and 38 and 40 at the
-slow corners, and the logic bench 25. The 1x figures are from the signoff run of commit
-2c506ac. Between 7658db8 and 2c506ac only the divider's mc gate changed in the analog netlists.
+`scripts/fundax/wires.py`) comes from `make signoff-2x` on commit 07970dc beside the signoff run
+of the same commit. The 2x run took 93 minutes on 8 cores, sharing the machine with the 1x run
+for its first 75 minutes; its loop benches took 2,981 to 3,194 CPU-seconds where they
+finished.
 
 The ring hardly moves (range ends by 0.2 % at most), because the XNOR cells dominate its load.
 The divider and the TDC slow, and their power rises by 18 to 20 %, which moves the chain's
-total by 0.3 %. Bandwidth moves by -5.3 to +2.4 %, lock time by -4 to +6 % and jitter at
-ss_0p665v_m40c by +8.6 % (1.378 ps). The reference spur moves by up to 30 % in dB, between
--51.6 and -80.7 dBc, all far inside the -35 dBc stretch row. Every row met at 1x is met at 2x
-except as follows:
+total by 0.3 %. Bandwidth moves by -5.5 to +5.2 %, lock time by -3.2 to +2.9 %, relock time by
+-5.6 to +5.5 %, and jitter by +7.5 % at ss_0p665v_125c (1.562 ps) and +8.7 % at ss_0p665v_m40c
+(1.375 ps), estimated from ISF and .noise. The reference spur lies between -59.0 and -85.7 dBc.
+The model's step rows are met at 2x at four corners, with settling 0.5 to 4.2 % apart and
+overshoot 0.4 to 15.1 % apart. The flow rows were run again too and are unchanged, because the
+wire multiplier applies to the analog decks and the logic's wires come from its own routed
+layout. Every row met at 1x is met at 2x, except that one bench gave no figure:
 
-- At 2x the divider divided N = 16 by 17 at 1.15 times the DCO's top at both slow corners,
-  which stopped their blocks bench. The mc gate is mended (failure note "Modulus control too
-  late at S = 2 with doubled wires") and the divider counts every N there at 2x.
-- At ss_0p665v_125c the edge-noise estimate found no crossing with 2x wires, because DIV
-  rose after its divider record had ended. With the record lengthened, the blocks bench with 2x
-  wires there gave 1.593 ps on commit fc8909f, 8.6 % above the 1.467 ps of 1x wires, estimated
-  from ISF and .noise (failure note "Edge-noise estimate found no splitter edge with doubled
-  wires").
-- The model's settling and overshoot against the transistor run missed at 2x, as they did
-  at 1x then, on the 5 LSB step of that commit (`signoff/pending`). At 1x they are met at every
-  corner on the 20 LSB step of commit 4284432; the 20 LSB step has not been run at 2x.
-
-The flow rows are not rerun at 2x, because the wire multiplier applies to the analog decks and
-the logic's wires come from its own routed layout.
+- At ff_0p735v_m40c the 2x transistor run stopped at 267.3 ns, 33 comparisons after the
+  step, while its error still read -3 LSB, with no trouble node named, so none of the loop
+  bench's rows has a 2x figure there (failure note "Transistor run with doubled wires stopped
+  at ff_0p735v_m40c after the step"). Its settling run, preset and blocks bench figures at 2x
+  are in the table.
 
 ### TDC threshold offsets
 
 The TDC bench repeats its sweep with threshold offsets drawn from seeds 1 to 10 and a delay
 step of 0.4 LSB, so a DNL below about 0.6 LSB cannot be told apart from the step. CI runs it at
-tt only. The other corners were run by hand with `make tdc-mismatch` on commit fc8909f
-(schematic, 1x wires).
+tt only. The other corners were run with `make tdc-mismatch` on commit 07970dc, the
+transmission-gate splitter (schematic, 1x wires).
 
 | corner | LSB over the seeds (ps) | offset over the seeds (ps) | worst DNL (LSB) | monotonic | run |
 |---|---|---|---|---|---|
-| tt_0p70v_25c | 6.84 to 7.03 | | 0.62 | every seed | signoff run of commit fc8909f |
-| ss_0p665v_125c | 8.95 to 9.19 | 69.7 to 73.3 | 0.62 | every seed | `make tdc-mismatch`, 712 s of CPU |
-| ss_0p665v_m40c | no figure | | | | seed 7 found no operating point |
-| ff_0p735v_m40c | 5.53 to 5.83 | 46.0 to 48.2 | 0.63 | every seed | `make tdc-mismatch`, 542 s of CPU |
-| ff_0p735v_125c | 6.45 to 6.79 | 53.3 to 56.0 | 0.62 | every seed | `make tdc-mismatch`, 591 s of CPU |
+| tt_0p70v_25c | 6.71 to 6.89 | | 0.61 | every seed | signoff run of commit 07970dc, blocks bench |
+| ss_0p665v_125c | 8.95 to 9.19 | 65.1 to 68.7 | 0.62 | every seed | `make tdc-mismatch`, 699 s of CPU |
+| ss_0p665v_m40c | 7.50 to 7.70 | 56.0 to 59.0 | 0.62 | every seed | `make tdc-mismatch`, 678 s of CPU |
+| ff_0p735v_m40c | 5.66 to 5.81 | 42.1 to 44.4 | 0.62 | every seed | `make tdc-mismatch`, 625 s of CPU |
+| ff_0p735v_125c | 6.58 to 6.76 | 49.6 to 52.2 | 0.62 | every seed | `make tdc-mismatch`, 703 s of CPU |
 
-No seed had a bubble. At ss_0p665v_m40c the deck of seed 7 stopped at its initial time point
-("timestep too small", at node refpin), so that corner has no figure yet (`signoff/pending`).
+No seed had a bubble. With the earlier source-follower splitter, seed 7 found no operating point
+at ss_0p665v_m40c (failure note "TDC threshold-offset seed 7 found no operating point at
+ss_0p665v_m40c"); with the gate every seed ran at the 2 ps step.
 
 ## Power by block
 
-<!-- generated: power begin (scripts/fundax/datasheet.py from the signoff run of commit 4284432) -->
-These figures are from the chain bench (schematic) at tt_0p70v_25c, with every analog block on transistors at 4.5 GHz, in the signoff run of commit 4284432.
-The 2x run is not given.
+<!-- generated: power begin (scripts/fundax/datasheet.py from the signoff run of commit 07970dc, 2x from the make signoff-2x on commit 07970dc) -->
+These figures are from the chain bench (schematic) at tt_0p70v_25c, with every analog block on transistors at 4.5 GHz, in the signoff run of commit 07970dc.
+The 2x column is from the make signoff-2x on commit 07970dc.
 
 | block | power (mW) | 2x (mW) | movement (%) |
 |---|---|---|---|
-| DCO with its codebufs | 2.692 | 2x run not given |  |
-| output buffer into cload | 0.142 | 2x run not given |  |
-| divbuf, prescaler and swallow counter | 0.02312 | 2x run not given |  |
-| TDC, refbuf and retiming flop | 0.02025 | 2x run not given |  |
-| total | 2.878 | 2x run not given |  |
+| DCO with its codebufs | 2.692 | 2.692 | -0.0 |
+| output buffer into cload | 0.142 | 0.1429 | +0.7 |
+| divbuf, prescaler and swallow counter | 0.02326 | 0.02799 | +20.3 |
+| TDC, refbuf and retiming flop | 0.02001 | 0.02358 | +17.8 |
+| total | 2.878 | 2.886 | +0.3 |
 <!-- generated: power end -->
 
-The DCO's share includes its codebufs, and the output buffer's includes its 50 fF load. The
-logic's power is not estimated.
+The DCO's share includes its codebufs, and the output buffer's includes its 50 fF load.
+
+### Controller and total
+
+The controller's power is estimated from the logic bench's own gate-level activity on the
+routed netlist, with its extracted parasitics, at the TT Liberty corner of the kit's SLVT cells
+(0.7 V, 25 C). The start-up at N = 18 and 2 us of LOCKED ran in Icarus, and OpenROAD read each
+window's VCD ([Controller power](controller_power.md)). The figures come from make ctrl-power on commit c8e8cd2 with the routed database of the signoff run of commit 07970dc.
+
+| part | LOCKED at N = 18 (mW) | average over a start-up (mW) | source |
+|---|---|---|---|
+| analog blocks at 4.5 GHz | 2.878 | | schematic, chain bench, signoff run of commit 07970dc |
+| controller | 1.822 | 1.819 | routed netlist, TT Liberty, logic bench activity |
+| total | 4.700 | | |
+
+Of the controller's power, 41 % is in the clock tree and 40 % in the flops, most of it on their
+clock pins, while the datapath itself switches little. The clock tree and the flops alone
+exceed the controller's budget of 1 mW in LOCKED, so it stays open in `signoff/pending` until
+idle blocks are clock-gated. The total stays well inside the specification's 30 mW, whose row
+judges the analog blocks alone.
+
+The jitter-power figure of merit, 10 log10((jitter / 1 s)^2 x (power / 1 mW)), counts the total.
+With the worst jitter over the corners, 1.452 ps rms at ss_0p665v_125c (estimated from ISF and
+.noise, model), and the total at tt_0p70v_25c, it is -230.0 dB, and -232.2 dB with the
+analog blocks alone.
 
 ## Area
 
-<!-- generated: area begin (scripts/fundax/datasheet.py from the signoff run of commit 4284432) -->
+<!-- generated: area begin (scripts/fundax/datasheet.py from the signoff run of commit 07970dc) -->
 The analog area is estimated from the schematic, because nothing analog is drawn on ASAP7.
 
 | block | area (um^2) | source |
@@ -418,7 +432,7 @@ The analog area is estimated from the schematic, because nothing analog is drawn
 | rtflop | 0.5 | estimated |
 | analog total | 289.2 | estimated |
 
-The logic's area and cell count are from the routed layout in the signoff run of commit 4284432.
+The logic's area and cell count are from the routed layout in the signoff run of commit 07970dc.
 
 | part | area (um^2) | cells | source |
 |---|---|---|---|

@@ -242,28 +242,35 @@ rows are judged on the transistor runs below.
 
 ### Against the transistor run at every corner
 
-From the signoff run of commit 4284432 (`.ci/run` in a fresh clone with an empty HOME). The
-conditioning columns give the model's spread at 20 LSB, the larger of its two perturbations,
-and the smallest step within +-8 % at that corner alone; the smallest step within +-8 % at
-every corner is 20 LSB, because 12 LSB spreads by more at ss_0p665v_125c and both fast corners
-and 16 LSB by 10.2 % (overshoot, TDC thresholds) at ss_0p665v_m40c.
+From the signoff run of commit 07970dc (`.ci/run` in a fresh clone with an empty HOME), the
+first with the TDC's transmission-gate splitter. The conditioning columns give the model's
+spread at 20 LSB, the larger of its two perturbations, and the smallest step within +-8 % at
+that corner alone; the smallest step within +-8 % at every corner is still 20 LSB, which
+tt_0p70v_25c needs.
 
 | corner | spread at 20 LSB: overshoot, settling | smallest step at this corner | transistor run: overshoot, peak cycle, settling | model: overshoot, peak cycle, settling | overshoot apart | settling apart | fine gain: model, run's locked codes (MHz) |
 |---|---|---|---|---|---|---|---|
-| tt_0p70v_25c | 5.0 %, 1.9 % | 12 LSB | 16.27 %, 26, 13.58 cycles | 16.35 %, 28, 13.97 cycles | 0.5 % | 2.8 % | 1.458, 1.480 |
-| ss_0p665v_125c | 3.4 %, 1.0 % | 16 LSB | 12.50 %, 30, 14.21 cycles | 14.33 %, 28, 13.89 cycles | 14.6 % | 2.2 % | 1.550, 1.513 |
-| ss_0p665v_m40c | 4.3 %, 1.4 % | 12 LSB | 12.18 %, 31, 14.35 cycles | 13.85 %, 29, 14.07 cycles | 13.7 % | 1.9 % | 1.378, 1.335 |
-| ff_0p735v_m40c | 4.8 %, 1.4 % | 16 LSB | 17.33 %, 33, 13.35 cycles | 18.14 %, 33, 12.80 cycles | 4.7 % | 4.2 % | 1.435, 1.408 |
-| ff_0p735v_125c | 5.0 %, 2.1 % | 16 LSB | 17.17 %, 33, 13.04 cycles | 17.90 %, 31, 12.82 cycles | 4.2 % | 1.7 % | 1.468, 1.544 |
+| tt_0p70v_25c | 3.5 %, 1.0 % | 20 LSB | 15.42 %, 30, 13.71 cycles | 14.96 %, 29, 14.34 cycles | 2.9 % | 4.6 % | 1.458, 1.493 |
+| ss_0p665v_125c | 2.9 %, 0.9 % | 12 LSB | 12.32 %, 30, 14.05 cycles | 14.70 %, 29, 13.75 cycles | 19.3 % | 2.1 % | 1.550, 1.515 |
+| ss_0p665v_m40c | 3.6 %, 1.0 % | 12 LSB | 13.95 %, 30, 14.32 cycles | 14.83 %, 29, 13.92 cycles | 6.3 % | 2.8 % | 1.378, 1.326 |
+| ff_0p735v_m40c | 3.7 %, 1.0 % | 16 LSB | 13.39 %, 34, 13.31 cycles | 15.60 %, 33, 12.96 cycles | 16.5 % | 2.6 % | 1.435, 1.396 |
+| ff_0p735v_125c | 3.2 %, 1.5 % | 12 LSB | 16.22 %, 32, 12.79 cycles | 16.50 %, 34, 13.68 cycles | 1.7 % | 6.9 % | 1.468, 1.558 |
 
 Every transistor run stepped after the shortest hold of 8 comparisons, saturated its TDC at +8
-for 10 to 12 cycles after the step, as the model did, came back by 1 LSB at cycle 34 to 39 and
-recorded 42 to 47 cycles after the step. The model read the run's own DIV-to-REFB delays as
-the run's TDC did in 37 to 45 of 50 to 55 comparisons. Both rows are met at every corner. At
-both slow corners the model's overshoot is 1.7 to 1.8 points (about 0.35 LSB of the step) above the run's,
-which is 14 % of the run's figure, three to four times the model's own spread there; the cause
-of that offset has not been found. The transistor runs took 1,873 to 2,357 s of CPU: 188 to
-217 s before the ring starts, 453 to 532 s up to ALIGN's release, 1,415 to 1,819 s after it.
+for 11 to 12 cycles after the step, as the model did, came back by 1 LSB at cycle 37 to 39 and
+recorded 45 to 47 cycles after the step. The model read the run's own DIV-to-REFB delays as
+the run's TDC did in 39 to 47 of 53 to 55 comparisons. Both rows are met at every corner, but
+the overshoot at ss_0p665v_125c is only 0.7 points inside the 20 %. Where the model misses the
+run's overshoot it overshoots more, by 2.4 points at ss_0p665v_125c and 2.2 at ff_0p735v_m40c
+(about 0.45 LSB of the step), five to six times its own spread there, and the cause has not
+been found. The transmission gate moved the runs' own overshoot (from 16.27 to 15.42 % at tt,
+12.50 to 12.32 % at ss_0p665v_125c, 12.18 to 13.95 % at ss_0p665v_m40c, 17.33 to 13.39 % at
+ff_0p735v_m40c and 17.17 to 16.22 % at ff_0p735v_125c) by more than it moved the model's,
+which takes the TDC bench's thresholds with one shift. With the source follower, in the signoff
+run of commit 4284432, the overshoot stood 0.5, 14.6, 13.7, 4.7 and 4.2 % apart at the same
+corners. The transistor runs took 2,075 to 2,777 s of CPU: 209 to 220 s before the ring starts,
+511 to 624 s up to ALIGN's release, 1,558 to 2,145 s after it, in a run that shared the machine
+with the doubled-wire run for its last hour.
 
 ### Earlier, with a 5 LSB step
 
