@@ -351,8 +351,9 @@ layout. Every row met at 1x is met at 2x, except that one bench gave no figure:
 - At ff_0p735v_m40c the 2x transistor run stopped at 267.3 ns, 33 comparisons after the
   step, while its error still read -3 LSB, with no trouble node named, so none of the loop
   bench's rows has a 2x figure there (failure note "Transistor run with doubled wires stopped
-  at ff_0p735v_m40c after the step"). Its settling run, preset and blocks bench figures at 2x
-  are in the table.
+  at ff_0p735v_m40c after the step"). Its settling run locked in 69 cycles, as the bench's
+  log shows, but the bench stops on the failed run, so the lock row has no 2x figure there
+  either. The blocks bench's rows at that corner have their 2x figures.
 
 ### TDC threshold offsets
 
