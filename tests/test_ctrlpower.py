@@ -80,10 +80,76 @@ def test_origins():
 
 # VCD windows
 
-def test_windows(tmp_path):
+# A small dump in Icarus's layout: three clocks, a bus and one cell output
+WINDOW_VCD = """\
+$date
+	today
+$end
+$version
+	Icarus Verilog
+$end
+$timescale
+	1ps
+$end
+$scope module pll_ctrl $end
+$scope module routed $end
+$var wire 1 ! refb $end
+$var wire 1 " ckr $end
+$var wire 1 # pclk $end
+$var wire 4 $ word [3:0] $end
+$scope module _100_ $end
+$var wire 1 ! A $end
+$var wire 1 % Y $end
+$upscope $end
+$upscope $end
+$upscope $end
+$enddefinitions $end
+$comment Show the parameter values. $end
+$dumpall
+$end
+#0
+$dumpvars
+0!
+0"
+0#
+b0000 $
+1%
+$end
+#1000
+1!
+1#
+0%
+#1500
+1"
+b0101 $
+#2000
+0!
+0"
+1%
+#2500
+0#
+#3000
+1!
+1"
+1#
+b0110 $
+0%
+#4000
+0!
+"""
+
+
+@pytest.fixture
+def window_vcd(tmp_path):
+    path = tmp_path / "window.vcd"
+    path.write_text(WINDOW_VCD)
+    return path
+
+
+def test_windows(tmp_path, window_vcd):
     outputs = [tmp_path / "first.vcd", tmp_path / "second.vcd"]
-    counts = ctrlpower.split_windows(CASES / "window.vcd", [(0.5e-9, 2.5e-9), (2.5e-9, 4e-9)], outputs)
-    header, _ = ctrlpower.read_header(CASES / "window.vcd")
+    counts = ctrlpower.split_windows(window_vcd, [(0.5e-9, 2.5e-9), (2.5e-9, 4e-9)], outputs)
+    header, _ = ctrlpower.read_header(window_vcd)
 
     first = outputs[0].read_text()
     assert first.startswith(header)
@@ -100,9 +166,9 @@ def test_windows(tmp_path):
     assert counts[1] == {"!": 2, '"': 1, "#": 1, "$": 1, "%": 1}
 
 
-def test_window_past_the_end(tmp_path):
+def test_window_past_the_end(tmp_path, window_vcd):
     with pytest.raises(PowerError, match="before a window's end"):
-        ctrlpower.split_windows(CASES / "window.vcd", [(3e-9, 5e-9)], [tmp_path / "late.vcd"])
+        ctrlpower.split_windows(window_vcd, [(3e-9, 5e-9)], [tmp_path / "late.vcd"])
 
 
 @pytest.mark.parametrize("line, message", [
@@ -113,7 +179,7 @@ def test_window_past_the_end(tmp_path):
 ])
 def test_window_garbled(tmp_path, line, message):
     vcd = tmp_path / "garbled.vcd"
-    vcd.write_text(case("window.vcd") + line + "\n#5000\n")
+    vcd.write_text(WINDOW_VCD + line + "\n#5000\n")
     with pytest.raises(PowerError, match=message):
         ctrlpower.split_windows(vcd, [(0.5e-9, 2.5e-9)], [tmp_path / "out.vcd"])
 
