@@ -260,10 +260,10 @@ Every transistor run stepped after the shortest hold of 8 comparisons, saturated
 for 11 to 12 cycles after the step, as the model did, came back by 1 LSB at cycle 37 to 39 and
 recorded 45 to 47 cycles after the step. The model read the run's own DIV-to-REFB delays as
 the run's TDC did in 39 to 47 of 53 to 55 comparisons. Both rows are met at every corner, but
-the overshoot at ss_0p665v_125c is only 0.7 points inside the 20 %. Where the model misses the
-run's overshoot it overshoots more, by 2.4 points at ss_0p665v_125c and 2.2 at ff_0p735v_m40c
-(about 0.45 LSB of the step), five to six times its own spread there, and the cause has not
-been found. The transmission gate moved the runs' own overshoot (from 16.27 to 15.42 % at tt,
+the overshoot at ss_0p665v_125c is only 0.7 points inside the 20 %. At ss_0p665v_125c and
+ff_0p735v_m40c the model overshoots by 2.4 and 2.2 points more than the run (about 0.45 LSB of
+the step), five to six times its own spread there, and the cause has not been found. At tt it
+overshoots 0.5 points less. The transmission gate moved the runs' own overshoot (from 16.27 to 15.42 % at tt,
 12.50 to 12.32 % at ss_0p665v_125c, 12.18 to 13.95 % at ss_0p665v_m40c, 17.33 to 13.39 % at
 ff_0p735v_m40c and 17.17 to 16.22 % at ff_0p735v_125c) by more than it moved the model's,
 which takes the TDC bench's thresholds with one shift. With the source follower, in the signoff

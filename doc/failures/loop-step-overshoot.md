@@ -156,6 +156,6 @@ by -0.9 to +1.8 points at four corners and by -3.9 points at ff_0p735v_m40c, and
 less, since it takes the TDC bench's thresholds with one shift. The overshoot then stood 2.9,
 19.3, 6.3, 16.5 and 1.7 % apart (tt_0p70v_25c, ss_0p665v_125c, ss_0p665v_m40c, ff_0p735v_m40c,
 ff_0p735v_125c) and the settling 2.1 to 6.9 % apart. Both rows are still met at every corner,
-with 0.7 points left at ss_0p665v_125c. Where they differ the model overshoots more, by about
-0.45 LSB at ss_0p665v_125c and ff_0p735v_m40c; that offset is still not explained, and it is the
-first thing to look at if a later change moves the run again.
+with 0.7 points left at ss_0p665v_125c. At ss_0p665v_125c and ff_0p735v_m40c the model overshoots
+by about 0.45 LSB more than the run (at tt it overshoots 0.5 points less); that offset is still
+not explained, and it is the first thing to look at if a later change moves the run again.
