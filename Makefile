@@ -6,7 +6,7 @@ CORNER ?= tt_0p70v_25c
 WIRES ?= 1x
 export PYTHONPATH := $(CURDIR)/scripts:$(CURDIR)
 
-.PHONY: all setup build loop blocks logic logic-cases test pytest signoff signoff-2x wires-table datasheet lock-transistor crossings tuning dco-channels divider-model tdc-mismatch area tuning-plot flow flow-png ctrl-power clean
+.PHONY: all setup build loop blocks logic logic-cases test pytest signoff release signoff-2x wires-table datasheet lock-transistor crossings tuning dco-channels divider-model tdc-mismatch area tuning-plot flow flow-png ctrl-power clean
 
 all: build
 
@@ -63,6 +63,10 @@ pytest: setup
 
 signoff: build
 	signoff run signoff/fundax.toml
+
+# The release bars, with the layout fault's whole flow; every open item stands against it
+release: build
+	signoff run signoff/fundax.toml --release
 
 # Every row again with doubled wire loads, kept apart from the 1x run; failures are recorded
 # too, so the run's verdict does not stop the copy

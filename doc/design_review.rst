@@ -239,10 +239,13 @@ that carries the fix is not built yet, and the case stands in
        costs about 12 CPU-minutes, so the blocks bench runs it at tt only; ``make tdc-mismatch CORNER=...``
        runs it at any corner.
      - ``tdc_mis_monotonic``, ``tdc_mis_dnl_max_lsb`` and the LSB spread over
-       seeds 1 to 10, printed at tt. Seed 7 there has had a code about
-       1 ps wide (DNL -0.86 from a 0.5 ps sweep without the node
-       capacitors), which is listed as ``tdc-matching`` in
-       ``signoff/pending``.
+       seeds 1 to 10, printed at tt in every signoff run. ``make
+       tdc-mismatch`` on commit 07970dc (transmission-gate splitter) ran the
+       other four corners: every seed monotonic with no bubble and a worst
+       DNL of 0.62 LSB. Seed 7, which once had a code about 1 ps wide, is
+       monotonic at every corner. CI runs tt alone, and the four other
+       corners are a recorded make target (datasheet, TDC threshold
+       offsets).
    * - DR17
      - LEGSEL counting only two of four legs leaves RELOCK scaling with a
        design leg ratio that is about 5 % off.

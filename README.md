@@ -176,7 +176,8 @@ layout fault, which reruns the whole flow, runs only with `--release`.
 
 Other targets: `make blocks` and `make logic` (the block benches with the model, and the
 logic bench, at one corner, `CORNER=...`), `make logic-cases` (named logic bench cases around
-a fixed plant, `CASES=...`), `make signoff-2x` (every row with doubled wire
+a fixed plant, `CASES=...`), `make release` (the signoff run with its release bars, which also
+runs the layout fault through the whole flow), `make signoff-2x` (every row with doubled wire
 loads), `make lock-transistor` (the whole loop on transistors from a phase error to lock,
 about two hours of CPU), `make crossings` (each block's shortest bench at the crossings),
 `make tuning` (the DCO tuning table), `make tuning-plot` (its curves and table in `doc/`,
