@@ -129,9 +129,8 @@ that carries the fix is not built yet, and the case stands in
        with every source apart. In the signoff run of commit 2c506ac the DCO
        quantisation term is 0.93 ps of 1.47 at ss_0p665v_125c and 0.89 of
        1.27 at ss_0p665v_m40c (model, DCO noise estimated from ISF and
-       .noise). With doubled wires the total at ss_0p665v_m40c is 1.38 ps;
-       at ss_0p665v_125c the 2x estimate gave no figure (``wires-2x-jitter``
-       in ``signoff/pending``).
+       .noise). With doubled wires (make signoff-2x on commit 07970dc) the
+       total is 1.562 ps at ss_0p665v_125c and 1.375 ps at ss_0p665v_m40c.
    * - DR11
      - CKR sampled ``cnt`` on the PCLK edge that changes it.
      - medium

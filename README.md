@@ -117,9 +117,11 @@ Every row was run again with every local wire's capacitance doubled (`make signo
 commit 07970dc, `doc/results/wires_2x.md`, datasheet, Doubled wire loads). The ring moved by
 0.2 % at most, bandwidth by -5.5 to +5.2 %, lock time by -3.2 to +2.9 %, jitter by +7.5 % at
 ss_0p665v_125c (1.562 ps) and +8.7 % at ss_0p665v_m40c, and the divider's and TDC's power by
-about a fifth. Every row met at 1x was met at 2x where the 2x run gave a figure. Its transistor
-run at ff_0p735v_m40c stopped 33 comparisons after the step with no trouble node named, so
-that corner has no 2x loop figure (pending, `doc/failures/loop-ff-m40c-2x-step-abort.md`).
+about a fifth. Every row met at 1x was met at 2x. Its transistor run at ff_0p735v_m40c was
+stopped 33 comparisons after the step by the deck's own check of a pause, whose time had been
+rounded to six digits (`doc/failures/loop-ff-m40c-2x-step-abort.md`). With the check mended,
+the loop bench there with doubled wires met every row (`make loop CORNER=ff_0p735v_m40c
+WIRES=2x` on commit 04433b4, model 15.1 % apart on overshoot and 3.4 % on settling).
 Earlier 2x runs found the divider missing N = 16 at both slow corners and the edge-noise
 estimate's record ending before DIV rose, both mended
 (`doc/failures/divider-mc-late-2x-wires.md`, `doc/failures/edge-noise-early-div.md`). Runs

@@ -343,17 +343,32 @@ The divider and the TDC slow, and their power rises by 18 to 20 %, which moves t
 total by 0.3 %. Bandwidth moves by -5.5 to +5.2 %, lock time by -3.2 to +2.9 %, relock time by
 -5.6 to +5.5 %, and jitter by +7.5 % at ss_0p665v_125c (1.562 ps) and +8.7 % at ss_0p665v_m40c
 (1.375 ps), estimated from ISF and .noise. The reference spur lies between -59.0 and -85.7 dBc.
-The model's step rows are met at 2x at four corners, with settling 0.5 to 4.2 % apart and
-overshoot 0.4 to 15.1 % apart. The flow rows were run again too and are unchanged, because the
-wire multiplier applies to the analog decks and the logic's wires come from its own routed
-layout. Every row met at 1x is met at 2x, except that one bench gave no figure:
+The model's step rows are met at 2x at four corners in that run, with settling 0.5 to 4.2 %
+apart and overshoot 0.4 to 15.1 % apart. The flow rows were run again too and are unchanged,
+because the wire multiplier applies to the analog decks and the logic's wires come from its own
+routed layout.
 
-- At ff_0p735v_m40c the 2x transistor run stopped at 267.3 ns, 33 comparisons after the
-  step, while its error still read -3 LSB, with no trouble node named, so none of the loop
-  bench's rows has a 2x figure there (failure note "Transistor run with doubled wires stopped
-  at ff_0p735v_m40c after the step"). Its settling run locked in 69 cycles, as the bench's
-  log shows, but the bench stops on the failed run, so the lock row has no 2x figure there
-  either. The blocks bench's rows at that corner have their 2x figures.
+At ff_0p735v_m40c the 2x transistor run of that run stopped at 267.3 ns, 33 comparisons after
+the step, so the table gives none of the loop bench's rows a 2x figure there. The stop came
+from the deck's own check of each pause, which read a stop time rounded to six digits as an
+abort, not from ngspice (failure note "Transistor run with doubled wires stopped at
+ff_0p735v_m40c after the step"). With the check mended, the loop bench at that corner with
+doubled wires was run again alone (`make loop CORNER=ff_0p735v_m40c WIRES=2x` on commit
+04433b4, 3,208 s of CPU). The 1x column is the release run of commit 03a435a, whose analog
+blocks are those of commit 07970dc.
+
+| row | limit | 1x | 2x | source |
+|---|---|---|---|---|
+| lock (settling run) | 1 | 1 (69 cycles) | 1 (69 cycles) | settling run |
+| transistor_count, transistor_correction | 1 | 1, 1 | 1, 1 | schematic, transistor run |
+| transistor_at_rest | at most 1 LSB | 0 | 0 | schematic, transistor run |
+| lock_frequency | 3.996 to 4.004 GHz | 3.99951 | 3.99989 | schematic, transistor run |
+| ref_spur | at most -33 dBc | -57.6 | -60.7 | schematic, transistor run |
+| overshoot after the 20 LSB step | | 13.39 % (run), 15.60 % (model) | 19.41 % (run), 16.49 % (model) | transistor run and model |
+| model_overshoot | at most 20 % apart | 16.45 % | 15.05 % | model against the transistor run |
+| model_settling | at most 20 % apart | 2.64 % | 3.35 % | model against the transistor run |
+
+Every row met at 1x is met at 2x at every corner.
 
 ### TDC threshold offsets
 
