@@ -197,6 +197,7 @@ def test_wrappers():
     kit = ctrlpower.kit_cells([CASES / "kit.v"])
     assert kit["INVx1_ASAP7_75t_R"] == (["Y", "A"], ["Y"], False)
     assert kit["DFFHQNx1_ASAP7_75t_R"] == (["QN", "D", "CLK"], ["QN"], True)
+    assert kit["ICGx1_ASAP7_75t_R"] == (["GCLK", "ENA", "SE", "CLK"], ["GCLK"], False)
     names = ctrlpower.netlist_cells(case("netlist.v"))
     assert names == ["DFFHQNx1_ASAP7_75t_SL", "INVx1_ASAP7_75t_SL"]
     text = ctrlpower.wrappers(names, kit)
@@ -233,6 +234,23 @@ def test_gate_level_flops_take_the_old_value(tmp_path):
     output = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True,
                             check=True).stdout
     assert "lol 0 lol_out 0 stage_out 1" in output
+
+
+def test_gate_level_clock_gate(tmp_path):
+    netlist = case("netlist_gated.v")
+    kit = CASES / "kit.v"
+    cells = ctrlpower.wrappers(ctrlpower.netlist_cells(netlist), ctrlpower.kit_cells([kit]))
+    files = {"top.v": ctrlpower.testbench_top(netlist), "routed.v": ctrlpower.rename(netlist),
+             "cells.v": cells}
+    for name, text in files.items():
+        (tmp_path / name).write_text(text)
+    image = run.build(tmp_path, files=[tmp_path / name for name in files]
+                      + [kit, CASES / "bench_gated.v"], top="bench")
+    output = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True,
+                            check=True).stdout
+    # The gated flop takes the value from before the edge, then holds with the gate closed.
+    assert "open lol 1 gated_out 0" in output
+    assert "closed lol 0 gated_out 0" in output
 
 
 # the command

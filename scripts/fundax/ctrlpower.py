@@ -74,7 +74,11 @@ def kit_cells(paths):
             if sorted(order) != sorted(directions):
                 raise PowerError(f"{path}: ports of {name} are not all declared")
             outputs = [port for port in order if directions[port] == "output"]
-            cells[name] = (order, outputs, bool(SEQUENTIAL.search(body)))
+            # A clock gate's latch closes on the rising edge, so its output passes on at
+            # once. Held back like a flop's, the gated edge would come after the other
+            # flops had taken their new values.
+            clock_gate = outputs == ["GCLK"]
+            cells[name] = (order, outputs, bool(SEQUENTIAL.search(body)) and not clock_gate)
     if not cells:
         raise PowerError("no cell models in the kit's Verilog files")
     return cells
