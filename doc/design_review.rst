@@ -518,11 +518,16 @@ that carries the fix is not built yet, and the case stands in
        gate-level activity: the start-up at N = 18 and 2 us of LOCKED run on
        the routed netlist in Icarus, and OpenROAD reads each window's VCD
        into the routed database with its parasitics at the TT Liberty corner.
-       It takes 1.82 mW in LOCKED and 1.82 mW over the start-up, 41 % of it
-       in the clock tree and 40 % in the flops, and the datasheet gives
-       analog, controller and total. The slimmer controller is not built, so
-       the 1 mW budget in LOCKED is missed and stands in ``signoff/pending``
-       (``controller-power``).
+       Ungated, it took 1.82 mW in LOCKED, 41 % of it in the clock tree and
+       40 % in the flops. 15 kit clock gates with functional enables now
+       hold 1,653 of the 1,908 flops whenever their registers cannot change,
+       the sequencer's main registers included while it rests in LOCKED.
+       The logic is the same cycle for cycle, and the routed controller of
+       commit f250bd7 takes 0.732 mW in LOCKED and 1.027 mW over the start-up,
+       within the 1 mW budget in LOCKED. Shared and serialised calibration
+       arithmetic and slower thresholds are not needed for it. The
+       datasheet's power table gives the figures of the signoff run that it
+       names.
      - ``make ctrl-power`` (notes "Controller power") and the datasheet's
        power table, each naming its run.
    * - DR38

@@ -152,6 +152,13 @@ last bench to end, 12 minutes after the last loop bench. On 8 threads, now the d
 `flow/run.sh`, the flow gave exactly the same figures in 24 minutes on an otherwise quiet
 machine (by hand on commit 839e5c9, 5870 s of CPU).
 
+With its 15 clock gates (notes Controller power), the controller of commit f250bd7 went through
+make flow by hand on 4 threads beside a signoff run in 89 minutes of wall time and 6540 s of
+CPU. It met timing with 0.284 and 0.028 ns of setup and hold slack at the slow corner and 1.799
+and 0.015 ns at the fast one, with the 5 % derate and no routing violation, in 27,339 cells and
+3066 um2. Clock tree synthesis builds a tree behind each gate. Every gate's enable is timed
+against its clock, and at the slow corner no endpoint is left unconstrained.
+
 ![Routed pll_ctrl](flow_pll_ctrl.png)
 
 The picture shows the routing on M3 to M6, drawn by `make flow-png` from `6_final.gds` of the
