@@ -17,9 +17,11 @@ register. It passes no rising edge through a gate whose ENA or SE is held high, 
 registers behind such a gate would go untimed. Each enable is a function of the block's own
 state and inputs, chosen so that every register behind the gate would hold its value anyway
 while the gate is closed. The gated controller is therefore the same cycle for cycle as the
-ungated one. The twelve cases of the logic bench around the fixed plant of the harness tests
-(`python3 -m tb.logic_cases` with every case) gave the same 532 checks and the same measurements,
-lock and relock times included, on commit f250bd7 and on commit 03a435a.
+ungated one. Twelve cases of the logic bench around the fixed plant of the harness tests
+(startups, relock_pairs, bad_n, out_of_band, stopped_dco, enable, loss_of_lock, drift,
+supply_step, preset_change, write_instants and startup_hold, run by `python3 -m tb.logic_cases`)
+gave the same 532 checks and the same measurements, lock and relock times included, on commit
+f250bd7 and on commit 03a435a.
 
 | gate | module | clock | flops | open while |
 |---|---|---|---|---|
