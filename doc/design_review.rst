@@ -15,7 +15,8 @@ bench run with a 20 LSB step. DR37 to DR41 concern the controller's power and
 the fractional-N mode that follows the release. The table keeps each failing case, how the design
 answers it, and the test or run that covers it. "Pending" means the part
 that carries the fix is not built yet, and the case stands in
-``signoff/pending`` until it is.
+``signoff/pending`` until it is. "Deferred" marks the cases of the fractional-N
+mode, which is later work and not part of this release.
 
 .. list-table::
    :header-rows: 1
@@ -163,7 +164,7 @@ that carries the fix is not built yet, and the case stands in
        10 % slow, then every ordered channel change on it 10 % fast. Every
        change ends in LOCKED within 1.5 us in the signoff run of commit
        5b872da. Two start-ups on the slow table leave the fine code at 49
-       and 50 (``logic_bench`` in ``signoff/pending``).
+       and 50 (``logic_bench`` in ``signoff/pending`` at that commit).
    * - R2-2
      - After a preset start (no LEGSEL or SEARCH), a channel change has no
        search counts or leg ratio to predict from; a full search takes
@@ -212,7 +213,7 @@ that carries the fix is not built yet, and the case stands in
        holds lock at tt and ff_0p735v_125c, but at the two slow corners the
        deck's ring runs 0.12 to 0.16 % below the preset and the run drifts 3
        to 5 LSB before the step (``transistor_correction`` in
-       ``signoff/pending``, ``doc/failures/loop-preset-drift.md``).
+       ``signoff/pending`` at the time, ``doc/failures/loop-preset-drift.md``).
      - The transistor run fails when its first comparison reads more than
        1 LSB from code 8 (``tran_start_lsb``; 0 at every corner in the
        signoff run of commit 5b872da), and prints the largest error over its
@@ -366,7 +367,7 @@ that carries the fix is not built yet, and the case stands in
      - Every bench prints its CPU time by part in the CI log, and the
        README gives the whole CI time. On commit 2c506ac, with the flow
        bench added, CI took 105 minutes, over its 100 (``ci-time`` in
-       ``signoff/pending``), the loop bench 54 to 64 CPU-minutes a corner,
+       ``signoff/pending`` at that commit), the loop bench 54 to 64 CPU-minutes a corner,
        the transistor run 32 to 41 and the blocks bench 25 to 50, still over
        its 20. On commit 4284432, with the flow on 8 threads and the 20 LSB
        step's longer record, CI took 77 minutes, within its 100; the loop
@@ -431,8 +432,9 @@ that carries the fix is not built yet, and the case stands in
        and ``make divider-model`` at ss_0p665v_125c). The divider hold fault
        runs the divider's own runs and then the model with the RTL, about 2.5
        CPU-minutes. The layout fault reruns the whole flow (about 90
-       CPU-minutes), so it runs with ``--release`` only and stands in
-       ``signoff/pending`` as ``fault-layout``.
+       CPU-minutes), so it runs with ``--release`` only (``make release``).
+       In the release run of commit 03a435a it was caught by
+       ``flow_derate``, which read -5 %.
      - The faults' CPU times in the CI log: 7.4 minutes of wall time for
        the three on commit 2c506ac, 4.6 minutes on commit 4284432.
    * - DR32
@@ -534,14 +536,14 @@ that carries the fix is not built yet, and the case stands in
        accumulator's residue, which doubles the error instead of cancelling
        it.
      - high
-     - Pending with the fractional-N mode, after the release: REFB is
+     - Deferred to the fractional-N mode, after the release: REFB is
        delayed by one minus the residue times the DCO period.
      - Not built yet.
    * - DR39
      - The planned DTC's range was set at the slow corner, so it falls short
        of a 3.5 GHz period at ff_0p735v_m40c.
      - high
-     - Pending with the fractional-N mode: range specified at
+     - Deferred to the fractional-N mode: range specified at
        ff_0p735v_m40c and LSB at ss_0p665v_125c, with 10 bits.
      - Not built yet.
    * - DR40
@@ -549,14 +551,14 @@ that carries the fix is not built yet, and the case stands in
        mode, can land inside count 0 and take the old or the new value by
        corner.
      - high
-     - Pending with the fractional-N mode: S is latched on the PCLK edge that
+     - Deferred to the fractional-N mode: S is latched on the PCLK edge that
        wraps the count.
      - Not built yet.
    * - DR41
      - A K_DTC error that leaves a sawtooth under one TDC LSB is invisible to
        a noiseless model but is a spur in a real loop.
      - medium
-     - Pending with the fractional-N mode: the spur and K_DTC rows are judged
+     - Deferred to the fractional-N mode: the spur and K_DTC rows are judged
        with seeded edge noise, and K_DTC must settle within 0.4 %.
      - Not built yet.
    * - DR42

@@ -48,7 +48,7 @@ to 1b999f4.
 | range_high | at least 4.5 GHz | 5.994 GHz | schematic, blocks bench (DCO) |
 | band_overlap | at least 20 % | 32.89 % (worst of nominal and seeds 1 to 10) | schematic, blocks bench (DCO) |
 | power | at most 30 mW | 2.878 mW at 4.5 GHz | schematic, blocks bench (chain) |
-| controller power (no row) | | 1.82 mW in LOCKED at N = 18, 4.70 mW with the analog blocks | routed netlist at the TT Liberty corner, estimated from the logic bench's gate-level activity (`make ctrl-power`, `doc/controller_power.md`) |
+| controller power (no row) | | 0.732 mW in LOCKED at N = 18 (budget 1 mW), 3.61 mW with the analog blocks | routed netlist at the TT Liberty corner, estimated from the logic bench's gate-level activity (make flow and `make ctrl-power` on commit f250bd7, `doc/controller_power.md`) |
 | lock_typical, lock | 1 | 1 (69 cycles from the first comparison) | settling run: behavioural DCO and dividers, transistor TDC, rtflop and refbuf |
 | transistor_count | 1 | 1 | schematic, transistor run (1,425 transistors) |
 | transistor_correction | 1 | 1 | schematic, transistor run, started at rest |
@@ -154,6 +154,16 @@ them).
 |---|---|
 | `make loop` | the main job: builds the logic for ngspice and runs the closed loop at tt, the settling run beside the transistor run (about half an hour of CPU for the transistor run), then the model's replay of its phase step, printing their figures |
 | `make test` | the tests: lint of the logic, the unit tests, then `signoff run signoff/fundax.toml` on every corner, each bench's CPU time and the pending list |
+
+`make release` runs the same sign-off with its release bars, which adds the layout fault
+(`derate_swapped`, the SDC's early and late derates swapped) and its whole flow. On commit
+03a435a, in a fresh clone with an empty HOME, it ended in SIGNOFF PASS: spec 28 of 28 and all
+four faults caught, the layout fault by `flow_derate` reading -5 %. It took 144 minutes
+(8,664 s) on a machine shared with other runs, the faults 25 of them. Three items of the
+project's own list stood open against it then: the layout fault not yet run through the flow,
+the controller's power over its 1 mW budget and the doubled-wire loop bench at ff_0p735v_m40c
+without a figure. All three were closed after it (commits 71080a7 and 0f2e3bb), and
+`signoff/pending` is now empty.
 
 `make test` took 77 minutes (4,603 s) on 8 cores in the signoff run of commit 4284432, and 76
 minutes (4,578 s) on commit c70198f, each with nothing else on the machine, against an aim of 30,
