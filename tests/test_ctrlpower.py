@@ -221,23 +221,8 @@ def test_testbench_top():
         ctrlpower.rename(netlist + netlist)
 
 
-def test_gate_level_flops_take_the_old_value(tmp_path):
-    netlist = case("netlist.v")
-    kit = CASES / "kit.v"
-    cells = ctrlpower.wrappers(ctrlpower.netlist_cells(netlist), ctrlpower.kit_cells([kit]))
-    files = {"top.v": ctrlpower.testbench_top(netlist), "routed.v": ctrlpower.rename(netlist),
-             "cells.v": cells}
-    for name, text in files.items():
-        (tmp_path / name).write_text(text)
-    image = run.build(tmp_path, files=[tmp_path / name for name in files] + [kit, CASES / "bench.v"],
-                      top="bench")
-    output = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True,
-                            check=True).stdout
-    assert "lol 0 lol_out 0 stage_out 1" in output
-
-
-def test_gate_level_clock_gate(tmp_path):
-    netlist = case("netlist_gated.v")
+def gate_level(tmp_path, netlist_name, bench_name):
+    netlist = case(netlist_name)
     kit = CASES / "kit.v"
     cells = ctrlpower.wrappers(ctrlpower.netlist_cells(netlist), ctrlpower.kit_cells([kit]))
     files = {"top.v": ctrlpower.testbench_top(netlist), "routed.v": ctrlpower.rename(netlist),
@@ -245,9 +230,18 @@ def test_gate_level_clock_gate(tmp_path):
     for name, text in files.items():
         (tmp_path / name).write_text(text)
     image = run.build(tmp_path, files=[tmp_path / name for name in files]
-                      + [kit, CASES / "bench_gated.v"], top="bench")
-    output = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True,
-                            check=True).stdout
+                      + [kit, CASES / bench_name], top="bench")
+    return subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True,
+                          check=True).stdout
+
+
+def test_gate_level_flops_take_the_old_value(tmp_path):
+    output = gate_level(tmp_path, "netlist.v", "bench.v")
+    assert "lol 0 lol_out 0 stage_out 1" in output
+
+
+def test_gate_level_clock_gate(tmp_path):
+    output = gate_level(tmp_path, "netlist_gated.v", "bench_gated.v")
     # The gated flop takes the value from before the edge, then holds with the gate closed.
     assert "open lol 1 gated_out 0" in output
     assert "closed lol 0 gated_out 0" in output
