@@ -69,8 +69,8 @@ save v(refb) v(div) v(ckr) v(en) v(sync) v(clkout) v(band_code) v(phase_error) v
 * ACQUIRE (state 5). The file at each gives the run's CPU time there. After an abort
 * ("timestep too small") a further resume would start the transient again from zero, so
 * each stop is checked and an aborted run quits at once. A stop gets its time through $&,
-* which writes six significant digits, so it can fall up to 0.5 ps before the time asked
-* for, and the checks allow 1 ps.
+* which writes six significant digits, so it can fall up to 5e-6 of its time before the
+* time asked for (5 ps at 1 us), and the checks allow 1e-5 of it.
 stop when v(en) > $&vhalf
 run
 delete all
@@ -102,7 +102,7 @@ stop when time > $&t_read
 resume
 delete all
 let t_now = time[length(time)-1]
-if t_now < t_read - 1e-12
+if t_now < t_read*(1 - 1e-5)
   echo "loop: transient aborted at $&t_now s, before the read"
   quit
 end
@@ -145,7 +145,7 @@ if rest_cycles > 0.5
     stop when time > $&t_check
     resume
     let t_now = time[length(time)-1]
-    if t_now < t_check - 1e-12
+    if t_now < t_check*(1 - 1e-5)
       echo "loop: transient aborted at $&t_now s, in the hold"
       quit
     end
@@ -184,7 +184,7 @@ if stop_at_lock < 0.5
     stop when time > $&t_check
     resume
     let t_now = time[length(time)-1]
-    if t_now < t_check - 1e-12
+    if t_now < t_check*(1 - 1e-5)
       echo "loop: transient aborted at $&t_now s, after the step"
       quit
     end
@@ -225,7 +225,7 @@ let t_limit = t_end
 if t_last < t_end
   let t_limit = t_last
 end
-let ended = t_now ge t_limit - 1e-12
+let ended = t_now ge t_limit*(1 - 1e-5)
 if stop_at_lock > 0.5
   if vecmax(v(locked)) > 0.5
     let ended = 1

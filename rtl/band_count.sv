@@ -37,7 +37,6 @@ module band_count
   localparam int POSITION_BITS = $clog2(COUNT_WINDOW + 1);
   localparam int SUM_BITS = COUNT_BITS + 1;
 
-  logic count_clk;
   logic busy;
   logic [4:0] sample;
   logic [4:0] previous;
@@ -143,14 +142,7 @@ module band_count
     end
   end
 
-  // The count holds between commands.
-  clock_gate count_gate (
-    .clk      (clk),
-    .enable   (start || busy),
-    .gated_clk(count_clk)
-  );
-
-  always_ff @(posedge count_clk or negedge rst_n)
+  always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       busy <= 1'b0;
       running <= OP_NONE;

@@ -26,10 +26,6 @@ module control_crossing #(
   logic acknowledge;
   logic request_synced;
   logic acknowledge_synced;
-  logic take;
-  logic copy;
-  logic held_clk;
-  logic copy_clk;
 
   // sender
   bit_sync acknowledge_sync (
@@ -40,22 +36,15 @@ module control_crossing #(
   );
 
   assign ready = (request == acknowledge_synced);
-  assign take = send && ready;
-
-  // The word registers are clocked only when they load.
-  clock_gate held_gate (
-    .clk      (send_clk),
-    .enable   (take),
-    .gated_clk(held_clk)
-  );
-
-  always_ff @(posedge held_clk or negedge send_rst_n)
-    if (!send_rst_n) held <= '0;
-    else held <= send_data;
 
   always_ff @(posedge send_clk or negedge send_rst_n)
-    if (!send_rst_n) request <= 1'b0;
-    else if (take) request <= ~request;
+    if (!send_rst_n) begin
+      held <= '0;
+      request <= 1'b0;
+    end else if (send && ready) begin
+      held <= send_data;
+      request <= ~request;
+    end
 
   // receiver
   bit_sync request_sync (
@@ -65,25 +54,17 @@ module control_crossing #(
     .q    (request_synced)
   );
 
-  assign copy = (request_synced != acknowledge);
-
-  clock_gate receive_gate (
-    .clk      (receive_clk),
-    .enable   (copy),
-    .gated_clk(copy_clk)
-  );
-
-  always_ff @(posedge copy_clk or negedge receive_rst_n)
-    if (!receive_rst_n) receive_data <= RESET;
-    else receive_data <= held;
-
   always_ff @(posedge receive_clk or negedge receive_rst_n)
     if (!receive_rst_n) begin
+      receive_data <= RESET;
       acknowledge <= 1'b0;
       update <= 1'b0;
     end else begin
-      update <= copy;
-      if (copy) acknowledge <= request_synced;
+      update <= (request_synced != acknowledge);
+      if (request_synced != acknowledge) begin
+        receive_data <= held;
+        acknowledge <= request_synced;
+      end
     end
 
 endmodule

@@ -36,7 +36,6 @@ module gain_trim
   localparam int STEPS = 15;
   localparam int STEP_BITS = $clog2(STEPS + 1);
 
-  logic trim_clk;
   logic enabled;
   logic running;
   logic solving;
@@ -91,14 +90,6 @@ module gain_trim
   logic divide_done;
   logic [GAIN_BITS-1:0] quotient_result;
 
-  // Every register here holds once enable and enabled are both low, so the
-  // trim is clocked only around its own runs. The divider gates itself.
-  clock_gate trim_gate (
-    .clk      (clk),
-    .enable   (enable || enabled),
-    .gated_clk(trim_clk)
-  );
-
   // relay
   assign holding = running;
   assign injecting = running && (phase < PHASE_BITS'(CYCLES));
@@ -117,7 +108,7 @@ module gain_trim
   assign use_sample = running && !saturated;
   assign finish = running && (phase == PHASE_BITS'(LAST));
 
-  always_ff @(posedge trim_clk or negedge rst_n)
+  always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       enabled <= 1'b0;
       running <= 1'b0;
@@ -207,7 +198,7 @@ module gain_trim
     product = left * right;
   end
 
-  always_ff @(posedge trim_clk or negedge rst_n)
+  always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       solving <= 1'b0;
       solved <= 1'b0;
@@ -275,7 +266,7 @@ module gain_trim
     .result     (quotient_result)
   );
 
-  always_ff @(posedge trim_clk or negedge rst_n)
+  always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       done <= 1'b0;
       done_toggle <= 1'b0;

@@ -20,19 +20,11 @@ module quotient #(
   logic [$clog2(QUOTIENT_BITS+1)-1:0] left;
   logic too_large;
   logic busy;
-  logic divide_clk;
 
   assign too_large = (denominator == '0)
       || (WIDE'(numerator) >= (WIDE'(denominator) << QUOTIENT_BITS));
 
-  // The divider holds between jobs, so it is clocked only from a start until done has cleared.
-  clock_gate divide_gate (
-    .clk      (clk),
-    .enable   (start || busy || done),
-    .gated_clk(divide_clk)
-  );
-
-  always_ff @(posedge divide_clk or negedge rst_n)
+  always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       remainder <= '0;
       divisor <= '0;

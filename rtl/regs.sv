@@ -95,15 +95,7 @@ module regs
                       && (write_data[7:5] == 3'd0);
 
   // writes
-  logic write_clk;
-
-  clock_gate write_gate (
-    .clk      (pclk),
-    .enable   (write),
-    .gated_clk(write_clk)
-  );
-
-  always_ff @(posedge write_clk or negedge pclk_rst_n)
+  always_ff @(posedge pclk or negedge pclk_rst_n)
     if (!pclk_rst_n) begin
       ctrl_reg <= '0;
       ndiv_reg <= NDIV_DEFAULT;

@@ -1,14 +1,10 @@
 # Logic lint and the d_cosim libraries for the loop benches
 
-RTL_SOURCES := rtl/pll_pkg.sv rtl/ICGx1_ASAP7_75t_SL.sv rtl/clock_gate.sv rtl/bit_sync.sv \
-               rtl/reset_sync.sv rtl/control_crossing.sv rtl/quotient.sv rtl/regs.sv \
-               rtl/watchdog.sv rtl/sequencer.sv rtl/tdc_decode.sv rtl/loop_filter.sv \
-               rtl/lock_detect.sv rtl/band_count.sv rtl/gain_trim.sv rtl/band_step.sv \
-               rtl/code_register.sv rtl/pll_ctrl.sv
+RTL_SOURCES := rtl/pll_pkg.sv rtl/bit_sync.sv rtl/reset_sync.sv rtl/control_crossing.sv \
+               rtl/quotient.sv rtl/regs.sv rtl/watchdog.sv rtl/sequencer.sv rtl/tdc_decode.sv \
+               rtl/loop_filter.sv rtl/lock_detect.sv rtl/band_count.sv rtl/gain_trim.sv \
+               rtl/band_step.sv rtl/code_register.sv rtl/pll_ctrl.sv
 COSIM_DIR := build/cosim
-# The kit cells that the RTL instantiates come from their Liberty file in synthesis, as in
-# the flow, so its simulation model is left out with SYNTHESIS defined.
-KIT_CELLS := $(FLOW_HOME)/platforms/asap7/lib/NLDM/asap7sc7p5t_SEQ_SLVT_TT_nldm_220123.lib
 # generic synthesis, which must leave no latch
 SYNTH := hierarchy -check -top pll_ctrl; synth -top pll_ctrl; \
          select -assert-none t:$$dlatch t:$$adlatch t:$$_DLATCH_* t:$$_SR_*; \
@@ -20,7 +16,7 @@ rtl-lint:
 	verilator --lint-only -Wall --top-module pll_ctrl $(RTL_SOURCES)
 	mkdir -p build/rtl
 	iverilog -g2012 -s pll_ctrl -o build/rtl/pll_ctrl.vvp $(RTL_SOURCES)
-	yosys -q -p 'read_liberty -lib $(KIT_CELLS); read_slang -D SYNTHESIS $(RTL_SOURCES) --top pll_ctrl; $(SYNTH)'
+	yosys -q -p 'read_slang $(RTL_SOURCES) --top pll_ctrl; $(SYNTH)'
 	grep -m1 ' cells$$' build/rtl/synth_stat.txt
 	verilator --lint-only -Wall --top-module pll_cosim $(RTL_SOURCES) benches/cosim/pll_cosim.sv
 	verilator --lint-only -Wall benches/behav/divider_behav.sv

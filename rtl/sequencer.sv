@@ -109,8 +109,6 @@ module sequencer
   logic delivered;
 
   // sequence flags
-  logic resting;
-  logic sequence_clk;
   logic preset_entry;
   logic resume_entry;
   logic trim_needed;
@@ -137,8 +135,6 @@ module sequencer
   logic op_done;
 
   // window records
-  logic records_enable;
-  logic records_clk;
   logic [COUNT_BITS-1:0] leg_count [4];
   logic [2:0] window_index;
   logic [COUNT_BITS-1:0] first_count;
@@ -319,16 +315,8 @@ module sequencer
       op_done <= done_event;
     end
 
-  // window records, clocked only when a command with a count starts or a window comes back
-  assign records_enable = (issue && command.op != OP_NONE) || result_event;
-
-  clock_gate records_gate (
-    .clk      (clk),
-    .enable   (records_enable),
-    .gated_clk(records_clk)
-  );
-
-  always_ff @(posedge records_clk or negedge rst_n)
+  // window records
+  always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       for (int i = 0; i < 4; i++) leg_count[i] <= '0;
       window_index <= '0;
@@ -553,21 +541,8 @@ module sequencer
 
   assign timeout = (state != LOCKED) && (timer == limit);
 
-  // Held in LOCKED until an event, because nothing below moves then: the timer,
-  // the divider jobs and the ALIGN count rest at zero and every exit waits for an input.
-  assign resting = (state == LOCKED) && !relocking && !issue && !job_start && !job_running
-                   && (jobs == '0) && (timer == '0) && (hold_count == '0)
-                   && (s == 3'(n_active - 5'd14)) && enable && !clear && !ckr_fault
-                   && !ndiv_written && !lost;
-
-  clock_gate sequence_gate (
-    .clk      (clk),
-    .enable   (!resting),
-    .gated_clk(sequence_clk)
-  );
-
   // sequence
-  always_ff @(posedge sequence_clk or negedge rst_n)
+  always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       state <= OFF;
       step <= ISSUE;

@@ -54,19 +54,16 @@ def _fields(line):
     return found
 
 
-GATE = [RTL / "ICGx1_ASAP7_75t_SL.sv", RTL / "clock_gate.sv"]
-
-
 @pytest.fixture(scope="module")
 def counter(tmp_path_factory):
     return _build(tmp_path_factory.mktemp("band_count"), "band_count_tb",
-                  [RTL / "pll_pkg.sv", *GATE, RTL / "band_count.sv", CASES / "band_count_tb.sv"])
+                  [RTL / "pll_pkg.sv", RTL / "band_count.sv", CASES / "band_count_tb.sv"])
 
 
 @pytest.fixture(scope="module")
 def registers(tmp_path_factory):
-    sources = GATE + [RTL / name for name in ("pll_pkg.sv", "bit_sync.sv", "control_crossing.sv",
-                                              "regs.sv")]
+    sources = [RTL / name for name in ("pll_pkg.sv", "bit_sync.sv", "control_crossing.sv",
+                                       "regs.sv")]
     return _build(tmp_path_factory.mktemp("regs"), "regs_tb", sources + [CASES / "regs_tb.sv"])
 
 
