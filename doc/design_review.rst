@@ -520,15 +520,13 @@ mode, which is later work and not part of this release.
        the routed netlist in Icarus, and OpenROAD reads each window's VCD
        into the routed database with its parasitics at the TT Liberty corner.
        Ungated, it took 1.82 mW in LOCKED, 41 % of it in the clock tree and
-       40 % in the flops. 15 kit clock gates with functional enables now
-       hold 1,653 of the 1,908 flops whenever their registers cannot change,
-       the sequencer's main registers included while it rests in LOCKED.
-       The logic is the same cycle for cycle, and the routed controller of
-       commit f250bd7 takes 0.732 mW in LOCKED and 1.027 mW over the start-up,
-       within the 1 mW budget in LOCKED. Shared and serialised calibration
-       arithmetic and slower thresholds are not needed for it. The
-       datasheet's power table gives the figures of the signoff run that it
-       names.
+       40 % in the flops. Pending: the slimmer controller. A first attempt
+       put 15 kit clock gates with functional enables in front of 1,653 of
+       the 1,908 flops. The routed controller of commit f250bd7 took 0.732
+       mW in LOCKED and passed the logic bench, but its d_cosim build froze
+       the fine code in the loop benches, so the gates were taken out again
+       (failure note "Clock-gated controller froze the fine code in the loop
+       benches"). ``controller-power`` stands in ``signoff/pending``.
      - ``make ctrl-power`` (notes "Controller power") and the datasheet's
        power table, each naming its run.
    * - DR38

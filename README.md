@@ -48,7 +48,7 @@ to 1b999f4.
 | range_high | at least 4.5 GHz | 5.994 GHz | schematic, blocks bench (DCO) |
 | band_overlap | at least 20 % | 32.89 % (worst of nominal and seeds 1 to 10) | schematic, blocks bench (DCO) |
 | power | at most 30 mW | 2.878 mW at 4.5 GHz | schematic, blocks bench (chain) |
-| controller power (no row) | | 0.732 mW in LOCKED at N = 18 (budget 1 mW), 3.61 mW with the analog blocks | routed netlist at the TT Liberty corner, estimated from the logic bench's gate-level activity (make flow and `make ctrl-power` on commit f250bd7, `doc/controller_power.md`) |
+| controller power (no row) | | 1.82 mW in LOCKED at N = 18 (budget 1 mW, pending), 4.70 mW with the analog blocks | routed netlist at the TT Liberty corner, estimated from the logic bench's gate-level activity (`make ctrl-power`, `doc/controller_power.md`) |
 | lock_typical, lock | 1 | 1 (69 cycles from the first comparison) | settling run: behavioural DCO and dividers, transistor TDC, rtflop and refbuf |
 | transistor_count | 1 | 1 | schematic, transistor run (1,425 transistors) |
 | transistor_correction | 1 | 1 | schematic, transistor run, started at rest |
@@ -162,8 +162,10 @@ four faults caught, the layout fault by `flow_derate` reading -5 %. It took 144 
 (8,664 s) on a machine shared with other runs, the faults 25 of them. Three items of the
 project's own list stood open against it then: the layout fault not yet run through the flow,
 the controller's power over its 1 mW budget and the doubled-wire loop bench at ff_0p735v_m40c
-without a figure. All three were closed after it (commits 71080a7 and 0f2e3bb), and
-`signoff/pending` is now empty.
+without a figure. The layout fault and the 2x figure were closed after it (commits 94bb342 and
+71080a7). The controller's first attempt, 15 clock gates at 0.732 mW, froze the fine code in
+the loop benches and was taken out again (commit 15fef1a), so `controller-power` is the one
+item in `signoff/pending`.
 
 `make test` took 77 minutes (4,603 s) on 8 cores in the signoff run of commit 4284432, and 76
 minutes (4,578 s) on commit c70198f, each with nothing else on the machine, against an aim of 30,

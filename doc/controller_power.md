@@ -1,15 +1,21 @@
 # Controller power
 
-The controller `pll_ctrl` is 26,304 SLVT cells in the routed netlist, 1,908 of them flops, on
-three clocks: REFB and CKR at 250 MHz and the register bus's pclk at 200 MHz. Most of its logic
-works only while it calibrates, so 1,653 of the flops sit behind 15 clock gates that open only
-when their registers can change. We estimate its power from the logic bench's own switching
-activity. The bench's start-up at N = 18 runs on the routed netlist in Icarus, and OpenROAD
-reads the resulting VCD into the routed database with its extracted parasitics at the kit's TT
-Liberty corner (0.7 V, 25 C). `make ctrl-power FLOW=<flow work folder>` does all of it and
-prints the figures.
+The controller `pll_ctrl` is 26,222 SLVT cells in the routed netlist, 1,908 of them flops, on
+three clocks: REFB and CKR at 250 MHz and the register bus's pclk at 200 MHz. It takes 1.82 mW
+in LOCKED at N = 18, against the architecture's budget of 1 mW, so `controller-power` stands in
+`signoff/pending`. We estimate its power from the logic bench's own switching activity. The
+bench's start-up at N = 18 runs on the routed netlist in Icarus, and OpenROAD reads the
+resulting VCD into the routed database with its extracted parasitics at the kit's TT Liberty
+corner (0.7 V, 25 C). `make ctrl-power FLOW=<flow work folder>` does all of it and prints the
+figures.
 
-## Clock gating
+The first attempt at the budget, 15 clock gates, is described below. It reached 0.732 mW and
+passed the logic bench, but the loop benches' d_cosim build of the gated RTL never moved the
+fine code, so the gates were taken out again (commit 15fef1a, failure note "Clock-gated
+controller froze the fine code in the loop benches"). The controller in the tree is the
+ungated one, whose figures are the first row of the attempts table.
+
+## Attempt 1: clock gating (taken out)
 
 Every gate is the kit's integrated clock gate `ICGx1_ASAP7_75t_SL`, placed through the module
 `clock_gate` with SE tied low. The enable is the only way through, so OpenSTA times every gated
@@ -53,11 +59,11 @@ does the same for its generic synthesis, which reads the kit's SEQ Liberty file 
 black boxes. The assertion that no latch is inferred still covers every line of the RTL's own
 logic. A latch planted in `tdc_decode` fails it.
 
-## Results
+## Results of attempt 1
 
 The figures are estimated from the logic bench's gate-level activity on the routed netlist at
-the TT Liberty corner. They come from make flow and make ctrl-power, both run by hand on commit
-f250bd7.
+the TT Liberty corner, for the gated controller of attempt 1. They come from make flow and make
+ctrl-power, both run by hand on commit f250bd7.
 
 | window | length | total (mW) | internal (mW) | switching (mW) | leakage (mW) |
 |---|---|---|---|---|---|

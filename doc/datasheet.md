@@ -411,25 +411,27 @@ The DCO's share includes its codebufs, and the output buffer's includes its 50 f
 The controller's power is estimated from the logic bench's own gate-level activity on the
 routed netlist, with its extracted parasitics, at the TT Liberty corner of the kit's SLVT cells
 (0.7 V, 25 C). The start-up at N = 18 and 2 us of LOCKED ran in Icarus, and OpenROAD read each
-window's VCD ([Controller power](controller_power.md)). The figures come from make flow and
-make ctrl-power on commit f250bd7, the controller with its 15 clock gates.
+window's VCD ([Controller power](controller_power.md)). The figures come from make ctrl-power on
+commit c8e8cd2 with the routed database of the signoff run of commit 07970dc, whose RTL is the
+one in the tree.
 
 | part | LOCKED at N = 18 (mW) | average over a start-up (mW) | source |
 |---|---|---|---|
 | analog blocks at 4.5 GHz | 2.878 | | schematic, chain bench, signoff run of commit 07970dc |
-| controller | 0.732 | 1.027 | routed netlist, TT Liberty, logic bench activity |
-| total | 3.610 | | |
+| controller | 1.822 | 1.819 | routed netlist, TT Liberty, logic bench activity |
+| total | 4.700 | | |
 
-Most of the controller works only while it calibrates, so 1,653 of its 1,908 flops sit behind
-clock gates that open only when their registers can change. In LOCKED the clock tree takes
-0.262 mW, the flops 0.173 mW and the combinational logic 0.296 mW. Leakage, 0.333 mW of the
-total, is now the largest part. The controller is inside its budget of 1 mW in LOCKED. Before
-the gates it took 1.822 mW. The total stays well inside the specification's 30 mW, whose row
-judges the analog blocks alone.
+Of the controller's power, 41 % is in the clock tree and 40 % in the flops, most of it on their
+clock pins, while the datapath itself switches little. The controller is over its budget of
+1 mW in LOCKED, so it stays open in `signoff/pending`. A first attempt with 15 clock gates
+reached 0.732 mW (make flow and make ctrl-power on commit f250bd7) but froze the fine code in
+the loop benches' d_cosim runs, and was taken out again (failure note "Clock-gated controller
+froze the fine code in the loop benches"). The total stays well inside the specification's
+30 mW, whose row judges the analog blocks alone.
 
 The jitter-power figure of merit, 10 log10((jitter / 1 s)^2 x (power / 1 mW)), counts the total.
 With the worst jitter over the corners, 1.452 ps rms at ss_0p665v_125c (estimated from ISF and
-.noise, model), and the total at tt_0p70v_25c, it is -231.2 dB, and -232.2 dB with the
+.noise, model), and the total at tt_0p70v_25c, it is -230.0 dB, and -232.2 dB with the
 analog blocks alone.
 
 ## Area
@@ -555,7 +557,8 @@ supply or temperature does not run the fine bank out.
 ## Not yet characterised
 
 Every row that is open, with its reason, is listed in `signoff/pending`, which CI prints after
-each run. The list is empty: every row of the specification is met at the corners it names on
-the schematic and the model, and the logic's rows on its routed layout. Nothing analog is drawn,
+each run. It holds one item, the controller's power against its 1 mW budget. Every row of the
+specification is met at the corners it names on the schematic and the model, and the logic's
+rows on its routed layout, in the release run of commit 03a435a. Nothing analog is drawn,
 so no figure comes from an extracted layout. The fractional-N mode is later work and is not
 built.

@@ -152,7 +152,7 @@ last bench to end, 12 minutes after the last loop bench. On 8 threads, now the d
 `flow/run.sh`, the flow gave exactly the same figures in 24 minutes on an otherwise quiet
 machine (by hand on commit 839e5c9, 5870 s of CPU).
 
-With its 15 clock gates (notes Controller power), the controller of commit f250bd7 went through
+With 15 clock gates (notes Controller power, attempt 1, since taken out again), the controller of commit f250bd7 went through
 make flow by hand on 4 threads beside a signoff run in 89 minutes of wall time and 6540 s of
 CPU. It met timing with 0.284 and 0.028 ns of setup and hold slack at the slow corner and 1.799
 and 0.015 ns at the fast one, with the 5 % derate and no routing violation, in 27,339 cells and

@@ -27,13 +27,6 @@ synchronisers, because the sequencer waits on them.
 | band_step | CKR | cap steps in LOCKED and the measured carry |
 | code_register | CKR | leg, cap and the 64-bit fine thermometer |
 
-Most of the registers change only while the PLL calibrates, so they sit behind the kit's clock
-gates (`clock_gate`, 15 in all). Each gate opens only when a register behind it can change: the
-trim while it is enabled, a divider from its start until done, the band counter during a
-command, the sequencer while it is not resting in LOCKED, the bus registers on a write and each
-crossing's word registers when they load. The gated logic is the same cycle for cycle as the
-ungated one. The gates and their figures are described in the notes Controller power.
-
 ## Sequence
 
 A start-up begins when CTRL.en and CTRL.cal_start are set. START enables the ring at leg 1,

@@ -27,7 +27,9 @@ were 2.5 ps or more.
 
 ## Fix
 
-Each stop check in `benches/loop.sp` allows 1 ps (commit 04433b4). A copy of the stopped deck
+Each stop check in `benches/loop.sp` allowed 1 ps (commit 04433b4). At the settling run's
+end, near 1.3 us, six digits can round a stop 5 ps early, so the checks now allow 1e-5 of the
+stop time (commit 15fef1a), which is at least as loose as 1 ps wherever a check falls. A copy of the stopped deck
 with this change read the same values at all 42 shared reads and ran past 267.336 ns (1,885 s
 of CPU). A run that ran through before takes the same branches, so its figures do not change.
 A real abort still prints "timestep too small", which the bench treats as fatal.
