@@ -168,8 +168,8 @@ the loop benches and was taken out again (commit 15fef1a), so `controller-power`
 item in `signoff/pending`.
 
 `make test` took 77 minutes (4,603 s) on 8 cores in the signoff run of commit 4284432, and 76
-minutes (4,578 s) on commit c70198f, each with nothing else on the machine, against an aim of 30,
-a budget of 100 and a limit of 120. The run above, on commit 07970dc, took 143 minutes (8,605 s)
+minutes (4,578 s) on commit c70198f, and 85 minutes (5,105 s) on commit 701d9d9, each with
+nothing else on the machine, against an aim of 30, a budget of 100 and a limit of 120. The run above, on commit 07970dc, took 143 minutes (8,605 s)
 because the doubled-wire signoff run, the crossings, the TDC threshold-offset runs and the
 controller's power ran beside it for most of its length. Its benches took about 560
 CPU-minutes. The loop benches set most of its length: each took 53 to 68 CPU-minutes a corner
