@@ -574,3 +574,10 @@ mode, which is later work and not part of this release.
        end. In the signoff run of commit 4284432 the runs came back by 1 LSB
        at cycles 34 to 39 and recorded 42 to 47 cycles after the step, with
        their peaks at cycles 26 to 33 against the model's 28 to 33.
+   * - DR43
+     - A temperature drift across the operating range while locked ran the
+       cap code to 0 or 31 and set STATUS.lol in most edge-by-edge model
+       runs.
+     - medium
+     - The datasheet bounds tracking to the calibrated leg's cap bank.
+     - No test.

@@ -21,8 +21,8 @@ only the logic has a routed layout.
   divider alignment and lock detection.
 - A channel change by one register write, predicted from the calibration and verified by a
   short search.
-- Tracking of supply and temperature drift while locked, by cap steps that keep the fine code
-  away from its ends.
+- Tracking of slow supply and temperature drift while locked, by cap steps within the leg
+  chosen at calibration, until the cap code reaches 0 or 31.
 - Two preset entries that skip the calibration, for a warm start from stored codes.
 - Lock, loss-of-lock, refused-N and calibration-failure flags with the cause, all readable with
   the ring stopped.
@@ -550,9 +550,12 @@ calibration restarts it with the new N.
 
 CALFAIL loads leg 1, cap 16, fine 32 with the loop stopped, keeps en high and keeps STATUS
 readable. It is left only by clearing CTRL.en. Without auto_relock, a loss of lock leaves the
-sequencer in LOCKED, so STATUS.lol is the flag that shows it. While
-locked, the cap code steps by one when the fine code stays near an end, so a slow drift of
-supply or temperature does not run the fine bank out.
+sequencer in LOCKED, so STATUS.lol is the flag that shows it. While locked, the cap code
+steps by one when the fine code stays near an end, so a slow drift of supply or temperature is
+tracked until the cap code reaches 0 or 31. LOCKED never changes the leg, so a larger drift
+runs the fine bank out and sets STATUS.lol, and a temperature drift from one end of the
+operating range to the other was seen to do so. With CTRL.auto_relock the sequencer then
+starts a relock, which can change the leg.
 
 ## Not yet characterised
 
